@@ -1,0 +1,67 @@
+# workingload: `make` builds the tool and the default library, `make check` runs the tests and signoff
+
+CORNER ?= tt
+FLAVOURS ?= R
+CELLS_R ?= INVx1_ASAP7_75t_R BUFx4f_ASAP7_75t_R AOI22xp5_ASAP7_75t_R
+SAMPLE ?= INVx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_R
+JOBS ?= $(shell nproc)
+LAUNCH ?=
+
+BUILD := build
+TOOL := $(BUILD)/cmake/workingload
+LIBDIR := $(BUILD)/lib/$(CORNER)
+RELEASE := lib/$(CORNER)
+STAGE := tools/stage
+
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: all tool lib release-lib sample unit signoff pending check lock packages clean FORCE
+
+all: packages lib
+
+packages:
+	tools/install-packages
+
+tool:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+$(TOOL): tool
+
+# per-cell Liberty; make runs one cell at a time and each cell uses every core
+$(LIBDIR)/%.lib: FORCE | tool
+	$(LAUNCH) $(TOOL) char --cell $* --corner $(CORNER) -j $(JOBS) --out $@
+
+$(LIBDIR)/workingload_%_$(CORNER).lib: FORCE | tool
+	$(TOOL) merge --name workingload_$*_$(CORNER) --out $@ $(foreach cell,$(CELLS_$*),$(LIBDIR)/$(cell).lib)
+
+lib: tool
+	$(foreach flavour,$(FLAVOURS),$(foreach cell,$(CELLS_$(flavour)),$(MAKE) --no-print-directory $(LIBDIR)/$(cell).lib &&) $(MAKE) --no-print-directory $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib &&) true
+
+release-lib:
+	mkdir -p $(RELEASE)
+	$(foreach flavour,$(FLAVOURS),cp $(foreach cell,$(CELLS_$(flavour)),$(LIBDIR)/$(cell).lib) $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib $(RELEASE)/ &&) true
+
+unit: tool
+	$(STAGE) unit -- ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)
+
+sample: tool
+	$(STAGE) sample -- $(MAKE) --no-print-directory $(foreach cell,$(SAMPLE),$(LIBDIR)/$(cell).lib)
+
+signoff:
+	$(STAGE) signoff -- signoff run signoff/workingload.toml
+
+pending:
+	tools/check-pending signoff/pending
+
+check: unit sample signoff pending
+
+# refreshes the locked copies on a developer's machine; CI never runs it
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)
+
+FORCE:

@@ -1,0 +1,36 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+namespace workingload::characterise {
+
+struct Corner {
+    std::string name;       // tt
+    std::string process;    // TT, as in the kit's file names
+    double vdd = 0;
+    double temperature = 0;
+    std::filesystem::path models;
+};
+
+// One cell of one flavour at one corner, with every kit file it needs.
+struct CellSetup {
+    std::string cell;        // AOI22xp5_ASAP7_75t_R
+    std::string base;        // AOI22xp5
+    std::string flavour;     // R
+    Corner corner;
+    std::filesystem::path netlist;
+    std::filesystem::path liberty;
+    std::filesystem::path lef;
+    std::filesystem::path osdi;
+};
+
+// Reads cells.toml and resolves the kit files of a cell name such as
+// AOI22xp5_ASAP7_75t_R. $PDK_ROOT and $FLOW_HOME come from the environment. An unknown
+// cell, flavour or corner, an unset variable or a kit file that is missing or matched
+// more than once is an error.
+CellSetup resolve_cell(const std::filesystem::path& config, const std::string& cell, const std::string& corner);
+
+std::string expand_variables(const std::string& text);
+
+}

@@ -1,0 +1,156 @@
+#include "spice/runner.hpp"
+
+#include <algorithm>
+#include <atomic>
+#include <cerrno>
+#include <cstdio>
+#include <cstring>
+#include <exception>
+#include <memory>
+#include <mutex>
+#include <thread>
+
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
+#include "error.hpp"
+
+namespace workingload::spice {
+
+namespace {
+
+// an exclusive flock on <folder>/.lock, held while the object lives
+class FolderLock {
+public:
+    explicit FolderLock(const std::filesystem::path& folder) {
+        std::filesystem::create_directories(folder);
+        std::filesystem::path path = folder / ".lock";
+        descriptor_ = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+        if (descriptor_ < 0)
+            throw Error("cannot open " + path.string() + ": " + std::strerror(errno));
+        if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+            int error = errno;
+            ::close(descriptor_);
+            if (error == EWOULDBLOCK)
+                throw Error("run folder " + folder.string() + " is in use by another process");
+            throw Error("cannot lock " + path.string() + ": " + std::strerror(error));
+        }
+    }
+    ~FolderLock() { ::close(descriptor_); }
+    FolderLock(const FolderLock&) = delete;
+    FolderLock& operator=(const FolderLock&) = delete;
+
+private:
+    int descriptor_ = -1;
+};
+
+class Progress {
+public:
+    Progress(std::string label, long total) : label_(std::move(label)), total_(total) {}
+
+    void add(long transients) {
+        std::lock_guard<std::mutex> guard(mutex_);
+        done_ += transients;
+        if (label_.empty() || done_ == printed_)
+            return;
+        std::fprintf(stderr, "\r%s: %ld of %ld transients", label_.c_str(), done_, total_);
+        std::fflush(stderr);
+        printed_ = done_;
+        shown_ = true;
+    }
+
+    void finish() {
+        if (shown_)
+            std::fputc('\n', stderr);
+    }
+
+private:
+    std::mutex mutex_;
+    std::string label_;
+    long total_ = 0;
+    long done_ = 0;
+    long printed_ = 0;
+    bool shown_ = false;
+};
+
+}
+
+std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions& options) {
+    if (options.workers < 1)
+        throw Error("the pool needs at least one worker");
+
+    // worker folders, all locked before any deck runs
+    std::vector<std::filesystem::path> folders;
+    std::vector<std::unique_ptr<FolderLock>> locks;
+    for (int worker = 0; worker < options.workers; ++worker) {
+        folders.push_back(options.run_root / ("w" + std::to_string(worker)));
+        locks.push_back(std::make_unique<FolderLock>(folders.back()));
+    }
+
+    std::string version = options.cache ? ngspice_version() : std::string();
+    long total = 0;
+    for (const Deck& deck : decks)
+        total += deck.transients;
+    Progress progress(options.progress_label, total);
+
+    std::vector<Outcome> outcomes(decks.size());
+    std::atomic<std::size_t> next{0};
+    std::atomic<bool> stop{false};
+    std::mutex failure_mutex;
+    std::exception_ptr failure;
+
+    auto work = [&](const std::filesystem::path& folder) {
+        while (!stop) {
+            std::size_t index = next++;
+            if (index >= decks.size())
+                return;
+            try {
+                const Deck& deck = decks[index];
+                Outcome outcome;
+                std::string key;
+                if (options.cache) {
+                    key = options.cache->key(deck, version);
+                    if (std::optional<DeckResult> hit = options.cache->load(key)) {
+                        outcome.result = std::move(*hit);
+                        outcome.cached = true;
+                    }
+                }
+                if (!outcome.cached) {
+                    outcome = run_ngspice(deck, folder, options.osdi);
+                    if (options.cache)
+                        options.cache->store(key, outcome.result);
+                }
+                outcomes[index] = std::move(outcome);
+                progress.add(deck.transients);
+            } catch (...) {
+                std::lock_guard<std::mutex> guard(failure_mutex);
+                if (!failure)
+                    failure = std::current_exception();
+                stop = true;
+            }
+        }
+    };
+
+    // run
+    std::size_t thread_count = std::min(folders.size(), decks.size());
+    std::vector<std::thread> threads;
+    try {
+        for (std::size_t worker = 0; worker < thread_count; ++worker)
+            threads.emplace_back(work, folders[worker]);
+    } catch (...) {
+        stop = true;
+        for (std::thread& thread : threads)
+            thread.join();
+        throw;
+    }
+    for (std::thread& thread : threads)
+        thread.join();
+    progress.finish();
+
+    if (failure)
+        std::rethrow_exception(failure);
+    return outcomes;
+}
+
+}

@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+set -u
+tool="$(cd "$(dirname "$0")/../.." && pwd)/tools/check-pending"
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+failures=0
+
+expect() {
+    local want=$1 text=$2
+    printf '%s\n' "$text" > "$work/pending"
+    "$tool" "$work/pending" > /dev/null 2>&1
+    local got=$?
+    if { [ "$want" = pass ] && [ $got -ne 0 ]; } || { [ "$want" = fail ] && [ $got -eq 0 ]; }; then
+        echo "expected $want: $text"
+        failures=$((failures + 1))
+    fi
+}
+
+expect pass "plan:cell:MAJx2   not built yet"
+expect pass "# comment only"
+expect pass "workingload:liberty:FAx1_ASAP7_75t_R/tt/present   left out, SN delay 12.5% over ngspice"
+expect pass "workingload:logic   tool: the check reads the wrong pin"
+expect fail "workingload:arcs   slew between points"
+expect fail "workingload:arcs:INVx1_ASAP7_75t_R/tt/delay/A-Y/rise   5.3% off"
+expect fail "workingload:reference   median 30%"
+expect fail "plan:validate:held_out_delay   9% on shielded nets"
+expect fail "plan:cell:MAJx2"
+expect fail "workingload:liberty:FAx1_ASAP7_75t_R/tt/present   left out"
+expect fail "other:row   a reason that is not a tool row"
+
+if "$tool" "$work/absent" > /dev/null 2>&1; then
+    echo "expected fail: missing list"
+    failures=$((failures + 1))
+fi
+
+exit $failures

@@ -1,0 +1,241 @@
+#include <algorithm>
+#include <regex>
+
+#include <gtest/gtest.h>
+
+#include "char/characterise.hpp"
+#include "char/config.hpp"
+#include "char/lef.hpp"
+#include "char/logic.hpp"
+#include "char/netlist.hpp"
+#include "error.hpp"
+
+using namespace workingload;
+using namespace workingload::characterise;
+
+namespace {
+
+const std::string aoi22 = "(!A1 * !B1) + (!A1 * !B2) + (!A2 * !B1) + (!A2 * !B2)";
+
+liberty::Table table(double value_a, double value_b)
+{
+    liberty::Table result;
+    result.index_1 = {5, 10};
+    result.index_2 = {1};
+    result.values = {value_a, value_b};
+    return result;
+}
+
+liberty::TimingModel state(double delay_a, double slew_a, double delay_b, double slew_b)
+{
+    liberty::TimingModel model;
+    model.related_pin = "A";
+    model.cell_rise = table(delay_a, delay_b);
+    model.rise_transition = table(slew_a, slew_b);
+    model.cell_fall = table(delay_a, delay_b);
+    model.fall_transition = table(slew_a, slew_b);
+    return model;
+}
+
+liberty::Header header()
+{
+    liberty::Header result;
+    result.time_unit = "1ps";
+    result.capacitive_load_unit = "ff";
+    result.capacitive_load_scale = 1;
+    result.input_threshold_pct_rise = result.input_threshold_pct_fall = 50;
+    result.output_threshold_pct_rise = result.output_threshold_pct_fall = 50;
+    result.slew_lower_threshold_pct_rise = result.slew_lower_threshold_pct_fall = 10;
+    result.slew_upper_threshold_pct_rise = result.slew_upper_threshold_pct_fall = 90;
+    result.slew_derate_from_library = 1;
+    return result;
+}
+
+}
+
+TEST(Function, EvaluatesLibertyOperators)
+{
+    Function function(aoi22);
+    EXPECT_TRUE(function.evaluate({{"A1", false}, {"A2", true}, {"B1", false}, {"B2", true}}));
+    EXPECT_FALSE(function.evaluate({{"A1", true}, {"A2", true}, {"B1", false}, {"B2", false}}));
+    Function juxtaposed("(A B) + (!A !B)");
+    EXPECT_TRUE(juxtaposed.evaluate({{"A", false}, {"B", false}}));
+    EXPECT_FALSE(juxtaposed.evaluate({{"A", true}, {"B", false}}));
+    Function primed("(A ^ B)' | 0");
+    EXPECT_TRUE(primed.evaluate({{"A", true}, {"B", true}}));
+}
+
+TEST(Function, GarbledStringFails)
+{
+    EXPECT_THROW(Function("A1 * (B1"), Error);
+    EXPECT_THROW(Function("A1 * * B1"), Error);
+    EXPECT_THROW(Function(""), Error);
+}
+
+TEST(SideStates, Aoi22HasThreeStatesAPin)
+{
+    Function function(aoi22);
+    const std::vector<std::string> inputs = {"A1", "A2", "B1", "B2"};
+    for (const auto& pin : inputs) {
+        auto states = side_states(function, inputs, pin);
+        ASSERT_EQ(states.size(), 3u) << pin;
+        for (const auto& state : states)
+            EXPECT_FALSE(state.positive);
+        EXPECT_EQ(timing_sense(states), "negative_unate");
+    }
+    auto states = side_states(function, inputs, "A1");
+    EXPECT_EQ(states[0].when(), "(A2 * !B1 * !B2)");
+    EXPECT_EQ(states[0].sdf_cond(), "(A2 & ~B1 & ~B2)");
+    EXPECT_EQ(states[2].when(), "(A2 * B1 * !B2)");
+}
+
+TEST(SideStates, XnorHasTwoStatesOfOppositeSense)
+{
+    Function function("(A * B) + (!A * !B)");
+    auto states = side_states(function, {"A", "B"}, "A");
+    ASSERT_EQ(states.size(), 2u);
+    EXPECT_EQ(states[0].when(), "(!B)");
+    EXPECT_FALSE(states[0].positive);
+    EXPECT_EQ(states[1].when(), "(B)");
+    EXPECT_TRUE(states[1].positive);
+    EXPECT_EQ(timing_sense(states), "non_unate");
+}
+
+TEST(SideStates, InverterHasOneStateWithNoCondition)
+{
+    auto states = side_states(Function("!A"), {"A"}, "A");
+    ASSERT_EQ(states.size(), 1u);
+    EXPECT_EQ(states[0].when(), "");
+    EXPECT_THROW(side_states(Function("!A"), {"A"}, "B"), Error);
+    EXPECT_THROW(side_states(Function("!C"), {"A"}, "A"), Error);
+}
+
+// the slower state by delay gives both delay and slew, whichever order the states come in
+TEST(SlowestState, DelayAndSlewComeFromOneState)
+{
+    // entry 0: state x slower (20 ps) with the smaller slew (8 ps); entry 1: state y slower
+    auto x = state(20, 8, 30, 40);
+    auto y = state(15, 12, 35, 25);
+    x.when = "(B)";
+    y.when = "(!B)";
+    for (const auto& order : {std::vector<liberty::TimingModel>{x, y}, std::vector<liberty::TimingModel>{y, x}}) {
+        auto result = slowest_state(order);
+        EXPECT_EQ(result.when, "");
+        EXPECT_DOUBLE_EQ(result.cell_rise.at(0, 0), 20);
+        EXPECT_DOUBLE_EQ(result.rise_transition.at(0, 0), 8);
+        EXPECT_DOUBLE_EQ(result.cell_rise.at(1, 0), 35);
+        EXPECT_DOUBLE_EQ(result.rise_transition.at(1, 0), 25);
+        EXPECT_DOUBLE_EQ(result.cell_fall.at(0, 0), 20);
+        EXPECT_DOUBLE_EQ(result.fall_transition.at(1, 0), 25);
+    }
+    EXPECT_THROW(slowest_state({}), Error);
+}
+
+TEST(Netlist, PreparesDevicesForTheOsdiModel)
+{
+    auto netlist = extract_netlist("tests/cases/netlist/two_cells.sp", "TESTINV");
+    EXPECT_EQ(netlist.ports, (std::vector<std::string>{"VSS", "VDD", "A", "Y"}));
+    EXPECT_NE(netlist.text.find("NM0 Y N_A VSS VSS nmos_rvt L=2e-08 nfin=3\n"), std::string::npos);
+    EXPECT_NE(netlist.text.find("NM1 Y N_A VDD VDD pmos_rvt L=2e-08 nfin=3\n"), std::string::npos);
+    EXPECT_NE(netlist.text.find(".subckt PM_TESTINV%A"), std::string::npos);
+    EXPECT_EQ(netlist.text.find("PM_OTHER"), std::string::npos);
+    EXPECT_EQ(netlist.text.find("W="), std::string::npos);
+    EXPECT_EQ(netlist.text.find("$X"), std::string::npos);
+    EXPECT_EQ(netlist.text.find("\nM"), std::string::npos);
+}
+
+TEST(Netlist, MissingOrBrokenInputFails)
+{
+    EXPECT_THROW(extract_netlist("tests/cases/netlist/two_cells.sp", "NOCELL"), Error);
+    EXPECT_THROW(extract_netlist("tests/cases/netlist/absent.sp", "TESTINV"), Error);
+    EXPECT_THROW(extract_netlist("tests/cases/netlist/unclosed.sp", "TESTINV"), Error);
+}
+
+TEST(Lef, AreaFromSize)
+{
+    EXPECT_NEAR(lef_area("tests/cases/netlist/cell.lef", "TESTINV"), 0.162 * 0.27, 1e-12);
+    EXPECT_THROW(lef_area("tests/cases/netlist/cell.lef", "BROKEN"), Error);
+    EXPECT_THROW(lef_area("tests/cases/netlist/cell.lef", "NOCELL"), Error);
+    EXPECT_THROW(lef_area("tests/cases/netlist/absent.lef", "TESTINV"), Error);
+}
+
+TEST(PointTiming, RampSpansTheSlewThresholds)
+{
+    auto timing = point_timing(header(), 20, 1.44e-15, 23.04e-15, 1.0);
+    EXPECT_NEAR(timing.ramp_rise, 25e-12, 1e-18);
+    EXPECT_NEAR(timing.ramp_fall, 25e-12, 1e-18);
+    EXPECT_GT(timing.second_edge, timing.first_edge + timing.ramp_rise);
+    EXPECT_NEAR(timing.stop - timing.second_edge, timing.second_edge - timing.first_edge, 1e-18);
+    auto stretched = point_timing(header(), 20, 1.44e-15, 23.04e-15, 2.0);
+    EXPECT_NEAR(stretched.second_edge - stretched.first_edge, 2 * (timing.second_edge - timing.first_edge), 1e-18);
+    EXPECT_THROW(point_timing(header(), 0, 1e-15, 2e-15, 1.0), Error);
+}
+
+TEST(ArcDeck, SetsTemperatureLimitsAndOneModelInclude)
+{
+    CellSetup setup;
+    setup.cell = "TESTINV";
+    setup.corner.name = "tt";
+    setup.corner.temperature = 25;
+    setup.corner.vdd = 0.7;
+    setup.corner.models = "tests/cases/netlist/models.pm";
+    liberty::KitCell cell;
+    cell.name = "TESTINV";
+    cell.pins = {{"A", "input", ""}, {"Y", "output", "!A"}};
+    auto common = common_values(setup, "tests/cases/netlist/two_cells.sp", {"VSS", "VDD", "A", "Y"}, cell);
+
+    std::vector<PointPlan> plans;
+    for (int k = 0; k < 3; ++k) {
+        PointPlan plan;
+        plan.label = "s" + std::to_string(k) + "l0";
+        plan.load = 1e-15;
+        plan.timing = point_timing(header(), 10.0 * (k + 1), 1e-15, 4e-15, 1.0);
+        plans.push_back(plan);
+    }
+    ArcJob job{"A", "Y", side_states(Function("!A"), {"A"}, "A").front()};
+    auto deck = arc_deck(setup, job, plans, common, {"Y"}, header(), "tests/cases/netlist/two_cells.sp");
+    const std::string& text = deck.text;
+
+    EXPECT_NE(text.find("\n.temp 25\n"), std::string::npos);
+    for (const char* limit : {"itl1=", "itl2=", "itl4="})
+        EXPECT_NE(text.find(limit), std::string::npos) << limit;
+
+    // noopiter, gminsteps, srcsteps, step, simulated time bound, supply ramp
+    std::smatch optran;
+    const std::regex optran_line(R"(\noptran (\d+) (\d+) (\d+) (\S+) (\S+) 0\n)");
+    ASSERT_TRUE(std::regex_search(text, optran, optran_line));
+    EXPECT_EQ(optran[2].str(), "1");
+    EXPECT_EQ(optran[3].str(), "1");
+    EXPECT_EQ(optran[5].str(), "2n");
+
+    auto occurrences = [&text](const std::string& pattern) {
+        const std::regex expression(pattern);
+        return std::distance(std::sregex_iterator(text.begin(), text.end(), expression), std::sregex_iterator());
+    };
+    EXPECT_EQ(occurrences(R"(\n\.include )"), 2);
+    EXPECT_EQ(occurrences(R"(\.include tests/cases/netlist/models\.pm\n)"), 1);
+    EXPECT_EQ(occurrences(R"(\ntran )"), 3);
+    EXPECT_EQ(deck.transients, 3);
+    EXPECT_NE(text.find("cload_Y Y 0 'cload'"), std::string::npos);
+    EXPECT_NE(text.find("echo \"@end\""), std::string::npos);
+    EXPECT_EQ(text.find("{{"), std::string::npos);
+}
+
+TEST(Config, UnknownCellOrKitFails)
+{
+    EXPECT_THROW(resolve_cell("cells.toml", "NOCELLx1_ASAP7_75t_R", "tt"), Error);
+    EXPECT_THROW(resolve_cell("cells.toml", "INVx1", "tt"), Error);
+    EXPECT_THROW(resolve_cell("cells.toml", "INVx1_ASAP7_75t_R", "nocorner"), Error);
+    EXPECT_THROW(resolve_cell("tests/cases/netlist/nokit.toml", "INVx1_ASAP7_75t_R", "tt"), Error);
+    EXPECT_THROW(resolve_cell("tests/cases/netlist/absent.toml", "INVx1_ASAP7_75t_R", "tt"), Error);
+}
+
+TEST(Config, ResolvesKitFiles)
+{
+    auto setup = resolve_cell("cells.toml", "AOI22xp5_ASAP7_75t_R", "tt");
+    EXPECT_EQ(setup.base, "AOI22xp5");
+    EXPECT_EQ(setup.flavour, "R");
+    EXPECT_NE(setup.liberty.filename().string().find("AO_RVT_TT"), std::string::npos);
+    EXPECT_EQ(setup.netlist.filename().string(), "asap7sc7p5t_28_R.sp");
+    EXPECT_DOUBLE_EQ(setup.corner.temperature, 25);
+}

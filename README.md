@@ -1,0 +1,70 @@
+# workingload
+
+workingload characterises ASAP7 combinational cells at transistor level with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry and pin capacitance comes from the project's own ngspice runs of the kit's cell netlists. The kit's Liberty gives only the header (units, thresholds, derate, conditions), the function strings and the index grids.
+
+## Commands
+
+On a fresh Debian machine with the tools listed below, two commands cover the work.
+
+| Command | Effect |
+|---|---|
+| `make` | installs missing packages, builds the tool and characterises the default cells into `build/lib/tt/` |
+| `make check` | unit tests, the sample cells characterised afresh, `signoff run signoff/workingload.toml` and the pending list |
+
+`make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
+
+Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit) and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, installed on the machine. `make check` runs `signoff run signoff/workingload.toml` on the committed library in `lib/tt/`, and CI fails when it fails. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the plan that is not built yet. No release is cut while that list holds a row.
+
+## Characterisation
+
+`workingload char --cell AOI22xp5_ASAP7_75t_R --corner tt -j 8` characterises one cell.
+
+1. The kit Liberty of the cell's flavour and corner gives the header, the pins and function strings and the cell's index grids.
+2. The cell's `.subckt` and its `PM_` parasitic subcircuits are taken from the kit SPICE netlist. Devices are renamed from M to N and `W` is dropped, because the OSDI BSIM-CMG model takes `nfin` and rejects `W`.
+3. An ngspice truth table of the netlist is compared with each output's function. A mismatch, or an output at neither rail, stops the cell.
+4. For every input, output and side state, one deck from `decks/arc.sp` sweeps the whole grid in one ngspice process. Each transient carries a rising and a falling input ramp whose 10 to 90 % time is the index slew, and `.measure` gives delay and slew at the library's thresholds.
+5. Pin capacitance is the charge that the input source delivers over the swing, divided by the swing, at 20 ps and the smallest load. The larger value over the side states is written.
+6. Each side state gets a timing group with `when` and `sdf_cond`. The default group takes, entry by entry, the side state with the largest delay and writes that state's delay and slew.
+
+`make` merges the per-cell files into `workingload_R_tt.lib`. Both the per-cell files and the merged library are committed in `lib/tt/`, each with its generator command on the first comment line.
+
+### Runs
+
+| Item | Rule |
+|---|---|
+| workers | `-j`, default the number of cores, one ngspice process with one thread each |
+| run folders | `build/run/<corner>/<cell>/w<N>`, locked by each process, so that two jobs never share one |
+| cache | `build/cache/`, keyed by xxHash 128 of the deck, its included files and the ngspice version |
+| failed measure | the half period is doubled and the point run again, at most twice, then the cell fails |
+| failed operating point | the cell fails at once |
+| ngspice limits | `itl1`, `itl2`, `itl4`, `gminsteps` and `srcsteps` by count, `optran` bounded to 2 ns of simulated time |
+
+## Requirements
+
+| Tool | Source |
+|---|---|
+| ngspice 45 with OSDI, ASAP7 kit in `$PDK_ROOT`, OpenROAD flow scripts in `$FLOW_HOME`, `signoff`, OpenSTA, Yosys | on the machine |
+| cmake, g++, pkg-config, rsync, toml++, nlohmann-json, CLI11, fmt, xxHash, GoogleTest, zlib | Debian packages, installed by `tools/install-packages` |
+| gnuplot | Debian package `gnuplot-nox`, the build without X11 |
+
+`PDK_ROOT` defaults to `/opt/pdk` and `FLOW_HOME` to `/opt/orfs/flow`.
+
+## Layout
+
+| Path | Content |
+|---|---|
+| `src/liberty/` | Liberty reader, kit header and grid reader, writer and merge |
+| `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
+| `src/char/` | netlist preparation, truth table, side states, arcs, pin capacitance |
+| `decks/` | SPICE deck templates |
+| `cells.toml` | kit files, flavours, corners and the kit Liberty group of each cell |
+| `lib/tt/` | the committed per-cell and merged libraries |
+| `signoff/` | signoff configuration, the locked limits and the pending list |
+| `spec/` | the locked accuracy limits of the checks that signoff does not make |
+| `tests/` | unit tests, test inputs written here (`cases/`) and deliberate test bugs (`faults/`) |
+| `doc/` | the project's design review table |
+| `reports/` | short reports, each naming the run that made it |
