@@ -53,7 +53,7 @@ signoff:
 	$(STAGE) signoff -- signoff run signoff/workingload.toml
 
 pending:
-	tools/check-pending signoff/pending
+	$(STAGE) pending -- tools/check-pending signoff/pending
 
 check: unit sample signoff pending
 

@@ -97,7 +97,7 @@ Cases of the second review
      - FAx1 SN tables hold for equal loads. With 2.88 fF on SN and 11.52 fF on CON, OpenSTA reads about 77 ps where the cell takes about 153 ps, and no check sees it.
      - serious
      - FAx1 stays out of every written library until its SN model accounts for the CON load, and the held-out check gets unequal CON and SN loads.
-     - Not built yet (``plan:cell:FAx1``, ``plan:validate:fax1_unequal``).
+     - An ngspice run of FAx1_ASAP7_75t_R at TT with A rising in 20 ps, B high, CI low and 2.88 fF on SN gave an SN delay of 76.8 ps with 2.88 fF on CON and 152.7 ps with 11.52 fF. FAx1 is not built yet (``plan:cell:FAx1``, ``plan:validate:fax1_unequal``).
    * - SR2
      - A driver rule of "the ``*CONN`` pin with direction ``O``" finds no driver on a net from an input port and two on a net to an output port.
      - serious
@@ -107,7 +107,7 @@ Cases of the second review
      - Two ``workingload char`` processes in one build tree shared ``build/run/w<N>``, so one could read the other's results and cache them under its own hash.
      - serious
      - Run folders are ``build/run/<corner>/<cell>/w<N>``, the cell name carries the flavour, and each worker holds a lock on its folder. A second process on the same folder stops before any deck runs.
-     - Unit test ``SpiceTest.PoolRefusesLockedFolder``, and a run of two processes on one cell.
+     - Unit test ``SpiceTest.PoolRefusesLockedFolder``. Two ``workingload char`` runs of AOI22xp5_ASAP7_75t_R started together in one build folder: the second stopped with "run folder ... is in use by another process", while AOI22xp5_ASAP7_75t_L ran beside the first to the end.
    * - SR4
      - The plan allowed a class of arcs a bound of up to twice the limit, so an arc 9 % off could pass a 5 % gate.
      - serious

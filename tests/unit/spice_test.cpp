@@ -619,6 +619,29 @@ TEST_F(SpiceTest, PoolRunsThenHitsCache) {
     }
 }
 
+TEST_F(SpiceTest, PoolRunsAgainOverGarbledCacheEntry) {
+    std::vector<Deck> decks = {rc("10f")};
+    PoolOptions options;
+    options.workers = 1;
+    options.run_root = folder / "run";
+    options.cache = Cache(folder / "cache");
+    std::vector<Outcome> first = run_pool(decks, options);
+    ASSERT_FALSE(first[0].cached);
+
+    // garble the one entry
+    std::vector<fs::path> entries;
+    for (const auto& entry : fs::directory_iterator(folder / "cache"))
+        entries.push_back(entry.path());
+    ASSERT_EQ(entries.size(), 1u);
+    std::ofstream(entries[0], std::ios::trunc) << "{\"format\": 1, \"points\": [";
+
+    std::vector<Outcome> second = run_pool(decks, options);
+    EXPECT_FALSE(second[0].cached);
+    expect_same(second[0].result, first[0].result);
+    std::vector<Outcome> third = run_pool(decks, options);
+    EXPECT_TRUE(third[0].cached);
+}
+
 TEST_F(SpiceTest, PoolRefusesLockedFolder) {
     fs::create_directories(folder / "run" / "w1");
     int descriptor = ::open((folder / "run" / "w1" / ".lock").c_str(), O_RDWR | O_CREAT, 0644);

@@ -67,4 +67,5 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 | `spec/` | the locked accuracy limits of the checks that signoff does not make |
 | `tests/` | unit tests, test inputs written here (`cases/`) and deliberate test bugs (`faults/`) |
 | `doc/` | the project's design review table |
+| `tools/` | package installer, the stage timer of `make check`, the pending-list and configuration checks, the report generator |
 | `reports/` | short reports, each naming the run that made it |
