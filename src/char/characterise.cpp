@@ -554,13 +554,17 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
     std::vector<ArcResult> arcs;
     for (std::size_t k = 0; k < jobs.size(); ++k) {
         ArcResult arc;
-        arc.pin = jobs[k].pin;
         arc.output = jobs[k].output;
         arc.state = jobs[k].state;
-        arc.cell_rise = empty_table(slews, loads);
-        arc.rise_transition = arc.cell_rise;
-        arc.cell_fall = arc.cell_rise;
-        arc.fall_transition = arc.cell_rise;
+        auto& timing = arc.timing;
+        timing.related_pin = jobs[k].pin;
+        timing.when = arc.state.when();
+        timing.sdf_cond = arc.state.sdf_cond();
+        timing.timing_sense = arc.state.positive ? "positive_unate" : "negative_unate";
+        timing.cell_rise = empty_table(slews, loads);
+        timing.rise_transition = timing.cell_rise;
+        timing.cell_fall = timing.cell_rise;
+        timing.fall_transition = timing.cell_rise;
         const std::string name = job_name(setup, jobs[k]);
         for (std::size_t i = 0; i < slews.size(); ++i) {
             for (std::size_t j = 0; j < loads.size(); ++j) {
@@ -571,10 +575,10 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
                 const double fall_transition = value_of(point, "fall_transition", name) / time_unit;
                 if (rise_transition <= 0 || fall_transition <= 0)
                     throw Error(fmt::format("{}: point s{}l{} has a slew of zero or less", name, i, j));
-                arc.cell_rise.at(i, j) = cell_rise;
-                arc.rise_transition.at(i, j) = rise_transition / header.slew_derate_from_library;
-                arc.cell_fall.at(i, j) = cell_fall;
-                arc.fall_transition.at(i, j) = fall_transition / header.slew_derate_from_library;
+                timing.cell_rise.at(i, j) = cell_rise;
+                timing.rise_transition.at(i, j) = rise_transition / header.slew_derate_from_library;
+                timing.cell_fall.at(i, j) = cell_fall;
+                timing.fall_transition.at(i, j) = fall_transition / header.slew_derate_from_library;
             }
         }
         const auto& charge = results[k].at("capacitance");
@@ -596,7 +600,7 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
         input.direction = "input";
         input.max_transition = slews.back();
         for (const auto& arc : arcs) {
-            if (arc.pin != pin)
+            if (arc.timing.related_pin != pin)
                 continue;
             input.rise_capacitance = std::max(input.rise_capacitance, arc.rise_capacitance);
             input.fall_capacitance = std::max(input.fall_capacitance, arc.fall_capacitance);
@@ -614,18 +618,9 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
             std::vector<TimingModel> conditioned;
             std::vector<SideState> states;
             for (const auto& arc : arcs) {
-                if (arc.pin != pin || arc.output != output)
+                if (arc.timing.related_pin != pin || arc.output != output)
                     continue;
-                TimingModel timing;
-                timing.related_pin = pin;
-                timing.when = arc.state.when();
-                timing.sdf_cond = arc.state.sdf_cond();
-                timing.timing_sense = arc.state.positive ? "positive_unate" : "negative_unate";
-                timing.cell_rise = arc.cell_rise;
-                timing.rise_transition = arc.rise_transition;
-                timing.cell_fall = arc.cell_fall;
-                timing.fall_transition = arc.fall_transition;
-                conditioned.push_back(timing);
+                conditioned.push_back(arc.timing);
                 states.push_back(arc.state);
             }
             if (conditioned.empty())

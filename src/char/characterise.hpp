@@ -30,13 +30,9 @@ struct Statistics {
 
 // one input pin, output and side state, both edges, in library units
 struct ArcResult {
-    std::string pin;
     std::string output;
     SideState state;
-    liberty::Table cell_rise;
-    liberty::Table rise_transition;
-    liberty::Table cell_fall;
-    liberty::Table fall_transition;
+    liberty::TimingModel timing;   // related pin, condition, sense and the four tables
     double rise_capacitance = 0;
     double fall_capacitance = 0;
 };

@@ -177,14 +177,14 @@ void collect(const Function::Node& node, std::set<std::string>& names)
         collect(*node.right, names);
 }
 
-std::string join_state(const std::map<std::string, bool>& inputs, const std::vector<std::string>& order,
-                       const std::string& separator, const std::string& negation)
+std::string join_state(const std::map<std::string, bool>& inputs, const std::string& separator,
+                       const std::string& negation)
 {
     std::string text;
-    for (const auto& name : order) {
+    for (const auto& [name, value] : inputs) {
         if (!text.empty())
             text += separator;
-        text += (inputs.at(name) ? "" : negation) + name;
+        text += (value ? "" : negation) + name;
     }
     return text;
 }
@@ -210,22 +210,16 @@ std::vector<std::string> Function::variables() const
 
 std::string SideState::when() const
 {
-    std::vector<std::string> order;
-    for (const auto& [name, value] : inputs)
-        order.push_back(name);
-    if (order.empty())
+    if (inputs.empty())
         return "";
-    return "(" + join_state(inputs, order, " * ", "!") + ")";
+    return "(" + join_state(inputs, " * ", "!") + ")";
 }
 
 std::string SideState::sdf_cond() const
 {
-    std::vector<std::string> order;
-    for (const auto& [name, value] : inputs)
-        order.push_back(name);
-    if (order.empty())
+    if (inputs.empty())
         return "";
-    return "(" + join_state(inputs, order, " & ", "~") + ")";
+    return "(" + join_state(inputs, " & ", "~") + ")";
 }
 
 std::string SideState::label() const
