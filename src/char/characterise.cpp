@@ -347,7 +347,7 @@ std::string timing_sense(const std::vector<SideState>& states)
 }
 
 void check_truth_table(const CellSetup& setup, const liberty::KitCell& kit_cell, const fs::path& netlist,
-                       const Options& options, Statistics& statistics)
+                       const std::vector<std::string>& ports, const Options& options, Statistics& statistics)
 {
     const auto inputs = pins_of(kit_cell, "input");
     const auto outputs = pins_of(kit_cell, "output");
@@ -362,7 +362,6 @@ void check_truth_table(const CellSetup& setup, const liberty::KitCell& kit_cell,
         functions.emplace_back(pin.function);
     }
 
-    auto extract = extract_netlist(setup.netlist, setup.cell);
     const double vdd = setup.corner.vdd;
     std::string sources;
     for (const auto& input : inputs)
@@ -389,7 +388,7 @@ void check_truth_table(const CellSetup& setup, const liberty::KitCell& kit_cell,
         }
     }
 
-    auto values = common_values(setup, netlist, extract.ports, kit_cell);
+    auto values = common_values(setup, netlist, ports, kit_cell);
     values["title"] = setup.cell + " truth table at " + setup.corner.name;
     values["input_sources"] = sources;
     values["loads"] = output_loads(outputs, "1f");
@@ -448,7 +447,7 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
     write_atomically(netlist, "* " + setup.cell + " from " + setup.netlist.string()
                                   + ", M devices renamed to N and W dropped for the OSDI model\n" + extract.text);
 
-    check_truth_table(setup, kit_cell, netlist, options, statistics);
+    check_truth_table(setup, kit_cell, netlist, extract.ports, options, statistics);
 
     // arcs and side states
     const auto inputs = pins_of(kit_cell, "input");

@@ -87,7 +87,8 @@ std::string timing_sense(const std::vector<SideState>& states);
 // Runs the truth table of the netlist in ngspice and compares it with each output's
 // function. Throws on a mismatch or an output that settles at neither rail.
 void check_truth_table(const CellSetup& setup, const liberty::KitCell& kit_cell,
-                       const std::filesystem::path& netlist, const Options& options, Statistics& statistics);
+                       const std::filesystem::path& netlist, const std::vector<std::string>& ports,
+                       const Options& options, Statistics& statistics);
 
 liberty::CellModel characterise(const CellSetup& setup, const Options& options, Statistics& statistics,
                                 liberty::Header& header);
