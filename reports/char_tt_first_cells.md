@@ -11,7 +11,3 @@ The run: make lib JOBS=8 then signoff run signoff/workingload.toml, in a fresh c
 | all three | 17 | 700 | 200.9 | 119.1 | |
 
 signoff's reference check of the same run gives a kit median error of 2.43 % at TT, against the specification's 25 %, and its verdict was SIGNOFF PASS.
-
-BUFx4f_ASAP7_75t_R takes most of the CPU time although it has one arc. Its operating point at
-every grid point fails Newton, gmin and source stepping and is found by the transient
-fallback, which the decks bound to 2 ns of simulated time.
