@@ -23,7 +23,7 @@ all: packages lib
 packages:
 	tools/install-packages
 
-tool:
+tool: packages
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
