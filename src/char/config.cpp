@@ -118,7 +118,15 @@ CellSetup resolve_cell(const fs::path& config, const std::string& cell, const st
     const auto* cell_table = cells[setup.base].as_table();
     if (!cell_table)
         throw Error(where + " has no [cell." + setup.base + "]");
-    const std::string group = required_string(*cell_table, "group", where + " [cell." + setup.base + "]");
+    const std::string cell_where = where + " [cell." + setup.base + "]";
+    const std::string group = required_string(*cell_table, "group", cell_where);
+    setup.operating_point.solver = required_string(*cell_table, "solver", cell_where);
+    if (setup.operating_point.solver != "klu" && setup.operating_point.solver != "sparse")
+        throw Error(cell_where + " solver is \"" + setup.operating_point.solver + "\", not klu or sparse");
+    auto nodeset = (*cell_table)["nodeset"].value<bool>();
+    if (!nodeset)
+        throw Error(cell_where + " has no true or false nodeset");
+    setup.operating_point.nodeset = *nodeset;
 
     const auto& flavours = required_table(root, "flavour", where);
     const auto* flavour_table = flavours[setup.flavour].as_table();

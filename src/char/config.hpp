@@ -13,6 +13,13 @@ struct Corner {
     std::filesystem::path models;
 };
 
+// How a deck reaches its operating point. Both are chosen per cell by measured run time,
+// because neither helps every cell, and neither changes the delays.
+struct OperatingPoint {
+    std::string solver = "klu";   // klu or sparse, ngspice's direct linear solver
+    bool nodeset = false;         // .nodeset of each output at its level before the first edge
+};
+
 // One cell of one flavour at one corner, with every kit file it needs.
 struct CellSetup {
     std::string cell;        // AOI22xp5_ASAP7_75t_R
@@ -23,12 +30,13 @@ struct CellSetup {
     std::filesystem::path liberty;
     std::filesystem::path lef;
     std::filesystem::path osdi;
+    OperatingPoint operating_point;
 };
 
 // Reads cells.toml and resolves the kit files of a cell name such as
 // AOI22xp5_ASAP7_75t_R. $PDK_ROOT and $FLOW_HOME come from the environment. An unknown
-// cell, flavour or corner, an unset variable or a kit file that is missing or matched
-// more than once is an error.
+// cell, flavour or corner, an unset variable, a kit file that is missing or matched more
+// than once, and a cell without its solver and nodeset choice are errors.
 CellSetup resolve_cell(const std::filesystem::path& config, const std::string& cell, const std::string& corner);
 
 std::string expand_variables(const std::string& text);

@@ -16,7 +16,7 @@ namespace workingload::spice {
 
 namespace {
 
-constexpr int format_version = 1;
+constexpr int format_version = 2;
 
 std::atomic<unsigned long> temporary_count{0};
 
@@ -54,7 +54,10 @@ bool storable(const DeckResult& result) {
 nlohmann::json to_json(const DeckResult& result) {
     nlohmann::json points = nlohmann::json::array();
     for (const PointResult& point : result.points)
-        points.push_back({{"label", point.label}, {"values", point.values}, {"failed", point.failed}});
+        points.push_back({{"label", point.label},
+                          {"values", point.values},
+                          {"failed", point.failed},
+                          {"operating_point_fallback", point.operating_point_fallback}});
     return {{"format", format_version},
             {"complete", result.complete},
             {"errors", result.errors},
@@ -73,6 +76,7 @@ DeckResult from_json(const nlohmann::json& entry) {
         each.label = point.at("label").get<std::string>();
         each.values = point.at("values").get<std::map<std::string, double>>();
         each.failed = point.at("failed").get<std::vector<std::string>>();
+        each.operating_point_fallback = point.at("operating_point_fallback").get<bool>();
         result.points.push_back(std::move(each));
     }
     if (!storable(result))

@@ -181,6 +181,14 @@ DeckResult parse_measures(const std::string& log) {
         if (starts_with(text, "error: measure"))
             continue;
 
+        // The direct operating point failed under gmin and source stepping, and the bounded
+        // transient fallback takes over. Its own failure prints an error line of its own.
+        if (line == "Note: Transient op started") {
+            if (point)
+                point->operating_point_fallback = true;
+            continue;
+        }
+
         // simulation failure
         if (is_failure(line)) {
             result.errors.push_back(where + std::string(line));
@@ -234,6 +242,11 @@ DeckResult parse_measures(const std::string& log) {
         }
     }
     return result;
+}
+
+int DeckResult::operating_point_fallbacks() const {
+    return static_cast<int>(std::count_if(points.begin(), points.end(),
+                                          [](const PointResult& point) { return point.operating_point_fallback; }));
 }
 
 void require_measures(const DeckResult& result, const std::vector<std::string>& expected,

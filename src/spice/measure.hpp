@@ -12,12 +12,15 @@ struct PointResult {
     std::string label;
     std::map<std::string, double> values;
     std::vector<std::string> failed;
+    bool operating_point_fallback = false;   // ngspice started its transient operating point
 };
 
 struct DeckResult {
     std::vector<PointResult> points;
     bool complete = false;   // `@end` was seen
     std::vector<std::string> errors;   // ngspice errors outside measures, e.g. a failed operating point
+
+    int operating_point_fallbacks() const;
 };
 
 // names in PointResult::failed for a point whose simulation failed, and for a point whose

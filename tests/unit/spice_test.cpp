@@ -204,7 +204,7 @@ DeckResult good_result() {
     DeckResult result;
     result.complete = true;
     result.points.push_back(PointResult{"s20_c1.44", {{"tf", 1.312169e-11}, {"sr", 2.5e-11}}, {}});
-    result.points.push_back(PointResult{"s20_c2.88", {{"tf", 1.0 / 3.0 * 1e-10}}, {}});
+    result.points.push_back(PointResult{"s20_c2.88", {{"tf", 1.0 / 3.0 * 1e-10}}, {}, true});
     return result;
 }
 
@@ -216,6 +216,7 @@ void expect_same(const DeckResult& left, const DeckResult& right) {
         EXPECT_EQ(left.points[index].label, right.points[index].label);
         EXPECT_EQ(left.points[index].values, right.points[index].values);
         EXPECT_EQ(left.points[index].failed, right.points[index].failed);
+        EXPECT_EQ(left.points[index].operating_point_fallback, right.points[index].operating_point_fallback);
     }
 }
 
@@ -350,9 +351,16 @@ TEST(SpiceMeasure, OperatingPointRescuedByFallbackIsNoFailure) {
                                        "Warning: source stepping failed\n"
                                        "Note: Transient op started\n"
                                        "Note: Transient op finished successfully\n"
-                                       "t50 = 1e-11\n@end\n");
+                                       "t50 = 1e-11\n"
+                                       "@point p1\n"
+                                       "t50 = 2e-11\n@end\n");
     EXPECT_TRUE(result.errors.empty());
     EXPECT_NO_THROW(require_measures(result, {"t50"}, "rc"));
+    ASSERT_EQ(result.points.size(), 2u);
+    EXPECT_TRUE(result.points[0].operating_point_fallback);
+    EXPECT_FALSE(result.points[1].operating_point_fallback);
+    EXPECT_EQ(result.operating_point_fallbacks(), 1);
+    EXPECT_EQ(parse_measures(good_log).operating_point_fallbacks(), 0);
 }
 
 TEST(SpiceMeasure, FailedOperatingPointFailsItsOwnPoint) {
@@ -525,13 +533,14 @@ TEST_F(SpiceTest, CacheDiscardsEntryOfWrongShape) {
     std::string key = cache.key(rc("10f"), "ngspice-45");
     fs::path entry = folder / "cache" / (key + ".json");
     const char* const entries[] = {
-        R"({"format": 2, "complete": true, "errors": [], "points": []})",
+        R"({"format": 1, "complete": true, "errors": [], "points": []})",
         R"({"complete": true, "errors": [], "points": []})",
-        R"({"format": 1, "complete": false, "errors": [], "points": []})",
-        R"({"format": 1, "complete": true, "errors": [], "points": [{"label": "p0", "values": {"t50": "x"}, "failed": []}]})",
-        R"({"format": 1, "complete": true, "errors": [], "points": [{"label": "p0", "values": {}}]})",
-        R"({"format": 1, "complete": true, "errors": [], "points": [{"label": "p0", "values": {}, "failed": ["t50"]}]})",
-        R"({"format": 1, "complete": true, "errors": ["aborted"], "points": []})",
+        R"({"format": 2, "complete": false, "errors": [], "points": []})",
+        R"({"format": 2, "complete": true, "errors": [], "points": [{"label": "p0", "values": {"t50": "x"}, "failed": [], "operating_point_fallback": false}]})",
+        R"({"format": 2, "complete": true, "errors": [], "points": [{"label": "p0", "values": {}, "operating_point_fallback": false}]})",
+        R"({"format": 2, "complete": true, "errors": [], "points": [{"label": "p0", "values": {}, "failed": []}]})",
+        R"({"format": 2, "complete": true, "errors": [], "points": [{"label": "p0", "values": {}, "failed": ["t50"], "operating_point_fallback": false}]})",
+        R"({"format": 2, "complete": true, "errors": ["aborted"], "points": []})",
     };
     fs::create_directories(folder / "cache");
     for (const char* text : entries) {
@@ -539,7 +548,7 @@ TEST_F(SpiceTest, CacheDiscardsEntryOfWrongShape) {
         EXPECT_FALSE(cache.load(key).has_value()) << text;
         EXPECT_FALSE(fs::exists(entry)) << text;
     }
-    write_text(entry, R"({"format": 1, "complete": true, "errors": [], "points": []})");
+    write_text(entry, R"({"format": 2, "complete": true, "errors": [], "points": []})");
     EXPECT_TRUE(cache.load(key).has_value());
 }
 

@@ -24,6 +24,8 @@ models = "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
 # kit Liberty group of each cell
 [cell.INVx1]
 group = "INVBUF"
+solver = "klu"
+nodeset = false
 
 [cell.BUFx4f]
 group = "INVBUF"

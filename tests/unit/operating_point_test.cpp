@@ -1,0 +1,91 @@
+#include <fstream>
+#include <sstream>
+
+#include <unistd.h>
+
+#include <gtest/gtest.h>
+
+#include "char/config.hpp"
+#include "error.hpp"
+
+namespace fs = std::filesystem;
+using namespace workingload;
+using namespace workingload::characterise;
+
+namespace {
+
+std::string read_text(const fs::path& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    auto at = text.find(from);
+    if (at == std::string::npos)
+        throw Error("no " + from + " in the text");
+    return text.replace(at, from.size(), to);
+}
+
+// a copy of cells.toml with one change, in a file named after the test and the process
+fs::path config_with(const std::string& from, const std::string& to)
+{
+    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+    fs::path path = fs::temp_directory_path()
+                    / ("workingload_config_" + std::string(info->name()) + "_" + std::to_string(::getpid()) + ".toml");
+    std::ofstream(path) << replaced(read_text("cells.toml"), from, to);
+    return path;
+}
+
+std::string error_of(const fs::path& config, const std::string& cell)
+{
+    try {
+        resolve_cell(config, cell, "tt");
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return {};
+}
+
+const std::string bufx4f_choice = "[cell.BUFx4f]\ngroup = \"INVBUF\"\nsolver = \"klu\"\nnodeset = true\n";
+
+}
+
+TEST(OperatingPoint, ReadsTheCellsChoice)
+{
+    auto buffer = resolve_cell("cells.toml", "BUFx4f_ASAP7_75t_R", "tt");
+    EXPECT_EQ(buffer.operating_point.solver, "klu");
+    EXPECT_TRUE(buffer.operating_point.nodeset);
+
+    auto config = config_with(bufx4f_choice, "[cell.BUFx4f]\ngroup = \"INVBUF\"\nsolver = \"sparse\"\nnodeset = false\n");
+    auto sparse = resolve_cell(config, "BUFx4f_ASAP7_75t_SL", "tt");
+    fs::remove(config);
+    EXPECT_EQ(sparse.operating_point.solver, "sparse");
+    EXPECT_FALSE(sparse.operating_point.nodeset);
+}
+
+TEST(OperatingPoint, MissingOrGarbledChoiceFails)
+{
+    const std::pair<std::string, std::string> cases[] = {
+        {"[cell.BUFx4f]\ngroup = \"INVBUF\"\nnodeset = true\n", "solver"},
+        {"[cell.BUFx4f]\ngroup = \"INVBUF\"\nsolver = \"klu\"\n", "nodeset"},
+        {"[cell.BUFx4f]\ngroup = \"INVBUF\"\nsolver = \"KLU2\"\nnodeset = true\n", "KLU2"},
+        {"[cell.BUFx4f]\ngroup = \"INVBUF\"\nsolver = \"klu\"\nnodeset = \"yes\"\n", "nodeset"},
+    };
+    for (const auto& [entry, named] : cases) {
+        auto config = config_with(bufx4f_choice, entry);
+        std::string message = error_of(config, "BUFx4f_ASAP7_75t_R");
+        fs::remove(config);
+        EXPECT_NE(message.find("[cell.BUFx4f]"), std::string::npos) << entry << message;
+        EXPECT_NE(message.find(named), std::string::npos) << entry << message;
+    }
+}
+
+TEST(OperatingPoint, CellWithoutMeasuredChoiceFails)
+{
+    std::string message = error_of("cells.toml", "MAJx2_ASAP7_75t_R");
+    EXPECT_NE(message.find("[cell.MAJx2] has no string solver"), std::string::npos) << message;
+}
