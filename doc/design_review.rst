@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers each finding of the plan's design review and each case of the second review of the plan. A row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row says so and the part stands in ``signoff/pending``.
+This table answers each finding of the plan's design review, each case of the second review of the plan, each finding of the first review of the built project and each case of the review of the plan changes after the first landing. A row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -79,7 +79,7 @@ Findings of the design review
      - The shielding trend tested by input slew differs by 0.006 %, below the iteration's tolerance.
      - minor
      - The trend is tested over the driver's output edge.
-     - Not built yet (``plan:ceff:iteration``).
+     - Not built yet (``plan:ceff:shielding_trend``).
 
 Cases of the second review
 --------------------------
@@ -94,10 +94,10 @@ Cases of the second review
      - Fix
      - Covered by
    * - SR1
-     - FAx1 SN tables hold for equal loads. With 2.88 fF on SN and 11.52 fF on CON, OpenSTA reads about 77 ps where the cell takes about 153 ps, and no check sees it.
+     - FAx1 SN tables hold for equal loads. With 2.88 fF on SN and 11.52 fF on CON, OpenSTA reads about 77 ps where the cell takes about 153 ps, and no check sees it, because signoff loads both outputs equally.
      - serious
-     - FAx1 stays out of every written library until its SN model accounts for the CON load, and the held-out check gets unequal CON and SN loads.
-     - An ngspice run of FAx1_ASAP7_75t_R at TT with A rising in 20 ps, B high, CI low and 2.88 fF on SN gave an SN delay of 76.8 ps with 2.88 fF on CON and 152.7 ps with 11.52 fF. FAx1 is not built yet (``plan:cell:FAx1``, ``plan:validate:fax1_unequal``).
+     - FAx1 stays out of every written library and stands in ``signoff/pending`` under ``plan:cell:FAx1`` with its measured error. OpenSTA 3.1.0 carries neither Liberty form of the CON dependence. CON to SN arcs draw Warning 1212, and a third axis ``related_out_total_output_net_capacitance`` is looked up at 0 fF for delay and at an unset value for slew. The held-out check gets unequal CON and SN loads.
+     - An ngspice run of FAx1_ASAP7_75t_R at TT with A rising in 20 ps, B high, CI low and 2.88 fF on SN gave an SN delay of 76.8 ps with 2.88 fF on CON and 152.7 ps with 11.52 fF. The pending row ``plan:cell:FAx1`` carries these figures. FAx1 is not built yet (``plan:cell:FAx1``, ``plan:validate:fax1_unequal``, ``plan:validate:fax1_figure``).
    * - SR2
      - A driver rule of "the ``*CONN`` pin with direction ``O``" finds no driver on a net from an input port and two on a net to an output port.
      - serious
@@ -111,5 +111,56 @@ Cases of the second review
    * - SR4
      - The plan allowed a class of arcs a bound of up to twice the limit, so an arc 9 % off could pass a 5 % gate.
      - serious
-     - The project applies no wider bound. A cell or arc that misses the stated limit is left out of the library and listed with its error.
-     - Test ``no_wider_bound``, which fails when the signoff configuration sets ``wider``.
+     - The project applies no wider bound. The locked ``spec/accuracy.toml`` no longer holds a ``[wider]`` table, and its copy here follows the lock. A cell or arc that misses the stated limit is left out of the library and listed with its error.
+     - Test ``no_wider_bound``, which fails when the signoff configuration sets ``wider``, and signoff's lock check.
+
+Findings of the first review of the built project
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The direct operating point of BUFx4f_ASAP7_75t_R fails under KLU at every grid point, and the bounded transient fallback takes most of the run while six of eight cores sit idle.
+     - performance
+     - Each cell names its solver and nodeset in ``cells.toml``, chosen by measured CPU time with ``tools/operating-point-study``. A nodeset starts each output at the level that the truth table gives for the deck's first input state. One ``workingload char`` process takes several cells and runs all their decks on one pool. The summary line and JSON of each cell count the transients that fell back.
+     - Unit tests ``ArcDeck.NodesetSitsAtTheFirstLevelOfEachOutput`` and ``ArcDeck.SolverFollowsTheCell``. The operating-point study report and the characterisation report on the first cells, which give BUFx4f's CPU time and fallbacks.
+   * - RV2
+     - In a fresh clone, ``make check`` before ``make`` stopped in CMake because toml++ was not installed yet.
+     - minor
+     - Every make target that builds the tool installs the packages first, and apt installs them without recommended packages.
+     - ``make check`` as the first command in a fresh clone on a machine without the packages, and ``.ci/run`` on a clean clone.
+
+Cases of the review of the plan changes after the first landing
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - Leaving FAx1 out gave no way back, since the row can never close while OpenSTA 3.1.0 is the only reader, and the plan still said that every library holds eight cells.
+     - serious
+     - The row uses the project's own key ``plan:cell:FAx1`` with its measured error and holds every release. The whole cell stays out, because a written FAx1 without SN arcs would leave SN paths untimed in OpenSTA with no message.
+     - ``tools/check-pending``, which prints the row on every run of ``make check``, and its test ``check_pending``. FAx1 is not in ``Makefile``'s cell lists or in the ``[library]`` cells of ``signoff/workingload.toml``.
+   * - RC2
+     - If one run both measures an arc and drops it from the SDF, a broken driver model empties the written set and the held-out gate passes.
+     - serious
+     - Left-out arcs are read from committed pending rows. ``validate`` fails on a miss of an unlisted arc and on a listed arc that passes.
+     - Not built yet (``plan:validate:stage_delay``).
+   * - RC3
+     - The arcs that the small design writes had no held-out point, because the held-out drivers were BUFx4f and INVx1 only.
+     - serious
+     - Every default arc that can reach an SDF, in every flavour, gets held-out results on a moderately and a strongly shielded net.
+     - Not built yet (``plan:validate:stage_delay``).
