@@ -166,7 +166,7 @@ spice::PoolOptions pool_options(const CellSetup& setup, const Options& options)
 {
     spice::PoolOptions pool;
     pool.workers = std::max(1, options.workers);
-    pool.run_root = options.build_root / "run" / setup.corner.name / setup.cell;
+    pool.run_roots = {options.build_root / "run" / setup.corner.name / setup.cell};
     pool.osdi = setup.osdi;
     if (options.use_cache)
         pool.cache.emplace(options.build_root / "cache");

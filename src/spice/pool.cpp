@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <atomic>
 #include <cerrno>
+#include <chrono>
 #include <cstdio>
 #include <cstring>
 #include <exception>
@@ -80,12 +81,21 @@ std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions&
     if (options.workers < 1)
         throw Error("the pool needs at least one worker");
 
-    // worker folders, all locked before any deck runs
-    std::vector<std::filesystem::path> folders;
+    if (options.run_roots.empty())
+        throw Error("the pool needs at least one run root");
+    for (const Deck& deck : decks)
+        if (deck.run_root >= options.run_roots.size())
+            throw Error("deck " + deck.name + " names run root " + std::to_string(deck.run_root) + " of "
+                        + std::to_string(options.run_roots.size()));
+
+    // worker folders of every run root, all locked before any deck runs
+    std::vector<std::vector<std::filesystem::path>> folders(options.run_roots.size());
     std::vector<std::unique_ptr<FolderLock>> locks;
-    for (int worker = 0; worker < options.workers; ++worker) {
-        folders.push_back(options.run_root / ("w" + std::to_string(worker)));
-        locks.push_back(std::make_unique<FolderLock>(folders.back()));
+    for (std::size_t root = 0; root < options.run_roots.size(); ++root) {
+        for (int worker = 0; worker < options.workers; ++worker) {
+            folders[root].push_back(options.run_roots[root] / ("w" + std::to_string(worker)));
+            locks.push_back(std::make_unique<FolderLock>(folders[root].back()));
+        }
     }
 
     std::string version = options.cache ? ngspice_version() : std::string();
@@ -100,13 +110,14 @@ std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions&
     std::mutex failure_mutex;
     std::exception_ptr failure;
 
-    auto work = [&](const std::filesystem::path& folder) {
+    auto work = [&](std::size_t worker) {
         while (!stop) {
             std::size_t index = next++;
             if (index >= decks.size())
                 return;
             try {
                 const Deck& deck = decks[index];
+                const auto started = std::chrono::steady_clock::now();
                 Outcome outcome;
                 std::string key;
                 if (options.cache) {
@@ -117,10 +128,12 @@ std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions&
                     }
                 }
                 if (!outcome.cached) {
-                    outcome = run_ngspice(deck, folder, options.osdi);
+                    outcome = run_ngspice(deck, folders[deck.run_root][worker], options.osdi);
                     if (options.cache)
                         options.cache->store(key, outcome.result);
                 }
+                outcome.started = started;
+                outcome.finished = std::chrono::steady_clock::now();
                 outcomes[index] = std::move(outcome);
                 progress.add(deck.transients);
             } catch (...) {
@@ -133,11 +146,11 @@ std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions&
     };
 
     // run
-    std::size_t thread_count = std::min(folders.size(), decks.size());
+    std::size_t thread_count = std::min(static_cast<std::size_t>(options.workers), decks.size());
     std::vector<std::thread> threads;
     try {
         for (std::size_t worker = 0; worker < thread_count; ++worker)
-            threads.emplace_back(work, folders[worker]);
+            threads.emplace_back(work, worker);
     } catch (...) {
         stop = true;
         for (std::thread& thread : threads)

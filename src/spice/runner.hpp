@@ -1,5 +1,7 @@
 #pragma once
 
+#include <chrono>
+#include <cstddef>
 #include <filesystem>
 #include <functional>
 #include <optional>
@@ -15,6 +17,7 @@ struct Deck {
     std::string text;                              // the rendered deck
     std::vector<std::filesystem::path> includes;   // files the deck includes, hashed into the cache key
     int transients = 0;                            // for the progress line
+    std::size_t run_root = 0;                      // index into PoolOptions::run_roots
 };
 
 struct Outcome {
@@ -22,6 +25,8 @@ struct Outcome {
     bool cached = false;
     double cpu_seconds = 0;   // user plus system time of the ngspice process, 0 when cached
     std::string log_path;
+    std::chrono::steady_clock::time_point started;    // set by run_pool, cached decks included
+    std::chrono::steady_clock::time_point finished;
 };
 
 // Runs `ngspice -b` on one deck in the given folder, with a .spiceinit that loads the
@@ -48,15 +53,17 @@ private:
 
 struct PoolOptions {
     int workers = 1;
-    std::filesystem::path run_root;   // worker N runs in run_root/w<N>
+    std::vector<std::filesystem::path> run_roots;   // worker N runs a deck of root r in run_roots[r]/w<N>
     std::filesystem::path osdi;
     std::optional<Cache> cache;
     std::string progress_label;       // printed before "done of total transients", empty for none
 };
 
-// Runs the decks on a pool of workers, one ngspice process a worker. Each worker folder
-// is locked (flock on its .lock file) for the pool's lifetime; a folder that another
-// process holds is an error before any deck runs. Results come back in deck order.
+// Runs the decks on a pool of workers, one ngspice process a worker. Every worker folder
+// of every run root is locked (flock on its .lock file) for the pool's lifetime; a folder
+// that another process holds is an error before any deck runs. A deck whose result holds
+// ngspice errors comes back like any other, and only a thrown exception stops the pool.
+// Results come back in deck order.
 std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions& options);
 
 }

@@ -587,7 +587,7 @@ TEST_F(SpiceTest, PoolRunsThenHitsCache) {
     std::vector<Deck> decks = {rc("10f"), rc("20f"), rc("5f")};
     PoolOptions options;
     options.workers = 2;
-    options.run_root = folder / "run";
+    options.run_roots = {folder / "run"};
     options.cache = Cache(folder / "cache");
     options.progress_label = "rc";
 
@@ -623,7 +623,7 @@ TEST_F(SpiceTest, PoolRunsAgainOverGarbledCacheEntry) {
     std::vector<Deck> decks = {rc("10f")};
     PoolOptions options;
     options.workers = 1;
-    options.run_root = folder / "run";
+    options.run_roots = {folder / "run"};
     options.cache = Cache(folder / "cache");
     std::vector<Outcome> first = run_pool(decks, options);
     ASSERT_FALSE(first[0].cached);
@@ -650,7 +650,7 @@ TEST_F(SpiceTest, PoolRefusesLockedFolder) {
 
     PoolOptions options;
     options.workers = 2;
-    options.run_root = folder / "run";
+    options.run_roots = {folder / "run"};
     std::string message = error_of([&] { run_pool({rc("10f"), rc("20f"), rc("5f")}, options); });
     ::close(descriptor);
     EXPECT_NE(message.find((folder / "run" / "w1").string()), std::string::npos) << message;
@@ -661,12 +661,89 @@ TEST_F(SpiceTest, PoolRefusesLockedFolder) {
     EXPECT_EQ(run_pool({rc("10f")}, options).size(), 1u);
 }
 
+TEST_F(SpiceTest, PoolRunsEachDeckInItsOwnRoot) {
+    std::vector<Deck> decks = {rc("10f"), rc("20f"), rc("5f")};
+    decks[1].run_root = 1;
+    decks[2].run_root = 1;
+    PoolOptions options;
+    options.workers = 4;
+    options.run_roots = {folder / "a", folder / "b"};
+
+    std::vector<Outcome> outcomes = run_pool(decks, options);
+    ASSERT_EQ(outcomes.size(), 3u);
+    for (std::size_t index = 0; index < decks.size(); ++index) {
+        EXPECT_NO_THROW(require_measures(outcomes[index].result, {"t50"}, "rc"));
+        fs::path root = fs::absolute(options.run_roots[decks[index].run_root]);
+        EXPECT_EQ(fs::path(outcomes[index].log_path).parent_path().parent_path(), root) << outcomes[index].log_path;
+        EXPECT_LE(outcomes[index].started, outcomes[index].finished);
+    }
+
+    // three decks keep w3 idle, and it is locked all the same
+    for (const char* root : {"a", "b"})
+        for (const char* worker : {"w0", "w1", "w2", "w3"})
+            EXPECT_TRUE(fs::exists(folder / root / worker / ".lock")) << root << "/" << worker;
+    EXPECT_FALSE(fs::exists(folder / "a" / "w3" / "deck.sp"));
+    EXPECT_FALSE(fs::exists(folder / "b" / "w3" / "deck.sp"));
+
+    decks[2].run_root = 2;
+    std::string message = error_of([&] { run_pool(decks, options); });
+    EXPECT_NE(message.find(decks[2].name), std::string::npos) << message;
+}
+
+TEST_F(SpiceTest, PoolRefusesLockedFolderOfSecondRoot) {
+    fs::create_directories(folder / "b" / "w1");
+    int descriptor = ::open((folder / "b" / "w1" / ".lock").c_str(), O_RDWR | O_CREAT, 0644);
+    ASSERT_GE(descriptor, 0);
+    ASSERT_EQ(::flock(descriptor, LOCK_EX | LOCK_NB), 0);
+
+    std::vector<Deck> decks = {rc("10f"), rc("20f")};
+    decks[1].run_root = 1;
+    PoolOptions options;
+    options.workers = 2;
+    options.run_roots = {folder / "a", folder / "b"};
+    std::string message = error_of([&] { run_pool(decks, options); });
+    ::close(descriptor);
+    EXPECT_NE(message.find((folder / "b" / "w1").string()), std::string::npos) << message;
+    for (const char* root : {"a", "b"})
+        for (const char* worker : {"w0", "w1"})
+            EXPECT_FALSE(fs::exists(folder / root / worker / "deck.sp")) << root << "/" << worker;
+}
+
+// an ngspice error is the deck's result, not the pool's failure
+TEST_F(SpiceTest, PoolReturnsFailedDeckAndCachesOnlyTheGoodOne) {
+    Deck broken = rc("20f");
+    broken.name = "broken";
+    broken.text = "rc broken\n.include " + (folder / "missing.inc").string() + "\n" +
+                  broken.text.substr(broken.text.find('\n') + 1);
+    Deck good = rc("10f");
+    PoolOptions options;
+    options.workers = 2;
+    options.run_roots = {folder / "run"};
+    options.cache = Cache(folder / "cache");
+
+    std::vector<Outcome> outcomes = run_pool({broken, good}, options);
+    ASSERT_EQ(outcomes.size(), 2u);
+    EXPECT_FALSE(outcomes[0].result.errors.empty());
+    EXPECT_THROW(require_measures(outcomes[0].result, {"t50"}, "broken"), Error);
+    EXPECT_NO_THROW(require_measures(outcomes[1].result, {"t50"}, "rc"));
+
+    std::vector<fs::path> entries;
+    for (const auto& entry : fs::directory_iterator(folder / "cache"))
+        entries.push_back(entry.path().filename());
+    std::string good_key = options.cache->key(good, ngspice_version());
+    EXPECT_EQ(entries, std::vector<fs::path>{good_key + ".json"});
+
+    std::vector<Outcome> again = run_pool({broken, good}, options);
+    EXPECT_FALSE(again[0].cached);
+    EXPECT_TRUE(again[1].cached);
+}
+
 TEST_F(SpiceTest, PoolCarriesWorkerError) {
     Deck broken = rc("20f");
     broken.includes = {folder / "missing.inc"};
     PoolOptions options;
     options.workers = 2;
-    options.run_root = folder / "run";
+    options.run_roots = {folder / "run"};
     options.cache = Cache(folder / "cache");
     std::string message = error_of([&] { run_pool({rc("10f"), broken, rc("5f")}, options); });
     EXPECT_NE(message.find("missing.inc"), std::string::npos) << message;
