@@ -4,16 +4,19 @@
 #include <chrono>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
 #include <unistd.h>
 
 #include <fmt/format.h>
+#include <nlohmann/json.hpp>
 
 #include "char/lef.hpp"
 #include "char/netlist.hpp"
 #include "error.hpp"
+#include "liberty/writer.hpp"
 #include "spice/render.hpp"
 #include "spice/runner.hpp"
 
@@ -160,33 +163,6 @@ std::string job_name(const CellSetup& setup, const ArcJob& job)
     if (!job.state.inputs.empty())
         name += "." + job.state.label();
     return name;
-}
-
-spice::PoolOptions pool_options(const CellSetup& setup, const Options& options)
-{
-    spice::PoolOptions pool;
-    pool.workers = std::max(1, options.workers);
-    pool.run_roots = {options.build_root / "run" / setup.corner.name / setup.cell};
-    pool.osdi = setup.osdi;
-    if (options.use_cache)
-        pool.cache.emplace(options.build_root / "cache");
-    pool.progress_label = setup.cell;
-    return pool;
-}
-
-void tally(const std::vector<spice::Deck>& decks, const std::vector<spice::Outcome>& outcomes,
-           Statistics& statistics)
-{
-    for (std::size_t k = 0; k < decks.size(); ++k) {
-        ++statistics.decks;
-        if (outcomes[k].cached) {
-            ++statistics.cached_decks;
-            statistics.cached_transients += decks[k].transients;
-        } else {
-            statistics.transients += decks[k].transients;
-            statistics.cpu_seconds += outcomes[k].cpu_seconds;
-        }
-    }
 }
 
 void require_clean_run(const spice::Outcome& outcome, const std::string& deck_name)
@@ -346,217 +322,314 @@ std::string timing_sense(const std::vector<SideState>& states)
     return any_positive ? "positive_unate" : "negative_unate";
 }
 
-void check_truth_table(const CellSetup& setup, const liberty::KitCell& kit_cell, const fs::path& netlist,
-                       const std::vector<std::string>& ports, const Options& options, Statistics& statistics)
-{
-    const auto inputs = pins_of(kit_cell, "input");
-    const auto outputs = pins_of(kit_cell, "output");
-    if (inputs.empty() || outputs.empty())
-        throw Error(setup.cell + " has no inputs or no outputs in the kit Liberty");
+namespace {
 
+using Clock = std::chrono::steady_clock;
+
+// one cell on its way through the phases of a run
+struct CellWork {
+    std::string name;
+    CellSetup setup;
+    liberty::Header header;
+    liberty::KitCell kit_cell;
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    fs::path netlist;
+    std::map<std::string, std::string> common;
+
+    spice::Deck truth_deck;
+    std::vector<std::map<std::string, bool>> assignments;
     std::vector<Function> functions;
-    for (const auto& output : outputs) {
-        const auto& pin = kit_pin(kit_cell, output);
+
+    std::vector<ArcJob> jobs;
+    std::vector<std::vector<PointPlan>> pending;
+    std::vector<std::map<std::string, spice::PointResult>> results;
+    liberty::CellModel model;
+
+    std::string failure;
+    Statistics statistics;
+    std::optional<Clock::time_point> first_start;
+    std::optional<Clock::time_point> last_end;
+};
+
+double seconds(Clock::duration span)
+{
+    return std::chrono::duration<double>(span).count();
+}
+
+void fail(CellWork& cell, const std::string& message)
+{
+    cell.failure = message.find(cell.name) == std::string::npos ? cell.name + ": " + message : message;
+}
+
+// runs one step for a cell still in the run; an error takes the cell out
+template <typename Step>
+void attempt(CellWork& cell, Step step)
+{
+    if (!cell.failure.empty())
+        return;
+    try {
+        step();
+    } catch (const std::exception& error) {
+        fail(cell, error.what());
+    }
+}
+
+template <typename Step>
+void for_each_cell(std::vector<CellWork>& cells, Step step)
+{
+    for (auto& cell : cells)
+        attempt(cell, [&] { step(cell); });
+}
+
+void tally(const spice::Deck& deck, const spice::Outcome& outcome, CellWork& cell)
+{
+    auto& statistics = cell.statistics;
+    ++statistics.decks;
+    if (outcome.cached) {
+        ++statistics.cached_decks;
+        statistics.cached_transients += deck.transients;
+    } else {
+        statistics.transients += deck.transients;
+        statistics.cpu_seconds += outcome.cpu_seconds;
+    }
+    if (!cell.first_start || outcome.started < *cell.first_start)
+        cell.first_start = outcome.started;
+    if (!cell.last_end || outcome.finished > *cell.last_end)
+        cell.last_end = outcome.finished;
+}
+
+// One pool run for the decks of several cells, each cell in its own run root. A failed
+// deck comes back as its outcome, and only the pool's own errors, such as a locked run
+// folder, are thrown.
+std::vector<spice::Outcome> run_decks(std::vector<spice::Deck>& decks, const std::vector<CellWork*>& owners,
+                                      const std::string& corner, const Options& options)
+{
+    if (decks.empty())
+        return {};
+
+    spice::PoolOptions pool;
+    pool.workers = std::max(1, options.workers);
+    pool.osdi = owners.front()->setup.osdi;
+    if (options.use_cache)
+        pool.cache.emplace(options.build_root / "cache");
+    pool.progress_label = "char " + corner;
+
+    std::map<const CellWork*, std::size_t> roots;
+    for (std::size_t d = 0; d < decks.size(); ++d) {
+        const CellWork& cell = *owners[d];
+        if (cell.setup.osdi != pool.osdi)
+            throw Error(cell.name + " loads " + cell.setup.osdi.string() + ", and the other cells of the run load "
+                        + pool.osdi.string());
+        auto [root, added] = roots.emplace(&cell, pool.run_roots.size());
+        if (added)
+            pool.run_roots.push_back(options.build_root / "run" / corner / cell.name);
+        decks[d].run_root = root->second;
+    }
+
+    auto outcomes = spice::run_pool(decks, pool);
+    for (std::size_t d = 0; d < decks.size(); ++d)
+        tally(decks[d], outcomes[d], *owners[d]);
+    return outcomes;
+}
+
+std::vector<PointPlan> plan_points(const CellWork& cell, double stretch)
+{
+    const auto& slews = cell.kit_cell.slew_index;
+    const auto& loads = cell.kit_cell.load_index;
+    const double time_unit = cell.header.seconds_per_time_unit();
+    const double capacitance_unit = cell.header.farads_per_capacitance_unit();
+    const double largest_load = loads.back() * capacitance_unit;
+
+    std::vector<PointPlan> plans;
+    for (std::size_t i = 0; i < slews.size(); ++i) {
+        for (std::size_t j = 0; j < loads.size(); ++j) {
+            PointPlan plan;
+            plan.label = fmt::format("s{}l{}", i, j);
+            plan.slew_index = i;
+            plan.load_index = j;
+            plan.load = loads[j] * capacitance_unit;
+            plan.timing = point_timing(cell.header, slews[i], plan.load, largest_load, stretch);
+            plans.push_back(plan);
+        }
+    }
+    PointPlan charge;
+    charge.label = "capacitance";
+    charge.capacitance = true;
+    charge.load = loads.front() * capacitance_unit;
+    charge.timing = point_timing(cell.header, capacitance_slew_ps * picosecond / time_unit, charge.load,
+                                 largest_load, stretch);
+    plans.push_back(charge);
+    return plans;
+}
+
+void plan_truth_table(CellWork& cell)
+{
+    const auto& setup = cell.setup;
+    for (const auto& output : cell.outputs) {
+        const auto& pin = kit_pin(cell.kit_cell, output);
         if (pin.function.empty())
             throw Error(setup.cell + " output " + output + " has no function");
-        functions.emplace_back(pin.function);
+        cell.functions.emplace_back(pin.function);
     }
 
     const double vdd = setup.corner.vdd;
     std::string sources;
-    for (const auto& input : inputs)
+    for (const auto& input : cell.inputs)
         sources += "vlevel_" + input + " " + input + " 0 0\n";
 
     std::string vectors;
-    const std::size_t count = std::size_t{1} << inputs.size();
-    std::vector<std::map<std::string, bool>> assignments;
+    const std::size_t count = std::size_t{1} << cell.inputs.size();
     for (std::size_t code = 0; code < count; ++code) {
         std::map<std::string, bool> assignment;
         std::string label = "v";
-        for (std::size_t k = 0; k < inputs.size(); ++k) {
-            bool level = (code >> (inputs.size() - 1 - k)) & 1u;
-            assignment[inputs[k]] = level;
+        for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
+            bool level = (code >> (cell.inputs.size() - 1 - k)) & 1u;
+            assignment[cell.inputs[k]] = level;
             label += level ? "1" : "0";
-            vectors += "alter vlevel_" + inputs[k] + " dc=" + spice::number(level ? vdd : 0.0) + "\n";
+            vectors += "alter vlevel_" + cell.inputs[k] + " dc=" + spice::number(level ? vdd : 0.0) + "\n";
         }
-        assignments.push_back(assignment);
+        cell.assignments.push_back(assignment);
         vectors += "echo \"@point " + label + "\"\n";
         vectors += "op\n";
-        for (std::size_t k = 0; k < outputs.size(); ++k) {
-            vectors += "let level" + std::to_string(k) + " = v(" + outputs[k] + ")\n";
+        for (std::size_t k = 0; k < cell.outputs.size(); ++k) {
+            vectors += "let level" + std::to_string(k) + " = v(" + cell.outputs[k] + ")\n";
             vectors += "print level" + std::to_string(k) + "\n";
         }
     }
 
-    auto values = common_values(setup, netlist, ports, kit_cell);
+    auto values = cell.common;
     values["title"] = setup.cell + " truth table at " + setup.corner.name;
     values["input_sources"] = sources;
-    values["loads"] = output_loads(outputs, "1f");
+    values["loads"] = output_loads(cell.outputs, "1f");
     values["vectors"] = vectors;
 
-    spice::Deck deck;
-    deck.name = setup.cell + ".truth";
-    deck.text = spice::render(spice::read_template("truth.sp"), values);
-    deck.includes = {setup.corner.models, netlist};
-    deck.transients = 0;
+    cell.truth_deck.name = setup.cell + ".truth";
+    cell.truth_deck.text = spice::render(spice::read_template("truth.sp"), values);
+    cell.truth_deck.includes = {setup.corner.models, cell.netlist};
+    cell.truth_deck.transients = 0;
+}
 
-    auto pool = pool_options(setup, options);
-    pool.workers = 1;
-    auto outcomes = spice::run_pool({deck}, pool);
-    tally({deck}, outcomes, statistics);
-    const auto& outcome = outcomes.front();
+void prepare(CellWork& cell, const Options& options)
+{
+    const auto& setup = cell.setup;
+    auto kit = liberty::read_kit(setup.liberty, {setup.cell});
+    cell.header = kit.header;
+    cell.kit_cell = kit.cells.at(setup.cell);
+    if (cell.kit_cell.slew_index.empty() || cell.kit_cell.load_index.empty())
+        throw Error(setup.cell + " has no index grid in the kit Liberty");
+    cell.inputs = pins_of(cell.kit_cell, "input");
+    cell.outputs = pins_of(cell.kit_cell, "output");
+    if (cell.inputs.empty() || cell.outputs.empty())
+        throw Error(setup.cell + " has no inputs or no outputs in the kit Liberty");
+
+    // prepared netlist
+    auto extract = extract_netlist(setup.netlist, setup.cell);
+    cell.netlist = fs::absolute(options.build_root / "netlists" / setup.corner.name / (setup.cell + ".sp"));
+    write_atomically(cell.netlist, "* " + setup.cell + " from " + setup.netlist.string()
+                                       + ", M devices renamed to N and W dropped for the OSDI model\n"
+                                       + extract.text);
+    cell.common = common_values(setup, cell.netlist, extract.ports, cell.kit_cell);
+
+    plan_truth_table(cell);
+
+    // arcs and side states
+    for (const auto& output : cell.outputs) {
+        Function function(kit_pin(cell.kit_cell, output).function);
+        for (const auto& pin : cell.inputs)
+            for (const auto& state : side_states(function, cell.inputs, pin))
+                cell.jobs.push_back({pin, output, state});
+    }
+    if (cell.jobs.empty())
+        throw Error(setup.cell + " has no arc");
+    cell.pending.assign(cell.jobs.size(), plan_points(cell, 1.0));
+    cell.results.assign(cell.jobs.size(), {});
+}
+
+// Compares the truth table from ngspice with each output's function. A mismatch or an
+// output that settles at neither rail fails the cell.
+void check_truth_table(const CellWork& cell, const spice::Outcome& outcome)
+{
+    const auto& deck = cell.truth_deck;
     require_clean_run(outcome, deck.name);
-    if (outcome.result.points.size() != assignments.size())
+    if (outcome.result.points.size() != cell.assignments.size())
         throw Error(deck.name + ": " + std::to_string(outcome.result.points.size()) + " vectors printed, "
-                    + std::to_string(assignments.size()) + " expected");
+                    + std::to_string(cell.assignments.size()) + " expected");
 
-    for (std::size_t v = 0; v < assignments.size(); ++v) {
+    const double vdd = cell.setup.corner.vdd;
+    for (std::size_t v = 0; v < cell.assignments.size(); ++v) {
         const auto& point = outcome.result.points[v];
-        for (std::size_t k = 0; k < outputs.size(); ++k) {
+        for (std::size_t k = 0; k < cell.outputs.size(); ++k) {
             double level = value_of(point, "level" + std::to_string(k), deck.name);
-            bool expected = functions[k].evaluate(assignments[v]);
+            bool expected = cell.functions[k].evaluate(cell.assignments[v]);
             bool high = level > 0.9 * vdd;
             bool low = level < 0.1 * vdd;
             if (!high && !low)
-                throw Error(fmt::format("{}: at {} output {} settles at {:.3f} V, at neither rail", setup.cell,
-                                        point.label, outputs[k], level));
+                throw Error(fmt::format("{}: at {} output {} settles at {:.3f} V, at neither rail", cell.name,
+                                        point.label, cell.outputs[k], level));
             if (high != expected)
-                throw Error(fmt::format("{}: at {} output {} is {} in ngspice but \"{}\" gives {}", setup.cell,
-                                        point.label, outputs[k], high ? 1 : 0, functions[k].text(),
+                throw Error(fmt::format("{}: at {} output {} is {} in ngspice but \"{}\" gives {}", cell.name,
+                                        point.label, cell.outputs[k], high ? 1 : 0, cell.functions[k].text(),
                                         expected ? 1 : 0));
         }
     }
 }
 
-liberty::CellModel characterise(const CellSetup& setup, const Options& options, Statistics& statistics,
-                                liberty::Header& header)
+// Keeps the good points of one arc deck and plans the failed ones again with a doubled
+// half period, until the last round, where a failed point fails the cell.
+void take_arc_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, const spice::Outcome& outcome,
+                      int round)
 {
-    auto started = std::chrono::steady_clock::now();
+    require_clean_run(outcome, deck.name);
+    std::map<std::string, const spice::PointResult*> by_label;
+    for (const auto& point : outcome.result.points)
+        by_label[point.label] = &point;
 
-    auto kit = liberty::read_kit(setup.liberty, {setup.cell});
-    header = kit.header;
-    const auto& kit_cell = kit.cells.at(setup.cell);
-    const auto& slews = kit_cell.slew_index;
-    const auto& loads = kit_cell.load_index;
-    if (slews.empty() || loads.empty())
-        throw Error(setup.cell + " has no index grid in the kit Liberty");
+    std::map<std::string, PointPlan> stretched;
+    if (round < stretch_retries)
+        for (const auto& plan : plan_points(cell, static_cast<double>(1 << (round + 1))))
+            stretched[plan.label] = plan;
 
-    // prepared netlist
-    auto extract = extract_netlist(setup.netlist, setup.cell);
-    const fs::path netlist = fs::absolute(options.build_root / "netlists" / setup.corner.name / (setup.cell + ".sp"));
-    write_atomically(netlist, "* " + setup.cell + " from " + setup.netlist.string()
-                                  + ", M devices renamed to N and W dropped for the OSDI model\n" + extract.text);
-
-    check_truth_table(setup, kit_cell, netlist, extract.ports, options, statistics);
-
-    // arcs and side states
-    const auto inputs = pins_of(kit_cell, "input");
-    const auto outputs = pins_of(kit_cell, "output");
-    std::vector<ArcJob> jobs;
-    for (const auto& output : outputs) {
-        Function function(kit_pin(kit_cell, output).function);
-        for (const auto& pin : inputs)
-            for (const auto& state : side_states(function, inputs, pin))
-                jobs.push_back({pin, output, state});
+    std::vector<PointPlan> retry;
+    for (const auto& plan : cell.pending[job]) {
+        auto found = by_label.find(plan.label);
+        if (found == by_label.end())
+            throw Error(deck.name + ": point " + plan.label + " printed nothing");
+        if (point_failed(*found->second, plan.capacitance)) {
+            if (round == stretch_retries) {
+                std::string failed;
+                for (const auto& name : found->second->failed)
+                    failed += " " + name;
+                throw Error(fmt::format("{}: point {} failed{} after the half period was doubled {} times "
+                                        "(log: {})",
+                                        deck.name, plan.label, failed, stretch_retries, outcome.log_path));
+            }
+            retry.push_back(stretched.at(plan.label));
+            continue;
+        }
+        cell.results[job][plan.label] = *found->second;
     }
-    if (jobs.empty())
-        throw Error(setup.cell + " has no arc");
+    cell.pending[job] = retry;
+}
 
+void build_model(CellWork& cell)
+{
+    const auto& setup = cell.setup;
+    const auto& header = cell.header;
+    const auto& slews = cell.kit_cell.slew_index;
+    const auto& loads = cell.kit_cell.load_index;
     const double time_unit = header.seconds_per_time_unit();
     const double capacitance_unit = header.farads_per_capacitance_unit();
-    const double largest_load = loads.back() * capacitance_unit;
-    auto common = common_values(setup, netlist, extract.ports, kit_cell);
-
-    auto plan_points = [&](double stretch) {
-        std::vector<PointPlan> plans;
-        for (std::size_t i = 0; i < slews.size(); ++i) {
-            for (std::size_t j = 0; j < loads.size(); ++j) {
-                PointPlan plan;
-                plan.label = fmt::format("s{}l{}", i, j);
-                plan.slew_index = i;
-                plan.load_index = j;
-                plan.load = loads[j] * capacitance_unit;
-                plan.timing = point_timing(header, slews[i], plan.load, largest_load, stretch);
-                plans.push_back(plan);
-            }
-        }
-        PointPlan charge;
-        charge.label = "capacitance";
-        charge.capacitance = true;
-        charge.load = loads.front() * capacitance_unit;
-        charge.timing = point_timing(header, capacitance_slew_ps * picosecond / time_unit, charge.load, largest_load,
-                                     stretch);
-        plans.push_back(charge);
-        return plans;
-    };
-
-    const auto all_points = plan_points(1.0);
-    std::vector<std::vector<PointPlan>> pending(jobs.size(), all_points);
-    std::vector<std::map<std::string, spice::PointResult>> results(jobs.size());
-    auto pool = pool_options(setup, options);
-
-    for (int attempt = 0; attempt <= stretch_retries; ++attempt) {
-        std::vector<spice::Deck> decks;
-        std::vector<std::size_t> owners;
-        for (std::size_t k = 0; k < jobs.size(); ++k) {
-            if (pending[k].empty())
-                continue;
-            decks.push_back(arc_deck(setup, jobs[k], pending[k], common, outputs, header, netlist));
-            if (attempt > 0)
-                decks.back().name += fmt::format(".stretch{}", 1 << attempt);
-            owners.push_back(k);
-        }
-        if (decks.empty())
-            break;
-
-        auto outcomes = spice::run_pool(decks, pool);
-        tally(decks, outcomes, statistics);
-
-        const double next_stretch = static_cast<double>(1 << (attempt + 1));
-        const auto stretched = plan_points(next_stretch);
-        std::map<std::string, PointPlan> stretched_by_label;
-        for (const auto& plan : stretched)
-            stretched_by_label[plan.label] = plan;
-
-        for (std::size_t d = 0; d < decks.size(); ++d) {
-            const std::size_t k = owners[d];
-            require_clean_run(outcomes[d], decks[d].name);
-            std::map<std::string, const spice::PointResult*> by_label;
-            for (const auto& point : outcomes[d].result.points)
-                by_label[point.label] = &point;
-
-            std::vector<PointPlan> retry;
-            for (const auto& plan : pending[k]) {
-                auto found = by_label.find(plan.label);
-                if (found == by_label.end())
-                    throw Error(decks[d].name + ": point " + plan.label + " printed nothing");
-                if (point_failed(*found->second, plan.capacitance)) {
-                    if (attempt == stretch_retries) {
-                        std::string failed;
-                        for (const auto& name : found->second->failed)
-                            failed += " " + name;
-                        throw Error(fmt::format("{}: point {} failed{} after the half period was doubled {} times "
-                                                "(log: {})",
-                                                decks[d].name, plan.label, failed, stretch_retries,
-                                                outcomes[d].log_path));
-                    }
-                    retry.push_back(stretched_by_label.at(plan.label));
-                    continue;
-                }
-                results[k][plan.label] = *found->second;
-            }
-            pending[k] = retry;
-        }
-    }
 
     // tables
     std::vector<ArcResult> arcs;
-    for (std::size_t k = 0; k < jobs.size(); ++k) {
+    for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
+        const auto& job = cell.jobs[k];
         ArcResult arc;
-        arc.output = jobs[k].output;
-        arc.state = jobs[k].state;
+        arc.output = job.output;
+        arc.state = job.state;
         auto& timing = arc.timing;
-        timing.related_pin = jobs[k].pin;
+        timing.related_pin = job.pin;
         timing.when = arc.state.when();
         timing.sdf_cond = arc.state.sdf_cond();
         timing.timing_sense = arc.state.positive ? "positive_unate" : "negative_unate";
@@ -564,10 +637,10 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
         timing.rise_transition = timing.cell_rise;
         timing.cell_fall = timing.cell_rise;
         timing.fall_transition = timing.cell_rise;
-        const std::string name = job_name(setup, jobs[k]);
+        const std::string name = job_name(setup, job);
         for (std::size_t i = 0; i < slews.size(); ++i) {
             for (std::size_t j = 0; j < loads.size(); ++j) {
-                const auto& point = results[k].at(fmt::format("s{}l{}", i, j));
+                const auto& point = cell.results[k].at(fmt::format("s{}l{}", i, j));
                 const double cell_rise = value_of(point, "cell_rise", name) / time_unit;
                 const double rise_transition = value_of(point, "rise_transition", name) / time_unit;
                 const double cell_fall = value_of(point, "cell_fall", name) / time_unit;
@@ -580,7 +653,7 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
                 timing.fall_transition.at(i, j) = fall_transition / header.slew_derate_from_library;
             }
         }
-        const auto& charge = results[k].at("capacitance");
+        const auto& charge = cell.results[k].at("capacitance");
         arc.rise_capacitance = -value_of(charge, "charge_rise", name) / setup.corner.vdd / capacitance_unit;
         arc.fall_capacitance = value_of(charge, "charge_fall", name) / setup.corner.vdd / capacitance_unit;
         if (arc.rise_capacitance <= 0 || arc.fall_capacitance <= 0)
@@ -590,10 +663,10 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
     }
 
     // cell model
-    liberty::CellModel model;
+    auto& model = cell.model;
     model.name = setup.cell;
     model.area = lef_area(setup.lef, setup.cell);
-    for (const auto& pin : inputs) {
+    for (const auto& pin : cell.inputs) {
         liberty::PinModel input;
         input.name = pin;
         input.direction = "input";
@@ -606,14 +679,14 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
         }
         model.pins.push_back(input);
     }
-    for (const auto& output : outputs) {
+    for (const auto& output : cell.outputs) {
         liberty::PinModel pin_model;
         pin_model.name = output;
         pin_model.direction = "output";
-        pin_model.function = kit_pin(kit_cell, output).function;
+        pin_model.function = kit_pin(cell.kit_cell, output).function;
         pin_model.max_capacitance = loads.back();
         pin_model.max_transition = slews.back();
-        for (const auto& pin : inputs) {
+        for (const auto& pin : cell.inputs) {
             std::vector<TimingModel> conditioned;
             std::vector<SideState> states;
             for (const auto& arc : arcs) {
@@ -633,9 +706,156 @@ liberty::CellModel characterise(const CellSetup& setup, const Options& options, 
         }
         model.pins.push_back(pin_model);
     }
+}
 
-    statistics.wall_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    return model;
+void write_outputs(const CellWork& cell, const fs::path& liberty_path, const Run& run,
+                   const std::vector<std::string>& names, const std::string& corner, const Options& options)
+{
+    write_atomically(liberty_path,
+                     liberty::write_library(cell.name, cell.header, {cell.model}, "Generated by " + options.command));
+
+    const auto& statistics = cell.statistics;
+    nlohmann::json summary = {
+        {"cell", cell.name},
+        {"corner", corner},
+        {"command", options.command},
+        {"decks", statistics.decks},
+        {"cached_decks", statistics.cached_decks},
+        {"transients", statistics.transients},
+        {"cached_transients", statistics.cached_transients},
+        {"cpu_seconds", statistics.cpu_seconds},
+        {"wall_seconds", statistics.wall_seconds},
+        {"run_wall_seconds", run.statistics.wall_seconds},
+        {"cells_in_run", names},
+        {"workers", options.workers},
+    };
+    fs::path summary_path = liberty_path;
+    summary_path.replace_extension(".json");
+    write_atomically(summary_path, summary.dump(2) + "\n");
+}
+
+
+// from the kit to the cell models, for the cells whose setup is resolved
+void run_phases(std::vector<CellWork>& cells, const std::string& corner, const Options& options)
+{
+    // kit and netlist
+    for_each_cell(cells, [&](CellWork& cell) { prepare(cell, options); });
+
+    // truth tables
+    {
+        std::vector<spice::Deck> decks;
+        std::vector<CellWork*> owners;
+        for (auto& cell : cells) {
+            if (!cell.failure.empty())
+                continue;
+            decks.push_back(cell.truth_deck);
+            owners.push_back(&cell);
+        }
+        auto outcomes = run_decks(decks, owners, corner, options);
+        for (std::size_t d = 0; d < decks.size(); ++d)
+            attempt(*owners[d], [&] { check_truth_table(*owners[d], outcomes[d]); });
+    }
+
+    // arcs, with each retry round in one pool run
+    for (int round = 0; round <= stretch_retries; ++round) {
+        std::vector<spice::Deck> decks;
+        std::vector<CellWork*> owners;
+        std::vector<std::size_t> jobs;
+        for_each_cell(cells, [&](CellWork& cell) {
+            std::vector<spice::Deck> own;
+            std::vector<std::size_t> own_jobs;
+            for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
+                if (cell.pending[k].empty())
+                    continue;
+                own.push_back(arc_deck(cell.setup, cell.jobs[k], cell.pending[k], cell.common, cell.outputs,
+                                       cell.header, cell.netlist));
+                if (round > 0)
+                    own.back().name += fmt::format(".stretch{}", 1 << round);
+                own_jobs.push_back(k);
+            }
+            decks.insert(decks.end(), own.begin(), own.end());
+            owners.insert(owners.end(), own.size(), &cell);
+            jobs.insert(jobs.end(), own_jobs.begin(), own_jobs.end());
+        });
+        if (decks.empty())
+            break;
+
+        auto outcomes = run_decks(decks, owners, corner, options);
+        for (std::size_t d = 0; d < decks.size(); ++d)
+            attempt(*owners[d], [&] { take_arc_outcome(*owners[d], jobs[d], decks[d], outcomes[d], round); });
+    }
+
+    // tables and cell models
+    for_each_cell(cells, [&](CellWork& cell) { build_model(cell); });
+
+    for (auto& cell : cells)
+        if (cell.first_start)
+            cell.statistics.wall_seconds = seconds(*cell.last_end - *cell.first_start);
+}
+
+}
+
+Run characterise(const fs::path& config, const std::vector<std::string>& names, const std::string& corner,
+                 const Options& options)
+{
+    const auto started = Clock::now();
+    if (names.empty())
+        throw Error("no cell to characterise");
+    std::set<std::string> seen;
+    for (const auto& name : names)
+        if (!seen.insert(name).second)
+            throw Error("cell " + name + " is named twice");
+    if (!options.out.empty() && names.size() != 1)
+        throw Error(fmt::format("one Liberty file is named for {} cells", names.size()));
+
+    std::vector<CellWork> cells(names.size());
+    for (std::size_t k = 0; k < names.size(); ++k)
+        cells[k].name = names[k];
+    for_each_cell(cells, [&](CellWork& cell) { cell.setup = resolve_cell(config, cell.name, corner); });
+    run_phases(cells, corner, options);
+
+    Run run;
+    for (const auto& cell : cells) {
+        const auto& statistics = cell.statistics;
+        run.statistics.decks += statistics.decks;
+        run.statistics.cached_decks += statistics.cached_decks;
+        run.statistics.transients += statistics.transients;
+        run.statistics.cached_transients += statistics.cached_transients;
+        run.statistics.cpu_seconds += statistics.cpu_seconds;
+    }
+    run.statistics.wall_seconds = seconds(Clock::now() - started);
+
+    // files
+    const fs::path out_dir = options.out_dir.empty() ? options.build_root / "lib" / corner : options.out_dir;
+    for (auto& cell : cells) {
+        CellResult result;
+        result.cell = cell.name;
+        attempt(cell, [&] {
+            const fs::path path = options.out.empty() ? out_dir / (cell.name + ".lib") : options.out;
+            write_outputs(cell, path, run, names, corner, options);
+            result.liberty_path = path;
+        });
+        result.failure = cell.failure;
+        result.statistics = cell.statistics;
+        run.cells.push_back(result);
+    }
+    return run;
+}
+
+liberty::CellModel characterise(const CellSetup& setup, const Options& options, Statistics& statistics,
+                                liberty::Header& header)
+{
+    std::vector<CellWork> cells(1);
+    cells.front().name = setup.cell;
+    cells.front().setup = setup;
+    run_phases(cells, setup.corner.name, options);
+
+    const auto& cell = cells.front();
+    if (!cell.failure.empty())
+        throw Error(cell.failure);
+    statistics = cell.statistics;
+    header = cell.header;
+    return cell.model;
 }
 
 }

@@ -17,6 +17,9 @@ struct Options {
     int workers = 1;
     std::filesystem::path build_root = "build";
     bool use_cache = true;
+    std::filesystem::path out_dir;   // <cell>.lib and <cell>.json of each cell, default <build_root>/lib/<corner>
+    std::filesystem::path out;       // the Liberty file of a run of one cell, in place of out_dir
+    std::string command;             // named on the first comment line of each Liberty file
 };
 
 struct Statistics {
@@ -25,7 +28,19 @@ struct Statistics {
     int transients = 0;        // transients simulated, cached ones excluded
     int cached_transients = 0;
     double cpu_seconds = 0;
-    double wall_seconds = 0;
+    double wall_seconds = 0;   // a cell's first deck start to its last deck end, or the whole run
+};
+
+struct CellResult {
+    std::string cell;
+    std::string failure;                  // names the cell, empty when the cell was characterised
+    Statistics statistics;
+    std::filesystem::path liberty_path;   // empty for a failed cell
+};
+
+struct Run {
+    std::vector<CellResult> cells;   // in the order named
+    Statistics statistics;           // the sum over the cells, with the wall time of the whole run
 };
 
 // one input pin, output and side state, both edges, in library units
@@ -84,12 +99,16 @@ liberty::TimingModel slowest_state(const std::vector<liberty::TimingModel>& stat
 
 std::string timing_sense(const std::vector<SideState>& states);
 
-// Runs the truth table of the netlist in ngspice and compares it with each output's
-// function. Throws on a mismatch or an output that settles at neither rail.
-void check_truth_table(const CellSetup& setup, const liberty::KitCell& kit_cell,
-                       const std::filesystem::path& netlist, const std::vector<std::string>& ports,
-                       const Options& options, Statistics& statistics);
+// Characterises the named cells at one corner. Each phase runs the decks of all cells
+// still in the run on one worker pool: the truth tables, then the arcs once per retry
+// round. A cell that fails is taken out of later phases with its message, and the others
+// go on to their Liberty and JSON files. A cell named twice or a run folder that another
+// process holds is an error before any deck runs.
+Run characterise(const std::filesystem::path& config, const std::vector<std::string>& cells,
+                 const std::string& corner, const Options& options);
 
+// One resolved cell through the same phases, with no files written. Throws the cell's
+// failure.
 liberty::CellModel characterise(const CellSetup& setup, const Options& options, Statistics& statistics,
                                 liberty::Header& header);
 
