@@ -29,15 +29,21 @@ tool:
 
 $(TOOL): tool
 
-# per-cell Liberty; make runs one cell at a time and each cell uses every core
+# one char process fills one worker pool with the decks of all the cells it is given
+CHAR = $(LAUNCH) $(TOOL) char $(foreach cell,$(1),--cell $(cell)) --corner $(CORNER) -j $(JOBS) --out-dir $(LIBDIR)
+
+# per-cell Liberty of a single cell
 $(LIBDIR)/%.lib: FORCE | tool
 	$(LAUNCH) $(TOOL) char --cell $* --corner $(CORNER) -j $(JOBS) --out $@
 
 $(LIBDIR)/workingload_%_$(CORNER).lib: FORCE | tool
 	$(TOOL) merge --name workingload_$*_$(CORNER) --out $@ $(foreach cell,$(CELLS_$*),$(LIBDIR)/$(cell).lib)
 
+# The char lines stay apart from the $(MAKE) line, because make runs a line that holds
+# $(MAKE) even under -n.
 lib: tool
-	$(foreach flavour,$(FLAVOURS),$(foreach cell,$(CELLS_$(flavour)),$(MAKE) --no-print-directory $(LIBDIR)/$(cell).lib &&) $(MAKE) --no-print-directory $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib &&) true
+	$(foreach flavour,$(FLAVOURS),$(call CHAR,$(CELLS_$(flavour))) &&) true
+	$(foreach flavour,$(FLAVOURS),$(MAKE) --no-print-directory $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib &&) true
 
 release-lib:
 	mkdir -p $(RELEASE)
@@ -47,7 +53,7 @@ unit: tool
 	$(STAGE) unit -- ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)
 
 sample: tool
-	$(STAGE) sample -- $(MAKE) --no-print-directory $(foreach cell,$(SAMPLE),$(LIBDIR)/$(cell).lib)
+	$(STAGE) sample -- $(call CHAR,$(SAMPLE))
 
 signoff:
 	$(STAGE) signoff -- signoff run signoff/workingload.toml
