@@ -66,8 +66,8 @@ int run_characterise(const std::vector<std::string>& cells, const std::string& c
             ++failed;
         }
     }
-    std::cout << fmt::format("run of {} cells at {} on {} workers: {}\n", run.cells.size(), corner, workers,
-                             line(run.statistics));
+    std::cout << fmt::format("run of {} {} at {} on {} workers: {}\n", run.cells.size(),
+                             run.cells.size() == 1 ? "cell" : "cells", corner, workers, line(run.statistics));
 
     for (const auto& cell : run.cells)
         if (!cell.failure.empty())
