@@ -2,7 +2,7 @@
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
-.option method=gear reltol=1e-3 trtol=0.15 klu noinit
+.option method=gear reltol=1e-3 trtol=0.15 {{solver}} noinit
 .option itl1=100 itl2=50 itl4=20
 .param ramp_rise=10p ramp_fall=10p cload=1f t1=20p t2=200p
 
@@ -12,6 +12,7 @@ vvss vss 0 0
 vin {{pin}} 0 pwl(0 0 't1' 0 't1+ramp_rise' {{vdd}} 't2' {{vdd}} 't2+ramp_fall' 0)
 xcell {{ports}} {{cell}}
 {{loads}}
+{{nodeset}}
 
 * optran sets noopiter, gminsteps and srcsteps to one dynamic step each and bounds the
 * transient fallback for the operating point to 2 ns of simulated time

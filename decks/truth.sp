@@ -2,7 +2,7 @@
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
-.option klu noinit
+.option {{solver}} noinit
 .option itl1=100 itl2=50 itl4=20
 
 vvdd vdd 0 {{vdd}}

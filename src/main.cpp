@@ -1,5 +1,6 @@
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <thread>
 
 #include <CLI/CLI.hpp>
@@ -32,7 +33,7 @@ void write_file(const fs::path& path, const std::string& text)
 
 int run_characterise(const std::vector<std::string>& cells, const std::string& corner, const fs::path& config,
                      int workers, const fs::path& out, const fs::path& out_dir, const fs::path& build_root,
-                     bool use_cache)
+                     bool use_cache, const std::optional<std::string>& solver, const std::optional<bool>& nodeset)
 {
     if (!out.empty() && cells.size() != 1)
         throw Error(fmt::format("--out names the Liberty file of one cell, and {} cells are named; use --out-dir",
@@ -48,13 +49,20 @@ int run_characterise(const std::vector<std::string>& cells, const std::string& c
     for (const auto& cell : cells)
         options.command += " --cell " + cell;
     options.command += " --corner " + corner;
+    options.solver = solver;
+    options.nodeset = nodeset;
+    if (solver)
+        options.command += " --solver " + *solver;
+    if (nodeset)
+        options.command += std::string(" --nodeset ") + (*nodeset ? "true" : "false");
 
     auto run = characterise::characterise(config, cells, corner, options);
 
     auto line = [](const characterise::Statistics& statistics) {
-        return fmt::format("{} transients run and {} from the cache in {} decks, {:.1f} CPU s, {:.1f} s wall",
+        return fmt::format("{} transients run and {} from the cache in {} decks, {:.1f} CPU s, {:.1f} s wall, "
+                           "{} operating points by the transient fallback",
                            statistics.transients, statistics.cached_transients, statistics.decks,
-                           statistics.cpu_seconds, statistics.wall_seconds);
+                           statistics.cpu_seconds, statistics.wall_seconds, statistics.operating_point_fallbacks);
     };
     int failed = 0;
     for (const auto& cell : run.cells) {
@@ -90,6 +98,8 @@ int main(int argc, char** argv)
     fs::path out_dir;
     fs::path build_root = "build";
     bool no_cache = false;
+    std::optional<std::string> solver;
+    std::optional<bool> nodeset;
     auto* characterise_command =
         app.add_subcommand("char", "characterise cells at one corner, each into its own Liberty file");
     characterise_command->add_option("--cell", cells, "cell name, e.g. AOI22xp5_ASAP7_75t_R, once for each cell")
@@ -104,6 +114,10 @@ int main(int argc, char** argv)
                                      "(default <build>/lib/<corner>)")->excludes(out_option);
     characterise_command->add_option("--build", build_root, "build folder")->capture_default_str();
     characterise_command->add_flag("--no-cache", no_cache, "run every deck even where a cached result exists");
+    characterise_command->add_option("--solver", solver, "klu or sparse, in place of each cell's choice in the "
+                                     "config")->check(CLI::IsMember({"klu", "sparse"}));
+    characterise_command->add_option("--nodeset", nodeset, "true or false, in place of each cell's choice in the "
+                                     "config");
 
     std::string library_name;
     fs::path merged;
@@ -117,7 +131,8 @@ int main(int argc, char** argv)
 
     try {
         if (*characterise_command)
-            return run_characterise(cells, corner, config, workers, out, out_dir, build_root, !no_cache);
+            return run_characterise(cells, corner, config, workers, out, out_dir, build_root, !no_cache, solver,
+                                    nodeset);
         if (*merge_command) {
             std::string command = "workingload merge --name " + library_name + " --out " + merged.string();
             for (const auto& input : inputs)

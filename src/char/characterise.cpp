@@ -222,7 +222,22 @@ std::map<std::string, std::string> common_values(const CellSetup& setup, const f
         {"vdd", spice::number(setup.corner.vdd)},
         {"ports", port_nodes(ports, cell)},
         {"cell", setup.cell},
+        {"solver", setup.operating_point.solver},
     };
+}
+
+std::map<std::string, bool> initial_outputs(const std::vector<std::string>& outputs,
+                                            const std::vector<Function>& functions, const std::string& pin,
+                                            const SideState& state)
+{
+    if (outputs.size() != functions.size())
+        throw Error(fmt::format("{} outputs and {} functions", outputs.size(), functions.size()));
+    auto inputs = state.inputs;
+    inputs[pin] = false;
+    std::map<std::string, bool> levels;
+    for (std::size_t k = 0; k < outputs.size(); ++k)
+        levels[outputs[k]] = functions[k].evaluate(inputs);
+    return levels;
 }
 
 spice::Deck arc_deck(const CellSetup& setup, const ArcJob& job, const std::vector<PointPlan>& plans,
@@ -241,6 +256,16 @@ spice::Deck arc_deck(const CellSetup& setup, const ArcJob& job, const std::vecto
     values["side_sources"] = side_sources(job.state, setup.corner.vdd);
     values["loads"] = output_loads(outputs, "'cload'");
     values["points"] = points;
+    values["nodeset"] = "";
+    if (setup.operating_point.nodeset) {
+        for (const auto& output : outputs) {
+            auto level = job.initial_outputs.find(output);
+            if (level == job.initial_outputs.end())
+                throw Error(job_name(setup, job) + ": no initial level of output " + output + " for its nodeset");
+            values["nodeset"] += ".nodeset v(" + output + ")=" + spice::number(level->second ? setup.corner.vdd : 0.0)
+                                 + "\n";
+        }
+    }
 
     spice::Deck deck;
     deck.name = job_name(setup, job);
@@ -393,6 +418,7 @@ void tally(const spice::Deck& deck, const spice::Outcome& outcome, CellWork& cel
         statistics.transients += deck.transients;
         statistics.cpu_seconds += outcome.cpu_seconds;
     }
+    statistics.operating_point_fallbacks += outcome.result.operating_point_fallbacks();
     if (!cell.first_start || outcome.started < *cell.first_start)
         cell.first_start = outcome.started;
     if (!cell.last_end || outcome.finished > *cell.last_end)
@@ -538,7 +564,7 @@ void prepare(CellWork& cell, const Options& options)
         Function function(kit_pin(cell.kit_cell, output).function);
         for (const auto& pin : cell.inputs)
             for (const auto& state : side_states(function, cell.inputs, pin))
-                cell.jobs.push_back({pin, output, state});
+                cell.jobs.push_back({pin, output, state, initial_outputs(cell.outputs, cell.functions, pin, state)});
     }
     if (cell.jobs.empty())
         throw Error(setup.cell + " has no arc");
@@ -728,6 +754,9 @@ void write_outputs(const CellWork& cell, const fs::path& liberty_path, const Run
         {"run_wall_seconds", run.statistics.wall_seconds},
         {"cells_in_run", names},
         {"workers", options.workers},
+        {"operating_point_fallbacks", statistics.operating_point_fallbacks},
+        {"solver", cell.setup.operating_point.solver},
+        {"nodeset", cell.setup.operating_point.nodeset},
     };
     fs::path summary_path = liberty_path;
     summary_path.replace_extension(".json");
@@ -805,13 +834,21 @@ Run characterise(const fs::path& config, const std::vector<std::string>& names, 
     for (const auto& name : names)
         if (!seen.insert(name).second)
             throw Error("cell " + name + " is named twice");
+    if (options.solver && *options.solver != "klu" && *options.solver != "sparse")
+        throw Error("solver " + *options.solver + " is neither klu nor sparse");
     if (!options.out.empty() && names.size() != 1)
         throw Error(fmt::format("one Liberty file is named for {} cells", names.size()));
 
     std::vector<CellWork> cells(names.size());
     for (std::size_t k = 0; k < names.size(); ++k)
         cells[k].name = names[k];
-    for_each_cell(cells, [&](CellWork& cell) { cell.setup = resolve_cell(config, cell.name, corner); });
+    for_each_cell(cells, [&](CellWork& cell) {
+        cell.setup = resolve_cell(config, cell.name, corner);
+        if (options.solver)
+            cell.setup.operating_point.solver = *options.solver;
+        if (options.nodeset)
+            cell.setup.operating_point.nodeset = *options.nodeset;
+    });
     run_phases(cells, corner, options);
 
     Run run;
@@ -822,6 +859,7 @@ Run characterise(const fs::path& config, const std::vector<std::string>& names, 
         run.statistics.transients += statistics.transients;
         run.statistics.cached_transients += statistics.cached_transients;
         run.statistics.cpu_seconds += statistics.cpu_seconds;
+        run.statistics.operating_point_fallbacks += statistics.operating_point_fallbacks;
     }
     run.statistics.wall_seconds = seconds(Clock::now() - started);
 

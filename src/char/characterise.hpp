@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,8 @@ struct Options {
     std::filesystem::path out_dir;   // <cell>.lib and <cell>.json of each cell, default <build_root>/lib/<corner>
     std::filesystem::path out;       // the Liberty file of a run of one cell, in place of out_dir
     std::string command;             // named on the first comment line of each Liberty file
+    std::optional<std::string> solver;   // in place of each cell's own choice, for the study
+    std::optional<bool> nodeset;
 };
 
 struct Statistics {
@@ -29,6 +32,7 @@ struct Statistics {
     int cached_transients = 0;
     double cpu_seconds = 0;
     double wall_seconds = 0;   // a cell's first deck start to its last deck end, or the whole run
+    int operating_point_fallbacks = 0;   // points whose operating point came from the transient fallback
 };
 
 struct CellResult {
@@ -75,15 +79,23 @@ struct ArcJob {
     std::string pin;
     std::string output;
     SideState state;
+    std::map<std::string, bool> initial_outputs;   // each output's level before the first input edge
 };
 
+// Each output's level with the switching pin low and the side inputs of the state, which
+// is where every arc deck starts. A nodeset takes these levels.
+std::map<std::string, bool> initial_outputs(const std::vector<std::string>& outputs,
+                                            const std::vector<Function>& functions, const std::string& pin,
+                                            const SideState& state);
+
 // One deck for one arc and side state that runs the planned points in one ngspice
-// process, so that the models load once. Every output carries the same load.
+// process, so that the models load once. Every output carries the same load. The cell's
+// solver is set, and with its nodeset each output starts at its initial level.
 spice::Deck arc_deck(const CellSetup& setup, const ArcJob& job, const std::vector<PointPlan>& plans,
                      const std::map<std::string, std::string>& common, const std::vector<std::string>& outputs,
                      const liberty::Header& header, const std::filesystem::path& netlist);
 
-// values that every deck of the cell shares: models, netlist, temperature, supply, ports
+// values that every deck of the cell shares: models, netlist, temperature, supply, ports, solver
 std::map<std::string, std::string> common_values(const CellSetup& setup, const std::filesystem::path& netlist,
                                                  const std::vector<std::string>& ports,
                                                  const liberty::KitCell& cell);

@@ -227,7 +227,8 @@ TEST(ArcDeck, SetsTemperatureLimitsAndOneModelInclude)
         plan.timing = point_timing(header(), 10.0 * (k + 1), 1e-15, 4e-15, 1.0);
         plans.push_back(plan);
     }
-    ArcJob job{"A", "Y", side_states(Function("!A"), {"A"}, "A").front()};
+    auto state = side_states(Function("!A"), {"A"}, "A").front();
+    ArcJob job{"A", "Y", state, initial_outputs({"Y"}, {Function("!A")}, "A", state)};
     auto deck = arc_deck(setup, job, plans, common, {"Y"}, header(), "tests/cases/netlist/two_cells.sp");
     const std::string& text = deck.text;
 
@@ -254,6 +255,102 @@ TEST(ArcDeck, SetsTemperatureLimitsAndOneModelInclude)
     EXPECT_NE(text.find("cload_Y Y 0 'cload'"), std::string::npos);
     EXPECT_NE(text.find("echo \"@end\""), std::string::npos);
     EXPECT_EQ(text.find("{{"), std::string::npos);
+}
+
+namespace {
+
+// the deck of the first side state of pin A to the first output, with one point
+std::string one_point_deck(const std::vector<std::string>& outputs, const std::vector<std::string>& functions,
+                           const std::vector<std::string>& inputs, const OperatingPoint& operating_point)
+{
+    CellSetup setup;
+    setup.cell = "TESTCELL";
+    setup.corner.name = "tt";
+    setup.corner.temperature = 25;
+    setup.corner.vdd = 0.7;
+    setup.corner.models = "tests/cases/netlist/models.pm";
+    setup.operating_point = operating_point;
+    liberty::KitCell cell;
+    cell.name = "TESTCELL";
+    std::vector<std::string> ports = {"VSS", "VDD"};
+    std::vector<Function> parsed;
+    for (const auto& input : inputs) {
+        cell.pins.push_back({input, "input", ""});
+        ports.push_back(input);
+    }
+    for (std::size_t k = 0; k < outputs.size(); ++k) {
+        cell.pins.push_back({outputs[k], "output", functions[k]});
+        ports.push_back(outputs[k]);
+        parsed.emplace_back(functions[k]);
+    }
+    auto common = common_values(setup, "tests/cases/netlist/two_cells.sp", ports, cell);
+
+    PointPlan plan;
+    plan.label = "s0l0";
+    plan.load = 1e-15;
+    plan.timing = point_timing(header(), 10.0, 1e-15, 4e-15, 1.0);
+    auto state = side_states(parsed.front(), inputs, "A").front();
+    ArcJob job{"A", outputs.front(), state, initial_outputs(outputs, parsed, "A", state)};
+    return arc_deck(setup, job, {plan}, common, outputs, header(), "tests/cases/netlist/two_cells.sp").text;
+}
+
+}
+
+// The deck's input starts low, so an inverter's output starts at the supply and a
+// buffer's at ground.
+TEST(ArcDeck, NodesetSitsAtTheFirstLevelOfEachOutput)
+{
+    const OperatingPoint nodeset{"klu", true};
+    auto inverter = one_point_deck({"Y"}, {"!A"}, {"A"}, nodeset);
+    EXPECT_NE(inverter.find("\n.nodeset v(Y)=0.7\n"), std::string::npos) << inverter;
+    EXPECT_EQ(inverter.find("v(Y)=0\n"), std::string::npos) << inverter;
+
+    auto buffer = one_point_deck({"Y"}, {"A"}, {"A"}, nodeset);
+    EXPECT_NE(buffer.find("\n.nodeset v(Y)=0\n"), std::string::npos) << buffer;
+    EXPECT_EQ(buffer.find("v(Y)=0.7"), std::string::npos) << buffer;
+
+    // a full adder's first state of A has B low and CI high, so CON starts high and SN low
+    const std::string majority = "(A B) + (A CI) + (B CI)";
+    auto adder = one_point_deck({"CON", "SN"}, {"!(" + majority + ")", "!(A ^ B ^ CI)"}, {"A", "B", "CI"},
+                                nodeset);
+    EXPECT_NE(adder.find("vside_B B 0 0\n"), std::string::npos) << adder;
+    EXPECT_NE(adder.find("vside_CI CI 0 0.7\n"), std::string::npos) << adder;
+    EXPECT_NE(adder.find("\n.nodeset v(CON)=0.7\n"), std::string::npos) << adder;
+    EXPECT_NE(adder.find("\n.nodeset v(SN)=0\n"), std::string::npos) << adder;
+
+    auto plain = one_point_deck({"Y"}, {"!A"}, {"A"}, OperatingPoint{"klu", false});
+    EXPECT_EQ(plain.find(".nodeset"), std::string::npos) << plain;
+}
+
+TEST(ArcDeck, NodesetWithoutTheOutputsLevelFails)
+{
+    CellSetup setup;
+    setup.cell = "TESTINV";
+    setup.corner.name = "tt";
+    setup.corner.vdd = 0.7;
+    setup.operating_point.nodeset = true;
+    liberty::KitCell cell;
+    cell.name = "TESTINV";
+    cell.pins = {{"A", "input", ""}, {"Y", "output", "!A"}};
+    auto common = common_values(setup, "tests/cases/netlist/two_cells.sp", {"VSS", "VDD", "A", "Y"}, cell);
+    ArcJob job{"A", "Y", side_states(Function("!A"), {"A"}, "A").front(), {}};
+    try {
+        arc_deck(setup, job, {}, common, {"Y"}, header(), "tests/cases/netlist/two_cells.sp");
+        FAIL() << "a nodeset without a level was written";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("no initial level of output Y"), std::string::npos) << error.what();
+    }
+    EXPECT_THROW(initial_outputs({"Y", "Z"}, {Function("!A")}, "A", job.state), Error);
+}
+
+TEST(ArcDeck, SolverFollowsTheCell)
+{
+    auto klu = one_point_deck({"Y"}, {"!A"}, {"A"}, OperatingPoint{"klu", false});
+    EXPECT_NE(klu.find("\n.option method=gear reltol=1e-3 trtol=0.15 klu noinit\n"), std::string::npos) << klu;
+    auto sparse = one_point_deck({"Y"}, {"!A"}, {"A"}, OperatingPoint{"sparse", false});
+    EXPECT_NE(sparse.find("\n.option method=gear reltol=1e-3 trtol=0.15 sparse noinit\n"), std::string::npos)
+        << sparse;
+    EXPECT_EQ(sparse.find("klu"), std::string::npos) << sparse;
 }
 
 TEST(Config, UnknownCellOrKitFails)

@@ -17,6 +17,10 @@ models = "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
 
 [cell.INVx1]
 group = "INVBUF"
+solver = "klu"
+nodeset = false
 
 [cell.BUFx4f]
 group = "AO"
+solver = "klu"
+nodeset = true
