@@ -11,7 +11,7 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 | `make` | installs missing packages, builds the tool and characterises the default cells into `build/lib/tt/` |
 | `make check` | unit tests, the sample cells characterised afresh, `signoff run signoff/workingload.toml` and the pending list |
 
-`make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
+Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
 Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit) and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
@@ -21,16 +21,22 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 
 ## Characterisation
 
-`workingload char --cell AOI22xp5_ASAP7_75t_R --corner tt -j 8` characterises one cell.
+`workingload char --cell INVx1_ASAP7_75t_R --cell BUFx4f_ASAP7_75t_R --cell AOI22xp5_ASAP7_75t_R --corner tt -j 8` characterises several cells in one process, with one worker pool for the decks of all of them. `make lib` runs one such process per flavour, and `make sample` one over the sample cells.
 
 1. The kit Liberty of the cell's flavour and corner gives the header, the pins and function strings and the cell's index grids.
 2. The cell's `.subckt` and its `PM_` parasitic subcircuits are taken from the kit SPICE netlist. Devices are renamed from M to N and `W` is dropped, because the OSDI BSIM-CMG model takes `nfin` and rejects `W`.
 3. An ngspice truth table of the netlist is compared with each output's function. A mismatch, or an output at neither rail, stops the cell.
-4. For every input, output and side state, one deck from `decks/arc.sp` sweeps the whole grid in one ngspice process. Each transient carries a rising and a falling input ramp whose 10 to 90 % time is the index slew, and `.measure` gives delay and slew at the library's thresholds.
+4. For every input, output and side state, one deck from `decks/arc.sp` sweeps the whole grid in one ngspice process. Each transient carries a rising and a falling input ramp whose 10 to 90 % time is the index slew, and `.measure` gives delay and slew at the library's thresholds. The deck uses the cell's solver and nodeset (see "Operating point").
 5. Pin capacitance is the charge that the input source delivers over the swing, divided by the swing, at 20 ps and the smallest load. The larger value over the side states is written.
 6. Each side state gets a timing group with `when` and `sdf_cond`. The default group takes, entry by entry, the side state with the largest delay and writes that state's delay and slew.
 
 `make` merges the per-cell files into `workingload_R_tt.lib`. Both the per-cell files and the merged library are committed in `lib/tt/`, each with its generator command on the first comment line.
+
+### Operating point
+
+Each cell in `cells.toml` names the direct linear solver of its decks (`klu` or `sparse`) and whether a `.nodeset` starts each output at the level that its function gives for the deck's first input state. The input starts low, so a negative unate arc starts its output at the supply and a positive unate arc at ground. Neither choice changes a delay, but either can save or cost run time, and neither helps every cell. `tools/operating-point-study` characterises cells once with each of the four combinations and writes `reports/operating_point_tt.md`. A cell takes the fastest combination where it saves more than 10 % of the CPU time of KLU without a nodeset, and keeps that plain setting otherwise. The study fails when `cells.toml` holds another choice than the one measured. A cell without a measured choice cannot be characterised.
+
+When gmin and source stepping fail, ngspice finds the operating point by its transient fallback, bounded by `optran`. The summary line and JSON of each cell count the points that needed it.
 
 ### Runs
 
@@ -38,6 +44,8 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 |---|---|
 | workers | `-j`, default the number of cores, one ngspice process with one thread each |
 | run folders | `build/run/<corner>/<cell>/w<N>`, locked by each process, so that two jobs never share one |
+| output | `<cell>.lib` and `<cell>.json` in `--out-dir`, default `build/lib/<corner>`, while `--out` names the file of a single cell |
+| failed cell | the other cells are written, and the process lists each failed cell with its message and exits 1 |
 | cache | `build/cache/`, keyed by xxHash 128 of the deck, its included files and the ngspice version |
 | failed measure | the half period is doubled and the point run again, at most twice, then the cell fails |
 | failed operating point | the cell fails at once |
@@ -61,11 +69,11 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 | `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
 | `src/char/` | netlist preparation, truth table, side states, arcs, pin capacitance |
 | `decks/` | SPICE deck templates |
-| `cells.toml` | kit files, flavours, corners and the kit Liberty group of each cell |
+| `cells.toml` | kit files, flavours, corners, and the kit Liberty group, solver and nodeset of each cell |
 | `lib/tt/` | the committed per-cell and merged libraries |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `spec/` | the locked accuracy limits of the checks that signoff does not make |
 | `tests/` | unit tests, test inputs written here (`cases/`) and deliberate test bugs (`faults/`) |
 | `doc/` | the project's design review table |
-| `tools/` | package installer, the stage timer of `make check`, the pending-list and configuration checks, the report generator |
+| `tools/` | package installer, the stage timer of `make check`, the pending-list and configuration checks, the operating-point study and the report generator |
 | `reports/` | short reports, each naming the run that made it |
