@@ -60,9 +60,10 @@ int run_characterise(const std::vector<std::string>& cells, const std::string& c
 
     auto line = [](const characterise::Statistics& statistics) {
         return fmt::format("{} transients run and {} from the cache in {} decks, {:.1f} CPU s, {:.1f} s wall, "
-                           "{} operating points by the transient fallback",
+                           "{} operating {} by the transient fallback",
                            statistics.transients, statistics.cached_transients, statistics.decks,
-                           statistics.cpu_seconds, statistics.wall_seconds, statistics.operating_point_fallbacks);
+                           statistics.cpu_seconds, statistics.wall_seconds, statistics.operating_point_fallbacks,
+                           statistics.operating_point_fallbacks == 1 ? "point" : "points");
     };
     int failed = 0;
     for (const auto& cell : run.cells) {
