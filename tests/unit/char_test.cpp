@@ -86,6 +86,18 @@ liberty::Header header()
     return result;
 }
 
+CellSetup test_setup(const std::string& cell, const OperatingPoint& operating_point = {})
+{
+    CellSetup setup;
+    setup.cell = cell;
+    setup.corner.name = "tt";
+    setup.corner.temperature = 25;
+    setup.corner.vdd = 0.7;
+    setup.corner.models = "tests/cases/netlist/models.pm";
+    setup.operating_point = operating_point;
+    return setup;
+}
+
 }
 
 TEST(Function, EvaluatesLibertyOperators)
@@ -208,12 +220,7 @@ TEST(PointTiming, RampSpansTheSlewThresholds)
 
 TEST(ArcDeck, SetsTemperatureLimitsAndOneModelInclude)
 {
-    CellSetup setup;
-    setup.cell = "TESTINV";
-    setup.corner.name = "tt";
-    setup.corner.temperature = 25;
-    setup.corner.vdd = 0.7;
-    setup.corner.models = "tests/cases/netlist/models.pm";
+    auto setup = test_setup("TESTINV");
     liberty::KitCell cell;
     cell.name = "TESTINV";
     cell.pins = {{"A", "input", ""}, {"Y", "output", "!A"}};
@@ -263,13 +270,7 @@ namespace {
 std::string one_point_deck(const std::vector<std::string>& outputs, const std::vector<std::string>& functions,
                            const std::vector<std::string>& inputs, const OperatingPoint& operating_point)
 {
-    CellSetup setup;
-    setup.cell = "TESTCELL";
-    setup.corner.name = "tt";
-    setup.corner.temperature = 25;
-    setup.corner.vdd = 0.7;
-    setup.corner.models = "tests/cases/netlist/models.pm";
-    setup.operating_point = operating_point;
+    auto setup = test_setup("TESTCELL", operating_point);
     liberty::KitCell cell;
     cell.name = "TESTCELL";
     std::vector<std::string> ports = {"VSS", "VDD"};
@@ -324,11 +325,7 @@ TEST(ArcDeck, NodesetSitsAtTheFirstLevelOfEachOutput)
 
 TEST(ArcDeck, NodesetWithoutTheOutputsLevelFails)
 {
-    CellSetup setup;
-    setup.cell = "TESTINV";
-    setup.corner.name = "tt";
-    setup.corner.vdd = 0.7;
-    setup.operating_point.nodeset = true;
+    auto setup = test_setup("TESTINV", OperatingPoint{"klu", true});
     liberty::KitCell cell;
     cell.name = "TESTINV";
     cell.pins = {{"A", "input", ""}, {"Y", "output", "!A"}};
