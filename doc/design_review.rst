@@ -130,7 +130,7 @@ Findings of the first review of the built project
      - The direct operating point of BUFx4f_ASAP7_75t_R fails under KLU at every grid point, and the bounded transient fallback takes most of the run while six of eight cores sit idle.
      - performance
      - Each cell names its solver and nodeset in ``cells.toml``, chosen by measured CPU time with ``tools/operating-point-study``. A nodeset starts each output at the level that the truth table gives for the deck's first input state. One ``workingload char`` process takes several cells and runs all their decks on one pool. The summary line and JSON of each cell count the transients that fell back.
-     - Unit tests ``ArcDeck.NodesetSitsAtTheFirstLevelOfEachOutput`` and ``ArcDeck.SolverFollowsTheCell``. The operating-point study report and the characterisation report on the first cells, which give BUFx4f's CPU time and fallbacks.
+     - Unit tests ``ArcDeck.NodesetSitsAtTheFirstLevelOfEachOutput``, ``ArcDeck.SolverFollowsTheCell``, ``SpiceTest.PoolRunsEachDeckInItsOwnRoot`` and ``CharacteriseRun.FailedCellIsNamedAndTheOtherIsWritten``. The operating-point study report and the characterisation report on the first cells, which give BUFx4f's CPU time, the fallbacks and the wall time of one pool.
    * - RV2
      - In a fresh clone, ``make check`` before ``make`` stopped in CMake because toml++ was not installed yet.
      - minor
