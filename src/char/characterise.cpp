@@ -763,7 +763,6 @@ void write_outputs(const CellWork& cell, const fs::path& liberty_path, const Run
     write_atomically(summary_path, summary.dump(2) + "\n");
 }
 
-
 // from the kit to the cell models, for the cells whose setup is resolved
 void run_phases(std::vector<CellWork>& cells, const std::string& corner, const Options& options)
 {
