@@ -833,8 +833,8 @@ Run characterise(const fs::path& config, const std::vector<std::string>& names, 
     for (const auto& name : names)
         if (!seen.insert(name).second)
             throw Error("cell " + name + " is named twice");
-    if (options.solver && *options.solver != "klu" && *options.solver != "sparse")
-        throw Error("solver " + *options.solver + " is neither klu nor sparse");
+    if (options.solver)
+        check_solver(*options.solver, "the run's");
     if (!options.out.empty() && names.size() != 1)
         throw Error(fmt::format("one Liberty file is named for {} cells", names.size()));
 

@@ -94,6 +94,12 @@ std::string expand_variables(const std::string& text)
     return result;
 }
 
+void check_solver(const std::string& solver, const std::string& where)
+{
+    if (solver != "klu" && solver != "sparse")
+        throw Error(where + " solver is \"" + solver + "\", not klu or sparse");
+}
+
 CellSetup resolve_cell(const fs::path& config, const std::string& cell, const std::string& corner_name)
 {
     toml::table root;
@@ -121,8 +127,7 @@ CellSetup resolve_cell(const fs::path& config, const std::string& cell, const st
     const std::string cell_where = where + " [cell." + setup.base + "]";
     const std::string group = required_string(*cell_table, "group", cell_where);
     setup.operating_point.solver = required_string(*cell_table, "solver", cell_where);
-    if (setup.operating_point.solver != "klu" && setup.operating_point.solver != "sparse")
-        throw Error(cell_where + " solver is \"" + setup.operating_point.solver + "\", not klu or sparse");
+    check_solver(setup.operating_point.solver, cell_where);
     auto nodeset = (*cell_table)["nodeset"].value<bool>();
     if (!nodeset)
         throw Error(cell_where + " has no true or false nodeset");

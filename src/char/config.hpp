@@ -41,4 +41,7 @@ CellSetup resolve_cell(const std::filesystem::path& config, const std::string& c
 
 std::string expand_variables(const std::string& text);
 
+// throws unless the solver is klu or sparse
+void check_solver(const std::string& solver, const std::string& where);
+
 }

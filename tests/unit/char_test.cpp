@@ -416,4 +416,28 @@ TEST_F(CharacteriseRun, FailedCellIsNamedAndTheOtherIsWritten)
     EXPECT_DOUBLE_EQ(summary.at("wall_seconds").get<double>(), good.statistics.wall_seconds);
     EXPECT_DOUBLE_EQ(summary.at("run_wall_seconds").get<double>(), run.statistics.wall_seconds);
     EXPECT_EQ(summary.at("transients").get<int>(), good.statistics.transients);
+    EXPECT_EQ(summary.at("solver").get<std::string>(), "klu");
+    EXPECT_FALSE(summary.at("nodeset").get<bool>());
+    EXPECT_EQ(summary.at("operating_point_fallbacks").get<int>(), 0);
+}
+
+// the study's override takes the place of the cell's own choice
+TEST_F(CharacteriseRun, OverrideTakesThePlaceOfTheCellsChoice)
+{
+    options.solver = "sparse";
+    options.nodeset = true;
+    auto run = characterise::characterise("cells.toml", {"INVx1_ASAP7_75t_R"}, "tt", options);
+    ASSERT_EQ(run.cells.size(), 1u);
+    ASSERT_EQ(run.cells[0].failure, "");
+    auto summary = nlohmann::json::parse(read_text(root / "lib" / "INVx1_ASAP7_75t_R.json"));
+    EXPECT_EQ(summary.at("solver").get<std::string>(), "sparse");
+    EXPECT_TRUE(summary.at("nodeset").get<bool>());
+
+    options.solver = "KLU2";
+    try {
+        characterise::characterise("cells.toml", {"INVx1_ASAP7_75t_R"}, "tt", options);
+        FAIL() << "a solver of neither kind was taken";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("KLU2"), std::string::npos) << error.what();
+    }
 }
