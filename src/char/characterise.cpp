@@ -842,11 +842,7 @@ Run characterise(const fs::path& config, const std::vector<std::string>& names, 
     for (std::size_t k = 0; k < names.size(); ++k)
         cells[k].name = names[k];
     for_each_cell(cells, [&](CellWork& cell) {
-        cell.setup = resolve_cell(config, cell.name, corner);
-        if (options.solver)
-            cell.setup.operating_point.solver = *options.solver;
-        if (options.nodeset)
-            cell.setup.operating_point.nodeset = *options.nodeset;
+        cell.setup = resolve_cell(config, cell.name, corner, options.solver, options.nodeset);
     });
     run_phases(cells, corner, options);
 

@@ -100,7 +100,8 @@ void check_solver(const std::string& solver, const std::string& where)
         throw Error(where + " solver is \"" + solver + "\", not klu or sparse");
 }
 
-CellSetup resolve_cell(const fs::path& config, const std::string& cell, const std::string& corner_name)
+CellSetup resolve_cell(const fs::path& config, const std::string& cell, const std::string& corner_name,
+                       const std::optional<std::string>& solver, std::optional<bool> nodeset)
 {
     toml::table root;
     try {
@@ -126,9 +127,15 @@ CellSetup resolve_cell(const fs::path& config, const std::string& cell, const st
         throw Error(where + " has no [cell." + setup.base + "]");
     const std::string cell_where = where + " [cell." + setup.base + "]";
     const std::string group = required_string(*cell_table, "group", cell_where);
-    setup.operating_point.solver = required_string(*cell_table, "solver", cell_where);
-    check_solver(setup.operating_point.solver, cell_where);
-    auto nodeset = (*cell_table)["nodeset"].value<bool>();
+    if (solver) {
+        check_solver(*solver, "the run's");
+        setup.operating_point.solver = *solver;
+    } else {
+        setup.operating_point.solver = required_string(*cell_table, "solver", cell_where);
+        check_solver(setup.operating_point.solver, cell_where);
+    }
+    if (!nodeset)
+        nodeset = (*cell_table)["nodeset"].value<bool>();
     if (!nodeset)
         throw Error(cell_where + " has no true or false nodeset");
     setup.operating_point.nodeset = *nodeset;

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 
 namespace workingload::characterise {
@@ -36,8 +37,10 @@ struct CellSetup {
 // Reads cells.toml and resolves the kit files of a cell name such as
 // AOI22xp5_ASAP7_75t_R. $PDK_ROOT and $FLOW_HOME come from the environment. An unknown
 // cell, flavour or corner, an unset variable, a kit file that is missing or matched more
-// than once, and a cell without its solver and nodeset choice are errors.
-CellSetup resolve_cell(const std::filesystem::path& config, const std::string& cell, const std::string& corner);
+// than once, and a cell without its solver and nodeset choice are errors. A solver or
+// nodeset given here takes the place of the cell's choice, which may then be absent.
+CellSetup resolve_cell(const std::filesystem::path& config, const std::string& cell, const std::string& corner,
+                       const std::optional<std::string>& solver = {}, std::optional<bool> nodeset = {});
 
 std::string expand_variables(const std::string& text);
 

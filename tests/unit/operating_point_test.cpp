@@ -86,6 +86,21 @@ TEST(OperatingPoint, MissingOrGarbledChoiceFails)
 
 TEST(OperatingPoint, CellWithoutMeasuredChoiceFails)
 {
-    std::string message = error_of("cells.toml", "MAJx2_ASAP7_75t_R");
-    EXPECT_NE(message.find("[cell.MAJx2] has no string solver"), std::string::npos) << message;
+    auto config = config_with(bufx4f_choice, "[cell.BUFx4f]\ngroup = \"INVBUF\"\n");
+    std::string message = error_of(config, "BUFx4f_ASAP7_75t_R");
+    EXPECT_NE(message.find("[cell.BUFx4f] has no string solver"), std::string::npos) << message;
+
+    auto given = resolve_cell(config, "BUFx4f_ASAP7_75t_R", "tt", std::string("sparse"), true);
+    EXPECT_EQ(given.operating_point.solver, "sparse");
+    EXPECT_TRUE(given.operating_point.nodeset);
+
+    // a solver alone still needs the cell's nodeset
+    try {
+        resolve_cell(config, "BUFx4f_ASAP7_75t_R", "tt", std::string("klu"));
+        ADD_FAILURE() << "no nodeset was refused";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("nodeset"), std::string::npos) << error.what();
+    }
+    EXPECT_THROW(resolve_cell(config, "BUFx4f_ASAP7_75t_R", "tt", std::string("KLU2"), true), Error);
+    fs::remove(config);
 }
