@@ -1,6 +1,9 @@
 #include "char/characterise.hpp"
 
 #include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <tuple>
 #include <chrono>
 #include <fstream>
 #include <map>
@@ -33,8 +36,25 @@ constexpr double picosecond = 1e-12;
 // the slew and load at which pin capacitance is measured
 constexpr double capacitance_slew_ps = 20;
 
-// a failed measure doubles the half period at most this many times
+// a failed measure or an unsettled output doubles the half period at most this many times
 constexpr int stretch_retries = 2;
+
+// An output has settled when it lies within this share of the swing of its rail. A residue
+// of 0.5 % shifts the next edge's delay by about 0.25 % of that output's slew.
+constexpr double settle_band = 0.005;
+
+// the half period over the settle time that the probes give
+constexpr double settle_margin = 1.25;
+
+// the probes' half period over the rough estimate that the load alone gives
+constexpr double probe_stretch = 4;
+
+std::string lower(std::string text)
+{
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
 
 std::vector<std::string> pins_of(const liberty::KitCell& cell, const std::string& direction)
 {
@@ -96,8 +116,7 @@ double threshold(double percent, double vdd)
     return percent / 100.0 * vdd;
 }
 
-std::string point_block(const PointPlan& plan, const std::string& pin, const std::string& output, bool positive,
-                        const liberty::Header& header, double vdd)
+std::string transient_lines(const PointPlan& plan)
 {
     const auto& t = plan.timing;
     std::string text;
@@ -110,9 +129,23 @@ std::string point_block(const PointPlan& plan, const std::string& pin, const std
     text += "echo \"@point " + plan.label + "\"\n";
     text += "tran " + spice::number(t.maximum_step) + " " + spice::number(t.stop) + " 0 "
             + spice::number(t.maximum_step) + "\n";
+    return text;
+}
+
+std::string point_block(const PointPlan& plan, const std::string& pin, const std::string& output,
+                        const std::vector<std::string>& outputs, bool positive, const liberty::Header& header,
+                        double vdd)
+{
+    const auto& t = plan.timing;
+    std::string text = transient_lines(plan);
 
     const std::string first = spice::number(t.first_edge);
     const std::string second = spice::number(t.second_edge);
+
+    // every output must have settled before the second edge starts
+    for (const auto& each : outputs)
+        text += "meas tran level_" + lower(each) + " find v(" + each + ") at=" + second + "\n";
+
     if (plan.capacitance) {
         text += "meas tran charge_rise integ i(vin) from=" + first + " to=" + second + "\n";
         text += "meas tran charge_fall integ i(vin) from=" + second + " to=" + spice::number(t.stop) + "\n";
@@ -230,26 +263,17 @@ std::map<std::string, bool> initial_outputs(const std::vector<std::string>& outp
                                             const std::vector<Function>& functions, const std::string& pin,
                                             const SideState& state)
 {
-    if (outputs.size() != functions.size())
-        throw Error(fmt::format("{} outputs and {} functions", outputs.size(), functions.size()));
     auto inputs = state.inputs;
     inputs[pin] = false;
-    std::map<std::string, bool> levels;
-    for (std::size_t k = 0; k < outputs.size(); ++k)
-        levels[outputs[k]] = functions[k].evaluate(inputs);
-    return levels;
+    return output_levels(outputs, functions, inputs);
 }
 
-spice::Deck arc_deck(const CellSetup& setup, const ArcJob& job, const std::vector<PointPlan>& plans,
+namespace {
+
+spice::Deck job_deck(const CellSetup& setup, const ArcJob& job, const std::string& points, int transients,
                      const std::map<std::string, std::string>& common, const std::vector<std::string>& outputs,
-                     const liberty::Header& header, const fs::path& netlist)
+                     const fs::path& netlist)
 {
-    std::string points;
-    int transients = 0;
-    for (const auto& plan : plans) {
-        points += point_block(plan, job.pin, job.output, job.state.positive, header, setup.corner.vdd);
-        ++transients;
-    }
     auto values = common;
     values["title"] = job_name(setup, job) + " at " + setup.corner.name;
     values["pin"] = job.pin;
@@ -275,11 +299,63 @@ spice::Deck arc_deck(const CellSetup& setup, const ArcJob& job, const std::vecto
     return deck;
 }
 
-PointTiming point_timing(const liberty::Header& header, double slew, double load, double largest_load,
-                         double stretch)
+// Measures, for each output and each half of the transient, the last time that the
+// output enters the settle band of the level it ends at, and its level at the end.
+std::string probe_block(const PointPlan& plan, const ArcJob& job, const std::vector<std::string>& outputs,
+                        double vdd)
 {
-    if (slew <= 0 || load <= 0 || largest_load <= 0)
-        throw Error("slew and load must be positive");
+    const auto& t = plan.timing;
+    std::string text = transient_lines(plan);
+    const double band = settle_band * vdd;
+    const std::pair<const std::map<std::string, bool>*, std::pair<double, double>> halves[] = {
+        {&job.switched_outputs, {t.first_edge, t.second_edge}},
+        {&job.initial_outputs, {t.second_edge, t.stop - t.maximum_step}},
+    };
+    int half = 0;
+    for (const auto& [levels, span] : halves) {
+        ++half;
+        for (const auto& output : outputs) {
+            auto level = levels->find(output);
+            if (level == levels->end())
+                throw Error("no level of output " + output + " for the probe");
+            const double edge = level->second ? vdd - band : band;
+            const std::string name = fmt::format("{}_{}", half, lower(output));
+            text += "meas tran settle" + name + " when v(" + output + ")=" + spice::number(edge)
+                    + " cross=last from=" + spice::number(span.first) + " to=" + spice::number(span.second) + "\n";
+            text += "meas tran end" + name + " find v(" + output + ") at=" + spice::number(span.second) + "\n";
+        }
+    }
+    return text;
+}
+
+}
+
+spice::Deck arc_deck(const CellSetup& setup, const ArcJob& job, const std::vector<PointPlan>& plans,
+                     const std::map<std::string, std::string>& common, const std::vector<std::string>& outputs,
+                     const liberty::Header& header, const fs::path& netlist)
+{
+    std::string points;
+    for (const auto& plan : plans)
+        points += point_block(plan, job.pin, job.output, outputs, job.state.positive, header, setup.corner.vdd);
+    return job_deck(setup, job, points, static_cast<int>(plans.size()), common, outputs, netlist);
+}
+
+spice::Deck probe_deck(const CellSetup& setup, const ArcJob& job, const std::vector<PointPlan>& plans,
+                       const std::map<std::string, std::string>& common, const std::vector<std::string>& outputs,
+                       const fs::path& netlist)
+{
+    std::string points;
+    for (const auto& plan : plans)
+        points += probe_block(plan, job, outputs, setup.corner.vdd);
+    auto deck = job_deck(setup, job, points, static_cast<int>(plans.size()), common, outputs, netlist);
+    deck.name += ".probe";
+    return deck;
+}
+
+PointTiming point_timing(const liberty::Header& header, double slew, double half_period)
+{
+    if (slew <= 0 || half_period <= 0)
+        throw Error("slew and half period must be positive");
     const double time_unit = header.seconds_per_time_unit();
     const double rise_span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
     const double fall_span = (header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall) / 100.0;
@@ -289,17 +365,58 @@ PointTiming point_timing(const liberty::Header& header, double slew, double load
     PointTiming timing;
     timing.ramp_rise = slew * time_unit * header.slew_derate_from_library / rise_span;
     timing.ramp_fall = slew * time_unit * header.slew_derate_from_library / fall_span;
-    const double ramp = std::max(timing.ramp_rise, timing.ramp_fall);
-
-    // The output of a kit cell at its largest load settles within about 1 ns, so the
-    // half period scales that with the load; a failed measure doubles it.
-    const double settle = 60 * picosecond + 1000 * picosecond * load / largest_load;
-    const double half_period = (ramp + settle) * stretch;
+    if (half_period <= std::max(timing.ramp_rise, timing.ramp_fall))
+        throw Error("the half period does not exceed the input ramp");
     timing.first_edge = 20 * picosecond;
     timing.second_edge = timing.first_edge + half_period;
-    timing.stop = timing.second_edge + half_period;
     timing.maximum_step = 1 * picosecond;
+
+    // Put the stop time half a step off the grid of maximum steps. ngspice 45 stopped with
+    // "Timestep too small" at the stop time in 3 of 60 transients of INVx1_ASAP7_75t_R whose
+    // stop times lay near that grid, and in none of 60 with this offset.
+    timing.stop = (std::floor((timing.second_edge + half_period) / timing.maximum_step) + 0.5) * timing.maximum_step;
     return timing;
+}
+
+PointTiming probe_timing(const liberty::Header& header, double slew, double load, double largest_load,
+                         double stretch)
+{
+    if (load <= 0 || largest_load <= 0 || stretch <= 0)
+        throw Error("load and stretch must be positive");
+    auto ramp = point_timing(header, slew, 1.0);   // one second, only for its ramps
+
+    // The output of a single-stage kit cell at its largest load settles within about
+    // 1 ns, and the probe takes several times that.
+    const double settle = 60 * picosecond + 1000 * picosecond * load / largest_load;
+    const double half_period = (std::max(ramp.ramp_rise, ramp.ramp_fall) + settle) * probe_stretch * stretch;
+    return point_timing(header, slew, half_period);
+}
+
+double SettleModel::at(double ramp, double load) const
+{
+    double settle = at_smallest;
+    if (largest_ramp > smallest_ramp)
+        settle += std::max(0.0, at_largest_ramp - at_smallest) * (ramp - smallest_ramp) / (largest_ramp - smallest_ramp);
+    if (largest_load > smallest_load)
+        settle += std::max(0.0, at_largest_load - at_smallest) * (load - smallest_load) / (largest_load - smallest_load);
+    return settle;
+}
+
+double SettleModel::half_period(double ramp, double load) const
+{
+    return std::max(ramp + 10 * picosecond, settle_margin * at(ramp, load));
+}
+
+std::map<std::string, bool> output_levels(const std::vector<std::string>& outputs,
+                                          const std::vector<Function>& functions,
+                                          const std::map<std::string, bool>& inputs)
+{
+    if (outputs.size() != functions.size())
+        throw Error(fmt::format("{} outputs and {} functions", outputs.size(), functions.size()));
+    std::map<std::string, bool> levels;
+    for (std::size_t k = 0; k < outputs.size(); ++k)
+        levels[outputs[k]] = functions[k].evaluate(inputs);
+    return levels;
 }
 
 TimingModel slowest_state(const std::vector<TimingModel>& states)
@@ -347,6 +464,51 @@ std::string timing_sense(const std::vector<SideState>& states)
     return any_positive ? "positive_unate" : "negative_unate";
 }
 
+std::optional<std::string> unsettled_output(const spice::PointResult& point, const std::vector<std::string>& outputs,
+                                            const std::map<std::string, bool>& levels, double vdd,
+                                            const std::string& deck_name)
+{
+    for (const auto& output : outputs) {
+        const double level = value_of(point, "level_" + lower(output), deck_name);
+        const double rail = levels.at(output) ? vdd : 0.0;
+        if (std::abs(level - rail) > settle_band * vdd)
+            return fmt::format("output {} at {:.4f} V had not settled at the second edge", output, level);
+    }
+    return std::nullopt;
+}
+
+std::optional<double> probe_settle_time(const spice::PointResult& point, const ArcJob& job,
+                                        const std::vector<std::string>& outputs, const PointTiming& timing,
+                                        double vdd, const std::string& deck_name, std::string& unsettled)
+{
+    for (const auto& name : point.failed)
+        if (name.rfind("settle", 0) != 0)
+            throw Error(deck_name + ": probe " + point.label + " failed " + name);
+
+    const std::pair<const std::map<std::string, bool>*, double> halves[] = {
+        {&job.switched_outputs, timing.first_edge},
+        {&job.initial_outputs, timing.second_edge},
+    };
+    double settle = 0;
+    int half = 0;
+    for (const auto& [levels, edge] : halves) {
+        ++half;
+        for (const auto& output : outputs) {
+            const std::string name = fmt::format("{}_{}", half, lower(output));
+            const double end = value_of(point, "end" + name, deck_name);
+            const double rail = levels->at(output) ? vdd : 0.0;
+            if (std::abs(end - rail) > settle_band * vdd) {
+                unsettled = fmt::format("output {} ends half {} at {:.4f} V", output, half, end);
+                return std::nullopt;
+            }
+            auto entered = point.values.find("settle" + name);
+            if (entered != point.values.end())
+                settle = std::max(settle, entered->second - edge);
+        }
+    }
+    return settle;
+}
+
 namespace {
 
 using Clock = std::chrono::steady_clock;
@@ -367,6 +529,9 @@ struct CellWork {
     std::vector<Function> functions;
 
     std::vector<ArcJob> jobs;
+    std::vector<std::vector<PointPlan>> probes;
+    std::vector<std::map<std::string, double>> probe_settle;   // seconds, by probe label
+    std::vector<SettleModel> settle;
     std::vector<std::vector<PointPlan>> pending;
     std::vector<std::map<std::string, spice::PointResult>> results;
     liberty::CellModel model;
@@ -459,13 +624,52 @@ std::vector<spice::Outcome> run_decks(std::vector<spice::Deck>& decks, const std
     return outcomes;
 }
 
-std::vector<PointPlan> plan_points(const CellWork& cell, double stretch)
+double ramp_of(const liberty::Header& header, double slew)
+{
+    auto timing = point_timing(header, slew, 1.0);   // one second, only for its ramps
+    return std::max(timing.ramp_rise, timing.ramp_fall);
+}
+
+const char* const probe_at_smallest = "probe_smallest";
+const char* const probe_at_largest_ramp = "probe_largest_ramp";
+const char* const probe_at_largest_load = "probe_largest_load";
+
+std::vector<PointPlan> plan_probes(const CellWork& cell, double stretch)
+{
+    const auto& slews = cell.kit_cell.slew_index;
+    const auto& loads = cell.kit_cell.load_index;
+    const double capacitance_unit = cell.header.farads_per_capacitance_unit();
+    const double largest_load = loads.back() * capacitance_unit;
+
+    std::vector<PointPlan> plans;
+    const std::tuple<const char*, std::size_t, std::size_t> points[] = {
+        {probe_at_smallest, 0, 0},
+        {probe_at_largest_ramp, slews.size() - 1, 0},
+        {probe_at_largest_load, 0, loads.size() - 1},
+    };
+    for (const auto& [label, i, j] : points) {
+        PointPlan plan;
+        plan.label = label;
+        plan.slew_index = i;
+        plan.load_index = j;
+        plan.load = loads[j] * capacitance_unit;
+        plan.timing = probe_timing(cell.header, slews[i], plan.load, largest_load, stretch);
+        plans.push_back(plan);
+    }
+    return plans;
+}
+
+std::vector<PointPlan> plan_points(const CellWork& cell, std::size_t job, double stretch)
 {
     const auto& slews = cell.kit_cell.slew_index;
     const auto& loads = cell.kit_cell.load_index;
     const double time_unit = cell.header.seconds_per_time_unit();
     const double capacitance_unit = cell.header.farads_per_capacitance_unit();
-    const double largest_load = loads.back() * capacitance_unit;
+    const auto& settle = cell.settle.at(job);
+
+    auto timing = [&](double slew, double load) {
+        return point_timing(cell.header, slew, settle.half_period(ramp_of(cell.header, slew), load) * stretch);
+    };
 
     std::vector<PointPlan> plans;
     for (std::size_t i = 0; i < slews.size(); ++i) {
@@ -475,7 +679,7 @@ std::vector<PointPlan> plan_points(const CellWork& cell, double stretch)
             plan.slew_index = i;
             plan.load_index = j;
             plan.load = loads[j] * capacitance_unit;
-            plan.timing = point_timing(cell.header, slews[i], plan.load, largest_load, stretch);
+            plan.timing = timing(slews[i], plan.load);
             plans.push_back(plan);
         }
     }
@@ -483,8 +687,7 @@ std::vector<PointPlan> plan_points(const CellWork& cell, double stretch)
     charge.label = "capacitance";
     charge.capacitance = true;
     charge.load = loads.front() * capacitance_unit;
-    charge.timing = point_timing(cell.header, capacitance_slew_ps * picosecond / time_unit, charge.load,
-                                 largest_load, stretch);
+    charge.timing = timing(capacitance_slew_ps * picosecond / time_unit, charge.load);
     plans.push_back(charge);
     return plans;
 }
@@ -563,12 +766,19 @@ void prepare(CellWork& cell, const Options& options)
     for (const auto& output : cell.outputs) {
         Function function(kit_pin(cell.kit_cell, output).function);
         for (const auto& pin : cell.inputs)
-            for (const auto& state : side_states(function, cell.inputs, pin))
-                cell.jobs.push_back({pin, output, state, initial_outputs(cell.outputs, cell.functions, pin, state)});
+            for (const auto& state : side_states(function, cell.inputs, pin)) {
+                auto switched = state.inputs;
+                switched[pin] = true;
+                cell.jobs.push_back({pin, output, state, initial_outputs(cell.outputs, cell.functions, pin, state),
+                                     output_levels(cell.outputs, cell.functions, switched)});
+            }
     }
     if (cell.jobs.empty())
         throw Error(setup.cell + " has no arc");
-    cell.pending.assign(cell.jobs.size(), plan_points(cell, 1.0));
+    cell.probes.assign(cell.jobs.size(), plan_probes(cell, 1.0));
+    cell.probe_settle.assign(cell.jobs.size(), {});
+    cell.settle.assign(cell.jobs.size(), {});
+    cell.pending.assign(cell.jobs.size(), {});
     cell.results.assign(cell.jobs.size(), {});
 }
 
@@ -601,8 +811,77 @@ void check_truth_table(const CellWork& cell, const spice::Outcome& outcome)
     }
 }
 
+std::string failed_names(const spice::PointResult& point)
+{
+    std::string names;
+    for (const auto& name : point.failed)
+        names += " " + name;
+    return names;
+}
+
+// Takes the settle time of each probe of one arc, and plans the probes whose outputs had
+// not settled again with a doubled half period. A settle measure fails where an output
+// never left its band, and its settle time is then zero.
+void take_probe_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, const spice::Outcome& outcome,
+                        int round)
+{
+    require_clean_run(outcome, deck.name);
+    std::map<std::string, const spice::PointResult*> by_label;
+    for (const auto& point : outcome.result.points)
+        by_label[point.label] = &point;
+
+    std::map<std::string, PointPlan> stretched;
+    if (round < stretch_retries)
+        for (const auto& plan : plan_probes(cell, static_cast<double>(1 << (round + 1))))
+            stretched[plan.label] = plan;
+
+    std::vector<PointPlan> retry;
+    for (const auto& plan : cell.probes[job]) {
+        auto found = by_label.find(plan.label);
+        if (found == by_label.end())
+            throw Error(deck.name + ": probe " + plan.label + " printed nothing");
+        const auto& point = *found->second;
+        for (const auto& name : point.failed)
+            if (name.rfind("settle", 0) != 0)
+                throw Error(fmt::format("{}: probe {} failed{} (log: {})", deck.name, plan.label,
+                                        failed_names(point), outcome.log_path));
+
+        std::string unsettled;
+        auto settle = probe_settle_time(point, cell.jobs[job], cell.outputs, plan.timing, cell.setup.corner.vdd,
+                                        deck.name, unsettled);
+        if (!settle) {
+            if (round == stretch_retries)
+                throw Error(fmt::format("{}: probe {}: {} after the half period was doubled {} times (log: {})",
+                                        deck.name, plan.label, unsettled, stretch_retries, outcome.log_path));
+            retry.push_back(stretched.at(plan.label));
+            continue;
+        }
+        cell.probe_settle[job][plan.label] = *settle;
+    }
+    cell.probes[job] = retry;
+    if (!retry.empty())
+        return;
+
+    // settle model
+    const auto& slews = cell.kit_cell.slew_index;
+    const auto& loads = cell.kit_cell.load_index;
+    const double capacitance_unit = cell.header.farads_per_capacitance_unit();
+    const auto& settle = cell.probe_settle[job];
+    SettleModel model;
+    model.smallest_ramp = ramp_of(cell.header, slews.front());
+    model.largest_ramp = ramp_of(cell.header, slews.back());
+    model.smallest_load = loads.front() * capacitance_unit;
+    model.largest_load = loads.back() * capacitance_unit;
+    model.at_smallest = settle.at(probe_at_smallest);
+    model.at_largest_ramp = settle.at(probe_at_largest_ramp);
+    model.at_largest_load = settle.at(probe_at_largest_load);
+    cell.settle[job] = model;
+    cell.pending[job] = plan_points(cell, job, 1.0);
+}
+
 // Keeps the good points of one arc deck and plans the failed ones again with a doubled
-// half period, until the last round, where a failed point fails the cell.
+// half period, until the last round, where a failed point fails the cell. A point whose
+// outputs had not settled when the second edge started counts as failed.
 void take_arc_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, const spice::Outcome& outcome,
                       int round)
 {
@@ -613,7 +892,7 @@ void take_arc_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, 
 
     std::map<std::string, PointPlan> stretched;
     if (round < stretch_retries)
-        for (const auto& plan : plan_points(cell, static_cast<double>(1 << (round + 1))))
+        for (const auto& plan : plan_points(cell, job, static_cast<double>(1 << (round + 1))))
             stretched[plan.label] = plan;
 
     std::vector<PointPlan> retry;
@@ -621,19 +900,21 @@ void take_arc_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, 
         auto found = by_label.find(plan.label);
         if (found == by_label.end())
             throw Error(deck.name + ": point " + plan.label + " printed nothing");
-        if (point_failed(*found->second, plan.capacitance)) {
-            if (round == stretch_retries) {
-                std::string failed;
-                for (const auto& name : found->second->failed)
-                    failed += " " + name;
-                throw Error(fmt::format("{}: point {} failed{} after the half period was doubled {} times "
-                                        "(log: {})",
-                                        deck.name, plan.label, failed, stretch_retries, outcome.log_path));
-            }
+        const auto& point = *found->second;
+        std::optional<std::string> problem;
+        if (point_failed(point, plan.capacitance))
+            problem = "failed" + failed_names(point);
+        else
+            problem = unsettled_output(point, cell.outputs, cell.jobs[job].switched_outputs, cell.setup.corner.vdd,
+                                       deck.name);
+        if (problem) {
+            if (round == stretch_retries)
+                throw Error(fmt::format("{}: point {}: {} after the half period was doubled {} times (log: {})",
+                                        deck.name, plan.label, *problem, stretch_retries, outcome.log_path));
             retry.push_back(stretched.at(plan.label));
             continue;
         }
-        cell.results[job][plan.label] = *found->second;
+        cell.results[job][plan.label] = point;
     }
     cell.pending[job] = retry;
 }
@@ -782,6 +1063,35 @@ void run_phases(std::vector<CellWork>& cells, const std::string& corner, const O
         auto outcomes = run_decks(decks, owners, corner, options);
         for (std::size_t d = 0; d < decks.size(); ++d)
             attempt(*owners[d], [&] { check_truth_table(*owners[d], outcomes[d]); });
+    }
+
+    // settle probes, with each retry round in one pool run
+    for (int round = 0; round <= stretch_retries; ++round) {
+        std::vector<spice::Deck> decks;
+        std::vector<CellWork*> owners;
+        std::vector<std::size_t> jobs;
+        for_each_cell(cells, [&](CellWork& cell) {
+            std::vector<spice::Deck> own;
+            std::vector<std::size_t> own_jobs;
+            for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
+                if (cell.probes[k].empty())
+                    continue;
+                own.push_back(probe_deck(cell.setup, cell.jobs[k], cell.probes[k], cell.common, cell.outputs,
+                                         cell.netlist));
+                if (round > 0)
+                    own.back().name += fmt::format(".stretch{}", 1 << round);
+                own_jobs.push_back(k);
+            }
+            decks.insert(decks.end(), own.begin(), own.end());
+            owners.insert(owners.end(), own.size(), &cell);
+            jobs.insert(jobs.end(), own_jobs.begin(), own_jobs.end());
+        });
+        if (decks.empty())
+            break;
+
+        auto outcomes = run_decks(decks, owners, corner, options);
+        for (std::size_t d = 0; d < decks.size(); ++d)
+            attempt(*owners[d], [&] { take_probe_outcome(*owners[d], jobs[d], decks[d], outcomes[d], round); });
     }
 
     // arcs, with each retry round in one pool run

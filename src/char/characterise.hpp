@@ -80,6 +80,25 @@ struct ArcJob {
     std::string output;
     SideState state;
     std::map<std::string, bool> initial_outputs;   // each output's level before the first input edge
+    std::map<std::string, bool> switched_outputs;  // and between the first and the second edge
+};
+
+// How long the outputs of one arc take to settle after an input edge starts, in seconds,
+// linear in the ramp and in the load between three probe transients: the smallest ramp and
+// load, the largest ramp, and the largest load.
+struct SettleModel {
+    double smallest_ramp = 0;
+    double largest_ramp = 0;
+    double smallest_load = 0;
+    double largest_load = 0;
+    double at_smallest = 0;
+    double at_largest_ramp = 0;
+    double at_largest_load = 0;
+
+    double at(double ramp, double load) const;
+
+    // the time between the two edges of a transient at this ramp and load
+    double half_period(double ramp, double load) const;
 };
 
 // Each output's level with the switching pin low and the side inputs of the state, which
@@ -95,15 +114,42 @@ spice::Deck arc_deck(const CellSetup& setup, const ArcJob& job, const std::vecto
                      const std::map<std::string, std::string>& common, const std::vector<std::string>& outputs,
                      const liberty::Header& header, const std::filesystem::path& netlist);
 
+// The deck of the three probe transients of one arc, with which its settle model is made.
+spice::Deck probe_deck(const CellSetup& setup, const ArcJob& job, const std::vector<PointPlan>& plans,
+                       const std::map<std::string, std::string>& common, const std::vector<std::string>& outputs,
+                       const std::filesystem::path& netlist);
+
+// The time from an edge to the last entry of any output into its settle band, the larger
+// of the two edges, from one probe point. A settle measure fails where an output never
+// left its band, and counts as zero. Gives nothing, and says why in `unsettled`, where an
+// output ends a half outside its band. Throws on any other failed or missing measure.
+std::optional<double> probe_settle_time(const spice::PointResult& point, const ArcJob& job,
+                                        const std::vector<std::string>& outputs, const PointTiming& timing,
+                                        double vdd, const std::string& deck_name, std::string& unsettled);
+
+// Names the first output that lies outside its settle band when the second edge starts.
+std::optional<std::string> unsettled_output(const spice::PointResult& point, const std::vector<std::string>& outputs,
+                                            const std::map<std::string, bool>& levels, double vdd,
+                                            const std::string& deck_name);
+
 // values that every deck of the cell shares: models, netlist, temperature, supply, ports, solver
 std::map<std::string, std::string> common_values(const CellSetup& setup, const std::filesystem::path& netlist,
                                                  const std::vector<std::string>& ports,
                                                  const liberty::KitCell& cell);
 
-// ramp from the index slew and the library's slew thresholds and derate; the half period
-// grows with the load, and `stretch` doubles it on each retry
-PointTiming point_timing(const liberty::Header& header, double slew, double load, double largest_load,
+// ramp from the index slew and the library's slew thresholds and derate, with the edges
+// half_period apart
+PointTiming point_timing(const liberty::Header& header, double slew, double half_period);
+
+// the half period of a probe transient, long for any kit cell at its load, and doubled
+// by `stretch` on each retry
+PointTiming probe_timing(const liberty::Header& header, double slew, double load, double largest_load,
                          double stretch);
+
+// Each output's level under the given inputs.
+std::map<std::string, bool> output_levels(const std::vector<std::string>& outputs,
+                                          const std::vector<Function>& functions,
+                                          const std::map<std::string, bool>& inputs);
 
 // For each entry the side state with the largest delay gives both the delay and the
 // slew, edge by edge, so that no entry pairs one state's delay with another's slew.

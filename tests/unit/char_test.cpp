@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <regex>
@@ -208,14 +209,147 @@ TEST(Lef, AreaFromSize)
 
 TEST(PointTiming, RampSpansTheSlewThresholds)
 {
-    auto timing = point_timing(header(), 20, 1.44e-15, 23.04e-15, 1.0);
+    auto timing = point_timing(header(), 20, 200e-12);
     EXPECT_NEAR(timing.ramp_rise, 25e-12, 1e-18);
     EXPECT_NEAR(timing.ramp_fall, 25e-12, 1e-18);
-    EXPECT_GT(timing.second_edge, timing.first_edge + timing.ramp_rise);
-    EXPECT_NEAR(timing.stop - timing.second_edge, timing.second_edge - timing.first_edge, 1e-18);
-    auto stretched = point_timing(header(), 20, 1.44e-15, 23.04e-15, 2.0);
-    EXPECT_NEAR(stretched.second_edge - stretched.first_edge, 2 * (timing.second_edge - timing.first_edge), 1e-18);
-    EXPECT_THROW(point_timing(header(), 0, 1e-15, 2e-15, 1.0), Error);
+    EXPECT_NEAR(timing.second_edge - timing.first_edge, 200e-12, 1e-18);
+
+    // the stop lies half a step off the grid of maximum steps
+    EXPECT_NEAR(timing.stop, timing.second_edge + 200e-12 + 0.5e-12, 1e-18);
+    EXPECT_NEAR(std::fmod(timing.stop / timing.maximum_step, 1.0), 0.5, 1e-6);
+
+    EXPECT_THROW(point_timing(header(), 0, 200e-12), Error);
+    EXPECT_THROW(point_timing(header(), 20, 24.9e-12), Error);   // shorter than the ramp
+    EXPECT_NO_THROW(point_timing(header(), 20, 25.1e-12));
+}
+
+TEST(PointTiming, ProbeIsLongAndStretches)
+{
+    auto probe = probe_timing(header(), 20, 23.04e-15, 23.04e-15, 1.0);
+    const double half = probe.second_edge - probe.first_edge;
+    EXPECT_NEAR(half, 4 * (25e-12 + 60e-12 + 1000e-12), 1e-15);
+    auto stretched = probe_timing(header(), 20, 23.04e-15, 23.04e-15, 2.0);
+    EXPECT_NEAR(stretched.second_edge - stretched.first_edge, 2 * half, 1e-15);
+    EXPECT_THROW(probe_timing(header(), 20, 0, 23.04e-15, 1.0), Error);
+}
+
+TEST(SettleModel, LinearBetweenTheProbesWithItsMargin)
+{
+    SettleModel model;
+    model.smallest_ramp = 10e-12;
+    model.largest_ramp = 410e-12;
+    model.smallest_load = 1e-15;
+    model.largest_load = 65e-15;
+    model.at_smallest = 100e-12;
+    model.at_largest_ramp = 300e-12;
+    model.at_largest_load = 900e-12;
+
+    EXPECT_NEAR(model.at(10e-12, 1e-15), 100e-12, 1e-18);
+    EXPECT_NEAR(model.at(410e-12, 1e-15), 300e-12, 1e-18);
+    EXPECT_NEAR(model.at(10e-12, 65e-15), 900e-12, 1e-18);
+    EXPECT_NEAR(model.at(210e-12, 33e-15), 100e-12 + 100e-12 + 400e-12, 1e-18);
+    EXPECT_NEAR(model.at(410e-12, 65e-15), 100e-12 + 200e-12 + 800e-12, 1e-18);
+    EXPECT_NEAR(model.half_period(210e-12, 33e-15), 1.25 * 600e-12, 1e-18);
+
+    // a probe that settles sooner at the larger ramp gives no negative slope
+    model.at_largest_ramp = 50e-12;
+    EXPECT_NEAR(model.at(410e-12, 1e-15), 100e-12, 1e-18);
+
+    // the half period is never shorter than the ramp and 10 ps
+    model.at_largest_load = 100e-12;
+    EXPECT_NEAR(model.half_period(410e-12, 1e-15), 420e-12, 1e-18);
+}
+
+namespace {
+
+// a probe point of a cell with outputs CON and SN, where CON falls on the first edge
+// and SN stays high
+struct TwoOutputProbe {
+    ArcJob job{"A", "CON", {}, {{"CON", true}, {"SN", true}}, {{"CON", false}, {"SN", true}}};
+    std::vector<std::string> outputs{"CON", "SN"};
+    PointTiming timing = point_timing(header(), 20, 500e-12);
+    spice::PointResult point;
+
+    TwoOutputProbe()
+    {
+        point.label = "probe_smallest";
+        point.values = {{"end1_con", 0.001}, {"end1_sn", 0.699}, {"end2_con", 0.699}, {"end2_sn", 0.699}};
+    }
+};
+
+}
+
+TEST(ProbeSettle, TakesTheLatestEntryOfAnyOutputAndEdge)
+{
+    for (bool con_later : {true, false}) {
+        TwoOutputProbe probe;
+        const double first = probe.timing.first_edge;
+        const double second = probe.timing.second_edge;
+        probe.point.values["settle1_con"] = first + (con_later ? 300e-12 : 100e-12);
+        probe.point.values["settle2_sn"] = second + (con_later ? 100e-12 : 300e-12);
+        std::string unsettled;
+        auto settle = probe_settle_time(probe.point, probe.job, probe.outputs, probe.timing, 0.7, "deck", unsettled);
+        ASSERT_TRUE(settle.has_value()) << unsettled;
+        EXPECT_NEAR(*settle, 300e-12, 1e-18) << con_later;
+    }
+}
+
+TEST(ProbeSettle, OutputThatNeverLeftItsBandCountsAsSettled)
+{
+    TwoOutputProbe probe;
+    probe.point.failed = {"settle1_sn", "settle2_sn", "settle2_con"};
+    probe.point.values["settle1_con"] = probe.timing.first_edge + 80e-12;
+    std::string unsettled;
+    auto settle = probe_settle_time(probe.point, probe.job, probe.outputs, probe.timing, 0.7, "deck", unsettled);
+    ASSERT_TRUE(settle.has_value());
+    EXPECT_NEAR(*settle, 80e-12, 1e-18);
+}
+
+TEST(ProbeSettle, OutputOutsideItsBandAtTheEndIsUnsettled)
+{
+    // the band is 0.5 % of 0.7 V, 3.5 mV
+    for (double level : {0.0034, 0.0036}) {
+        TwoOutputProbe probe;
+        probe.point.values["end1_con"] = level;
+        std::string unsettled;
+        auto settle = probe_settle_time(probe.point, probe.job, probe.outputs, probe.timing, 0.7, "deck", unsettled);
+        EXPECT_EQ(settle.has_value(), level < 0.0035) << level;
+        if (!settle) {
+            EXPECT_NE(unsettled.find("output CON ends half 1"), std::string::npos) << unsettled;
+        }
+    }
+}
+
+TEST(ProbeSettle, MissingOrFailedMeasureFails)
+{
+    TwoOutputProbe missing;
+    missing.point.values.erase("end2_sn");
+    std::string unsettled;
+    EXPECT_THROW(probe_settle_time(missing.point, missing.job, missing.outputs, missing.timing, 0.7, "deck",
+                                   unsettled),
+                 Error);
+
+    TwoOutputProbe failed;
+    failed.point.failed = {"simulation"};
+    EXPECT_THROW(probe_settle_time(failed.point, failed.job, failed.outputs, failed.timing, 0.7, "deck", unsettled),
+                 Error);
+}
+
+TEST(ArcSettle, LevelAtTheSecondEdgeMustLieInItsBand)
+{
+    spice::PointResult point;
+    point.label = "s0l0";
+    const std::map<std::string, bool> levels = {{"CON", false}, {"SN", true}};
+    point.values = {{"level_con", 0.0034}, {"level_sn", 0.6966}};
+    EXPECT_FALSE(unsettled_output(point, {"CON", "SN"}, levels, 0.7, "deck"));
+
+    point.values["level_sn"] = 0.6964;
+    auto problem = unsettled_output(point, {"CON", "SN"}, levels, 0.7, "deck");
+    ASSERT_TRUE(problem);
+    EXPECT_NE(problem->find("output SN"), std::string::npos) << *problem;
+
+    point.values.erase("level_con");
+    EXPECT_THROW(unsettled_output(point, {"CON", "SN"}, levels, 0.7, "deck"), Error);
 }
 
 TEST(ArcDeck, SetsTemperatureLimitsAndOneModelInclude)
@@ -231,11 +365,11 @@ TEST(ArcDeck, SetsTemperatureLimitsAndOneModelInclude)
         PointPlan plan;
         plan.label = "s" + std::to_string(k) + "l0";
         plan.load = 1e-15;
-        plan.timing = point_timing(header(), 10.0 * (k + 1), 1e-15, 4e-15, 1.0);
+        plan.timing = point_timing(header(), 10.0 * (k + 1), 100e-12);
         plans.push_back(plan);
     }
     auto state = side_states(Function("!A"), {"A"}, "A").front();
-    ArcJob job{"A", "Y", state, initial_outputs({"Y"}, {Function("!A")}, "A", state)};
+    ArcJob job{"A", "Y", state, initial_outputs({"Y"}, {Function("!A")}, "A", state), {{"Y", false}}};
     auto deck = arc_deck(setup, job, plans, common, {"Y"}, header(), "tests/cases/netlist/two_cells.sp");
     const std::string& text = deck.text;
 
@@ -258,6 +392,7 @@ TEST(ArcDeck, SetsTemperatureLimitsAndOneModelInclude)
     EXPECT_EQ(occurrences(R"(\n\.include )"), 2);
     EXPECT_EQ(occurrences(R"(\.include tests/cases/netlist/models\.pm\n)"), 1);
     EXPECT_EQ(occurrences(R"(\ntran )"), 3);
+    EXPECT_EQ(occurrences(R"(\nmeas tran level_y find v\(Y\) at=)"), 3);
     EXPECT_EQ(deck.transients, 3);
     EXPECT_NE(text.find("cload_Y Y 0 'cload'"), std::string::npos);
     EXPECT_NE(text.find("echo \"@end\""), std::string::npos);
@@ -289,9 +424,9 @@ std::string one_point_deck(const std::vector<std::string>& outputs, const std::v
     PointPlan plan;
     plan.label = "s0l0";
     plan.load = 1e-15;
-    plan.timing = point_timing(header(), 10.0, 1e-15, 4e-15, 1.0);
+    plan.timing = point_timing(header(), 10.0, 100e-12);
     auto state = side_states(parsed.front(), inputs, "A").front();
-    ArcJob job{"A", outputs.front(), state, initial_outputs(outputs, parsed, "A", state)};
+    ArcJob job{"A", outputs.front(), state, initial_outputs(outputs, parsed, "A", state), {}};
     return arc_deck(setup, job, {plan}, common, outputs, header(), "tests/cases/netlist/two_cells.sp").text;
 }
 
@@ -330,7 +465,7 @@ TEST(ArcDeck, NodesetWithoutTheOutputsLevelFails)
     cell.name = "TESTINV";
     cell.pins = {{"A", "input", ""}, {"Y", "output", "!A"}};
     auto common = common_values(setup, "tests/cases/netlist/two_cells.sp", {"VSS", "VDD", "A", "Y"}, cell);
-    ArcJob job{"A", "Y", side_states(Function("!A"), {"A"}, "A").front(), {}};
+    ArcJob job{"A", "Y", side_states(Function("!A"), {"A"}, "A").front(), {}, {}};
     try {
         arc_deck(setup, job, {}, common, {"Y"}, header(), "tests/cases/netlist/two_cells.sp");
         FAIL() << "a nodeset without a level was written";
@@ -400,9 +535,9 @@ TEST_F(CharacteriseRun, FailedCellIsNamedAndTheOtherIsWritten)
     const auto& good = run.cells[1];
     EXPECT_EQ(good.failure, "");
     EXPECT_EQ(good.liberty_path, root / "lib" / "INVx1_ASAP7_75t_R.lib");
-    EXPECT_EQ(good.statistics.decks, 2);
+    EXPECT_EQ(good.statistics.decks, 3);   // truth table, probes, arc
     EXPECT_EQ(good.statistics.cached_decks, 0);
-    EXPECT_GT(good.statistics.transients, 0);
+    EXPECT_EQ(good.statistics.transients, 3 + 50);
     EXPECT_GT(good.statistics.cpu_seconds, 0);
     EXPECT_GT(good.statistics.wall_seconds, 0);
     EXPECT_GE(run.statistics.wall_seconds, good.statistics.wall_seconds);
