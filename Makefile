@@ -12,11 +12,12 @@ TOOL := $(BUILD)/cmake/workingload
 LIBDIR := $(BUILD)/lib/$(CORNER)
 RELEASE := lib/$(CORNER)
 STAGE := tools/stage
+MAPDIR := $(BUILD)/map
 
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib release-lib sample unit signoff pending check lock packages clean FORCE
+.PHONY: all tool lib release-lib sample unit map signoff pending check lock packages clean FORCE
 
 all: packages lib
 
@@ -55,13 +56,17 @@ unit: tool
 sample: tool
 	$(STAGE) sample -- $(call CHAR,$(SAMPLE))
 
+# maps the design with the committed library of each flavour, and carries on past a failed one
+map:
+	$(STAGE) map -- sh -c 'status=0; $(foreach flavour,$(FLAVOURS),synth/map $(RELEASE)/workingload_$(flavour)_$(CORNER).lib $(MAPDIR)/adder_parity_majority_$(flavour)_$(CORNER).v || status=1;) exit $$status'
+
 signoff:
 	$(STAGE) signoff -- signoff run signoff/workingload.toml
 
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending
 
-check: unit sample signoff pending
+check: unit sample map signoff pending
 
 # refreshes the locked copies on a developer's machine; CI never runs it
 lock:
