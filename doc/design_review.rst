@@ -48,8 +48,8 @@ Findings of the design review
    * - DR7
      - A cell left out of the library may still be used by the committed mapped netlist, and without INVx1 or NAND2xp5 ABC cannot map.
      - serious
-     - The design is mapped afresh with each written library.
-     - Not built yet (``plan:view:yosys_mapping``).
+     - The design is mapped afresh with each written library, and the mapped netlist stays in ``build/``. A library without INVx1 or NAND2xp5 fails with the missing cell's name.
+     - Test ``yosys_mapping``, which maps copies of the R library with INVx1, NAND2xp5 or AOI22xp5 dropped. ``make map`` in ``make check`` on each flavour's committed library.
    * - DR8
      - Grid refinement by bisection turns a held-out slew into a grid point.
      - serious

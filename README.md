@@ -9,11 +9,11 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 | Command | Effect |
 |---|---|
 | `make` | installs missing packages, builds the tool and characterises the default cells into `build/lib/tt/` |
-| `make check` | unit tests, the sample cells characterised afresh, `signoff run signoff/workingload.toml` and the pending list |
+| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, `signoff run signoff/workingload.toml` and the pending list |
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit) and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
@@ -51,6 +51,27 @@ When gmin and source stepping fail, ngspice finds the operating point by its tra
 | failed operating point | the cell fails at once |
 | ngspice limits | `itl1`, `itl2`, `itl4`, `gminsteps` and `srcsteps` by count, `optran` bounded to 2 ns of simulated time |
 
+## Mapping
+
+`tests/cases/design/adder_parity_majority.v` is a small combinational design in one top module, `adder_parity_majority`. It holds a 4-bit ripple adder with carry in and carry out, the parity of a byte and the majority of three inputs.
+
+`synth/map LIBERTY NETLIST` maps the design with one library. Its Yosys script `synth/map.tcl` reads the library with `read_liberty -lib`, flattens and synthesises the design, maps it with `abc -liberty` and writes the netlist with `write_verilog -noattr -noexpr`. The Yosys log goes beside the netlist. `make map` maps the design with the committed library of each flavour in `FLAVOURS`, `lib/tt/workingload_<flavour>_tt.lib`, into `build/map/adder_parity_majority_<flavour>_tt.v`. It maps every library even after one has failed, and fails if any has. `make check` runs it after the sample. The mapped netlists are never committed, so each written library is mapped afresh.
+
+A mapping passes when Yosys reaches the end of its script and every cell of the netlist is a cell of the library. Each failure names the library.
+
+| Case | Message |
+|---|---|
+| `yosys` not on the PATH | `yosys is not on the PATH` |
+| library file missing | `<library> is missing` |
+| library without `INVx1` or `NAND2xp5` of its flavour | `<library> lacks <cell>, which ABC needs to map any design` |
+| cells that are not all ASAP7 cells of one flavour | `<library> does not hold the cells of one ASAP7 flavour` |
+| Yosys or ABC fails, for example on a garbled library | `yosys failed on <library>:` and Yosys's first `ERROR:` line |
+| Yosys fails without an `ERROR:` line, or its log stops early | the exit status or the log |
+| a netlist line of a form that the check does not read | the line |
+| a cell that the library does not hold | the cell |
+
+ABC fails on the design without `INVx1` (status B) and without `NAND2xp5` (an assertion in `&nf`), so the check looks for `INVx1` and `NAND2xp5` before Yosys runs and names the missing cell. The script turns off the on-disk cache of the SCL that ABC makes of a library, because with it on, Yosys 0.69 mapped with a cell that had been dropped in place from a library file it had read before. The test `yosys_mapping` covers each case on copies of `lib/tt/workingload_R_tt.lib`, and on a stand-in `yosys` for the crash and the unmapped netlists.
+
 ## Requirements
 
 | Tool | Source |
@@ -69,6 +90,7 @@ When gmin and source stepping fail, ngspice finds the operating point by its tra
 | `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
 | `src/char/` | netlist preparation, truth table, side states, arcs, pin capacitance |
 | `decks/` | SPICE deck templates |
+| `synth/` | the Yosys script and driver that map the small design |
 | `cells.toml` | kit files, flavours, corners, and the kit Liberty group, solver and nodeset of each cell |
 | `lib/tt/` | the committed per-cell and merged libraries |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
