@@ -1,9 +1,12 @@
 # workingload: `make` builds the tool and the default library, `make check` runs the tests and signoff
 
 CORNER ?= tt
-FLAVOURS ?= R
-CELLS_R ?= INVx1_ASAP7_75t_R BUFx4f_ASAP7_75t_R AOI22xp5_ASAP7_75t_R
-SAMPLE ?= INVx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_R
+FLAVOURS ?= R L SL
+LIBRARY_CELLS ?= AOI22xp5 OAI211xp5 XNOR2xp5 MAJx2 BUFx4f INVx1 NAND2xp5
+# FAx1 is characterised and judged, but no merged library holds it (plan:cell:FAx1)
+CHECKED_CELLS ?= FAx1
+CELLS = $(foreach base,$(LIBRARY_CELLS),$(base)_ASAP7_75t_$(1))
+SAMPLE ?= AOI22xp5_ASAP7_75t_R INVx1_ASAP7_75t_L BUFx4f_ASAP7_75t_SL
 JOBS ?= $(shell nproc)
 LAUNCH ?=
 
@@ -38,17 +41,20 @@ $(LIBDIR)/%.lib: FORCE | tool
 	$(LAUNCH) $(TOOL) char --cell $* --corner $(CORNER) -j $(JOBS) --out $@
 
 $(LIBDIR)/workingload_%_$(CORNER).lib: FORCE | tool
-	$(TOOL) merge --name workingload_$*_$(CORNER) --out $@ $(foreach cell,$(CELLS_$*),$(LIBDIR)/$(cell).lib)
+	$(TOOL) merge --name workingload_$*_$(CORNER) --out $@ $(foreach cell,$(call CELLS,$*),$(LIBDIR)/$(cell).lib)
 
-# The char lines stay apart from the $(MAKE) line, because make runs a line that holds
-# $(MAKE) even under -n.
+ALL_CELLS = $(foreach flavour,$(FLAVOURS),$(foreach base,$(LIBRARY_CELLS) $(CHECKED_CELLS),$(base)_ASAP7_75t_$(flavour)))
+
+# One char process takes every cell of every flavour, so that the long FAx1 and MAJx2
+# decks share one pool with the rest. The char line stays apart from the $(MAKE) line,
+# because make runs a line that holds $(MAKE) even under -n.
 lib: tool
-	$(foreach flavour,$(FLAVOURS),$(call CHAR,$(CELLS_$(flavour))) &&) true
+	$(call CHAR,$(ALL_CELLS))
 	$(foreach flavour,$(FLAVOURS),$(MAKE) --no-print-directory $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib &&) true
 
 release-lib:
 	mkdir -p $(RELEASE)
-	$(foreach flavour,$(FLAVOURS),cp $(foreach cell,$(CELLS_$(flavour)),$(LIBDIR)/$(cell).lib) $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib $(RELEASE)/ &&) true
+	cp $(foreach cell,$(ALL_CELLS),$(LIBDIR)/$(cell).lib) $(foreach flavour,$(FLAVOURS),$(LIBDIR)/workingload_$(flavour)_$(CORNER).lib) $(RELEASE)/
 
 unit: tool
 	$(STAGE) unit -- ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)

@@ -65,9 +65,11 @@ class Configured(unittest.TestCase):
         text = '[cell.INVx1]\ngroup = "INVBUF"\nsolver = "sparse"\nnodeset = true\n'
         self.assertEqual(study.configured(text, "INVx1_ASAP7_75t_SL"), ("sparse", True))
 
-    def test_missing_choice_fails(self):
-        with self.assertRaises(KeyError):
-            study.configured('[cell.INVx1]\ngroup = "INVBUF"\n', "INVx1_ASAP7_75t_R")
+    def test_missing_choice_is_none(self):
+        # the run then disagrees with cells.toml and fails after it has printed the report
+        self.assertIsNone(study.configured('[cell.INVx1]\ngroup = "INVBUF"\n', "INVx1_ASAP7_75t_R"))
+        self.assertIsNone(study.configured('[cell.INVx1]\ngroup = "INVBUF"\nsolver = "klu"\n', "INVx1_ASAP7_75t_R"))
+        self.assertIsNone(study.configured('[cell.BUFx4f]\ngroup = "INVBUF"\n', "INVx1_ASAP7_75t_R"))
         with self.assertRaises(ValueError):
             study.configured('[cell.INVx1]\ngroup = "INVBUF"\n', "INVx1")
 
