@@ -1,9 +1,14 @@
 #include "char/config.hpp"
 
+#include <cmath>
+#include <cstdint>
 #include <cstdlib>
+#include <limits>
 #include <regex>
+#include <set>
 #include <vector>
 
+#include <fmt/format.h>
 #include <toml++/toml.hpp>
 
 #include "error.hpp"
@@ -43,6 +48,46 @@ const toml::table& required_table(const toml::table& table, const std::string& k
     if (!found)
         throw Error(where + " has no [" + key + "]");
     return *found;
+}
+
+toml::table parse_config(const fs::path& config)
+{
+    try {
+        return toml::parse_file(config.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(config.string() + ": " + std::string(error.description()));
+    }
+}
+
+double positive_number(const toml::table& table, const std::string& key, const std::string& where)
+{
+    const double value = required_number(table, key, where);
+    if (!std::isfinite(value) || value <= 0)
+        throw Error(fmt::format("{} {} is {:g}, not a positive number", where, key, value));
+    return value;
+}
+
+Refinement refinement_of(const toml::table& root, const std::string& where)
+{
+    const auto& table = required_table(root, "refinement", where);
+    const std::string table_where = where + " [refinement]";
+    static const std::set<std::string> keys = {"bound_pct", "bound_ps", "share", "rounds"};
+    for (const auto& [key, value] : table)
+        if (!keys.count(std::string(key.str())))
+            throw Error(table_where + " has an unknown key " + std::string(key.str()));
+
+    Refinement refinement;
+    refinement.bound_pct = positive_number(table, "bound_pct", table_where);
+    refinement.bound_ps = positive_number(table, "bound_ps", table_where);
+    refinement.share = positive_number(table, "share", table_where);
+    if (refinement.share > 1)
+        throw Error(fmt::format("{} share is {:g}, above 1", table_where, refinement.share));
+
+    const auto rounds = table["rounds"].value<std::int64_t>();
+    if (!rounds || *rounds < 0 || *rounds > std::numeric_limits<int>::max())
+        throw Error(table_where + " has no whole count rounds of 0 or more");
+    refinement.rounds = static_cast<int>(*rounds);
+    return refinement;
 }
 
 // one file for a pattern whose last part may hold a *
@@ -100,15 +145,15 @@ void check_solver(const std::string& solver, const std::string& where)
         throw Error(where + " solver is \"" + solver + "\", not klu or sparse");
 }
 
+Refinement read_refinement(const fs::path& config)
+{
+    return refinement_of(parse_config(config), config.string());
+}
+
 CellSetup resolve_cell(const fs::path& config, const std::string& cell, const std::string& corner_name,
                        const std::optional<std::string>& solver, std::optional<bool> nodeset)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(config.string());
-    } catch (const toml::parse_error& error) {
-        throw Error(config.string() + ": " + std::string(error.description()));
-    }
+    const toml::table root = parse_config(config);
     const std::string where = config.string();
 
     static const std::regex cell_name(R"(([A-Za-z0-9]+)_ASAP7_75t_(R|L|SL))");
@@ -139,6 +184,7 @@ CellSetup resolve_cell(const fs::path& config, const std::string& cell, const st
     if (!nodeset)
         throw Error(cell_where + " has no true or false nodeset");
     setup.operating_point.nodeset = *nodeset;
+    setup.refinement = refinement_of(root, where);
 
     const auto& flavours = required_table(root, "flavour", where);
     const auto* flavour_table = flavours[setup.flavour].as_table();

@@ -350,6 +350,90 @@ TEST(ArcDeck, SolverFollowsTheCell)
     EXPECT_EQ(sparse.find("klu"), std::string::npos) << sparse;
 }
 
+namespace {
+
+// a config of the test's own, removed afterwards
+class RefinementConfig : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+        path = fs::temp_directory_path() /
+               ("workingload_refinement_" + std::string(info->name()) + "_" + std::to_string(::getpid()) + ".toml");
+    }
+    void TearDown() override { fs::remove(path); }
+
+    std::string error_of(const std::string& text)
+    {
+        std::ofstream(path) << text;
+        try {
+            read_refinement(path);
+        } catch (const Error& error) {
+            return error.what();
+        }
+        return "";
+    }
+
+    fs::path path;
+};
+
+}
+
+TEST_F(RefinementConfig, ReadsTheNumbers)
+{
+    ASSERT_EQ(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2\nshare = 0.5\nrounds = 2\n"), "");
+    auto refinement = read_refinement(path);
+    EXPECT_DOUBLE_EQ(refinement.bound_pct, 5);
+    EXPECT_DOUBLE_EQ(refinement.bound_ps, 2);
+    EXPECT_DOUBLE_EQ(refinement.share, 0.5);
+    EXPECT_EQ(refinement.rounds, 2);
+
+    auto shipped = read_refinement("cells.toml");
+    EXPECT_GT(shipped.bound_pct, 0);
+    EXPECT_GT(shipped.share, 0);
+}
+
+TEST_F(RefinementConfig, MissingOrGarbledFails)
+{
+    const std::string good_rest = "bound_ps = 2.0\nshare = 0.5\nrounds = 2\n";
+    EXPECT_NE(error_of("[cell.INVx1]\ngroup = \"INVBUF\"\n").find("[refinement]"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = \"5\"\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = -5.0\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 0\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = nan\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = inf\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nshare = 0.5\nrounds = 2\n").find("bound_ps"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2.0\nshare = 1.5\nrounds = 2\n").find("share"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2.0\nshare = 0.5\nrounds = 2.5\n").find("rounds"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2.0\nshare = 0.5\nrounds = -1\n").find("rounds"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2.0\nshare = 0.5\n").find("rounds"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\n" + good_rest + "bound_percent = 5.0\n").find("bound_percent"),
+              std::string::npos);
+    EXPECT_NE(error_of("refinement = 5\n").find("[refinement]"), std::string::npos);
+    EXPECT_NE(error_of("[refinement\nbound_pct = 5.0\n").find(path.string()), std::string::npos);
+}
+
+// a cells.toml without [refinement] stops a cell before any deck is made
+TEST_F(RefinementConfig, CellOfAConfigWithoutRefinementFails)
+{
+    std::string text = read_text("cells.toml");
+    const auto at = text.find("[refinement]");
+    ASSERT_NE(at, std::string::npos);
+    std::ofstream(path) << text.substr(0, at);
+    try {
+        resolve_cell(path, "INVx1_ASAP7_75t_R", "tt");
+        FAIL() << "a config without [refinement] was taken";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("[refinement]"), std::string::npos) << error.what();
+    }
+}
+
 TEST(Config, UnknownCellOrKitFails)
 {
     EXPECT_THROW(resolve_cell("cells.toml", "NOCELLx1_ASAP7_75t_R", "tt"), Error);

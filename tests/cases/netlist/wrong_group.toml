@@ -24,3 +24,9 @@ nodeset = false
 group = "AO"
 solver = "klu"
 nodeset = true
+
+[refinement]
+bound_pct = 5.0
+bound_ps = 2.0
+share = 0.5
+rounds = 2
