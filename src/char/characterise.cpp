@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <fstream>
 #include <map>
 #include <optional>
@@ -345,6 +346,46 @@ std::string timing_sense(const std::vector<SideState>& states)
     if (any_positive && any_negative)
         return "non_unate";
     return any_positive ? "positive_unate" : "negative_unate";
+}
+
+namespace {
+
+double whole_bound(double simulated_ps, const Refinement& refinement)
+{
+    return std::max(refinement.bound_pct / 100 * std::abs(simulated_ps), refinement.bound_ps);
+}
+
+}
+
+bool misses(double interpolated_ps, double simulated_ps, const Refinement& refinement, double share)
+{
+    return std::abs(interpolated_ps - simulated_ps) > share * whole_bound(simulated_ps, refinement);
+}
+
+CentreError centre_error(const std::string& where, double interpolated_ps, double simulated_ps,
+                         const Refinement& refinement)
+{
+    CentreError error;
+    error.where = where;
+    error.interpolated_ps = interpolated_ps;
+    error.simulated_ps = simulated_ps;
+    error.error_ps = interpolated_ps - simulated_ps;
+    error.bound_share = std::abs(error.error_ps) / whole_bound(simulated_ps, refinement);
+    return error;
+}
+
+const CentreError& worse(const CentreError& first, const CentreError& second)
+{
+    return second.bound_share > first.bound_share ? second : first;
+}
+
+std::vector<double> merge_index(const std::vector<double>& index, const std::vector<double>& added)
+{
+    std::vector<double> merged = index;
+    merged.insert(merged.end(), added.begin(), added.end());
+    std::sort(merged.begin(), merged.end());
+    merged.erase(std::unique(merged.begin(), merged.end()), merged.end());
+    return merged;
 }
 
 namespace {

@@ -35,6 +35,15 @@ struct Statistics {
     int operating_point_fallbacks = 0;   // points whose operating point came from the transient fallback
 };
 
+// one table entry at the centre of a grid interval against ngspice there, in picoseconds
+struct CentreError {
+    std::string where;   // arc, side state, quantity and point
+    double interpolated_ps = 0;
+    double simulated_ps = 0;
+    double error_ps = 0;       // interpolated less simulated
+    double bound_share = 0;    // |error| over the whole bound, 1 at the bound
+};
+
 struct CellResult {
     std::string cell;
     std::string failure;                  // names the cell, empty when the cell was characterised
@@ -110,6 +119,19 @@ PointTiming point_timing(const liberty::Header& header, double slew, double load
 liberty::TimingModel slowest_state(const std::vector<liberty::TimingModel>& states);
 
 std::string timing_sense(const std::vector<SideState>& states);
+
+// True when interpolated and simulated lie further apart than `share` of the larger of
+// bound_pct of the simulated value and bound_ps. A share of 1 gives the whole bound.
+bool misses(double interpolated_ps, double simulated_ps, const Refinement& refinement, double share);
+
+CentreError centre_error(const std::string& where, double interpolated_ps, double simulated_ps,
+                         const Refinement& refinement);
+
+// the error with the larger bound share, the first of the two on a tie
+const CentreError& worse(const CentreError& first, const CentreError& second);
+
+// the index with the added points, in increasing order and each value once
+std::vector<double> merge_index(const std::vector<double>& index, const std::vector<double>& added);
 
 // Characterises the named cells at one corner. Each phase runs the decks of all cells
 // still in the run on one worker pool: the truth tables, then the arcs once per retry

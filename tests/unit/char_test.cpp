@@ -352,6 +352,11 @@ TEST(ArcDeck, SolverFollowsTheCell)
 
 namespace {
 
+Refinement plan_refinement()
+{
+    return Refinement{5.0, 2.0, 0.5, 2};
+}
+
 // a config of the test's own, removed afterwards
 class RefinementConfig : public ::testing::Test {
 protected:
@@ -377,6 +382,67 @@ protected:
     fs::path path;
 };
 
+}
+
+// 5 % of 100 ps is above 2 ps, so half the bound is 2.5 ps on either side
+TEST(RefinementRule, PercentSideJustUnderAndOver)
+{
+    const auto rule = plan_refinement();
+    EXPECT_FALSE(misses(102.49, 100, rule, 0.5));
+    EXPECT_TRUE(misses(102.51, 100, rule, 0.5));
+    EXPECT_FALSE(misses(97.51, 100, rule, 0.5));
+    EXPECT_TRUE(misses(97.49, 100, rule, 0.5));
+
+    EXPECT_FALSE(misses(104.99, 100, rule, 1.0));
+    EXPECT_TRUE(misses(105.01, 100, rule, 1.0));
+    EXPECT_FALSE(misses(95.01, 100, rule, 1.0));
+    EXPECT_TRUE(misses(94.99, 100, rule, 1.0));
+}
+
+// 5 % of 20 ps is 1 ps, below 2 ps, so half the bound is 1 ps; a negative delay counts by its size
+TEST(RefinementRule, PicosecondSideJustUnderAndOver)
+{
+    const auto rule = plan_refinement();
+    EXPECT_FALSE(misses(20.99, 20, rule, 0.5));
+    EXPECT_TRUE(misses(21.01, 20, rule, 0.5));
+    EXPECT_FALSE(misses(19.01, 20, rule, 0.5));
+    EXPECT_TRUE(misses(18.99, 20, rule, 0.5));
+
+    EXPECT_FALSE(misses(-29.01, -30, rule, 0.5));
+    EXPECT_TRUE(misses(-28.99, -30, rule, 0.5));
+    EXPECT_FALSE(misses(-30.99, -30, rule, 0.5));
+    EXPECT_TRUE(misses(-31.01, -30, rule, 0.5));
+}
+
+TEST(RefinementRule, ErrorIsTheShareOfTheWholeBound)
+{
+    const auto rule = plan_refinement();
+    auto above = centre_error("A to Y default cell_rise", 102.5, 100, rule);
+    EXPECT_DOUBLE_EQ(above.error_ps, 2.5);
+    EXPECT_DOUBLE_EQ(above.bound_share, 0.5);
+    auto below = centre_error("A to Y default cell_rise", 19, 20, rule);
+    EXPECT_DOUBLE_EQ(below.error_ps, -1);
+    EXPECT_DOUBLE_EQ(below.bound_share, 0.5);
+}
+
+TEST(RefinementRule, WorseTakesTheLargerShareInBothOrders)
+{
+    const auto rule = plan_refinement();
+    auto small = centre_error("small", 101, 100, rule);
+    auto large = centre_error("large", 18.5, 20, rule);
+    EXPECT_EQ(worse(small, large).where, "large");
+    EXPECT_EQ(worse(large, small).where, "large");
+
+    auto equal = centre_error("equal", 21.5, 20, rule);
+    EXPECT_EQ(worse(large, equal).where, "large");
+    EXPECT_EQ(worse(equal, large).where, "equal");
+}
+
+TEST(RefinementGrid, AddedPointsMergeInOrderWithoutRepeats)
+{
+    EXPECT_EQ(merge_index({5, 10, 20, 40}, {15, 7.5, 15, 10, 30}), (std::vector<double>{5, 7.5, 10, 15, 20, 30, 40}));
+    EXPECT_EQ(merge_index({0.36, 0.72}, {}), (std::vector<double>{0.36, 0.72}));
+    EXPECT_EQ(merge_index({5, 10}, {0.5 * (5 + 10), 0.5 * (5 + 10)}), (std::vector<double>{5, 7.5, 10}));
 }
 
 TEST_F(RefinementConfig, ReadsTheNumbers)
