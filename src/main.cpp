@@ -5,6 +5,7 @@
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "char/characterise.hpp"
 #include "char/config.hpp"
@@ -65,11 +66,25 @@ int run_characterise(const std::vector<std::string>& cells, const std::string& c
                            statistics.cpu_seconds, statistics.wall_seconds, statistics.operating_point_fallbacks,
                            statistics.operating_point_fallbacks == 1 ? "point" : "points");
     };
+    auto values = [](const std::vector<double>& list) {
+        return list.empty() ? std::string("none") : fmt::format("{:g}", fmt::join(list, " "));
+    };
+    auto refined = [&](const characterise::RefinementReport& refinement) {
+        const std::size_t added = refinement.added_slews_ps.size() + refinement.added_loads_ff.size();
+        std::string text = "no index point added";
+        if (added > 0)
+            text = fmt::format("{} index {} added (slews {} ps, loads {} fF)", added, added == 1 ? "point" : "points",
+                               values(refinement.added_slews_ps), values(refinement.added_loads_ff));
+        if (!refinement.above_share.empty())
+            text += fmt::format(", {} centre {} above the refinement share", refinement.above_share.size(),
+                                refinement.above_share.size() == 1 ? "entry" : "entries");
+        return text;
+    };
     int failed = 0;
     for (const auto& cell : run.cells) {
         if (cell.failure.empty()) {
-            std::cout << fmt::format("{}: {}, written to {}\n", cell.cell, line(cell.statistics),
-                                     cell.liberty_path.string());
+            std::cout << fmt::format("{}: {}, {}, written to {}\n", cell.cell, line(cell.statistics),
+                                     refined(cell.refinement), cell.liberty_path.string());
         } else {
             std::cout << fmt::format("{}: {}, failed\n", cell.cell, line(cell.statistics));
             ++failed;

@@ -30,6 +30,7 @@ using liberty::TimingModel;
 namespace {
 
 constexpr double picosecond = 1e-12;
+constexpr double femtofarad = 1e-15;
 
 // the slew and load at which pin capacitance is measured
 constexpr double capacitance_slew_ps = 20;
@@ -392,6 +393,25 @@ namespace {
 
 using Clock = std::chrono::steady_clock;
 
+// one transient of a phase in library units, planned alike for every job of the cell
+struct Point {
+    std::string label;
+    std::size_t slew_index = 0;
+    std::size_t load_index = 0;
+    double slew = 0;
+    double load = 0;
+    bool capacitance = false;
+};
+
+// an interval of the grid by the index values at its ends, and the errors at its centre
+struct Centre {
+    double slew_low = 0;
+    double slew_high = 0;
+    double load_low = 0;
+    double load_high = 0;
+    std::vector<CentreError> errors;
+};
+
 // one cell on its way through the phases of a run
 struct CellWork {
     std::string name;
@@ -408,9 +428,19 @@ struct CellWork {
     std::vector<Function> functions;
 
     std::vector<ArcJob> jobs;
+    std::vector<double> slews;   // the kit's index and the points that refinement adds
+    std::vector<double> loads;
+    std::vector<Point> points;   // of the phase running
     std::vector<std::vector<PointPlan>> pending;
-    std::vector<std::map<std::string, spice::PointResult>> results;
+    std::vector<std::map<std::string, spice::PointResult>> results;   // of the phase running, by label
+    std::vector<std::map<std::pair<double, double>, spice::PointResult>> grid_results;   // by slew and load
+    std::vector<spice::PointResult> charges;
+    std::vector<ArcResult> arcs;
     liberty::CellModel model;
+
+    std::vector<std::pair<std::size_t, std::size_t>> due;   // intervals whose centres are checked next
+    std::vector<Centre> centres;                            // every centre checked
+    RefinementReport refinement;
 
     std::string failure;
     Statistics statistics;
@@ -502,32 +532,54 @@ std::vector<spice::Outcome> run_decks(std::vector<spice::Deck>& decks, const std
 
 std::vector<PointPlan> plan_points(const CellWork& cell, double stretch)
 {
-    const auto& slews = cell.kit_cell.slew_index;
-    const auto& loads = cell.kit_cell.load_index;
-    const double time_unit = cell.header.seconds_per_time_unit();
     const double capacitance_unit = cell.header.farads_per_capacitance_unit();
-    const double largest_load = loads.back() * capacitance_unit;
+    const double largest_load = cell.kit_cell.load_index.back() * capacitance_unit;
 
     std::vector<PointPlan> plans;
-    for (std::size_t i = 0; i < slews.size(); ++i) {
-        for (std::size_t j = 0; j < loads.size(); ++j) {
-            PointPlan plan;
-            plan.label = fmt::format("s{}l{}", i, j);
-            plan.slew_index = i;
-            plan.load_index = j;
-            plan.load = loads[j] * capacitance_unit;
-            plan.timing = point_timing(cell.header, slews[i], plan.load, largest_load, stretch);
-            plans.push_back(plan);
-        }
+    for (const auto& point : cell.points) {
+        PointPlan plan;
+        plan.label = point.label;
+        plan.slew_index = point.slew_index;
+        plan.load_index = point.load_index;
+        plan.capacitance = point.capacitance;
+        plan.load = point.load * capacitance_unit;
+        plan.timing = point_timing(cell.header, point.slew, plan.load, largest_load, stretch);
+        plans.push_back(plan);
     }
-    PointPlan charge;
-    charge.label = "capacitance";
-    charge.capacitance = true;
-    charge.load = loads.front() * capacitance_unit;
-    charge.timing = point_timing(cell.header, capacitance_slew_ps * picosecond / time_unit, charge.load,
-                                 largest_load, stretch);
-    plans.push_back(charge);
     return plans;
+}
+
+void start_phase(CellWork& cell, std::vector<Point> points)
+{
+    cell.points = std::move(points);
+    cell.pending.assign(cell.jobs.size(), plan_points(cell, 1.0));
+    cell.results.assign(cell.jobs.size(), {});
+}
+
+// the points of the cell's grid that `wanted` takes by slew and load, row by row
+template <typename Wanted>
+std::vector<Point> grid_points(const CellWork& cell, Wanted wanted)
+{
+    std::vector<Point> points;
+    for (std::size_t i = 0; i < cell.slews.size(); ++i)
+        for (std::size_t j = 0; j < cell.loads.size(); ++j)
+            if (wanted(cell.slews[i], cell.loads[j]))
+                points.push_back({fmt::format("s{}l{}", i, j), i, j, cell.slews[i], cell.loads[j], false});
+    return points;
+}
+
+std::string centre_label(std::size_t i, std::size_t j)
+{
+    return fmt::format("m{}_{}", i, j);
+}
+
+std::vector<Point> centre_points(const CellWork& cell)
+{
+    std::vector<Point> points;
+    for (const auto& [i, j] : cell.due)
+        points.push_back({centre_label(i, j), i, j, 0.5 * (cell.slews[i] + cell.slews[i + 1]),
+                          0.5 * (cell.loads[j] + cell.loads[j + 1]), false});
+    return points;
 }
 
 void plan_truth_table(CellWork& cell)
@@ -585,6 +637,10 @@ void prepare(CellWork& cell, const Options& options)
     cell.kit_cell = kit.cells.at(setup.cell);
     if (cell.kit_cell.slew_index.empty() || cell.kit_cell.load_index.empty())
         throw Error(setup.cell + " has no index grid in the kit Liberty");
+    const auto& refinement = setup.refinement;
+    if (!(refinement.bound_pct > 0 && refinement.bound_ps > 0 && refinement.share > 0 && refinement.share <= 1
+          && refinement.rounds >= 0))
+        throw Error(setup.cell + " has no refinement bound, share and rounds");
     cell.inputs = pins_of(cell.kit_cell, "input");
     cell.outputs = pins_of(cell.kit_cell, "output");
     if (cell.inputs.empty() || cell.outputs.empty())
@@ -609,8 +665,23 @@ void prepare(CellWork& cell, const Options& options)
     }
     if (cell.jobs.empty())
         throw Error(setup.cell + " has no arc");
-    cell.pending.assign(cell.jobs.size(), plan_points(cell, 1.0));
-    cell.results.assign(cell.jobs.size(), {});
+
+    // the kit's grid, the capacitance point and every interval due for its centre
+    cell.slews = cell.kit_cell.slew_index;
+    cell.loads = cell.kit_cell.load_index;
+    auto points = grid_points(cell, [](double, double) { return true; });
+    Point charge;
+    charge.label = "capacitance";
+    charge.capacitance = true;
+    charge.slew = capacitance_slew_ps * picosecond / cell.header.seconds_per_time_unit();
+    charge.load = cell.loads.front();
+    points.push_back(charge);
+    start_phase(cell, points);
+    cell.grid_results.assign(cell.jobs.size(), {});
+    cell.charges.assign(cell.jobs.size(), {});
+    for (std::size_t i = 0; i + 1 < cell.slews.size(); ++i)
+        for (std::size_t j = 0; j + 1 < cell.loads.size(); ++j)
+            cell.due.emplace_back(i, j);
 }
 
 // Compares the truth table from ngspice with each output's function. A mismatch or an
@@ -679,17 +750,54 @@ void take_arc_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, 
     cell.pending[job] = retry;
 }
 
-void build_model(CellWork& cell)
+// files the results of a phase of grid points by slew and load
+void keep_grid_results(CellWork& cell)
+{
+    for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
+        for (const auto& point : cell.points) {
+            auto found = cell.results[k].find(point.label);
+            if (found == cell.results[k].end())
+                throw Error(job_name(cell.setup, cell.jobs[k]) + ": point " + point.label + " has no result");
+            if (point.capacitance)
+                cell.charges[k] = found->second;
+            else
+                cell.grid_results[k][{point.slew, point.load}] = found->second;
+        }
+    }
+}
+
+// delay and slew of one point in library units, the slews divided by the derate as the
+// tables hold them
+liberty::TimingModel measured_model(const spice::PointResult& point, const liberty::Header& header,
+                                    const std::string& name, double slew, double load)
+{
+    const double time_unit = header.seconds_per_time_unit();
+    const double rise_transition = value_of(point, "rise_transition", name) / time_unit;
+    const double fall_transition = value_of(point, "fall_transition", name) / time_unit;
+    if (rise_transition <= 0 || fall_transition <= 0)
+        throw Error(fmt::format("{}: point {} has a slew of zero or less", name, point.label));
+
+    liberty::TimingModel model;
+    model.cell_rise = empty_table({slew}, {load});
+    model.rise_transition = model.cell_rise;
+    model.cell_fall = model.cell_rise;
+    model.fall_transition = model.cell_rise;
+    model.cell_rise.at(0, 0) = value_of(point, "cell_rise", name) / time_unit;
+    model.rise_transition.at(0, 0) = rise_transition / header.slew_derate_from_library;
+    model.cell_fall.at(0, 0) = value_of(point, "cell_fall", name) / time_unit;
+    model.fall_transition.at(0, 0) = fall_transition / header.slew_derate_from_library;
+    return model;
+}
+
+// the tables of every job over the cell's present grid, and its pin capacitance
+void build_arcs(CellWork& cell)
 {
     const auto& setup = cell.setup;
-    const auto& header = cell.header;
-    const auto& slews = cell.kit_cell.slew_index;
-    const auto& loads = cell.kit_cell.load_index;
-    const double time_unit = header.seconds_per_time_unit();
-    const double capacitance_unit = header.farads_per_capacitance_unit();
+    const auto& slews = cell.slews;
+    const auto& loads = cell.loads;
+    const double capacitance_unit = cell.header.farads_per_capacitance_unit();
 
-    // tables
-    std::vector<ArcResult> arcs;
+    cell.arcs.clear();
     for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
         const auto& job = cell.jobs[k];
         ArcResult arc;
@@ -707,27 +815,193 @@ void build_model(CellWork& cell)
         const std::string name = job_name(setup, job);
         for (std::size_t i = 0; i < slews.size(); ++i) {
             for (std::size_t j = 0; j < loads.size(); ++j) {
-                const auto& point = cell.results[k].at(fmt::format("s{}l{}", i, j));
-                const double cell_rise = value_of(point, "cell_rise", name) / time_unit;
-                const double rise_transition = value_of(point, "rise_transition", name) / time_unit;
-                const double cell_fall = value_of(point, "cell_fall", name) / time_unit;
-                const double fall_transition = value_of(point, "fall_transition", name) / time_unit;
-                if (rise_transition <= 0 || fall_transition <= 0)
-                    throw Error(fmt::format("{}: point s{}l{} has a slew of zero or less", name, i, j));
-                timing.cell_rise.at(i, j) = cell_rise;
-                timing.rise_transition.at(i, j) = rise_transition / header.slew_derate_from_library;
-                timing.cell_fall.at(i, j) = cell_fall;
-                timing.fall_transition.at(i, j) = fall_transition / header.slew_derate_from_library;
+                auto found = cell.grid_results[k].find({slews[i], loads[j]});
+                if (found == cell.grid_results[k].end())
+                    throw Error(fmt::format("{}: no result at grid point s{}l{}", name, i, j));
+                auto point = measured_model(found->second, cell.header, name, slews[i], loads[j]);
+                timing.cell_rise.at(i, j) = point.cell_rise.at(0, 0);
+                timing.rise_transition.at(i, j) = point.rise_transition.at(0, 0);
+                timing.cell_fall.at(i, j) = point.cell_fall.at(0, 0);
+                timing.fall_transition.at(i, j) = point.fall_transition.at(0, 0);
             }
         }
-        const auto& charge = cell.results[k].at("capacitance");
+        const auto& charge = cell.charges[k];
         arc.rise_capacitance = -value_of(charge, "charge_rise", name) / setup.corner.vdd / capacitance_unit;
         arc.fall_capacitance = value_of(charge, "charge_fall", name) / setup.corner.vdd / capacitance_unit;
         if (arc.rise_capacitance <= 0 || arc.fall_capacitance <= 0)
             throw Error(fmt::format("{}: pin capacitance of zero or less ({:.4g} rise, {:.4g} fall)", name,
                                     arc.rise_capacitance, arc.fall_capacitance));
-        arcs.push_back(arc);
+        cell.arcs.push_back(arc);
     }
+}
+
+std::optional<double> error_percent(const CentreError& error)
+{
+    if (error.simulated_ps == 0)
+        return std::nullopt;
+    return 100 * error.error_ps / std::abs(error.simulated_ps);
+}
+
+std::string describe(const CentreError& error)
+{
+    auto percent = error_percent(error);
+    return fmt::format("{}, where the table gives {:.3f} ps and ngspice {:.3f} ps ({:+.3f} ps, {})", error.where,
+                       error.interpolated_ps, error.simulated_ps, error.error_ps,
+                       percent ? fmt::format("{:+.2f} %", *percent) : std::string("no percent of 0 ps"));
+}
+
+// Each side state's tables and the default group's against ngspice at one centre, in
+// picoseconds. The default group is held against the state with the largest simulated
+// delay there, with that state's slew, as slowest_state builds it from the grid.
+std::vector<CentreError> centre_errors(const CellWork& cell, const std::string& label, double slew, double load)
+{
+    const auto& header = cell.header;
+    const double picoseconds = header.seconds_per_time_unit() / picosecond;
+    const double femtofarads = header.farads_per_capacitance_unit() / femtofarad;
+    const std::string point = fmt::format("{:g} ps and {:g} fF", slew * picoseconds, load * femtofarads);
+
+    std::vector<CentreError> errors;
+    auto compare = [&](const TimingModel& tables, const TimingModel& simulated, const std::string& arc) {
+        const std::pair<const char*, const Table TimingModel::*> quantities[] = {
+            {"cell_rise", &TimingModel::cell_rise},
+            {"rise_transition", &TimingModel::rise_transition},
+            {"cell_fall", &TimingModel::cell_fall},
+            {"fall_transition", &TimingModel::fall_transition},
+        };
+        for (const auto& [quantity, table] : quantities)
+            errors.push_back(centre_error(fmt::format("{} {} at {}", arc, quantity, point),
+                                          (tables.*table).lookup(slew, load) * picoseconds,
+                                          (simulated.*table).at(0, 0) * picoseconds, cell.setup.refinement));
+    };
+
+    // jobs of one pin and output, in the order of the jobs
+    std::vector<std::vector<std::size_t>> groups;
+    for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
+        auto same = std::find_if(groups.begin(), groups.end(), [&](const std::vector<std::size_t>& group) {
+            const auto& first = cell.jobs[group.front()];
+            return first.pin == cell.jobs[k].pin && first.output == cell.jobs[k].output;
+        });
+        if (same == groups.end())
+            groups.push_back({k});
+        else
+            same->push_back(k);
+    }
+
+    for (const auto& group : groups) {
+        const std::string arc = cell.jobs[group.front()].pin + " to " + cell.jobs[group.front()].output;
+        std::vector<TimingModel> tables;
+        std::vector<TimingModel> simulated;
+        for (std::size_t k : group) {
+            const std::string name = job_name(cell.setup, cell.jobs[k]);
+            auto found = cell.results[k].find(label);
+            if (found == cell.results[k].end())
+                throw Error(name + ": centre " + label + " has no result");
+            tables.push_back(cell.arcs[k].timing);
+            simulated.push_back(measured_model(found->second, header, name, slew, load));
+            if (group.size() > 1)
+                compare(tables.back(), simulated.back(), arc + " when " + cell.jobs[k].state.when());
+        }
+        compare(slowest_state(tables), slowest_state(simulated), arc + " default");
+    }
+    return errors;
+}
+
+// The worst error over the centres of the final grid and the entries that still miss the
+// share. An entry that misses the whole bound fails the cell.
+void finish_refinement(CellWork& cell)
+{
+    const auto& refinement = cell.setup.refinement;
+    auto interval = [](const std::vector<double>& index, double low, double high) {
+        auto at = std::find(index.begin(), index.end(), low);
+        return at != index.end() && at + 1 != index.end() && *(at + 1) == high;
+    };
+
+    auto& report = cell.refinement;
+    int beyond = 0;
+    for (const auto& centre : cell.centres) {
+        if (!interval(cell.slews, centre.slew_low, centre.slew_high)
+            || !interval(cell.loads, centre.load_low, centre.load_high))
+            continue;
+        for (const auto& error : centre.errors) {
+            report.worst = report.worst ? worse(*report.worst, error) : error;
+            if (misses(error.interpolated_ps, error.simulated_ps, refinement, refinement.share))
+                report.above_share.push_back(error);
+            if (misses(error.interpolated_ps, error.simulated_ps, refinement, 1.0))
+                ++beyond;
+        }
+    }
+    if (beyond > 0)
+        throw Error(fmt::format("{}: {} {} at interval centres beyond {:g} % or {:g} ps after {} {} of grid "
+                                "refinement, the worst being {}",
+                                cell.name, beyond, beyond == 1 ? "table entry lies" : "table entries lie",
+                                refinement.bound_pct, refinement.bound_ps, refinement.rounds,
+                                refinement.rounds == 1 ? "round" : "rounds", describe(*report.worst)));
+}
+
+// Compares the tables with ngspice at the centres of the due intervals. Before the last
+// round, a centre that misses the share adds the midpoints of its interval to both
+// indexes, every job gets the new rows and columns planned, and the centres of the new
+// intervals fall due. Returns whether points were added.
+bool check_centres(CellWork& cell, int round)
+{
+    if (cell.due.empty())
+        return false;
+    const auto& refinement = cell.setup.refinement;
+
+    // centres
+    std::set<double> new_slews;
+    std::set<double> new_loads;
+    for (const auto& [i, j] : cell.due) {
+        Centre centre{cell.slews[i], cell.slews[i + 1], cell.loads[j], cell.loads[j + 1], {}};
+        const double slew = 0.5 * (centre.slew_low + centre.slew_high);
+        const double load = 0.5 * (centre.load_low + centre.load_high);
+        centre.errors = centre_errors(cell, centre_label(i, j), slew, load);
+        for (const auto& error : centre.errors) {
+            if (misses(error.interpolated_ps, error.simulated_ps, refinement, refinement.share)) {
+                new_slews.insert(slew);
+                new_loads.insert(load);
+            }
+        }
+        cell.centres.push_back(centre);
+    }
+    cell.refinement.centres_checked += static_cast<int>(cell.due.size());
+    cell.due.clear();
+    if (new_slews.empty() || round == refinement.rounds) {
+        finish_refinement(cell);
+        return false;
+    }
+
+    // grid
+    const double picoseconds = cell.header.seconds_per_time_unit() / picosecond;
+    const double femtofarads = cell.header.farads_per_capacitance_unit() / femtofarad;
+    for (double slew : new_slews)
+        cell.refinement.added_slews_ps.push_back(slew * picoseconds);
+    for (double load : new_loads)
+        cell.refinement.added_loads_ff.push_back(load * femtofarads);
+    cell.slews = merge_index(cell.slews, {new_slews.begin(), new_slews.end()});
+    cell.loads = merge_index(cell.loads, {new_loads.begin(), new_loads.end()});
+
+    // new intervals and points
+    for (std::size_t i = 0; i + 1 < cell.slews.size(); ++i) {
+        for (std::size_t j = 0; j + 1 < cell.loads.size(); ++j) {
+            const bool split_slew = new_slews.count(cell.slews[i]) || new_slews.count(cell.slews[i + 1]);
+            const bool split_load = new_loads.count(cell.loads[j]) || new_loads.count(cell.loads[j + 1]);
+            if (split_slew || split_load)
+                cell.due.emplace_back(i, j);
+        }
+    }
+    start_phase(cell, grid_points(cell, [&](double slew, double load) {
+        return new_slews.count(slew) || new_loads.count(load);
+    }));
+    return true;
+}
+
+void build_model(CellWork& cell)
+{
+    const auto& setup = cell.setup;
+    const auto& slews = cell.kit_cell.slew_index;
+    const auto& loads = cell.kit_cell.load_index;
+    const auto& arcs = cell.arcs;
 
     // cell model
     auto& model = cell.model;
@@ -799,9 +1073,84 @@ void write_outputs(const CellWork& cell, const fs::path& liberty_path, const Run
         {"solver", cell.setup.operating_point.solver},
         {"nodeset", cell.setup.operating_point.nodeset},
     };
+
+    // refinement
+    const auto& refinement = cell.refinement;
+    auto error_json = [](const CentreError& error) {
+        auto percent = error_percent(error);
+        return nlohmann::json{
+            {"where", error.where},
+            {"interpolated_ps", error.interpolated_ps},
+            {"simulated_ps", error.simulated_ps},
+            {"error_ps", error.error_ps},
+            {"error_pct", percent ? nlohmann::json(*percent) : nlohmann::json(nullptr)},
+            {"bound_share", error.bound_share},
+        };
+    };
+    nlohmann::json above_share = nlohmann::json::array();
+    for (const auto& error : refinement.above_share)
+        above_share.push_back(error_json(error));
+    summary["refinement"] = {
+        {"centres_checked", refinement.centres_checked},
+        {"midpoint_transients", refinement.midpoint_transients},
+        {"cached_midpoint_transients", refinement.cached_midpoint_transients},
+        {"added_point_transients", refinement.added_point_transients},
+        {"cached_added_point_transients", refinement.cached_added_point_transients},
+        {"added_slews_ps", refinement.added_slews_ps},
+        {"added_loads_ff", refinement.added_loads_ff},
+        {"worst", refinement.worst ? error_json(*refinement.worst) : nlohmann::json(nullptr)},
+        {"above_share", above_share},
+    };
     fs::path summary_path = liberty_path;
     summary_path.replace_extension(".json");
     write_atomically(summary_path, summary.dump(2) + "\n");
+}
+
+// Runs the planned points of every cell still in the run, with each retry round in one
+// pool run, and returns the transients that the phase added to each cell's statistics.
+std::vector<Statistics> run_points(std::vector<CellWork>& cells, const std::string& corner, const Options& options,
+                                   const std::string& phase)
+{
+    std::vector<Statistics> before;
+    for (const auto& cell : cells)
+        before.push_back(cell.statistics);
+
+    for (int round = 0; round <= stretch_retries; ++round) {
+        std::vector<spice::Deck> decks;
+        std::vector<CellWork*> owners;
+        std::vector<std::size_t> jobs;
+        for_each_cell(cells, [&](CellWork& cell) {
+            std::vector<spice::Deck> own;
+            std::vector<std::size_t> own_jobs;
+            for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
+                if (cell.pending[k].empty())
+                    continue;
+                own.push_back(arc_deck(cell.setup, cell.jobs[k], cell.pending[k], cell.common, cell.outputs,
+                                       cell.header, cell.netlist));
+                if (!phase.empty())
+                    own.back().name += "." + phase;
+                if (round > 0)
+                    own.back().name += fmt::format(".stretch{}", 1 << round);
+                own_jobs.push_back(k);
+            }
+            decks.insert(decks.end(), own.begin(), own.end());
+            owners.insert(owners.end(), own.size(), &cell);
+            jobs.insert(jobs.end(), own_jobs.begin(), own_jobs.end());
+        });
+        if (decks.empty())
+            break;
+
+        auto outcomes = run_decks(decks, owners, corner, options);
+        for (std::size_t d = 0; d < decks.size(); ++d)
+            attempt(*owners[d], [&] { take_arc_outcome(*owners[d], jobs[d], decks[d], outcomes[d], round); });
+    }
+
+    std::vector<Statistics> spent(cells.size());
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        spent[c].transients = cells[c].statistics.transients - before[c].transients;
+        spent[c].cached_transients = cells[c].statistics.cached_transients - before[c].cached_transients;
+    }
+    return spent;
 }
 
 // from the kit to the cell models, for the cells whose setup is resolved
@@ -825,36 +1174,39 @@ void run_phases(std::vector<CellWork>& cells, const std::string& corner, const O
             attempt(*owners[d], [&] { check_truth_table(*owners[d], outcomes[d]); });
     }
 
-    // arcs, with each retry round in one pool run
-    for (int round = 0; round <= stretch_retries; ++round) {
-        std::vector<spice::Deck> decks;
-        std::vector<CellWork*> owners;
-        std::vector<std::size_t> jobs;
-        for_each_cell(cells, [&](CellWork& cell) {
-            std::vector<spice::Deck> own;
-            std::vector<std::size_t> own_jobs;
-            for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
-                if (cell.pending[k].empty())
-                    continue;
-                own.push_back(arc_deck(cell.setup, cell.jobs[k], cell.pending[k], cell.common, cell.outputs,
-                                       cell.header, cell.netlist));
-                if (round > 0)
-                    own.back().name += fmt::format(".stretch{}", 1 << round);
-                own_jobs.push_back(k);
-            }
-            decks.insert(decks.end(), own.begin(), own.end());
-            owners.insert(owners.end(), own.size(), &cell);
-            jobs.insert(jobs.end(), own_jobs.begin(), own_jobs.end());
-        });
-        if (decks.empty())
+    // arcs over the kit's grid
+    run_points(cells, corner, options, "");
+    for_each_cell(cells, [&](CellWork& cell) {
+        keep_grid_results(cell);
+        build_arcs(cell);
+    });
+
+    // centres of the due intervals, and the rows and columns that their misses add
+    for (int round = 0;; ++round) {
+        for_each_cell(cells, [&](CellWork& cell) { start_phase(cell, centre_points(cell)); });
+        auto spent = run_points(cells, corner, options, fmt::format("midpoints{}", round));
+        for (std::size_t c = 0; c < cells.size(); ++c) {
+            cells[c].refinement.midpoint_transients += spent[c].transients;
+            cells[c].refinement.cached_midpoint_transients += spent[c].cached_transients;
+        }
+
+        bool added = false;
+        for_each_cell(cells, [&](CellWork& cell) { added = check_centres(cell, round) || added; });
+        if (!added)
             break;
 
-        auto outcomes = run_decks(decks, owners, corner, options);
-        for (std::size_t d = 0; d < decks.size(); ++d)
-            attempt(*owners[d], [&] { take_arc_outcome(*owners[d], jobs[d], decks[d], outcomes[d], round); });
+        spent = run_points(cells, corner, options, fmt::format("refine{}", round + 1));
+        for (std::size_t c = 0; c < cells.size(); ++c) {
+            cells[c].refinement.added_point_transients += spent[c].transients;
+            cells[c].refinement.cached_added_point_transients += spent[c].cached_transients;
+        }
+        for_each_cell(cells, [&](CellWork& cell) {
+            keep_grid_results(cell);
+            build_arcs(cell);
+        });
     }
 
-    // tables and cell models
+    // cell models
     for_each_cell(cells, [&](CellWork& cell) { build_model(cell); });
 
     for (auto& cell : cells)
@@ -911,6 +1263,7 @@ Run characterise(const fs::path& config, const std::vector<std::string>& names, 
         });
         result.failure = cell.failure;
         result.statistics = cell.statistics;
+        result.refinement = cell.refinement;
         run.cells.push_back(result);
     }
     return run;

@@ -44,10 +44,23 @@ struct CentreError {
     double bound_share = 0;    // |error| over the whole bound, 1 at the bound
 };
 
+struct RefinementReport {
+    int centres_checked = 0;   // interval centres, each simulated once for every job
+    int midpoint_transients = 0;
+    int cached_midpoint_transients = 0;
+    int added_point_transients = 0;
+    int cached_added_point_transients = 0;
+    std::vector<double> added_slews_ps;
+    std::vector<double> added_loads_ff;
+    std::optional<CentreError> worst;       // over the centres of the final grid
+    std::vector<CentreError> above_share;   // entries that still miss the share after the last round
+};
+
 struct CellResult {
     std::string cell;
     std::string failure;                  // names the cell, empty when the cell was characterised
     Statistics statistics;
+    RefinementReport refinement;
     std::filesystem::path liberty_path;   // empty for a failed cell
 };
 
@@ -135,9 +148,11 @@ std::vector<double> merge_index(const std::vector<double>& index, const std::vec
 
 // Characterises the named cells at one corner. Each phase runs the decks of all cells
 // still in the run on one worker pool: the truth tables, then the arcs once per retry
-// round. A cell that fails is taken out of later phases with its message, and the others
-// go on to their Liberty and JSON files. A cell named twice or a run folder that another
-// process holds is an error before any deck runs.
+// round, then in each refinement round the interval centres and the index points that
+// their misses add, again once per retry round. A cell that fails is taken out of later
+// phases with its message, and the others go on to their Liberty and JSON files. A cell
+// named twice or a run folder that another process holds is an error before any deck
+// runs.
 Run characterise(const std::filesystem::path& config, const std::vector<std::string>& cells,
                  const std::string& corner, const Options& options);
 

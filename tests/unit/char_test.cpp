@@ -550,7 +550,7 @@ TEST_F(CharacteriseRun, FailedCellIsNamedAndTheOtherIsWritten)
     const auto& good = run.cells[1];
     EXPECT_EQ(good.failure, "");
     EXPECT_EQ(good.liberty_path, root / "lib" / "INVx1_ASAP7_75t_R.lib");
-    EXPECT_EQ(good.statistics.decks, 2);
+    EXPECT_GE(good.statistics.decks, 3);
     EXPECT_EQ(good.statistics.cached_decks, 0);
     EXPECT_GT(good.statistics.transients, 0);
     EXPECT_GT(good.statistics.cpu_seconds, 0);
@@ -569,6 +569,51 @@ TEST_F(CharacteriseRun, FailedCellIsNamedAndTheOtherIsWritten)
     EXPECT_EQ(summary.at("solver").get<std::string>(), "klu");
     EXPECT_FALSE(summary.at("nodeset").get<bool>());
     EXPECT_EQ(summary.at("operating_point_fallbacks").get<int>(), 0);
+
+    // the kit's 7 by 7 grid gives 36 centres, each simulated once in INVx1's single job
+    const auto& refinement = summary.at("refinement");
+    const int midpoints = refinement.at("midpoint_transients").get<int>();
+    const int added = refinement.at("added_point_transients").get<int>();
+    EXPECT_GE(refinement.at("centres_checked").get<int>(), 36);
+    EXPECT_EQ(midpoints, refinement.at("centres_checked").get<int>());
+    EXPECT_GE(good.statistics.transients, 50 + midpoints + added);
+    EXPECT_EQ(good.refinement.midpoint_transients, midpoints);
+    EXPECT_TRUE(refinement.at("worst").is_object());
+    EXPECT_LE(refinement.at("worst").at("bound_share").get<double>(), 1.0);
+
+    // every table takes the kit's slews with the added ones, and the grid ends stay
+    const auto slews = refinement.at("added_slews_ps").get<std::vector<double>>();
+    std::smatch index;
+    ASSERT_TRUE(std::regex_search(liberty, index, std::regex(R"re(cell_rise \(\w+\) \{\s*index_1 \("([^"]*)"\))re")));
+    EXPECT_EQ(std::count(index[1].first, index[1].second, ',') + 1, static_cast<long>(7 + slews.size())) << index[1];
+    EXPECT_EQ(index[1].str().rfind("5, ", 0), 0u) << index[1];
+    EXPECT_TRUE(std::regex_search(liberty, std::regex(R"(\smax_transition : 320;)")));
+}
+
+// With a bound far below interpolation's error and no round to add points, INVx1 fails
+// on its first centres with a message that names where and by how much.
+TEST_F(CharacteriseRun, CentreBeyondTheBoundAfterTheLastRoundFailsTheCell)
+{
+    std::string text = read_text("cells.toml");
+    const auto at = text.find("[refinement]");
+    ASSERT_NE(at, std::string::npos);
+    const fs::path config = root / "tight.toml";
+    fs::create_directories(root);
+    std::ofstream(config) << text.substr(0, at)
+                          << "[refinement]\nbound_pct = 0.01\nbound_ps = 0.001\nshare = 0.5\nrounds = 0\n";
+
+    auto run = characterise::characterise(config, {"INVx1_ASAP7_75t_R"}, "tt", options);
+    ASSERT_EQ(run.cells.size(), 1u);
+    const auto& cell = run.cells[0];
+    for (const char* part : {"INVx1_ASAP7_75t_R: ",
+                             "table entries lie at interval centres beyond 0.01 % or 0.001 ps after 0 rounds",
+                             "the worst being A to Y default ", " ps and ", " fF, where the table gives ", " ps (",
+                             " %)"})
+        EXPECT_NE(cell.failure.find(part), std::string::npos) << part << " in " << cell.failure;
+    EXPECT_TRUE(cell.liberty_path.empty());
+    EXPECT_EQ(cell.refinement.centres_checked, 36);
+    EXPECT_EQ(cell.refinement.added_point_transients, 0);
+    EXPECT_FALSE(fs::exists(root / "lib" / "INVx1_ASAP7_75t_R.lib"));
 }
 
 // the study's override takes the place of the cell's own choice
