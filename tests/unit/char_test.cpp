@@ -485,6 +485,156 @@ TEST(ArcDeck, SolverFollowsTheCell)
     EXPECT_EQ(sparse.find("klu"), std::string::npos) << sparse;
 }
 
+namespace {
+
+Refinement plan_refinement()
+{
+    return Refinement{5.0, 2.0, 0.5, 2};
+}
+
+// a config of the test's own, removed afterwards
+class RefinementConfig : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+        path = fs::temp_directory_path() /
+               ("workingload_refinement_" + std::string(info->name()) + "_" + std::to_string(::getpid()) + ".toml");
+    }
+    void TearDown() override { fs::remove(path); }
+
+    std::string error_of(const std::string& text)
+    {
+        std::ofstream(path) << text;
+        try {
+            read_refinement(path);
+        } catch (const Error& error) {
+            return error.what();
+        }
+        return "";
+    }
+
+    fs::path path;
+};
+
+}
+
+// 5 % of 100 ps is above 2 ps, so half the bound is 2.5 ps on either side
+TEST(RefinementRule, PercentSideJustUnderAndOver)
+{
+    const auto rule = plan_refinement();
+    EXPECT_FALSE(misses(102.49, 100, rule, 0.5));
+    EXPECT_TRUE(misses(102.51, 100, rule, 0.5));
+    EXPECT_FALSE(misses(97.51, 100, rule, 0.5));
+    EXPECT_TRUE(misses(97.49, 100, rule, 0.5));
+
+    EXPECT_FALSE(misses(104.99, 100, rule, 1.0));
+    EXPECT_TRUE(misses(105.01, 100, rule, 1.0));
+    EXPECT_FALSE(misses(95.01, 100, rule, 1.0));
+    EXPECT_TRUE(misses(94.99, 100, rule, 1.0));
+}
+
+// 5 % of 20 ps is 1 ps, below 2 ps, so half the bound is 1 ps; a negative delay counts by its size
+TEST(RefinementRule, PicosecondSideJustUnderAndOver)
+{
+    const auto rule = plan_refinement();
+    EXPECT_FALSE(misses(20.99, 20, rule, 0.5));
+    EXPECT_TRUE(misses(21.01, 20, rule, 0.5));
+    EXPECT_FALSE(misses(19.01, 20, rule, 0.5));
+    EXPECT_TRUE(misses(18.99, 20, rule, 0.5));
+
+    EXPECT_FALSE(misses(-29.01, -30, rule, 0.5));
+    EXPECT_TRUE(misses(-28.99, -30, rule, 0.5));
+    EXPECT_FALSE(misses(-30.99, -30, rule, 0.5));
+    EXPECT_TRUE(misses(-31.01, -30, rule, 0.5));
+}
+
+TEST(RefinementRule, ErrorIsTheShareOfTheWholeBound)
+{
+    const auto rule = plan_refinement();
+    auto above = centre_error("A to Y default cell_rise", 102.5, 100, rule);
+    EXPECT_DOUBLE_EQ(above.error_ps, 2.5);
+    EXPECT_DOUBLE_EQ(above.bound_share, 0.5);
+    auto below = centre_error("A to Y default cell_rise", 19, 20, rule);
+    EXPECT_DOUBLE_EQ(below.error_ps, -1);
+    EXPECT_DOUBLE_EQ(below.bound_share, 0.5);
+}
+
+TEST(RefinementRule, WorseTakesTheLargerShareInBothOrders)
+{
+    const auto rule = plan_refinement();
+    auto small = centre_error("small", 101, 100, rule);
+    auto large = centre_error("large", 18.5, 20, rule);
+    EXPECT_EQ(worse(small, large).where, "large");
+    EXPECT_EQ(worse(large, small).where, "large");
+
+    auto equal = centre_error("equal", 21.5, 20, rule);
+    EXPECT_EQ(worse(large, equal).where, "large");
+    EXPECT_EQ(worse(equal, large).where, "equal");
+}
+
+TEST(RefinementGrid, AddedPointsMergeInOrderWithoutRepeats)
+{
+    EXPECT_EQ(merge_index({5, 10, 20, 40}, {15, 7.5, 15, 10, 30}), (std::vector<double>{5, 7.5, 10, 15, 20, 30, 40}));
+    EXPECT_EQ(merge_index({0.36, 0.72}, {}), (std::vector<double>{0.36, 0.72}));
+    EXPECT_EQ(merge_index({5, 10}, {0.5 * (5 + 10), 0.5 * (5 + 10)}), (std::vector<double>{5, 7.5, 10}));
+}
+
+TEST_F(RefinementConfig, ReadsTheNumbers)
+{
+    ASSERT_EQ(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2\nshare = 0.5\nrounds = 2\n"), "");
+    auto refinement = read_refinement(path);
+    EXPECT_DOUBLE_EQ(refinement.bound_pct, 5);
+    EXPECT_DOUBLE_EQ(refinement.bound_ps, 2);
+    EXPECT_DOUBLE_EQ(refinement.share, 0.5);
+    EXPECT_EQ(refinement.rounds, 2);
+
+    auto shipped = read_refinement("cells.toml");
+    EXPECT_GT(shipped.bound_pct, 0);
+    EXPECT_GT(shipped.share, 0);
+}
+
+TEST_F(RefinementConfig, MissingOrGarbledFails)
+{
+    const std::string good_rest = "bound_ps = 2.0\nshare = 0.5\nrounds = 2\n";
+    EXPECT_NE(error_of("[cell.INVx1]\ngroup = \"INVBUF\"\n").find("[refinement]"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = \"5\"\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = -5.0\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 0\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = nan\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = inf\n" + good_rest).find("bound_pct"), std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nshare = 0.5\nrounds = 2\n").find("bound_ps"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2.0\nshare = 1.5\nrounds = 2\n").find("share"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2.0\nshare = 0.5\nrounds = 2.5\n").find("rounds"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2.0\nshare = 0.5\nrounds = -1\n").find("rounds"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\nbound_ps = 2.0\nshare = 0.5\n").find("rounds"),
+              std::string::npos);
+    EXPECT_NE(error_of("[refinement]\nbound_pct = 5.0\n" + good_rest + "bound_percent = 5.0\n").find("bound_percent"),
+              std::string::npos);
+    EXPECT_NE(error_of("refinement = 5\n").find("[refinement]"), std::string::npos);
+    EXPECT_NE(error_of("[refinement\nbound_pct = 5.0\n").find(path.string()), std::string::npos);
+}
+
+// a cells.toml without [refinement] stops a cell before any deck is made
+TEST_F(RefinementConfig, CellOfAConfigWithoutRefinementFails)
+{
+    std::string text = read_text("cells.toml");
+    const auto at = text.find("[refinement]");
+    ASSERT_NE(at, std::string::npos);
+    std::ofstream(path) << text.substr(0, at);
+    try {
+        resolve_cell(path, "INVx1_ASAP7_75t_R", "tt");
+        FAIL() << "a config without [refinement] was taken";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("[refinement]"), std::string::npos) << error.what();
+    }
+}
+
 TEST(Config, UnknownCellOrKitFails)
 {
     EXPECT_THROW(resolve_cell("cells.toml", "NOCELLx1_ASAP7_75t_R", "tt"), Error);
@@ -535,9 +685,9 @@ TEST_F(CharacteriseRun, FailedCellIsNamedAndTheOtherIsWritten)
     const auto& good = run.cells[1];
     EXPECT_EQ(good.failure, "");
     EXPECT_EQ(good.liberty_path, root / "lib" / "INVx1_ASAP7_75t_R.lib");
-    EXPECT_EQ(good.statistics.decks, 3);   // truth table, probes, arc
+    EXPECT_GE(good.statistics.decks, 4);   // truth table, probes, arc, centres
     EXPECT_EQ(good.statistics.cached_decks, 0);
-    EXPECT_EQ(good.statistics.transients, 3 + 50);
+    EXPECT_GE(good.statistics.transients, 3 + 50 + 36);
     EXPECT_GT(good.statistics.cpu_seconds, 0);
     EXPECT_GT(good.statistics.wall_seconds, 0);
     EXPECT_GE(run.statistics.wall_seconds, good.statistics.wall_seconds);
@@ -554,6 +704,51 @@ TEST_F(CharacteriseRun, FailedCellIsNamedAndTheOtherIsWritten)
     EXPECT_EQ(summary.at("solver").get<std::string>(), "klu");
     EXPECT_FALSE(summary.at("nodeset").get<bool>());
     EXPECT_EQ(summary.at("operating_point_fallbacks").get<int>(), 0);
+
+    // the kit's 7 by 7 grid gives 36 centres, each simulated once in INVx1's single job
+    const auto& refinement = summary.at("refinement");
+    const int midpoints = refinement.at("midpoint_transients").get<int>();
+    const int added = refinement.at("added_point_transients").get<int>();
+    EXPECT_GE(refinement.at("centres_checked").get<int>(), 36);
+    EXPECT_EQ(midpoints, refinement.at("centres_checked").get<int>());
+    EXPECT_GE(good.statistics.transients, 50 + midpoints + added);
+    EXPECT_EQ(good.refinement.midpoint_transients, midpoints);
+    EXPECT_TRUE(refinement.at("worst").is_object());
+    EXPECT_LE(refinement.at("worst").at("bound_share").get<double>(), 1.0);
+
+    // every table takes the kit's slews with the added ones, and the grid ends stay
+    const auto slews = refinement.at("added_slews_ps").get<std::vector<double>>();
+    std::smatch index;
+    ASSERT_TRUE(std::regex_search(liberty, index, std::regex(R"re(cell_rise \(\w+\) \{\s*index_1 \("([^"]*)"\))re")));
+    EXPECT_EQ(std::count(index[1].first, index[1].second, ',') + 1, static_cast<long>(7 + slews.size())) << index[1];
+    EXPECT_EQ(index[1].str().rfind("5, ", 0), 0u) << index[1];
+    EXPECT_TRUE(std::regex_search(liberty, std::regex(R"(\smax_transition : 320;)")));
+}
+
+// With a bound far below interpolation's error and no round to add points, INVx1 fails
+// on its first centres with a message that names where and by how much.
+TEST_F(CharacteriseRun, CentreBeyondTheBoundAfterTheLastRoundFailsTheCell)
+{
+    std::string text = read_text("cells.toml");
+    const auto at = text.find("[refinement]");
+    ASSERT_NE(at, std::string::npos);
+    const fs::path config = root / "tight.toml";
+    fs::create_directories(root);
+    std::ofstream(config) << text.substr(0, at)
+                          << "[refinement]\nbound_pct = 0.01\nbound_ps = 0.001\nshare = 0.5\nrounds = 0\n";
+
+    auto run = characterise::characterise(config, {"INVx1_ASAP7_75t_R"}, "tt", options);
+    ASSERT_EQ(run.cells.size(), 1u);
+    const auto& cell = run.cells[0];
+    for (const char* part : {"INVx1_ASAP7_75t_R: ",
+                             "table entries lie at interval centres beyond 0.01 % or 0.001 ps after 0 rounds",
+                             "the worst being A to Y default ", " ps and ", " fF, where the table gives ", " ps (",
+                             " %)"})
+        EXPECT_NE(cell.failure.find(part), std::string::npos) << part << " in " << cell.failure;
+    EXPECT_TRUE(cell.liberty_path.empty());
+    EXPECT_EQ(cell.refinement.centres_checked, 36);
+    EXPECT_EQ(cell.refinement.added_point_transients, 0);
+    EXPECT_FALSE(fs::exists(root / "lib" / "INVx1_ASAP7_75t_R.lib"));
 }
 
 // the study's override takes the place of the cell's own choice
@@ -575,4 +770,42 @@ TEST_F(CharacteriseRun, OverrideTakesThePlaceOfTheCellsChoice)
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("KLU2"), std::string::npos) << error.what();
     }
+}
+
+TEST(Refinement, AxisPartsFollowTheCurvatureOfEachAxis)
+{
+    // f = 0.02 s^2 + 3 l has curvature along the slew only, and f = 0.5 l^2 + s along the load only
+    liberty::Table table;
+    table.index_1 = {5, 10, 20, 40};
+    table.index_2 = {1, 2, 4, 8};
+    auto fill = [&](auto f) {
+        table.values.clear();
+        for (double s : table.index_1)
+            for (double l : table.index_2)
+                table.values.push_back(f(s, l));
+    };
+
+    fill([](double s, double l) { return 0.02 * s * s + 3 * l; });
+    for (auto [slew, load] : {std::pair{7.0, 1.5}, std::pair{30.0, 6.0}}) {
+        auto [slew_part, load_part] = axis_parts(table, slew, load);
+        const double h = slew < 10 ? 5 : 20;
+        EXPECT_NEAR(slew_part, 0.04 * h * h / 8, 1e-9) << slew;
+        EXPECT_NEAR(load_part, 0, 1e-9) << slew;
+    }
+
+    fill([](double s, double l) { return 0.5 * l * l + s; });
+    auto [slew_part, load_part] = axis_parts(table, 30, 6);   // last interval of both axes
+    EXPECT_NEAR(slew_part, 0, 1e-9);
+    EXPECT_NEAR(load_part, 1.0 * 4 * 4 / 8, 1e-9);
+}
+
+TEST(Refinement, AxesToRefineJustUnderAndOverAQuarter)
+{
+    EXPECT_EQ(axes_to_refine(1.0, 0.0), std::make_pair(true, false));
+    EXPECT_EQ(axes_to_refine(0.0, 1.0), std::make_pair(false, true));
+    EXPECT_EQ(axes_to_refine(3.0, 0.99), std::make_pair(true, false));
+    EXPECT_EQ(axes_to_refine(0.99, 3.0), std::make_pair(false, true));
+    EXPECT_EQ(axes_to_refine(3.0, 1.01), std::make_pair(true, true));
+    EXPECT_EQ(axes_to_refine(1.01, 3.0), std::make_pair(true, true));
+    EXPECT_EQ(axes_to_refine(0.0, 0.0), std::make_pair(true, true));
 }
