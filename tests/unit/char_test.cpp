@@ -809,3 +809,64 @@ TEST(Refinement, AxesToRefineJustUnderAndOverAQuarter)
     EXPECT_EQ(axes_to_refine(1.01, 3.0), std::make_pair(true, true));
     EXPECT_EQ(axes_to_refine(0.0, 0.0), std::make_pair(true, true));
 }
+
+namespace {
+
+// the side states of each input of one output, with its function as the kit Liberty gives it
+std::map<std::string, std::vector<SideState>> kit_side_states(const std::string& cell, const std::string& output)
+{
+    auto setup = resolve_cell("cells.toml", cell, "tt", std::string("klu"), false);
+    auto kit = liberty::read_kit(setup.liberty, {cell}).cells.at(cell);
+    std::vector<std::string> inputs;
+    std::string function;
+    for (const auto& pin : kit.pins) {
+        if (pin.direction == "input")
+            inputs.push_back(pin.name);
+        if (pin.name == output)
+            function = pin.function;
+    }
+    std::map<std::string, std::vector<SideState>> states;
+    for (const auto& pin : inputs)
+        states[pin] = side_states(Function(function), inputs, pin);
+    return states;
+}
+
+}
+
+TEST(SideStates, Oai211xp5HasOneOneThreeThree)
+{
+    auto states = kit_side_states("OAI211xp5_ASAP7_75t_R", "Y");
+    ASSERT_EQ(states.size(), 4u);
+    EXPECT_EQ(states["A1"].size(), 1u);
+    EXPECT_EQ(states["A2"].size(), 1u);
+    EXPECT_EQ(states["B"].size(), 3u);
+    EXPECT_EQ(states["C"].size(), 3u);
+    for (const auto& [pin, each] : states)
+        EXPECT_EQ(timing_sense(each), "negative_unate") << pin;
+}
+
+TEST(SideStates, Majx2HasTwoAPin)
+{
+    auto states = kit_side_states("MAJx2_ASAP7_75t_R", "Y");
+    ASSERT_EQ(states.size(), 3u);
+    for (const auto& [pin, each] : states) {
+        EXPECT_EQ(each.size(), 2u) << pin;
+        EXPECT_EQ(timing_sense(each), "positive_unate") << pin;
+    }
+}
+
+TEST(SideStates, Fax1HasTwoOnConAndFourOnSn)
+{
+    auto carry = kit_side_states("FAx1_ASAP7_75t_R", "CON");
+    auto sum = kit_side_states("FAx1_ASAP7_75t_R", "SN");
+    ASSERT_EQ(carry.size(), 3u);
+    ASSERT_EQ(sum.size(), 3u);
+    for (const auto& [pin, each] : carry) {
+        EXPECT_EQ(each.size(), 2u) << pin;
+        EXPECT_EQ(timing_sense(each), "negative_unate") << pin;
+    }
+    for (const auto& [pin, each] : sum) {
+        EXPECT_EQ(each.size(), 4u) << pin;
+        EXPECT_EQ(timing_sense(each), "non_unate") << pin;
+    }
+}
