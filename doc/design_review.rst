@@ -38,13 +38,13 @@ Findings of the design review
    * - DR5
      - FAx1 SN depends on the CON load, and the kit's CON to SN arcs draw OpenSTA warning 1212.
      - serious
-     - Every deck loads every output with the same load (``arc_deck``). No CON to SN arc is written.
-     - The equal load is in every deck now. FAx1 itself is not built yet (``plan:cell:FAx1``).
+     - Every deck loads every output with the same load (``arc_deck``). No CON to SN arc is written. FAx1 is characterised in every flavour and judged from its per-cell files, and no merged library holds it while its SN table holds for equal loads only (``plan:cell:FAx1``).
+     - signoff's arcs check on FAx1 SN in R, L and SL. The unequal-load figure by ``validate`` is not built yet (``plan:validate:fax1_figure``).
    * - DR6
      - The rebuilt check fails when the merged library is compared with a library that holds only the sample.
      - serious
      - Per-cell files are committed, and ``[[rebuilt]]`` lists only the sample's per-cell files.
-     - ``signoff run signoff/workingload.toml`` in ``make check``, which rebuilds INVx1 and AOI22xp5 in R.
+     - ``signoff run signoff/workingload.toml`` in ``make check``, which rebuilds AOI22xp5_R, INVx1_L and BUFx4f_SL.
    * - DR7
      - A cell left out of the library may still be used by the committed mapped netlist, and without INVx1 or NAND2xp5 ABC cannot map.
      - serious
@@ -53,8 +53,8 @@ Findings of the design review
    * - DR8
      - Grid refinement by bisection turns a held-out slew into a grid point.
      - serious
-     - Held-out slews lie one third into each interval, locked in ``spec/accuracy.toml``.
-     - Not built yet (``plan:char:grid_refinement``, ``plan:validate:stage_delay``).
+     - Held-out slews lie one third into each interval, locked in ``spec/accuracy.toml``. Refinement adds only interval midpoints.
+     - Refinement is built, with the unit tests ``Refinement.AxisPartsFollowTheCurvatureOfEachAxis`` and ``Refinement.AxesToRefineJustUnderAndOverAQuarter``. The refusal of a held-out slew near a written index comes with ``validate`` (``plan:validate:stage_delay``).
    * - DR9
      - At ngspice's default of 27 C the operating point of BUFx4f_R with a resistive load failed.
      - minor
@@ -69,12 +69,12 @@ Findings of the design review
      - FAx1_R with CON open ran ngspice's transient operating point for over ten minutes.
      - serious
      - Every output is loaded in every deck. Each deck sets ``itl1``, ``itl2`` and ``itl4`` and an ``optran`` line that bounds the fallback to 2 ns of simulated time.
-     - Unit test ``ArcDeck.SetsTemperatureLimitsAndOneModelInclude``. The FAx1 deck with CON open is not built yet (``plan:cell:FAx1``).
+     - Unit test ``ArcDeck.SetsTemperatureLimitsAndOneModelInclude``. Every FAx1 deck loads CON and SN, and no deck leaves CON open.
    * - DR12
      - MAJx2 and FAx1 take most of the CPU time, so a CI sample with them would not fit.
      - serious
-     - The CI sample holds INVx1 and AOI22xp5 in R, and each stage of ``make check`` prints its wall time and transient count.
-     - The CI log of ``make check``, and the report on the first cells.
+     - The CI sample holds AOI22xp5_R, INVx1_L and BUFx4f_SL, and each stage of ``make check`` prints its wall time and transient count. Each transient's window comes from probes of its arc, and a point whose outputs had not settled runs again.
+     - The CI log of ``make check``, and ``reports/char_tt.md`` with the CPU time of every cell and flavour.
    * - DR13
      - The shielding trend tested by input slew differs by 0.006 %, below the iteration's tolerance.
      - minor

@@ -16,6 +16,7 @@
 #include "char/logic.hpp"
 #include "char/netlist.hpp"
 #include "error.hpp"
+#include "liberty/parser.hpp"
 
 namespace fs = std::filesystem;
 using namespace workingload;
@@ -869,4 +870,55 @@ TEST(SideStates, Fax1HasTwoOnConAndFourOnSn)
         EXPECT_EQ(each.size(), 4u) << pin;
         EXPECT_EQ(timing_sense(each), "non_unate") << pin;
     }
+}
+
+namespace {
+
+// timing_sense of every timing group of one output pin of a committed Liberty file, the
+// default group (no `when`) under the key "default" and the others under their condition
+std::multimap<std::string, std::string> written_senses(const std::string& cell, const std::string& output)
+{
+    auto library = liberty::parse_file("lib/tt/" + cell + ".lib");
+    const auto* group = library.find_group("cell", cell);
+    if (!group)
+        throw Error(cell + " is not in its committed Liberty file");
+    const auto* pin = group->find_group("pin", output);
+    if (!pin)
+        throw Error(cell + " has no pin " + output);
+    std::multimap<std::string, std::string> senses;
+    for (const auto* timing : pin->find_groups("timing")) {
+        const auto* when = timing->find_attribute("when");
+        const auto* sense = timing->find_attribute("timing_sense");
+        if (!sense)
+            throw Error(cell + " has a timing group without timing_sense");
+        senses.emplace(when ? when->values.front().text : "default", sense->values.front().text);
+    }
+    return senses;
+}
+
+}
+
+TEST(WrittenLibrary, DefaultGroupsCarryTheSenseOfTheirStates)
+{
+    // the default group of each XNOR2xp5 pin is non_unate over one positive and one negative state
+    auto xnor = written_senses("XNOR2xp5_ASAP7_75t_R", "Y");
+    EXPECT_EQ(xnor.count("default"), 2u);
+    for (auto [it, end] = xnor.equal_range("default"); it != end; ++it)
+        EXPECT_EQ(it->second, "non_unate");
+    int positive = 0;
+    int negative = 0;
+    for (const auto& [when, sense] : xnor) {
+        if (when == "default")
+            continue;
+        positive += sense == "positive_unate";
+        negative += sense == "negative_unate";
+    }
+    EXPECT_EQ(positive, 2);
+    EXPECT_EQ(negative, 2);
+
+    // every group of AOI22xp5 is negative unate, its default groups too
+    auto aoi = written_senses("AOI22xp5_ASAP7_75t_R", "Y");
+    EXPECT_EQ(aoi.count("default"), 4u);
+    for (const auto& [when, sense] : aoi)
+        EXPECT_EQ(sense, "negative_unate") << when;
 }

@@ -21,20 +21,47 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 
 ## Characterisation
 
-`workingload char --cell INVx1_ASAP7_75t_R --cell BUFx4f_ASAP7_75t_R --cell AOI22xp5_ASAP7_75t_R --corner tt -j 8` characterises several cells in one process, with one worker pool for the decks of all of them. `make lib` runs one such process per flavour, and `make sample` one over the sample cells.
+`workingload char --cell MAJx2_ASAP7_75t_R --cell INVx1_ASAP7_75t_L --corner tt -j 8` characterises several cells in one process, with one worker pool for the decks of all of them. `make lib` runs one such process over every cell and flavour, and `make sample` one over the sample cells.
 
-1. The kit Liberty of the cell's flavour and corner gives the header, the pins and function strings and the cell's index grids.
+| Cell | Function | Flavours | Merged library |
+|---|---|---|---|
+| AOI22xp5, OAI211xp5, XNOR2xp5, MAJx2, BUFx4f, INVx1, NAND2xp5 | as the kit Liberty gives it | R, L, SL | `workingload_<flavour>_tt.lib` |
+| FAx1 | CON and SN | R, L, SL | none, see below |
+
+1. The kit Liberty of the cell's flavour and corner gives the header, the pins and function strings and the cell's index grids. Each flavour reads its own kit Liberty and netlist.
 2. The cell's `.subckt` and its `PM_` parasitic subcircuits are taken from the kit SPICE netlist. Devices are renamed from M to N and `W` is dropped, because the OSDI BSIM-CMG model takes `nfin` and rejects `W`.
 3. An ngspice truth table of the netlist is compared with each output's function. A mismatch, or an output at neither rail, stops the cell.
-4. For every input, output and side state, one deck from `decks/arc.sp` sweeps the whole grid in one ngspice process. Each transient carries a rising and a falling input ramp whose 10 to 90 % time is the index slew, and `.measure` gives delay and slew at the library's thresholds. The deck uses the cell's solver and nodeset (see "Operating point").
-5. Pin capacitance is the charge that the input source delivers over the swing, divided by the swing, at 20 ps and the smallest load. The larger value over the side states is written.
-6. Each side state gets a timing group with `when` and `sdf_cond`. The default group takes, entry by entry, the side state with the largest delay and writes that state's delay and slew.
+4. For every input, output and side state, three probe transients find how long the outputs take to settle after an edge (see "Time window").
+5. One deck from `decks/arc.sp` then sweeps the whole grid in one ngspice process. Each transient carries a rising and a falling input ramp whose 10 to 90 % time is the index slew, and `.measure` gives delay and slew at the library's thresholds. The deck uses the cell's solver and nodeset (see "Operating point").
+6. Grid refinement checks the centre of every interval and adds index points where interpolation misses (see "Grid refinement").
+7. Pin capacitance is the charge that the input source delivers over the swing, divided by the swing, at 20 ps and the smallest load. The larger value over the side states is written.
+8. Each side state gets a timing group with `when` and `sdf_cond`. The default group takes, entry by entry, the side state with the largest delay and writes that state's delay and slew. Its `timing_sense` is `non_unate` where the side states disagree (XNOR2xp5, FAx1 SN).
 
-`make` merges the per-cell files into `workingload_R_tt.lib`. Both the per-cell files and the merged library are committed in `lib/tt/`, each with its generator command on the first comment line.
+`make lib` merges the per-cell files of each flavour into `workingload_<flavour>_tt.lib`. Both the per-cell files and the merged libraries are committed in `lib/tt/`, each with its generator command on the first comment line.
+
+FAx1 carries the same load on CON and SN in every deck, and no arc runs from CON to SN, because OpenSTA warns on a timing group from an output port. Its SN tables therefore hold for equal CON and SN loads only. SN is driven through CON inside the cell, and with unequal loads its delay differs by up to half (see `signoff/pending`, row `plan:cell:FAx1`). FAx1 is characterised in every flavour and judged by signoff from its per-cell files, but no merged library holds it.
+
+### Time window
+
+Each transient holds two input edges, a half period apart, and every output must have settled before the second edge starts. Settled means within 0.5 % of the swing of its rail, which moves the next edge's delay by about 0.25 % of that output's slew. The probes of an arc run at the smallest slew and load, the largest slew, and the largest load, each with a long half period. For each output and edge they measure the last time the output enters its settle band. The half period of a grid point is 1.25 times the settle time, taken as linear in ramp and load between the probes, and at least the ramp and 10 ps. Each point measures every output at the second edge, and a point that had not settled runs again with its half period doubled.
+
+A fixed window that grows with the load alone left the SN output of FAx1 unsettled at large loads, and its fall slew came out up to 48 % high (63.3 ps against 33.1 ps at CI s1l1). The probed window agrees with a transient four times as long (55.52 ps against 55.53 ps at CI s0l2 with A high and B low).
+
+### Grid refinement
+
+After the grid, each arc simulates the centre of every interval of the grid. A centre misses where bilinear interpolation of a side state's table, or of the default table against the slowest state simulated there, differs from ngspice by more than half of signoff's arcs bound of 5 % or 2 ps, whichever is larger. A miss adds the interval's midpoint to the slew index, the load index or both, on each axis whose curvature in the table gives at least a quarter of the interpolation error, and every table of the cell keeps the one grid. The new rows and columns are simulated for every arc, and the centres of the new intervals are checked once more. A centre that then misses the whole bound fails the cell. The numbers are in `[refinement]` of `cells.toml`.
+
+| Key | Value | Meaning |
+|---|---|---|
+| `bound_pct`, `bound_ps` | 5.0, 2.0 | signoff's arcs bound |
+| `share` | 0.5 | the share of the bound that adds a point |
+| `rounds` | 1 | rounds that add points |
+
+The JSON summary of each cell lists the centres checked, the transients that refinement took, the points added and the worst centre of the final grid.
 
 ### Operating point
 
-Each cell in `cells.toml` names the direct linear solver of its decks (`klu` or `sparse`) and whether a `.nodeset` starts each output at the level that its function gives for the deck's first input state. The input starts low, so a negative unate arc starts its output at the supply and a positive unate arc at ground. Neither choice changes a delay, but either can save or cost run time, and neither helps every cell. `tools/operating-point-study` characterises cells three times with each of the four combinations, takes the least CPU time of each and writes `reports/operating_point_tt.md`. A cell takes the fastest combination where it saves more than 10 % of the CPU time of KLU without a nodeset, and keeps that plain setting otherwise. The study fails when `cells.toml` holds another choice than the one measured. A cell without a measured choice cannot be characterised.
+Each cell in `cells.toml` names the direct linear solver of its decks (`klu` or `sparse`) and whether a `.nodeset` starts each output at the level that its function gives for the deck's first input state. The input starts low, so a negative unate arc starts its output at the supply and a positive unate arc at ground. Neither choice changes a delay, but either can save or cost run time, and neither helps every cell. `tools/operating-point-study` characterises cells three times with each of the four combinations, takes the least CPU time of each and writes `reports/operating_point_tt.md`. A cell takes the fastest combination where it saves more than 10 % of the CPU time of KLU without a nodeset, and keeps that plain setting otherwise. The study fails when `cells.toml` holds another choice than the one measured. A cell without a measured choice cannot be characterised, unless `--solver` and `--nodeset` are given.
 
 When gmin and source stepping fail, ngspice finds the operating point by its transient fallback, bounded by `optran`. The summary line and JSON of each cell count the points that needed it.
 
@@ -47,9 +74,10 @@ When gmin and source stepping fail, ngspice finds the operating point by its tra
 | output | `<cell>.lib` and `<cell>.json` in `--out-dir`, default `build/lib/<corner>`, while `--out` names the file of a single cell |
 | failed cell | the other cells are written, and the process lists each failed cell with its message and exits 1 |
 | cache | `build/cache/`, keyed by xxHash 128 of the deck, its included files and the ngspice version |
-| failed measure | the half period is doubled and the point run again, at most twice, then the cell fails |
+| failed measure or unsettled output | the half period is doubled and the point run again, at most twice, then the cell fails |
 | failed operating point | the cell fails at once |
 | ngspice limits | `itl1`, `itl2`, `itl4`, `gminsteps` and `srcsteps` by count, `optran` bounded to 2 ns of simulated time |
+| stop time | half a maximum step off the step grid, because ngspice 45 stopped with "Timestep too small" at some stop times on that grid |
 
 ## Mapping
 
@@ -88,10 +116,10 @@ ABC fails on the design without `INVx1` (status B) and without `NAND2xp5` (an as
 |---|---|
 | `src/liberty/` | Liberty reader, kit header and grid reader, writer and merge |
 | `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
-| `src/char/` | netlist preparation, truth table, side states, arcs, pin capacitance |
+| `src/char/` | netlist preparation, truth table, side states, time windows, arcs, grid refinement, pin capacitance |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
-| `cells.toml` | kit files, flavours, corners, and the kit Liberty group, solver and nodeset of each cell |
+| `cells.toml` | kit files, flavours, corners, the kit Liberty group, solver and nodeset of each cell, and the refinement bound |
 | `lib/tt/` | the committed per-cell and merged libraries |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `spec/` | the locked accuracy limits of the checks that signoff does not make |
