@@ -8,7 +8,7 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 
 | Command | Effect |
 |---|---|
-| `make` | installs missing packages, builds the tool and characterises the default cells into `build/lib/tt/` |
+| `make` | installs missing packages, builds the tool and characterises every cell in every flavour into `build/lib/tt/` |
 | `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, `signoff run signoff/workingload.toml` and the pending list |
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.

@@ -1,0 +1,18 @@
+# Operating point of the cells added at TT
+
+This report was written by hand from the JSON summaries of the runs named below. `reports/operating_point_tt.md` holds the study of INVx1, BUFx4f and AOI22xp5, whose choices stand.
+
+`tools/operating-point-study` was started at commit dbb622e on NAND2xp5, OAI211xp5, XNOR2xp5 and MAJx2 in R, with its three repeats of four variants. The two KLU variants finished their first repeat. Both sparse variants were stopped after about 19 minutes, because each was still in the probe transients of MAJx2. One MAJx2 probe deck had then taken over 18 CPU minutes under sparse, with and without a nodeset, where all of MAJx2 took 171 CPU s under KLU. Its log shows gmin and source stepping failing and the transient fallback taking over, which did not happen under KLU. The study therefore gave no report of its own, and its rule for a choice was applied by hand to the first repeat.
+
+| Cell | Transients | KLU CPU s | KLU with nodeset CPU s | Fallbacks | Largest entry change |
+|---|---|---|---|---|---|
+| NAND2xp5_ASAP7_75t_R | 106 | 15.2 | 13.7 | 0 | under 0.5 % and 0.1 ps |
+| OAI211xp5_ASAP7_75t_R | 424 | 137.3 | 141.6 | 0 | under 0.5 % and 0.1 ps |
+| XNOR2xp5_ASAP7_75t_R | 212 | 72.5 | 68.1 | 0 | under 0.5 % and 0.1 ps |
+| MAJx2_ASAP7_75t_R | 318 | 171.4 | 177.0 | 0 | under 0.5 % and 0.1 ps |
+
+No nodeset saved 10 %, and no KLU deck fell back, so each of the four keeps KLU without a nodeset.
+
+FAx1_ASAP7_75t_R was characterised twice at commit 9d725cf with KLU, in a build folder of its own with an empty cache, once without a nodeset on 4 workers and once with one on 8 workers. Both ran 954 transients, and both needed the transient fallback at 213 points. Without a nodeset it took 1780.5 CPU s, with one 1756.1 CPU s, a saving of 1.4 %. FAx1 keeps KLU without a nodeset. Its sparse variants were not run.
+
+The choice is made per cell base and was measured on R only. L and SL take the same choice.
