@@ -13,6 +13,6 @@ This report was written by hand from the JSON summaries of the runs named below.
 
 No nodeset saved 10 %, and no KLU deck fell back, so each of the four keeps KLU without a nodeset.
 
-FAx1_ASAP7_75t_R was characterised twice at commit 9d725cf with KLU, in a build folder of its own with an empty cache, once without a nodeset on 4 workers and once with one on 8 workers. Both ran 954 transients, and both needed the transient fallback at 213 points. Without a nodeset it took 1780.5 CPU s, with one 1756.1 CPU s, a saving of 1.4 %. FAx1 keeps KLU without a nodeset. Its sparse variants were not run.
+FAx1_ASAP7_75t_R was characterised twice with KLU, each time in a build folder of its own with an empty cache. The run with a nodeset used the tool of commit d4804b4 on 8 workers. The run without one used 4 workers and a tool built from the working tree just before that commit, whose time windows were the same and whose code differed only in how the probe results were read. Both ran 954 transients, and both needed the transient fallback at 213 points. Without a nodeset it took 1780.5 CPU s, with one 1756.1 CPU s, a saving of 1.4 %. FAx1 keeps KLU without a nodeset. Its sparse variants were not run.
 
 The choice is made per cell base and was measured on R only. L and SL take the same choice.
