@@ -45,7 +45,7 @@ FAx1 carries the same load on CON and SN in every deck, and no arc runs from CON
 
 Each transient holds two input edges, a half period apart, and every output must have settled before the second edge starts. Settled means within 0.5 % of the swing of its rail, which moves the next edge's delay by about 0.25 % of that output's slew. The probes of an arc run at the smallest slew and load, the largest slew, and the largest load, each with a long half period. For each output and edge they measure the last time the output enters its settle band. The half period of a grid point is 1.25 times the settle time, taken as linear in ramp and load between the probes, and at least the ramp and 10 ps. Each point measures every output at the second edge, and a point that had not settled runs again with its half period doubled.
 
-A fixed window that grows with the load alone left the SN output of FAx1 unsettled at large loads, and its fall slew came out up to 48 % high (63.3 ps against 33.1 ps at CI s1l1). The probed window agrees with a transient four times as long (55.52 ps against 55.53 ps at CI s0l2 with A high and B low).
+The earlier window grew with the load alone and left the SN output of FAx1 unsettled. In a run of FAx1_ASAP7_75t_R with the tool of commit 73d6589, its fall slew from CI with A high and B low came out at 63.3 ps at 10 ps and 1.44 fF, where the probed windows of commit d4804b4 give 33.1 ps. At 5 ps and 2.88 fF the probed window gave 55.52 ps, and one transient with both half periods about four times as long gave 55.53 ps.
 
 ### Grid refinement
 
