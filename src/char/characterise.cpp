@@ -1468,15 +1468,13 @@ void write_outputs(const CellWork& cell, const fs::path& liberty_path, const Run
     write_atomically(summary_path, summary.dump(2) + "\n");
 }
 
-// Runs the planned points of every cell still in the run, with each retry round in one
-// pool run, and returns the transients that the phase added to each cell's statistics.
-std::vector<Statistics> run_points(std::vector<CellWork>& cells, const std::string& corner, const Options& options,
-                                   const std::string& phase)
+// Runs, round by round, the deck that `deck_of` makes for each job whose `pending` list is
+// not empty, each round in one pool run, and hands each outcome to `take`. A cell whose
+// step throws is taken out with its message.
+template <typename Pending, typename DeckOf, typename Take>
+void run_rounds(std::vector<CellWork>& cells, const std::string& corner, const Options& options,
+                const std::string& phase, Pending pending, DeckOf deck_of, Take take)
 {
-    std::vector<Statistics> before;
-    for (const auto& cell : cells)
-        before.push_back(cell.statistics);
-
     for (int round = 0; round <= stretch_retries; ++round) {
         std::vector<spice::Deck> decks;
         std::vector<CellWork*> owners;
@@ -1485,10 +1483,9 @@ std::vector<Statistics> run_points(std::vector<CellWork>& cells, const std::stri
             std::vector<spice::Deck> own;
             std::vector<std::size_t> own_jobs;
             for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
-                if (cell.pending[k].empty())
+                if (pending(cell, k).empty())
                     continue;
-                own.push_back(arc_deck(cell.setup, cell.jobs[k], cell.pending[k], cell.common, cell.outputs,
-                                       cell.header, cell.netlist));
+                own.push_back(deck_of(cell, k));
                 if (!phase.empty())
                     own.back().name += "." + phase;
                 if (round > 0)
@@ -1504,8 +1501,26 @@ std::vector<Statistics> run_points(std::vector<CellWork>& cells, const std::stri
 
         auto outcomes = run_decks(decks, owners, corner, options);
         for (std::size_t d = 0; d < decks.size(); ++d)
-            attempt(*owners[d], [&] { take_arc_outcome(*owners[d], jobs[d], decks[d], outcomes[d], round); });
+            attempt(*owners[d], [&] { take(*owners[d], jobs[d], decks[d], outcomes[d], round); });
     }
+}
+
+// Runs the planned points of every cell still in the run, with each retry round in one
+// pool run, and returns the transients that the phase added to each cell's statistics.
+std::vector<Statistics> run_points(std::vector<CellWork>& cells, const std::string& corner, const Options& options,
+                                   const std::string& phase)
+{
+    std::vector<Statistics> before;
+    for (const auto& cell : cells)
+        before.push_back(cell.statistics);
+
+    run_rounds(
+        cells, corner, options, phase, [](const CellWork& cell, std::size_t k) -> const auto& { return cell.pending[k]; },
+        [](const CellWork& cell, std::size_t k) {
+            return arc_deck(cell.setup, cell.jobs[k], cell.pending[k], cell.common, cell.outputs, cell.header,
+                            cell.netlist);
+        },
+        take_arc_outcome);
 
     std::vector<Statistics> spent(cells.size());
     for (std::size_t c = 0; c < cells.size(); ++c) {
@@ -1536,34 +1551,13 @@ void run_phases(std::vector<CellWork>& cells, const std::string& corner, const O
             attempt(*owners[d], [&] { check_truth_table(*owners[d], outcomes[d]); });
     }
 
-    // settle probes, with each retry round in one pool run
-    for (int round = 0; round <= stretch_retries; ++round) {
-        std::vector<spice::Deck> decks;
-        std::vector<CellWork*> owners;
-        std::vector<std::size_t> jobs;
-        for_each_cell(cells, [&](CellWork& cell) {
-            std::vector<spice::Deck> own;
-            std::vector<std::size_t> own_jobs;
-            for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
-                if (cell.probes[k].empty())
-                    continue;
-                own.push_back(probe_deck(cell.setup, cell.jobs[k], cell.probes[k], cell.common, cell.outputs,
-                                         cell.netlist));
-                if (round > 0)
-                    own.back().name += fmt::format(".stretch{}", 1 << round);
-                own_jobs.push_back(k);
-            }
-            decks.insert(decks.end(), own.begin(), own.end());
-            owners.insert(owners.end(), own.size(), &cell);
-            jobs.insert(jobs.end(), own_jobs.begin(), own_jobs.end());
-        });
-        if (decks.empty())
-            break;
-
-        auto outcomes = run_decks(decks, owners, corner, options);
-        for (std::size_t d = 0; d < decks.size(); ++d)
-            attempt(*owners[d], [&] { take_probe_outcome(*owners[d], jobs[d], decks[d], outcomes[d], round); });
-    }
+    // settle probes
+    run_rounds(
+        cells, corner, options, "", [](const CellWork& cell, std::size_t k) -> const auto& { return cell.probes[k]; },
+        [](const CellWork& cell, std::size_t k) {
+            return probe_deck(cell.setup, cell.jobs[k], cell.probes[k], cell.common, cell.outputs, cell.netlist);
+        },
+        take_probe_outcome);
 
     // arcs over the kit's grid
     for_each_cell(cells, [&](CellWork& cell) { start_grid(cell); });
