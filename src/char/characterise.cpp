@@ -1000,6 +1000,30 @@ void check_truth_table(const CellWork& cell, const spice::Outcome& outcome)
     }
 }
 
+// the points of a deck that ran to its end, by label
+std::map<std::string, const spice::PointResult*> points_by_label(const spice::Deck& deck, const spice::Outcome& outcome)
+{
+    require_clean_run(outcome, deck.name);
+    std::map<std::string, const spice::PointResult*> points;
+    for (const auto& point : outcome.result.points)
+        points[point.label] = &point;
+    return points;
+}
+
+std::map<std::string, PointPlan> plans_by_label(const std::vector<PointPlan>& plans)
+{
+    std::map<std::string, PointPlan> keyed;
+    for (const auto& plan : plans)
+        keyed[plan.label] = plan;
+    return keyed;
+}
+
+// the factor on the half period in a retry round
+double stretch_of(int round)
+{
+    return static_cast<double>(1 << round);
+}
+
 std::string failed_names(const spice::PointResult& point)
 {
     std::string names;
@@ -1014,15 +1038,9 @@ std::string failed_names(const spice::PointResult& point)
 void take_probe_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, const spice::Outcome& outcome,
                         int round)
 {
-    require_clean_run(outcome, deck.name);
-    std::map<std::string, const spice::PointResult*> by_label;
-    for (const auto& point : outcome.result.points)
-        by_label[point.label] = &point;
-
-    std::map<std::string, PointPlan> stretched;
-    if (round < stretch_retries)
-        for (const auto& plan : plan_probes(cell, static_cast<double>(1 << (round + 1))))
-            stretched[plan.label] = plan;
+    const auto by_label = points_by_label(deck, outcome);
+    const auto stretched = round < stretch_retries ? plans_by_label(plan_probes(cell, stretch_of(round + 1)))
+                                                   : std::map<std::string, PointPlan>{};
 
     std::vector<PointPlan> retry;
     for (const auto& plan : cell.probes[job]) {
@@ -1073,15 +1091,9 @@ void take_probe_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck
 void take_arc_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, const spice::Outcome& outcome,
                       int round)
 {
-    require_clean_run(outcome, deck.name);
-    std::map<std::string, const spice::PointResult*> by_label;
-    for (const auto& point : outcome.result.points)
-        by_label[point.label] = &point;
-
-    std::map<std::string, PointPlan> stretched;
-    if (round < stretch_retries)
-        for (const auto& plan : plan_points(cell, job, static_cast<double>(1 << (round + 1))))
-            stretched[plan.label] = plan;
+    const auto by_label = points_by_label(deck, outcome);
+    const auto stretched = round < stretch_retries ? plans_by_label(plan_points(cell, job, stretch_of(round + 1)))
+                                                   : std::map<std::string, PointPlan>{};
 
     std::vector<PointPlan> retry;
     for (const auto& plan : cell.pending[job]) {
