@@ -17,7 +17,7 @@ Other targets are `make lib` (the library into `build/lib/tt/`), `make release-l
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, installed on the machine. `make check` runs `signoff run signoff/workingload.toml` on the committed library in `lib/tt/`, and CI fails when it fails. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the plan that is not built yet. No release is cut while that list holds a row.
+The project needs the sign-off command `signoff`, installed on the machine. `make check` runs `signoff run signoff/workingload.toml` on the committed libraries in `lib/tt/`, and CI fails when it fails. signoff judges all 24 cells in one run, the 21 of the three merged libraries and FAx1 in each flavour from its per-cell file. Its rebuilt check compares the sample that `make check` characterises afresh, AOI22xp5_ASAP7_75t_R, INVx1_ASAP7_75t_L and BUFx4f_ASAP7_75t_SL, with their committed per-cell files. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the plan that is not built yet. No release is cut while that list holds a row.
 
 ## Characterisation
 
