@@ -1488,28 +1488,45 @@ void run_rounds(std::vector<CellWork>& cells, const std::string& corner, const O
                 const std::string& phase, Pending pending, DeckOf deck_of, Take take)
 {
     for (int round = 0; round <= stretch_retries; ++round) {
+        struct Entry {
+            spice::Deck deck;
+            CellWork* owner;
+            std::size_t job;
+            double simulated = 0;
+        };
+        std::vector<Entry> entries;
+        for_each_cell(cells, [&](CellWork& cell) {
+            std::vector<Entry> own;
+            for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
+                const auto& plans = pending(cell, k);
+                if (plans.empty())
+                    continue;
+                Entry entry{deck_of(cell, k), &cell, k};
+                if (!phase.empty())
+                    entry.deck.name += "." + phase;
+                if (round > 0)
+                    entry.deck.name += fmt::format(".stretch{}", 1 << round);
+                for (const auto& plan : plans)
+                    entry.simulated += plan.timing.stop;
+                own.push_back(std::move(entry));
+            }
+            entries.insert(entries.end(), own.begin(), own.end());
+        });
+        if (entries.empty())
+            break;
+
+        // The pool takes decks in order, so the decks with the most simulated time go first
+        // and the round does not end on one long deck with the other workers idle.
+        std::stable_sort(entries.begin(), entries.end(),
+                         [](const Entry& a, const Entry& b) { return a.simulated > b.simulated; });
         std::vector<spice::Deck> decks;
         std::vector<CellWork*> owners;
         std::vector<std::size_t> jobs;
-        for_each_cell(cells, [&](CellWork& cell) {
-            std::vector<spice::Deck> own;
-            std::vector<std::size_t> own_jobs;
-            for (std::size_t k = 0; k < cell.jobs.size(); ++k) {
-                if (pending(cell, k).empty())
-                    continue;
-                own.push_back(deck_of(cell, k));
-                if (!phase.empty())
-                    own.back().name += "." + phase;
-                if (round > 0)
-                    own.back().name += fmt::format(".stretch{}", 1 << round);
-                own_jobs.push_back(k);
-            }
-            decks.insert(decks.end(), own.begin(), own.end());
-            owners.insert(owners.end(), own.size(), &cell);
-            jobs.insert(jobs.end(), own_jobs.begin(), own_jobs.end());
-        });
-        if (decks.empty())
-            break;
+        for (auto& entry : entries) {
+            decks.push_back(std::move(entry.deck));
+            owners.push_back(entry.owner);
+            jobs.push_back(entry.job);
+        }
 
         auto outcomes = run_decks(decks, owners, corner, options);
         for (std::size_t d = 0; d < decks.size(); ++d)
