@@ -13,6 +13,8 @@ This report was written by hand from the JSON summaries of the runs named below.
 
 No nodeset saved 10 %, and no KLU deck fell back, so each of the four keeps KLU without a nodeset.
 
-FAx1_ASAP7_75t_R was characterised twice with KLU, each time in a build folder of its own with an empty cache. The run with a nodeset used the tool of commit d4804b4 on 8 workers. The run without one used 4 workers and a tool built from the working tree just before that commit, whose time windows were the same and whose code differed only in how the probe results were read. Both ran 954 transients, and both needed the transient fallback at 213 points. Without a nodeset it took 1780.5 CPU s, with one 1756.1 CPU s, a saving of 1.4 %. FAx1 keeps KLU without a nodeset. Its sparse variants were not run.
+FAx1_ASAP7_75t_R was characterised twice with KLU, each time in a build folder of its own with an empty cache. The run with a nodeset used the tool of commit d4804b4 on 8 workers. The run without one used 4 workers and a tool built from the working tree just before that commit, whose time windows were the same and whose code differed only in how the probe results were read. Both ran 954 transients, and both needed the transient fallback at 213 points. Without a nodeset it took 1780.5 CPU s, with one 1756.1 CPU s, a saving of 1.4 %. Its sparse variants were not run.
+
+FAx1 takes KLU with a nodeset all the same, because without one its L flavour does not run. In `make lib` at commit 9b00f49, the deck of FAx1_ASAP7_75t_L from CI to SN with A low and B high reached its operating point by dynamic gmin stepping and then stopped with "Timestep too small" at 1.44 ps, in every probe transient. The same deck with a nodeset of CON at 0.7 V and SN at 0 V ran all three probes. This is a choice for convergence, which the study's rule on CPU time does not make, and the study would report it as a disagreement.
 
 The choice is made per cell base and was measured on R only. L and SL take the same choice.
