@@ -1310,9 +1310,9 @@ void finish_refinement(CellWork& cell)
 }
 
 // Compares the tables with ngspice at the centres of the due intervals. Before the last
-// round, a centre that misses the share adds the midpoints of its interval to both
-// indexes, every job gets the new rows and columns planned, and the centres of the new
-// intervals fall due. Returns whether points were added.
+// round, a centre that misses the share adds the midpoint of its interval to the index of
+// each axis that axes_to_refine names, every job gets the new rows and columns planned,
+// and the centres of the new intervals fall due. Returns whether points were added.
 bool check_centres(CellWork& cell, int round)
 {
     if (cell.due.empty())
