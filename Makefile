@@ -41,20 +41,29 @@ $(LIBDIR)/%.lib: FORCE | tool
 	$(LAUNCH) $(TOOL) char --cell $* --corner $(CORNER) -j $(JOBS) --out $@
 
 $(LIBDIR)/workingload_%_$(CORNER).lib: FORCE | tool
-	$(TOOL) merge --name workingload_$*_$(CORNER) --out $@ $(foreach cell,$(call CELLS,$*),$(LIBDIR)/$(cell).lib)
+	$(TOOL) merge --name workingload_$*_$(CORNER) --out $@ $(foreach cell,$(call WRITTEN,$(call CELLS,$*)),$(LIBDIR)/$(cell).lib)
 
 ALL_CELLS = $(foreach flavour,$(FLAVOURS),$(foreach base,$(LIBRARY_CELLS) $(CHECKED_CELLS),$(base)_ASAP7_75t_$(flavour)))
+
+# A cell whose model misses stands in signoff/pending as workingload:liberty:CELL/CORNER/present,
+# and no library holds it. The list is read from the committed rows, never from the run.
+LEFT_OUT := $(shell sed -n 's|^workingload:liberty:\([A-Za-z0-9_]*\)/$(CORNER)/present[[:space:]].*|\1|p' signoff/pending)
+WRITTEN = $(filter-out $(LEFT_OUT),$(1))
 
 # One char process takes every cell of every flavour, so that the long FAx1 and MAJx2
 # decks share one pool with the rest. The char line stays apart from the $(MAKE) line,
 # because make runs a line that holds $(MAKE) even under -n.
+# Every cell runs, the left-out ones too, so that a listed cell that now passes is found.
+# The run then fails on a cell that failed unlisted or passed listed.
 lib: tool
-	$(call CHAR,$(ALL_CELLS))
+	rm -f $(foreach cell,$(ALL_CELLS),$(LIBDIR)/$(cell).lib $(LIBDIR)/$(cell).json)
+	$(call CHAR,$(ALL_CELLS)) || true
+	tools/check-left-out $(LIBDIR) signoff/pending $(CORNER) $(ALL_CELLS)
 	$(foreach flavour,$(FLAVOURS),$(MAKE) --no-print-directory $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib &&) true
 
 release-lib:
 	mkdir -p $(RELEASE)
-	cp $(foreach cell,$(ALL_CELLS),$(LIBDIR)/$(cell).lib) $(foreach flavour,$(FLAVOURS),$(LIBDIR)/workingload_$(flavour)_$(CORNER).lib) $(RELEASE)/
+	cp $(foreach cell,$(call WRITTEN,$(ALL_CELLS)),$(LIBDIR)/$(cell).lib) $(foreach flavour,$(FLAVOURS),$(LIBDIR)/workingload_$(flavour)_$(CORNER).lib) $(RELEASE)/
 
 unit: tool
 	$(STAGE) unit -- ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)

@@ -26,6 +26,8 @@ expect fail "workingload:reference   median 30%"
 expect fail "plan:validate:held_out_delay   9% on shielded nets"
 expect fail "plan:cell:MAJx2"
 expect fail "workingload:liberty:FAx1_ASAP7_75t_R/tt/present   left out"
+expect pass "workingload:liberty:FAx1_ASAP7_75t_R/tt/present   not characterised: ngspice stopped with Timestep too small"
+expect fail "workingload:liberty:FAx1_ASAP7_75t_R/tt/present   not characterised, it failed"
 expect fail "other:row   a reason that is not a tool row"
 
 if "$tool" "$work/absent" > /dev/null 2>&1; then
