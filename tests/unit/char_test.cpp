@@ -17,6 +17,7 @@
 #include "char/netlist.hpp"
 #include "error.hpp"
 #include "liberty/parser.hpp"
+#include "liberty/writer.hpp"
 
 namespace fs = std::filesystem;
 using namespace workingload;
@@ -682,6 +683,9 @@ TEST_F(CharacteriseRun, FailedCellIsNamedAndTheOtherIsWritten)
     EXPECT_EQ(failed.statistics.decks, 0);
     EXPECT_TRUE(failed.liberty_path.empty());
     EXPECT_FALSE(fs::exists(root / "lib" / "BUFx4f_ASAP7_75t_R.lib"));
+    auto failed_summary = nlohmann::json::parse(read_text(root / "lib" / "BUFx4f_ASAP7_75t_R.json"));
+    EXPECT_NE(failed_summary["failure"].get<std::string>().find("BUFx4f_ASAP7_75t_R"), std::string::npos);
+    EXPECT_EQ(failed_summary["decks"], 0);
 
     const auto& good = run.cells[1];
     EXPECT_EQ(good.failure, "");
@@ -874,11 +878,12 @@ TEST(SideStates, Fax1HasTwoOnConAndFourOnSn)
 
 namespace {
 
-// timing_sense of every timing group of one output pin of a committed Liberty file, the
-// default group (no `when`) under the key "default" and the others under their condition
-std::multimap<std::string, std::string> written_senses(const std::string& cell, const std::string& output)
+// timing_sense of every timing group of one output pin of a Liberty file, the default
+// group (no `when`) under the key "default" and the others under their condition
+std::multimap<std::string, std::string> written_senses(const fs::path& file, const std::string& cell,
+                                                      const std::string& output)
 {
-    auto library = liberty::parse_file("lib/tt/" + cell + ".lib");
+    auto library = liberty::parse_file(file);
     const auto* group = library.find_group("cell", cell);
     if (!group)
         throw Error(cell + " is not in its committed Liberty file");
@@ -900,25 +905,51 @@ std::multimap<std::string, std::string> written_senses(const std::string& cell, 
 
 TEST(WrittenLibrary, DefaultGroupsCarryTheSenseOfTheirStates)
 {
-    // the default group of each XNOR2xp5 pin is non_unate over one positive and one negative state
-    auto xnor = written_senses("XNOR2xp5_ASAP7_75t_R", "Y");
-    EXPECT_EQ(xnor.count("default"), 2u);
-    for (auto [it, end] = xnor.equal_range("default"); it != end; ++it)
-        EXPECT_EQ(it->second, "non_unate");
-    int positive = 0;
-    int negative = 0;
-    for (const auto& [when, sense] : xnor) {
-        if (when == "default")
-            continue;
-        positive += sense == "positive_unate";
-        negative += sense == "negative_unate";
-    }
-    EXPECT_EQ(positive, 2);
-    EXPECT_EQ(negative, 2);
-
-    // every group of AOI22xp5 is negative unate, its default groups too
-    auto aoi = written_senses("AOI22xp5_ASAP7_75t_R", "Y");
+    // every group of the committed AOI22xp5 is negative unate, its default groups too
+    auto aoi = written_senses("lib/tt/AOI22xp5_ASAP7_75t_R.lib", "AOI22xp5_ASAP7_75t_R", "Y");
     EXPECT_EQ(aoi.count("default"), 4u);
     for (const auto& [when, sense] : aoi)
         EXPECT_EQ(sense, "negative_unate") << when;
+}
+
+TEST(WrittenLibrary, XnorDefaultGroupIsNonUnate)
+{
+    // XNOR2xp5 stands out of the committed libraries, so its two side states of pin A are
+    // written here as build_model writes them, with tables whose entries all differ
+    auto states = side_states(Function("(A * B) + (!A * !B)"), {"A", "B"}, "A");
+    ASSERT_EQ(states.size(), 2u);
+    std::vector<liberty::TimingModel> conditioned;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        liberty::TimingModel timing;
+        timing.related_pin = "A";
+        timing.when = states[k].when();
+        timing.sdf_cond = states[k].sdf_cond();
+        timing.timing_sense = states[k].positive ? "positive_unate" : "negative_unate";
+        liberty::Table table;
+        table.index_1 = {5, 10};
+        table.index_2 = {1, 2};
+        table.values = {10.0 + k, 12.0 + k, 14.0 - k, 16.0 - k};
+        timing.cell_rise = timing.rise_transition = timing.cell_fall = timing.fall_transition = table;
+        conditioned.push_back(timing);
+    }
+    auto fallback = slowest_state(conditioned);
+    fallback.timing_sense = timing_sense(states);
+
+    liberty::CellModel cell;
+    cell.name = "XNOR2xp5_ASAP7_75t_R";
+    cell.area = 0.1;
+    cell.pins = {{"A", "input", "", 0.5, 0.5, 0, 320, {}},
+                 {"B", "input", "", 0.5, 0.5, 0, 320, {}},
+                 {"Y", "output", "(A * B) + (!A * !B)", 0, 0, 2, 320, {conditioned[0], conditioned[1], fallback}}};
+    const fs::path path = fs::temp_directory_path() / ("workingload_xnor_" + std::to_string(::getpid()) + ".lib");
+    auto setup = resolve_cell("cells.toml", cell.name, "tt");
+    auto kit_header = liberty::read_kit(setup.liberty, {cell.name}).header;
+    std::ofstream(path) << liberty::write_library("xnor", kit_header, {cell}, "written by a unit test");
+    auto senses = written_senses(path, "XNOR2xp5_ASAP7_75t_R", "Y");
+    fs::remove(path);
+
+    EXPECT_EQ(senses.count("default"), 1u);
+    EXPECT_EQ(senses.find("default")->second, "non_unate");
+    EXPECT_EQ(senses.find("(!B)")->second, "negative_unate");
+    EXPECT_EQ(senses.find("(B)")->second, "positive_unate");
 }
