@@ -28,6 +28,8 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 | AOI22xp5, OAI211xp5, XNOR2xp5, MAJx2, BUFx4f, INVx1, NAND2xp5 | as the kit Liberty gives it | R, L, SL | `workingload_<flavour>_tt.lib` |
 | FAx1 | CON and SN | R, L, SL | none, see below |
 
+A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<cell>/tt/present` with its measured error, and no library holds it. `make lib` still characterises it, and `tools/check-left-out` then fails on a listed cell that was written, whose row must go, and on an unlisted cell that was not. The list is read from the committed rows, never from the run. Today XNOR2xp5 and FAx1 stand there in every flavour (see "Grid refinement").
+
 1. The kit Liberty of the cell's flavour and corner gives the header, the pins and function strings and the cell's index grids. Each flavour reads its own kit Liberty and netlist.
 2. The cell's `.subckt` and its `PM_` parasitic subcircuits are taken from the kit SPICE netlist. Devices are renamed from M to N and `W` is dropped, because the OSDI BSIM-CMG model takes `nfin` and rejects `W`.
 3. An ngspice truth table of the netlist is compared with each output's function. A mismatch, or an output at neither rail, stops the cell.
@@ -57,7 +59,9 @@ After the grid, each arc simulates the centre of every interval of the grid. A c
 | `share` | 0.5 | the share of the bound that adds a point |
 | `rounds` | 1 | rounds that add points |
 
-The JSON summary of each cell lists the centres checked, the transients that refinement took, the points added and the worst centre of the final grid.
+The JSON summary of each cell lists the centres checked, the transients that refinement took, the points added and the worst centre of the final grid. `reports/char_tt.md` gives them for every cell and flavour of the released library.
+
+The default group of a non-unate arc cannot pass this check everywhere. It takes the slowest side state entry by entry, with that state's slew, so its slew table jumps where the slowest state changes, and no grid interpolates a jump. In XNOR2xp5 and in FAx1 SN the two states' slews differ by up to a factor of two there, so these cells miss the whole bound at some centres and are left out.
 
 ### Operating point
 
@@ -72,7 +76,7 @@ When gmin and source stepping fail, ngspice finds the operating point by its tra
 | workers | `-j`, default the number of cores, one ngspice process with one thread each |
 | run folders | `build/run/<corner>/<cell>/w<N>`, locked by each process, so that two jobs never share one |
 | output | `<cell>.lib` and `<cell>.json` in `--out-dir`, default `build/lib/<corner>`, while `--out` names the file of a single cell |
-| failed cell | the other cells are written, and the process lists each failed cell with its message and exits 1 |
+| failed cell | the other cells are written, the failed cell gets its JSON summary with its failure and no Liberty, and the process lists each failed cell with its message and exits 1 |
 | cache | `build/cache/`, keyed by xxHash 128 of the deck, its included files and the ngspice version |
 | failed measure or unsettled output | the half period is doubled and the point run again, at most twice, then the cell fails |
 | failed operating point | the cell fails at once |
