@@ -61,7 +61,7 @@ After the grid, each arc simulates the centre of every interval of the grid. A c
 
 The JSON summary of each cell lists the centres checked, the transients that refinement took, the points added and the worst centre of the final grid. `reports/char_tt.md` gives them for every cell and flavour of the released library.
 
-The default group of a non-unate arc cannot pass this check everywhere. It takes the slowest side state entry by entry, with that state's slew, so its slew table jumps where the slowest state changes, and no grid interpolates a jump. In XNOR2xp5 and in FAx1 SN the two states' slews differ by up to a factor of two there, so these cells miss the whole bound at some centres and are left out.
+The default group of a non-unate arc cannot pass this check everywhere. It takes the slowest side state entry by entry, with that state's slew, so its slew table jumps where the slowest state changes, and no grid interpolates a jump. In XNOR2xp5 and in FAx1 SN the interpolated slew at such a centre reads up to 122 % above ngspice's (rows of `signoff/pending`), so these cells miss the whole bound and are left out.
 
 ### Operating point
 
