@@ -34,7 +34,7 @@ Findings of the design review
      - A default group that takes the largest delay and the largest slew pairs one side state's delay with another's slew.
      - serious
      - For each entry the slowest side state by delay gives both delay and slew, edge by edge.
-     - Unit test ``SlowestState.DelayAndSlewComeFromOneState`` with the slower state holding the smaller slew, in both orders. signoff's arcs check on the AOI22xp5 default groups.
+     - Unit test ``SlowestState.DelayAndSlewComeFromOneState`` with the slower state holding the smaller slew, in both orders. signoff's arcs check on the default groups of the released cells. Where the slowest state changes inside a grid interval, a non-unate default slew table jumps, and grid refinement found XNOR2xp5 and FAx1 missing 5 % or 2 ps at such centres in every flavour. Both stand out of the libraries with their errors in ``signoff/pending``.
    * - DR5
      - FAx1 SN depends on the CON load, and the kit's CON to SN arcs draw OpenSTA warning 1212.
      - serious
