@@ -92,9 +92,14 @@ fi
 
 # broken inputs
 expect fail "$work/absent.lib is missing" "missing library" "$map" "$work/absent.lib" "$work/absent.v"
+# Yosys 0.69 meets a file cut short with a syntax error or with an assertion of its
+# Liberty parser, by where the cut falls, so either error line passes here.
 head -c $(( $(stat -c %s "$library") - 500 )) "$library" > "$work/cut.lib"
-expect fail "yosys failed on $work/cut.lib: ERROR: Syntax error in liberty file" "garbled library" \
+expect fail "yosys failed on $work/cut.lib: ERROR: " "library cut short" \
     "$map" "$work/cut.lib" "$work/cut.v"
+sed '0,/^  cell (/s//  junk junk ;\n  cell (/' "$library" > "$work/junk.lib"
+expect fail "yosys failed on $work/junk.lib: ERROR: Syntax error in liberty file" "garbled library" \
+    "$map" "$work/junk.lib" "$work/junk.v"
 printf 'library (mixed) {\n  cell (INVx1_ASAP7_75t_R) { }\n  cell (NAND2xp5_ASAP7_75t_L) { }\n}\n' > "$work/mixed.lib"
 expect fail "does not hold the cells of one ASAP7 flavour" "two flavours" "$map" "$work/mixed.lib" "$work/mixed.v"
 expect fail "yosys is not on the PATH" "missing yosys" env PATH="$work/empty" "$BASH" "$map" "$work/whole.lib" "$work/empty.v"
