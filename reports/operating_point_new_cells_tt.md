@@ -1,8 +1,8 @@
 # Operating point of the cells added at TT
 
-This report was written by hand from the JSON summaries of the runs named below. `reports/operating_point_tt.md` holds the study of INVx1, BUFx4f and AOI22xp5, whose choices stand.
+This report is not generated. Its figures come from the JSON summaries of the runs named below. `reports/operating_point_tt.md` holds the study of INVx1, BUFx4f and AOI22xp5, whose choices stand.
 
-`tools/operating-point-study` was started at commit dbb622e on NAND2xp5, OAI211xp5, XNOR2xp5 and MAJx2 in R, with its three repeats of four variants. The two KLU variants finished their first repeat. Both sparse variants were stopped after about 19 minutes, because each was still in the probe transients of MAJx2. One MAJx2 probe deck had then taken over 18 CPU minutes under sparse, with and without a nodeset, where all of MAJx2 took 171 CPU s under KLU. Its log shows gmin and source stepping failing and the transient fallback taking over, which did not happen under KLU. The study therefore gave no report of its own, and its rule for a choice was applied by hand to the first repeat.
+`tools/operating-point-study` was started at commit dbb622e on NAND2xp5, OAI211xp5, XNOR2xp5 and MAJx2 in R, with its three repeats of four variants. The two KLU variants finished their first repeat. Both sparse variants were stopped after about 19 minutes, because each was still in the probe transients of MAJx2. One MAJx2 probe deck had then taken over 18 CPU minutes under sparse, with and without a nodeset, where all of MAJx2 took 171 CPU s under KLU. Its log shows gmin and source stepping failing and the transient fallback taking over, which did not happen under KLU. The study therefore gave no report of its own, and its rule for a choice is applied below to the summaries of the first repeat.
 
 | Cell | Transients | KLU CPU s | KLU with nodeset CPU s | Fallbacks | Largest entry change |
 |---|---|---|---|---|---|
