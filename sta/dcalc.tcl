@@ -1,0 +1,27 @@
+# usage: WORKINGLOAD_LIBERTY=... WORKINGLOAD_VERILOG=... WORKINGLOAD_TOP=... WORKINGLOAD_SPEF=...
+#   WORKINGLOAD_SLEW_PS=... WORKINGLOAD_ARCS="u1/A u1/Y ..." sta -no_init -no_splash -exit sta/dcalc.tcl
+# WORKINGLOAD_ARCS holds pairs of input and output pin, one pair for the driver of each net.
+
+foreach name {WORKINGLOAD_LIBERTY WORKINGLOAD_VERILOG WORKINGLOAD_TOP WORKINGLOAD_SPEF WORKINGLOAD_SLEW_PS WORKINGLOAD_ARCS} {
+  if { ![info exists ::env($name)] || $::env($name) == "" } {
+    puts "Error: $name is not set"
+    exit 1
+  }
+}
+
+set arcs $::env(WORKINGLOAD_ARCS)
+if { [llength $arcs] % 2 != 0 } {
+  puts "Error: WORKINGLOAD_ARCS holds an odd number of pins"
+  exit 1
+}
+
+read_liberty $::env(WORKINGLOAD_LIBERTY)
+read_verilog $::env(WORKINGLOAD_VERILOG)
+link_design $::env(WORKINGLOAD_TOP)
+read_spef $::env(WORKINGLOAD_SPEF)
+set_input_transition $::env(WORKINGLOAD_SLEW_PS) [all_inputs]
+
+foreach {from to} $arcs {
+  puts "arc $from $to"
+  report_dcalc -from $from -to $to -digits 4
+}
