@@ -31,11 +31,11 @@
 7 u5:B 0.05
 8 u6:B 0.05
 *RES
-1 u1:Y n1:1 1.5
+1 u1:Y n1:1 1.2
 2 n1:1 u2:C 0.3
 3 n1:1 u3:C 0.3
 4 n1:1 u4:C 0.3
-5 n1:1 n1:2 1
+5 n1:1 n1:2 0.8
 6 n1:2 u5:B 0.3
 7 n1:2 u6:B 0.3
 *END

@@ -24,8 +24,8 @@
 4 n1:3 1
 5 u2:A 0.5
 *RES
-1 u1:Y n1:1 0.5
-2 n1:1 n1:2 0.5
-3 n1:2 n1:3 0.5
-4 n1:3 u2:A 0.5
+1 u1:Y n1:1 1
+2 n1:1 n1:2 1
+3 n1:2 n1:3 1
+4 n1:3 u2:A 1
 *END

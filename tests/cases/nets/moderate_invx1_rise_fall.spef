@@ -31,11 +31,11 @@
 7 u5:A 0.05
 8 u6:A 0.05
 *RES
-1 u1:Y n1:1 1
-2 n1:1 u2:B 0.2
-3 n1:1 u3:B 0.2
-4 n1:1 u4:B 0.2
-5 u1:Y n1:2 0.6
-6 n1:2 u5:A 0.2
-7 n1:2 u6:A 0.2
+1 u1:Y n1:1 2
+2 n1:1 u2:B 0.4
+3 n1:1 u3:B 0.4
+4 n1:1 u4:B 0.4
+5 u1:Y n1:2 1.2
+6 n1:2 u5:A 0.4
+7 n1:2 u6:A 0.4
 *END

@@ -28,10 +28,10 @@
 6 n1:3 0.0008
 7 u4:A 0.0003
 *RES
-1 u1:Y n1:1 0.8
-2 n1:1 n1:2 0.6
-3 n1:2 u2:B 0.4
-4 n1:1 u3:C 1
-5 n1:1 n1:3 0.5
-6 n1:3 u4:A 0.7
+1 u1:Y n1:1 2.4
+2 n1:1 n1:2 1.8
+3 n1:2 u2:B 1.2
+4 n1:1 u3:C 3
+5 n1:1 n1:3 1.5
+6 n1:3 u4:A 2.1
 *END

@@ -24,8 +24,8 @@
 4 n1:3 5
 5 u2:B 5
 *RES
-1 u1:Y n1:1 1000
-2 n1:1 n1:2 1000
-3 n1:2 n1:3 1000
-4 n1:3 u2:B 1000
+1 u1:Y n1:1 2500
+2 n1:1 n1:2 2500
+3 n1:2 n1:3 2500
+4 n1:3 u2:B 2500
 *END

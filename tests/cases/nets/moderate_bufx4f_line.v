@@ -1,4 +1,4 @@
-module strong_bufx4f_line (in, side, out1, out2);
+module moderate_bufx4f_line (in, side, out1, out2);
   input in;
   input side;
   output out1;

@@ -1,5 +1,5 @@
 *SPEF "IEEE 1481-1998"
-*DESIGN "strong_bufx4f_line"
+*DESIGN "moderate_bufx4f_line"
 *DATE "none"
 *VENDOR "workingload"
 *PROGRAM "tests/cases/nets"
