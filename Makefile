@@ -20,7 +20,7 @@ MAPDIR := $(BUILD)/map
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib release-lib sample unit map signoff pending check lock packages clean FORCE
+.PHONY: all tool lib release-lib sample unit map signoff pending dcalc check lock packages clean FORCE
 
 all: packages lib
 
@@ -77,6 +77,10 @@ map:
 
 signoff:
 	$(STAGE) signoff -- signoff run signoff/workingload.toml
+
+# the pi model of every net in tests/cases/nets against OpenSTA, by position
+dcalc: tool
+	$(STAGE) dcalc -- tools/dcalc-compare --liberty $(RELEASE)/workingload_R_$(CORNER).lib
 
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending
