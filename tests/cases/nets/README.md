@@ -1,0 +1,35 @@
+# RC nets
+
+Each case is a pair of files with one stem. The SPEF holds the parasitics of one or two nets, and the Verilog holds one module whose instances of the R library cells name the driver and the receivers of each net. The SPEF gives wire capacitance only, and both `workingload reduce` and OpenSTA add the receivers' pin capacitance from the Liberty, rise capacitance for the rise model and fall capacitance for the fall model.
+
+Every driver's arc starts at the first pin of its instance in the netlist, which is tied to a primary input. The other inputs of drivers and receivers are tied to the primary input `side`, and each receiver output goes to its own output port.
+
+`make dcalc` runs `tools/dcalc-compare` over all cases. For each case it reduces the nets with `workingload reduce`, runs `sta/dcalc.tcl` with a 20 ps input slew, and compares the three pi elements of each edge by position (near, resistance, far) within `opensta.pi_element_pct` of `spec/accuracy.toml`. The error is taken relative to OpenSTA's value. An element below 1e-6 fF or kohm counts as zero, two zeros agree, and a zero against anything larger is a miss. The run fails on any miss, on any `Warning` or `Error` line from OpenSTA, on a report it cannot parse, and on a missing file or tool.
+
+## Cases
+
+R and C are the totals of the SPEF, with coupling capacitance counted to ground. tau is Rpi times the far capacitance of the rise model. t50 is half the driver's ramp time, taken as the 10 to 90 % table slew at OpenSTA's rise Ceff divided by 0.8 and halved, at 20 ps input slew.
+
+| Case | Driver | Receivers | R (kohm) | C (fF) | tau (ps) | tau/t50 | Class | Exercises |
+|---|---|---|---|---|---|---|---|---|
+| `lumped_bufx4f` | BUFx4f | INVx1 A | 0.050 | 0.90 | 0.05 | 0.009 | lumped | two-segment chain |
+| `lumped_invx1_ohm` | INVx1 | NAND2xp5 A, NAND2xp5 B | 0.095 | 1.10 | 0.09 | 0.008 | lumped | branch, `*R_UNIT 1 OHM` |
+| `lumped_majx2_pf` | MAJx2 | two INVx1 A | 0.150 | 1.70 | 0.16 | 0.013 | lumped | branch, `*C_UNIT 1 PF`, a driver with side states |
+| `moderate_bufx4f_coupling`, net `n1` | BUFx4f | INVx1 A | 1.80 | 9.80 | 8.98 | 0.77 | moderate | two nets joined by two coupling capacitors |
+| `moderate_bufx4f_coupling`, net `n2` | INVx1 | INVx1 A | 1.90 | 4.00 | 4.69 | 0.40 | moderate | the second net of the coupled pair |
+| `moderate_bufx4f_line` | BUFx4f | INVx1 A, NAND2xp5 A | 1.30 | 102.5 | 76.5 | 0.91 | moderate | a 1 kohm and 40 fF line in ten sections with 60 fF at its end and a side branch |
+| `moderate_bufx4f_rise_fall` | BUFx4f | three MAJx2 C, two MAJx2 B | 3.50 | 0.95 | 8.23 | 1.22 | moderate | far capacitance 2.95 % apart between edges |
+| `moderate_bufx4f_tree` | BUFx4f | two NAND2xp5 A, OAI211xp5 B, OAI211xp5 C | 3.00 | 15.0 | 11.6 | 0.66 | moderate | two-level tree |
+| `moderate_invx1_chain` | INVx1 | INVx1 A | 4.00 | 3.80 | 8.61 | 0.59 | moderate | four-segment chain |
+| `moderate_invx1_rise_fall` | INVx1 | three MAJx2 B, two NAND2xp5 A | 5.20 | 0.65 | 7.37 | 0.43 | moderate | far capacitance 2.69 % apart between edges |
+| `moderate_majx2_name_map` | MAJx2 | INVx1 A, OAI211xp5 A1 | 3.00 | 6.50 | 6.96 | 0.35 | moderate | `*NAME_MAP` |
+| `moderate_nand2xp5_tree` | NAND2xp5 | MAJx2 B, MAJx2 C, NAND2xp5 A | 12.0 | 4.70 | 20.0 | 0.49 | moderate | three-branch tree, `*C_UNIT 1 PF`, far capacitance 1.18 % apart |
+| `strong_bufx4f_kohm` | BUFx4f | INVx1 A | 4.00 | 33.0 | 67.8 | 4.9 | strong | explicit `*R_UNIT 1 KOHM`, the net of the planted C1/C2 swap and Rpi unit faults |
+| `strong_invx1_ohm` | INVx1 | NAND2xp5 B | 10.0 | 20.5 | 107 | 4.8 | strong | `*R_UNIT 1 OHM` |
+| `worked_example` | BUFx4f | INVx1 A | 3.50 | 20.39 | 35.5 | 2.5 | strong | the plan's worked example |
+
+In `worked_example` the sink node holds 0.3903 fF of wire, so that with INVx1's A rise capacitance of 0.61392 fF it carries 1.0042 fF. OpenSTA then gives near 3.9973 fF, Rpi 2.0877 kohm and far 17.0069 fF, the values the plan quotes for its 1 fF pin.
+
+## Nets left out
+
+A net without any resistance is not a case. OpenSTA reports it as near 0, Rpi 0 and far equal to the whole capacitance, while the plan puts the whole capacitance at the driver, so the comparison by position fails it although both describe the same load. The near-lumped cases therefore carry 20 to 60 ohm per segment, which keeps Rpi at four printed digits well within the bound.
