@@ -78,11 +78,12 @@ std::vector<Token> tokenize(const std::string& text, const std::string& source)
                 ++end;
             tokens.push_back(Token{text.substr(i, end - i), false, line});
             i = end;
-        } else if (std::strchr("();,.[]:", c) != nullptr) {
+        } else if (std::isprint(static_cast<unsigned char>(c))) {
+            // other punctuation is left to the parser, which names what it expected there
             tokens.push_back(Token{std::string(1, c), false, line});
             ++i;
         } else {
-            fail(fmt::format("cannot read the character '{}'", c));
+            fail(fmt::format("cannot read the byte 0x{:02x}", static_cast<unsigned char>(c)));
         }
     }
     return tokens;
