@@ -1,0 +1,13 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "three_segment"
+*DELIMITER :
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 MOHM
+
+*D_NET n1 5
+*CONN
+*I u1:Y O
+*CAP
+1 u1:Y 5
+*END
