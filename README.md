@@ -104,6 +104,47 @@ A mapping passes when Yosys reaches the end of its script and every cell of the 
 
 ABC fails on the design without `INVx1` (status B) and without `NAND2xp5` (an assertion in `&nf`), so the check looks for `INVx1` and `NAND2xp5` before Yosys runs and names the missing cell. The script turns off the on-disk cache of the SCL that ABC makes of a library, because with it on, Yosys 0.69 mapped with a cell that had been dropped in place from a library file it had read before. The test `yosys_mapping` covers each case on copies of `lib/tt/workingload_R_tt.lib`, and on a stand-in `yosys` for the crash and the unmapped netlists.
 
+## Reduction
+
+`workingload reduce` reduces each net of a SPEF to a pi model, one for the rising and one for the falling edge at the driver. It builds the RC tree of the net from its driver, adds the capacitance of each receiver pin at its sink, finds the admittance moments y1, y2 and y3 bottom-up and takes C1, Rpi and C2 from them, by the rules and formulas of the plan's sections "SPEF" and "Pi model". C1 is the capacitance at the driver and C2 the one behind Rpi.
+
+```
+workingload reduce --spef nets.spef --verilog design.v --liberty lib/tt/workingload_R_tt.lib --json nets.json
+```
+
+| Option | Content |
+|---|---|
+| `--spef` | IEEE 1481 SPEF with `*D_NET` blocks |
+| `--verilog` | structural Verilog of one module, which gives the cell of each instance |
+| `--liberty` | Liberty with the `rise_capacitance` and `fall_capacitance` of each receiver pin |
+| `--json` | optional file of the models |
+
+The command prints one line per net and edge with the net, its driver (`inst:pin` or a port), the edge, and C1, Rpi, C2 and Ctotal = C1 + C2 with four decimals. The JSON file holds the same values at full precision in the form `{"spef": ..., "nets": [{"net": ..., "driver": ..., "models": {"rise": {"c1_ff": ..., "rpi_kohm": ..., "c2_ff": ..., "ctotal_ff": ...}, "fall": {...}}}]}`.
+
+| Quantity | Read as | Reported in |
+|---|---|---|
+| time | `*T_UNIT` in PS or NS | not reported |
+| capacitance | `*C_UNIT` in FF or PF, Liberty `capacitive_load_unit` in ff or pf | fF |
+| resistance | `*R_UNIT` in OHM or KOHM | kohm |
+
+The driver of a net is its `*I` pin with direction O or, where there is none, its `*P` port with direction I. Each `*I` pin with direction I is a sink whose instance's cell comes from the netlist and whose capacitance comes from the Liberty, `rise_capacitance` in the rise model and `fall_capacitance` in the fall model. A `*P` port with direction O is a sink with only the capacitance that the SPEF gives. A coupling capacitor goes whole to ground at the node of the net that lists it. A net without resistors is lumped at the driver and gets C2 = 0 and Rpi = 0. Names of the form `*12` and `*12:A` are taken from `*NAME_MAP`.
+
+Any error stops the command with exit status 1 and a message of the form `file:line: net NAME: message`, and no JSON file is written. A JSON file left from an earlier run is removed before the SPEF is read, so that it is never taken for the result of a failed run.
+
+| Case | Message |
+|---|---|
+| resistor loop, including two resistors in parallel and a resistor from a node to itself | `resistor loop`, with one resistor of the loop |
+| node not joined to the driver through resistors | `node N is not joined to the driver D by resistors` |
+| no driver | `no driver, neither an *I pin with direction O nor a *P port with direction I` |
+| two drivers | `two drivers, A and B` |
+| unit other than those above | `*R_UNIT has the unknown unit U` (and likewise for the others) |
+| line that the reader cannot read | `cannot read 'LINE', expected FORM` |
+| instance not in the netlist, or without the pin | `instance I is not in FILE`, `instance I of CELL connects no pin P in FILE` |
+| cell, pin or pin capacitance not in the Liberty | `cell C is not in FILE`, `cell C has no pin P in FILE`, `cell C pin P has no rise_capacitance in FILE` |
+| bidirectional pin or port | `N is bidirectional, which is not read` |
+
+The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max triplets, a `*DELIMITER` other than `:` or more than one entry on a line, and fails on each. It reads `*L_UNIT`, the coordinates and `*L` and `*D` fields of `*CONN` and the total capacitance of `*D_NET`, and uses none of them. The Verilog reader takes one module with a port list, `input`, `output` and `wire` declarations with at most one range, and cell instances with named connections, and fails on anything else, such as `assign`, `inout` or an undeclared net. The unit tests in `tests/unit/net_test.cpp` run on the nets and netlists in `tests/cases/nets/unit/` with their own small Liberty.
+
 ## Requirements
 
 | Tool | Source |
@@ -121,6 +162,7 @@ ABC fails on the design without `INVx1` (status B) and without `NAND2xp5` (an as
 | `src/liberty/` | Liberty reader, kit header and grid reader, writer and merge |
 | `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
 | `src/char/` | netlist preparation, truth table, side states, time windows, arcs, grid refinement, pin capacitance |
+| `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
 | `cells.toml` | kit files, flavours, corners, the kit Liberty group, solver and nodeset of each cell, and the refinement bound |
