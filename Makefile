@@ -85,7 +85,7 @@ dcalc: tool
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending
 
-check: unit sample map signoff pending
+check: unit sample map dcalc signoff pending
 
 # refreshes the locked copies on a developer's machine; CI never runs it
 lock:

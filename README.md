@@ -9,11 +9,11 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 | Command | Effect |
 |---|---|
 | `make` | installs missing packages, builds the tool and characterises every cell in every flavour into `build/lib/tt/` |
-| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, `signoff run signoff/workingload.toml` and the pending list |
+| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, the pi models of the RC nets against OpenSTA, `signoff run signoff/workingload.toml` and the pending list |
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`) and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
@@ -144,6 +144,15 @@ Any error stops the command with exit status 1 and a message of the form `file:l
 | bidirectional pin or port | `N is bidirectional, which is not read` |
 
 The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max triplets, a `*DELIMITER` other than `:` or more than one entry on a line, and fails on each. It reads `*L_UNIT`, the coordinates and `*L` and `*D` fields of `*CONN` and the total capacitance of `*D_NET`, and uses none of them. The Verilog reader takes one module with a port list, `input`, `output` and `wire` declarations with at most one range, and cell instances with named connections, and fails on anything else, such as `assign`, `inout` or an undeclared net. The unit tests in `tests/unit/net_test.cpp` run on the nets and netlists in `tests/cases/nets/unit/` with their own small Liberty.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there and runs the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. The comparison passes on a clean copy and must fail under the patch with the message given.
+
+| Patch | Bug | Message |
+|---|---|---|
+| `swap_c1_c2.patch` | C1 and C2 of the pi model swapped | `strong_bufx4f_kohm rise near` |
+| `rpi_ohms.patch` | resistance under `*R_UNIT KOHM` read as ohms | `strong_bufx4f_kohm rise resistance` |
 
 ## Requirements
 
