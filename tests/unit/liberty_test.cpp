@@ -12,6 +12,7 @@
 #include <zlib.h>
 
 #include "error.hpp"
+#include "error_of.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
@@ -36,19 +37,6 @@ std::string read_text(const fs::path& path)
 void write_text(const fs::path& path, const std::string& text)
 {
     std::ofstream(path) << text;
-}
-
-// the message of the Error that `action` throws, or a failure if it throws none
-template <typename Action>
-std::string error_of(Action action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no workingload::Error thrown";
-    return "";
 }
 
 class LibertyFiles : public ::testing::Test {

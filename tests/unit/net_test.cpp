@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include "error.hpp"
+#include "error_of.hpp"
 #include "net/reduce.hpp"
 #include "net/spef.hpp"
 #include "net/tree.hpp"
@@ -25,18 +26,6 @@ constexpr double kilo = 1e3;
 // y2 in kohm fF^2 and y3 in kohm^2 fF^3
 constexpr double y2_unit = kilo * femto * femto;
 constexpr double y3_unit = kilo * kilo * femto * femto * femto;
-
-template <typename Action>
-std::string error_of(Action action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no workingload::Error thrown";
-    return "";
-}
 
 Reduction reduce_case(const std::string& spef, const std::string& verilog, const std::string& liberty)
 {
