@@ -145,6 +145,10 @@ Any error stops the command with exit status 1 and a message of the form `file:l
 
 The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max triplets, a `*DELIMITER` other than `:` or more than one entry on a line, and fails on each. It reads `*L_UNIT`, the coordinates and `*L` and `*D` fields of `*CONN` and the total capacitance of `*D_NET`, and uses none of them. The Verilog reader takes one module with a port list, `input`, `output` and `wire` declarations with at most one range, and cell instances with named connections, and fails on anything else, such as `assign`, `inout` or an undeclared net. The unit tests in `tests/unit/net_test.cpp` run on the nets and netlists in `tests/cases/nets/unit/` with their own small Liberty.
 
+## Effective capacitance
+
+The ramp model of the Ceff iteration is a library part in `src/ceff/ramp.cpp` and has no command yet. For one arc and output edge it starts at Ceff = C1 + C2 and looks up the slew table at the input slew and Ceff. It takes a straight ramp whose full time is that slew divided by the share of the swing it spans, which is 0.8 for 10 to 90 % slews, and sets Ceff to the charge the pi model has drawn over half the swing when the ramp reaches half the swing. It repeats until Ceff moves by less than 0.01 % of itself and returns Ceff, its share of C1 + C2, the number of steps, the delay and slew at Ceff and the delay at C1 + C2. An arc that has not settled after 50 steps, an input slew outside the table's slew index, a load outside the table's load index and a Ceff outside C1 to C1 + C2 are errors that name the net, arc and edge, and nothing is extrapolated. A net with Rpi or C2 of zero gets Ceff = C1 + C2 without a step. A ramp misses the fast start of the driver pin while only C1 loads it, so the model underestimates the delay on strongly shielded nets, as the plan's section "Ceff iteration" shows, and is kept as a reference beside the current-source model.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there and runs the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. The comparison passes on a clean copy and must fail under the patch with the message given.
