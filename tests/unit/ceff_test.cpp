@@ -232,3 +232,39 @@ TEST(RampIteration, TotalAboveLastLoadFails)
     expect_contains(message, "net n1, arc A to Y, rise edge");
     expect_contains(message, "C1 + C2 18 fF is outside index_2 of the delay table, 2 to 16 fF");
 }
+
+TEST(RampIteration, CeffBelowFirstLoadFails)
+{
+    // Ceff falls from 61 fF towards C1 = 1 fF, below the first load of 2 fF
+    auto loads = std::vector<double>{2, 8, 32, 64};
+    auto slew = table(slews_ps, loads, [](double s, double c) { return 6 + 1.2 * c + 0.3 * s + 0.002 * s * c; });
+    auto delay = table(slews_ps, loads, linear_delay);
+
+    std::string message = error_of([&] { run(pi(1, 5, 60), delay, slew, 15); });
+    expect_contains(message, "net n1, arc A to Y, rise edge: Ceff ");
+    expect_contains(message, "fF is outside index_2 of the slew table, 2 to 64 fF");
+}
+
+TEST(RampIteration, LibraryUnitsScaleTheTables)
+{
+    auto slew = table(slews_ps, loads_ff, [](double s, double c) { return 4 + 3 * c + 0.4 * s + 0.01 * s * c; });
+    auto delay = table(slews_ps, loads_ff, [](double s, double c) { return 10 + 0.2 * s + 0.5 * c * c + 0.1 * s * c; });
+    RampResult in_ps = run(pi(1, 1, 10), delay, slew, 25);
+
+    // the same tables in ns and pF
+    for (auto* scaled : {&slew, &delay}) {
+        for (double& value : scaled->index_1)
+            value /= 1000;
+        for (double& value : scaled->index_2)
+            value /= 1000;
+        for (double& value : scaled->values)
+            value /= 1000;
+    }
+    RampResult in_ns = ramp_ceff(pi(1, 1, 10), ArcTables{delay, slew, 1e-9, 1e-12, span}, 25 * pico, name);
+
+    EXPECT_NEAR(in_ns.ceff_farads / femto, in_ps.ceff_farads / femto, 1e-9);
+    EXPECT_EQ(in_ns.steps, in_ps.steps);
+    EXPECT_NEAR(in_ns.delay_seconds / pico, in_ps.delay_seconds / pico, 1e-9);
+    EXPECT_NEAR(in_ns.slew_seconds / pico, in_ps.slew_seconds / pico, 1e-9);
+    EXPECT_NEAR(in_ns.lumped_delay_seconds / pico, in_ps.lumped_delay_seconds / pico, 1e-9);
+}
