@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 #include <fmt/ranges.h>
 
+#include "ceff/dcalc.hpp"
 #include "char/characterise.hpp"
 #include "char/config.hpp"
 #include "error.hpp"
@@ -155,6 +156,22 @@ int main(int argc, char** argv)
     reduce_command->add_option("--liberty", liberty, "Liberty of the receiver pin capacitance")->required();
     reduce_command->add_option("--json", json, "JSON file of the pi models");
 
+    fs::path dcalc_spef;
+    fs::path dcalc_verilog;
+    fs::path dcalc_liberty;
+    fs::path dcalc_json;
+    double input_slew_ps = 0;
+    std::string model = "ramp";
+    auto* dcalc_command = app.add_subcommand("dcalc", "find Ceff, cell delay and driver slew of each net's driver arcs");
+    dcalc_command->add_option("--spef", dcalc_spef, "SPEF of the nets")->required();
+    dcalc_command->add_option("--verilog", dcalc_verilog, "structural Verilog that gives each instance's cell")
+        ->required();
+    dcalc_command->add_option("--liberty", dcalc_liberty, "Liberty of the driver tables and receiver pin capacitance")
+        ->required();
+    dcalc_command->add_option("--slew", input_slew_ps, "input slew at the driver, ps")->required();
+    dcalc_command->add_option("--model", model, "driver waveform model")->capture_default_str();
+    dcalc_command->add_option("--json", dcalc_json, "JSON file of the results");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -177,6 +194,17 @@ int main(int argc, char** argv)
             std::cout << net::format_table(reduction);
             if (!json.empty())
                 write_file(json, net::to_json(reduction).dump(2) + "\n");
+            return 0;
+        }
+        if (*dcalc_command) {
+            // a JSON file left from an earlier run would be read as this run's result
+            if (!dcalc_json.empty())
+                fs::remove(dcalc_json);
+            ceff::DelayCalculation calculation =
+                ceff::calculate_delays(dcalc_spef, dcalc_verilog, dcalc_liberty, input_slew_ps * 1e-12, model);
+            std::cout << ceff::format_table(calculation);
+            if (!dcalc_json.empty())
+                write_file(dcalc_json, ceff::to_json(calculation).dump(2) + "\n");
             return 0;
         }
     } catch (const std::exception& error) {

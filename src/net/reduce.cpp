@@ -5,8 +5,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
-#include "liberty/model.hpp"
-#include "liberty/parser.hpp"
+#include "liberty/library.hpp"
 #include "net/spef.hpp"
 #include "net/verilog.hpp"
 
@@ -16,67 +15,6 @@ namespace {
 
 constexpr double femtofarads = 1e-15;
 constexpr double kilohms = 1e3;
-
-struct PinLoad {
-    double rise_farads = 0;
-    double fall_farads = 0;
-};
-
-class Receivers {
-public:
-    Receivers(const std::filesystem::path& path) : source_(path.string()), library_(liberty::parse_file(path))
-    {
-        if (library_.type != "library")
-            throw Error(fmt::format("{}:{}: expected a library group, found {}", source_, library_.line,
-                                    library_.type));
-        const liberty::Attribute* unit = library_.find_attribute("capacitive_load_unit");
-        if (unit == nullptr)
-            throw Error(fmt::format("{}: library has no capacitive_load_unit", source_));
-        if (unit->values.size() != 2)
-            throw Error(fmt::format("{}:{}: capacitive_load_unit must hold a scale and a unit", source_,
-                                    unit->line));
-        liberty::Header header;
-        header.capacitive_load_unit = unit->values[1].text;
-        try {
-            header.capacitive_load_scale = std::stod(unit->values[0].text);
-            farads_per_unit_ = header.farads_per_capacitance_unit();
-        } catch (const std::exception& error) {
-            throw Error(fmt::format("{}:{}: {}", source_, unit->line, error.what()));
-        }
-    }
-
-    // throws a message without location, which the caller puts in front
-    PinLoad load(const std::string& cell, const std::string& pin) const
-    {
-        const liberty::Group* cell_group = library_.find_group("cell", cell);
-        if (cell_group == nullptr)
-            throw Error(fmt::format("cell {} is not in {}", cell, source_));
-        const liberty::Group* pin_group = cell_group->find_group("pin", pin);
-        if (pin_group == nullptr)
-            throw Error(fmt::format("cell {} has no pin {} in {}", cell, pin, source_));
-        PinLoad load;
-        load.rise_farads = value(*pin_group, cell, pin, "rise_capacitance");
-        load.fall_farads = value(*pin_group, cell, pin, "fall_capacitance");
-        return load;
-    }
-
-private:
-    double value(const liberty::Group& pin_group, const std::string& cell, const std::string& pin,
-                 const char* name) const
-    {
-        const liberty::Attribute* attribute = pin_group.find_attribute(name);
-        if (attribute == nullptr)
-            throw Error(fmt::format("cell {} pin {} has no {} in {}", cell, pin, name, source_));
-        double value = liberty::number(*attribute);
-        if (!(value >= 0))
-            throw Error(fmt::format("cell {} pin {} has the {} {} in {}", cell, pin, name, value, source_));
-        return value * farads_per_unit_;
-    }
-
-    std::string source_;
-    liberty::Group library_;
-    double farads_per_unit_ = 0;
-};
 
 // splits inst:pin at its last colon
 std::pair<std::string, std::string> instance_and_pin(const std::string& name)
@@ -104,7 +42,13 @@ Reduction reduce(const std::filesystem::path& spef_path, const std::filesystem::
 {
     Spef spef = read_spef(spef_path);
     Netlist netlist = read_verilog(verilog_path);
-    Receivers receivers(liberty_path);
+    liberty::CellLibrary library(liberty_path);
+    return reduce(spef_path, spef, netlist, verilog_path.string(), library);
+}
+
+Reduction reduce(const std::filesystem::path& spef_path, const Spef& spef, const Netlist& netlist,
+                 const std::string& verilog, const liberty::CellLibrary& library)
+{
 
     Reduction reduction;
     reduction.spef = spef_path.string();
@@ -120,22 +64,27 @@ Reduction reduce(const std::filesystem::path& spef_path, const std::filesystem::
                 throw Error(net_message(spef.source, line, net.name, error.what()));
             }
         };
+        NetModels models;
+        models.net = net.name;
+        models.driver = tree.driver;
+        models.driver_is_port = tree.driver_is_port;
+        models.driver_line = tree.driver_line;
         if (!tree.driver_is_port)
-            at(tree.driver_line, [&] { instance_of(netlist, tree.driver, verilog_path.string()); });
+            at(tree.driver_line, [&] {
+                models.driver_cell = instance_of(netlist, tree.driver, verilog).cell;
+                models.driver_pin = instance_and_pin(tree.driver).second;
+            });
         for (const auto& sink : tree.sinks) {
             if (sink.port)
                 continue;
             at(sink.line, [&] {
-                const Instance& instance = instance_of(netlist, sink.name, verilog_path.string());
-                PinLoad load = receivers.load(instance.cell, instance_and_pin(sink.name).second);
+                const Instance& instance = instance_of(netlist, sink.name, verilog);
+                liberty::PinCapacitance load = library.pin_capacitance(instance.cell, instance_and_pin(sink.name).second);
                 rise[static_cast<std::size_t>(sink.node)] += load.rise_farads;
                 fall[static_cast<std::size_t>(sink.node)] += load.fall_farads;
             });
         }
 
-        NetModels models;
-        models.net = net.name;
-        models.driver = tree.driver;
         models.rise = pi_model(admittance_moments(tree, rise));
         models.fall = pi_model(admittance_moments(tree, fall));
         reduction.nets.push_back(models);

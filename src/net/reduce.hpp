@@ -6,13 +6,20 @@
 
 #include <nlohmann/json.hpp>
 
+#include "liberty/library.hpp"
+#include "net/spef.hpp"
 #include "net/tree.hpp"
+#include "net/verilog.hpp"
 
 namespace workingload::net {
 
 struct NetModels {
     std::string net;
-    std::string driver;
+    std::string driver;        // inst:pin, or the port name
+    bool driver_is_port = false;
+    int driver_line = 0;
+    std::string driver_cell;   // empty for a port
+    std::string driver_pin;
     PiModel rise;
     PiModel fall;
 };
@@ -28,6 +35,8 @@ struct Reduction {
 // workingload::Error naming the net and SPEF line on any net that cannot be reduced.
 Reduction reduce(const std::filesystem::path& spef, const std::filesystem::path& verilog,
                  const std::filesystem::path& liberty);
+Reduction reduce(const std::filesystem::path& spef_path, const Spef& spef, const Netlist& netlist,
+                 const std::string& verilog, const liberty::CellLibrary& library);
 
 // one line a net and edge, in fF and kohm with four decimals
 std::string format_table(const Reduction& reduction);

@@ -1,0 +1,164 @@
+#include "liberty/library.hpp"
+
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "liberty/kit.hpp"
+
+namespace workingload::liberty {
+
+namespace {
+
+std::vector<std::string> words(const std::string& text)
+{
+    std::istringstream stream(text);
+    std::vector<std::string> result;
+    for (std::string word; stream >> word;)
+        result.push_back(word);
+    return result;
+}
+
+std::string text_of(const Attribute& attribute)
+{
+    return attribute.values.size() == 1 ? attribute.values.front().text : std::string();
+}
+
+}
+
+CellLibrary::CellLibrary(const std::filesystem::path& path) : source_(path.string()), library_(parse_file(path))
+{
+    if (library_.type != "library")
+        throw Error(fmt::format("{}:{}: expected a library group, found {}", source_, library_.line, library_.type));
+    const Attribute* unit = library_.find_attribute("capacitive_load_unit");
+    if (unit == nullptr)
+        throw Error(fmt::format("{}: library has no capacitive_load_unit", source_));
+    if (unit->values.size() != 2)
+        throw Error(fmt::format("{}:{}: capacitive_load_unit must hold a scale and a unit", source_, unit->line));
+    Header header;
+    header.capacitive_load_unit = unit->values[1].text;
+    try {
+        header.capacitive_load_scale = std::stod(unit->values[0].text);
+        farads_per_capacitance_unit_ = header.farads_per_capacitance_unit();
+    } catch (const std::exception& error) {
+        throw Error(fmt::format("{}:{}: {}", source_, unit->line, error.what()));
+    }
+}
+
+double CellLibrary::seconds_per_time_unit() const
+{
+    const Attribute* unit = library_.find_attribute("time_unit");
+    if (unit == nullptr)
+        throw Error(fmt::format("{}: library has no time_unit", source_));
+    Header header;
+    header.time_unit = text_of(*unit);
+    try {
+        return header.seconds_per_time_unit();
+    } catch (const Error& error) {
+        throw Error(fmt::format("{}:{}: {}", source_, unit->line, error.what()));
+    }
+}
+
+double CellLibrary::slew_span(const std::string& edge) const
+{
+    double lower = attribute_number(library_, "slew_lower_threshold_pct_" + edge, "library");
+    double upper = attribute_number(library_, "slew_upper_threshold_pct_" + edge, "library");
+    double derate = attribute_number(library_, "slew_derate_from_library", "library");
+    if (!(lower >= 0 && upper > lower && upper <= 100) || !(derate > 0))
+        throw Error(fmt::format("{}: {} slew thresholds {} to {} % with slew_derate_from_library {} give no slew span",
+                                source_, edge, lower, upper, derate));
+    return (upper - lower) / 100 / derate;
+}
+
+PinCapacitance CellLibrary::pin_capacitance(const std::string& cell, const std::string& pin) const
+{
+    const Group& group = pin_group(cell, pin);
+    std::string owner = fmt::format("cell {} pin {}", cell, pin);
+    PinCapacitance capacitance;
+    capacitance.rise_farads = attribute_number(group, "rise_capacitance", owner);
+    capacitance.fall_farads = attribute_number(group, "fall_capacitance", owner);
+    for (double value : {capacitance.rise_farads, capacitance.fall_farads})
+        if (!(value >= 0))
+            throw Error(fmt::format("{} has the capacitance {} in {}", owner, value, source_));
+    capacitance.rise_farads *= farads_per_capacitance_unit_;
+    capacitance.fall_farads *= farads_per_capacitance_unit_;
+    return capacitance;
+}
+
+std::vector<DriverArc> CellLibrary::driver_arcs(const std::string& cell, const std::string& output_pin) const
+{
+    const Group& output = pin_group(cell, output_pin);
+    const Attribute* direction = output.find_attribute("direction");
+    if (direction == nullptr || text_of(*direction) != "output")
+        throw Error(fmt::format("cell {} pin {} is not an output in {}", cell, output_pin, source_));
+
+    std::vector<DriverArc> arcs;
+    for (const Group* timing : output.find_groups("timing")) {
+        if (timing->find_attribute("when") != nullptr)
+            continue;
+        const Attribute* related = timing->find_attribute("related_pin");
+        if (related == nullptr)
+            continue;
+        for (const std::string& input : words(text_of(*related))) {
+            const Group* input_group = cell_group(cell).find_group("pin", input);
+            const Attribute* input_direction = input_group ? input_group->find_attribute("direction") : nullptr;
+            if (input_direction == nullptr || text_of(*input_direction) != "input")
+                continue;
+
+            DriverArc arc;
+            arc.related_pin = input;
+            arc.output_pin = output_pin;
+            auto table = [&](const char* type) {
+                std::vector<const Group*> groups = timing->find_groups(type);
+                if (groups.size() != 1)
+                    throw Error(fmt::format("cell {} pin {} timing group of {} at line {} has {} {} tables in {}",
+                                            cell, output_pin, input, timing->line, groups.size(), type, source_));
+                try {
+                    return read_table(*groups.front());
+                } catch (const Error& error) {
+                    throw Error(fmt::format("cell {} pin {}: {} in {}", cell, output_pin, error.what(), source_));
+                }
+            };
+            arc.cell_rise = table("cell_rise");
+            arc.rise_transition = table("rise_transition");
+            arc.cell_fall = table("cell_fall");
+            arc.fall_transition = table("fall_transition");
+            arcs.push_back(std::move(arc));
+        }
+    }
+    if (arcs.empty())
+        throw Error(fmt::format("cell {} pin {} has no default timing group from an input pin in {}", cell,
+                                output_pin, source_));
+    return arcs;
+}
+
+const Group& CellLibrary::cell_group(const std::string& cell) const
+{
+    const Group* group = library_.find_group("cell", cell);
+    if (group == nullptr)
+        throw Error(fmt::format("cell {} is not in {}", cell, source_));
+    return *group;
+}
+
+const Group& CellLibrary::pin_group(const std::string& cell, const std::string& pin) const
+{
+    const Group* group = cell_group(cell).find_group("pin", pin);
+    if (group == nullptr)
+        throw Error(fmt::format("cell {} has no pin {} in {}", cell, pin, source_));
+    return *group;
+}
+
+double CellLibrary::attribute_number(const Group& group, const std::string& name, const std::string& owner) const
+{
+    const Attribute* attribute = group.find_attribute(name);
+    if (attribute == nullptr)
+        throw Error(fmt::format("{} has no {} in {}", owner, name, source_));
+    try {
+        return number(*attribute);
+    } catch (const Error& error) {
+        throw Error(fmt::format("{}:{}: {}", source_, attribute->line, error.what()));
+    }
+}
+
+}
