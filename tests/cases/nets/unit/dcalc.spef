@@ -1,0 +1,30 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "dcalc"
+*DELIMITER :
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 KOHM
+
+*PORTS
+a I
+
+// driven by an input port, which dcalc skips
+*D_NET a 0.2
+*CONN
+*P a I
+*I u1:A I
+*CAP
+1 a 0.2
+*END
+
+// one segment: 0.5 fF at the driver, then 2 kohm to 2 fF at a rise_heavy pin
+*D_NET n1 2.5
+*CONN
+*I u1:Y O
+*I u2:A I
+*CAP
+1 u1:Y 0.5
+2 u2:A 2
+*RES
+1 u1:Y u2:A 2
+*END

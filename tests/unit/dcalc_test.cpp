@@ -1,0 +1,107 @@
+#include <cmath>
+#include <filesystem>
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "ceff/dcalc.hpp"
+#include "error.hpp"
+#include "error_of.hpp"
+
+namespace fs = std::filesystem;
+using namespace workingload;
+using namespace workingload::ceff;
+
+namespace {
+
+const fs::path cases = fs::path(WORKINGLOAD_SOURCE_DIR) / "tests/cases/nets/unit";
+
+constexpr double pico = 1e-12;
+constexpr double femto = 1e-15;
+
+DelayCalculation calculate(const std::string& verilog, double input_slew_ps = 20, const std::string& model = "ramp",
+                           const std::string& spef = "dcalc.spef")
+{
+    return calculate_delays(cases / spef, cases / verilog, cases / "dcalc.lib", input_slew_ps * pico, model);
+}
+
+void expect_contains(const std::string& message, const std::string& part)
+{
+    EXPECT_NE(message.find(part), std::string::npos) << "message: " << message << "\nexpected: " << part;
+}
+
+// C1 + C2 (1 - (tau / t50) (1 - exp(-t50 / tau))) in fF, with kohm, fF and ps
+double closed_form_ff(double c1_ff, double rpi_kohm, double c2_ff, double t50_ps)
+{
+    double tau_ps = rpi_kohm * c2_ff;
+    return c1_ff + c2_ff * (1 - tau_ps / t50_ps * (1 - std::exp(-t50_ps / tau_ps)));
+}
+
+const StageResult& stage_of(const DelayCalculation& calculation, const std::string& edge)
+{
+    for (const auto& stage : calculation.stages)
+        if (stage.edge == edge)
+            return stage;
+    throw Error("no " + edge + " stage");
+}
+
+}
+
+// The one-segment net n1 is its own pi model: C1 0.5 fF, Rpi 2 kohm, C2 2 fF of wire plus the
+// rise_heavy pin, 1.5 fF rising and 0.5 fF falling. The slew tables hold 16 ps rising over 10 to
+// 90 % and 40 ps falling over 20 to 80 %, so t50 is 10 ps rising and 33.33 ps falling.
+TEST(Dcalc, CeffMatchesClosedFormPerEdge)
+{
+    DelayCalculation calculation = calculate("dcalc.v");
+    ASSERT_EQ(calculation.stages.size(), 2u);
+
+    const StageResult& rise = stage_of(calculation, "rise");
+    const StageResult& fall = stage_of(calculation, "fall");
+    for (const StageResult* stage : {&rise, &fall}) {
+        EXPECT_EQ(stage->net, "n1");
+        EXPECT_EQ(stage->driver, "u1:Y");
+        EXPECT_EQ(stage->driver_cell, "driver_cell");
+        EXPECT_EQ(stage->arc, "A to Y");
+        EXPECT_NEAR(stage->input_slew_seconds / pico, 20, 1e-12);
+    }
+
+    double rise_ceff_ff = closed_form_ff(0.5, 2, 3.5, 16 / 0.8 / 2);
+    double fall_ceff_ff = closed_form_ff(0.5, 2, 2.5, 40 / 0.6 / 2);
+    EXPECT_NEAR(rise.ramp.ceff_farads / femto, rise_ceff_ff, 1e-9);
+    EXPECT_NEAR(fall.ramp.ceff_farads / femto, fall_ceff_ff, 1e-9);
+    EXPECT_NEAR(rise.ramp.ceff_share, rise_ceff_ff / 4, 1e-9);
+    EXPECT_NEAR(fall.ramp.ceff_share, fall_ceff_ff / 3, 1e-9);
+
+    // delay tables linear in slew and load: rise 5 + 0.1 slew + 3 load, fall 7 + 0.2 slew + 2 load
+    EXPECT_NEAR(rise.ramp.delay_seconds / pico, 7 + 3 * rise_ceff_ff, 1e-9);
+    EXPECT_NEAR(fall.ramp.delay_seconds / pico, 11 + 2 * fall_ceff_ff, 1e-9);
+    EXPECT_NEAR(rise.ramp.lumped_delay_seconds / pico, 7 + 3 * 4.0, 1e-9);
+    EXPECT_NEAR(fall.ramp.lumped_delay_seconds / pico, 11 + 2 * 3.0, 1e-9);
+    EXPECT_NEAR(rise.ramp.slew_seconds / pico, 16, 1e-9);
+    EXPECT_NEAR(fall.ramp.slew_seconds / pico, 40, 1e-9);
+}
+
+TEST(Dcalc, PortDrivenNetIsSkipped)
+{
+    DelayCalculation calculation = calculate("dcalc.v");
+    ASSERT_EQ(calculation.skipped.size(), 1u);
+    EXPECT_EQ(calculation.skipped[0].net, "a");
+    EXPECT_EQ(calculation.skipped[0].driver, "a");
+    for (const auto& stage : calculation.stages)
+        EXPECT_NE(stage.net, "a");
+    expect_contains(format_table(calculation), "net a skipped: driven from a port a");
+    EXPECT_EQ(to_json(calculation)["skipped"][0]["net"], "a");
+}
+
+TEST(Dcalc, ErrorsNameTheirCause)
+{
+    expect_contains(error_of([] { calculate("dcalc_absent.v"); }), "cell absent_driver is not in");
+    expect_contains(error_of([] { calculate("dcalc_untimed.v"); }),
+                    "cell untimed_driver pin Y has no default timing group");
+    expect_contains(error_of([] { calculate("dcalc.v", 50); }),
+                    "net n1, arc A to Y, rise edge: input slew 50 ps is outside index_1 of the delay table");
+    expect_contains(error_of([] { calculate("dcalc.v", 20, "thevenin"); }),
+                    "unknown driver model 'thevenin', the models are ramp");
+    expect_contains(error_of([] { calculate("three_segment.v", 20, "ramp", "garbled.spef"); }),
+                    "garbled.spef:15: net n1: cannot read '1 u1:Y u2:A', expected 'id node node value'");
+}
