@@ -147,7 +147,23 @@ The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max 
 
 ## Effective capacitance
 
-The ramp model of the Ceff iteration is a library part in `src/ceff/ramp.cpp` and has no command yet. For one arc and output edge it starts at Ceff = C1 + C2 and looks up the slew table at the input slew and Ceff. It takes a straight ramp whose full time is that slew divided by the share of the swing it spans, which is 0.8 for 10 to 90 % slews, and sets Ceff to the charge the pi model has drawn over half the swing when the ramp reaches half the swing. It repeats until Ceff moves by less than 0.01 % of itself and returns Ceff, its share of C1 + C2, the number of steps, the delay and slew at Ceff and the delay at C1 + C2. An arc that has not settled after 50 steps, an input slew outside the table's slew index, a load outside the table's load index and a Ceff outside C1 to C1 + C2 are errors that name the net, arc and edge, and nothing is extrapolated. A net with Rpi or C2 of zero gets Ceff = C1 + C2 without a step. A ramp misses the fast start of the driver pin while only C1 loads it, so the model underestimates the delay on strongly shielded nets, as the plan's section "Ceff iteration" shows, and is kept as a reference beside the current-source model.
+The ramp model of the Ceff iteration is in `src/ceff/ramp.cpp`. For one arc and output edge it starts at Ceff = C1 + C2 and looks up the slew table at the input slew and Ceff. It takes a straight ramp whose full time is that slew divided by the share of the swing it spans, which is 0.8 for 10 to 90 % slews, and sets Ceff to the charge the pi model has drawn over half the swing when the ramp reaches half the swing. It repeats until Ceff moves by less than 0.01 % of itself and returns Ceff, its share of C1 + C2, the number of steps, the delay and slew at Ceff and the delay at C1 + C2. An arc that has not settled after 50 steps, an input slew outside the table's slew index, a load outside the table's load index and a Ceff outside C1 to C1 + C2 are errors that name the net, arc and edge, and nothing is extrapolated. A net with Rpi or C2 of zero gets Ceff = C1 + C2 without a step. A ramp misses the fast start of the driver pin while only C1 loads it, so the model underestimates the delay on strongly shielded nets, as the plan's section "Ceff iteration" shows, and is kept as a reference beside the current-source model.
+
+`workingload dcalc` runs the iteration on every net of a SPEF whose driver is a cell output pin. It reduces each net as `reduce` does and reads the driver's arcs from the Liberty. An arc is a timing group of the output pin without `when` whose `related_pin` is an input of the cell. Each arc runs twice, with the rise pi model and the `cell_rise` and `rise_transition` tables for the rising edge, and with the fall pi model and the `cell_fall` and `fall_transition` tables for the falling edge. The slew span of each edge comes from that edge's slew thresholds and `slew_derate_from_library`.
+
+```
+workingload dcalc --spef nets.spef --verilog design.v --liberty lib/tt/workingload_R_tt.lib --slew 20 --json stages.json
+```
+
+| Option | Content |
+|---|---|
+| `--spef`, `--verilog` | as for `reduce` |
+| `--liberty` | Liberty with the driver tables, the receiver pin capacitance, `time_unit`, `capacitive_load_unit`, the slew thresholds of both edges and `slew_derate_from_library` |
+| `--slew` | input slew at the driver's related pin in ps, the same for every arc |
+| `--model` | driver waveform model, only `ramp` so far |
+| `--json` | optional file of the results |
+
+The command prints one line per net, arc and edge with the driver cell, the arc as "A to Y", the input slew, C1, Rpi, C2, Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at Ctotal, the table slew at the driver pin at Ceff and the number of steps. A net driven from a port gets a line saying it is skipped. The JSON file holds the same records at full precision under `stages`, and the skipped nets under `skipped`. A driver cell or output pin missing from the Liberty, an output pin without a default timing group, a missing unit or threshold, an unknown model and every error of `reduce` or of the iteration stop the run, and no JSON file is left behind.
 
 ## Planted faults
 
@@ -176,6 +192,7 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 | `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
 | `src/char/` | netlist preparation, truth table, side states, time windows, arcs, grid refinement, pin capacitance |
 | `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
+| `src/ceff/` | the ramp Ceff iteration and the `dcalc` command's table and JSON |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
 | `cells.toml` | kit files, flavours, corners, the kit Liberty group, solver and nodeset of each cell, and the refinement bound |
