@@ -40,7 +40,7 @@ DelayCalculation calculate_delays(const std::filesystem::path& spef_path, const 
     calculation.model = model;
     for (const auto& net : reduction.nets) {
         if (net.driver_is_port) {
-            calculation.skipped.push_back({net.net, net.driver, "driven from a port"});
+            calculation.skipped.push_back({net.net, net.driver, "driven from port " + net.driver});
             continue;
         }
 
@@ -107,7 +107,7 @@ std::string format_table(const DelayCalculation& calculation)
             stage.ramp.lumped_delay_seconds / pico, stage.ramp.slew_seconds / pico, stage.ramp.steps);
     }
     for (const auto& net : calculation.skipped)
-        text += fmt::format("net {} skipped: {} {}\n", net.net, net.reason, net.driver);
+        text += fmt::format("net {} skipped, {}\n", net.net, net.reason);
     return text;
 }
 

@@ -89,7 +89,7 @@ TEST(Dcalc, PortDrivenNetIsSkipped)
     EXPECT_EQ(calculation.skipped[0].driver, "a");
     for (const auto& stage : calculation.stages)
         EXPECT_NE(stage.net, "a");
-    expect_contains(format_table(calculation), "net a skipped: driven from a port a");
+    expect_contains(format_table(calculation), "net a skipped, driven from port a");
     EXPECT_EQ(to_json(calculation)["skipped"][0]["net"], "a");
 }
 
