@@ -75,14 +75,15 @@ PinCapacitance CellLibrary::pin_capacitance(const std::string& cell, const std::
 {
     const Group& group = pin_group(cell, pin);
     std::string owner = fmt::format("cell {} pin {}", cell, pin);
-    PinCapacitance capacitance;
-    capacitance.rise_farads = attribute_number(group, "rise_capacitance", owner);
-    capacitance.fall_farads = attribute_number(group, "fall_capacitance", owner);
-    for (double value : {capacitance.rise_farads, capacitance.fall_farads})
+    auto farads = [&](const char* name) {
+        double value = attribute_number(group, name, owner);
         if (!(value >= 0))
-            throw Error(fmt::format("{} has the capacitance {} in {}", owner, value, source_));
-    capacitance.rise_farads *= farads_per_capacitance_unit_;
-    capacitance.fall_farads *= farads_per_capacitance_unit_;
+            throw Error(fmt::format("{} has the {} {} in {}", owner, name, value, source_));
+        return value * farads_per_capacitance_unit_;
+    };
+    PinCapacitance capacitance;
+    capacitance.rise_farads = farads("rise_capacitance");
+    capacitance.fall_farads = farads("fall_capacitance");
     return capacitance;
 }
 
