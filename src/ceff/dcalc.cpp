@@ -38,6 +38,20 @@ DelayCalculation calculate_delays(const std::filesystem::path& spef_path, const 
     DelayCalculation calculation;
     calculation.spef = spef_path.string();
     calculation.model = model;
+
+    // library units and slew spans, read once and only where a cell drives a net, because a
+    // Liberty of pin capacitance alone serves a SPEF of port-driven nets
+    double seconds_per_time_unit = 0;
+    double rise_span = 0;
+    double fall_span = 0;
+    const bool cell_driven = std::any_of(reduction.nets.begin(), reduction.nets.end(),
+                                         [](const auto& net) { return !net.driver_is_port; });
+    if (cell_driven) {
+        seconds_per_time_unit = library.seconds_per_time_unit();
+        rise_span = library.slew_span("rise");
+        fall_span = library.slew_span("fall");
+    }
+
     for (const auto& net : reduction.nets) {
         if (net.driver_is_port) {
             calculation.skipped.push_back({net.net, net.driver, "driven from port " + net.driver});
@@ -45,14 +59,8 @@ DelayCalculation calculate_delays(const std::filesystem::path& spef_path, const 
         }
 
         std::vector<liberty::DriverArc> arcs;
-        double seconds_per_time_unit = 0;
-        double rise_span = 0;
-        double fall_span = 0;
         try {
             arcs = library.driver_arcs(net.driver_cell, net.driver_pin);
-            seconds_per_time_unit = library.seconds_per_time_unit();
-            rise_span = library.slew_span("rise");
-            fall_span = library.slew_span("fall");
         } catch (const Error& error) {
             throw Error(net::net_message(spef.source, net.driver_line, net.net, error.what()));
         }
