@@ -270,6 +270,50 @@ std::map<std::string, bool> initial_outputs(const std::vector<std::string>& outp
     return output_levels(outputs, functions, inputs);
 }
 
+PreparedCell prepare_cell(const CellSetup& setup, const fs::path& build_root)
+{
+    PreparedCell cell;
+    cell.setup = setup;
+    auto kit = liberty::read_kit(setup.liberty, {setup.cell});
+    cell.header = kit.header;
+    cell.kit_cell = kit.cells.at(setup.cell);
+    if (cell.kit_cell.slew_index.empty() || cell.kit_cell.load_index.empty())
+        throw Error(setup.cell + " has no index grid in the kit Liberty");
+    cell.inputs = pins_of(cell.kit_cell, "input");
+    cell.outputs = pins_of(cell.kit_cell, "output");
+    if (cell.inputs.empty() || cell.outputs.empty())
+        throw Error(setup.cell + " has no inputs or no outputs in the kit Liberty");
+    for (const auto& output : cell.outputs) {
+        const auto& pin = kit_pin(cell.kit_cell, output);
+        if (pin.function.empty())
+            throw Error(setup.cell + " output " + output + " has no function");
+        cell.functions.emplace_back(pin.function);
+    }
+
+    // prepared netlist
+    auto extract = extract_netlist(setup.netlist, setup.cell);
+    cell.netlist = fs::absolute(build_root / "netlists" / setup.corner.name / (setup.cell + ".sp"));
+    write_atomically(cell.netlist, "* " + setup.cell + " from " + setup.netlist.string()
+                                       + ", M devices renamed to N and W dropped for the OSDI model\n"
+                                       + extract.text);
+    cell.ports = extract.ports;
+    cell.common = common_values(setup, cell.netlist, extract.ports, cell.kit_cell);
+
+    // arcs and side states
+    for (std::size_t k = 0; k < cell.outputs.size(); ++k)
+        for (const auto& pin : cell.inputs)
+            for (const auto& state : side_states(cell.functions[k], cell.inputs, pin)) {
+                auto switched = state.inputs;
+                switched[pin] = true;
+                cell.jobs.push_back({pin, cell.outputs[k], state,
+                                     initial_outputs(cell.outputs, cell.functions, pin, state),
+                                     output_levels(cell.outputs, cell.functions, switched)});
+            }
+    if (cell.jobs.empty())
+        throw Error(setup.cell + " has no arc");
+    return cell;
+}
+
 namespace {
 
 spice::Deck job_deck(const CellSetup& setup, const ArcJob& job, const std::string& points, int transients,
@@ -330,6 +374,13 @@ std::string probe_block(const PointPlan& plan, const ArcJob& job, const std::vec
     return text;
 }
 
+}
+
+spice::Deck arc_deck_with_points(const CellSetup& setup, const ArcJob& job, const std::string& points,
+                                 int transients, const std::map<std::string, std::string>& common,
+                                 const std::vector<std::string>& outputs, const fs::path& netlist)
+{
+    return job_deck(setup, job, points, transients, common, outputs, netlist);
 }
 
 spice::Deck arc_deck(const CellSetup& setup, const ArcJob& job, const std::vector<PointPlan>& plans,
@@ -858,13 +909,6 @@ std::vector<Point> centre_points(const CellWork& cell)
 void plan_truth_table(CellWork& cell)
 {
     const auto& setup = cell.setup;
-    for (const auto& output : cell.outputs) {
-        const auto& pin = kit_pin(cell.kit_cell, output);
-        if (pin.function.empty())
-            throw Error(setup.cell + " output " + output + " has no function");
-        cell.functions.emplace_back(pin.function);
-    }
-
     const double vdd = setup.corner.vdd;
     std::string sources;
     for (const auto& input : cell.inputs)
@@ -905,43 +949,23 @@ void plan_truth_table(CellWork& cell)
 void prepare(CellWork& cell, const Options& options)
 {
     const auto& setup = cell.setup;
-    auto kit = liberty::read_kit(setup.liberty, {setup.cell});
-    cell.header = kit.header;
-    cell.kit_cell = kit.cells.at(setup.cell);
-    if (cell.kit_cell.slew_index.empty() || cell.kit_cell.load_index.empty())
-        throw Error(setup.cell + " has no index grid in the kit Liberty");
     const auto& refinement = setup.refinement;
     if (!(refinement.bound_pct > 0 && refinement.bound_ps > 0 && refinement.share > 0 && refinement.share <= 1
           && refinement.rounds >= 0))
         throw Error(setup.cell + " has no refinement bound, share and rounds");
-    cell.inputs = pins_of(cell.kit_cell, "input");
-    cell.outputs = pins_of(cell.kit_cell, "output");
-    if (cell.inputs.empty() || cell.outputs.empty())
-        throw Error(setup.cell + " has no inputs or no outputs in the kit Liberty");
 
-    // prepared netlist
-    auto extract = extract_netlist(setup.netlist, setup.cell);
-    cell.netlist = fs::absolute(options.build_root / "netlists" / setup.corner.name / (setup.cell + ".sp"));
-    write_atomically(cell.netlist, "* " + setup.cell + " from " + setup.netlist.string()
-                                       + ", M devices renamed to N and W dropped for the OSDI model\n"
-                                       + extract.text);
-    cell.common = common_values(setup, cell.netlist, extract.ports, cell.kit_cell);
+    auto prepared = prepare_cell(setup, options.build_root);
+    cell.header = prepared.header;
+    cell.kit_cell = prepared.kit_cell;
+    cell.inputs = prepared.inputs;
+    cell.outputs = prepared.outputs;
+    cell.functions = prepared.functions;
+    cell.netlist = prepared.netlist;
+    cell.common = prepared.common;
+    cell.jobs = prepared.jobs;
 
     plan_truth_table(cell);
 
-    // arcs and side states
-    for (const auto& output : cell.outputs) {
-        Function function(kit_pin(cell.kit_cell, output).function);
-        for (const auto& pin : cell.inputs)
-            for (const auto& state : side_states(function, cell.inputs, pin)) {
-                auto switched = state.inputs;
-                switched[pin] = true;
-                cell.jobs.push_back({pin, output, state, initial_outputs(cell.outputs, cell.functions, pin, state),
-                                     output_levels(cell.outputs, cell.functions, switched)});
-            }
-    }
-    if (cell.jobs.empty())
-        throw Error(setup.cell + " has no arc");
     cell.probes.assign(cell.jobs.size(), plan_probes(cell, 1.0));
     cell.probe_settle.assign(cell.jobs.size(), {});
     cell.settle.assign(cell.jobs.size(), {});

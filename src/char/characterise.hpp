@@ -141,6 +141,30 @@ std::map<std::string, bool> initial_outputs(const std::vector<std::string>& outp
                                             const std::vector<Function>& functions, const std::string& pin,
                                             const SideState& state);
 
+// A cell prepared as char prepares it, for decks outside characterisation: the kit header
+// and cell, the prepared netlist written under <build_root>/netlists/<corner>, the values
+// that every deck shares, and one job per output, input pin and side state.
+struct PreparedCell {
+    CellSetup setup;
+    liberty::Header header;
+    liberty::KitCell kit_cell;
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    std::vector<Function> functions;   // one an output
+    std::vector<std::string> ports;    // of the netlist's .subckt, in order
+    std::filesystem::path netlist;
+    std::map<std::string, std::string> common;
+    std::vector<ArcJob> jobs;
+};
+
+PreparedCell prepare_cell(const CellSetup& setup, const std::filesystem::path& build_root);
+
+// The arc deck of one job with the given control lines in place of its grid points, each
+// output loaded by the parameter cload.
+spice::Deck arc_deck_with_points(const CellSetup& setup, const ArcJob& job, const std::string& points,
+                                 int transients, const std::map<std::string, std::string>& common,
+                                 const std::vector<std::string>& outputs, const std::filesystem::path& netlist);
+
 // One deck for one arc and side state that runs the planned points in one ngspice
 // process, so that the models load once. Every output carries the same load. The cell's
 // solver is set, and with its nodeset each output starts at its initial level.
