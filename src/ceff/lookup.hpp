@@ -1,0 +1,31 @@
+#pragma once
+
+#include <string>
+
+#include "ceff/ramp.hpp"
+
+namespace workingload::ceff {
+
+// throws workingload::Error prefixed with net, arc and edge
+[[noreturn]] void fail(const ArcName& name, const std::string& message);
+
+// Delay and slew of one arc and edge at the input slew, looked up in seconds and farads.
+// The constructor checks units, span and tables and that the input slew lies within
+// index_1 of both tables. A load outside index_2 is an error naming the load.
+class TableLookup {
+public:
+    TableLookup(const ArcTables& tables, double input_slew_seconds, const ArcName& name);
+
+    double delay(double load_farads, const char* load_name) const;
+    double slew(double load_farads, const char* load_name) const;
+
+private:
+    void check_table(const liberty::Table& table, const char* table_name) const;
+    double load(const liberty::Table& table, const char* table_name, double farads, const char* load_name) const;
+
+    const ArcTables& tables_;
+    const ArcName& name_;
+    double input_slew_ = 0;
+};
+
+}
