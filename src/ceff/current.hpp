@@ -1,0 +1,96 @@
+#pragma once
+
+#include <vector>
+
+#include "ceff/ramp.hpp"
+#include "net/tree.hpp"
+
+namespace workingload::ceff {
+
+// The time step of the integration, and the count of steps after which a pin that has not
+// reached its last level is an error.
+inline constexpr double current_step_seconds = 0.05e-12;
+inline constexpr long current_step_limit = 2000000;
+
+// One lumped load of the driver and the times at which the driver pin crosses each level.
+struct LoadResponse {
+    double load_farads = 0;
+    std::vector<double> crossing_seconds;   // one a level, increasing
+};
+
+// One output edge of one arc, side state and input slew, from ngspice runs of the driver
+// into lumped loads. Levels are shares of the swing counted from the starting rail in the
+// direction of the edge, and times run from the input's threshold crossing.
+struct EdgeWaveforms {
+    double swing_volts = 0;
+    std::vector<double> levels;          // increasing, within 0 to 1
+    std::vector<LoadResponse> loads;     // increasing load
+};
+
+// The levels of one edge at which delay and slew are taken, as shares of the swing from the
+// starting rail: 0.5 and 0.1 to 0.9 for a library with thresholds of 50, 10 and 90 %.
+struct EdgeLevels {
+    double delay = 0;
+    double slew_first = 0;    // the slew threshold that the edge crosses first
+    double slew_second = 0;
+    double slew_derate = 1;   // slew_derate_from_library
+};
+
+// The driver as a current source that depends on time and pin level. At a level between
+// two measured levels each load's crossing time and current are linear in the level, and at
+// a time between two loads' crossing times the current is linear in time. The current of a
+// load at a level is its capacitance times the swing over the time between the
+// neighbouring levels (one-sided at the first and last level).
+class CurrentSource {
+public:
+    // Throws unless there are at least two loads and three levels, levels increase within 0 to 1,
+    // loads increase and are positive, every load has one crossing a level, each load's
+    // crossings increase with the level, and at every level the crossings increase with the load.
+    explicit CurrentSource(EdgeWaveforms waveforms);
+
+    const EdgeWaveforms& waveforms() const { return waveforms_; }
+
+    // amperes into the load at this time and level; throws when the level lies outside the
+    // measured levels or the time before the smallest load's or after the largest load's crossing
+    double current(double seconds, double level) const;
+
+    // the time at which a lumped load crosses the level, linear in load between loads
+    double lumped_time(double load_farads, double level) const;
+
+    // the lumped load that crosses the level at this time, linear in load between loads
+    double lumped_load(double seconds, double level) const;
+
+private:
+    struct Sample {
+        double seconds = 0;
+        double amperes = 0;
+    };
+    std::vector<Sample> at_level(double level) const;
+
+    EdgeWaveforms waveforms_;
+    std::vector<std::vector<double>> amperes_;   // [load][level]
+};
+
+struct CurrentResult {
+    double ceff_farads = 0;          // charge drawn by the pi model at the delay level, over that level
+    double matched_farads = 0;       // the lumped load that crosses the delay level at the same time
+    double ceff_share = 0;           // ceff over C1 + C2
+    double delay_seconds = 0;        // delay table at the input slew and ceff
+    double matched_delay_seconds = 0;   // delay table at the input slew and matched_farads
+    double lumped_delay_seconds = 0;    // delay table at the input slew and C1 + C2
+    double pin_delay_seconds = 0;    // when the integrated pin crosses the delay level
+    double slew_seconds = 0;         // of the integrated pin, first to second slew threshold over the derate
+    long steps = 0;
+};
+
+// Integrates the current source into the pi model from the first level until the pin has
+// crossed the delay level and both slew levels. Below the first level the current depends on
+// time only: the loads' crossings of the first level give the charge drawn against time, and
+// the pi model takes that charge. The linear RC part of each step is solved exactly for a
+// current held at its value at the middle of the step. Throws workingload::Error naming net,
+// arc and edge when the pi model or levels are unusable, the pin leaves the waveforms' span
+// of loads, the step limit is reached, or a table lookup fails.
+CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source, const EdgeLevels& levels,
+                           const ArcTables& tables, double input_slew_seconds, const ArcName& name);
+
+}
