@@ -159,17 +159,33 @@ int main(int argc, char** argv)
     fs::path dcalc_spef;
     fs::path dcalc_verilog;
     fs::path dcalc_liberty;
+    fs::path dcalc_stages;
     fs::path dcalc_json;
-    double input_slew_ps = 0;
-    std::string model = "ramp";
+    std::vector<double> input_slews_ps;
+    std::vector<std::string> dcalc_models{"current"};
+    ceff::CurrentOptions current_options;
+    bool dcalc_no_cache = false;
     auto* dcalc_command = app.add_subcommand("dcalc", "find Ceff, cell delay and driver slew of each net's driver arcs");
-    dcalc_command->add_option("--spef", dcalc_spef, "SPEF of the nets")->required();
-    dcalc_command->add_option("--verilog", dcalc_verilog, "structural Verilog that gives each instance's cell")
-        ->required();
+    auto* dcalc_spef_option = dcalc_command->add_option("--spef", dcalc_spef, "SPEF of the nets");
+    auto* dcalc_verilog_option =
+        dcalc_command->add_option("--verilog", dcalc_verilog, "structural Verilog that gives each instance's cell");
+    auto* dcalc_slew_option = dcalc_command->add_option("--slew", input_slews_ps, "input slew at the driver, ps, "
+                                                                                  "once for each slew");
+    auto* dcalc_stages_option = dcalc_command->add_option("--stages", dcalc_stages, "list of SPEF, Verilog and "
+                                                                                    "slews, in place of the three")
+                                    ->check(CLI::ExistingFile);
+    dcalc_spef_option->needs(dcalc_verilog_option, dcalc_slew_option)->excludes(dcalc_stages_option);
     dcalc_command->add_option("--liberty", dcalc_liberty, "Liberty of the driver tables and receiver pin capacitance")
         ->required();
-    dcalc_command->add_option("--slew", input_slew_ps, "input slew at the driver, ps")->required();
-    dcalc_command->add_option("--model", model, "driver waveform model")->capture_default_str();
+    dcalc_command->add_option("--model", dcalc_models, "driver waveform model, current or ramp, once for each")
+        ->capture_default_str();
+    dcalc_command->add_option("--config", current_options.config, "cells and corners")->capture_default_str();
+    dcalc_command->add_option("--corner", current_options.corner, "corner of cells.toml")->capture_default_str();
+    dcalc_command->add_option("-j,--jobs", current_options.workers, "ngspice workers of the current data")
+        ->capture_default_str()
+        ->check(CLI::PositiveNumber);
+    dcalc_command->add_option("--build", current_options.build_root, "build folder")->capture_default_str();
+    dcalc_command->add_flag("--no-cache", dcalc_no_cache, "run every deck even where a cached result exists");
     dcalc_command->add_option("--json", dcalc_json, "JSON file of the results");
 
     CLI11_PARSE(app, argc, argv);
@@ -200,8 +216,23 @@ int main(int argc, char** argv)
             // a JSON file left from an earlier run would be read as this run's result
             if (!dcalc_json.empty())
                 fs::remove(dcalc_json);
+            std::vector<ceff::StageCase> stage_cases;
+            if (!dcalc_stages.empty()) {
+                stage_cases = ceff::read_stage_list(dcalc_stages);
+            } else {
+                if (dcalc_spef.empty())
+                    throw Error("dcalc needs --spef, --verilog and --slew, or --stages");
+                ceff::StageCase stage_case{dcalc_spef, dcalc_verilog, {}, 0};
+                for (double slew : input_slews_ps)
+                    stage_case.slews_seconds.push_back(slew * 1e-12);
+                stage_cases.push_back(stage_case);
+            }
+            current_options.use_cache = !dcalc_no_cache;
+            auto current_data = [&](const std::vector<ceff::CurrentRequest>& requests) {
+                return ceff::take_current_data(requests, current_options);
+            };
             ceff::DelayCalculation calculation =
-                ceff::calculate_delays(dcalc_spef, dcalc_verilog, dcalc_liberty, input_slew_ps * 1e-12, model);
+                ceff::calculate_delays(stage_cases, dcalc_liberty, dcalc_models, current_data);
             std::cout << ceff::format_table(calculation);
             if (!dcalc_json.empty())
                 write_file(dcalc_json, ceff::to_json(calculation).dump(2) + "\n");

@@ -184,6 +184,8 @@ CellSetup resolve_cell(const fs::path& config, const std::string& cell, const st
     if (!nodeset)
         throw Error(cell_where + " has no true or false nodeset");
     setup.operating_point.nodeset = *nodeset;
+    if (cell_table->contains("current_load_ff"))
+        setup.smallest_current_load = positive_number(*cell_table, "current_load_ff", cell_where) * 1e-15;
     setup.refinement = refinement_of(root, where);
 
     const auto& flavours = required_table(root, "flavour", where);

@@ -43,6 +43,7 @@ struct CellSetup {
     std::filesystem::path osdi;
     OperatingPoint operating_point;
     Refinement refinement;
+    double smallest_current_load = 0;   // farads, the first lumped load of the current data, 0 where unset
 };
 
 // Reads cells.toml and resolves the kit files of a cell name such as

@@ -87,7 +87,8 @@ PinCapacitance CellLibrary::pin_capacitance(const std::string& cell, const std::
     return capacitance;
 }
 
-std::vector<DriverArc> CellLibrary::driver_arcs(const std::string& cell, const std::string& output_pin) const
+std::vector<DriverArc> CellLibrary::timing_arcs(const std::string& cell, const std::string& output_pin,
+                                                bool with_when) const
 {
     const Group& output = pin_group(cell, output_pin);
     const Attribute* direction = output.find_attribute("direction");
@@ -96,7 +97,8 @@ std::vector<DriverArc> CellLibrary::driver_arcs(const std::string& cell, const s
 
     std::vector<DriverArc> arcs;
     for (const Group* timing : output.find_groups("timing")) {
-        if (timing->find_attribute("when") != nullptr)
+        const Attribute* when = timing->find_attribute("when");
+        if ((when != nullptr) != with_when)
             continue;
         const Attribute* related = timing->find_attribute("related_pin");
         if (related == nullptr)
@@ -110,6 +112,8 @@ std::vector<DriverArc> CellLibrary::driver_arcs(const std::string& cell, const s
             DriverArc arc;
             arc.related_pin = input;
             arc.output_pin = output_pin;
+            if (when != nullptr)
+                arc.when = text_of(*when);
             auto table = [&](const char* type) {
                 std::vector<const Group*> groups = timing->find_groups(type);
                 if (groups.size() != 1)
@@ -128,9 +132,25 @@ std::vector<DriverArc> CellLibrary::driver_arcs(const std::string& cell, const s
             arcs.push_back(std::move(arc));
         }
     }
+    return arcs;
+}
+
+std::vector<DriverArc> CellLibrary::driver_arcs(const std::string& cell, const std::string& output_pin) const
+{
+    auto arcs = timing_arcs(cell, output_pin, false);
     if (arcs.empty())
         throw Error(fmt::format("cell {} pin {} has no default timing group from an input pin in {}", cell,
                                 output_pin, source_));
+    return arcs;
+}
+
+std::vector<DriverArc> CellLibrary::state_arcs(const std::string& cell, const std::string& output_pin,
+                                               const std::string& related_pin) const
+{
+    std::vector<DriverArc> arcs;
+    for (auto& arc : timing_arcs(cell, output_pin, true))
+        if (arc.related_pin == related_pin)
+            arcs.push_back(std::move(arc));
     return arcs;
 }
 

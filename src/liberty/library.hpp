@@ -14,11 +14,12 @@ struct PinCapacitance {
     double fall_farads = 0;
 };
 
-// One default timing group of an output pin: its related input pin and the rise and fall
-// tables, in the library's units.
+// One timing group of an output pin: its related input pin, its `when` where it has one, and
+// the rise and fall tables, in the library's units.
 struct DriverArc {
     std::string related_pin;
     std::string output_pin;
+    std::string when;   // empty for a default group
     Table cell_rise;
     Table rise_transition;
     Table cell_fall;
@@ -47,7 +48,13 @@ public:
     // cell, one arc per related pin; throws when there is none
     std::vector<DriverArc> driver_arcs(const std::string& cell, const std::string& output_pin) const;
 
+    // the timing groups with `when` of the output pin from one related pin, one a side state;
+    // empty for a cell without side states
+    std::vector<DriverArc> state_arcs(const std::string& cell, const std::string& output_pin,
+                                      const std::string& related_pin) const;
+
 private:
+    std::vector<DriverArc> timing_arcs(const std::string& cell, const std::string& output_pin, bool with_when) const;
     const Group& cell_group(const std::string& cell) const;
     const Group& pin_group(const std::string& cell, const std::string& pin) const;
     double attribute_number(const Group& group, const std::string& name, const std::string& owner) const;

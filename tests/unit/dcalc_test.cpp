@@ -19,10 +19,16 @@ const fs::path cases = fs::path(WORKINGLOAD_SOURCE_DIR) / "tests/cases/nets/unit
 constexpr double pico = 1e-12;
 constexpr double femto = 1e-15;
 
+CurrentRun no_current_data(const std::vector<CurrentRequest>& requests)
+{
+    throw Error(std::to_string(requests.size()) + " current data requests in a ramp test");
+}
+
 DelayCalculation calculate(const std::string& verilog, double input_slew_ps = 20, const std::string& model = "ramp",
                            const std::string& spef = "dcalc.spef")
 {
-    return calculate_delays(cases / spef, cases / verilog, cases / "dcalc.lib", input_slew_ps * pico, model);
+    StageCase stage_case{cases / spef, cases / verilog, {input_slew_ps * pico}, 0};
+    return calculate_delays({stage_case}, cases / "dcalc.lib", {model}, no_current_data);
 }
 
 void expect_contains(const std::string& message, const std::string& part)
@@ -67,18 +73,18 @@ TEST(Dcalc, CeffMatchesClosedFormPerEdge)
 
     double rise_ceff_ff = closed_form_ff(0.5, 2, 3.5, 16 / 0.8 / 2);
     double fall_ceff_ff = closed_form_ff(0.5, 2, 2.5, 40 / 0.6 / 2);
-    EXPECT_NEAR(rise.ramp.ceff_farads / femto, rise_ceff_ff, 1e-9);
-    EXPECT_NEAR(fall.ramp.ceff_farads / femto, fall_ceff_ff, 1e-9);
-    EXPECT_NEAR(rise.ramp.ceff_share, rise_ceff_ff / 4, 1e-9);
-    EXPECT_NEAR(fall.ramp.ceff_share, fall_ceff_ff / 3, 1e-9);
+    EXPECT_NEAR(rise.ramp->ceff_farads / femto, rise_ceff_ff, 1e-9);
+    EXPECT_NEAR(fall.ramp->ceff_farads / femto, fall_ceff_ff, 1e-9);
+    EXPECT_NEAR(rise.ramp->ceff_share, rise_ceff_ff / 4, 1e-9);
+    EXPECT_NEAR(fall.ramp->ceff_share, fall_ceff_ff / 3, 1e-9);
 
     // delay tables linear in slew and load: rise 5 + 0.1 slew + 3 load, fall 7 + 0.2 slew + 2 load
-    EXPECT_NEAR(rise.ramp.delay_seconds / pico, 7 + 3 * rise_ceff_ff, 1e-9);
-    EXPECT_NEAR(fall.ramp.delay_seconds / pico, 11 + 2 * fall_ceff_ff, 1e-9);
-    EXPECT_NEAR(rise.ramp.lumped_delay_seconds / pico, 7 + 3 * 4.0, 1e-9);
-    EXPECT_NEAR(fall.ramp.lumped_delay_seconds / pico, 11 + 2 * 3.0, 1e-9);
-    EXPECT_NEAR(rise.ramp.slew_seconds / pico, 16, 1e-9);
-    EXPECT_NEAR(fall.ramp.slew_seconds / pico, 40, 1e-9);
+    EXPECT_NEAR(rise.ramp->delay_seconds / pico, 7 + 3 * rise_ceff_ff, 1e-9);
+    EXPECT_NEAR(fall.ramp->delay_seconds / pico, 11 + 2 * fall_ceff_ff, 1e-9);
+    EXPECT_NEAR(rise.ramp->lumped_delay_seconds / pico, 7 + 3 * 4.0, 1e-9);
+    EXPECT_NEAR(fall.ramp->lumped_delay_seconds / pico, 11 + 2 * 3.0, 1e-9);
+    EXPECT_NEAR(rise.ramp->slew_seconds / pico, 16, 1e-9);
+    EXPECT_NEAR(fall.ramp->slew_seconds / pico, 40, 1e-9);
 }
 
 TEST(Dcalc, PortDrivenNetIsSkipped)
@@ -89,7 +95,7 @@ TEST(Dcalc, PortDrivenNetIsSkipped)
     EXPECT_EQ(calculation.skipped[0].driver, "a");
     for (const auto& stage : calculation.stages)
         EXPECT_NE(stage.net, "a");
-    expect_contains(format_table(calculation), "net a skipped, driven from port a");
+    expect_contains(format_table(calculation), "dcalc.spef skipped, driven from port a");
     EXPECT_EQ(to_json(calculation)["skipped"][0]["net"], "a");
 }
 
@@ -101,7 +107,7 @@ TEST(Dcalc, ErrorsNameTheirCause)
     expect_contains(error_of([] { calculate("dcalc.v", 50); }),
                     "net n1, arc A to Y, rise edge: input slew 50 ps is outside index_1 of the delay table");
     expect_contains(error_of([] { calculate("dcalc.v", 20, "thevenin"); }),
-                    "unknown driver model 'thevenin', the models are ramp");
+                    "unknown driver model 'thevenin', the models are current, ramp");
     expect_contains(error_of([] { calculate("three_segment.v", 20, "ramp", "garbled.spef"); }),
                     "garbled.spef:15: net n1: cannot read '1 u1:Y u2:A', expected 'id node node value'");
 }
