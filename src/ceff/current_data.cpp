@@ -252,12 +252,14 @@ CurrentRun take_current_data(const std::vector<CurrentRequest>& requests, const 
 
     for (std::size_t d = 0; d < decks.size(); ++d) {
         const auto& outcome = outcomes[d];
-        run.decks += 1;
-        if (outcome.cached)
-            run.cached_transients += decks[d].transients;
-        else
-            run.transients += decks[d].transients;
-        run.cpu_seconds += outcome.cpu_seconds;
+        for (CurrentCost* cost : {&run.cost, &run.cells[jobs[d].request.cell]}) {
+            cost->decks += 1;
+            if (outcome.cached)
+                cost->cached_transients += decks[d].transients;
+            else
+                cost->transients += decks[d].transients;
+            cost->cpu_seconds += outcome.cpu_seconds;
+        }
         run.data[jobs[d].request] = read_data(jobs[d], decks[d], outcome);
     }
     return run;

@@ -45,12 +45,17 @@ struct CurrentOptions {
     bool use_cache = true;
 };
 
-struct CurrentRun {
-    std::map<CurrentRequest, CurrentData> data;
+struct CurrentCost {
     int decks = 0;
     int transients = 0;          // simulated, cached ones excluded
     int cached_transients = 0;
     double cpu_seconds = 0;
+};
+
+struct CurrentRun {
+    std::map<CurrentRequest, CurrentData> data;
+    CurrentCost cost;
+    std::map<std::string, CurrentCost> cells;   // by cell
 };
 
 // Runs one deck a request, the arc's transistor netlist into each lumped load in turn, with

@@ -176,10 +176,8 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std
         return calculation;
 
     CurrentRun run = current_data(requests);
-    calculation.current_decks = run.decks;
-    calculation.current_transients = run.transients;
-    calculation.current_cached_transients = run.cached_transients;
-    calculation.current_cpu_seconds = run.cpu_seconds;
+    calculation.current_cost = run.cost;
+    calculation.current_cells = run.cells;
 
     for (const auto& wait : pending) {
         StageResult& stage = calculation.stages[wait.stage];
@@ -278,10 +276,10 @@ std::string format_table(const DelayCalculation& calculation)
     }
     for (const auto& net : calculation.skipped)
         text += fmt::format("net {} of {} skipped, {}\n", net.net, net.spef, net.reason);
-    if (calculation.current_decks > 0)
-        text += fmt::format("current data: {} decks, {} transients run and {} cached, {:.1f} CPU s\n",
-                            calculation.current_decks, calculation.current_transients,
-                            calculation.current_cached_transients, calculation.current_cpu_seconds);
+    const auto& cost = calculation.current_cost;
+    if (cost.decks > 0)
+        text += fmt::format("current data: {} decks, {} transients run and {} cached, {:.1f} CPU s\n", cost.decks,
+                            cost.transients, cost.cached_transients, cost.cpu_seconds);
     return text;
 }
 
@@ -337,10 +335,17 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
     nlohmann::ordered_json document;
     document["liberty"] = calculation.liberty;
     document["models"] = calculation.models;
-    document["current_data"] = {{"decks", calculation.current_decks},
-                                {"transients", calculation.current_transients},
-                                {"cached_transients", calculation.current_cached_transients},
-                                {"cpu_seconds", calculation.current_cpu_seconds}};
+    auto cost_json = [](const CurrentCost& cost) {
+        return nlohmann::ordered_json{{"decks", cost.decks},
+                                      {"transients", cost.transients},
+                                      {"cached_transients", cost.cached_transients},
+                                      {"cpu_seconds", cost.cpu_seconds}};
+    };
+    nlohmann::ordered_json cells = nlohmann::ordered_json::object();
+    for (const auto& [cell, cost] : calculation.current_cells)
+        cells[cell] = cost_json(cost);
+    document["current_data"] = cost_json(calculation.current_cost);
+    document["current_data"]["cells"] = cells;
     document["stages"] = stages;
     document["skipped"] = skipped;
     return document;

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -53,10 +54,8 @@ struct DelayCalculation {
     std::vector<std::string> models;
     std::vector<StageResult> stages;
     std::vector<SkippedNet> skipped;
-    int current_decks = 0;
-    int current_transients = 0;          // simulated for the current data, cached ones excluded
-    int current_cached_transients = 0;
-    double current_cpu_seconds = 0;
+    CurrentCost current_cost;                          // of the current data
+    std::map<std::string, CurrentCost> current_cells;  // by cell
 };
 
 // gives the current data of the requests, by ngspice or, in tests, by a formula
