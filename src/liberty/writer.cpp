@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <fstream>
 #include <map>
 #include <set>
 
@@ -325,6 +326,12 @@ std::string merge_libraries(const std::string& library_name,
     std::vector<Group> libraries;
     for (const std::filesystem::path& input : inputs) {
         libraries.push_back(parse_file(input));
+        std::ifstream file(input);
+        std::string first_line;
+        std::getline(file, first_line);
+        if (first_line.rfind("/* " + left_out_mark, 0) == 0)
+            throw Error(fmt::format("{}: the cell is left out of every library, as its first line says",
+                                    input.string()));
         if (libraries.back().type != "library")
             throw Error(fmt::format("{}: the top group is {}, not library", input.string(), libraries.back().type));
     }

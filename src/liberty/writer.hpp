@@ -9,6 +9,9 @@
 
 namespace workingload::liberty {
 
+// begins the first comment of a cell's Liberty that is kept apart because the cell is left out
+inline const std::string left_out_mark = "Left out of every library";
+
 // The first line is the comment `/* <first_comment> */`, then the library group with
 // the full header, one lu_table_template per distinct grid, and the cells. Templates
 // are named delay_template_<n1>x<n2>_<k>, with k counting the grids of one shape in
@@ -19,7 +22,7 @@ std::string write_library(const std::string& library_name, const Header& header,
 // Merges per-cell files written by write_library into one library. Headers must agree
 // attribute for attribute; a cell may appear once. Templates are collected by grid
 // over all inputs and renamed as write_library names them, and every table is pointed
-// at its new name.
+// at its new name. An input whose first comment begins with left_out_mark is refused.
 std::string merge_libraries(const std::string& library_name,
                             const std::vector<std::filesystem::path>& inputs,
                             const std::string& first_comment);

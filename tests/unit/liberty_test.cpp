@@ -663,3 +663,23 @@ TEST_F(LibertyFiles, MergeRefusesDuplicateCellAndMissingInput)
     EXPECT_NE(message.find("absent.lib"), std::string::npos) << message;
     EXPECT_THROW(merge_libraries("merged", {}, "m"), Error);
 }
+
+TEST_F(LibertyFiles, MergeRefusesACellLeftOut)
+{
+    write_text(folder / "kept.lib",
+               write_library("kept", made_up_header(), {made_up_cell("A_X1", slews_small, loads, 320)}, "kept"));
+    write_text(folder / "left_out.lib",
+               write_library("left_out", made_up_header(), {made_up_cell("B_X1", slews_small, loads, 320)},
+                             left_out_mark + ". B_X1: a centre misses"));
+    for (const auto& inputs : {std::vector<fs::path>{folder / "kept.lib", folder / "left_out.lib"},
+                               std::vector<fs::path>{folder / "left_out.lib", folder / "kept.lib"}}) {
+        std::string message = error_of([&] { merge_libraries("merged", inputs, "m"); });
+        EXPECT_NE(message.find("left_out.lib: the cell is left out"), std::string::npos) << message;
+    }
+
+    // the mark further down the first line is only words
+    write_text(folder / "later.lib",
+               write_library("later", made_up_header(), {made_up_cell("B_X1", slews_small, loads, 320)},
+                             "B_X1 was once " + left_out_mark));
+    EXPECT_NO_THROW(merge_libraries("merged", {folder / "kept.lib", folder / "later.lib"}, "m"));
+}
