@@ -74,6 +74,7 @@ struct CellResult {
     Statistics statistics;
     RefinementReport refinement;
     std::filesystem::path liberty_path;   // empty for a failed cell
+    std::filesystem::path left_out_liberty_path;   // <out_dir>/left_out/<cell>.lib of a cell left out
 };
 
 struct Run {
@@ -209,8 +210,10 @@ std::vector<double> merge_index(const std::vector<double>& index, const std::vec
 // round, then in each refinement round the interval centres and the index points that
 // their misses add, again once per retry round. A cell that fails is taken out of later
 // phases with its message, and the others go on to their Liberty and JSON files. A cell
-// named twice or a run folder that another process holds is an error before any deck
-// runs.
+// whose only failure is a centre beyond the bound after the last round of refinement is
+// left out, and without `out` its Liberty goes to <out_dir>/left_out/<cell>.lib, marked as
+// left out on its first line. A cell named twice or a run folder that another process
+// holds is an error before any deck runs.
 Run characterise(const std::filesystem::path& config, const std::vector<std::string>& cells,
                  const std::string& corner, const Options& options);
 
