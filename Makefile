@@ -54,9 +54,10 @@ WRITTEN = $(filter-out $(LEFT_OUT),$(1))
 # decks share one pool with the rest. The char line stays apart from the $(MAKE) line,
 # because make runs a line that holds $(MAKE) even under -n.
 # Every cell runs, the left-out ones too, so that a listed cell that now passes is found.
-# The run then fails on a cell that failed unlisted or passed listed.
+# The run then fails on a cell that failed unlisted or passed listed. The tables of a cell
+# left out by refinement go to $(LIBDIR)/left_out/, which no check, merge or release reads.
 lib: tool
-	rm -f $(foreach cell,$(ALL_CELLS),$(LIBDIR)/$(cell).lib $(LIBDIR)/$(cell).json)
+	rm -f $(foreach cell,$(ALL_CELLS),$(LIBDIR)/$(cell).lib $(LIBDIR)/$(cell).json $(LIBDIR)/left_out/$(cell).lib)
 	$(call CHAR,$(ALL_CELLS)) || true
 	tools/check-left-out $(LIBDIR) signoff/pending $(CORNER) $(ALL_CELLS)
 	$(foreach flavour,$(FLAVOURS),$(MAKE) --no-print-directory $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib &&) true

@@ -12,6 +12,7 @@ expect() {
     rm -rf "$work/lib" && mkdir -p "$work/lib"
     printf '%s\n' "# rows" "$row" > "$work/pending"
     for cell in "$@"; do
+        mkdir -p "$(dirname "$work/lib/$cell.lib")"
         : > "$work/lib/$cell.lib"
     done
     "$tool" "$work/lib" "$work/pending" tt INVx1_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R > /dev/null 2>&1
@@ -28,6 +29,10 @@ expect fail "$listed" INVx1_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R
 expect fail "$listed"
 expect pass "plan:cell:FAx1   not built yet" INVx1_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R
 expect fail "plan:cell:FAx1   not built yet" INVx1_ASAP7_75t_R
+
+# tables kept in left_out/ count as not written
+expect pass "$listed" INVx1_ASAP7_75t_R left_out/XNOR2xp5_ASAP7_75t_R
+expect fail "plan:cell:FAx1   not built yet" INVx1_ASAP7_75t_R left_out/XNOR2xp5_ASAP7_75t_R
 
 # a row of another corner leaves nothing out at tt
 expect fail "workingload:liberty:XNOR2xp5_ASAP7_75t_R/ss/present   left out, 9 %" INVx1_ASAP7_75t_R
