@@ -77,6 +77,7 @@ When gmin and source stepping fail, ngspice finds the operating point by its tra
 | run folders | `build/run/<corner>/<cell>/w<N>`, locked by each process, so that two jobs never share one |
 | output | `<cell>.lib` and `<cell>.json` in `--out-dir`, default `build/lib/<corner>`, while `--out` names the file of a single cell |
 | failed cell | the other cells are written, the failed cell gets its JSON summary with its failure and no Liberty, and the process lists each failed cell with its message and exits 1 |
+| cell left out by refinement | a cell whose only failure is a centre beyond the bound after the last round of refinement also gets its Liberty as `left_out/<cell>.lib` in `--out-dir`, with the failure on its first line, and its JSON summary names that file as `left_out_liberty`. No check, merge or release reads `left_out/`, `merge` refuses such a file, and `--out` writes none |
 | cache | `build/cache/`, keyed by xxHash 128 of the deck, its included files and the ngspice version |
 | failed measure or unsettled output | the half period is doubled and the point run again, at most twice, then the cell fails |
 | failed operating point | the cell fails at once |
