@@ -158,7 +158,7 @@ int main(int argc, char** argv)
 
     fs::path dcalc_spef;
     fs::path dcalc_verilog;
-    fs::path dcalc_liberty;
+    std::vector<fs::path> dcalc_liberty;
     fs::path dcalc_stages;
     fs::path dcalc_json;
     std::vector<double> input_slews_ps;
@@ -175,7 +175,8 @@ int main(int argc, char** argv)
                                                                                     "slews, in place of the three")
                                     ->check(CLI::ExistingFile);
     dcalc_spef_option->needs(dcalc_verilog_option, dcalc_slew_option)->excludes(dcalc_stages_option);
-    dcalc_command->add_option("--liberty", dcalc_liberty, "Liberty of the driver tables and receiver pin capacitance")
+    dcalc_command->add_option("--liberty", dcalc_liberty, "Liberty of the driver tables and receiver pin "
+                                                           "capacitance, once for each file")
         ->required();
     dcalc_command->add_option("--model", dcalc_models, "driver waveform model, current or ramp, once for each")
         ->capture_default_str();

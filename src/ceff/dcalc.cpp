@@ -49,7 +49,8 @@ double blend(double low, double high, double share)
 
 }
 
-DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std::filesystem::path& liberty_path,
+DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
+                                  const std::vector<std::filesystem::path>& liberty_paths,
                                   const std::vector<std::string>& wanted, const CurrentDataSource& current_data)
 {
     if (wanted.empty())
@@ -66,9 +67,9 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std
     if (cases.empty())
         throw Error("no case to calculate");
 
-    liberty::CellLibrary library(liberty_path);
+    liberty::CellLibrary library(liberty_paths);
     DelayCalculation calculation;
-    calculation.liberty = liberty_path.string();
+    calculation.liberty = library.source();
     calculation.models = wanted;
 
     std::deque<std::vector<liberty::DriverArc>> held;   // keeps the tables that ArcTables point into

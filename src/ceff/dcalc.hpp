@@ -68,7 +68,7 @@ using CurrentDataSource = std::function<CurrentRun(const std::vector<CurrentRequ
 // group took there. Throws workingload::Error on an unknown or repeated model, a driver cell or
 // timing group missing from the Liberty, a missing unit or slew threshold, and on any error of
 // the reduction, the current data or either model.
-DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std::filesystem::path& liberty,
+DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std::vector<std::filesystem::path>& liberty,
                                   const std::vector<std::string>& models, const CurrentDataSource& current_data);
 
 // one line a stage and model, then one line a skipped net

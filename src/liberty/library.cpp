@@ -46,6 +46,47 @@ CellLibrary::CellLibrary(const std::filesystem::path& path) : source_(path.strin
     }
 }
 
+CellLibrary::CellLibrary(const std::vector<std::filesystem::path>& paths)
+    : CellLibrary(paths.empty() ? throw Error("no Liberty file named") : paths.front())
+{
+    static const char* const shared[] = {"time_unit",
+                                         "capacitive_load_unit",
+                                         "slew_lower_threshold_pct_rise",
+                                         "slew_upper_threshold_pct_rise",
+                                         "slew_lower_threshold_pct_fall",
+                                         "slew_upper_threshold_pct_fall",
+                                         "slew_derate_from_library"};
+    auto value_of = [](const Group& library, const char* name) {
+        const Attribute* attribute = library.find_attribute(name);
+        std::string text;
+        if (attribute != nullptr)
+            for (const auto& value : attribute->values)
+                text += (text.empty() ? "" : ",") + value.text;
+        return text;
+    };
+
+    for (std::size_t k = 1; k < paths.size(); ++k) {
+        Group other = parse_file(paths[k]);
+        if (other.type != "library")
+            throw Error(fmt::format("{}:{}: expected a library group, found {}", paths[k].string(), other.line,
+                                    other.type));
+        for (const char* name : shared)
+            if (value_of(other, name) != value_of(library_, name))
+                throw Error(fmt::format("{} gives {} '{}' where {} gives '{}'", paths[k].string(), name,
+                                        value_of(other, name), paths.front().string(), value_of(library_, name)));
+        for (auto& group : other.groups) {
+            if (group.type != "cell")
+                continue;
+            const std::string cell = group.names.empty() ? std::string() : group.names.front();
+            if (library_.find_group("cell", cell) != nullptr)
+                throw Error(fmt::format("cell {} is in {} and in an earlier file of {}", cell, paths[k].string(),
+                                        source_));
+            library_.groups.push_back(std::move(group));
+        }
+        source_ += ", " + paths[k].string();
+    }
+}
+
 double CellLibrary::seconds_per_time_unit() const
 {
     const Attribute* unit = library_.find_attribute("time_unit");

@@ -34,6 +34,11 @@ class CellLibrary {
 public:
     explicit CellLibrary(const std::filesystem::path& path);
 
+    // The cells of several files as one library, as an STA tool reads them. Every file must give
+    // the first file's time and capacitance units, slew thresholds and derate, and a cell in two
+    // files is an error.
+    explicit CellLibrary(const std::vector<std::filesystem::path>& paths);
+
     const std::string& source() const { return source_; }
     double farads_per_capacitance_unit() const { return farads_per_capacitance_unit_; }
     double seconds_per_time_unit() const;

@@ -1,12 +1,17 @@
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <string>
+#include <vector>
+
+#include <unistd.h>
 
 #include <gtest/gtest.h>
 
 #include "ceff/dcalc.hpp"
 #include "error.hpp"
 #include "error_of.hpp"
+#include "liberty/library.hpp"
 
 namespace fs = std::filesystem;
 using namespace workingload;
@@ -28,7 +33,7 @@ DelayCalculation calculate(const std::string& verilog, double input_slew_ps = 20
                            const std::string& spef = "dcalc.spef")
 {
     StageCase stage_case{cases / spef, cases / verilog, {input_slew_ps * pico}, 0};
-    return calculate_delays({stage_case}, cases / "dcalc.lib", {model}, no_current_data);
+    return calculate_delays({stage_case}, {cases / "dcalc.lib"}, {model}, no_current_data);
 }
 
 void expect_contains(const std::string& message, const std::string& part)
@@ -110,4 +115,71 @@ TEST(Dcalc, ErrorsNameTheirCause)
                     "unknown driver model 'thevenin', the models are current, ramp");
     expect_contains(error_of([] { calculate("three_segment.v", 20, "ramp", "garbled.spef"); }),
                     "garbled.spef:15: net n1: cannot read '1 u1:Y u2:A', expected 'id node node value'");
+}
+
+namespace {
+
+const char* extra_library = R"(library (extra) {
+  time_unit : "1ps";
+  capacitive_load_unit (1, ff);
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  cell (extra_cell) {
+    pin (A) {
+      direction : input;
+      rise_capacitance : 0.7;
+      fall_capacitance : 0.6;
+    }
+  }
+}
+)";
+
+fs::path write_library(const std::string& name, const std::string& text)
+{
+    fs::path folder = fs::temp_directory_path() / ("workingload_dcalc_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    fs::path path = folder / name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    auto at = text.find(from);
+    if (at == std::string::npos)
+        throw Error("no '" + from + "' to replace");
+    return text.replace(at, from.size(), to);
+}
+
+}
+
+TEST(CellLibraries, CellsOfSeveralFilesReadAsOne)
+{
+    auto extra = write_library("extra.lib", extra_library);
+    liberty::CellLibrary library(std::vector<fs::path>{cases / "dcalc.lib", extra});
+    EXPECT_NEAR(library.pin_capacitance("extra_cell", "A").rise_farads / femto, 0.7, 1e-12);
+    EXPECT_EQ(library.driver_arcs("driver_cell", "Y").size(), 1u);
+    expect_contains(library.source(), "dcalc.lib, ");
+
+    // either order
+    liberty::CellLibrary reversed(std::vector<fs::path>{extra, cases / "dcalc.lib"});
+    EXPECT_EQ(reversed.driver_arcs("driver_cell", "Y").size(), 1u);
+}
+
+TEST(CellLibraries, UnequalUnitsOrACellTwiceFail)
+{
+    auto extra = write_library("extra.lib", extra_library);
+    auto other_unit = write_library("other_unit.lib", replaced(extra_library, "\"1ps\"", "\"1ns\""));
+    auto other_slew = write_library("other_slew.lib", replaced(extra_library, "fall : 80", "fall : 90"));
+    auto twice = write_library("twice.lib", replaced(extra_library, "extra_cell", "driver_cell"));
+    expect_contains(error_of([&] { liberty::CellLibrary({cases / "dcalc.lib", other_unit}); }),
+                    "other_unit.lib gives time_unit '1ns'");
+    expect_contains(error_of([&] { liberty::CellLibrary({cases / "dcalc.lib", other_slew}); }),
+                    "gives slew_upper_threshold_pct_fall '90'");
+    expect_contains(error_of([&] { liberty::CellLibrary({cases / "dcalc.lib", twice}); }),
+                    "cell driver_cell is in");
+    expect_contains(error_of([&] { liberty::CellLibrary(std::vector<fs::path>{}); }), "no Liberty file named");
 }
