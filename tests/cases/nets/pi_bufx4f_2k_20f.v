@@ -1,0 +1,6 @@
+module pi_bufx4f_2k_20f (in, out);
+  input in;
+  output out;
+
+  BUFx4f_ASAP7_75t_R u1 (.A(in), .Y(out));
+endmodule

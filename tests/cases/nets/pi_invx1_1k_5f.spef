@@ -1,0 +1,29 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "pi_invx1_1k_5f"
+*DATE "none"
+*VENDOR "workingload"
+*PROGRAM "tests/cases/nets"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*PORTS
+in I
+out O
+
+*D_NET out 5.3
+*CONN
+*I u1:Y O
+*P out O
+*CAP
+1 u1:Y 0.3
+2 out 5
+*RES
+1 u1:Y out 1
+*END

@@ -8,7 +8,9 @@ Every driver's arc starts at the first pin of its instance in the netlist, which
 
 ## Cases
 
-R and C are the totals of the SPEF, with coupling capacitance counted to ground. tau is Rpi times the far capacitance of the rise model. t50 is half the driver's ramp time, taken as the 10 to 90 % table slew at OpenSTA's rise Ceff divided by 0.8 and halved, at 20 ps input slew.
+The `pi_` cases are the pi loads of the plan's driver model trial (section "Ceff iteration"), each a driver pin capacitance C1, one resistor and a far capacitance C2 at an output port, so that the pi model is the net itself. They have no receiver.
+
+R and C are the totals of the SPEF, with coupling capacitance counted to ground. The class is lumped below a tau/t50 of 0.1, light from 0.1 to 0.3, moderate from 0.3 to 1.5 and strong above. The driver model study counts lumped and light nets together as below 0.3. tau is Rpi times the far capacitance of the rise model. t50 is half the driver's ramp time, taken as the 10 to 90 % table slew at OpenSTA's rise Ceff divided by 0.8 and halved, at 20 ps input slew.
 
 | Case | Driver | Receivers | R (kohm) | C (fF) | tau (ps) | tau/t50 | Class | Exercises |
 |---|---|---|---|---|---|---|---|---|
@@ -24,6 +26,12 @@ R and C are the totals of the SPEF, with coupling capacitance counted to ground.
 | `moderate_invx1_rise_fall` | INVx1 | three MAJx2 B, two NAND2xp5 A | 5.20 | 0.65 | 7.37 | 0.43 | moderate | far capacitance 2.69 % apart between edges |
 | `moderate_majx2_name_map` | MAJx2 | INVx1 A, OAI211xp5 A1 | 3.00 | 6.50 | 6.96 | 0.35 | moderate | `*NAME_MAP` |
 | `moderate_nand2xp5_tree` | NAND2xp5 | MAJx2 B, MAJx2 C, NAND2xp5 A | 12.0 | 4.70 | 20.0 | 0.49 | moderate | three-branch tree, `*C_UNIT 1 PF`, far capacitance 1.18 % apart |
+| `pi_bufx4f_1k_60f` | BUFx4f | output port | 1.00 | 62.0 | 60.0 | 1.85 | strong | a bare pi model of the plan's driver model trial |
+| `pi_bufx4f_250r_80f` | BUFx4f | output port | 0.250 | 81.0 | 20.0 | 0.20 | light | a bare pi model of the plan's driver model trial |
+| `pi_bufx4f_2k_20f` | BUFx4f | output port | 2.00 | 25.0 | 40.0 | 2.4 | strong | a bare pi model of the plan's driver model trial |
+| `pi_invx1_1k_5f` | INVx1 | output port | 1.00 | 5.30 | 5.00 | 0.25 | light | a bare pi model of the plan's driver model trial, C1 below INVx1's first load index |
+| `pi_invx1_2k_10f` | INVx1 | output port | 2.00 | 10.5 | 20.0 | 0.72 | moderate | a bare pi model of the plan's driver model trial |
+| `pi_invx1_4k_10f` | INVx1 | output port | 4.00 | 10.5 | 40.0 | 2.9 | strong | a bare pi model of the plan's driver model trial |
 | `strong_bufx4f_kohm` | BUFx4f | INVx1 A | 4.00 | 33.0 | 67.8 | 4.9 | strong | explicit `*R_UNIT 1 KOHM`, the net of the planted C1/C2 swap and Rpi unit faults |
 | `strong_invx1_ohm` | INVx1 | NAND2xp5 B | 10.0 | 20.5 | 107 | 4.8 | strong | `*R_UNIT 1 OHM` |
 | `worked_example` | BUFx4f | INVx1 A | 3.50 | 20.39 | 35.5 | 2.5 | strong | the plan's worked example |
