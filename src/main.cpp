@@ -187,6 +187,9 @@ int main(int argc, char** argv)
         ->check(CLI::PositiveNumber);
     dcalc_command->add_option("--build", current_options.build_root, "build folder")->capture_default_str();
     dcalc_command->add_flag("--no-cache", dcalc_no_cache, "run every deck even where a cached result exists");
+    bool skip_unfit = false;
+    dcalc_command->add_flag("--skip-unfit", skip_unfit, "list, instead of failing on, a stage whose C1 + C2 or "
+                                                        "Ceff lies outside the load index");
     dcalc_command->add_option("--json", dcalc_json, "JSON file of the results");
 
     CLI11_PARSE(app, argc, argv);
@@ -233,7 +236,7 @@ int main(int argc, char** argv)
                 return ceff::take_current_data(requests, current_options);
             };
             ceff::DelayCalculation calculation =
-                ceff::calculate_delays(stage_cases, dcalc_liberty, dcalc_models, current_data);
+                ceff::calculate_delays(stage_cases, dcalc_liberty, dcalc_models, current_data, skip_unfit);
             std::cout << ceff::format_table(calculation);
             if (!dcalc_json.empty())
                 write_file(dcalc_json, ceff::to_json(calculation).dump(2) + "\n");

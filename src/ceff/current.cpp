@@ -258,10 +258,12 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
                                "{:.4g} fF lies beyond the current waveforms",
                                first, loads.back().load_farads / femto, total / femto));
 
-    // from the first level on: the current at the middle of each step
+    // From the first level on, the current at the middle of each step. The pin can sink a
+    // little below the first level while C2 draws charge from it, and takes the first level's
+    // current there.
     auto charge_rate = [&](double at, const PiState& now) {
         try {
-            return source.current(at, std::min(pi.pin(now), last)) / volts;
+            return source.current(at, std::clamp(pi.pin(now), first, last)) / volts;
         } catch (const Error& error) {
             fail(name, error.what());
         }

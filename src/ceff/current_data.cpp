@@ -42,12 +42,12 @@ struct Job {
     bool rises_first = false;   // the output rises at the input's first edge
 };
 
-std::string deck_name(const CurrentRequest& request)
+std::string deck_name(const Job& job)
 {
-    std::string name = request.cell + "." + request.pin + "." + request.output;
-    if (!request.state.empty())
-        name += "." + request.state;
-    return name + fmt::format(".current.s{:g}", request.input_slew_seconds / pico);
+    std::string name = job.request.cell + "." + job.request.pin + "." + job.request.output;
+    if (!job.arc.state.inputs.empty())
+        name += "." + job.arc.state.label();
+    return name + fmt::format(".current.s{:g}", job.request.input_slew_seconds / pico);
 }
 
 std::string points_of(const Job& job)
@@ -115,7 +115,7 @@ Job plan_job(const CurrentRequest& request, const CurrentOptions& options,
                                 request.input_slew_seconds / pico, request.settle_seconds / pico));
 
     auto arc = std::find_if(job.cell.jobs.begin(), job.cell.jobs.end(), [&](const characterise::ArcJob& each) {
-        return each.pin == request.pin && each.output == request.output && each.state.label() == request.state;
+        return each.pin == request.pin && each.output == request.output && each.state.when() == request.state;
     });
     if (arc == job.cell.jobs.end())
         throw Error(fmt::format("{} has no arc from {} to {} with side state '{}'", request.cell, request.pin,
@@ -233,7 +233,7 @@ CurrentRun take_current_data(const std::vector<CurrentRequest>& requests, const 
         auto deck = characterise::arc_deck_with_points(job.cell.setup, job.arc, points_of(job),
                                                        static_cast<int>(job.loads.size()), job.cell.common,
                                                        job.cell.outputs, job.cell.netlist);
-        deck.name = deck_name(request);
+        deck.name = deck_name(job);
         decks.push_back(deck);
     }
 

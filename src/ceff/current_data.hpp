@@ -21,7 +21,7 @@ struct CurrentRequest {
     std::string cell;     // AOI22xp5_ASAP7_75t_R
     std::string pin;
     std::string output;
-    std::string state;    // SideState::label(), empty for a cell without side inputs
+    std::string state;    // SideState::when() of the side state, empty for a cell without side inputs
     double input_slew_seconds = 0;
     double largest_load_farads = 0;   // the last load index of the arc's tables
     double settle_seconds = 0;        // table delay plus slew at the largest load, which sizes the window

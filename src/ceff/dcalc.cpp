@@ -47,11 +47,17 @@ double blend(double low, double high, double share)
     return low + (high - low) * share;
 }
 
+std::string unfit_reason(const OutsideLoadIndex& error, double slew)
+{
+    return fmt::format("at {:g} ps: {}", slew / pico, error.what());
+}
+
 }
 
 DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                                   const std::vector<std::filesystem::path>& liberty_paths,
-                                  const std::vector<std::string>& wanted, const CurrentDataSource& current_data)
+                                  const std::vector<std::string>& wanted, const CurrentDataSource& current_data,
+                                  bool skip_unfit)
 {
     if (wanted.empty())
         throw Error("no driver model named");
@@ -114,6 +120,8 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                                            farads_per_capacitance_unit, library.slew_span(edge)};
                     const ArcName name{net.net, arc_name, edge};
 
+                    const double total = load.c1_farads + load.c2_farads;
+
                     for (double slew : stage_case.slews_seconds) {
                         StageResult stage;
                         stage.spef = stage_case.spef.string();
@@ -124,8 +132,17 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                         stage.edge = edge;
                         stage.input_slew_seconds = slew;
                         stage.load = load;
-                        if (run_ramp)
-                            stage.ramp = ramp_ceff(load, tables, slew, name);
+                        try {
+                            TableLookup(tables, slew, name).delay(total, "C1 + C2");
+                            if (run_ramp)
+                                stage.ramp = ramp_ceff(load, tables, slew, name);
+                        } catch (const OutsideLoadIndex& error) {
+                            if (!skip_unfit)
+                                throw;
+                            calculation.skipped.push_back(
+                                {stage_case.spef.string(), net.net, net.driver, unfit_reason(error, slew)});
+                            continue;
+                        }
                         calculation.stages.push_back(stage);
                         if (!run_current)
                             continue;
@@ -133,7 +150,6 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                         // the index points around the slew and the slowest side state at each
                         Pending wait{calculation.stages.size() - 1, tables, {}};
                         TableLookup within_index(tables, slew, name);
-                        const double total = load.c1_farads + load.c2_farads;
                         const auto points = index_points(tables.delay.index_1, slew / seconds_per_time_unit);
                         for (double point : points) {
                             const double point_seconds = point * seconds_per_time_unit;
@@ -180,6 +196,7 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
     calculation.current_cost = run.cost;
     calculation.current_cells = run.cells;
 
+    std::vector<std::pair<std::size_t, std::string>> unfit;   // stages whose current Ceff lies outside the index
     for (const auto& wait : pending) {
         StageResult& stage = calculation.stages[wait.stage];
         const bool rise = stage.edge == "rise";
@@ -200,8 +217,15 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                     fail(name, error.what());
                 }
             }();
-            results.push_back(current_ceff(stage.load, source, rise ? data.rise_levels : data.fall_levels,
-                                           wait.tables, request.input_slew_seconds, name));
+            try {
+                results.push_back(current_ceff(stage.load, source, rise ? data.rise_levels : data.fall_levels,
+                                               wait.tables, request.input_slew_seconds, name));
+            } catch (const OutsideLoadIndex& error) {
+                if (!skip_unfit)
+                    throw;
+                unfit.emplace_back(wait.stage, unfit_reason(error, stage.input_slew_seconds));
+                break;
+            }
             current.index_slews_seconds.push_back(request.input_slew_seconds);
             if (current.index_slews_seconds.size() == 1)
                 current.state = request.state;
@@ -209,6 +233,8 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                 current.state += " then " + request.state;
         }
 
+        if (!unfit.empty() && unfit.back().first == wait.stage)
+            continue;
         CurrentResult result = results.front();
         if (results.size() == 2) {
             const auto& low = results[0];
@@ -229,6 +255,12 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
         result.lumped_delay_seconds = lookup.delay(total, "C1 + C2");
         current.result = result;
         stage.current = current;
+    }
+
+    for (auto each = unfit.rbegin(); each != unfit.rend(); ++each) {
+        const auto& stage = calculation.stages[each->first];
+        calculation.skipped.push_back({stage.spef, stage.net, stage.driver, each->second});
+        calculation.stages.erase(calculation.stages.begin() + static_cast<long>(each->first));
     }
     return calculation;
 }

@@ -65,11 +65,14 @@ using CurrentDataSource = std::function<CurrentRun(const std::vector<CurrentRequ
 // edge and input slew of each case, with the edge's pi model from net::reduce. A net driven from
 // a port is skipped and listed. The current model takes the side state whose `when` group has
 // the largest delay at the slew index point and C1 + C2, which is the state that the default
-// group took there. Throws workingload::Error on an unknown or repeated model, a driver cell or
+// group took there. With skip_unfit, a stage for which C1 + C2 or the Ceff of either model lies
+// outside the load index of its tables is listed as skipped with the reason, and otherwise it
+// fails. Throws workingload::Error on an unknown or repeated model, a driver cell or
 // timing group missing from the Liberty, a missing unit or slew threshold, and on any error of
 // the reduction, the current data or either model.
 DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std::vector<std::filesystem::path>& liberty,
-                                  const std::vector<std::string>& models, const CurrentDataSource& current_data);
+                                  const std::vector<std::string>& models, const CurrentDataSource& current_data,
+                                  bool skip_unfit = false);
 
 // one line a stage and model, then one line a skipped net
 std::string format_table(const DelayCalculation& calculation);

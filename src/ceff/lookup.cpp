@@ -81,10 +81,11 @@ double TableLookup::load(const liberty::Table& table, const char* table_name, do
 {
     double value = farads / tables_.farads_per_capacitance_unit;
     if (!within(table.index_2, value))
-        fail(name_, fmt::format("{} {:.4g} fF is outside index_2 of the {} table, {:.4g} to {:.4g} fF",
-                                load_name, farads / femto, table_name,
-                                table.index_2.front() * tables_.farads_per_capacitance_unit / femto,
-                                table.index_2.back() * tables_.farads_per_capacitance_unit / femto));
+        throw OutsideLoadIndex(fmt::format("net {}, arc {}, {} edge: {} {:.4g} fF is outside index_2 of the {} table, "
+                                           "{:.4g} to {:.4g} fF",
+                                           name_.net, name_.arc, name_.edge, load_name, farads / femto, table_name,
+                                           table.index_2.front() * tables_.farads_per_capacitance_unit / femto,
+                                           table.index_2.back() * tables_.farads_per_capacitance_unit / femto));
     return value;
 }
 

@@ -3,15 +3,22 @@
 #include <string>
 
 #include "ceff/ramp.hpp"
+#include "error.hpp"
 
 namespace workingload::ceff {
 
 // throws workingload::Error prefixed with net, arc and edge
 [[noreturn]] void fail(const ArcName& name, const std::string& message);
 
+// a load to look up that lies outside the load index of a table
+class OutsideLoadIndex : public Error {
+public:
+    using Error::Error;
+};
+
 // Delay and slew of one arc and edge at the input slew, looked up in seconds and farads.
 // The constructor checks units, span and tables and that the input slew lies within
-// index_1 of both tables. A load outside index_2 is an error naming the load.
+// index_1 of both tables. A load outside index_2 throws OutsideLoadIndex naming the load.
 class TableLookup {
 public:
     TableLookup(const ArcTables& tables, double input_slew_seconds, const ArcName& name);

@@ -183,3 +183,19 @@ TEST(CellLibraries, UnequalUnitsOrACellTwiceFail)
                     "cell driver_cell is in");
     expect_contains(error_of([&] { liberty::CellLibrary(std::vector<fs::path>{}); }), "no Liberty file named");
 }
+
+// With the rise_heavy pin, n1 carries 9 fF rising, past the last load index of 8 fF, and
+// 8 fF falling, on it.
+TEST(Dcalc, UnfitStageIsListedWhenAsked)
+{
+    StageCase stage_case{cases / "dcalc_heavy.spef", cases / "dcalc.v", {20 * pico}, 0};
+    auto calculation = calculate_delays({stage_case}, {cases / "dcalc.lib"}, {"ramp"}, no_current_data, true);
+    ASSERT_EQ(calculation.stages.size(), 1u);
+    EXPECT_EQ(calculation.stages[0].edge, "fall");
+    ASSERT_EQ(calculation.skipped.size(), 2u);
+    expect_contains(calculation.skipped[1].reason,
+                    "at 20 ps: net n1, arc A to Y, rise edge: C1 + C2 9 fF is outside index_2 of the delay table");
+
+    expect_contains(error_of([&] { calculate_delays({stage_case}, {cases / "dcalc.lib"}, {"ramp"}, no_current_data); }),
+                    "C1 + C2 9 fF is outside index_2");
+}
