@@ -81,7 +81,7 @@ signoff:
 
 # the pi model of every net in tests/cases/nets against OpenSTA, by position
 dcalc: tool
-	$(STAGE) dcalc -- tools/dcalc-compare --liberty $(RELEASE)/workingload_R_$(CORNER).lib
+	$(STAGE) dcalc -- sh -c 'tools/dcalc-compare --liberty $(RELEASE)/workingload_R_$(CORNER).lib && tools/shielding-trend --jobs $(JOBS)'
 
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending
