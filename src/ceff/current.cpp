@@ -92,8 +92,8 @@ CurrentSource::CurrentSource(EdgeWaveforms waveforms) : waveforms_(std::move(wav
             if (!std::isfinite(time) || (k > 0 && !(time > load.crossing_seconds[k - 1])))
                 throw Error(fmt::format("load {:.4g} fF crosses level {:.4g} at {:.6g} ps, not after the level below",
                                         load.load_farads / femto, levels[k], time / pico));
-            if (j > 0 && !(time > loads[j - 1].crossing_seconds[k]))
-                throw Error(fmt::format("load {:.4g} fF crosses level {:.4g} at {:.6g} ps, not after the smaller load "
+            if (j > 0 && !(time > loads[j - 1].crossing_seconds[k] - reversal_seconds))
+                throw Error(fmt::format("load {:.4g} fF crosses level {:.4g} at {:.6g} ps, before the smaller load "
                                         "{:.4g} fF at {:.6g} ps",
                                         load.load_farads / femto, levels[k], time / pico,
                                         loads[j - 1].load_farads / femto, loads[j - 1].crossing_seconds[k] / pico));
@@ -128,8 +128,13 @@ std::vector<CurrentSource::Sample> CurrentSource::at_level(double level) const
     std::vector<Sample> samples;
     for (std::size_t j = 0; j < waveforms_.loads.size(); ++j) {
         const auto& times = waveforms_.loads[j].crossing_seconds;
-        samples.push_back({blend(times[k], times[k + 1], share), blend(amperes_[j][k], amperes_[j][k + 1], share)});
+        Sample sample{waveforms_.loads[j].load_farads, blend(times[k], times[k + 1], share),
+                      blend(amperes_[j][k], amperes_[j][k + 1], share)};
+        if (samples.empty() || sample.seconds > samples.back().seconds)
+            samples.push_back(sample);
     }
+    if (samples.size() < 2)
+        throw Error(fmt::format("at level {:.4g} every load crosses at one time", level));
     return samples;
 }
 
@@ -167,10 +172,10 @@ double CurrentSource::lumped_time(double load_farads, double level) const
                                 loads.back().load_farads / femto));
     auto samples = at_level(level);
     std::size_t j = 0;
-    while (j + 2 < loads.size() && load_farads > loads[j + 1].load_farads)
+    while (j + 2 < samples.size() && load_farads > samples[j + 1].farads)
         ++j;
     return blend(samples[j].seconds, samples[j + 1].seconds,
-                 (load_farads - loads[j].load_farads) / (loads[j + 1].load_farads - loads[j].load_farads));
+                 (load_farads - samples[j].farads) / (samples[j + 1].farads - samples[j].farads));
 }
 
 double CurrentSource::lumped_load(double seconds, double level) const
@@ -184,7 +189,7 @@ double CurrentSource::lumped_load(double seconds, double level) const
     std::size_t j = 0;
     while (j + 2 < samples.size() && seconds > samples[j + 1].seconds)
         ++j;
-    return blend(loads[j].load_farads, loads[j + 1].load_farads,
+    return blend(samples[j].farads, samples[j + 1].farads,
                  (seconds - samples[j].seconds) / (samples[j + 1].seconds - samples[j].seconds));
 }
 
@@ -223,18 +228,23 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
     PiLoad pi(load);
     const double volts = waveforms.swing_volts;
 
-    // below the first level: the charge that each load holds at its crossing of that level,
-    // drawn at a rate that is constant between the loads' crossing times
+    // Below the first level, the charge that each load holds at its crossing of that level is
+    // drawn at a rate that is constant between the loads' crossing times. A load that crosses
+    // no later than a smaller one is passed over, as the current source does.
+    std::vector<const LoadResponse*> crossings;
+    for (const auto& each : loads)
+        if (crossings.empty() || each.crossing_seconds.front() > crossings.back()->crossing_seconds.front())
+            crossings.push_back(&each);
     double time = loads.front().crossing_seconds.front();
     PiState state;
     state.charge = loads.front().load_farads * first;
     state.difference = 0;
     long steps = 0;
     bool started = false;
-    for (std::size_t j = 0; j + 1 < loads.size() && !started; ++j) {
-        double begin = loads[j].crossing_seconds.front();
-        double end = loads[j + 1].crossing_seconds.front();
-        double rate = (loads[j + 1].load_farads - loads[j].load_farads) * first / (end - begin);
+    for (std::size_t j = 0; j + 1 < crossings.size() && !started; ++j) {
+        double begin = crossings[j]->crossing_seconds.front();
+        double end = crossings[j + 1]->crossing_seconds.front();
+        double rate = (crossings[j + 1]->load_farads - crossings[j]->load_farads) * first / (end - begin);
         while (time < end) {
             double step = std::min(current_step_seconds, end - time);
             PiState next = pi.advance(state, rate, step);

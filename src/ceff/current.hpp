@@ -7,6 +7,9 @@
 
 namespace workingload::ceff {
 
+// the largest reversal of two loads' crossing times at one level that is taken as noise
+inline constexpr double reversal_seconds = 0.05e-12;
+
 // The time step of the integration, and the count of steps after which a pin that has not
 // reached its last level is an error.
 inline constexpr double current_step_seconds = 0.05e-12;
@@ -41,11 +44,17 @@ struct EdgeLevels {
 // a time between two loads' crossing times the current is linear in time. The current of a
 // load at a level is its capacitance times the swing over the time between the
 // neighbouring levels (one-sided at the first and last level).
+//
+// The smallest loads lie far below the cell's own output capacitance, and ngspice can place
+// their crossings of the first levels in either order by a few femtoseconds. At a level where
+// a load crosses no later than a smaller one, within reversal_seconds, the larger load is
+// passed over, and a larger reversal is an error.
 class CurrentSource {
 public:
     // Throws unless there are at least two loads and three levels, levels increase within 0 to 1,
     // loads increase and are positive, every load has one crossing a level, each load's
-    // crossings increase with the level, and at every level the crossings increase with the load.
+    // crossings increase with the level, and at every level no load crosses more than
+    // reversal_seconds before a smaller one.
     explicit CurrentSource(EdgeWaveforms waveforms);
 
     const EdgeWaveforms& waveforms() const { return waveforms_; }
@@ -62,6 +71,7 @@ public:
 
 private:
     struct Sample {
+        double farads = 0;
         double seconds = 0;
         double amperes = 0;
     };

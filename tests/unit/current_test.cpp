@@ -174,6 +174,22 @@ TEST(CurrentSource, InterpolatesInTheLastInterval)
     EXPECT_NEAR(source.current(33.125 * pico, 0.65) / micro, 60.6061 + 0.75 * (73.3333 - 60.6061), 1e-3);
 }
 
+// Load 2 fF crosses the first level 0.04 ps before load 1 fF, within reversal_seconds, and is
+// passed over there: at level 0.2 the current runs from load 1 fF to load 4 fF.
+TEST(CurrentSource, PassesOverALoadThatCrossesNoLaterThanASmallerOne)
+{
+    auto waveforms = hand_waveforms();
+    waveforms.loads[1].crossing_seconds[0] = 9.96 * pico;
+    CurrentSource source(waveforms);
+    // 1 fF gives 75 uA at 10 ps and 4 fF 100 uA at 15 ps
+    EXPECT_NEAR(source.current(12.5 * pico, 0.2) / micro, 87.5, 1e-6);
+    EXPECT_NEAR(source.lumped_time(2.5 * femto, 0.2) / pico, 12.5, 1e-9);
+    EXPECT_NEAR(source.lumped_load(12.5 * pico, 0.2) / femto, 2.5, 1e-9);
+
+    waveforms.loads[1].crossing_seconds[0] = 9.94 * pico;
+    expect_contains(error_of([&] { CurrentSource again(waveforms); }), "before the smaller load 1 fF");
+}
+
 TEST(CurrentSource, LumpedTimeAndLoadAreInverse)
 {
     CurrentSource source(hand_waveforms());
@@ -196,9 +212,9 @@ TEST(CurrentSource, RefusesPointsOutsideTheWaveforms)
 TEST(CurrentSource, RefusesGarbledWaveforms)
 {
     auto crossing_out_of_order = hand_waveforms();
-    crossing_out_of_order.loads[1].crossing_seconds[1] = 13 * pico;
+    crossing_out_of_order.loads[1].crossing_seconds[1] = 13.9 * pico;
     expect_contains(error_of([&] { CurrentSource source(crossing_out_of_order); }),
-                    "not after the smaller load 1 fF");
+                    "before the smaller load 1 fF");
 
     auto level_out_of_order = hand_waveforms();
     level_out_of_order.loads[2].crossing_seconds[2] = 26 * pico;
