@@ -424,8 +424,8 @@ class Report(unittest.TestCase):
         models = section(lines, "Cell delay by model")
         self.assertEqual(table_row(models, "ramp")[5], "4")
         self.assertEqual(table_row(models, "lumped at C1 + C2")[5], "0")
-        self.assertIn("- ramp misses 4 of 8 stages: BUFx4f_ASAP7_75t_R 4 (below 0.3 4, 0.3 to 1.5 0, above 1.5 0).",
-                      lines)
+        self.assertIn("- ramp misses 4 of 8 stages: BUFx4f_ASAP7_75t_R 4 (4 at tau/t50 below 0.3, 0 at tau/t50 "
+                      "0.3 to 1.5, 0 at tau/t50 above 1.5).", lines)
         self.assertIn("- current by charge misses no stage.", lines)
 
     def test_class_limits_with_values_either_side(self):
@@ -502,6 +502,21 @@ class Report(unittest.TestCase):
         document["facts"]["validate"] = "skipped"
         self.write(document)
         self.fails("--skip-validate")
+
+    def test_committed_char_report_gives_every_study_driver(self):
+        cpu = report.char_report_cpu(root / "reports" / "char_tt.md")
+        for base in ("BUFx4f", "INVx1", "XNOR2xp5", "MAJx2", "AOI22xp5"):
+            for flavour in ("R", "L", "SL"):
+                self.assertGreater(cpu[f"{base}_ASAP7_75t_{flavour}"][0], 0)
+
+    def test_two_rows_of_one_cell_must_agree(self):
+        char = self.root / "char.md"
+        char.write_text("| Cell | CPU s |\n|---|---|\n| INVx1_ASAP7_75t_R | 14.3 |\n\n"
+                        "| Cell | Earlier CPU s | CPU s |\n|---|---|---|\n| INVx1_ASAP7_75t_R | 9.0 | 14.3 |\n")
+        self.assertEqual(report.char_report_cpu(char)["INVx1_ASAP7_75t_R"][0], 14.3)
+        char.write_text(char.read_text().replace("| 9.0 | 14.3 |", "| 9.0 | 15.3 |"))
+        with self.assertRaisesRegex(report.ReportError, "second row with another CPU time"):
+            report.char_report_cpu(char)
 
     def test_missing_or_garbled_char_files_fail(self):
         self.write(study_document([study_row()]))
