@@ -166,6 +166,34 @@ workingload dcalc --spef nets.spef --verilog design.v --liberty lib/tt/workinglo
 
 The command prints one line per net, arc and edge with the driver cell, the arc as "A to Y", the input slew, C1, Rpi, C2, Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at Ctotal, the table slew at the driver pin at Ceff and the number of steps. A net driven from a port gets a line saying it is skipped. The JSON file holds the same records at full precision under `stages`, and the skipped nets under `skipped`. A driver cell or output pin missing from the Liberty, an output pin without a default timing group, a missing unit or threshold, an unknown model and every error of `reduce` or of the iteration stop the run, and no JSON file is left behind.
 
+### Driver model study
+
+`tools/ceff-study` compares the driver models of `dcalc` with ngspice on the RC cases of `tests/cases/nets`. For each driver of the study and each cell-driven net of a case, it writes a copy of the case's netlist into its output folder in which every cell takes the driver's flavour and the net's driver instance becomes the driver cell. The driver's first input takes the net of the old instance's first input, its other inputs go to the port `side`, which is added where it is missing, and the SPEF is copied beside the netlist. A pair fits when, on both edges, C1 + C2 from `workingload reduce` lies within the driver's load index and C1 at or above its first load index. Each flavour then runs one `dcalc` with the current and ramp models and one `validate` over the stage list of its fitting pairs, at the input slews 5, 10, 20, 40, 80, 160 and 320 ps, each of which must be an index point of the driver's tables. Each `dcalc` stage of a pair's net is joined with the `validate` row of the slowest side state, and a stage without its row, or a row without its stage, fails the study. Rows of the other net of a two-net case are dropped.
+
+| Driver | Flavours |
+|---|---|
+| BUFx4f, XNOR2xp5 | R, L, SL |
+| INVx1, MAJx2, AOI22xp5 | R |
+
+```
+tools/ceff-study --jobs 8 --extra-liberty DIR
+tools/ceff-study-report build/study/study.json --char-report reports/char_tt.md > reports/ceff_driver_models.md
+```
+
+| Option | Content |
+|---|---|
+| `--tool` | the workingload binary, default `build/cmake/workingload` |
+| `--out` | output folder, default `build/study`, which gets `study.json` and a folder per flavour with the copies, stage list and JSON files |
+| `--jobs` | ngspice workers of `dcalc` and `validate`, default the number of cores |
+| `--extra-liberty` | folder of per-cell Liberty files, `<cell>.lib`, for drivers that the merged library lacks (XNOR2xp5) |
+| `--case`, `--driver` | only these cases and driver cells, for tests and smoke runs |
+| `--use-cache` | let `dcalc` take current data from the cache, whose CPU time then counts only the transients run |
+| `--skip-validate`, `--validate-json FLAVOUR FILE` | run `dcalc` alone, or read a flavour's `validate` JSON from a file, for tests |
+
+`study.json` holds the run's commit, command line, tool and jobs, one row per joined stage with the pi model, tau, ngspice's cell delay, driver slew and slowest state, the lumped delay and both models' results, the cost of the current data per cell and of `validate` per flavour, and the pairs that did not fit with their reasons. Every `validate` row must name its case by the copied SPEF in a field `spef`, as `dcalc`'s stages do, because the net names repeat across cases.
+
+`tools/ceff-study-report` writes the report from `study.json`. It takes the CPU time of characterising each driver from per-cell JSON summaries (`--char-json`, key `cpu_seconds`) or from the CPU s column of `reports/char_tt.md` (`--char-report`), and fails on a missing or garbled file, a row without a needed key and a study run with `--skip-validate`. The unit test `ceff_study` covers the swap, the fit rule, the join and the report with a stand-in for workingload.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there and runs the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. The comparison passes on a clean copy and must fail under the patch with the message given.
@@ -202,5 +230,5 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 | `spec/` | the locked accuracy limits of the checks that signoff does not make |
 | `tests/` | unit tests, test inputs written here (`cases/`) and deliberate test bugs (`faults/`) |
 | `doc/` | the project's design review table |
-| `tools/` | package installer, the stage timer of `make check`, the pending-list and configuration checks, the operating-point study and the report generator |
+| `tools/` | package installer, the stage timer of `make check`, the pending-list and configuration checks, the operating-point study, the driver model study and the report generators |
 | `reports/` | short reports, each naming the run that made it |
