@@ -95,7 +95,7 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
         for (const auto& net : reduction.nets) {
             if (net.driver_is_port) {
                 calculation.skipped.push_back(
-                    {stage_case.spef.string(), net.net, net.driver, "driven from port " + net.driver});
+                    {stage_case.spef.string(), net.net, net.driver, "driven from port " + net.driver, "", "", 0});
                 continue;
             }
 
@@ -139,8 +139,8 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                         } catch (const OutsideLoadIndex& error) {
                             if (!skip_unfit)
                                 throw;
-                            calculation.skipped.push_back(
-                                {stage_case.spef.string(), net.net, net.driver, unfit_reason(error, slew)});
+                            calculation.skipped.push_back({stage_case.spef.string(), net.net, net.driver,
+                                                           unfit_reason(error, slew), arc_name, edge, slew});
                             continue;
                         }
                         calculation.stages.push_back(stage);
@@ -259,7 +259,8 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
 
     for (auto each = unfit.rbegin(); each != unfit.rend(); ++each) {
         const auto& stage = calculation.stages[each->first];
-        calculation.skipped.push_back({stage.spef, stage.net, stage.driver, each->second});
+        calculation.skipped.push_back(
+            {stage.spef, stage.net, stage.driver, each->second, stage.arc, stage.edge, stage.input_slew_seconds});
         calculation.stages.erase(calculation.stages.begin() + static_cast<long>(each->first));
     }
     return calculation;
@@ -362,8 +363,16 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
         stages.push_back(entry);
     }
     nlohmann::ordered_json skipped = nlohmann::ordered_json::array();
-    for (const auto& net : calculation.skipped)
-        skipped.push_back({{"spef", net.spef}, {"net", net.net}, {"driver", net.driver}, {"reason", net.reason}});
+    for (const auto& net : calculation.skipped) {
+        nlohmann::ordered_json entry{{"spef", net.spef}, {"net", net.net}, {"driver", net.driver}};
+        if (!net.arc.empty()) {
+            entry["arc"] = net.arc;
+            entry["edge"] = net.edge;
+            entry["input_slew_ps"] = net.input_slew_seconds / pico;
+        }
+        entry["reason"] = net.reason;
+        skipped.push_back(entry);
+    }
 
     nlohmann::ordered_json document;
     document["liberty"] = calculation.liberty;

@@ -47,6 +47,9 @@ struct SkippedNet {
     std::string net;
     std::string driver;
     std::string reason;
+    std::string arc;                 // with edge and slew, where one stage is skipped and not the net
+    std::string edge;
+    double input_slew_seconds = 0;
 };
 
 struct DelayCalculation {

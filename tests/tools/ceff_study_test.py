@@ -185,14 +185,12 @@ class Fit(unittest.TestCase):
     def test_just_inside_each_limit_fits(self):
         self.assertIsNone(study.fit_reason("X", self.models((0.36, 22.68)), self.LIMITS))
         self.assertIsNone(study.fit_reason("X", self.models((1.0, 5.0), (0.72, 45.36)), self.LIMITS))
+        # C1 below the first index is left to dcalc, which lists a stage whose Ceff lies there
+        self.assertIsNone(study.fit_reason("X", self.models((0.3599, 5.0), (0.7199, 5.0)), self.LIMITS))
 
     def test_just_past_each_limit_does_not_fit(self):
-        self.assertEqual(study.fit_reason("X", self.models((0.3599, 5.0)), self.LIMITS),
-                         "rise C1 0.3599 fF lies below the first load index 0.36 fF of X")
         self.assertEqual(study.fit_reason("X", self.models((0.36, 22.6801)), self.LIMITS),
                          "rise C1 + C2 23.0401 fF lies above the last load index 23.04 fF of X")
-        self.assertEqual(study.fit_reason("X", self.models((1.0, 5.0), (0.7199, 5.0)), self.LIMITS),
-                         "fall C1 0.7199 fF lies below the first load index 0.72 fF of X")
         self.assertEqual(study.fit_reason("X", self.models((1.0, 5.0), (1.0, 45.0801)), self.LIMITS),
                          "fall C1 + C2 46.0801 fF lies above the last load index 46.08 fF of X")
 
@@ -241,7 +239,7 @@ class Join(unittest.TestCase):
                                                                     "(B)", True))
 
     def join(self):
-        return study.join(self.pairs, self.dcalc, self.validate, self.ARCS, self.SLEWS)
+        return study.join(self.pairs, self.dcalc, self.validate, self.ARCS, self.SLEWS)[0]
 
     def test_rows_of_the_target_nets_with_the_slowest_state(self):
         rows = self.join()
@@ -279,6 +277,21 @@ class Join(unittest.TestCase):
         self.validate["stages"][2]["slowest"] = False
         del self.validate["stages"][5]["spef"]
         with self.assertRaisesRegex(study.StudyError, "validate row 5 names no spef"):
+            self.join()
+
+    def test_stage_that_dcalc_skips_leaves_the_join(self):
+        spef = "/build/study/R/two_nets-n1-GATE.spef"
+        self.dcalc["stages"] = [each for each in self.dcalc["stages"]
+                                if not (each["spef"] == spef and each["net"] == "n1" and each["edge"] == "rise"
+                                        and each["input_slew_ps"] == 5)]
+        self.dcalc["skipped"] = [{"spef": spef, "net": "n1", "driver": "u1:Y", "arc": "A to Y", "edge": "rise",
+                                  "input_slew_ps": 5.0, "reason": "Ceff 2 fF is outside index_2"}]
+        rows, unfit = study.join(self.pairs, self.dcalc, self.validate, self.ARCS, self.SLEWS)
+        self.assertEqual(len(rows), 7)
+        self.assertEqual(unfit, [{"case": "two_nets", "net": "n1", "flavour": "R", "driver_cell": self.CELL,
+                                  "reason": "A to Y rise at 5 ps: Ceff 2 fF is outside index_2"}])
+        self.dcalc["stages"].append(stage(spef, "n1", self.CELL, "A to Y", "rise", 5))
+        with self.assertRaisesRegex(study.StudyError, "dcalc both gives and skips"):
             self.join()
 
     def test_stage_of_another_driver_on_the_target_fails(self):

@@ -199,3 +199,15 @@ TEST(Dcalc, UnfitStageIsListedWhenAsked)
     expect_contains(error_of([&] { calculate_delays({stage_case}, {cases / "dcalc.lib"}, {"ramp"}, no_current_data); }),
                     "C1 + C2 9 fF is outside index_2");
 }
+
+TEST(Dcalc, SkippedStageNamesItsArcEdgeAndSlew)
+{
+    StageCase stage_case{cases / "dcalc_heavy.spef", cases / "dcalc.v", {20 * pico}, 0};
+    auto calculation = calculate_delays({stage_case}, {cases / "dcalc.lib"}, {"ramp"}, no_current_data, true);
+    auto document = to_json(calculation);
+    ASSERT_EQ(document["skipped"].size(), 2u);
+    EXPECT_FALSE(document["skipped"][0].contains("arc"));
+    EXPECT_EQ(document["skipped"][1]["arc"], "A to Y");
+    EXPECT_EQ(document["skipped"][1]["edge"], "rise");
+    EXPECT_NEAR(document["skipped"][1]["input_slew_ps"].get<double>(), 20, 1e-9);
+}
