@@ -8,6 +8,8 @@
 #include <fmt/ranges.h>
 
 #include "ceff/dcalc.hpp"
+#include "ceff/stages.hpp"
+#include "ceff/validate.hpp"
 #include "char/characterise.hpp"
 #include "char/config.hpp"
 #include "error.hpp"
@@ -172,6 +174,36 @@ int main(int argc, char** argv)
     dcalc_command->add_option("--model", model, "driver waveform model")->capture_default_str();
     dcalc_command->add_option("--json", dcalc_json, "JSON file of the results");
 
+    fs::path validate_spef;
+    fs::path validate_verilog;
+    std::vector<double> validate_slews_ps;
+    fs::path stage_list;
+    fs::path validate_json;
+    ceff::ValidationOptions validation;
+    validation.workers = workers;
+    auto* validate_command =
+        app.add_subcommand("validate", "run each driver arc into its full RC tree and receivers in ngspice");
+    auto* validate_spef_option = validate_command->add_option("--spef", validate_spef, "SPEF of the nets");
+    auto* validate_verilog_option = validate_command->add_option(
+        "--verilog", validate_verilog, "structural Verilog that gives each instance's cell");
+    auto* validate_slew_option =
+        validate_command->add_option("--slew", validate_slews_ps, "input slew at the driver, ps, once for each slew")
+            ->allow_extra_args(false);
+    validate_command->add_option("--stages", stage_list, "list of cases, SPEF VERILOG SLEW_PS... a line")
+        ->excludes(validate_spef_option)->excludes(validate_verilog_option)->excludes(validate_slew_option);
+    validate_command->add_option("--config", validation.config, "cells and corners")->capture_default_str();
+    validate_command->add_option("--corner", validation.corner, "corner of cells.toml")->capture_default_str();
+    validate_command->add_option("-j,--jobs", validation.workers, "ngspice workers")->capture_default_str()
+        ->check(CLI::Range(1, 1024));
+    validate_command->add_option("--build", validation.build_root, "build folder")->capture_default_str();
+    bool validate_no_cache = false;
+    validate_command->add_flag("--no-cache", validate_no_cache, "run every deck even where a cached result exists");
+    validate_command->add_option("--solver", validation.solver, "klu or sparse, for the operating-point study")
+        ->capture_default_str()->check(CLI::IsMember({"klu", "sparse"}));
+    validate_command->add_option("--nodeset", validation.nodeset, "true or false, for the operating-point study")
+        ->capture_default_str();
+    validate_command->add_option("--json", validate_json, "JSON file of the results");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -205,6 +237,30 @@ int main(int argc, char** argv)
             std::cout << ceff::format_table(calculation);
             if (!dcalc_json.empty())
                 write_file(dcalc_json, ceff::to_json(calculation).dump(2) + "\n");
+            return 0;
+        }
+        if (*validate_command) {
+            // a JSON file left from an earlier run would be read as this run's result
+            if (!validate_json.empty())
+                fs::remove(validate_json);
+            std::vector<ceff::StageCase> cases;
+            if (!stage_list.empty()) {
+                cases = ceff::read_stage_list(stage_list);
+            } else {
+                if (validate_spef.empty() || validate_verilog.empty() || validate_slews_ps.empty())
+                    throw Error("validate needs --stages, or --spef, --verilog and at least one --slew");
+                ceff::StageCase single;
+                single.spef = validate_spef;
+                single.verilog = validate_verilog;
+                for (double slew_ps : validate_slews_ps)
+                    single.slews_seconds.push_back(slew_ps * 1e-12);
+                cases.push_back(single);
+            }
+            validation.use_cache = !validate_no_cache;
+            ceff::Validation result = ceff::validate(cases, validation);
+            std::cout << ceff::format_table(result);
+            if (!validate_json.empty())
+                write_file(validate_json, ceff::to_json(result).dump(2) + "\n");
             return 0;
         }
     } catch (const std::exception& error) {
