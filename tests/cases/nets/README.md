@@ -18,6 +18,7 @@ R and C are the totals of the SPEF, with coupling capacitance counted to ground.
 | `moderate_bufx4f_coupling`, net `n1` | BUFx4f | INVx1 A | 1.80 | 9.80 | 8.98 | 0.77 | moderate | two nets joined by two coupling capacitors |
 | `moderate_bufx4f_coupling`, net `n2` | INVx1 | INVx1 A | 1.90 | 4.00 | 4.69 | 0.40 | moderate | the second net of the coupled pair |
 | `moderate_bufx4f_line` | BUFx4f | INVx1 A, NAND2xp5 A | 1.30 | 102.5 | 76.5 | 0.91 | moderate | a 1 kohm and 40 fF line in ten sections with 60 fF at its end and a side branch |
+| `moderate_bufx4f_pi40` | BUFx4f | output port `out` | 0.50 | 41.0 | 20.0 | 0.48 | moderate | the pi of 1 fF, 0.5 kohm and 40 fF itself, `*PORTS`, a port sink |
 | `moderate_bufx4f_rise_fall` | BUFx4f | three MAJx2 C, two MAJx2 B | 3.50 | 0.95 | 8.23 | 1.22 | moderate | far capacitance 2.95 % apart between edges |
 | `moderate_bufx4f_tree` | BUFx4f | two NAND2xp5 A, OAI211xp5 B, OAI211xp5 C | 3.00 | 15.0 | 11.6 | 0.66 | moderate | two-level tree |
 | `moderate_invx1_chain` | INVx1 | INVx1 A | 4.00 | 3.80 | 8.61 | 0.59 | moderate | four-segment chain |
@@ -29,6 +30,8 @@ R and C are the totals of the SPEF, with coupling capacitance counted to ground.
 | `worked_example` | BUFx4f | INVx1 A | 3.50 | 20.39 | 35.5 | 2.5 | strong | the plan's worked example |
 
 In `worked_example` the sink node holds 0.3903 fF of wire, so that with INVx1's A rise capacitance of 0.61392 fF it carries 1.0042 fF. OpenSTA then gives near 3.9973 fF, Rpi 2.0877 kohm and far 17.0069 fF, the values the plan quotes for its 1 fF pin.
+
+`moderate_bufx4f_pi40` ends at an output port with no receiver, so that its load is exactly the pi of 1 fF, 0.5 kohm and 40 fF on which the plan measured the ramp model's error and a failed operating point under KLU.
 
 ## Nets left out
 
