@@ -20,7 +20,7 @@ MAPDIR := $(BUILD)/map
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib release-lib sample unit map signoff pending dcalc check lock packages clean FORCE
+.PHONY: all tool lib release-lib sample unit map signoff pending dcalc validate-sample check lock packages clean FORCE
 
 all: packages lib
 
@@ -81,6 +81,10 @@ signoff:
 # the pi model of every net in tests/cases/nets against OpenSTA, by position
 dcalc: tool
 	$(STAGE) dcalc -- tools/dcalc-compare --liberty $(RELEASE)/workingload_R_$(CORNER).lib
+
+# the transistor-level runs of a fixed sample of the RC nets, not yet part of check
+validate-sample: tool
+	$(STAGE) validate-sample -- $(TOOL) validate --stages tests/cases/validate_sample.stages --corner $(CORNER) -j $(JOBS) --json $(BUILD)/validate_sample.json
 
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending
