@@ -11,8 +11,7 @@ vvss vss 0 0
 {{side_sources}}v{{input}} {{input}} 0 pwl(0 0 't1' 0 't1+ramp_rise' {{vdd}} 't2' {{vdd}} 't2+ramp_fall' 0)
 {{driver}}
 {{wires}}
-{{receivers}}
-{{nodeset}}
+{{receivers}}{{nodeset}}
 * optran sets noopiter, gminsteps and srcsteps to one dynamic step each and bounds the
 * transient fallback for the operating point to 2 ns of simulated time
 .control
