@@ -19,8 +19,8 @@
 namespace workingload::ceff {
 
 // The solver and nodeset of every validation deck default to KLU without a nodeset, the
-// choice measured in reports/validate_operating_point_tt.md. The sparse solver did not finish
-// two transients there, and the nodeset saved no time.
+// choice measured in the README's section "Operating point of the validation decks". The
+// sparse solver did not finish two transients there, and the nodeset saved no time.
 struct ValidationOptions {
     std::filesystem::path config = "cells.toml";
     std::string corner = "tt";

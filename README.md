@@ -13,7 +13,7 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`) and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`), `make validate-sample` (see "Validation") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
@@ -174,6 +174,114 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 | `swap_c1_c2.patch` | C1 and C2 of the pi model swapped | `strong_bufx4f_kohm rise near` |
 | `rpi_ohms.patch` | resistance under `*R_UNIT KOHM` read as ohms | `strong_bufx4f_kohm rise resistance` |
 
+## Validation
+
+`workingload validate` runs each driver arc of a net at transistor level in ngspice, with the driver cell driving the net's full RC tree and the real receiver cells at its sinks. It measures the cell delay and slew at the driver pin and the delay and slew at every sink, which are the figures that the plan's section "Validation" holds the Ceff iteration against.
+
+### Deck
+
+Each deck is made from `decks/validate.sp` and holds one driver instance, one of its arcs and one side state, with one transient for each slew of the case.
+
+| Part | Content |
+|---|---|
+| netlist | the driver cell and every receiver cell, each `.subckt` once, prepared as `char` prepares them, in `build/netlists/<corner>/validate/` |
+| settings | the corner's `.temp`, the `.option` lines and `optran` count limits of the arc decks, and KLU without a nodeset (see "Operating point of the validation decks") |
+| driver | the driver instance, with the arc's input from a ramp and each side input from a source at the side state's level |
+| wires | every SPEF resistor and capacitor of every net that the driver instance drives, each written once, with coupling capacitors to ground as `reduce` takes them |
+| receivers | each receiver cell at its sink, with its other inputs at the first side state of that pin for the first output that depends on it, and each of its outputs loaded by 1 fF |
+| port sinks | only what the SPEF gives |
+
+Every output of the driver is loaded by its own net, so that FAx1 carries its CON and SN nets in every deck, and a driver output without a net in the SPEF is an error. The input is a straight ramp whose 10 to 90 % time is the slew. Its full time is the slew divided by the span of the kit header's slew thresholds and multiplied by its slew derate, as in the arc decks. The input rises at the first edge and falls at the second, so one transient gives both output edges.
+
+| Figure | Definition |
+|---|---|
+| cell delay | the input crossing the kit header's input threshold to the driver pin crossing its output threshold |
+| driver slew | the driver pin from the lower to the upper slew threshold, divided by the slew derate |
+| sink delay | the input crossing its input threshold to the sink crossing the output threshold |
+| sink slew | as the driver slew, at the sink |
+
+The first half period is 50 ps plus the input ramp plus seven time constants of the driver's nets. A net's time constant is its Elmore delay to its furthest node, with each receiver pin taken as 1.2 fF, plus a driver resistance times the net's whole capacitance. The driver resistance is 300 ps over the driver's largest load index, because the kit sizes each cell's load index to its drive. At that load the output time constant of the set's cells lies between 130 and 270 ps in the committed R tables. Each point checks that the driver pin and every sink lie within 0.5 % of the swing of their rail when the second edge starts and at the stop time. A point whose measure failed or whose nodes had not settled runs again with its half period doubled, at most twice, and then fails with the node named. The stop time lies half a step off the grid of maximum steps, as in the arc decks.
+
+The decks run on one worker pool with the cache in `build/cache/` and one run folder a worker in `build/run/validate/<corner>/`, locked by the process. A deck whose operating point failed is not run again.
+
+### Command
+
+```
+workingload validate --spef nets.spef --verilog design.v --slew 20 --slew 80 -j 3 --json stages.json
+workingload validate --stages tests/cases/validate_sample.stages -j 3 --json build/validate_sample.json
+```
+
+| Option | Content |
+|---|---|
+| `--spef`, `--verilog` | the nets and the netlist that gives each instance's cell, as for `reduce` |
+| `--slew` | input slew at the driver's arc input in ps, once for each slew |
+| `--stages` | a list of cases in place of `--spef`, `--verilog` and `--slew` |
+| `--config` | cells and corners, default `cells.toml` |
+| `--corner` | corner of the config, default `tt` |
+| `-j`, `--jobs` | ngspice workers, default the number of cores |
+| `--build` | build folder, default `build` |
+| `--no-cache` | runs every deck even where a cached result exists |
+| `--solver`, `--nodeset` | the remedy of every deck, for the operating-point study only |
+| `--json` | optional file of the results |
+
+A stage list holds one case a line, `SPEF VERILOG SLEW_PS...`, separated by white space. A `#` starts a comment, and paths are taken relative to the list's folder. A missing SPEF or Verilog, a line of fewer than three fields, a slew that is not a positive number and a list without a case are errors that name the file and line.
+
+For every net of a SPEF that a cell instance drives, each input pin of the driver cell that has side states for the net's output is an arc, and every side state of the arc runs at every slew. A net driven from an input port is skipped and listed. Driver and receiver cells may be of any flavour that `cells.toml` configures, and their functions and thresholds come from the kit Liberty. The command prints one line a row and then the skipped nets and the run's transients, CPU time and fallbacks. The JSON file holds `corner`, `transients`, `cached_transients`, `cpu_seconds`, `operating_point_fallbacks`, `stages` with one object a row and `skipped`.
+
+| Column | Content |
+|---|---|
+| `spef` | the case's SPEF |
+| `net`, `driver`, `driver_cell` | the net, its driver as `inst:pin` and the driver's cell |
+| `arc`, `state` | the arc as "A to Y" and the side state as `B=1,CI=0`, empty for a single-input cell |
+| `edge` | the output edge, `rise` or `fall` |
+| `input_slew_ps` | the input slew |
+| `cell_delay_ps`, `driver_slew_ps` | delay and slew at the driver pin |
+| `slowest` | true for the state with the largest cell delay of its net, arc, edge and slew, the first state in `side_states` order on a tie |
+| `operating_point_fallback` | true where ngspice found the operating point only by its transient fallback |
+| `sinks` | for each sink its `pin` (`inst:pin` or the port), `delay_ps` and `slew_ps` |
+
+Any error stops the command with exit status 1 and a message that names the file and line, net, cell, deck or point, and no JSON file is written.
+
+| Case | Message |
+|---|---|
+| garbled SPEF or Verilog | the reader's message, as for `reduce` |
+| cell missing from `cells.toml` | `FILE:LINE: net N: cells.toml has no [cell.BASE]` |
+| slew not positive | `SPEF: input slew S ps is not positive` |
+| driver output without a net | `FILE:LINE: net N: output O of driver I (CELL) drives no net of the SPEF` |
+| two pins of one receiver on the driver's nets, or a net that feeds its own driver | the pin and the receiver |
+| ngspice error, such as a failed operating point | `DECK: ngspice failed` with ngspice's lines and the log |
+| failed measure or unsettled node after two doublings | `DECK: point P at S ps:` the measure or node `after the half period was doubled 2 times` |
+
+### Operating point of the validation decks
+
+Validation decks use KLU without a nodeset. The choice was measured on three development nets at 5, 20 and 80 ps with the tool of commit 07f99d0, one transient a deck, each deck once with each remedy in three repetitions, three decks at a time in build folders of their own with an empty cache. The machine was running other jobs, and the repetitions of one deck lay up to 84 % apart in CPU time, 40 % in the median. Each deck ran with this command.
+
+```
+build/cmake/workingload validate --spef tests/cases/nets/NET.spef --verilog tests/cases/nets/NET.v --slew SLEW \
+    --solver SOLVER --nodeset NODESET --no-cache -j 1 --build build/opstudy/REPEAT/SOLVER-NODESET-NET-SLEW \
+    --json build/opstudy/REPEAT/SOLVER-NODESET-NET-SLEW/result.json
+```
+
+Each entry gives the least CPU time of the repetitions and the number of points whose operating point came from the transient fallback. The nodeset puts every net node and receiver output at its level before the first edge. The last column gives the largest difference of any delay or slew, at the driver pin or a sink, between the remedies.
+
+| Net | Slew (ps) | KLU | KLU with nodeset | sparse | Difference |
+|---|---|---|---|---|---|
+| `moderate_bufx4f_pi40` | 5 | 2.32 s, 1 | 2.39 s, 1 | did not finish | |
+| `moderate_bufx4f_pi40` | 20 | 2.18 s, 1 | 2.27 s, 1 | 1.50 s, 0 | 0.000 % |
+| `moderate_bufx4f_pi40` | 80 | 2.69 s, 1 | 2.96 s, 1 | did not finish | |
+| `moderate_bufx4f_line` | 5 | 3.21 s, 0 | 4.42 s, 0 | 6.00 s, 0 | 0.000 % |
+| `moderate_bufx4f_line` | 20 | 4.11 s, 0 | 3.46 s, 0 | 6.10 s, 0 | 0.000 % |
+| `moderate_bufx4f_line` | 80 | 3.46 s, 0 | 4.61 s, 0 | 13.84 s, 0 | 0.001 % |
+| `moderate_invx1_chain` | 5 | 0.09 s, 0 | 0.08 s, 0 | 0.09 s, 0 | 0.000 % |
+| `moderate_invx1_chain` | 20 | 0.10 s, 0 | 0.09 s, 0 | 0.10 s, 0 | 0.000 % |
+| `moderate_invx1_chain` | 80 | 0.11 s, 0 | 0.13 s, 0 | 0.13 s, 0 | 0.000 % |
+
+Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only by the transient fallback, and the nodeset of its driver pin and far node did not change that. Its delays there agree with the sparse solver's, which converged directly. The sparse decks of `moderate_bufx4f_pi40` at 5 and 80 ps were still in their one transient after 10 CPU minutes each, where KLU took under 3 s, and were stopped there, because ngspice stops on no count in that state. The 5 ps transient took 1,243 time points and 0.9 s up to 1.2 ns, but 2,819 points and 10 s up to 1.3 ns, long after its output had settled. The sparse solver is therefore out, and the nodeset is out because it avoided no fallback and saved no time beyond the spread. A row whose operating point came from the transient fallback says so, and `optran` bounds that fallback to 2 ns of simulated time.
+
+### Sample and tests
+
+`make validate-sample` runs `tests/cases/validate_sample.stages`, `worked_example` and `moderate_invx1_chain` at 20 ps, into `build/validate_sample.json`. It is not part of `make check` yet. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list and the errors without ngspice. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
+
 ## Requirements
 
 | Tool | Source |
@@ -192,7 +300,7 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 | `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
 | `src/char/` | netlist preparation, truth table, side states, time windows, arcs, grid refinement, pin capacitance |
 | `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
-| `src/ceff/` | the ramp Ceff iteration and the `dcalc` command's table and JSON |
+| `src/ceff/` | the ramp Ceff iteration, the `dcalc` command's table and JSON, the stage list reader and the `validate` command |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
 | `cells.toml` | kit files, flavours, corners, the kit Liberty group, solver and nodeset of each cell, and the refinement bound |
