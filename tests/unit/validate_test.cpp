@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -93,8 +94,8 @@ std::multiset<std::tuple<std::string, std::string, double>> elements(const std::
     return found;
 }
 
-// every expected measure of the job's one point, with the nodes at the given levels
-spice::PointResult settled_point(const StageJob& job, double level_at_second_edge, double level_at_end)
+// every measure of a point of the branching net, with its four nodes at the given levels
+spice::PointResult settled_point(double level_at_second_edge, double level_at_end)
 {
     spice::PointResult point;
     point.label = "s0";
@@ -107,7 +108,6 @@ spice::PointResult settled_point(const StageJob& job, double level_at_second_edg
             point.values[prefix + "_" + edge] = 10 * pico;
             point.values[prefix + "_" + edge + "_transition"] = 20 * pico;
         }
-    (void)job;
     return point;
 }
 
@@ -270,24 +270,24 @@ TEST_F(ValidateTest, PointJustInsideOrOutsideTheSettleBand)
     const auto& job = job_of(plan, "A");
 
     // A high leaves the NAND2xp5 output low at the second edge and high at the end
-    EXPECT_FALSE(point_problem(job, settled_point(job, 0.0034, 0.6966), "deck"));
+    EXPECT_FALSE(point_problem(job, settled_point(0.0034, 0.6966), "deck"));
 
-    auto problem = point_problem(job, settled_point(job, 0.0036, 0.6966), "deck");
+    auto problem = point_problem(job, settled_point(0.0036, 0.6966), "deck");
     ASSERT_TRUE(problem);
     expect_contains(*problem, "driver pin u1:Y at 0.0036 V had not settled at the second edge");
 
-    problem = point_problem(job, settled_point(job, 0.0034, 0.6964), "deck");
+    problem = point_problem(job, settled_point(0.0034, 0.6964), "deck");
     ASSERT_TRUE(problem);
     expect_contains(*problem, "at the stop time");
 
-    auto point = settled_point(job, 0.0, 0.7);
+    auto point = settled_point(0.0, 0.7);
     point.values.erase("sink2_rise");
     point.failed.push_back("sink2_rise");
     problem = point_problem(job, point, "deck");
     ASSERT_TRUE(problem);
     expect_contains(*problem, "measure sink2_rise failed");
 
-    point = settled_point(job, 0.0, 0.7);
+    point = settled_point(0.0, 0.7);
     point.values.erase("sink3_fall_transition");
     problem = point_problem(job, point, "deck");
     ASSERT_TRUE(problem);
@@ -313,6 +313,41 @@ TEST_F(ValidateTest, ErrorsNameTheirCause)
 
     options.solver = "dense";
     expect_contains(error_of([&] { branching(); }), "solver is \"dense\", not klu or sparse");
+}
+
+// A stand-in for ngspice keeps each deck it is given and prints a failed measure, so the
+// point runs three times, its half period doubled each time, and then fails.
+TEST_F(ValidateTest, PointThatKeepsFailingStopsAfterTwoDoublings)
+{
+    const fs::path bin = root / "bin";
+    const fs::path kept = root / "kept";
+    fs::create_directories(bin);
+    fs::create_directories(kept);
+    std::ofstream(bin / "ngspice") << "#!/bin/sh\n"
+                                   << "cp deck.sp " << kept.string() << "/deck$(ls " << kept.string() << " | wc -l).sp\n"
+                                   << "printf '@point s0\\nmeas tran cell_rise failed!\\n@end\\n' > deck.log\n";
+    fs::permissions(bin / "ngspice", fs::perms::owner_all);
+    const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    ::setenv("PATH", (bin.string() + ":" + path).c_str(), 1);
+
+    const std::string message = error_of([&] { validate({stage_case("invx1_port.spef", "invx1_port.v")}, options); });
+    ::setenv("PATH", path.c_str(), 1);
+    expect_contains(message, "invx1_port.out.A.Y.stretch4: point s0 at 20 ps: measure cell_rise failed after the "
+                             "half period was doubled 2 times");
+
+    std::vector<double> half_periods;
+    for (int k = 0; k < 3; ++k) {
+        std::ifstream file(kept / fmt::format("deck{}.sp", k));
+        std::stringstream buffer;
+        buffer << file.rdbuf();
+        const std::string text = buffer.str();
+        std::smatch edge;
+        ASSERT_TRUE(std::regex_search(text, edge, std::regex(R"(\nalterparam t2=(\S+)\n)"))) << k;
+        half_periods.push_back(std::stod(edge[1].str()) - 20 * pico);
+    }
+    EXPECT_FALSE(fs::exists(kept / "deck3.sp"));
+    EXPECT_NEAR(half_periods[1], 2 * half_periods[0], 1e-18);
+    EXPECT_NEAR(half_periods[2], 4 * half_periods[0], 1e-18);
 }
 
 TEST(MarkSlowest, UnequalDelaysPickTheSlowerInBothOrders)
