@@ -323,8 +323,9 @@ TEST_F(ValidateTest, PointThatKeepsFailingStopsAfterTwoDoublings)
     const fs::path kept = root / "kept";
     fs::create_directories(bin);
     fs::create_directories(kept);
+    const std::string folder = kept.string();
     std::ofstream(bin / "ngspice") << "#!/bin/sh\n"
-                                   << "cp deck.sp " << kept.string() << "/deck$(ls " << kept.string() << " | wc -l).sp\n"
+                                   << "cp deck.sp " << folder << "/deck$(ls " << folder << " | wc -l).sp\n"
                                    << "printf '@point s0\\nmeas tran cell_rise failed!\\n@end\\n' > deck.log\n";
     fs::permissions(bin / "ngspice", fs::perms::owner_all);
     const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
