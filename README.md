@@ -280,7 +280,7 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 ### Sample and tests
 
-`make validate-sample` runs `tests/cases/validate_sample.stages`, `worked_example` and `moderate_invx1_chain` at 20 ps, into `build/validate_sample.json`. It is not part of `make check` yet. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list and the errors without ngspice. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
+`make validate-sample` runs `tests/cases/validate_sample.stages`, `worked_example` and `moderate_invx1_chain` at 20 ps, into `build/validate_sample.json`. It is not part of `make check` yet. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list, the settle band and the errors without ngspice, and the retry limit with a stand-in for it. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
 
 ## Requirements
 
