@@ -1,6 +1,9 @@
 #include "ceff/stages.hpp"
 
+#include <cerrno>
 #include <cmath>
+#include <cstdlib>
+#include <cstring>
 #include <fstream>
 #include <sstream>
 #include <string>
@@ -13,53 +16,65 @@ namespace workingload::ceff {
 
 namespace fs = std::filesystem;
 
+namespace {
+
+constexpr double picosecond = 1e-12;
+
+}
+
 std::vector<StageCase> read_stage_list(const fs::path& path)
 {
     std::ifstream file(path);
     if (!file)
-        throw Error("cannot read stage list " + path.string());
+        throw Error(fmt::format("{}: cannot open: {}", path.string(), std::strerror(errno)));
     const fs::path folder = path.parent_path();
 
     std::vector<StageCase> cases;
-    std::string text;
-    for (int line = 1; std::getline(file, text); ++line) {
-        auto hash = text.find('#');
-        if (hash != std::string::npos)
-            text.erase(hash);
-        std::istringstream fields(text);
-        std::vector<std::string> words;
-        for (std::string word; fields >> word;)
-            words.push_back(word);
-        if (words.empty())
+    std::string row;
+    int number = 0;
+    while (std::getline(file, row)) {
+        ++number;
+        auto fail = [&](const std::string& message) {
+            throw Error(fmt::format("{}:{}: {}", path.string(), number, message));
+        };
+
+        std::size_t comment = row.find('#');
+        if (comment != std::string::npos)
+            row.erase(comment);
+        std::istringstream words(row);
+        std::vector<std::string> fields;
+        std::string word;
+        while (words >> word)
+            fields.push_back(word);
+        if (fields.empty())
             continue;
-        const std::string where = fmt::format("{}:{}", path.string(), line);
-        if (words.size() < 3)
-            throw Error(where + ": expected 'SPEF VERILOG SLEW_PS...', found " + std::to_string(words.size())
-                        + (words.size() == 1 ? " field" : " fields"));
+        if (fields.size() < 3)
+            fail(fmt::format("expected SPEF VERILOG SLEW_PS..., found {} {}", fields.size(),
+                             fields.size() == 1 ? "field" : "fields"));
 
         StageCase stage;
-        stage.line = line;
-        stage.spef = folder / words[0];
-        stage.verilog = folder / words[1];
-        for (const auto& file_path : {stage.spef, stage.verilog})
-            if (!fs::is_regular_file(file_path))
-                throw Error(where + ": no file " + file_path.string());
-        for (std::size_t k = 2; k < words.size(); ++k) {
-            double slew = 0;
-            std::size_t used = 0;
-            try {
-                slew = std::stod(words[k], &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (used != words[k].size() || !(slew > 0) || !std::isfinite(slew))
-                throw Error(where + ": slew '" + words[k] + "' is not a positive number of ps");
-            stage.slews_seconds.push_back(slew * 1e-12);
+        stage.line = number;
+        stage.spef = folder / fields[0];
+        stage.verilog = folder / fields[1];
+        for (const auto& [what, file_path] : {std::pair{"SPEF", &stage.spef}, std::pair{"Verilog", &stage.verilog}})
+            if (!fs::is_regular_file(*file_path))
+                fail(fmt::format("{} {} does not exist", what, file_path->string()));
+
+        for (std::size_t k = 2; k < fields.size(); ++k) {
+            const char* begin = fields[k].c_str();
+            char* end = nullptr;
+            errno = 0;
+            const double slew_ps = std::strtod(begin, &end);
+            if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(slew_ps) || !(slew_ps > 0))
+                fail(fmt::format("slew '{}' is not a positive number of picoseconds", fields[k]));
+            stage.slews_seconds.push_back(slew_ps * picosecond);
         }
         cases.push_back(stage);
     }
+    if (file.bad())
+        throw Error(fmt::format("{}: read failed", path.string()));
     if (cases.empty())
-        throw Error("stage list " + path.string() + " holds no case");
+        throw Error(fmt::format("{}: holds no case", path.string()));
     return cases;
 }
 
