@@ -15,10 +15,10 @@ namespace {
 constexpr double pico = 1e-12;
 constexpr double femto = 1e-15;
 
-// A pin that the integration places this far before the smallest load's crossing or after
-// the largest load's takes that load's current, because the start of the integration can sit
-// a rounding step outside the span.
-constexpr double time_slack_seconds = 1e-16;
+// A pin that the integration places up to this far before the smallest load's crossing or
+// after the largest load's takes that load's current. A net whose C1 + C2 lies just below the
+// last load index can trail that load's crossing of the late levels by a few femtoseconds.
+constexpr double time_slack_seconds = reversal_seconds;
 
 double blend(double low, double high, double share)
 {
@@ -138,7 +138,7 @@ std::vector<CurrentSource::Sample> CurrentSource::at_level(double level) const
     return samples;
 }
 
-double CurrentSource::current(double seconds, double level) const
+double CurrentSource::current(double seconds, double level, bool hold_after_largest) const
 {
     auto samples = at_level(level);
     if (seconds <= samples.front().seconds) {
@@ -150,7 +150,7 @@ double CurrentSource::current(double seconds, double level) const
         return samples.front().amperes;
     }
     if (seconds >= samples.back().seconds) {
-        if (seconds > samples.back().seconds + time_slack_seconds)
+        if (seconds > samples.back().seconds + time_slack_seconds && !hold_after_largest)
             throw Error(fmt::format("the pin crosses level {:.4g} at {:.6g} ps, after the largest load {:.4g} fF "
                                     "at {:.6g} ps",
                                     level, seconds / pico, waveforms_.loads.back().load_farads / femto,
@@ -220,6 +220,9 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
     if (total < loads.front().load_farads)
         fail(name, fmt::format("C1 + C2 {:.4g} fF lies below the smallest load of the current waveforms, {:.4g} fF",
                                total / femto, loads.front().load_farads / femto));
+    if (total > loads.back().load_farads)
+        fail(name, fmt::format("C1 + C2 {:.4g} fF lies above the largest load of the current waveforms, {:.4g} fF",
+                               total / femto, loads.back().load_farads / femto));
 
     TableLookup lookup(tables, input_slew_seconds, name);
     CurrentResult result;
@@ -271,14 +274,14 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
     // From the first level on, the current at the middle of each step. The pin can sink a
     // little below the first level while C2 draws charge from it, and takes the first level's
     // current there.
+    double delay_time = -1;
     auto charge_rate = [&](double at, const PiState& now) {
         try {
-            return source.current(at, std::clamp(pi.pin(now), first, last)) / volts;
+            return source.current(at, std::clamp(pi.pin(now), first, last), delay_time >= 0) / volts;
         } catch (const Error& error) {
             fail(name, error.what());
         }
     };
-    double delay_time = -1;
     double delay_charge = 0;
     double first_time = -1;
     double second_time = -1;

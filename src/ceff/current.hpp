@@ -59,9 +59,11 @@ public:
 
     const EdgeWaveforms& waveforms() const { return waveforms_; }
 
-    // amperes into the load at this time and level; throws when the level lies outside the
-    // measured levels or the time before the smallest load's or after the largest load's crossing
-    double current(double seconds, double level) const;
+    // Amperes into the load at this time and level. Throws when the level lies outside the
+    // measured levels or the time more than reversal_seconds before the smallest load's
+    // crossing, or after the largest load's unless hold_after_largest, which gives the largest
+    // load's current there.
+    double current(double seconds, double level, bool hold_after_largest = false) const;
 
     // the time at which a lumped load crosses the level, linear in load between loads
     double lumped_time(double load_farads, double level) const;
@@ -94,7 +96,11 @@ struct CurrentResult {
 };
 
 // Integrates the current source into the pi model from the first level until the pin has
-// crossed the delay level and both slew levels. Below the first level the current depends on
+// crossed the delay level and both slew levels. Once the pin has crossed the delay level, a pin
+// that trails the largest load takes that load's current at its level. Near the top of the
+// swing the driver's current is small while C2 still draws through Rpi, so the pin of a shielded
+// net can fall behind a lumped load larger than C1 + C2, and by then the input has switched.
+// This serves the pin slew alone. Below the first level the current depends on
 // time only: the loads' crossings of the first level give the charge drawn against time, and
 // the pi model takes that charge. The linear RC part of each step is solved exactly for a
 // current held at its value at the middle of the step. Throws workingload::Error naming net,

@@ -203,6 +203,13 @@ TEST(CurrentSource, RefusesPointsOutsideTheWaveforms)
     CurrentSource source(hand_waveforms());
     expect_contains(error_of([&] { source.current(11 * pico, 0.35); }), "before the smallest load 1 fF");
     expect_contains(error_of([&] { source.current(22 * pico, 0.35); }), "after the largest load 4 fF");
+    // within reversal_seconds of either end the end load's current holds
+    EXPECT_NEAR(source.current(11.96 * pico, 0.35) / micro, 67.5, 1e-3);
+    EXPECT_NEAR(source.current(21.04 * pico, 0.35) / micro, 90.0, 1e-3);
+    expect_contains(error_of([&] { source.current(21.06 * pico, 0.35); }), "after the largest load 4 fF");
+    expect_contains(error_of([&] { source.current(11.94 * pico, 0.35); }), "before the smallest load 1 fF");
+    EXPECT_NEAR(source.current(30 * pico, 0.35, true) / micro, 90.0, 1e-3);
+    expect_contains(error_of([&] { source.current(11.94 * pico, 0.35, true); }), "before the smallest load 1 fF");
     expect_contains(error_of([&] { source.current(15 * pico, 0.1); }), "outside the current waveforms' levels");
     expect_contains(error_of([&] { source.current(15 * pico, 0.85); }), "outside the current waveforms' levels");
     expect_contains(error_of([&] { source.lumped_time(5 * femto, 0.5); }), "outside the current waveforms' loads");
@@ -280,8 +287,10 @@ TEST(CurrentCeff, RefusesALoadBeyondTheWaveforms)
 {
     AnalyticDriver driver;
     CurrentSource source(driver.waveforms(0.05 * femto, 20 * femto, 12));
+    // C1 + C2 of 19.9 fF lies just inside the largest load of 20 fF and 42 fF beyond it
     expect_contains(error_of([&] { current_ceff(pi(2, 1, 40), source, levels, tables, 20 * pico, name); }),
-                    "net n1, arc A to Y, rise edge:");
+                    "net n1, arc A to Y, rise edge: C1 + C2 42 fF lies above the largest load");
+    current_ceff(pi(2, 1, 17.9), source, levels, tables, 20 * pico, name);
     expect_contains(error_of([&] { current_ceff(pi(0.01, 0, 0.03), source, levels, tables, 20 * pico, name); }),
                     "below the smallest load");
     expect_contains(error_of([&] { current_ceff(pi(2, 1, 5), source, levels, tables, 100 * pico, name); }),
