@@ -84,13 +84,14 @@ dcalc: tool
 	$(STAGE) dcalc -- sh -c 'tools/dcalc-compare --liberty $(RELEASE)/workingload_R_$(CORNER).lib && tools/shielding-trend --jobs $(JOBS)'
 
 # the transistor-level runs of a fixed sample of the RC nets, not yet part of check
+# the transistor-level runs of the sample next to both driver models at the same stages
 validate-sample: tool
-	$(STAGE) validate-sample -- $(TOOL) validate --stages tests/cases/validate_sample.stages --corner $(CORNER) -j $(JOBS) --json $(BUILD)/validate_sample.json
+	$(STAGE) validate-sample -- sh -c '$(TOOL) validate --stages tests/cases/validate_sample.stages --corner $(CORNER) -j $(JOBS) --json $(BUILD)/validate_sample.json && $(TOOL) dcalc --stages tests/cases/validate_sample.stages --liberty $(RELEASE)/workingload_R_$(CORNER).lib --model current --model ramp --corner $(CORNER) -j $(JOBS) --json $(BUILD)/dcalc_sample.json'
 
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending
 
-check: unit sample map dcalc signoff pending
+check: unit sample map dcalc validate-sample signoff pending
 
 # refreshes the locked copies on a developer's machine; CI never runs it
 lock:

@@ -9,11 +9,11 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 | Command | Effect |
 |---|---|
 | `make` | installs missing packages, builds the tool and characterises every cell in every flavour into `build/lib/tt/` |
-| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, the pi models of the RC nets against OpenSTA, `signoff run signoff/workingload.toml` and the pending list |
+| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, the pi models of the RC nets against OpenSTA and the shielding trend, the validation sample, `signoff run signoff/workingload.toml` and the pending list |
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`), `make validate-sample` (see "Validation") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample), `make validate-sample` (see "Validation") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
@@ -148,27 +148,59 @@ The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max 
 
 ## Effective capacitance
 
-The ramp model of the Ceff iteration is in `src/ceff/ramp.cpp`. For one arc and output edge it starts at Ceff = C1 + C2 and looks up the slew table at the input slew and Ceff. It takes a straight ramp whose full time is that slew divided by the share of the swing it spans, which is 0.8 for 10 to 90 % slews, and sets Ceff to the charge the pi model has drawn over half the swing when the ramp reaches half the swing. It repeats until Ceff moves by less than 0.01 % of itself and returns Ceff, its share of C1 + C2, the number of steps, the delay and slew at Ceff and the delay at C1 + C2. An arc that has not settled after 50 steps, an input slew outside the table's slew index, a load outside the table's load index and a Ceff outside C1 to C1 + C2 are errors that name the net, arc and edge, and nothing is extrapolated. A net with Rpi or C2 of zero gets Ceff = C1 + C2 without a step. A ramp misses the fast start of the driver pin while only C1 loads it, so the model underestimates the delay on strongly shielded nets, as the plan's section "Ceff iteration" shows, and is kept as a reference beside the current-source model.
+`workingload dcalc` finds, for every net of a SPEF whose driver is a cell output pin, the effective capacitance (Ceff) of each default arc and output edge and the cell delay at it. It reduces each net to a pi model per edge as `reduce` does, reads the driver's arcs from the Liberty and runs one or both driver waveform models on each arc, edge and input slew. An arc is a timing group of the output pin without `when` whose `related_pin` is an input of the cell. The rise edge uses the rise pi model and the `cell_rise` and `rise_transition` tables, and the fall edge the fall ones.
 
-`workingload dcalc` runs the iteration on every net of a SPEF whose driver is a cell output pin. It reduces each net as `reduce` does and reads the driver's arcs from the Liberty. An arc is a timing group of the output pin without `when` whose `related_pin` is an input of the cell. Each arc runs twice, with the rise pi model and the `cell_rise` and `rise_transition` tables for the rising edge, and with the fall pi model and the `cell_fall` and `fall_transition` tables for the falling edge. The slew span of each edge comes from that edge's slew thresholds and `slew_derate_from_library`.
+| Model | Driver waveform | Ceff | Cell delay |
+|---|---|---|---|
+| `current` (default) | a current source that depends on time and pin level, from ngspice runs of the arc into lumped loads, integrated with the pi model as load | CEFF_RULE | delay table at the input slew and Ceff |
+| `ramp` | a straight ramp whose 10 to 90 % time is the table slew at the present Ceff | the charge of the pi model when the ramp reaches half the swing, over half the swing, iterated until it moves by less than 0.01 % | delay table at the input slew and Ceff |
+
+### Current model
+
+For each arc, side state and slew index point that a stage needs, one deck runs the driver's transistor netlist into 22 lumped loads, geometric from the cell's `current_load_ff` in `cells.toml` (0.05 fF for xp5 and x1 cells, 0.1 fF for BUFx4f and MAJx2) to the arc's last load index. Each transient carries a rising and a falling input edge, and `.measure` gives the time at which the output crosses each level from 1 to 95 % of the swing in steps of 1 %, counted from the input's threshold crossing. These are the data of a CCS output current table. The decks go through the worker pool and the cache in `build/cache`, and nothing of them is committed. An output that has not settled within 1 % of the swing before each edge fails the deck.
+
+At a level, each load's current is its capacitance times the swing over the time between the neighbouring levels. The current source at a time and level interpolates each load's crossing time and current linearly between levels, and the current linearly in time between the two loads that cross that level around that time. A pin that would run ahead of the smallest load or behind the largest is an error. Below 1 % the current depends on time alone, and the loads' crossings of 1 % give the charge drawn against time. The pi model then takes that charge until its pin reaches 1 %. From there the integration takes steps of 0.05 ps, with the current at the middle of each step and the linear RC part solved exactly for that current, until the pin has crossed the delay threshold and both slew thresholds. The pin slew is the integrated time between the slew thresholds over the derate.
+
+The smallest loads lie far below the cell's own output capacitance, and ngspice can order their crossings of the first levels either way by a few femtoseconds. At a level where a load crosses no later than a smaller one, within 0.05 ps, the larger load is passed over there. A larger reversal is an error.
+
+A default arc takes the side state whose `when` group has the largest delay at the slew index point and C1 + C2, which is the state that the default group took there. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
+
+CHOICE_PARAGRAPH
+
+### Ramp model
+
+The ramp model is the plain reading of the iteration in "Effective capacitance and resistive shielding" (section "How the Tool Finds Ceff"). It starts at Ceff = C1 + C2, looks up the slew table at the input slew and Ceff, and takes a straight ramp whose full time is that slew divided by the share of the swing it spans, 0.8 for 10 to 90 % slews. Ceff is set to the charge the pi model has drawn when the ramp reaches half the swing, over half the swing, and the step repeats until Ceff moves by less than 0.01 % of itself. An arc that has not settled after 50 steps and a Ceff outside C1 to C1 + C2 are errors. A net with Rpi or C2 of zero gets Ceff = C1 + C2 without a step. A ramp misses the fast start of the driver pin while only C1 loads it, so the model underestimates the delay on shielded nets. It is kept as a reference beside the current model.
+
+### Command
 
 ```
 workingload dcalc --spef nets.spef --verilog design.v --liberty lib/tt/workingload_R_tt.lib --slew 20 --json stages.json
+workingload dcalc --stages cases.stages --liberty lib/tt/workingload_R_tt.lib --model current --model ramp -j 8
 ```
 
 | Option | Content |
 |---|---|
 | `--spef`, `--verilog` | as for `reduce` |
-| `--liberty` | Liberty with the driver tables, the receiver pin capacitance, `time_unit`, `capacitive_load_unit`, the slew thresholds of both edges and `slew_derate_from_library` |
-| `--slew` | input slew at the driver's related pin in ps, the same for every arc |
-| `--model` | driver waveform model, only `ramp` so far |
+| `--slew` | input slew at the driver's related pin in ps, once for each slew |
+| `--stages` | a list of cases in place of the three above, one `SPEF VERILOG SLEW_PS...` a line, paths relative to the list's folder, `#` starting a comment |
+| `--liberty` | Liberty with the driver tables and the receiver pin capacitance, once for each file; several files are read as one library and must agree in units, slew thresholds and derate |
+| `--model` | `current` or `ramp`, once for each, default `current` |
+| `--config`, `--corner` | cells and corner of the current data, default `cells.toml` and `tt` |
+| `-j`, `--build`, `--no-cache` | workers, build folder and cache of the current data |
+| `--skip-unfit` | list a stage whose C1 + C2 or Ceff lies outside the load index of its tables as skipped, instead of failing |
 | `--json` | optional file of the results |
 
-The command prints one line per net, arc and edge with the driver cell, the arc as "A to Y", the input slew, C1, Rpi, C2, Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at Ctotal, the table slew at the driver pin at Ceff and the number of steps. A net driven from a port gets a line saying it is skipped. The JSON file holds the same records at full precision under `stages`, and the skipped nets under `skipped`. A driver cell or output pin missing from the Liberty, an output pin without a default timing group, a missing unit or threshold, an unknown model and every error of `reduce` or of the iteration stop the run, and no JSON file is left behind.
+The command prints one line per stage and model with the driver cell, the arc as "A to Y", the edge, the input slew, C1, Rpi, C2, Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at Ctotal, the driver-pin slew and the number of steps. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision, with the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
+
+An input slew outside the table's slew index, a load outside its load index, a driver cell or output pin missing from the Liberty, an output pin without a default timing group, a missing unit or threshold, an unknown or repeated model, a driver cell without `current_load_ff`, every error of `reduce`, of the current data or of either model stop the run, and no JSON file is left behind. Nothing is extrapolated.
+
+### Shielding trend
+
+`tools/shielding-trend`, run by `make dcalc`, checks two consequences of resistive shielding with the current model. On the net of `worked_example`, drivers with a slower output edge must see a larger Ceff/Ctotal, each step by at least 1 % of the lower value, which is a hundred times the iteration's tolerance. The drivers are BUFx4f in SL, L and R and XNOR2xp5 in R (`tests/cases/trend/`), ordered by their integrated driver-pin slew. On every development net of `tests/cases/nets/` that is not lumped, with its own driver from the R library at 20 ps, the delay at C1 + C2 must lie above the delay at Ceff. A stage that `dcalc` skips because its Ceff lies outside the tables is printed as not checked.
 
 ### Driver model study
 
-`tools/ceff-study` compares the driver models of `dcalc` with ngspice on the RC cases of `tests/cases/nets`. For each driver of the study and each cell-driven net of a case, it writes a copy of the case's netlist into its output folder in which every cell takes the driver's flavour and the net's driver instance becomes the driver cell. The driver's first input takes the net of the old instance's first input, its other inputs go to the port `side`, which is added where it is missing, and the SPEF is copied beside the netlist. A pair fits when, on both edges, C1 + C2 from `workingload reduce` lies within the driver's load index and C1 at or above its first load index. Each flavour then runs one `dcalc` with the current and ramp models and one `validate` over the stage list of its fitting pairs, at the input slews 5, 10, 20, 40, 80, 160 and 320 ps, each of which must be an index point of the driver's tables. Each `dcalc` stage of a pair's net is joined with the `validate` row of the slowest side state, and a stage without its row, or a row without its stage, fails the study. Rows of the other net of a two-net case are dropped.
+`tools/ceff-study` compares the driver models of `dcalc` with ngspice on the RC cases of `tests/cases/nets`. For each driver of the study and each cell-driven net of a case, it writes a copy of the case's netlist into its output folder in which every cell takes the driver's flavour and the net's driver instance becomes the driver cell. The driver's first input takes the net of the old instance's first input, its other inputs go to the port `side`, which is added where it is missing, and the SPEF is copied beside the netlist. A pair fits when, on both edges, C1 + C2 from `workingload reduce` lies within the driver's load index. Each flavour then runs one `dcalc` with the current and ramp models and `--skip-unfit` and one `validate` over the stage list of its fitting pairs, at the input slews 5, 10, 20, 40, 80, 160 and 320 ps, each of which must be an index point of the driver's tables. Each `dcalc` stage of a pair's net is joined with the `validate` row of the slowest side state, and a stage without its row, or a row without its stage, fails the study. A stage that `dcalc` skipped, because a Ceff lay outside the driver's load index, is listed with the pairs that do not fit. Rows of the other net of a two-net case are dropped.
 
 | Driver | Flavours |
 |---|---|
@@ -309,7 +341,7 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 ### Sample and tests
 
-`make validate-sample` runs `tests/cases/validate_sample.stages`, `worked_example` and `moderate_invx1_chain` at 20 ps, into `build/validate_sample.json`. It is not part of `make check` yet. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list, the settle band and the errors without ngspice, and the retry limit with a stand-in for it. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
+`make validate-sample` runs `tests/cases/validate_sample.stages` into `build/validate_sample.json`, and `make check` runs it. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list, the settle band and the errors without ngspice, and the retry limit with a stand-in for it. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
 
 ## Requirements
 
