@@ -18,8 +18,8 @@ Findings of the design review
    * - DR1
      - The ramp driver model in the Ceff iteration misses ngspice by 11 to 19 % on moderately shielded nets.
      - serious
-     - The driver waveform model is a chosen part, selected on development nets kept apart from the held-out list.
-     - Not built yet (``plan:ceff:iteration``, ``plan:validate:stage_delay``).
+     - The driver waveform model is a chosen part, selected on development nets kept apart from the held-out list. The current model, a current source by time and pin level from the project's own lumped-load transients with Ceff from the charge of the pi model, is the default, and the ramp stays beside it.
+     - The driver model study, ``tools/ceff-study`` with ``workingload validate`` as reference on the development nets of ``tests/cases/nets``, gives each model's error per driver and tau/t50 class in ``reports/ceff_driver_models.md``, which names its run. The held-out gate on ``tests/cases/held_out`` is not built yet (``plan:validate:stage_delay``).
    * - DR2
      - The square-root rule gives about half of ngspice's sink slew, and two-stage paths come out 11 to 19 % short.
      - serious
@@ -78,8 +78,8 @@ Findings of the design review
    * - DR13
      - The shielding trend tested by input slew differs by 0.006 %, below the iteration's tolerance.
      - minor
-     - The trend is tested over the driver's output edge.
-     - Not built yet (``plan:ceff:shielding_trend``).
+     - The trend is tested over the driver's output edge, ordered by the measured driver-pin slew. That order is BUFx4f SL, L, R and then XNOR2xp5, where the plan lists SL, R, L.
+     - ``tools/shielding-trend`` in ``make dcalc``, on the net of ``worked_example`` with BUFx4f in SL, L and R and XNOR2xp5 in R, each step of Ceff/Ctotal at least 1 % of the lower value, and the lumped delay above the Ceff delay on every development net that is not lumped. Its test ``shielding_trend`` holds values in both orders and just either side of the margin.
 
 Cases of the second review
 --------------------------
@@ -163,4 +163,4 @@ Cases of the review of the plan changes after the first landing
      - The arcs that the small design writes had no held-out point, because the held-out drivers were BUFx4f and INVx1 only.
      - serious
      - Every default arc that can reach an SDF, in every flavour, gets held-out results on a moderately and a strongly shielded net.
-     - Not built yet (``plan:validate:stage_delay``).
+     - The held-out nets in ``tests/cases/held_out`` were committed on their own, and no tool or make target of the project reads them. The driver model study runs MAJx2 and XNOR2xp5 in R and XNOR2xp5 in L and SL on the development nets. The held-out gate and ``make validate`` are not built yet (``plan:validate:stage_delay``).

@@ -274,17 +274,22 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
     // From the first level on, the current at the middle of each step. The pin can sink a
     // little below the first level while C2 draws charge from it, and takes the first level's
     // current there.
-    double delay_time = -1;
+    // Times run from the input's threshold crossing, and the pin of a slow input can cross a
+    // level before it, so a crossing is marked apart from its time.
+    double delay_time = 0;
+    bool delay_crossed = false;
     auto charge_rate = [&](double at, const PiState& now) {
         try {
-            return source.current(at, std::clamp(pi.pin(now), first, last), delay_time >= 0) / volts;
+            return source.current(at, std::clamp(pi.pin(now), first, last), delay_crossed) / volts;
         } catch (const Error& error) {
             fail(name, error.what());
         }
     };
     double delay_charge = 0;
-    double first_time = -1;
-    double second_time = -1;
+    double first_time = 0;
+    double second_time = 0;
+    bool first_crossed = false;
+    bool second_crossed = false;
     while (pi.pin(state) < highest) {
         if (++steps > current_step_limit)
             fail(name, fmt::format("the pin has not reached level {:.4g} after {} steps", highest, current_step_limit));
@@ -301,15 +306,20 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
         if (double share = crossing(levels.delay); share >= 0) {
             delay_time = time + share * step;
             delay_charge = state.charge + share * (next.charge - state.charge);
+            delay_crossed = true;
         }
-        if (double share = crossing(levels.slew_first); share >= 0)
+        if (double share = crossing(levels.slew_first); share >= 0) {
             first_time = time + share * step;
-        if (double share = crossing(levels.slew_second); share >= 0)
+            first_crossed = true;
+        }
+        if (double share = crossing(levels.slew_second); share >= 0) {
             second_time = time + share * step;
+            second_crossed = true;
+        }
         time += step;
         state = next;
     }
-    if (delay_time < 0 || first_time < 0 || second_time < 0)
+    if (!delay_crossed || !first_crossed || !second_crossed)
         fail(name, "the pin passed the delay or a slew level before the integration began");
 
     result.steps = steps;

@@ -97,20 +97,6 @@ std::uint64_t fnv1a(const std::string& text)
     return hash;
 }
 
-void write_atomically(const fs::path& path, const std::string& text)
-{
-    fs::create_directories(path.parent_path());
-    fs::path temporary = path;
-    temporary += ".tmp." + std::to_string(::getpid());
-    {
-        std::ofstream file(temporary);
-        file << text;
-        if (!file)
-            throw Error("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, path);
-}
-
 // runs the read and names the file in front of its message
 template <typename Read>
 auto in_file(const fs::path& path, Read read)
@@ -519,7 +505,7 @@ std::shared_ptr<StageCircuit> make_circuit(CaseContext& context, const std::stri
         name = fmt::format("cells{}_{:016x}", sorted.size(), fnv1a(text));
     circuit->netlist = fs::absolute(context.options.build_root / "netlists" / context.options.corner / "validate"
                                     / (name + ".sp"));
-    write_atomically(circuit->netlist, text);
+    characterise::write_atomically(circuit->netlist, text);
     return circuit;
 }
 

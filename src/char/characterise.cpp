@@ -99,20 +99,6 @@ std::string output_loads(const std::vector<std::string>& outputs, const std::str
     return text;
 }
 
-void write_atomically(const fs::path& path, const std::string& text)
-{
-    fs::create_directories(path.parent_path());
-    fs::path temporary = path;
-    temporary += ".tmp." + std::to_string(::getpid());
-    {
-        std::ofstream file(temporary);
-        file << text;
-        if (!file)
-            throw Error("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, path);
-}
-
 double threshold(double percent, double vdd)
 {
     return percent / 100.0 * vdd;
@@ -268,6 +254,20 @@ std::map<std::string, bool> initial_outputs(const std::vector<std::string>& outp
     auto inputs = state.inputs;
     inputs[pin] = false;
     return output_levels(outputs, functions, inputs);
+}
+
+void write_atomically(const fs::path& path, const std::string& text)
+{
+    fs::create_directories(path.parent_path());
+    fs::path temporary = path;
+    temporary += ".tmp." + std::to_string(::getpid());
+    {
+        std::ofstream file(temporary);
+        file << text;
+        if (!file)
+            throw Error("cannot write " + temporary.string());
+    }
+    fs::rename(temporary, path);
 }
 
 PreparedCell prepare_cell(const CellSetup& setup, const fs::path& build_root)

@@ -160,6 +160,9 @@ struct PreparedCell {
 
 PreparedCell prepare_cell(const CellSetup& setup, const std::filesystem::path& build_root);
 
+// writes to a temporary name beside the file and renames it, so that no reader sees a part
+void write_atomically(const std::filesystem::path& path, const std::string& text);
+
 // The arc deck of one job with the given control lines in place of its grid points, each
 // output loaded by the parameter cload.
 spice::Deck arc_deck_with_points(const CellSetup& setup, const ArcJob& job, const std::string& points,

@@ -283,6 +283,24 @@ TEST(CurrentCeff, StaysBetweenC1AndTotalOnAStronglyShieldedNet)
     EXPECT_NEAR(result.ceff_farads / direct.ceff, 1.0, 0.005);
 }
 
+// A slow input lets the pin cross the early levels before the input's threshold crossing, at
+// negative times. Moving every crossing 8 ps earlier moves the pin delay alone.
+TEST(CurrentCeff, CrossingsBeforeTheInputCrossing)
+{
+    AnalyticDriver driver;
+    auto waveforms = driver.waveforms(0.05 * femto, 200 * femto, 24);
+    auto load = pi(2, 1, 20);
+    auto result = current_ceff(load, CurrentSource(waveforms), levels, tables, 20 * pico, name);
+    for (auto& response : waveforms.loads)
+        for (auto& time : response.crossing_seconds)
+            time -= 8 * pico;
+    auto earlier = current_ceff(load, CurrentSource(waveforms), levels, tables, 20 * pico, name);
+    EXPECT_LT(earlier.pin_delay_seconds - earlier.slew_seconds, 0);
+    EXPECT_NEAR(earlier.ceff_farads / femto, result.ceff_farads / femto, 1e-6);
+    EXPECT_NEAR(earlier.slew_seconds / pico, result.slew_seconds / pico, 1e-6);
+    EXPECT_NEAR((result.pin_delay_seconds - earlier.pin_delay_seconds) / pico, 8, 1e-6);
+}
+
 TEST(CurrentCeff, RefusesALoadBeyondTheWaveforms)
 {
     AnalyticDriver driver;
