@@ -361,10 +361,10 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 | `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
 | `src/char/` | netlist preparation, truth table, side states, time windows, arcs, grid refinement, pin capacitance |
 | `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
-| `src/ceff/` | the ramp Ceff iteration, the `dcalc` command's table and JSON, the stage list reader and the `validate` command |
+| `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` and `validate` commands and the stage list reader |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
-| `cells.toml` | kit files, flavours, corners, the kit Liberty group, solver and nodeset of each cell, and the refinement bound |
+| `cells.toml` | kit files, flavours, corners, the kit Liberty group, solver, nodeset and smallest current-data load of each cell, and the refinement bound |
 | `lib/tt/` | the committed per-cell and merged libraries |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `spec/` | the locked accuracy limits of the checks that signoff does not make |
