@@ -37,7 +37,7 @@ struct Job {
     CurrentRequest request;
     characterise::PreparedCell cell;
     characterise::ArcJob arc;
-    characterise::PointTiming timing;
+    std::vector<characterise::PointTiming> timings;   // one a load
     std::vector<double> loads;
     bool rises_first = false;   // the output rises at the input's first edge
 };
@@ -54,15 +54,15 @@ std::string points_of(const Job& job)
 {
     const auto& header = job.cell.header;
     const double vdd = job.cell.setup.corner.vdd;
-    const auto& t = job.timing;
     const std::string pin = "v(" + job.arc.pin + ")";
     const std::string out = "v(" + job.arc.output + ")";
-    const std::string first = spice::number(t.first_edge);
-    const std::string second = spice::number(t.second_edge);
     const auto levels = current_levels();
 
     std::string text;
     for (std::size_t j = 0; j < job.loads.size(); ++j) {
+        const auto& t = job.timings[j];
+        const std::string first = spice::number(t.first_edge);
+        const std::string second = spice::number(t.second_edge);
         text += "alterparam ramp_rise=" + spice::number(t.ramp_rise) + "\n";
         text += "alterparam ramp_fall=" + spice::number(t.ramp_fall) + "\n";
         text += "alterparam cload=" + spice::number(job.loads[j]) + "\n";
@@ -110,9 +110,12 @@ Job plan_job(const CurrentRequest& request, const CurrentOptions& options,
     if (!(request.largest_load_farads > setup.smallest_current_load))
         throw Error(fmt::format("{}: largest load {:.4g} fF lies below current_load_ff {:.4g} fF", request.cell,
                                 request.largest_load_farads / femto, setup.smallest_current_load / femto));
-    if (!(request.input_slew_seconds > 0) || !(request.settle_seconds > 0))
-        throw Error(fmt::format("{}: input slew {:.4g} ps and settle time {:.4g} ps must be positive", request.cell,
-                                request.input_slew_seconds / pico, request.settle_seconds / pico));
+    if (!(request.input_slew_seconds > 0) || !(request.settle_seconds > 0) || !(request.first_settle_seconds > 0)
+        || !(request.first_load_farads > 0) || !(request.first_load_farads <= request.largest_load_farads))
+        throw Error(fmt::format("{}: input slew {:.4g} ps, settle times {:.4g} and {:.4g} ps and first load {:.4g} fF "
+                                "must be positive and the first load no larger than the last",
+                                request.cell, request.input_slew_seconds / pico, request.first_settle_seconds / pico,
+                                request.settle_seconds / pico, request.first_load_farads / femto));
 
     auto arc = std::find_if(job.cell.jobs.begin(), job.cell.jobs.end(), [&](const characterise::ArcJob& each) {
         return each.pin == request.pin && each.output == request.output && each.state.when() == request.state;
@@ -123,16 +126,24 @@ Job plan_job(const CurrentRequest& request, const CurrentOptions& options,
     job.arc = *arc;
     job.rises_first = !job.arc.initial_outputs.at(request.output);
 
-    // a window of the input ramp and three times the slowest output edge, each way
+    // Each load gets a window of the input ramp and three times its output edge, each way, with
+    // the edge from the table, linear in load between the first and last load index and taken
+    // at the first below it. One window for all loads would leave the small loads most of a
+    // long transient with nothing to settle, which cost BUFx4f_ASAP7_75t_L 14 CPU s a transient.
     const auto& header = job.cell.header;
     const double slew = request.input_slew_seconds / header.seconds_per_time_unit();
     const double ramp = request.input_slew_seconds * header.slew_derate_from_library
                         / (std::min(header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise,
                                     header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall)
                            / 100);
-    const double half_period = std::max(50 * pico, ramp + 3 * request.settle_seconds);
-    job.timing = characterise::point_timing(header, slew, half_period);
     job.loads = loads_of(setup.smallest_current_load, request.largest_load_farads);
+    for (double load : job.loads) {
+        const double span = request.largest_load_farads - request.first_load_farads;
+        const double share = span > 0 ? std::clamp((load - request.first_load_farads) / span, 0.0, 1.0) : 1.0;
+        const double settle = request.first_settle_seconds + share * (request.settle_seconds - request.first_settle_seconds);
+        const double half_period = std::max(50 * pico, ramp + 3 * settle);
+        job.timings.push_back(characterise::point_timing(header, slew, half_period));
+    }
     return job;
 }
 

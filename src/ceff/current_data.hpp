@@ -24,7 +24,11 @@ struct CurrentRequest {
     std::string state;    // SideState::when() of the side state, empty for a cell without side inputs
     double input_slew_seconds = 0;
     double largest_load_farads = 0;   // the last load index of the arc's tables
-    double settle_seconds = 0;        // table delay plus slew at the largest load, which sizes the window
+    double first_load_farads = 0;     // the first load index of the arc's tables
+    // Table delay plus slew at the first and at the last load index. Each load's window grows
+    // linearly with the load between them.
+    double first_settle_seconds = 0;
+    double settle_seconds = 0;
 
     auto key() const { return std::tie(cell, pin, output, state, input_slew_seconds); }
     bool operator<(const CurrentRequest& other) const { return key() < other.key(); }

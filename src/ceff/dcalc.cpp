@@ -179,6 +179,10 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                             request.largest_load_farads = largest;
                             request.settle_seconds = at_point.delay(largest, "the last load index")
                                                      + at_point.slew(largest, "the last load index");
+                            request.first_load_farads = tables.delay.index_2.front() * farads_per_capacitance_unit;
+                            request.first_settle_seconds =
+                                at_point.delay(request.first_load_farads, "the first load index")
+                                + at_point.slew(request.first_load_farads, "the first load index");
                             wait.requests.push_back(request);
                             requests.push_back(request);
                         }

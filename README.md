@@ -157,7 +157,7 @@ The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max 
 
 ### Current model
 
-For each arc, side state and slew index point that a stage needs, one deck runs the driver's transistor netlist into 22 lumped loads, geometric from the cell's `current_load_ff` in `cells.toml` (0.05 fF for xp5 and x1 cells, 0.1 fF for BUFx4f and MAJx2) to the arc's last load index. Each transient carries a rising and a falling input edge, and `.measure` gives the time at which the output crosses each level from 1 to 95 % of the swing in steps of 1 %, counted from the input's threshold crossing. These are the data of a CCS output current table. The decks go through the worker pool and the cache in `build/cache`, and nothing of them is committed. An output that has not settled within 1 % of the swing before each edge fails the deck.
+For each arc, side state and slew index point that a stage needs, one deck runs the driver's transistor netlist into 22 lumped loads, geometric from the cell's `current_load_ff` in `cells.toml` (0.05 fF for xp5 and x1 cells, 0.1 fF for BUFx4f and MAJx2) to the arc's last load index. Each transient carries a rising and a falling input edge, and `.measure` gives the time at which the output crosses each level from 1 to 95 % of the swing in steps of 1 %, counted from the input's threshold crossing. These are the data of a CCS output current table. Each load's half period is the input ramp and three times the table's delay plus slew at that load, taken linearly in load between the first and the last load index, and at least 50 ps. The decks go through the worker pool and the cache in `build/cache`, and nothing of them is committed. An output that has not settled within 1 % of the swing before each edge fails the deck.
 
 At a level, each load's current is its capacitance times the swing over the time between the neighbouring levels. The current source at a time and level interpolates each load's crossing time and current linearly between levels, and the current linearly in time between the two loads that cross that level around that time. A pin that runs more than 0.05 ps ahead of the smallest load or behind the largest is an error, with one exception. Once the pin has crossed the delay threshold, a pin behind the largest load takes that load's current at its level, because near the top of the swing the driver's current is small while C2 still draws through Rpi, and the pin of a shielded net can then trail a lumped load larger than C1 + C2. This serves the pin slew alone. C1 + C2 must lie within the loads of the data. Below 1 % the current depends on time alone, and the loads' crossings of 1 % give the charge drawn against time. The pi model then takes that charge until its pin reaches 1 %. From there the integration takes steps of 0.05 ps, with the current at the middle of each step and the linear RC part solved exactly for that current, until the pin has crossed the delay threshold and both slew thresholds. The pin slew is the integrated time between the slew thresholds over the derate.
 
@@ -166,6 +166,8 @@ The smallest loads lie far below the cell's own output capacitance, and ngspice 
 A default arc takes the side state whose `when` group has the largest delay at the slew index point and C1 + C2, which is the state that the default group took there. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
 
 The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3863 compared stages the charge rule's median error is 1.21 % with 385 misses of 5 % or 2 ps, the matched rule's 2.50 % with 740, and the ramp's 2.39 % with 833. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.5 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. Most misses lie on nets whose load is mostly receiver pins, where the delay at C1 + C2 itself reads up to 11.8 % above ngspice on lumped nets, because a receiver's Liberty pin capacitance counts the charge over the whole swing (`signoff/pending`, `plan:ceff:receiver_pin_capacitance`).
+
+The figure that `dcalc` reports is held against a second simulation, `workingload validate`, at one point in `make check`. On the net of `worked_example` with BUFx4f_ASAP7_75t_R at 20 ps, the current model gives a cell delay of 25.47 ps rising and 26.23 ps falling, and validate gives 25.27 ps and 25.85 ps, +0.8 % and +1.5 % (`make validate-sample`). The unit test `CurrentCeff.ShieldedNetAgainstDirectIntegration` holds the integration against a direct Runge-Kutta run of the same pi model and driver.
 
 ### Ramp model
 
