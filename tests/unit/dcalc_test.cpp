@@ -8,6 +8,7 @@
 
 #include <gtest/gtest.h>
 
+#include "ceff/current_data.hpp"
 #include "ceff/dcalc.hpp"
 #include "error.hpp"
 #include "error_of.hpp"
@@ -210,4 +211,77 @@ TEST(Dcalc, SkippedStageNamesItsArcEdgeAndSlew)
     EXPECT_EQ(document["skipped"][1]["arc"], "A to Y");
     EXPECT_EQ(document["skipped"][1]["edge"], "rise");
     EXPECT_NEAR(document["skipped"][1]["input_slew_ps"].get<double>(), 20, 1e-9);
+}
+
+namespace {
+
+// A driver whose conductance turns on over the input slew: lumped load C crosses level u when
+// the integral of G reaches -C ln(1 - u), as in current_test.cpp. Its waveforms differ by slew.
+CurrentRun analytic_data(const std::vector<CurrentRequest>& requests, std::vector<CurrentRequest>& seen)
+{
+    CurrentRun run;
+    for (const auto& request : requests) {
+        seen.push_back(request);
+        const double conductance = 1e-3;
+        const double ramp = request.input_slew_seconds;
+        auto crossing = [&](double load, double level) {
+            double needed = -load * std::log(1 - level) / conductance;
+            return needed <= ramp / 2 ? std::sqrt(2 * ramp * needed) : needed + ramp / 2;
+        };
+        CurrentData data;
+        for (EdgeWaveforms* edge : {&data.rise, &data.fall}) {
+            edge->swing_volts = 0.7;
+            edge->levels = current_levels();
+            for (int j = 0; j < current_load_count; ++j) {
+                double load = 0.05 * femto * std::pow(request.largest_load_farads / (0.05 * femto),
+                                                      double(j) / (current_load_count - 1));
+                LoadResponse response{load, {}};
+                for (double level : edge->levels)
+                    response.crossing_seconds.push_back(crossing(load, level));
+                edge->loads.push_back(response);
+            }
+        }
+        data.rise_levels = EdgeLevels{0.5, 0.1, 0.9, 1};
+        data.fall_levels = EdgeLevels{0.5, 0.2, 0.8, 1};
+        run.data[request] = data;
+    }
+    return run;
+}
+
+}
+
+// 30 ps lies halfway between the index points 20 and 40 ps, so the current model runs at both
+// and its Ceff at 30 ps is their mean, with the delay looked up at 30 ps.
+TEST(Dcalc, CurrentModelBetweenSlewIndexPoints)
+{
+    std::vector<CurrentRequest> seen;
+    auto source = [&](const std::vector<CurrentRequest>& requests) { return analytic_data(requests, seen); };
+    auto at = [&](double slew_ps) {
+        StageCase stage_case{cases / "dcalc.spef", cases / "dcalc.v", {slew_ps * pico}, 0};
+        return calculate_delays({stage_case}, {cases / "dcalc.lib"}, {"current"}, source);
+    };
+    auto low = stage_of(at(20), "rise");
+    auto high = stage_of(at(40), "rise");
+    seen.clear();
+    auto middle = stage_of(at(30), "rise");
+
+    ASSERT_EQ(seen.size(), 4u);
+    EXPECT_NEAR(seen[0].input_slew_seconds / pico, 20, 1e-9);
+    EXPECT_NEAR(seen[1].input_slew_seconds / pico, 40, 1e-9);
+    ASSERT_TRUE(middle.current);
+    const auto& slews = middle.current->index_slews_seconds;
+    ASSERT_EQ(slews.size(), 2u);
+    EXPECT_NEAR(slews[0] / pico, 20, 1e-9);
+    EXPECT_NEAR(slews[1] / pico, 40, 1e-9);
+
+    double low_ceff = low.current->result.ceff_farads;
+    double high_ceff = high.current->result.ceff_farads;
+    EXPECT_GT(std::abs(high_ceff - low_ceff), 0.01 * femto);
+    EXPECT_NEAR(middle.current->result.ceff_farads / femto, (low_ceff + high_ceff) / 2 / femto, 1e-9);
+
+    // rise delay table 5 + 0.1 slew + 3 load in ps and fF
+    EXPECT_NEAR(middle.current->result.delay_seconds / pico,
+                5 + 0.1 * 30 + 3 * middle.current->result.ceff_farads / femto, 1e-9);
+    EXPECT_GE(middle.current->result.ceff_farads, 0.5 * femto);
+    EXPECT_LE(middle.current->result.ceff_farads, 4.0 * femto);
 }
