@@ -165,7 +165,7 @@ The smallest loads lie far below the cell's own output capacitance, and ngspice 
 
 A default arc takes the side state whose `when` group has the largest delay at the slew index point and C1 + C2, which is the state that the default group took there. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
 
-The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3863 compared stages the charge rule's median error is 1.21 % with 385 misses of 5 % or 2 ps, the matched rule's 2.50 % with 740, and the ramp's 2.39 % with 833. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.5 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. Most misses lie on nets whose load is mostly receiver pins, where the delay at C1 + C2 itself reads up to 11.8 % above ngspice on lumped nets, because a receiver's Liberty pin capacitance counts the charge over the whole swing (`signoff/pending`, `plan:ceff:receiver_pin_capacitance`).
+The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3863 compared stages the charge rule's median error is 1.21 % with 384 misses of 5 % or 2 ps, the matched rule's 2.49 % with 738, and the ramp's 2.39 % with 833. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.5 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. Most misses lie on nets whose load is mostly receiver pins, where the delay at C1 + C2 itself reads up to 11.8 % above ngspice on lumped nets, because a receiver's Liberty pin capacitance counts the charge over the whole swing (`signoff/pending`, `plan:ceff:receiver_pin_capacitance`).
 
 The figure that `dcalc` reports is held against a second simulation, `workingload validate`, at one point in `make check`. On the net of `worked_example` with BUFx4f_ASAP7_75t_R at 20 ps, the current model gives a cell delay of 25.47 ps rising and 26.23 ps falling, and validate gives 25.27 ps and 25.85 ps, +0.8 % and +1.5 % (`make validate-sample`). The unit test `CurrentCeff.ShieldedNetAgainstDirectIntegration` holds the integration against a direct Runge-Kutta run of the same pi model and driver.
 
