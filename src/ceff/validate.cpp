@@ -173,27 +173,6 @@ private:
     std::map<std::pair<fs::path, std::string>, characterise::Netlist> netlists_;
 };
 
-std::vector<std::string> pins_of(const liberty::KitCell& cell, const std::string& direction)
-{
-    std::vector<std::string> names;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == direction)
-            names.push_back(pin.name);
-    return names;
-}
-
-std::vector<Function> functions_of(const liberty::KitCell& cell)
-{
-    std::vector<Function> functions;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "output") {
-            if (pin.function.empty())
-                throw Error(fmt::format("{} output {} has no function", cell.name, pin.name));
-            functions.emplace_back(pin.function);
-        }
-    return functions;
-}
-
 bool contains(const std::vector<std::string>& names, const std::string& name)
 {
     return std::find(names.begin(), names.end(), name) != names.end();
@@ -318,9 +297,9 @@ Receiver make_receiver(CaseContext& context, const net::Sink& sink, const std::s
     receiver.cell = instance.cell;
     receiver.pin = instance_and_pin(sink.name).second;
     receiver.net = net_name;
-    receiver.outputs = pins_of(kit_cell, "output");
-    receiver.functions = functions_of(kit_cell);
-    const auto inputs = pins_of(kit_cell, "input");
+    receiver.outputs = characterise::pins_of(kit_cell, "output");
+    receiver.functions = characterise::output_functions(kit_cell);
+    const auto inputs = characterise::pins_of(kit_cell, "input");
     if (!contains(inputs, receiver.pin))
         throw Error(fmt::format("pin {} of {} is not an input of {} in the kit", receiver.pin, instance.name,
                                 instance.cell));
@@ -419,9 +398,9 @@ std::shared_ptr<StageCircuit> make_circuit(CaseContext& context, const std::stri
         circuit->driver = context.setup(instance.cell);
         circuit->header = context.kit.header(circuit->driver.liberty);
         const auto& kit_cell = context.kit.cell(circuit->driver.liberty, instance.cell);
-        circuit->inputs = pins_of(kit_cell, "input");
-        circuit->outputs = pins_of(kit_cell, "output");
-        circuit->functions = functions_of(kit_cell);
+        circuit->inputs = characterise::pins_of(kit_cell, "input");
+        circuit->outputs = characterise::pins_of(kit_cell, "output");
+        circuit->functions = characterise::output_functions(kit_cell);
         circuit->operating_point = circuit->driver.operating_point;
         if (kit_cell.load_index.empty())
             throw Error(fmt::format("{} has no load index in the kit Liberty", instance.cell));

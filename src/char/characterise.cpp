@@ -58,15 +58,6 @@ std::string lower(std::string text)
     return text;
 }
 
-std::vector<std::string> pins_of(const liberty::KitCell& cell, const std::string& direction)
-{
-    std::vector<std::string> names;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == direction)
-            names.push_back(pin.name);
-    return names;
-}
-
 const liberty::KitPin& kit_pin(const liberty::KitCell& cell, const std::string& name)
 {
     for (const auto& pin : cell.pins)
@@ -256,6 +247,27 @@ std::map<std::string, bool> initial_outputs(const std::vector<std::string>& outp
     return output_levels(outputs, functions, inputs);
 }
 
+std::vector<std::string> pins_of(const liberty::KitCell& cell, const std::string& direction)
+{
+    std::vector<std::string> names;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == direction)
+            names.push_back(pin.name);
+    return names;
+}
+
+std::vector<Function> output_functions(const liberty::KitCell& cell)
+{
+    std::vector<Function> functions;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "output") {
+            if (pin.function.empty())
+                throw Error(cell.name + " output " + pin.name + " has no function");
+            functions.emplace_back(pin.function);
+        }
+    return functions;
+}
+
 void write_atomically(const fs::path& path, const std::string& text)
 {
     fs::create_directories(path.parent_path());
@@ -283,12 +295,7 @@ PreparedCell prepare_cell(const CellSetup& setup, const fs::path& build_root)
     cell.outputs = pins_of(cell.kit_cell, "output");
     if (cell.inputs.empty() || cell.outputs.empty())
         throw Error(setup.cell + " has no inputs or no outputs in the kit Liberty");
-    for (const auto& output : cell.outputs) {
-        const auto& pin = kit_pin(cell.kit_cell, output);
-        if (pin.function.empty())
-            throw Error(setup.cell + " output " + output + " has no function");
-        cell.functions.emplace_back(pin.function);
-    }
+    cell.functions = output_functions(cell.kit_cell);
 
     // prepared netlist
     auto extract = extract_netlist(setup.netlist, setup.cell);

@@ -160,6 +160,12 @@ struct PreparedCell {
 
 PreparedCell prepare_cell(const CellSetup& setup, const std::filesystem::path& build_root);
 
+// the kit cell's pins of one direction, "input" or "output", in the kit's order
+std::vector<std::string> pins_of(const liberty::KitCell& cell, const std::string& direction);
+
+// one function an output pin, in the kit's order; throws on an output without a function
+std::vector<Function> output_functions(const liberty::KitCell& cell);
+
 // writes to a temporary name beside the file and renames it, so that no reader sees a part
 void write_atomically(const std::filesystem::path& path, const std::string& text);
 
