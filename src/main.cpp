@@ -36,6 +36,20 @@ void write_file(const fs::path& path, const std::string& text)
     fs::rename(temporary, path);
 }
 
+// the cases of a stage list, or the one case of --spef, --verilog and --slew
+std::vector<ceff::StageCase> stage_cases(const std::string& command, const fs::path& list, const fs::path& spef,
+                                         const fs::path& verilog, const std::vector<double>& slews_ps)
+{
+    if (!list.empty())
+        return ceff::read_stage_list(list);
+    if (spef.empty() || verilog.empty() || slews_ps.empty())
+        throw Error(command + " needs --stages, or --spef, --verilog and at least one --slew");
+    ceff::StageCase single{spef, verilog, {}, 0};
+    for (double slew_ps : slews_ps)
+        single.slews_seconds.push_back(slew_ps * 1e-12);
+    return {single};
+}
+
 int run_characterise(const std::vector<std::string>& cells, const std::string& corner, const fs::path& config,
                      int workers, const fs::path& out, const fs::path& out_dir, const fs::path& build_root,
                      bool use_cache, const std::optional<std::string>& solver, const std::optional<bool>& nodeset)
@@ -166,6 +180,7 @@ int main(int argc, char** argv)
     std::vector<double> input_slews_ps;
     std::vector<std::string> dcalc_models{"current"};
     ceff::CurrentOptions current_options;
+    current_options.workers = workers;
     bool dcalc_no_cache = false;
     auto* dcalc_command = app.add_subcommand("dcalc", "find Ceff, cell delay and driver slew of each net's driver arcs");
     auto* dcalc_spef_option = dcalc_command->add_option("--spef", dcalc_spef, "SPEF of the nets");
@@ -252,23 +267,13 @@ int main(int argc, char** argv)
             // a JSON file left from an earlier run would be read as this run's result
             if (!dcalc_json.empty())
                 fs::remove(dcalc_json);
-            std::vector<ceff::StageCase> stage_cases;
-            if (!dcalc_stages.empty()) {
-                stage_cases = ceff::read_stage_list(dcalc_stages);
-            } else {
-                if (dcalc_spef.empty())
-                    throw Error("dcalc needs --spef, --verilog and --slew, or --stages");
-                ceff::StageCase stage_case{dcalc_spef, dcalc_verilog, {}, 0};
-                for (double slew : input_slews_ps)
-                    stage_case.slews_seconds.push_back(slew * 1e-12);
-                stage_cases.push_back(stage_case);
-            }
+            auto cases = stage_cases("dcalc", dcalc_stages, dcalc_spef, dcalc_verilog, input_slews_ps);
             current_options.use_cache = !dcalc_no_cache;
             auto current_data = [&](const std::vector<ceff::CurrentRequest>& requests) {
                 return ceff::take_current_data(requests, current_options);
             };
             ceff::DelayCalculation calculation =
-                ceff::calculate_delays(stage_cases, dcalc_liberty, dcalc_models, current_data, skip_unfit);
+                ceff::calculate_delays(cases, dcalc_liberty, dcalc_models, current_data, skip_unfit);
             std::cout << ceff::format_table(calculation);
             if (!dcalc_json.empty())
                 write_file(dcalc_json, ceff::to_json(calculation).dump(2) + "\n");
@@ -278,19 +283,7 @@ int main(int argc, char** argv)
             // a JSON file left from an earlier run would be read as this run's result
             if (!validate_json.empty())
                 fs::remove(validate_json);
-            std::vector<ceff::StageCase> cases;
-            if (!stage_list.empty()) {
-                cases = ceff::read_stage_list(stage_list);
-            } else {
-                if (validate_spef.empty() || validate_verilog.empty() || validate_slews_ps.empty())
-                    throw Error("validate needs --stages, or --spef, --verilog and at least one --slew");
-                ceff::StageCase single;
-                single.spef = validate_spef;
-                single.verilog = validate_verilog;
-                for (double slew_ps : validate_slews_ps)
-                    single.slews_seconds.push_back(slew_ps * 1e-12);
-                cases.push_back(single);
-            }
+            auto cases = stage_cases("validate", stage_list, validate_spef, validate_verilog, validate_slews_ps);
             validation.use_cache = !validate_no_cache;
             ceff::Validation result = ceff::validate(cases, validation);
             std::cout << ceff::format_table(result);
