@@ -6,8 +6,10 @@
 
 #include <fmt/format.h>
 
-#include "char/characterise.hpp"
-#include "char/config.hpp"
+#include "cell/arc_deck.hpp"
+#include "cell/config.hpp"
+#include "cell/prepare.hpp"
+#include "cell/transient.hpp"
 #include "error.hpp"
 #include "spice/render.hpp"
 #include "spice/runner.hpp"
@@ -35,9 +37,9 @@ std::vector<double> loads_of(double smallest, double largest)
 
 struct Job {
     CurrentRequest request;
-    characterise::PreparedCell cell;
-    characterise::ArcJob arc;
-    std::vector<characterise::PointTiming> timings;   // one a load
+    cell::PreparedCell cell;
+    cell::ArcJob arc;
+    std::vector<cell::PointTiming> timings;   // one a load
     std::vector<double> loads;
     bool rises_first = false;   // the output rises at the input's first edge
 };
@@ -94,14 +96,14 @@ std::string points_of(const Job& job)
 }
 
 Job plan_job(const CurrentRequest& request, const CurrentOptions& options,
-             std::map<std::string, characterise::PreparedCell>& cells)
+             std::map<std::string, cell::PreparedCell>& cells)
 {
     Job job;
     job.request = request;
     auto found = cells.find(request.cell);
     if (found == cells.end()) {
-        auto setup = characterise::resolve_cell(options.config, request.cell, options.corner);
-        found = cells.emplace(request.cell, characterise::prepare_cell(setup, options.build_root)).first;
+        auto setup = cell::resolve_cell(options.config, request.cell, options.corner);
+        found = cells.emplace(request.cell, cell::prepare_cell(setup, options.build_root)).first;
     }
     job.cell = found->second;
     const auto& setup = job.cell.setup;
@@ -117,7 +119,7 @@ Job plan_job(const CurrentRequest& request, const CurrentOptions& options,
                                 request.cell, request.input_slew_seconds / pico, request.first_settle_seconds / pico,
                                 request.settle_seconds / pico, request.first_load_farads / femto));
 
-    auto arc = std::find_if(job.cell.jobs.begin(), job.cell.jobs.end(), [&](const characterise::ArcJob& each) {
+    auto arc = std::find_if(job.cell.jobs.begin(), job.cell.jobs.end(), [&](const cell::ArcJob& each) {
         return each.pin == request.pin && each.output == request.output && each.state.when() == request.state;
     });
     if (arc == job.cell.jobs.end())
@@ -142,7 +144,7 @@ Job plan_job(const CurrentRequest& request, const CurrentOptions& options,
         const double share = span > 0 ? std::clamp((load - request.first_load_farads) / span, 0.0, 1.0) : 1.0;
         const double settle = request.first_settle_seconds + share * (request.settle_seconds - request.first_settle_seconds);
         const double half_period = std::max(50 * pico, ramp + 3 * settle);
-        job.timings.push_back(characterise::point_timing(header, slew, half_period));
+        job.timings.push_back(cell::point_timing(header, slew, half_period));
     }
     return job;
 }
@@ -235,13 +237,13 @@ std::vector<double> current_levels()
 CurrentRun take_current_data(const std::vector<CurrentRequest>& requests, const CurrentOptions& options)
 {
     std::set<CurrentRequest> unique(requests.begin(), requests.end());
-    std::map<std::string, characterise::PreparedCell> cells;
+    std::map<std::string, cell::PreparedCell> cells;
     std::vector<Job> jobs;
     std::vector<spice::Deck> decks;
     for (const auto& request : unique) {
         jobs.push_back(plan_job(request, options, cells));
         const auto& job = jobs.back();
-        auto deck = characterise::arc_deck_with_points(job.cell.setup, job.arc, points_of(job),
+        auto deck = cell::arc_deck_with_points(job.cell.setup, job.arc, points_of(job),
                                                        static_cast<int>(job.loads.size()), job.cell.common,
                                                        job.cell.outputs, job.cell.netlist);
         deck.name = deck_name(job);

@@ -14,8 +14,10 @@
 
 #include <fmt/format.h>
 
-#include "char/netlist.hpp"
+#include "cell/netlist.hpp"
+#include "cell/prepare.hpp"
 #include "error.hpp"
+#include "files.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
 #include "net/spef.hpp"
@@ -26,8 +28,12 @@
 namespace workingload::ceff {
 
 namespace fs = std::filesystem;
-using characterise::Function;
-using characterise::SideState;
+
+using cell::Function;
+using cell::SideState;
+using cell::settle_band;
+using cell::stretch_retries;
+using spice::lower;
 
 namespace {
 
@@ -51,21 +57,8 @@ constexpr double driver_time_constant = 300 * picosecond;
 // a receiver pin in the window's estimate, the largest input pin capacitance of the set
 constexpr double receiver_pin_estimate = 1.2 * femtofarad;
 
-// A node has settled within this share of the swing of its rail, as in the arc decks.
-constexpr double settle_band = 0.005;
-
-// a failed measure or an unsettled node doubles the half period at most this many times
-constexpr int stretch_retries = 2;
-
 // a longer prepared netlist name gives way to a hash of its text
 constexpr std::size_t longest_netlist_name = 200;
-
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 std::string sanitised(const std::string& name)
 {
@@ -137,7 +130,7 @@ public:
         return found->second;
     }
 
-    const characterise::Netlist& netlist(const fs::path& spice, const std::string& cell)
+    const cell::Netlist& netlist(const fs::path& spice, const std::string& cell)
     {
         auto key = std::make_pair(spice, cell);
         auto found = netlists_.find(key);
@@ -151,7 +144,7 @@ public:
                 buffer << file.rdbuf();
                 text = spice_texts_.emplace(spice, buffer.str()).first;
             }
-            found = netlists_.emplace(key, characterise::extract_netlist_text(text->second, cell, spice.string()))
+            found = netlists_.emplace(key, cell::extract_netlist_text(text->second, cell, spice.string()))
                         .first;
         }
         return found->second;
@@ -170,7 +163,7 @@ private:
     std::map<fs::path, liberty::Header> headers_;
     std::map<std::pair<fs::path, std::string>, liberty::KitCell> cells_;
     std::map<fs::path, std::string> spice_texts_;
-    std::map<std::pair<fs::path, std::string>, characterise::Netlist> netlists_;
+    std::map<std::pair<fs::path, std::string>, cell::Netlist> netlists_;
 };
 
 bool contains(const std::vector<std::string>& names, const std::string& name)
@@ -187,7 +180,7 @@ struct CaseContext {
     const net::Netlist& netlist;
     const std::vector<net::Tree>& trees;
     std::map<std::string, std::size_t> net_of_driver;   // by inst:pin
-    std::map<std::string, characterise::CellSetup> setups;
+    std::map<std::string, cell::CellSetup> setups;
 
     // runs the step and puts the SPEF line and net in front of its message
     template <typename Step>
@@ -221,11 +214,11 @@ struct CaseContext {
         return found;
     }
 
-    const characterise::CellSetup& setup(const std::string& cell)
+    const cell::CellSetup& setup(const std::string& cell)
     {
         auto found = setups.find(cell);
         if (found == setups.end())
-            found = setups.emplace(cell, characterise::resolve_cell(options.config, cell, options.corner,
+            found = setups.emplace(cell, cell::resolve_cell(options.config, cell, options.corner,
                                                                     options.solver, options.nodeset))
                         .first;
         return found->second;
@@ -297,9 +290,9 @@ Receiver make_receiver(CaseContext& context, const net::Sink& sink, const std::s
     receiver.cell = instance.cell;
     receiver.pin = instance_and_pin(sink.name).second;
     receiver.net = net_name;
-    receiver.outputs = characterise::pins_of(kit_cell, "output");
-    receiver.functions = characterise::output_functions(kit_cell);
-    const auto inputs = characterise::pins_of(kit_cell, "input");
+    receiver.outputs = cell::pins_of(kit_cell, "output");
+    receiver.functions = cell::output_functions(kit_cell);
+    const auto inputs = cell::pins_of(kit_cell, "input");
     if (!contains(inputs, receiver.pin))
         throw Error(fmt::format("pin {} of {} is not an input of {} in the kit", receiver.pin, instance.name,
                                 instance.cell));
@@ -307,7 +300,7 @@ Receiver make_receiver(CaseContext& context, const net::Sink& sink, const std::s
     // the first output that depends on the pin, in its first side state
     std::optional<SideState> state;
     for (const auto& function : receiver.functions) {
-        auto states = characterise::side_states(function, inputs, receiver.pin);
+        auto states = cell::side_states(function, inputs, receiver.pin);
         if (!states.empty()) {
             state = states.front();
             break;
@@ -398,9 +391,9 @@ std::shared_ptr<StageCircuit> make_circuit(CaseContext& context, const std::stri
         circuit->driver = context.setup(instance.cell);
         circuit->header = context.kit.header(circuit->driver.liberty);
         const auto& kit_cell = context.kit.cell(circuit->driver.liberty, instance.cell);
-        circuit->inputs = characterise::pins_of(kit_cell, "input");
-        circuit->outputs = characterise::pins_of(kit_cell, "output");
-        circuit->functions = characterise::output_functions(kit_cell);
+        circuit->inputs = cell::pins_of(kit_cell, "input");
+        circuit->outputs = cell::pins_of(kit_cell, "output");
+        circuit->functions = cell::output_functions(kit_cell);
         circuit->operating_point = circuit->driver.operating_point;
         if (kit_cell.load_index.empty())
             throw Error(fmt::format("{} has no load index in the kit Liberty", instance.cell));
@@ -484,7 +477,7 @@ std::shared_ptr<StageCircuit> make_circuit(CaseContext& context, const std::stri
         name = fmt::format("cells{}_{:016x}", sorted.size(), fnv1a(text));
     circuit->netlist = fs::absolute(context.options.build_root / "netlists" / context.options.corner / "validate"
                                     / (name + ".sp"));
-    characterise::write_atomically(circuit->netlist, text);
+    write_atomically(circuit->netlist, text);
     return circuit;
 }
 
@@ -498,7 +491,7 @@ std::map<std::string, bool> driver_levels(const StageJob& job, bool pin_level)
 {
     auto inputs = job.state.inputs;
     inputs[job.pin] = pin_level;
-    return characterise::output_levels(job.circuit->outputs, job.circuit->functions, inputs);
+    return cell::output_levels(job.circuit->outputs, job.circuit->functions, inputs);
 }
 
 // the nodes whose settling each point checks: every net's driver pin and sinks
@@ -664,7 +657,7 @@ namespace {
 
 CasePlan plan_with_kit(const StageCase& stage_case, const ValidationOptions& options, Kit& kit)
 {
-    characterise::check_solver(options.solver, "the validation's");
+    cell::check_solver(options.solver, "the validation's");
     if (stage_case.slews_seconds.empty())
         throw Error(fmt::format("{}: no input slew", stage_case.spef.string()));
     for (double slew : stage_case.slews_seconds)
@@ -703,7 +696,7 @@ CasePlan plan_with_kit(const StageCase& stage_case, const ValidationOptions& opt
 
         std::size_t before = plan.jobs.size();
         for (const auto& pin : circuit->inputs)
-            for (const auto& state : characterise::side_states(circuit->functions[index], circuit->inputs, pin))
+            for (const auto& state : cell::side_states(circuit->functions[index], circuit->inputs, pin))
                 plan.jobs.push_back({circuit, index, pin, state, stage_case.slews_seconds});
         if (plan.jobs.size() == before)
             throw Error(net::net_message(spef.source, tree.driver_line, tree.net,
@@ -763,10 +756,10 @@ std::vector<StagePoint> plan_points(const StageJob& job, double stretch)
         point.label = fmt::format("s{}", k);
         point.slew_seconds = job.slews_seconds[k];
         const double slew = point.slew_seconds / time_unit;
-        auto ramps = characterise::point_timing(header, slew, 1.0);   // one second, only for its ramps
+        auto ramps = cell::point_timing(header, slew, 1.0);   // one second, only for its ramps
         const double ramp = std::max(ramps.ramp_rise, ramps.ramp_fall);
         const double half_period = (window_base + ramp + settle_constants * job.circuit->settle_seconds) * stretch;
-        point.timing = characterise::point_timing(header, slew, half_period);
+        point.timing = cell::point_timing(header, slew, half_period);
         points.push_back(point);
     }
     return points;
@@ -835,7 +828,7 @@ spice::Deck stage_deck(const StageJob& job, const std::vector<StagePoint>& point
                     continue;
                 auto inputs = receiver.side_levels;
                 inputs[receiver.pin] = level;
-                const auto outputs = characterise::output_levels(receiver.outputs, receiver.functions, inputs);
+                const auto outputs = cell::output_levels(receiver.outputs, receiver.functions, inputs);
                 for (const auto& [output, output_level] : outputs)
                     levels[receiver.output_nodes.at(output)] = output_level;
             }

@@ -10,9 +10,9 @@
 #include <nlohmann/json.hpp>
 
 #include "ceff/stages.hpp"
-#include "char/characterise.hpp"
-#include "char/config.hpp"
-#include "char/logic.hpp"
+#include "cell/config.hpp"
+#include "cell/logic.hpp"
+#include "cell/transient.hpp"
 #include "liberty/model.hpp"
 #include "spice/runner.hpp"
 
@@ -71,23 +71,23 @@ struct Receiver {
     std::map<std::string, bool> side_levels;
     std::map<std::string, std::string> output_nodes;
     std::vector<std::string> outputs;
-    std::vector<characterise::Function> functions;
+    std::vector<cell::Function> functions;
 };
 
 // the driver instance with every net it drives and every receiver on them
 struct StageCircuit {
     std::string spef;
     std::string instance;
-    characterise::CellSetup driver;
+    cell::CellSetup driver;
     liberty::Header header;
     std::vector<std::string> inputs;
     std::vector<std::string> outputs;
-    std::vector<characterise::Function> functions;
+    std::vector<cell::Function> functions;
     std::vector<std::string> driver_nodes;   // deck node of each port, in .subckt order
     std::vector<StageNet> nets;              // one a driver output, in output order
     std::vector<Receiver> receivers;
     std::filesystem::path netlist;           // the driver cell and every receiver cell
-    characterise::OperatingPoint operating_point;
+    cell::OperatingPoint operating_point;
     double settle_seconds = 0;   // the window's estimate of how long the nets take to settle
 };
 
@@ -96,7 +96,7 @@ struct StageJob {
     std::shared_ptr<const StageCircuit> circuit;
     std::size_t net = 0;   // index into circuit->nets
     std::string pin;
-    characterise::SideState state;
+    cell::SideState state;
     std::vector<double> slews_seconds;
 
     std::string name() const;
@@ -106,7 +106,7 @@ struct StageJob {
 struct StagePoint {
     std::string label;
     double slew_seconds = 0;
-    characterise::PointTiming timing;
+    cell::PointTiming timing;
 };
 
 struct ValidationSink {

@@ -14,4 +14,7 @@ std::string read_template(const std::string& name);   // decks/<name>
 // a number in SPICE form with enough digits for a table entry, e.g. 1.44e-15
 std::string number(double value);
 
+// a name as ngspice reads it, which folds node, instance and measure names to lower case
+std::string lower(std::string name);
+
 }

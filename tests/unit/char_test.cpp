@@ -10,17 +10,24 @@
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
+#include "cell/arc_deck.hpp"
+#include "cell/config.hpp"
+#include "cell/logic.hpp"
+#include "cell/netlist.hpp"
+#include "cell/prepare.hpp"
+#include "cell/transient.hpp"
 #include "char/characterise.hpp"
-#include "char/config.hpp"
+#include "char/default_group.hpp"
 #include "char/lef.hpp"
-#include "char/logic.hpp"
-#include "char/netlist.hpp"
+#include "char/probe.hpp"
+#include "char/refinement.hpp"
 #include "error.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
 
 namespace fs = std::filesystem;
 using namespace workingload;
+using namespace workingload::cell;
 using namespace workingload::characterise;
 
 namespace {

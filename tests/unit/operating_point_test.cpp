@@ -5,12 +5,12 @@
 
 #include <gtest/gtest.h>
 
-#include "char/config.hpp"
+#include "cell/config.hpp"
 #include "error.hpp"
 
 namespace fs = std::filesystem;
 using namespace workingload;
-using namespace workingload::characterise;
+using namespace workingload::cell;
 
 namespace {
 

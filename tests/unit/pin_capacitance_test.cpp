@@ -3,8 +3,8 @@
 
 #include <gtest/gtest.h>
 
+#include "cell/config.hpp"
 #include "char/characterise.hpp"
-#include "char/config.hpp"
 #include "spice/render.hpp"
 #include "spice/runner.hpp"
 
@@ -19,7 +19,7 @@ namespace fs = std::filesystem;
 TEST(PinCapacitance, ChargeOverSwingAgreesWithResistorCharging)
 {
     const fs::path root = fs::absolute("build/unit-runs/pin-capacitance");
-    auto setup = characterise::resolve_cell("cells.toml", "INVx1_ASAP7_75t_R", "tt");
+    auto setup = cell::resolve_cell("cells.toml", "INVx1_ASAP7_75t_R", "tt");
     characterise::Options options;
     options.workers = 4;
     options.build_root = root;

@@ -1,4 +1,4 @@
-#include "char/logic.hpp"
+#include "cell/logic.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -6,7 +6,7 @@
 
 #include "error.hpp"
 
-namespace workingload::characterise {
+namespace workingload::cell {
 
 struct Function::Node {
     enum class Kind { constant, variable, negate, conjunction, disjunction, exclusive } kind;

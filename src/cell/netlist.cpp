@@ -1,4 +1,4 @@
-#include "char/netlist.hpp"
+#include "cell/netlist.hpp"
 
 #include <fstream>
 #include <regex>
@@ -6,7 +6,7 @@
 
 #include "error.hpp"
 
-namespace workingload::characterise {
+namespace workingload::cell {
 
 namespace {
 

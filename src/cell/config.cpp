@@ -1,4 +1,4 @@
-#include "char/config.hpp"
+#include "cell/config.hpp"
 
 #include <cmath>
 #include <cstdint>
@@ -13,7 +13,7 @@
 
 #include "error.hpp"
 
-namespace workingload::characterise {
+namespace workingload::cell {
 
 namespace fs = std::filesystem;
 

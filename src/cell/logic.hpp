@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-namespace workingload::characterise {
+namespace workingload::cell {
 
 // A Liberty function string: ! and ' for not, * & and juxtaposition for and, + | for
 // or, ^ for exclusive or, parentheses, 0 and 1.

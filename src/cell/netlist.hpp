@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-namespace workingload::characterise {
+namespace workingload::cell {
 
 struct Netlist {
     std::string cell;

@@ -4,7 +4,7 @@
 #include <optional>
 #include <string>
 
-namespace workingload::characterise {
+namespace workingload::cell {
 
 struct Corner {
     std::string name;       // tt
