@@ -3,7 +3,7 @@
 CORNER ?= tt
 FLAVOURS ?= R L SL
 LIBRARY_CELLS ?= AOI22xp5 OAI211xp5 XNOR2xp5 MAJx2 BUFx4f INVx1 NAND2xp5
-# FAx1 is characterised and judged, but no merged library holds it (plan:cell:FAx1)
+# FAx1 is characterised by `make fax1` and judged, but no merged library holds it (plan:cell:FAx1)
 CHECKED_CELLS ?= FAx1
 CELLS = $(foreach base,$(LIBRARY_CELLS),$(base)_ASAP7_75t_$(1))
 SAMPLE ?= AOI22xp5_ASAP7_75t_R INVx1_ASAP7_75t_L BUFx4f_ASAP7_75t_SL
@@ -20,7 +20,7 @@ MAPDIR := $(BUILD)/map
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib release-lib sample unit map signoff pending dcalc validate-sample check lock packages clean FORCE
+.PHONY: all tool lib fax1 release-lib sample unit map signoff pending dcalc validate-sample check lock packages clean FORCE
 
 all: packages lib
 
@@ -43,28 +43,37 @@ $(LIBDIR)/%.lib: FORCE | tool
 $(LIBDIR)/workingload_%_$(CORNER).lib: FORCE | tool
 	$(TOOL) merge --name workingload_$*_$(CORNER) --out $@ $(foreach cell,$(call WRITTEN,$(call CELLS,$*)),$(LIBDIR)/$(cell).lib)
 
-ALL_CELLS = $(foreach flavour,$(FLAVOURS),$(foreach base,$(LIBRARY_CELLS) $(CHECKED_CELLS),$(base)_ASAP7_75t_$(flavour)))
+IN_FLAVOURS = $(foreach flavour,$(FLAVOURS),$(foreach base,$(1),$(base)_ASAP7_75t_$(flavour)))
+LIBRARY_RUN = $(call IN_FLAVOURS,$(LIBRARY_CELLS))
+CHECKED_RUN = $(call IN_FLAVOURS,$(CHECKED_CELLS))
 
 # A cell whose model misses stands in signoff/pending as workingload:liberty:CELL/CORNER/present,
 # and no library holds it. The list is read from the committed rows, never from the run.
 LEFT_OUT := $(shell sed -n 's|^workingload:liberty:\([A-Za-z0-9_]*\)/$(CORNER)/present[[:space:]].*|\1|p' signoff/pending)
 WRITTEN = $(filter-out $(LEFT_OUT),$(1))
 
-# One char process takes every cell of every flavour, so that the long FAx1 and MAJx2
-# decks share one pool with the rest. The char line stays apart from the $(MAKE) line,
-# because make runs a line that holds $(MAKE) even under -n.
+# One char process takes every library cell of every flavour, so that the long MAJx2 decks
+# share one pool with the rest. FAx1 runs apart in `make fax1`, because no library holds it.
+# The char line stays apart from the $(MAKE) line, because make runs a line that holds
+# $(MAKE) even under -n.
 # Every cell runs, the left-out ones too, so that a listed cell that now passes is found.
 # The run then fails on a cell that failed unlisted or passed listed. The tables of a cell
 # left out by refinement go to $(LIBDIR)/left_out/, which no check, merge or release reads.
 lib: tool
-	rm -f $(foreach cell,$(ALL_CELLS),$(LIBDIR)/$(cell).lib $(LIBDIR)/$(cell).json $(LIBDIR)/left_out/$(cell).lib)
-	$(call CHAR,$(ALL_CELLS)) || true
-	tools/check-left-out $(LIBDIR) signoff/pending $(CORNER) $(ALL_CELLS)
+	rm -f $(foreach cell,$(LIBRARY_RUN),$(LIBDIR)/$(cell).lib $(LIBDIR)/$(cell).json $(LIBDIR)/left_out/$(cell).lib)
+	$(call CHAR,$(LIBRARY_RUN)) || true
+	tools/check-left-out $(LIBDIR) signoff/pending $(CORNER) $(LIBRARY_RUN)
 	$(foreach flavour,$(FLAVOURS),$(MAKE) --no-print-directory $(LIBDIR)/workingload_$(flavour)_$(CORNER).lib &&) true
+
+# FAx1 of every flavour in one char process, checked like the cells of lib
+fax1: tool
+	rm -f $(foreach cell,$(CHECKED_RUN),$(LIBDIR)/$(cell).lib $(LIBDIR)/$(cell).json $(LIBDIR)/left_out/$(cell).lib)
+	$(call CHAR,$(CHECKED_RUN)) || true
+	tools/check-left-out $(LIBDIR) signoff/pending $(CORNER) $(CHECKED_RUN)
 
 release-lib:
 	mkdir -p $(RELEASE)
-	cp $(foreach cell,$(call WRITTEN,$(ALL_CELLS)),$(LIBDIR)/$(cell).lib) $(foreach flavour,$(FLAVOURS),$(LIBDIR)/workingload_$(flavour)_$(CORNER).lib) $(RELEASE)/
+	cp $(foreach cell,$(call WRITTEN,$(LIBRARY_RUN) $(CHECKED_RUN)),$(LIBDIR)/$(cell).lib) $(foreach flavour,$(FLAVOURS),$(LIBDIR)/workingload_$(flavour)_$(CORNER).lib) $(RELEASE)/
 
 unit: tool
 	$(STAGE) unit -- ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)

@@ -16,6 +16,7 @@
 #include <unistd.h>
 
 #include "error.hpp"
+#include "spice/progress.hpp"
 
 namespace workingload::spice {
 
@@ -46,35 +47,6 @@ private:
     int descriptor_ = -1;
 };
 
-class Progress {
-public:
-    Progress(std::string label, long total) : label_(std::move(label)), total_(total) {}
-
-    void add(long transients) {
-        std::lock_guard<std::mutex> guard(mutex_);
-        done_ += transients;
-        if (label_.empty() || done_ == printed_)
-            return;
-        std::fprintf(stderr, "\r%s: %ld of %ld transients", label_.c_str(), done_, total_);
-        std::fflush(stderr);
-        printed_ = done_;
-        shown_ = true;
-    }
-
-    void finish() {
-        if (shown_)
-            std::fputc('\n', stderr);
-    }
-
-private:
-    std::mutex mutex_;
-    std::string label_;
-    long total_ = 0;
-    long done_ = 0;
-    long printed_ = 0;
-    bool shown_ = false;
-};
-
 }
 
 std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions& options) {
@@ -102,7 +74,7 @@ std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions&
     long total = 0;
     for (const Deck& deck : decks)
         total += deck.transients;
-    Progress progress(options.progress_label, total);
+    Progress progress(options.progress_label, total, stderr, ::isatty(::fileno(stderr)) != 0);
 
     std::vector<Outcome> outcomes(decks.size());
     std::atomic<std::size_t> next{0};
@@ -155,11 +127,12 @@ std::vector<Outcome> run_pool(const std::vector<Deck>& decks, const PoolOptions&
         stop = true;
         for (std::thread& thread : threads)
             thread.join();
+        progress.finish(true);
         throw;
     }
     for (std::thread& thread : threads)
         thread.join();
-    progress.finish();
+    progress.finish(failure != nullptr);
 
     if (failure)
         std::rethrow_exception(failure);

@@ -603,7 +603,10 @@ TEST_F(SpiceTest, PoolRunsThenHitsCache) {
     ::testing::internal::CaptureStderr();
     std::vector<Outcome> first = run_pool(decks, options);
     std::string progress = ::testing::internal::GetCapturedStderr();
-    EXPECT_NE(progress.find("\rrc: 3 of 3 transients"), std::string::npos) << progress;
+    // captured stderr is no terminal, so the progress comes in whole lines
+    EXPECT_EQ(progress.find('\r'), std::string::npos) << progress;
+    EXPECT_NE(progress.find("rc: 3 of 3 transients\n"), std::string::npos) << progress;
+    EXPECT_NE(progress.find("rc: all 3 transients done\n"), std::string::npos) << progress;
     EXPECT_EQ(progress.back(), '\n');
 
     ASSERT_EQ(first.size(), 3u);
@@ -759,4 +762,20 @@ TEST_F(SpiceTest, PoolCarriesWorkerError) {
 
     options.workers = 0;
     EXPECT_THROW(run_pool({rc("10f")}, options), Error);
+}
+
+TEST_F(SpiceTest, PoolThatStopsSaysSoInTheLog) {
+    Deck broken = rc("20f");
+    broken.includes = {folder / "missing.inc"};
+    PoolOptions options;
+    options.workers = 1;
+    options.run_roots = {folder / "run"};
+    options.cache = Cache(folder / "cache");
+    options.progress_label = "rc";
+
+    ::testing::internal::CaptureStderr();
+    std::string message = error_of([&] { run_pool({broken, rc("10f")}, options); });
+    std::string progress = ::testing::internal::GetCapturedStderr();
+    EXPECT_NE(message.find("missing.inc"), std::string::npos) << message;
+    EXPECT_EQ(progress, "rc: stopped after 0 of 2 transients\n");
 }

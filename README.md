@@ -8,12 +8,12 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 
 | Command | Effect |
 |---|---|
-| `make` | installs missing packages, builds the tool and characterises every cell in every flavour into `build/lib/tt/` |
+| `make` | installs missing packages, builds the tool and characterises every cell of the merged libraries in every flavour into `build/lib/tt/` |
 | `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, the pi models of the RC nets against OpenSTA and the shielding trend, the validation sample, `signoff run signoff/workingload.toml` and the pending list |
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample), `make validate-sample` (see "Validation") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
@@ -21,14 +21,14 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 
 ## Characterisation
 
-`workingload char --cell MAJx2_ASAP7_75t_R --cell INVx1_ASAP7_75t_L --corner tt -j 8` characterises several cells in one process, with one worker pool for the decks of all of them. `make lib` runs one such process over every cell and flavour, and `make sample` one over the sample cells.
+`workingload char --cell MAJx2_ASAP7_75t_R --cell INVx1_ASAP7_75t_L --corner tt -j 8` characterises several cells in one process, with one worker pool for the decks of all of them. `make lib` runs one such process over every cell of the merged libraries in every flavour, `make fax1` one over FAx1 in every flavour, and `make sample` one over the sample cells.
 
 | Cell | Function | Flavours | Merged library |
 |---|---|---|---|
 | AOI22xp5, OAI211xp5, XNOR2xp5, MAJx2, BUFx4f, INVx1, NAND2xp5 | as the kit Liberty gives it | R, L, SL | `workingload_<flavour>_tt.lib` |
 | FAx1 | CON and SN | R, L, SL | none, see below |
 
-A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<cell>/tt/present` with its measured error, and no library holds it. `make lib` still characterises it, and `tools/check-left-out` then fails on a listed cell that was written, whose row must go, and on an unlisted cell that was not. The list is read from the committed rows, never from the run. Today XNOR2xp5 and FAx1 stand there in every flavour (see "Grid refinement").
+A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<cell>/tt/present` with its measured error, and no library holds it. `make lib` still characterises it, or `make fax1` for FAx1, and `tools/check-left-out` then fails on a listed cell of the run that was written, whose row must go, and on an unlisted cell that was not. The list is read from the committed rows, never from the run. Today XNOR2xp5 and FAx1 stand there in every flavour (see "Grid refinement").
 
 1. The kit Liberty of the cell's flavour and corner gives the header, the pins and function strings and the cell's index grids. Each flavour reads its own kit Liberty and netlist.
 2. The cell's `.subckt` and its `PM_` parasitic subcircuits are taken from the kit SPICE netlist. Devices are renamed from M to N and `W` is dropped, because the OSDI BSIM-CMG model takes `nfin` and rejects `W`.
@@ -41,7 +41,7 @@ A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<c
 
 `make lib` merges the per-cell files of each flavour into `workingload_<flavour>_tt.lib`. Both the per-cell files and the merged libraries are committed in `lib/tt/`, each with its generator command on the first comment line.
 
-FAx1 carries the same load on CON and SN in every deck, and no arc runs from CON to SN, because OpenSTA warns on a timing group from an output port. Its SN tables therefore hold for equal CON and SN loads only. SN is driven through CON inside the cell, and with unequal loads its delay differs by up to half (see `signoff/pending`, row `plan:cell:FAx1`). FAx1 is characterised in every flavour and judged by signoff from its per-cell files, but no merged library holds it.
+FAx1 carries the same load on CON and SN in every deck, and no arc runs from CON to SN, because OpenSTA warns on a timing group from an output port. Its SN tables therefore hold for equal CON and SN loads only. SN is driven through CON inside the cell, and with unequal loads its delay differs by up to half (see `signoff/pending`, row `plan:cell:FAx1`). FAx1 is characterised in every flavour by `make fax1` and judged by signoff from its per-cell files, but no merged library holds it.
 
 ### Time window
 
