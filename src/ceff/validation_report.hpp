@@ -1,0 +1,18 @@
+#pragma once
+
+#include <string>
+
+#include <nlohmann/json.hpp>
+
+namespace workingload::ceff {
+
+struct Validation;
+
+// one line a row, then one line a skipped net
+std::string format_table(const Validation& validation);
+
+// {"corner", "transients", "cached_transients", "cpu_seconds", "operating_point_fallbacks",
+// "stages": [...], "skipped": [...]}, times in ps
+nlohmann::ordered_json to_json(const Validation& validation);
+
+}
