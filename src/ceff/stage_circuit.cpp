@@ -12,7 +12,6 @@
 #include <fmt/format.h>
 
 #include "ceff/stage_detail.hpp"
-#include "ceff/validate.hpp"
 #include "cell/netlist.hpp"
 #include "cell/prepare.hpp"
 #include "error.hpp"

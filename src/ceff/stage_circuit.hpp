@@ -8,13 +8,12 @@
 #include <vector>
 
 #include "ceff/stages.hpp"
+#include "ceff/validation_options.hpp"
 #include "cell/config.hpp"
 #include "cell/logic.hpp"
 #include "liberty/model.hpp"
 
 namespace workingload::ceff {
-
-struct ValidationOptions;
 
 // a SPEF resistor or capacitor between deck nodes, with the SPEF line it came from
 struct WireResistor {

@@ -8,22 +8,10 @@
 #include "ceff/stage_circuit.hpp"
 #include "ceff/stage_deck.hpp"
 #include "ceff/stages.hpp"
+#include "ceff/validation_options.hpp"
 #include "ceff/validation_report.hpp"
 
 namespace workingload::ceff {
-
-// The solver and nodeset of every validation deck default to KLU without a nodeset, the
-// choice measured in the README's section "Operating point of the validation decks". The
-// sparse solver did not finish two transients there, and the nodeset saved no time.
-struct ValidationOptions {
-    std::filesystem::path config = "cells.toml";
-    std::string corner = "tt";
-    int workers = 1;
-    std::filesystem::path build_root = "build";
-    bool use_cache = true;
-    std::string solver = "klu";
-    bool nodeset = false;   // .nodeset of every net node and receiver output at its first level
-};
 
 struct ValidationSink {
     std::string pin;

@@ -24,8 +24,7 @@ Point capacitance_point(const CellWork& cell)
     return charge;
 }
 
-// The charge that the input source gives while the pin rises, and takes back while it
-// falls, over the swing, in library units.
+// rise and fall capacitance from the charge into the pin over the swing, in library units
 void take_pin_capacitance(const CellWork& cell, std::size_t job, ArcResult& arc)
 {
     const std::string name = cell::job_name(cell.setup, cell.jobs[job]);

@@ -56,7 +56,7 @@ struct PoolOptions {
     std::vector<std::filesystem::path> run_roots;   // worker N runs a deck of root r in run_roots[r]/w<N>
     std::filesystem::path osdi;
     std::optional<Cache> cache;
-    std::string progress_label;       // printed before "done of total transients", empty for none
+    std::string progress_label;       // names the progress lines, empty for none
 };
 
 // Runs the decks on a pool of workers, one ngspice process a worker. Every worker folder

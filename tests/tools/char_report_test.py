@@ -297,6 +297,40 @@ class CiLog(Fixture):
             char_report.parse_ci_log(self.root / "nowhere.log")
 
 
+class LibWall(Fixture):
+    def log(self, text):
+        path = self.root / "lib.log"
+        path.write_text(text)
+        return path
+
+    def test_section_gives_wall_time_and_transients(self):
+        path = self.log("char tt: all 4120 transients done\n"
+                        "stage lib: 812 s wall, 4120 transients run by workingload, 0 by signoff, exit 0\n")
+        section = char_report.lib_wall_section(path, "a make lib run")
+        self.assertEqual(section[0], "## Wall time of make lib")
+        self.assertIn("took 812 s wall", section[2])
+        self.assertIn("ran 4120 transients", section[2])
+        self.write_run()
+        self.assertIn("## Wall time of make lib", self.lines(lib_wall=(path, "a make lib run")))
+
+    def test_other_stage_or_failed_run_fails(self):
+        line = "stage {}: 812 s wall, 4120 transients run by workingload, 0 by signoff, exit {}\n"
+        with self.assertRaisesRegex(char_report.ReportError, "not lib alone"):
+            char_report.lib_wall_section(self.log(line.format("sample", 0)), "a run")
+        with self.assertRaisesRegex(char_report.ReportError, "not lib alone"):
+            char_report.lib_wall_section(self.log(line.format("lib", 0) + line.format("map", 0)), "a run")
+        with self.assertRaisesRegex(char_report.ReportError, "exit 2"):
+            char_report.lib_wall_section(self.log(line.format("lib", 2)), "a run")
+
+    def test_missing_or_garbled_log_fails(self):
+        with self.assertRaisesRegex(char_report.ReportError, "is missing"):
+            char_report.lib_wall_section(self.root / "nowhere.log", "a run")
+        with self.assertRaisesRegex(char_report.ReportError, "holds no stage line"):
+            char_report.lib_wall_section(self.log("make: *** [Makefile:60: lib] Error 2\n"), "a run")
+        with self.assertRaisesRegex(char_report.ReportError, "stage line not understood"):
+            char_report.lib_wall_section(self.log("stage lib: 812 s wall, exit 0\n"), "a run")
+
+
 class CharLog(Fixture):
     def log(self, text):
         path = self.root / "char.out"

@@ -360,10 +360,12 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 | Path | Content |
 |---|---|
 | `src/liberty/` | Liberty reader, kit header and grid reader, writer and merge |
-| `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool |
-| `src/char/` | netlist preparation, truth table, side states, time windows, arcs, grid refinement, pin capacitance |
+| `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool and progress lines |
+| `src/cell/` | what `char` and `ceff` share: `cells.toml` (`config`), function strings and side states (`logic`), the kit netlist (`netlist`), cell preparation (`prepare`), the arc deck (`arc_deck`) and the timing of one transient (`transient`) |
+| `src/char/` | the characteriser, one job a file: truth table, settle probes (`probe`), grid points (`grid`), pin capacitance, grid refinement (`refinement`), the default group, the cell model, the summaries and the phases of a run (`characterise`) |
 | `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
-| `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` and `validate` commands and the stage list reader |
+| `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` command, the stage list reader (`stages`), and the `validate` command by job: circuits and receivers (`stage_circuit`), deck text (`stage_deck`), settle check, runs and retries (`validate`) and its table and JSON (`validation_report`) |
+| `src/files.*` | writing a file under a temporary name and renaming it |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
 | `cells.toml` | kit files, flavours, corners, the kit Liberty group, solver, nodeset and smallest current-data load of each cell, and the refinement bound |
