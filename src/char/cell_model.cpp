@@ -18,6 +18,7 @@ void build_model(CellWork& cell)
 
     // cell model
     auto& model = cell.model;
+    cell.defaults.clear();
     model.name = setup.cell;
     model.area = lef_area(setup.lef, setup.cell);
     for (const auto& pin : cell.inputs) {
@@ -54,6 +55,12 @@ void build_model(CellWork& cell)
             if (!conditioned.front().when.empty())
                 for (const auto& timing : conditioned)
                     pin_model.timing.push_back(timing);
+
+            // default group
+            auto rule = default_group_rule(conditioned, states, setup.refinement, cell.header);
+            cell.defaults.push_back({pin, output, rule});
+            if (!rule.written)
+                continue;
             auto fallback = slowest_state(conditioned);
             fallback.timing_sense = timing_sense(states);
             pin_model.timing.push_back(fallback);

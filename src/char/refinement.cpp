@@ -156,9 +156,10 @@ std::string describe(const CentreError& error)
                        percent ? fmt::format("{:+.2f} %", *percent) : std::string("no percent of 0 ps"));
 }
 
-// Each side state's tables and the default group's against ngspice at one centre, in
-// picoseconds. The default group is held against the state with the largest simulated
-// delay there, with that state's slew, as slowest_state builds it from the grid.
+// Each side state's tables, and the default group's where default_group_rule writes one on
+// the present grid, against ngspice at one centre, in picoseconds. The default group is held
+// against the state with the largest simulated delay there, with that state's slew, as
+// slowest_state builds it from the grid.
 std::vector<CentreError> centre_errors(const CellWork& cell, const std::string& label, double slew, double load)
 {
     const auto& header = cell.header;
@@ -199,6 +200,7 @@ std::vector<CentreError> centre_errors(const CellWork& cell, const std::string& 
         const std::string arc = cell.jobs[group.front()].pin + " to " + cell.jobs[group.front()].output;
         std::vector<TimingModel> tables;
         std::vector<TimingModel> simulated;
+        std::vector<SideState> states;
         for (std::size_t k : group) {
             const std::string name = job_name(cell.setup, cell.jobs[k]);
             auto found = cell.results[k].find(label);
@@ -206,10 +208,12 @@ std::vector<CentreError> centre_errors(const CellWork& cell, const std::string& 
                 throw Error(name + ": centre " + label + " has no result");
             tables.push_back(cell.arcs[k].timing);
             simulated.push_back(measured_model(found->second, header, name, slew, load));
+            states.push_back(cell.jobs[k].state);
             if (group.size() > 1)
                 compare(tables.back(), simulated.back(), arc + " when " + cell.jobs[k].state.when());
         }
-        compare(slowest_state(tables), slowest_state(simulated), arc + " default");
+        if (default_group_rule(tables, states, cell.setup.refinement, header).written)
+            compare(slowest_state(tables), slowest_state(simulated), arc + " default");
     }
     return errors;
 }

@@ -61,6 +61,20 @@ void write_summary(const CellWork& cell, const fs::path& summary_path, const Run
         {"worst", refinement.worst ? error_json(*refinement.worst) : nlohmann::json(nullptr)},
         {"above_share", above_share},
     };
+
+    // default groups
+    nlohmann::json defaults = nlohmann::json::array();
+    for (const auto& arc : cell.defaults) {
+        nlohmann::json entry = {
+            {"arc", arc.pin + " to " + arc.output},
+            {"written", arc.rule.written},
+        };
+        if (!arc.rule.written)
+            entry["reason"] = arc.rule.reason;
+        defaults.push_back(entry);
+    }
+    summary["default_groups"] = defaults;
+
     if (!cell.failure.empty())
         summary["failure"] = cell.failure;
     if (!left_out_liberty.empty())

@@ -14,6 +14,7 @@
 #include "cell/arc_deck.hpp"
 #include "cell/prepare.hpp"
 #include "char/characterise.hpp"
+#include "char/default_group.hpp"
 #include "char/probe.hpp"
 #include "char/refinement.hpp"
 #include "liberty/model.hpp"
@@ -69,6 +70,13 @@ struct ArcResult {
     double fall_capacitance = 0;
 };
 
+// an input pin and output, and whether its default group is written
+struct ArcDefault {
+    std::string pin;
+    std::string output;
+    DefaultGroupRule rule;
+};
+
 // one cell on its way through the phases of a run
 struct CellWork {
     std::string name;
@@ -96,6 +104,7 @@ struct CellWork {
     std::vector<std::map<std::pair<double, double>, spice::PointResult>> grid_results;   // by slew and load
     std::vector<spice::PointResult> charges;
     std::vector<ArcResult> arcs;
+    std::vector<ArcDefault> defaults;   // of the model written
     liberty::CellModel model;
 
     std::vector<std::pair<std::size_t, std::size_t>> due;   // intervals whose centres are checked next

@@ -962,10 +962,10 @@ TEST(WrittenLibrary, DefaultGroupsCarryTheSenseOfTheirStates)
         EXPECT_EQ(sense, "negative_unate") << when;
 }
 
-TEST(WrittenLibrary, XnorDefaultGroupIsNonUnate)
+TEST(WrittenLibrary, XnorArcHasItsWhenGroupsAlone)
 {
-    // XNOR2xp5 stands out of the committed libraries, so its two side states of pin A are
-    // written here as build_model writes them, with tables whose entries all differ
+    // the two side states of XNOR2xp5 pin A, written as build_model writes them, with tables
+    // whose entries all differ
     auto states = side_states(Function("(A * B) + (!A * !B)"), {"A", "B"}, "A");
     ASSERT_EQ(states.size(), 2u);
     std::vector<liberty::TimingModel> conditioned;
@@ -982,15 +982,16 @@ TEST(WrittenLibrary, XnorDefaultGroupIsNonUnate)
         timing.cell_rise = timing.rise_transition = timing.cell_fall = timing.fall_transition = table;
         conditioned.push_back(timing);
     }
-    auto fallback = slowest_state(conditioned);
-    fallback.timing_sense = timing_sense(states);
+    auto rule = default_group_rule(conditioned, states, read_refinement("cells.toml"), header());
+    EXPECT_FALSE(rule.written);
+    EXPECT_EQ(rule.reason, "its side states differ in sense");
 
     liberty::CellModel cell;
     cell.name = "XNOR2xp5_ASAP7_75t_R";
     cell.area = 0.1;
     cell.pins = {{"A", "input", "", 0.5, 0.5, 0, 320, {}},
                  {"B", "input", "", 0.5, 0.5, 0, 320, {}},
-                 {"Y", "output", "(A * B) + (!A * !B)", 0, 0, 2, 320, {conditioned[0], conditioned[1], fallback}}};
+                 {"Y", "output", "(A * B) + (!A * !B)", 0, 0, 2, 320, {conditioned[0], conditioned[1]}}};
     const fs::path path = fs::temp_directory_path() / ("workingload_xnor_" + std::to_string(::getpid()) + ".lib");
     auto setup = resolve_cell("cells.toml", cell.name, "tt");
     auto kit_header = liberty::read_kit(setup.liberty, {cell.name}).header;
@@ -998,8 +999,8 @@ TEST(WrittenLibrary, XnorDefaultGroupIsNonUnate)
     auto senses = written_senses(path, "XNOR2xp5_ASAP7_75t_R", "Y");
     fs::remove(path);
 
-    EXPECT_EQ(senses.count("default"), 1u);
-    EXPECT_EQ(senses.find("default")->second, "non_unate");
+    EXPECT_EQ(senses.size(), 2u);
+    EXPECT_EQ(senses.count("default"), 0u);
     EXPECT_EQ(senses.find("(!B)")->second, "negative_unate");
     EXPECT_EQ(senses.find("(B)")->second, "positive_unate");
 }
