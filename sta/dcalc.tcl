@@ -1,6 +1,7 @@
 # usage: WORKINGLOAD_LIBERTY=... WORKINGLOAD_VERILOG=... WORKINGLOAD_TOP=... WORKINGLOAD_SPEF=...
 #   WORKINGLOAD_SLEW_PS=... WORKINGLOAD_ARCS="u1/A u1/Y ..." sta -no_init -no_splash -exit sta/dcalc.tcl
 # WORKINGLOAD_ARCS holds pairs of input and output pin, one pair for the driver of each net.
+# WORKINGLOAD_LIBERTY holds one Liberty file or several separated by spaces.
 
 foreach name {WORKINGLOAD_LIBERTY WORKINGLOAD_VERILOG WORKINGLOAD_TOP WORKINGLOAD_SPEF WORKINGLOAD_SLEW_PS WORKINGLOAD_ARCS} {
   if { ![info exists ::env($name)] || $::env($name) == "" } {
@@ -15,7 +16,9 @@ if { [llength $arcs] % 2 != 0 } {
   exit 1
 }
 
-read_liberty $::env(WORKINGLOAD_LIBERTY)
+foreach liberty $::env(WORKINGLOAD_LIBERTY) {
+  read_liberty $liberty
+}
 read_verilog $::env(WORKINGLOAD_VERILOG)
 link_design $::env(WORKINGLOAD_TOP)
 read_spef $::env(WORKINGLOAD_SPEF)

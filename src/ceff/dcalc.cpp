@@ -3,7 +3,9 @@
 #include <algorithm>
 #include <cmath>
 #include <deque>
+#include <map>
 #include <set>
+#include <tuple>
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
@@ -30,6 +32,14 @@ struct Pending {
     std::vector<CurrentRequest> requests;   // one an index point
 };
 
+using PinEdge = std::tuple<std::string, std::string, std::string, std::string, double>;
+
+PinEdge pin_edge(const std::string& spef, const std::string& net, const std::string& driver, const std::string& edge,
+                 double input_slew_seconds)
+{
+    return {spef, net, driver, edge, input_slew_seconds};
+}
+
 // the one or two slew index points around the slew, in library time units
 std::vector<double> index_points(const std::vector<double>& index, double slew)
 {
@@ -50,6 +60,12 @@ double blend(double low, double high, double share)
 std::string unfit_reason(const OutsideLoadIndex& error, double slew)
 {
     return fmt::format("at {:g} ps: {}", slew / pico, error.what());
+}
+
+// "A to Y", or "A to Y when (B)" for a side state
+std::string state_arc(const std::string& arc, const std::string& when)
+{
+    return when.empty() ? arc : arc + " when " + when;
 }
 
 }
@@ -78,9 +94,18 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
     calculation.liberty = library.source();
     calculation.models = wanted;
 
-    std::deque<std::vector<liberty::DriverArc>> held;   // keeps the tables that ArcTables point into
+    std::deque<std::vector<liberty::InputArc>> held;   // keeps the tables that ArcTables point into
+    std::vector<const liberty::InputArc*> stage_arcs;  // one a stage
+    std::set<PinEdge> incomplete;                      // pin edges with a skipped stage
     std::vector<Pending> pending;
     std::vector<CurrentRequest> requests;
+
+    auto tables_of = [&](const liberty::DriverArc& state, const std::string& edge) {
+        const bool rise = edge == "rise";
+        return ArcTables{rise ? state.cell_rise : state.cell_fall, rise ? state.rise_transition : state.fall_transition,
+                         library.seconds_per_time_unit(), library.farads_per_capacitance_unit(),
+                         library.slew_span(edge)};
+    };
 
     for (const auto& stage_case : cases) {
         for (double slew : stage_case.slews_seconds)
@@ -100,7 +125,7 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
             }
 
             try {
-                held.push_back(library.driver_arcs(net.driver_cell, net.driver_pin));
+                held.push_back(library.input_arcs(net.driver_cell, net.driver_pin));
             } catch (const Error& error) {
                 throw Error(net::net_message(spef.source, net.driver_line, net.net, error.what()));
             }
@@ -109,18 +134,16 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
 
             for (const auto& arc : held.back()) {
                 const std::string arc_name = arc.related_pin + " to " + arc.output_pin;
-                held.push_back(library.state_arcs(net.driver_cell, net.driver_pin, arc.related_pin));
-                const auto& states = held.back();
 
                 for (const char* edge : {"rise", "fall"}) {
-                    const bool rise = std::string(edge) == "rise";
-                    const net::PiModel& load = rise ? net.rise : net.fall;
-                    const ArcTables tables{rise ? arc.cell_rise : arc.cell_fall,
-                                           rise ? arc.rise_transition : arc.fall_transition, seconds_per_time_unit,
-                                           farads_per_capacitance_unit, library.slew_span(edge)};
-                    const ArcName name{net.net, arc_name, edge};
-
+                    const net::PiModel& load = std::string(edge) == "rise" ? net.rise : net.fall;
                     const double total = load.c1_farads + load.c2_farads;
+                    std::vector<ArcTables> tables;
+                    std::vector<ArcName> names;
+                    for (const auto& state : arc.states) {
+                        tables.push_back(tables_of(state, edge));
+                        names.push_back({net.net, state_arc(arc_name, state.when), edge});
+                    }
 
                     for (double slew : stage_case.slews_seconds) {
                         StageResult stage;
@@ -132,54 +155,53 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                         stage.edge = edge;
                         stage.input_slew_seconds = slew;
                         stage.load = load;
+
+                        // the slowest side state at the input slew and C1 + C2, the first on a tie
+                        std::size_t slowest = 0;
                         try {
-                            TableLookup(tables, slew, name).delay(total, "C1 + C2");
+                            double largest = 0;
+                            for (std::size_t k = 0; k < tables.size(); ++k) {
+                                double delay = TableLookup(tables[k], slew, names[k]).delay(total, "C1 + C2");
+                                if (k == 0 || delay > largest) {
+                                    largest = delay;
+                                    slowest = k;
+                                }
+                            }
+                            stage.state = arc.states[slowest].when;
                             if (run_ramp)
-                                stage.ramp = ramp_ceff(load, tables, slew, name);
+                                stage.ramp = ramp_ceff(load, tables[slowest], slew, names[slowest]);
                         } catch (const OutsideLoadIndex& error) {
                             if (!skip_unfit)
                                 throw;
                             calculation.skipped.push_back({stage_case.spef.string(), net.net, net.driver,
                                                            unfit_reason(error, slew), arc_name, edge, slew});
+                            incomplete.insert(pin_edge(stage.spef, stage.net, stage.driver, edge, slew));
                             continue;
                         }
                         calculation.stages.push_back(stage);
+                        stage_arcs.push_back(&arc);
                         if (!run_current)
                             continue;
 
-                        // the index points around the slew and the slowest side state at each
-                        Pending wait{calculation.stages.size() - 1, tables, {}};
-                        TableLookup within_index(tables, slew, name);
-                        const auto points = index_points(tables.delay.index_1, slew / seconds_per_time_unit);
+                        // the index points around the slew, each in the slowest state at the slew
+                        const ArcTables& state_tables = tables[slowest];
+                        Pending wait{calculation.stages.size() - 1, state_tables, {}};
+                        const auto points = index_points(state_tables.delay.index_1, slew / seconds_per_time_unit);
                         for (double point : points) {
                             const double point_seconds = point * seconds_per_time_unit;
-                            std::string when;
-                            double slowest = -1;
-                            for (const auto& state : states) {
-                                ArcTables state_tables{rise ? state.cell_rise : state.cell_fall,
-                                                       rise ? state.rise_transition : state.fall_transition,
-                                                       seconds_per_time_unit, farads_per_capacitance_unit,
-                                                       tables.slew_span};
-                                ArcName state_name{net.net, arc_name + " when " + state.when, edge};
-                                double delay = TableLookup(state_tables, point_seconds, state_name).delay(total, "C1 + C2");
-                                if (delay > slowest) {
-                                    slowest = delay;
-                                    when = state.when;
-                                }
-                            }
-
-                            TableLookup at_point(tables, point_seconds, name);
-                            const double largest = tables.delay.index_2.back() * farads_per_capacitance_unit;
+                            TableLookup at_point(state_tables, point_seconds, names[slowest]);
+                            const double largest = state_tables.delay.index_2.back() * farads_per_capacitance_unit;
                             CurrentRequest request;
                             request.cell = net.driver_cell;
                             request.pin = arc.related_pin;
                             request.output = arc.output_pin;
-                            request.state = when;
+                            request.state = stage.state;
                             request.input_slew_seconds = point_seconds;
                             request.largest_load_farads = largest;
                             request.settle_seconds = at_point.delay(largest, "the last load index")
                                                      + at_point.slew(largest, "the last load index");
-                            request.first_load_farads = tables.delay.index_2.front() * farads_per_capacitance_unit;
+                            request.first_load_farads =
+                                state_tables.delay.index_2.front() * farads_per_capacitance_unit;
                             request.first_settle_seconds =
                                 at_point.delay(request.first_load_farads, "the first load index")
                                 + at_point.slew(request.first_load_farads, "the first load index");
@@ -193,79 +215,113 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
         }
     }
 
-    if (pending.empty())
-        return calculation;
+    std::set<std::size_t> unfit;   // stages whose current Ceff lies outside the index
+    std::map<std::size_t, std::string> unfit_reasons;
+    if (!pending.empty()) {
+        CurrentRun run = current_data(requests);
+        calculation.current_cost = run.cost;
+        calculation.current_cells = run.cells;
 
-    CurrentRun run = current_data(requests);
-    calculation.current_cost = run.cost;
-    calculation.current_cells = run.cells;
+        for (const auto& wait : pending) {
+            StageResult& stage = calculation.stages[wait.stage];
+            const bool rise = stage.edge == "rise";
+            const std::string arc_name = state_arc(stage.arc, stage.state);
+            const ArcName name{stage.net, arc_name, stage.edge};
 
-    std::vector<std::pair<std::size_t, std::string>> unfit;   // stages whose current Ceff lies outside the index
-    for (const auto& wait : pending) {
-        StageResult& stage = calculation.stages[wait.stage];
-        const bool rise = stage.edge == "rise";
-        const ArcName name{stage.net, stage.arc, stage.edge};
-
-        std::vector<CurrentResult> results;
-        CurrentStage current;
-        for (const auto& request : wait.requests) {
-            auto found = run.data.find(request);
-            if (found == run.data.end())
-                fail(name, fmt::format("no current data of {} at {:g} ps", request.cell,
-                                       request.input_slew_seconds / pico));
-            const CurrentData& data = found->second;
-            CurrentSource source = [&] {
+            std::vector<CurrentResult> results;
+            CurrentStage current;
+            current.state = stage.state;
+            bool fits = true;
+            for (const auto& request : wait.requests) {
+                auto found = run.data.find(request);
+                if (found == run.data.end())
+                    fail(name, fmt::format("no current data of {} at {:g} ps", request.cell,
+                                           request.input_slew_seconds / pico));
+                const CurrentData& data = found->second;
+                CurrentSource source = [&] {
+                    try {
+                        return CurrentSource(rise ? data.rise : data.fall);
+                    } catch (const Error& error) {
+                        fail(name, error.what());
+                    }
+                }();
                 try {
-                    return CurrentSource(rise ? data.rise : data.fall);
-                } catch (const Error& error) {
-                    fail(name, error.what());
+                    results.push_back(current_ceff(stage.load, source, rise ? data.rise_levels : data.fall_levels,
+                                                   wait.tables, request.input_slew_seconds, name));
+                } catch (const OutsideLoadIndex& error) {
+                    if (!skip_unfit)
+                        throw;
+                    unfit.insert(wait.stage);
+                    unfit_reasons[wait.stage] = unfit_reason(error, stage.input_slew_seconds);
+                    fits = false;
+                    break;
                 }
-            }();
-            try {
-                results.push_back(current_ceff(stage.load, source, rise ? data.rise_levels : data.fall_levels,
-                                               wait.tables, request.input_slew_seconds, name));
-            } catch (const OutsideLoadIndex& error) {
-                if (!skip_unfit)
-                    throw;
-                unfit.emplace_back(wait.stage, unfit_reason(error, stage.input_slew_seconds));
-                break;
+                current.index_slews_seconds.push_back(request.input_slew_seconds);
             }
-            current.index_slews_seconds.push_back(request.input_slew_seconds);
-            if (current.index_slews_seconds.size() == 1)
-                current.state = request.state;
-            else if (request.state != current.state)
-                current.state += " then " + request.state;
-        }
+            if (!fits)
+                continue;
 
-        if (!unfit.empty() && unfit.back().first == wait.stage)
-            continue;
-        CurrentResult result = results.front();
-        if (results.size() == 2) {
-            const auto& low = results[0];
-            const auto& high = results[1];
-            const double share = (stage.input_slew_seconds - current.index_slews_seconds[0])
-                                 / (current.index_slews_seconds[1] - current.index_slews_seconds[0]);
-            result.ceff_farads = blend(low.ceff_farads, high.ceff_farads, share);
-            result.matched_farads = blend(low.matched_farads, high.matched_farads, share);
-            result.pin_delay_seconds = blend(low.pin_delay_seconds, high.pin_delay_seconds, share);
-            result.slew_seconds = blend(low.slew_seconds, high.slew_seconds, share);
-            result.steps = low.steps + high.steps;
+            CurrentResult result = results.front();
+            if (results.size() == 2) {
+                const auto& low = results[0];
+                const auto& high = results[1];
+                const double share = (stage.input_slew_seconds - current.index_slews_seconds[0])
+                                     / (current.index_slews_seconds[1] - current.index_slews_seconds[0]);
+                result.ceff_farads = blend(low.ceff_farads, high.ceff_farads, share);
+                result.matched_farads = blend(low.matched_farads, high.matched_farads, share);
+                result.pin_delay_seconds = blend(low.pin_delay_seconds, high.pin_delay_seconds, share);
+                result.slew_seconds = blend(low.slew_seconds, high.slew_seconds, share);
+                result.steps = low.steps + high.steps;
+            }
+            TableLookup lookup(wait.tables, stage.input_slew_seconds, name);
+            const double total = stage.load.c1_farads + stage.load.c2_farads;
+            result.ceff_share = result.ceff_farads / total;
+            result.delay_seconds = lookup.delay(result.ceff_farads, "Ceff");
+            result.matched_delay_seconds = lookup.delay(result.matched_farads, "matched Ceff");
+            result.lumped_delay_seconds = lookup.delay(total, "C1 + C2");
+            current.result = result;
+            stage.current = current;
         }
-        TableLookup lookup(wait.tables, stage.input_slew_seconds, name);
-        const double total = stage.load.c1_farads + stage.load.c2_farads;
-        result.ceff_share = result.ceff_farads / total;
-        result.delay_seconds = lookup.delay(result.ceff_farads, "Ceff");
-        result.matched_delay_seconds = lookup.delay(result.matched_farads, "matched Ceff");
-        result.lumped_delay_seconds = lookup.delay(total, "C1 + C2");
-        current.result = result;
-        stage.current = current;
+    }
+    for (std::size_t k : unfit) {
+        const auto& stage = calculation.stages[k];
+        incomplete.insert(pin_edge(stage.spef, stage.net, stage.driver, stage.edge, stage.input_slew_seconds));
+    }
+
+    // the largest slew over every arc and side state at each pin edge, each state at its own stage's Ceff
+    std::map<PinEdge, std::size_t> pin_slew_of;
+    for (std::size_t k = 0; k < calculation.stages.size(); ++k) {
+        const StageResult& stage = calculation.stages[k];
+        const PinEdge key = pin_edge(stage.spef, stage.net, stage.driver, stage.edge, stage.input_slew_seconds);
+        if (unfit.count(k) || incomplete.count(key))
+            continue;
+        const double ceff = stage.current ? stage.current->result.ceff_farads : stage.ramp->ceff_farads;
+        const liberty::InputArc& arc = *stage_arcs[k];
+
+        auto found = pin_slew_of.find(key);
+        if (found == pin_slew_of.end()) {
+            found = pin_slew_of.emplace(key, calculation.pin_slews.size()).first;
+            calculation.pin_slews.push_back({stage.spef, stage.net, stage.driver, stage.driver_cell, stage.edge,
+                                             stage.input_slew_seconds, -1, "", ""});
+        }
+        PinSlew& pin = calculation.pin_slews[found->second];
+        for (const auto& state : arc.states) {
+            const ArcTables tables = tables_of(state, stage.edge);
+            const ArcName name{stage.net, state_arc(stage.arc, state.when), stage.edge};
+            const double slew = TableLookup(tables, stage.input_slew_seconds, name).slew(ceff, "Ceff");
+            if (slew > pin.slew_seconds) {
+                pin.slew_seconds = slew;
+                pin.arc = stage.arc;
+                pin.state = state.when;
+            }
+        }
     }
 
     for (auto each = unfit.rbegin(); each != unfit.rend(); ++each) {
-        const auto& stage = calculation.stages[each->first];
-        calculation.skipped.push_back(
-            {stage.spef, stage.net, stage.driver, each->second, stage.arc, stage.edge, stage.input_slew_seconds});
-        calculation.stages.erase(calculation.stages.begin() + static_cast<long>(each->first));
+        const auto& stage = calculation.stages[*each];
+        calculation.skipped.push_back({stage.spef, stage.net, stage.driver, unfit_reasons[*each], stage.arc,
+                                       stage.edge, stage.input_slew_seconds});
+        calculation.stages.erase(calculation.stages.begin() + static_cast<long>(*each));
     }
     return calculation;
 }
@@ -275,29 +331,39 @@ std::string format_table(const DelayCalculation& calculation)
     std::size_t net_width = 3;
     std::size_t cell_width = 11;
     std::size_t arc_width = 3;
+    std::size_t state_width = 5;
+    std::size_t driver_width = 6;
+    auto state_text = [](const std::string& state) { return state.empty() ? std::string("-") : state; };
     for (const auto& stage : calculation.stages) {
         net_width = std::max(net_width, stage.net.size());
         cell_width = std::max(cell_width, stage.driver_cell.size());
         arc_width = std::max(arc_width, stage.arc.size());
+        state_width = std::max(state_width, state_text(stage.state).size());
+    }
+    for (const auto& pin : calculation.pin_slews) {
+        net_width = std::max(net_width, pin.net.size());
+        driver_width = std::max(driver_width, pin.driver.size());
+        arc_width = std::max(arc_width, pin.arc.size());
     }
 
     std::string text = fmt::format(
-        "{:<{}}  {:<{}}  {:<{}}  {:<4}  {:>13}  {:>8}  {:>8}  {:>8}  {:>9}  {:<7}  {:>8}  {:>11}  {:>8}  {:>9}  "
-        "{:>14}  {:>5}\n",
-        "net", net_width, "driver cell", cell_width, "arc", arc_width, "edge", "input slew ps", "C1 fF", "Rpi kohm",
-        "C2 fF", "Ctotal fF", "model", "Ceff fF", "Ceff/Ctotal", "delay ps", "lumped ps", "driver slew ps", "steps");
+        "{:<{}}  {:<{}}  {:<{}}  {:<{}}  {:<4}  {:>13}  {:>8}  {:>8}  {:>8}  {:>9}  {:<7}  {:>8}  {:>11}  {:>8}  "
+        "{:>9}  {:>14}  {:>5}\n",
+        "net", net_width, "driver cell", cell_width, "arc", arc_width, "state", state_width, "edge", "input slew ps",
+        "C1 fF", "Rpi kohm", "C2 fF", "Ctotal fF", "model", "Ceff fF", "Ceff/Ctotal", "delay ps", "lumped ps",
+        "driver slew ps", "steps");
     for (const auto& stage : calculation.stages) {
         const net::PiModel& load = stage.load;
         const double total = load.c1_farads + load.c2_farads;
         auto line = [&](const char* model, double ceff, double share, double delay, double lumped, double slew,
                         long steps) {
             text += fmt::format(
-                "{:<{}}  {:<{}}  {:<{}}  {:<4}  {:>13.2f}  {:>8.4f}  {:>8.4f}  {:>8.4f}  {:>9.4f}  {:<7}  {:>8.4f}  "
-                "{:>11.4f}  {:>8.3f}  {:>9.3f}  {:>14.3f}  {:>5}\n",
-                stage.net, net_width, stage.driver_cell, cell_width, stage.arc, arc_width, stage.edge,
-                stage.input_slew_seconds / pico, load.c1_farads / femto, load.rpi_ohms / kilo,
-                load.c2_farads / femto, total / femto, model, ceff / femto, share, delay / pico, lumped / pico,
-                slew / pico, steps);
+                "{:<{}}  {:<{}}  {:<{}}  {:<{}}  {:<4}  {:>13.2f}  {:>8.4f}  {:>8.4f}  {:>8.4f}  {:>9.4f}  {:<7}  "
+                "{:>8.4f}  {:>11.4f}  {:>8.3f}  {:>9.3f}  {:>14.3f}  {:>5}\n",
+                stage.net, net_width, stage.driver_cell, cell_width, stage.arc, arc_width, state_text(stage.state),
+                state_width, stage.edge, stage.input_slew_seconds / pico, load.c1_farads / femto,
+                load.rpi_ohms / kilo, load.c2_farads / femto, total / femto, model, ceff / femto, share,
+                delay / pico, lumped / pico, slew / pico, steps);
         };
         for (const auto& model : calculation.models) {
             if (model == "current" && stage.current) {
@@ -312,6 +378,16 @@ std::string format_table(const DelayCalculation& calculation)
             }
         }
     }
+
+    if (!calculation.pin_slews.empty()) {
+        text += fmt::format("\n{:<{}}  {:<{}}  {:<4}  {:>13}  {:>11}  {:<{}}  state\n", "net", net_width, "driver",
+                            driver_width, "edge", "input slew ps", "pin slew ps", "arc", arc_width);
+        for (const auto& pin : calculation.pin_slews)
+            text += fmt::format("{:<{}}  {:<{}}  {:<4}  {:>13.2f}  {:>11.3f}  {:<{}}  {}\n", pin.net, net_width,
+                                pin.driver, driver_width, pin.edge, pin.input_slew_seconds / pico,
+                                pin.slew_seconds / pico, pin.arc, arc_width, state_text(pin.state));
+    }
+
     for (const auto& net : calculation.skipped)
         text += fmt::format("net {} of {} skipped, {}\n", net.net, net.spef, net.reason);
     const auto& cost = calculation.current_cost;
@@ -334,6 +410,7 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
         entry["arc"] = stage.arc;
         entry["edge"] = stage.edge;
         entry["input_slew_ps"] = stage.input_slew_seconds / pico;
+        entry["state"] = stage.state;
         entry["c1_ff"] = load.c1_farads / femto;
         entry["rpi_kohm"] = load.rpi_ohms / kilo;
         entry["c2_ff"] = load.c2_farads / femto;
@@ -366,6 +443,17 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
         }
         stages.push_back(entry);
     }
+    nlohmann::ordered_json pin_slews = nlohmann::ordered_json::array();
+    for (const auto& pin : calculation.pin_slews)
+        pin_slews.push_back({{"spef", pin.spef},
+                             {"net", pin.net},
+                             {"driver", pin.driver},
+                             {"driver_cell", pin.driver_cell},
+                             {"edge", pin.edge},
+                             {"input_slew_ps", pin.input_slew_seconds / pico},
+                             {"slew_ps", pin.slew_seconds / pico},
+                             {"arc", pin.arc},
+                             {"state", pin.state}});
     nlohmann::ordered_json skipped = nlohmann::ordered_json::array();
     for (const auto& net : calculation.skipped) {
         nlohmann::ordered_json entry{{"spef", net.spef}, {"net", net.net}, {"driver", net.driver}};
@@ -393,6 +481,7 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
     document["current_data"] = cost_json(calculation.current_cost);
     document["current_data"]["cells"] = cells;
     document["stages"] = stages;
+    document["pin_slews"] = pin_slews;
     document["skipped"] = skipped;
     return document;
 }

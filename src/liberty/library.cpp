@@ -1,5 +1,7 @@
 #include "liberty/library.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -23,6 +25,16 @@ std::vector<std::string> words(const std::string& text)
 std::string text_of(const Attribute& attribute)
 {
     return attribute.values.size() == 1 ? attribute.values.front().text : std::string();
+}
+
+// the names in a Liberty function, "(A B) + (!A !B)" giving A, B, A, B
+std::vector<std::string> function_names(const std::string& function)
+{
+    std::string spaced = function;
+    for (char& c : spaced)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+            c = ' ';
+    return words(spaced);
 }
 
 }
@@ -185,13 +197,59 @@ std::vector<DriverArc> CellLibrary::driver_arcs(const std::string& cell, const s
     return arcs;
 }
 
-std::vector<DriverArc> CellLibrary::state_arcs(const std::string& cell, const std::string& output_pin,
-                                               const std::string& related_pin) const
+std::vector<InputArc> CellLibrary::input_arcs(const std::string& cell, const std::string& output_pin) const
 {
-    std::vector<DriverArc> arcs;
-    for (auto& arc : timing_arcs(cell, output_pin, true))
-        if (arc.related_pin == related_pin)
-            arcs.push_back(std::move(arc));
+    std::vector<DriverArc> defaults = timing_arcs(cell, output_pin, false);
+    std::vector<DriverArc> states = timing_arcs(cell, output_pin, true);
+
+    // related input pins in the order of their first timing group
+    auto timed = [&](const std::string& input) {
+        auto from = [&](const DriverArc& group) { return group.related_pin == input; };
+        return std::any_of(defaults.begin(), defaults.end(), from) || std::any_of(states.begin(), states.end(), from);
+    };
+    std::vector<std::string> order;
+    for (const Group* timing : pin_group(cell, output_pin).find_groups("timing"))
+        if (const Attribute* related = timing->find_attribute("related_pin"))
+            for (const std::string& input : words(text_of(*related)))
+                if (timed(input) && std::find(order.begin(), order.end(), input) == order.end())
+                    order.push_back(input);
+
+    std::vector<InputArc> arcs;
+    for (const std::string& input : order) {
+        InputArc arc{input, output_pin, false, {}};
+        for (auto& group : states)
+            if (group.related_pin == input)
+                arc.states.push_back(std::move(group));
+        for (auto& group : defaults) {
+            if (group.related_pin != input)
+                continue;
+            if (arc.has_default)
+                throw Error(fmt::format("cell {} pin {} has two default timing groups from {} in {}", cell,
+                                        output_pin, input, source_));
+            arc.has_default = true;
+            if (arc.states.empty())
+                arc.states.push_back(std::move(group));
+        }
+        arcs.push_back(std::move(arc));
+    }
+
+    std::vector<std::string> named;
+    if (const Attribute* function = pin_group(cell, output_pin).find_attribute("function"))
+        for (const std::string& name : function_names(text_of(*function))) {
+            const Group* input = cell_group(cell).find_group("pin", name);
+            const Attribute* direction = input ? input->find_attribute("direction") : nullptr;
+            if (direction != nullptr && text_of(*direction) == "input")
+                named.push_back(name);
+        }
+    for (const std::string& input : named)
+        if (std::none_of(arcs.begin(), arcs.end(), [&](const InputArc& arc) { return arc.related_pin == input; }))
+            throw Error(fmt::format("cell {} pin {} has no default timing group and no `when` group from input pin "
+                                    "{} in {}",
+                                    cell, output_pin, input, source_));
+    if (arcs.empty())
+        throw Error(fmt::format("cell {} pin {} has no default timing group and no `when` group from an input pin "
+                                "in {}",
+                                cell, output_pin, source_));
     return arcs;
 }
 

@@ -26,6 +26,16 @@ struct DriverArc {
     Table fall_transition;
 };
 
+// One input-to-output arc with the timing groups of its side states. These are its `when`
+// groups, or its default group alone where it has no `when` group. A default group beside
+// `when` groups is the slowest state at each grid entry and is not a state of its own.
+struct InputArc {
+    std::string related_pin;
+    std::string output_pin;
+    bool has_default = false;
+    std::vector<DriverArc> states;
+};
+
 // A parsed Liberty file read on demand, as `reduce` and `dcalc` need it. The constructor
 // reads only capacitive_load_unit, and the time unit and slew thresholds are read when first
 // asked for, so that a library of pin capacitances alone serves `reduce`. Every accessor
@@ -50,13 +60,15 @@ public:
     PinCapacitance pin_capacitance(const std::string& cell, const std::string& pin) const;
 
     // the timing groups of the output pin without `when` whose related pin is an input of the
-    // cell, one arc per related pin; throws when there is none
+    // cell, one arc per related pin; throws when there is none. An arc with `when` groups alone
+    // is missing here, and input_arcs gives every arc.
     std::vector<DriverArc> driver_arcs(const std::string& cell, const std::string& output_pin) const;
 
-    // the timing groups with `when` of the output pin from one related pin, one a side state;
-    // empty for a cell without side states
-    std::vector<DriverArc> state_arcs(const std::string& cell, const std::string& output_pin,
-                                      const std::string& related_pin) const;
+    // Every input-to-output arc of the output pin, in the order of its first timing group.
+    // Throws where an input pin that the pin's function names has neither a default nor a
+    // `when` group, where the pin has no timing group from any input, and where one input has
+    // two default groups.
+    std::vector<InputArc> input_arcs(const std::string& cell, const std::string& output_pin) const;
 
 private:
     std::vector<DriverArc> timing_arcs(const std::string& cell, const std::string& output_pin, bool with_when) const;

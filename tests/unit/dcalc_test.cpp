@@ -285,3 +285,305 @@ TEST(Dcalc, CurrentModelBetweenSlewIndexPoints)
     EXPECT_GE(middle.current->result.ceff_farads, 0.5 * femto);
     EXPECT_LE(middle.current->result.ceff_farads, 4.0 * femto);
 }
+
+namespace {
+
+// A side state of the made-up cell state_driver from A to Y, with tables over slew and load
+// of the form offset + slew_slope slew + load_slope load, in ps and fF.
+struct Linear {
+    double offset = 0;
+    double slew_slope = 0;
+    double load_slope = 0;
+
+    double at(double slew_ps, double load_ff) const { return offset + slew_slope * slew_ps + load_slope * load_ff; }
+};
+
+struct StateTables {
+    std::string when;   // empty for a default group
+    Linear cell_rise;
+    Linear rise_transition;
+    Linear cell_fall;
+    Linear fall_transition;
+};
+
+std::string linear_table(const char* type, const Linear& linear)
+{
+    std::string rows;
+    for (double slew : {10.0, 20.0, 40.0}) {
+        std::string row;
+        for (double load : {1.0, 2.0, 4.0, 8.0})
+            row += (row.empty() ? "" : ", ") + std::to_string(linear.at(slew, load));
+        rows += (rows.empty() ? "\"" : ", \"") + row + "\"";
+    }
+    return std::string("        ") + type + " (delay) {\n          index_1 (\"10, 20, 40\");\n"
+           + "          index_2 (\"1, 2, 4, 8\");\n          values (" + rows + ");\n        }\n";
+}
+
+// state_driver's output follows A, and its groups from A are conditioned on B. function names
+// the inputs that must have a timing group.
+std::string state_library(const std::vector<StateTables>& states, const std::string& function = "A")
+{
+    std::string groups;
+    for (const auto& state : states) {
+        groups += "      timing () {\n        related_pin : \"A\";\n";
+        if (!state.when.empty())
+            groups += "        when : \"" + state.when + "\";\n";
+        groups += linear_table("cell_rise", state.cell_rise) + linear_table("rise_transition", state.rise_transition)
+                  + linear_table("cell_fall", state.cell_fall) + linear_table("fall_transition", state.fall_transition)
+                  + "      }\n";
+    }
+    return R"(library (states) {
+  time_unit : "1ps";
+  capacitive_load_unit (1, ff);
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  cell (state_driver) {
+    pin (A) {
+      direction : input;
+      rise_capacitance : 0.5;
+      fall_capacitance : 0.5;
+    }
+    pin (B) {
+      direction : input;
+      rise_capacitance : 0.5;
+      fall_capacitance : 0.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : ")" + function + R"(";
+)" + groups + R"(    }
+  }
+  cell (rise_heavy) {
+    pin (A) {
+      direction : input;
+      rise_capacitance : 1.5;
+      fall_capacitance : 0.5;
+    }
+  }
+}
+)";
+}
+
+const char* state_netlist = R"(module states (a, b);
+  input a;
+  input b;
+  wire n1;
+
+  state_driver u1 (.A(a), .B(b), .Y(n1));
+  rise_heavy u2 (.A(n1));
+endmodule
+)";
+
+// dcalc's n1 driven by state_driver, at the input slew, with the one model
+DelayCalculation calculate_states(const std::vector<StateTables>& states, const std::string& model = "ramp",
+                                  double input_slew_ps = 20, const CurrentDataSource& source = no_current_data)
+{
+    auto liberty = write_library("states.lib", state_library(states));
+    auto verilog = write_library("states.v", state_netlist);
+    StageCase stage_case{cases / "dcalc.spef", verilog, {input_slew_ps * pico}, 0};
+    return calculate_delays({stage_case}, {liberty}, {model}, source);
+}
+
+const PinSlew& pin_slew_of(const DelayCalculation& calculation, const std::string& edge)
+{
+    for (const auto& pin : calculation.pin_slews)
+        if (pin.edge == edge)
+            return pin;
+    throw Error("no " + edge + " pin slew");
+}
+
+const Linear rise_delay{5, 0.1, 3};
+const Linear fall_delay{7, 0.2, 2};
+
+}
+
+// The default group, where an arc has `when` groups, is not a state of its own.
+TEST(CellLibraries, InputArcsHoldTheSideStates)
+{
+    auto both = write_library("both.lib", state_library({{"", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}},
+                                                         {"B", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}},
+                                                         {"!B", rise_delay, {30, 0, 0}, fall_delay, {40, 0, 0}}}));
+    auto arcs = liberty::CellLibrary(both).input_arcs("state_driver", "Y");
+    ASSERT_EQ(arcs.size(), 1u);
+    EXPECT_EQ(arcs[0].related_pin, "A");
+    EXPECT_TRUE(arcs[0].has_default);
+    ASSERT_EQ(arcs[0].states.size(), 2u);
+    EXPECT_EQ(arcs[0].states[0].when, "B");
+    EXPECT_EQ(arcs[0].states[1].when, "!B");
+
+    auto default_only = liberty::CellLibrary(cases / "dcalc.lib").input_arcs("driver_cell", "Y");
+    ASSERT_EQ(default_only.size(), 1u);
+    EXPECT_TRUE(default_only[0].has_default);
+    ASSERT_EQ(default_only[0].states.size(), 1u);
+    EXPECT_EQ(default_only[0].states[0].when, "");
+
+    auto when_only = write_library("when_only.lib", state_library({{"B", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}}}));
+    auto arc = liberty::CellLibrary(when_only).input_arcs("state_driver", "Y");
+    ASSERT_EQ(arc.size(), 1u);
+    EXPECT_FALSE(arc[0].has_default);
+    EXPECT_EQ(arc[0].states.size(), 1u);
+
+    auto twice = write_library("twice_default.lib", state_library({{"", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}},
+                                                                   {"", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}}}));
+    expect_contains(error_of([&] { liberty::CellLibrary(twice).input_arcs("state_driver", "Y"); }),
+                    "cell state_driver pin Y has two default timing groups from A in ");
+}
+
+// An input that the function names with no timing group, and an output with none at all, fail
+// naming cell, pins and file.
+TEST(Dcalc, ArcWithoutAnyGroupFails)
+{
+    const StateTables state{"B", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}};
+    auto half = write_library("half_timed.lib", state_library({state}, "A B"));
+    auto verilog = write_library("states.v", state_netlist);
+    StageCase stage_case{cases / "dcalc.spef", verilog, {20 * pico}, 0};
+    std::string message = error_of([&] { calculate_delays({stage_case}, {half}, {"ramp"}, no_current_data); });
+    expect_contains(message, "net n1");
+    expect_contains(message, "cell state_driver pin Y has no default timing group and no `when` group from input pin "
+                             "B in " + half.string());
+    expect_contains(error_of([&] { liberty::CellLibrary(half).input_arcs("state_driver", "Y"); }),
+                    "from input pin B in " + half.string());
+
+    auto untimed = write_library("untimed.lib", state_library({}));
+    expect_contains(error_of([&] { calculate_delays({stage_case}, {untimed}, {"ramp"}, no_current_data); }),
+                    "cell state_driver pin Y has no default timing group and no `when` group from input pin A in "
+                        + untimed.string());
+    auto no_function = write_library("no_function.lib", state_library({}, ""));
+    expect_contains(error_of([&] { liberty::CellLibrary(no_function).input_arcs("state_driver", "Y"); }),
+                    "cell state_driver pin Y has no default timing group and no `when` group from an input pin in "
+                        + no_function.string());
+}
+
+// Where an arc has `when` groups alone, both models run on the tables of the state whose delay is
+// largest at the input slew and C1 + C2, whichever comes first in the file.
+TEST(Dcalc, WhenOnlyArcTakesTheSlowestState)
+{
+    const StateTables fast{"B", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}};
+    const StateTables slow{"!B", {6, 0.1, 3}, {24, 0, 0}, {8, 0.2, 2}, {30, 0, 0}};
+    for (const auto& order : {std::vector<StateTables>{fast, slow}, std::vector<StateTables>{slow, fast}}) {
+        auto calculation = calculate_states(order);
+        ASSERT_EQ(calculation.stages.size(), 2u);
+        const StageResult& rise = stage_of(calculation, "rise");
+        const StageResult& fall = stage_of(calculation, "fall");
+        EXPECT_EQ(rise.arc, "A to Y");
+        EXPECT_EQ(rise.state, "!B");
+        EXPECT_EQ(fall.state, "!B");
+
+        // t50 from the slow state's slews, 24 ps over 0.8 and 30 ps over 0.6, halved
+        double rise_ceff_ff = closed_form_ff(0.5, 2, 3.5, 24 / 0.8 / 2);
+        double fall_ceff_ff = closed_form_ff(0.5, 2, 2.5, 30 / 0.6 / 2);
+        EXPECT_NEAR(rise.ramp->ceff_farads / femto, rise_ceff_ff, 1e-9);
+        EXPECT_NEAR(fall.ramp->ceff_farads / femto, fall_ceff_ff, 1e-9);
+        EXPECT_NEAR(rise.ramp->delay_seconds / pico, slow.cell_rise.at(20, rise_ceff_ff), 1e-9);
+        EXPECT_NEAR(fall.ramp->delay_seconds / pico, slow.cell_fall.at(20, fall_ceff_ff), 1e-9);
+        EXPECT_NEAR(rise.ramp->slew_seconds / pico, 24, 1e-9);
+
+        auto document = to_json(calculation);
+        EXPECT_EQ(document["stages"][0]["state"], "!B");
+        expect_contains(format_table(calculation), "A to Y  !B   ");
+    }
+}
+
+// Two states tie in delay, so the first in the file is the slowest, and the slew passed on is
+// the larger of their slews, each read at the stage's Ceff, in either order.
+TEST(Dcalc, PinSlewIsTheLargestOverTiedStates)
+{
+    const StateTables flat{"B", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}};
+    const StateTables loaded{"!B", rise_delay, {10, 0, 6}, fall_delay, {20, 0, 1}};
+    for (bool flat_first : {true, false}) {
+        auto calculation = calculate_states(flat_first ? std::vector<StateTables>{flat, loaded}
+                                                       : std::vector<StateTables>{loaded, flat});
+        const StageResult& rise = stage_of(calculation, "rise");
+        const StageResult& fall = stage_of(calculation, "fall");
+        EXPECT_EQ(rise.state, flat_first ? "B" : "!B");
+        EXPECT_EQ(fall.state, flat_first ? "B" : "!B");
+
+        ASSERT_EQ(calculation.pin_slews.size(), 2u);
+        const PinSlew& rise_pin = pin_slew_of(calculation, "rise");
+        const PinSlew& fall_pin = pin_slew_of(calculation, "fall");
+        const double rise_ceff_ff = rise.ramp->ceff_farads / femto;
+        const double fall_ceff_ff = fall.ramp->ceff_farads / femto;
+
+        // rising, the loaded state's slew lies above 16 ps at any Ceff from 1 fF
+        EXPECT_NEAR(rise_pin.slew_seconds / pico, loaded.rise_transition.at(20, rise_ceff_ff), 1e-9);
+        EXPECT_GT(rise_pin.slew_seconds / pico, 16);
+        EXPECT_EQ(rise_pin.state, "!B");
+        EXPECT_EQ(rise_pin.arc, "A to Y");
+        EXPECT_EQ(rise_pin.net, "n1");
+        EXPECT_EQ(rise_pin.driver, "u1:Y");
+        EXPECT_NEAR(rise_pin.input_slew_seconds / pico, 20, 1e-9);
+
+        // falling, the flat state's 40 ps lies above 20 + Ceff
+        EXPECT_NEAR(fall_pin.slew_seconds / pico, 40, 1e-9);
+        EXPECT_LT(loaded.fall_transition.at(20, fall_ceff_ff), 40);
+        EXPECT_EQ(fall_pin.state, "B");
+
+        auto document = to_json(calculation);
+        ASSERT_EQ(document["pin_slews"].size(), 2u);
+        const auto& entry = document["pin_slews"][0]["edge"] == "rise" ? document["pin_slews"][0]
+                                                                      : document["pin_slews"][1];
+        EXPECT_NEAR(entry["slew_ps"].get<double>(), rise_pin.slew_seconds / pico, 1e-9);
+        EXPECT_EQ(entry["state"], "!B");
+        EXPECT_EQ(entry["arc"], "A to Y");
+        EXPECT_EQ(entry["spef"], (cases / "dcalc.spef").string());
+        EXPECT_EQ(entry["net"], "n1");
+        EXPECT_EQ(entry["driver"], "u1:Y");
+        EXPECT_NEAR(entry["input_slew_ps"].get<double>(), 20, 1e-9);
+    }
+}
+
+// An arc of one default group runs on it, as before, and passes on its own slew.
+TEST(Dcalc, DefaultOnlyArcIsItsOneState)
+{
+    DelayCalculation calculation = calculate("dcalc.v");
+    for (const auto& stage : calculation.stages)
+        EXPECT_EQ(stage.state, "");
+    ASSERT_EQ(calculation.pin_slews.size(), 2u);
+    EXPECT_NEAR(pin_slew_of(calculation, "rise").slew_seconds / pico, 16, 1e-9);
+    EXPECT_NEAR(pin_slew_of(calculation, "fall").slew_seconds / pico, 40, 1e-9);
+    EXPECT_EQ(pin_slew_of(calculation, "rise").state, "");
+    EXPECT_EQ(pin_slew_of(calculation, "rise").arc, "A to Y");
+    expect_contains(format_table(calculation), "n1   u1:Y    rise          20.00       16.000  A to Y  -\n");
+}
+
+// A pin edge with a skipped stage gets no pin slew.
+TEST(Dcalc, SkippedStageLeavesNoPinSlew)
+{
+    StageCase stage_case{cases / "dcalc_heavy.spef", cases / "dcalc.v", {20 * pico}, 0};
+    auto calculation = calculate_delays({stage_case}, {cases / "dcalc.lib"}, {"ramp"}, no_current_data, true);
+    ASSERT_EQ(calculation.pin_slews.size(), 1u);
+    EXPECT_EQ(calculation.pin_slews[0].edge, "fall");
+}
+
+// At 20 ps the state x is the slower and at 40 ps the state y, and at 30 ps y. The current data
+// of both index points are asked for in y, the state at the stage's own slew.
+TEST(Dcalc, CurrentDataNameTheStateAtTheInputSlew)
+{
+    const StateTables x{"B", {5, 0.1, 3}, {16, 0, 0}, {7, 0.1, 2}, {40, 0, 0}};
+    const StateTables y{"!B", {2, 0.22, 3}, {16, 0, 0}, {4, 0.22, 2}, {40, 0, 0}};
+    std::vector<CurrentRequest> seen;
+    auto source = [&](const std::vector<CurrentRequest>& requests) { return analytic_data(requests, seen); };
+    for (const auto& order : {std::vector<StateTables>{x, y}, std::vector<StateTables>{y, x}}) {
+        seen.clear();
+        auto calculation = calculate_states(order, "current", 30, source);
+        ASSERT_EQ(seen.size(), 4u);
+        for (const auto& request : seen)
+            EXPECT_EQ(request.state, "!B");
+        const StageResult& rise = stage_of(calculation, "rise");
+        EXPECT_EQ(rise.state, "!B");
+        ASSERT_TRUE(rise.current);
+        EXPECT_EQ(rise.current->state, "!B");
+        EXPECT_EQ(rise.current->index_slews_seconds.size(), 2u);
+        EXPECT_NEAR(rise.current->result.delay_seconds / pico, y.cell_rise.at(30, rise.current->result.ceff_farads / femto),
+                    1e-9);
+
+        // at 20 ps alone, x
+        seen.clear();
+        EXPECT_EQ(stage_of(calculate_states(order, "current", 20, source), "rise").state, "B");
+        ASSERT_EQ(seen.size(), 2u);
+        EXPECT_EQ(seen[0].state, "B");
+    }
+}

@@ -41,31 +41,6 @@ library (net_unit_dcalc) {
           values ("40, 40, 40, 40", "40, 40, 40, 40", "40, 40, 40, 40");
         }
       }
-      /* a state-dependent group, which dcalc passes over */
-      timing () {
-        related_pin : "A";
-        when : "A";
-        cell_rise (delay) {
-          index_1 ("10, 20, 40");
-          index_2 ("1, 2, 4, 8");
-          values ("900, 900, 900, 900", "900, 900, 900, 900", "900, 900, 900, 900");
-        }
-        rise_transition (delay) {
-          index_1 ("10, 20, 40");
-          index_2 ("1, 2, 4, 8");
-          values ("900, 900, 900, 900", "900, 900, 900, 900", "900, 900, 900, 900");
-        }
-        cell_fall (delay) {
-          index_1 ("10, 20, 40");
-          index_2 ("1, 2, 4, 8");
-          values ("900, 900, 900, 900", "900, 900, 900, 900", "900, 900, 900, 900");
-        }
-        fall_transition (delay) {
-          index_1 ("10, 20, 40");
-          index_2 ("1, 2, 4, 8");
-          values ("900, 900, 900, 900", "900, 900, 900, 900", "900, 900, 900, 900");
-        }
-      }
     }
   }
   cell (untimed_driver) {

@@ -148,7 +148,11 @@ The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max 
 
 ## Effective capacitance
 
-`workingload dcalc` finds, for every net of a SPEF whose driver is a cell output pin, the effective capacitance (Ceff) of each default arc and output edge and the cell delay at it. It reduces each net to a pi model per edge as `reduce` does, reads the driver's arcs from the Liberty and runs one or both driver waveform models on each arc, edge and input slew. An arc is a timing group of the output pin without `when` whose `related_pin` is an input of the cell. The rise edge uses the rise pi model and the `cell_rise` and `rise_transition` tables, and the fall edge the fall ones.
+`workingload dcalc` finds, for every net of a SPEF whose driver is a cell output pin, the effective capacitance (Ceff) of each arc and output edge, the cell delay at it and the slew passed on at the driver pin. It reduces each net to a pi model per edge as `reduce` does, reads the driver's arcs from the Liberty and runs one or both driver waveform models on each arc, edge and input slew. An arc runs from an input pin of the cell, named in a timing group's `related_pin`, to the output pin. The rise edge uses the rise pi model and the `cell_rise` and `rise_transition` tables, and the fall edge the fall ones.
+
+The side states of an arc are its `when` groups, or its default group where it has no `when` group, as for INVx1. A default group beside `when` groups holds the slowest state entry by entry and is not a state of its own, and an arc may have `when` groups alone, as XNOR2xp5 does. Each stage takes the slowest state, the one whose delay table is largest at the input slew and C1 + C2, the first in the file on a tie, and both models run on that state's tables.
+
+At each driver pin, edge and input slew, the slew passed on is the largest over every arc and side state that reaches the pin edge, each on its own, as OpenSTA keeps it where it reads `when` groups without case analysis. Each state's slew table is read at the input slew and at the Ceff of its own arc's stage, the current model's where it ran and else the ramp's. Passing on the slowest state's own slew instead can be far off where two states tie in delay (row RD1 of the design review, 13.8 ps against 41.2 ps for XNOR2xp5_R from B at 120 ps). A pin edge of which a stage was skipped gets no pin slew. The test `rd1_opensta` holds this figure against OpenSTA on the case of `tests/cases/rd1`.
 
 | Model | Driver waveform | Ceff | Cell delay |
 |---|---|---|---|
@@ -163,7 +167,7 @@ At a level, each load's current is its capacitance times the swing over the time
 
 The smallest loads lie far below the cell's own output capacitance, and ngspice can order their crossings of the first levels either way by a few femtoseconds. At a level where a load crosses no later than a smaller one, within 0.05 ps, the larger load is passed over there. A larger reversal is an error.
 
-A default arc takes the side state whose `when` group has the largest delay at the slew index point and C1 + C2, which is the state that the default group took there. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
+The current data are taken in the stage's slowest state, chosen once at the input slew, at each of the one or two slew index points around it. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
 
 The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3863 compared stages the charge rule's median error is 1.21 % with 384 misses of 5 % or 2 ps, the matched rule's 2.49 % with 738, and the ramp's 2.39 % with 833. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.5 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. Most misses lie on nets whose load is mostly receiver pins, where the delay at C1 + C2 itself reads up to 11.8 % above ngspice on lumped nets, because a receiver's Liberty pin capacitance counts the charge over the whole swing (`signoff/pending`, `plan:ceff:receiver_pin_capacitance`).
 
@@ -192,9 +196,9 @@ workingload dcalc --stages cases.stages --liberty lib/tt/workingload_R_tt.lib --
 | `--skip-unfit` | list a stage whose C1 + C2 or Ceff lies outside the load index of its tables as skipped, instead of failing |
 | `--json` | optional file of the results |
 
-The command prints one line per stage and model with the driver cell, the arc as "A to Y", the edge, the input slew, C1, Rpi, C2, Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at Ctotal, the driver-pin slew and the number of steps. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision, with the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
+The command prints one line per stage and model with the driver cell, the arc as "A to Y", the side state taken (`-` for a default group), the edge, the input slew, C1, Rpi, C2, Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at Ctotal, the driver-pin slew and the number of steps. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A second table gives one line per driver pin, edge and input slew with the slew passed on and the arc and state that gave it. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision, the stages with their `state`, a list `pin_slews` with `spef`, `net`, `driver`, `driver_cell`, `edge`, `input_slew_ps`, `slew_ps`, `arc` and `state`, and with the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
 
-An input slew outside the table's slew index, a load outside its load index, a driver cell or output pin missing from the Liberty, an output pin without a default timing group, a missing unit or threshold, an unknown or repeated model, a driver cell without `current_load_ff`, every error of `reduce`, of the current data or of either model stop the run, and no JSON file is left behind. Nothing is extrapolated.
+An input slew outside the table's slew index, a load outside its load index, a driver cell or output pin missing from the Liberty, an input pin named in the output's function with neither a default nor a `when` group, an output pin with no timing group from an input, two default groups of one arc, a missing unit or threshold, an unknown or repeated model, a driver cell without `current_load_ff`, every error of `reduce`, of the current data or of either model stop the run, and no JSON file is left behind. Nothing is extrapolated.
 
 ### Shielding trend
 
