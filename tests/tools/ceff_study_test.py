@@ -54,6 +54,9 @@ library (small) {
         when : "(!A)";
         cell_rise (grid) { values ("1, 2, 3", \\
           "1, 2, 3"); }
+        rise_transition (grid) { index_2 ("0.0004, 0.001, 0.003"); values ("1, 2, 3"); }
+        cell_fall (grid) { values ("1, 2, 3"); }
+        fall_transition (grid) { index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16"); values ("1, 2, 3"); }
       }
       timing () {
         related_pin : "B";
@@ -69,6 +72,65 @@ library (small) {
         cell_fall (grid) { values ("1, 2, 3"); }
         fall_transition (grid) { values ("1, 2, 3"); }
       }
+    }
+  }
+}
+"""
+
+# A to Y has a default group, B to Y two `when` groups alone, and A to Y starts lower and ends lower
+WHEN_ONLY_TABLES = """\
+        cell_rise (grid) { %s values ("1, 2, 3"); }
+        rise_transition (grid) { %s values ("1, 2, 3"); }
+        cell_fall (grid) { %s values ("1, 2, 3"); }
+        fall_transition (grid) { %s values ("1, 2, 3"); }
+"""
+WHEN_ONLY_GROUPS = {
+    "A": """\
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+""" + WHEN_ONLY_TABLES % (('index_2 ("0.4, 1, 1.5");',) * 4) + """\
+      }
+""",
+    "B": """\
+      timing () {
+        related_pin : "B";
+        when : "A";
+        timing_sense : positive_unate;
+""" + WHEN_ONLY_TABLES % (("",) * 4) + """\
+      }
+      timing () {
+        related_pin : "B";
+        when : "!A";
+        timing_sense : negative_unate;
+""" + WHEN_ONLY_TABLES % (("",) * 4) + """\
+      }
+""",
+}
+
+
+def when_only_liberty(order="AB"):
+    return """\
+library (when_only) {
+  time_unit : "1ps";
+  capacitive_load_unit (1, ff);
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_fall : 90;
+  lu_table_template (grid) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.5, 1, 2");
+  }
+  cell (XNOR_ASAP7_75t_R) {
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
+    pin (Y) {
+      direction : output;
+      function : "(A B) + (!A !B)";
+""" + "".join(WHEN_ONLY_GROUPS[pin] for pin in order) + """\
     }
   }
 }
@@ -176,6 +238,80 @@ class Liberty(unittest.TestCase):
             study.Library(self.path).cell("NOPE")
 
 
+class WhenOnly(unittest.TestCase):
+    CELL = "XNOR_ASAP7_75t_R"
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.path = pathlib.Path(folder.name) / "when.lib"
+
+    def library(self, text):
+        self.path.write_text(text)
+        return study.Library(self.path)
+
+    def test_when_only_arc_gives_its_states_and_grid(self):
+        library = self.library(when_only_liberty())
+        arcs = library.input_arcs(self.CELL)
+        self.assertEqual([arc.name for arc in arcs], ["A to Y", "B to Y"])
+        self.assertEqual(library.arcs(self.CELL), ["A to Y", "B to Y"])
+        single, paired = arcs
+        self.assertEqual(paired.states, ["A", "!A"])
+        self.assertIsNone(paired.default)
+        self.assertEqual(single.states, [""])
+        self.assertEqual(library.side_states(self.CELL), 2)
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            self.assertEqual(paired.grids[kind], [[5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], [0.5, 1.0, 2.0]])
+            self.assertEqual(single.grids[kind][1], [0.4, 1.0, 1.5])
+        study.check_slews(library, self.CELL, study.SLEWS_PS)
+        library = self.library(when_only_liberty("BA"))
+        with self.assertRaisesRegex(study.StudyError, "7 ps is not an index_1 point of the `when` cell_rise table "
+                                                      "of XNOR_ASAP7_75t_R arc B to Y in .*when.lib"):
+            study.check_slews(library, self.CELL, [7])
+
+    def test_load_limits_over_every_arc_in_both_orders(self):
+        for order in ("AB", "BA"):
+            library = self.library(when_only_liberty(order))
+            self.assertEqual(library.arcs(self.CELL), [f"{pin} to Y" for pin in order])
+            limits = study.load_limits(library, self.CELL)
+            self.assertEqual(limits, {"rise": (0.5, 1.5), "fall": (0.5, 1.5)})
+
+    def test_groups_of_one_arc_on_different_grids_fail(self):
+        text = when_only_liberty()
+        second = text.index('when : "!A"')
+        fall = text.index("cell_fall (grid) { ", second) + len("cell_fall (grid) { ")
+        for index_2 in ('index_2 ("0.5, 1, 2.00001");', 'index_2 ("0.5, 1");', 'index_2 ("0.5, 1, 2, 4");'):
+            library = self.library(text[:fall] + index_2 + text[fall:])
+            with self.assertRaisesRegex(study.StudyError, "cell XNOR_ASAP7_75t_R arc B to Y: the cell_fall tables "
+                                                          "of its timing groups lie on different grids in "
+                                                          ".*when.lib"):
+                library.input_arcs(self.CELL)
+        # within the index tolerance the grids are one
+        library = self.library(text[:fall] + 'index_2 ("0.5, 1, 2.0000000001");' + text[fall:])
+        self.assertEqual(library.input_arcs(self.CELL)[1].grids["cell_fall"][1], [0.5, 1.0, 2.0])
+
+    def test_arc_with_neither_group_fails(self):
+        library = self.library(when_only_liberty("B"))
+        with self.assertRaisesRegex(study.StudyError, "cell XNOR_ASAP7_75t_R arc A to Y has neither a default nor a "
+                                                      "`when` timing group in .*when.lib"):
+            library.input_arcs(self.CELL)
+        library = self.library(when_only_liberty("").replace('function : "(A B) + (!A !B)";', ""))
+        with self.assertRaisesRegex(study.StudyError, "cell XNOR_ASAP7_75t_R has no timing group from an input pin"):
+            library.arcs(self.CELL)
+
+    def test_group_without_a_table_or_a_second_default_fails(self):
+        text = when_only_liberty()
+        second = text.index('when : "!A"')
+        start = text.index("        fall_transition", second)
+        library = self.library(text[:start] + text[text.index("\n", start) + 1:])
+        with self.assertRaisesRegex(study.StudyError, "arc B to Y has 0 fall_transition tables in its `when` group "
+                                                      "!A in"):
+            library.input_arcs(self.CELL)
+        library = self.library(when_only_liberty("AAB"))
+        with self.assertRaisesRegex(study.StudyError, "arc A to Y has two default timing groups in"):
+            library.input_arcs(self.CELL)
+
+
 class Fit(unittest.TestCase):
     LIMITS = {"rise": (0.36, 23.04), "fall": (0.72, 46.08)}
 
@@ -196,8 +332,8 @@ class Fit(unittest.TestCase):
 
 
 def stage(spef, net, cell, arc, edge, slew, **changes):
-    record = {"spef": spef, "net": net, "driver": "u1:Y", "driver_cell": cell, "arc": arc, "edge": edge,
-              "input_slew_ps": slew, "c1_ff": 2.0, "rpi_kohm": 1.5, "c2_ff": 10.0, "ctotal_ff": 12.0,
+    record = {"spef": spef, "net": net, "driver": "u1:Y", "driver_cell": cell, "arc": arc, "state": "(B)",
+              "edge": edge, "input_slew_ps": slew, "c1_ff": 2.0, "rpi_kohm": 1.5, "c2_ff": 10.0, "ctotal_ff": 12.0,
               "ramp": {"ceff_ff": 6.0, "ceff_share": 0.5, "delay_ps": 30.0, "lumped_delay_ps": 40.0,
                        "driver_slew_ps": 20.0, "steps": 5},
               "current": {"state": "", "index_slews_ps": [slew], "ceff_ff": 7.0, "ceff_share": 0.58,
@@ -215,7 +351,7 @@ def validate_row(spef, net, cell, arc, edge, slew, state, slowest, delay=32.0):
 
 class Join(unittest.TestCase):
     CELL = "GATE_ASAP7_75t_R"
-    ARCS = {CELL: ["A to Y"]}
+    ARCS = {CELL: {"A to Y": ["(!B)", "(B)"]}}
     SLEWS = [5, 10]
 
     def setUp(self):
@@ -292,6 +428,20 @@ class Join(unittest.TestCase):
                                   "reason": "A to Y rise at 5 ps: Ceff 2 fF is outside index_2"}])
         self.dcalc["stages"].append(stage(spef, "n1", self.CELL, "A to Y", "rise", 5))
         with self.assertRaisesRegex(study.StudyError, "dcalc both gives and skips"):
+            self.join()
+
+    def test_stage_in_a_state_the_arc_lacks_fails(self):
+        self.assertEqual({row["state"] for row in self.join()}, {"(B)"})
+        self.dcalc["stages"][2]["state"] = "(C)"
+        with self.assertRaisesRegex(study.StudyError, "dcalc takes the side state \\(C\\) for two_nets-n1-GATE net n1 "
+                                                      "GATE_ASAP7_75t_R A to Y fall at 5 ps, which is not a side "
+                                                      "state of the arc"):
+            self.join()
+        self.dcalc["stages"][2]["state"] = ""
+        with self.assertRaisesRegex(study.StudyError, "dcalc takes the default group for"):
+            self.join()
+        del self.dcalc["stages"][2]["state"]
+        with self.assertRaisesRegex(study.StudyError, "dcalc names no side state for two_nets-n1-GATE net n1"):
             self.join()
 
     def test_stage_of_another_driver_on_the_target_fails(self):
@@ -546,7 +696,7 @@ class Report(unittest.TestCase):
 
 
 # a stand-in for workingload: reduce reads the D_NET, driver and sink lines of the SPEF, dcalc gives one
-# stage per net, default arc A to Y, edge and slew, and validate two states per stage
+# stage per net, arc A to Y in its default group, edge and slew, and validate two states per stage
 FAKE_TOOL = r'''#!/usr/bin/env python3
 import json, pathlib, re, sys
 arguments = sys.argv[1:]
@@ -578,8 +728,8 @@ for line in pathlib.Path(option("--stages")).read_text().splitlines():
         for edge in ("rise", "fall"):
             for slew in slews:
                 stages.append({"spef": str(folder / spef), "net": net, "driver": driver,
-                               "driver_cell": instances[driver.split(":")[0]], "arc": "A to Y", "edge": edge,
-                               "input_slew_ps": float(slew), **model})
+                               "driver_cell": instances[driver.split(":")[0]], "arc": "A to Y", "state": "",
+                               "edge": edge, "input_slew_ps": float(slew), **model})
 if command == "dcalc":
     for record in stages:
         record["ramp"] = {"ceff_ff": 6.0, "ceff_share": 0.3, "delay_ps": 25.0, "lumped_delay_ps": 40.0,
