@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers each finding of the plan's design review, each case of the second review of the plan, each finding of the first review of the built project and each case of the review of the plan changes after the first landing. A row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row says so and the part stands in ``signoff/pending``.
+This table answers each finding of the plan's design review, each case of the second review of the plan, each finding of the first review of the built project, each case of the review of the plan changes after the first landing and each case of the review of XNOR2xp5 without a default group. A row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -164,3 +164,41 @@ Cases of the review of the plan changes after the first landing
      - serious
      - Every default arc that can reach an SDF, in every flavour, gets held-out results on a moderately and a strongly shielded net.
      - The held-out nets in ``tests/cases/held_out`` were committed on their own, and no tool or make target of the project reads them. The driver model study runs MAJx2 and XNOR2xp5 in R and XNOR2xp5 in L and SL on the development nets. The held-out gate and ``make validate`` are not built yet (``plan:validate:stage_delay``).
+
+Cases of the review of XNOR2xp5 without a default group
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD1
+     - XNOR2xp5_R from B at 120 ps into one INVx1_R pin has two states within 0.01 ps in delay whose slews differ threefold, and passing on the slowest state's slew gave a two-stage path 13.7 % short of OpenSTA.
+     - serious
+     - ``dcalc`` passes on, at each driver pin, edge and input slew, the largest slew over every arc and side state that reaches it (``pin_slews``), each state's slew read at its own arc's Ceff. It passes on no arrival yet.
+     - Unit test ``Dcalc.PinSlewIsTheLargestOverTiedStates`` in both orders, and test ``rd1_opensta``, which runs this case through ``dcalc`` and OpenSTA's ``report_dcalc`` on the same Liberty and SPEF.
+   * - RD2
+     - The sinks of two strongly shielded held-out nets see edges beyond the last slew index.
+     - serious
+     - A ``receiver_capacitance`` table with its own slew index up to 1280 ps.
+     - Not built yet (``plan:ceff:receiver_pin_capacitance``).
+   * - RD3
+     - With a when-only XNOR2xp5, ``dcalc`` stopped with "no default timing group", and coverage over default arcs left out most of the mapped design.
+     - minor
+     - ``dcalc`` reads every input-to-output arc with its side states, from its ``when`` groups where it has no default group, and takes the slowest state at the stage's input slew and C1 + C2.
+     - Unit tests ``CellLibraries.InputArcsHoldTheSideStates``, ``Dcalc.WhenOnlyArcTakesTheSlowestState`` and ``Dcalc.ArcWithoutAnyGroupFails``. The coverage check of ``make validate`` is not built yet (``plan:validate:stage_delay``).
+   * - RD4
+     - The FAx1 case of the CI sample has no model in any library.
+     - minor
+     - It runs in ``make validate`` as the measurement behind ``plan:cell:FAx1``.
+     - Not built yet (``plan:validate:stage_delay``).
+   * - RD5
+     - AOI22xp5_L from B2 falling has two states of the same sense within 0.002 ps in delay at 320 ps and 0.49 fF whose slews differ by 10 %, so its default slew jumps inside an interval.
+     - minor
+     - ``default_group_rule`` writes a default group only where the states agree in sense and the slews of the states that trade places agree within half the refinement bound at every change of the slowest state, found along each row and column between entries as well as at them.
+     - The unit tests ``DefaultGroupRule.*``, with the change between entries, just inside and just past the limit, in both orders of the states and in the last interval of both axes. The ``make lib`` run named in ``reports/char_tt.md``, whose section "Arcs without a default group" lists the arcs and reasons.

@@ -11,7 +11,7 @@ import unittest
 root = pathlib.Path(__file__).resolve().parents[2]
 
 # XNOR2xp5_R until the new libraries are built, then lib/tt/XNOR2xp5_ASAP7_75t_R.lib
-XNOR2XP5_LIBERTY = root / "tests" / "cases" / "left_out" / "XNOR2xp5_ASAP7_75t_R.lib"
+XNOR2XP5_LIBERTY = root / "lib" / "tt" / "XNOR2xp5_ASAP7_75t_R.lib"
 INVX1_LIBERTY = root / "lib" / "tt" / "INVx1_ASAP7_75t_R.lib"
 CASE = root / "tests" / "cases" / "rd1" / "xnor2xp5_invx1"
 SCRIPT = root / "sta" / "dcalc.tcl"
@@ -194,12 +194,10 @@ class PinSlewAgainstOpenSta(unittest.TestCase):
 
         with tempfile.TemporaryDirectory() as directory:
             folder = pathlib.Path(directory)
-            text, kept, dropped = when_only(XNOR2XP5_LIBERTY.read_text())
+            _, kept, dropped = when_only(XNOR2XP5_LIBERTY.read_text())
             self.assertGreater(kept, 0, f"{XNOR2XP5_LIBERTY} has no `when` group")
-            derived = folder / XNOR2XP5_LIBERTY.name
-            derived.write_text(text)
-            liberty = [derived, INVX1_LIBERTY]
-            print(f"{XNOR2XP5_LIBERTY}: {kept} `when` groups kept, {dropped} default groups dropped")
+            self.assertEqual(dropped, 0, f"{XNOR2XP5_LIBERTY} has a default group")
+            liberty = [XNOR2XP5_LIBERTY, INVX1_LIBERTY]
 
             groups = run_opensta(liberty, ["u1/B", "u1/Y", "u1/A", "u1/Y"])
             ours = run_dcalc(liberty, folder / "dcalc.json")

@@ -37,7 +37,7 @@ A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<c
 5. One deck from `decks/arc.sp` then sweeps the whole grid in one ngspice process. Each transient carries a rising and a falling input ramp whose 10 to 90 % time is the index slew, and `.measure` gives delay and slew at the library's thresholds. The deck uses the cell's solver and nodeset (see "Operating point").
 6. Grid refinement checks the centre of every interval and adds index points where interpolation misses (see "Grid refinement").
 7. Pin capacitance is the charge that the input source delivers over the swing, divided by the swing, at 20 ps and the smallest load. The larger value over the side states is written.
-8. Each side state gets a timing group with `when` and `sdf_cond`. The default group takes, entry by entry, the side state with the largest delay and writes that state's delay and slew. Its `timing_sense` is `non_unate` where the side states disagree (XNOR2xp5, FAx1 SN).
+8. Each side state gets a timing group with `when`, `sdf_cond` and its own `timing_sense`. A default group without `when` takes, entry by entry, the side state with the largest delay and writes that state's delay and slew. It is written only where it is continuous, as "Default groups" below describes, and an arc without one has its `when` groups alone, as the kit's XNOR2xp5 has.
 
 `make lib` merges the per-cell files of each flavour into `workingload_<flavour>_tt.lib`. Both the per-cell files and the merged libraries are committed in `lib/tt/`, each with its generator command on the first comment line.
 
@@ -51,7 +51,7 @@ The earlier window grew with the load alone and left the SN output of FAx1 unset
 
 ### Grid refinement
 
-After the grid, each arc simulates the centre of every interval of the grid. A centre misses where bilinear interpolation of a side state's table, or of the default table against the slowest state simulated there, differs from ngspice by more than half of signoff's arcs bound of 5 % or 2 ps, whichever is larger. A miss adds the interval's midpoint to the slew index, the load index or both, on each axis whose curvature in the table gives at least a quarter of the interpolation error, and every table of the cell keeps the one grid. The new rows and columns are simulated for every arc, and the centres of the new intervals are checked once more. A centre that then misses the whole bound fails the cell. The numbers are in `[refinement]` of `cells.toml`.
+After the grid, each arc simulates the centre of every interval of the grid. A centre misses where bilinear interpolation of a side state's table, or of a default table that is written against the slowest state simulated there, differs from ngspice by more than half of signoff's arcs bound of 5 % or 2 ps, whichever is larger. A miss adds the interval's midpoint to the slew index, the load index or both, on each axis whose curvature in the table gives at least a quarter of the interpolation error, and every table of the cell keeps the one grid. The new rows and columns are simulated for every arc, and the centres of the new intervals are checked once more. A centre that then misses the whole bound fails the cell. The numbers are in `[refinement]` of `cells.toml`.
 
 | Key | Value | Meaning |
 |---|---|---|
@@ -61,7 +61,11 @@ After the grid, each arc simulates the centre of every interval of the grid. A c
 
 The JSON summary of each cell lists the centres checked, the transients that refinement took, the points added and the worst centre of the final grid. `reports/char_tt.md` gives them for every cell and flavour of the released library.
 
-The default group of a non-unate arc cannot pass this check everywhere. It takes the slowest side state entry by entry, with that state's slew, so its slew table jumps where the slowest state changes, and no grid interpolates a jump. In XNOR2xp5 and in FAx1 SN the interpolated slew at such a centre reads up to 122 % above ngspice's (rows of `signoff/pending`), so these cells miss the whole bound and are left out.
+### Default groups
+
+A default group takes the slowest side state entry by entry, with that state's slew, so its slew table jumps where the slowest state changes, and no grid interpolates a jump. In XNOR2xp5 and in FAx1 SN, whose side states differ in sense, the interpolated slew of the default group read up to 122 % above ngspice's at interval centres (the project's `make lib` at 7b4bfda), and both cells were left out.
+
+An arc therefore gets a default group only where its side states agree in sense and, at every place where the slowest state changes, the slews of the two states that trade places agree within half the refinement bound, taken at the smaller of the two slews. The tables are bilinear, so the difference of two states is largest and least at the corners of an interval, and every such place meets a grid line. `default_group_rule` in `src/char/default_group.cpp` walks the upper envelope of the states' delays along each row and column of the grid, for each edge, and finds the places between entries as well as at them. Every other arc gets its `when` groups alone. Refinement checks every `when` table and a default table only where one is written, and the rule is applied again to the final grid. The JSON summary of each cell lists each arc under `default_groups` with the reason where its default group is not written, and `reports/char_tt.md` gives those arcs.
 
 ### Operating point
 
@@ -91,6 +95,14 @@ When gmin and source stepping fail, ngspice finds the operating point by its tra
 `synth/map LIBERTY NETLIST` maps the design with one library. Its Yosys script `synth/map.tcl` reads the library with `read_liberty -lib`, flattens and synthesises the design, maps it with `abc -liberty` and writes the netlist with `write_verilog -noattr -noexpr`. The Yosys log goes beside the netlist. `make map` maps the design with the committed library of each flavour in `FLAVOURS`, `lib/tt/workingload_<flavour>_tt.lib`, into `build/map/adder_parity_majority_<flavour>_tt.v`. It maps every library even after one has failed, and fails if any has. `make check` runs it after the sample. The mapped netlists are never committed, so each written library is mapped afresh.
 
 A mapping passes when Yosys reaches the end of its script and every cell of the netlist is a cell of the library. Each failure names the library.
+
+`synth/map` prints the count of each cell type of the netlist. With the libraries of `lib/tt` from the `make lib` run named in `reports/char_tt.md`, `make map` mapped the design in every flavour to the same 21 cells.
+
+| Cell | Count |
+|---|---|
+| XNOR2xp5 | 15 |
+| MAJx2 | 5 |
+| INVx1 | 1 |
 
 | Case | Message |
 |---|---|
@@ -206,7 +218,7 @@ An input slew outside the table's slew index, a load outside its load index, a d
 
 ### Driver model study
 
-`tools/ceff-study` compares the driver models of `dcalc` with ngspice on the RC cases of `tests/cases/nets`. For each driver of the study and each cell-driven net of a case, it writes a copy of the case's netlist into its output folder in which every cell takes the driver's flavour and the net's driver instance becomes the driver cell. The driver's first input takes the net of the old instance's first input, its other inputs go to the port `side`, which is added where it is missing, and the SPEF is copied beside the netlist. A pair fits when, on both edges, C1 + C2 from `workingload reduce` lies within the driver's load index. Each flavour then runs one `dcalc` with the current and ramp models and `--skip-unfit` and one `validate` over the stage list of its fitting pairs, at the input slews 5, 10, 20, 40, 80, 160 and 320 ps, each of which must be an index point of the driver's tables. Each `dcalc` stage of a pair's net is joined with the `validate` row of the slowest side state, and a stage without its row, or a row without its stage, fails the study. A stage that `dcalc` skipped, because a Ceff lay outside the driver's load index, is listed with the pairs that do not fit. Rows of the other net of a two-net case are dropped.
+`tools/ceff-study` compares the driver models of `dcalc` with ngspice on the RC cases of `tests/cases/nets`. For each driver of the study and each cell-driven net of a case, it writes a copy of the case's netlist into its output folder in which every cell takes the driver's flavour and the net's driver instance becomes the driver cell. The driver's first input takes the net of the old instance's first input, its other inputs go to the port `side`, which is added where it is missing, and the SPEF is copied beside the netlist. A pair fits when, on both edges, C1 + C2 from `workingload reduce` lies within the driver's load index. Each flavour then runs one `dcalc` with the current and ramp models and `--skip-unfit` and one `validate` over the stage list of its fitting pairs, at the input slews 5, 10, 20, 40, 80, 160 and 320 ps, each of which must be an index point of the driver's tables. The study reads every input-to-output arc of the driver, from its default group or, where it has none, from its `when` groups. Each `dcalc` stage of a pair's net, which names the side state that `dcalc` took, is joined with the `validate` row of ngspice's slowest side state, and a stage without its row, or a row without its stage, fails the study. A stage that `dcalc` skipped, because a Ceff lay outside the driver's load index, is listed with the pairs that do not fit. Rows of the other net of a two-net case are dropped.
 
 | Driver | Flavours |
 |---|---|
@@ -214,7 +226,7 @@ An input slew outside the table's slew index, a load outside its load index, a d
 | INVx1, MAJx2, AOI22xp5 | R |
 
 ```
-tools/ceff-study --jobs 8 --extra-liberty DIR
+tools/ceff-study --jobs 8
 tools/ceff-study-report build/study/study.json --char-report reports/char_tt.md > reports/ceff_driver_models.md
 ```
 
@@ -223,7 +235,6 @@ tools/ceff-study-report build/study/study.json --char-report reports/char_tt.md 
 | `--tool` | the workingload binary, default `build/cmake/workingload` |
 | `--out` | output folder, default `build/study`, which gets `study.json` and a folder per flavour with the copies, stage list and JSON files |
 | `--jobs` | ngspice workers of `dcalc` and `validate`, default the number of cores |
-| `--extra-liberty` | folder of per-cell Liberty files, `<cell>.lib`, for drivers that the merged library lacks (XNOR2xp5) |
 | `--case`, `--driver` | only these cases and driver cells, for tests and smoke runs |
 | `--use-cache` | let `dcalc` take current data from the cache, whose CPU time then counts only the transients run |
 | `--skip-validate`, `--validate-json FLAVOUR FILE` | run `dcalc` alone, or read a flavour's `validate` JSON from a file, for tests |

@@ -4,4 +4,4 @@
 
 At a 120 ps input slew the two side states of B to Y rising lie within 0.01 ps in delay and about threefold apart in slew. The test `rd1_opensta` (in `tests/tools/rd1_opensta_test.py`) runs `sta/dcalc.tcl` on this case for both arcs of u1 and `workingload dcalc` with the ramp model, and holds the slew that dcalc passes on at `u1:Y` within 5 % of the largest slew that `report_dcalc` prints. It does so for the B to Y groups on the edge where the states differ most in slew, and for the groups of both arcs on each edge, because the script sets the input slew on every input. It also checks that this largest slew is at least twice the slowest state's own slew.
 
-The Liberty of XNOR2xp5 is a constant at the top of the test. Until a when-only XNOR2xp5_R is built, the test reads the left-out library of `tests/cases/left_out`, drops its timing groups without `when` into a temporary folder, and reads that copy. INVx1 comes from `lib/tt`.
+Both cells come from the released per-cell files in `lib/tt`. The test fails if the XNOR2xp5 file holds a timing group without `when`, since the case stands for the when-only cell.
