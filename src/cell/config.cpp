@@ -172,17 +172,47 @@ CellSetup resolve_cell(const fs::path& config, const std::string& cell, const st
         throw Error(where + " has no [cell." + setup.base + "]");
     const std::string cell_where = where + " [cell." + setup.base + "]";
     const std::string group = required_string(*cell_table, "group", cell_where);
+
+    // a flavour's own solver or nodeset, where its measurement differs from the cell's
+    const toml::table* choice = cell_table;
+    std::string choice_where = cell_where;
+    if (cell_table->contains("flavour")) {
+        const auto* by_flavour = (*cell_table)["flavour"].as_table();
+        if (!by_flavour)
+            throw Error(cell_where + " has a flavour that is not a table");
+        for (const auto& [name, entry] : *by_flavour) {
+            const std::string flavour(name.str());
+            const std::string entry_where = where + " [cell." + setup.base + ".flavour." + flavour + "]";
+            if (!root["flavour"][flavour].as_table())
+                throw Error(entry_where + " names a flavour that [flavour] lacks");
+            const auto* table = entry.as_table();
+            if (!table)
+                throw Error(entry_where + " is not a table");
+            for (const auto& [key, value] : *table)
+                if (key.str() != "solver" && key.str() != "nodeset")
+                    throw Error(entry_where + " has the unknown key " + std::string(key.str()));
+        }
+        if (const auto* own = (*by_flavour)[setup.flavour].as_table()) {
+            choice = own;
+            choice_where = where + " [cell." + setup.base + ".flavour." + setup.flavour + "]";
+        }
+    }
+    const toml::table& solver_table = choice->contains("solver") ? *choice : *cell_table;
+    const std::string& solver_where = choice->contains("solver") ? choice_where : cell_where;
+    const toml::table& nodeset_table = choice->contains("nodeset") ? *choice : *cell_table;
+    const std::string& nodeset_where = choice->contains("nodeset") ? choice_where : cell_where;
+
     if (solver) {
         check_solver(*solver, "the run's");
         setup.operating_point.solver = *solver;
     } else {
-        setup.operating_point.solver = required_string(*cell_table, "solver", cell_where);
-        check_solver(setup.operating_point.solver, cell_where);
+        setup.operating_point.solver = required_string(solver_table, "solver", solver_where);
+        check_solver(setup.operating_point.solver, solver_where);
     }
     if (!nodeset)
-        nodeset = (*cell_table)["nodeset"].value<bool>();
+        nodeset = nodeset_table["nodeset"].value<bool>();
     if (!nodeset)
-        throw Error(cell_where + " has no true or false nodeset");
+        throw Error(nodeset_where + " has no true or false nodeset");
     setup.operating_point.nodeset = *nodeset;
     if (cell_table->contains("current_load_ff"))
         setup.smallest_current_load = positive_number(*cell_table, "current_load_ff", cell_where) * 1e-15;

@@ -68,6 +68,11 @@ class Configured(unittest.TestCase):
     def test_missing_choice_is_none(self):
         # the run then disagrees with cells.toml and fails after it has printed the report
         self.assertIsNone(study.configured('[cell.INVx1]\ngroup = "INVBUF"\n', "INVx1_ASAP7_75t_R"))
+        flavoured = ('[cell.FAx1]\ngroup = "SIMPLE"\nsolver = "klu"\nnodeset = true\n'
+                     '[cell.FAx1.flavour.R]\nsolver = "sparse"\nnodeset = false\n[cell.FAx1.flavour.L]\nnodeset = false\n')
+        self.assertEqual(study.configured(flavoured, "FAx1_ASAP7_75t_R"), ("sparse", False))
+        self.assertEqual(study.configured(flavoured, "FAx1_ASAP7_75t_L"), ("klu", False))
+        self.assertEqual(study.configured(flavoured, "FAx1_ASAP7_75t_SL"), ("klu", True))
         self.assertIsNone(study.configured('[cell.INVx1]\ngroup = "INVBUF"\nsolver = "klu"\n', "INVx1_ASAP7_75t_R"))
         self.assertIsNone(study.configured('[cell.BUFx4f]\ngroup = "INVBUF"\n', "INVx1_ASAP7_75t_R"))
         with self.assertRaises(ValueError):

@@ -51,6 +51,7 @@ std::string error_of(const fs::path& config, const std::string& cell)
 }
 
 const std::string bufx4f_choice = "[cell.BUFx4f]\ngroup = \"INVBUF\"\nsolver = \"klu\"\nnodeset = true\n";
+const std::string bufx4f_block = bufx4f_choice + "current_load_ff = 0.1\n";
 
 }
 
@@ -103,4 +104,41 @@ TEST(OperatingPoint, CellWithoutMeasuredChoiceFails)
     }
     EXPECT_THROW(resolve_cell(config, "BUFx4f_ASAP7_75t_R", "tt", std::string("KLU2"), true), Error);
     fs::remove(config);
+}
+
+TEST(OperatingPoint, FlavourTakesItsOwnChoice)
+{
+    auto config = config_with(bufx4f_block, bufx4f_block + "\n[cell.BUFx4f.flavour.L]\nsolver = \"sparse\"\nnodeset = false\n"
+                                                             "\n[cell.BUFx4f.flavour.SL]\nnodeset = false\n");
+    auto regular = resolve_cell(config, "BUFx4f_ASAP7_75t_R", "tt");
+    auto low = resolve_cell(config, "BUFx4f_ASAP7_75t_L", "tt");
+    auto super_low = resolve_cell(config, "BUFx4f_ASAP7_75t_SL", "tt");
+    auto given = resolve_cell(config, "BUFx4f_ASAP7_75t_L", "tt", std::string("klu"), true);
+    fs::remove(config);
+    EXPECT_EQ(regular.operating_point.solver, "klu");
+    EXPECT_TRUE(regular.operating_point.nodeset);
+    EXPECT_EQ(low.operating_point.solver, "sparse");
+    EXPECT_FALSE(low.operating_point.nodeset);
+    EXPECT_EQ(super_low.operating_point.solver, "klu");
+    EXPECT_FALSE(super_low.operating_point.nodeset);
+    EXPECT_EQ(given.operating_point.solver, "klu");
+    EXPECT_TRUE(given.operating_point.nodeset);
+}
+
+TEST(OperatingPoint, GarbledFlavourChoiceFails)
+{
+    const std::pair<std::string, std::string> cases[] = {
+        {"\n[cell.BUFx4f.flavour.XL]\nsolver = \"sparse\"\n", "lacks"},
+        {"\n[cell.BUFx4f.flavour.L]\nsolver = \"sparse\"\nthreads = 2\n", "unknown key threads"},
+        {"\n[cell.BUFx4f.flavour.L]\nsolver = \"KLU2\"\n", "KLU2"},
+        {"\n[cell.BUFx4f.flavour.L]\nnodeset = \"no\"\n", "nodeset"},
+        {"flavour = 3\n", "not a table"},
+    };
+    for (const auto& [entry, named] : cases) {
+        auto config = config_with(bufx4f_block, bufx4f_block + entry);
+        std::string message = error_of(config, "BUFx4f_ASAP7_75t_L");
+        fs::remove(config);
+        EXPECT_NE(message.find("[cell.BUFx4f"), std::string::npos) << entry << message;
+        EXPECT_NE(message.find(named), std::string::npos) << entry << message;
+    }
 }
