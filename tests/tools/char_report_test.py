@@ -308,8 +308,9 @@ class TwoRuns(Fixture):
         library = lines.index("### Library run")
         fax1 = lines.index("### FAx1 run")
         self.assertIn("| NAND2xp5 | 75.0 % | 50.0 % | 66.7 % |", lines[library:fax1])
-        self.assertIn("| Cells | R | L | SL | Whole run |", lines[fax1:])
-        self.assertIn("| FAx1 | 100.0 % | 100.0 % | 100.0 % | 100.0 % |", lines[fax1:])
+        # a run of FAx1 alone gives it its whole CPU time, and the report gives no share there
+        self.assertNotIn("| Cells | R | L | SL | Whole run |", lines[fax1:])
+        self.assertFalse([line for line in lines[fax1:] if line.startswith("| FAx1 |")])
         self.assertFalse([line for line in lines if line.startswith("| together |")])
 
     def test_fax1_summary_of_the_library_run_fails(self):

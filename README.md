@@ -28,7 +28,7 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 | AOI22xp5, OAI211xp5, XNOR2xp5, MAJx2, BUFx4f, INVx1, NAND2xp5 | as the kit Liberty gives it | R, L, SL | `workingload_<flavour>_tt.lib` |
 | FAx1 | CON and SN | R, L, SL | none, see below |
 
-A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<cell>/tt/present` with its measured error, and no library holds it. `make lib` still characterises it, or `make fax1` for FAx1, and `tools/check-left-out` then fails on a listed cell of the run that was written, whose row must go, and on an unlisted cell that was not. The list is read from the committed rows, never from the run. Today XNOR2xp5 and FAx1 stand there in every flavour (see "Grid refinement").
+A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<cell>/tt/present` with its measured error, and no library holds it. `make lib` still characterises it, or `make fax1` for FAx1, and `tools/check-left-out` then fails on a listed cell of the run that was written, whose row must go, and on an unlisted cell that was not. The list is read from the committed rows, never from the run. Today FAx1 stands there in every flavour (see `signoff/pending`).
 
 1. The kit Liberty of the cell's flavour and corner gives the header, the pins and function strings and the cell's index grids. Each flavour reads its own kit Liberty and netlist.
 2. The cell's `.subckt` and its `PM_` parasitic subcircuits are taken from the kit SPICE netlist. Devices are renamed from M to N and `W` is dropped, because the OSDI BSIM-CMG model takes `nfin` and rejects `W`.
