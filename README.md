@@ -69,7 +69,7 @@ An arc therefore gets a default group only where its side states agree in sense 
 
 ### Operating point
 
-Each cell in `cells.toml` names the direct linear solver of its decks (`klu` or `sparse`) and whether a `.nodeset` starts each output at the level that its function gives for the deck's first input state. The input starts low, so a negative unate arc starts its output at the supply and a positive unate arc at ground. Neither choice changes a delay, but either can save or cost run time, and neither helps every cell. `tools/operating-point-study` characterises cells three times with each of the four combinations, takes the least CPU time of each and writes `reports/operating_point_tt.md`. A cell takes the fastest combination where it saves more than 10 % of the CPU time of KLU without a nodeset, and keeps that plain setting otherwise. A cell may give one flavour its own solver or nodeset in a table `[cell.<base>.flavour.<flavour>]`, where that flavour's measurement differs, and a key that the flavour's table lacks comes from the cell's. The study fails when `cells.toml` holds another choice than the one measured. A cell without a measured choice cannot be characterised, unless `--solver` and `--nodeset` are given.
+Each cell in `cells.toml` names the direct linear solver of its decks (`klu` or `sparse`) and whether a `.nodeset` starts each output at the level that its function gives for the deck's first input state. The input starts low, so a negative unate arc starts its output at the supply and a positive unate arc at ground. Neither choice changes a delay, but either can save or cost run time, and neither helps every cell. `tools/operating-point-study` characterises cells three times with each of the four combinations, takes the least CPU time of each and writes `reports/operating_point_tt.md`. A cell takes the fastest combination where it saves more than 10 % of the CPU time of KLU without a nodeset, and keeps that plain setting otherwise. A cell may give one flavour its own solver or nodeset in a table `[cell.<base>.flavour.<flavour>]`, where that flavour's measurement differs, and a key that the flavour's table lacks comes from the cell's. FAx1 keeps KLU with the nodeset in every flavour. Its probe decks in L collapsed in four arcs without the nodeset, and in R no choice ran every deck (`reports/fax1_timestep.md`). The study fails when `cells.toml` holds another choice than the one measured. A cell without a measured choice cannot be characterised, unless `--solver` and `--nodeset` are given.
 
 When gmin and source stepping fail, ngspice finds the operating point by its transient fallback, bounded by `optran`. The summary line and JSON of each cell count the points that needed it.
 
