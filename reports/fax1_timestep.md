@@ -2,7 +2,7 @@
 
 This report is not generated. It gives the cause of the "Timestep too small" that stopped FAx1_ASAP7_75t_R in `make lib`, and which solver and nodeset let FAx1 run in each flavour.
 
-The run: workingload built at commit 7cc3a88, ngspice 45 with KLU and the OSDI BSIM-CMG model, on the shared 8-core machine with 2 ngspice processes at a time. A throwaway driver linked against the tool's library made the decks with the tool's own code. For each flavour and each of the four combinations of solver and nodeset, it ran the probe decks of all 18 arcs of FAx1 through the tool's pool and then wrote each arc's grid deck and first-round interval-centre deck (`midpoints0`) from the settle model that those probes gave. The centre deck of B to CON with A low and CI high in R was run by hand with `ngspice -b`, in full and in copies that changed one thing each. The CPU times come from the rusage of each ngspice process. They vary by up to a half between repeats on this machine. The failing centre deck took 74.4 s and 93.8 s in two runs, and the grid deck of its arc 106.4 s and 163.0 s. A watchdog stopped any ngspice process of this study past 300 CPU s in the probe runs and past 900 CPU s in the rest. The first deck that stalled was stopped by hand after 1061 CPU s, before the watchdog ran. Altogether the study took about 12,300 CPU s.
+The run: workingload built at commit 7cc3a88, ngspice 45 with KLU and the OSDI BSIM-CMG model, on the shared 8-core machine with 2 ngspice processes at a time. A throwaway driver linked against the tool's library made the decks with the tool's own code. For each flavour and each of the four combinations of solver and nodeset, it ran the probe decks of all 18 arcs of FAx1 through the tool's pool and then wrote each arc's grid deck and first-round interval-centre deck (`midpoints0`) from the settle model that those probes gave. The centre deck of B to CON with A low and CI high in R was run with `ngspice -b` outside the pool, in full and in copies that changed one thing each. The CPU times come from the rusage of each ngspice process. They vary by up to a half between repeats on this machine. The failing centre deck took 74.4 s and 93.8 s in two runs, and the grid deck of its arc 106.4 s and 163.0 s. A watchdog stopped any ngspice process of this study past 300 CPU s in the probe runs and past 900 CPU s in the rest. The first deck that stalled was stopped with kill after 1061 CPU s, before the watchdog ran. Altogether the study took about 12,300 CPU s.
 
 Not run: a characterisation of FAx1 in any flavour, the refinement and stretch decks, the grid and centre decks of arcs other than those named below, and any check of delays against the released tables. The log of the failed `make lib` run was not read, because its run folder was not kept.
 
