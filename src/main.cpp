@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 #include <fmt/ranges.h>
 
+#include "ceff/clearance.hpp"
 #include "ceff/dcalc.hpp"
 #include "ceff/stages.hpp"
 #include "ceff/validate.hpp"
@@ -208,6 +209,11 @@ int main(int argc, char** argv)
     dcalc_command->add_flag("--skip-unfit", skip_unfit, "list, instead of failing on, a stage whose C1 + C2 or "
                                                         "Ceff lies outside the load index");
     dcalc_command->add_option("--json", dcalc_json, "JSON file of the results");
+    bool dcalc_held_out = false;
+    fs::path spec = "spec/accuracy.toml";
+    dcalc_command->add_flag("--held-out", dcalc_held_out, "refuse a slew within the specification's index_clearance "
+                                                          "of a slew index point of the driver's tables");
+    dcalc_command->add_option("--spec", spec, "accuracy limits of the specification")->capture_default_str();
 
     fs::path validate_spef;
     fs::path validate_verilog;
@@ -238,6 +244,11 @@ int main(int argc, char** argv)
     validate_command->add_option("--nodeset", validation.nodeset, "true or false, for the operating-point study")
         ->capture_default_str();
     validate_command->add_option("--json", validate_json, "JSON file of the results");
+    std::vector<fs::path> validate_held_out;
+    validate_command->add_option("--held-out", validate_held_out, "Liberty of the drivers, once for each file, whose "
+                                                                  "slew index points every slew must clear by the "
+                                                                  "specification's index_clearance");
+    validate_command->add_option("--spec", spec, "accuracy limits of the specification")->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
 
@@ -272,8 +283,11 @@ int main(int argc, char** argv)
             auto current_data = [&](const std::vector<ceff::CurrentRequest>& requests) {
                 return ceff::take_current_data(requests, current_options);
             };
+            std::optional<double> clearance;
+            if (dcalc_held_out)
+                clearance = ceff::read_index_clearance(spec);
             ceff::DelayCalculation calculation =
-                ceff::calculate_delays(cases, dcalc_liberty, dcalc_models, current_data, skip_unfit);
+                ceff::calculate_delays(cases, dcalc_liberty, dcalc_models, current_data, skip_unfit, clearance);
             std::cout << ceff::format_table(calculation);
             if (!dcalc_json.empty())
                 write_file(dcalc_json, ceff::to_json(calculation).dump(2) + "\n");
@@ -285,6 +299,10 @@ int main(int argc, char** argv)
                 fs::remove(validate_json);
             auto cases = stage_cases("validate", stage_list, validate_spef, validate_verilog, validate_slews_ps);
             validation.use_cache = !validate_no_cache;
+            if (!validate_held_out.empty()) {
+                validation.held_out_liberty = validate_held_out;
+                validation.index_clearance = ceff::read_index_clearance(spec);
+            }
             ceff::Validation result = ceff::validate(cases, validation);
             std::cout << ceff::format_table(result);
             if (!validate_json.empty())

@@ -10,6 +10,7 @@
 #include <fmt/format.h>
 #include <fmt/ranges.h>
 
+#include "ceff/clearance.hpp"
 #include "ceff/lookup.hpp"
 #include "error.hpp"
 #include "liberty/library.hpp"
@@ -73,7 +74,7 @@ std::string state_arc(const std::string& arc, const std::string& when)
 DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                                   const std::vector<std::filesystem::path>& liberty_paths,
                                   const std::vector<std::string>& wanted, const CurrentDataSource& current_data,
-                                  bool skip_unfit)
+                                  bool skip_unfit, std::optional<double> held_out_clearance)
 {
     if (wanted.empty())
         throw Error("no driver model named");
@@ -146,6 +147,8 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                     }
 
                     for (double slew : stage_case.slews_seconds) {
+                        if (held_out_clearance)
+                            check_arc_clearance(library, arc, slew, *held_out_clearance, net.driver_cell);
                         StageResult stage;
                         stage.spef = stage_case.spef.string();
                         stage.net = net.net;

@@ -95,6 +95,8 @@ using CurrentDataSource = std::function<CurrentRun(const std::vector<CurrentRequ
 // own and not only in the slowest state, as an STA tool does with `when` groups and no case
 // analysis. A pin edge of which a stage was skipped gets no pin slew.
 //
+// With held_out_clearance, every slew of a case must lie at least that share of its interval
+// off every slew index point of the arc's tables, or the calculation fails (DR8).
 // With skip_unfit, a stage for which C1 + C2 in any state or the Ceff of either model lies
 // outside the load index of its tables is listed as skipped with the reason, and otherwise it
 // fails. Throws workingload::Error on an unknown or repeated model, a driver cell missing from
@@ -102,7 +104,7 @@ using CurrentDataSource = std::function<CurrentRun(const std::vector<CurrentRequ
 // and on any error of the reduction, the current data or either model.
 DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std::vector<std::filesystem::path>& liberty,
                                   const std::vector<std::string>& models, const CurrentDataSource& current_data,
-                                  bool skip_unfit = false);
+                                  bool skip_unfit = false, std::optional<double> held_out_clearance = std::nullopt);
 
 // one line a stage and model, one line a pin slew, then one line a skipped net
 std::string format_table(const DelayCalculation& calculation);

@@ -6,9 +6,11 @@
 
 #include <fmt/format.h>
 
+#include "ceff/clearance.hpp"
 #include "ceff/stage_detail.hpp"
 #include "cell/transient.hpp"
 #include "error.hpp"
+#include "liberty/library.hpp"
 #include "spice/runner.hpp"
 
 namespace workingload::ceff {
@@ -69,6 +71,22 @@ Validation validate(const std::vector<StageCase>& cases, const ValidationOptions
     }
     if (jobs.empty())
         throw Error("no net of the cases is driven by a cell, so nothing is validated");
+
+    // held-out slews off the written index points
+    if (!options.held_out_liberty.empty()) {
+        liberty::CellLibrary library(options.held_out_liberty);
+        for (const auto& job : jobs) {
+            const std::string& cell = job.circuit->driver.cell;
+            const std::string& output = job.circuit->nets.at(job.net).output;
+            auto arcs = library.input_arcs(cell, output);
+            auto arc = std::find_if(arcs.begin(), arcs.end(),
+                                    [&](const liberty::InputArc& each) { return each.related_pin == job.pin; });
+            if (arc == arcs.end())
+                throw Error(fmt::format("{} has no arc from {} to {} in {}", cell, job.pin, output, library.source()));
+            for (double slew : job.slews_seconds)
+                check_arc_clearance(library, *arc, slew, options.index_clearance, cell);
+        }
+    }
 
     spice::PoolOptions pool;
     pool.workers = options.workers;

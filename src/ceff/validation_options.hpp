@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
 
 namespace workingload::ceff {
 
@@ -16,6 +17,11 @@ struct ValidationOptions {
     bool use_cache = true;
     std::string solver = "klu";
     bool nodeset = false;   // .nodeset of every net node and receiver output at its first level
+
+    // Held-out slews must lie index_clearance of their interval off every slew index point of
+    // the driver arc's tables in these Liberty files (DR8). Empty for no such check.
+    std::vector<std::filesystem::path> held_out_liberty;
+    double index_clearance = 0;
 };
 
 }

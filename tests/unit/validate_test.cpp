@@ -472,3 +472,13 @@ TEST_F(ValidateSimulation, LumpedLoadGivesTheTableEntries)
         EXPECT_GE(stage.sinks[0].delay_seconds, stage.cell_delay_seconds);
     }
 }
+
+TEST_F(ValidateTest, HeldOutSlewAtAnIndexPointIsRefusedBeforeAnyDeck)
+{
+    options.held_out_liberty = {fs::path(WORKINGLOAD_SOURCE_DIR) / "lib/tt/NAND2xp5_ASAP7_75t_R.lib"};
+    options.index_clearance = 0.1;
+    std::string message = error_of([&] { validate({stage_case("branching.spef", "branching.v", {20})}, options); });
+    EXPECT_NE(message.find("held-out slew 20 ps of NAND2xp5_ASAP7_75t_R"), std::string::npos) << message;
+    EXPECT_NE(message.find("from the index point 20 ps"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(root / "run"));
+}
