@@ -54,7 +54,7 @@ Findings of the design review
      - Grid refinement by bisection turns a held-out slew into a grid point.
      - serious
      - Held-out slews lie one third into each interval, locked in ``spec/accuracy.toml``. Refinement adds only interval midpoints.
-     - Refinement is built, with the unit tests ``Refinement.AxisPartsFollowTheCurvatureOfEachAxis`` and ``Refinement.AxesToRefineJustUnderAndOverAQuarter``. The refusal of a held-out slew near a written index comes with ``validate`` (``plan:validate:stage_delay``).
+     - Refinement is built, with the unit tests ``Refinement.AxisPartsFollowTheCurvatureOfEachAxis`` and ``Refinement.AxesToRefineJustUnderAndOverAQuarter``. ``dcalc --held-out`` and ``validate --held-out`` refuse a slew within ``index_clearance`` of its interval from a written slew index point of the driver arc, with the unit tests ``IndexClearance.*``, just inside and just past the clearance at both ends of an interval, and ``ValidateTest.HeldOutSlewAtAnIndexPointIsRefusedBeforeAnyDeck``.
    * - DR9
      - At ngspice's default of 27 C the operating point of BUFx4f_R with a resistive load failed.
      - minor

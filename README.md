@@ -207,6 +207,7 @@ workingload dcalc --stages cases.stages --liberty lib/tt/workingload_R_tt.lib --
 | `-j`, `--build`, `--no-cache` | workers, build folder and cache of the current data |
 | `--skip-unfit` | list a stage whose C1 + C2 or Ceff lies outside the load index of its tables as skipped, instead of failing |
 | `--json` | optional file of the results |
+| `--held-out`, `--spec` | refuse a slew that lies within `index_clearance` of `[held_out]` in the specification's accuracy limits, default `spec/accuracy.toml`, of its interval from a slew index point of the driver arc's tables |
 
 The command prints one line per stage and model with the driver cell, the arc as "A to Y", the side state taken (`-` for a default group), the edge, the input slew, C1, Rpi, C2, Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at Ctotal, the driver-pin slew and the number of steps. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A second table gives one line per driver pin, edge and input slew with the slew passed on and the arc and state that gave it. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision, the stages with their `state`, a list `pin_slews` with `spef`, `net`, `driver`, `driver_cell`, `edge`, `input_slew_ps`, `slew_ps`, `arc` and `state`, and with the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
 
@@ -301,6 +302,7 @@ workingload validate --stages tests/cases/validate_sample.stages -j 3 --json bui
 | `--no-cache` | runs every deck even where a cached result exists |
 | `--solver`, `--nodeset` | the remedy of every deck, for the operating-point study only |
 | `--json` | optional file of the results |
+| `--held-out LIBERTY`, `--spec` | the same refusal against the slew index of each driver arc in these Liberty files, once for each file, before any deck runs |
 
 A stage list holds one case a line, `SPEF VERILOG SLEW_PS...`, separated by white space. A `#` starts a comment, and paths are taken relative to the list's folder. A missing SPEF or Verilog, a line of fewer than three fields, a slew that is not a positive number and a list without a case are errors that name the file and line.
 
