@@ -29,6 +29,10 @@ expect fail "workingload:liberty:FAx1_ASAP7_75t_R/tt/present   left out"
 expect pass "workingload:liberty:FAx1_ASAP7_75t_R/tt/present   not characterised: ngspice stopped with Timestep too small"
 expect fail "workingload:liberty:FAx1_ASAP7_75t_R/tt/present   not characterised, it failed"
 expect fail "other:row   a reason that is not a tool row"
+expect pass "workingload:stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps, 52.1 ps against 49.06 ps (make validate at abc1234)"
+expect fail "workingload:stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   6.2 per cent at 26.67 ps (make validate at abc1234)"
+expect fail "workingload:stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps"
+expect fail "workingload:stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps (make validate)"
 
 if "$tool" "$work/absent" > /dev/null 2>&1; then
     echo "expected fail: missing list"

@@ -1,0 +1,469 @@
+import argparse
+import importlib.machinery
+import importlib.util
+import json
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+root = pathlib.Path(__file__).resolve().parents[2]
+tool = root / "tools" / "held-out-gate"
+loader = importlib.machinery.SourceFileLoader("held_out_gate", str(tool))
+spec = importlib.util.spec_from_loader("held_out_gate", loader)
+gate = importlib.util.module_from_spec(spec)
+loader.exec_module(gate)
+
+SLEWS = [6.67, 13.33]
+LIMITS = {"cell_delay_pct": 5.0, "cell_delay_ps": 2.0, "slews_ps": SLEWS, "index_clearance": 0.1}
+
+ACCURACY = """[held_out]
+cell_delay_pct = 5.0
+cell_delay_ps = 2.0
+slews_ps = [6.67, 13.33]
+index_clearance = 0.10
+"""
+
+CASES = """# Held-out RC nets
+
+## Cases
+
+| Case | Driver | Class |
+|---|---|---|
+| `moderate_inv` | INVx1 R | moderate |
+| `strong_inv` | INVx1 R | strong |
+| `moderate_nand` | NAND2xp5 L | moderate |
+| `strong_pair`, net `n1` | NAND2xp5 L | strong |
+| `strong_pair`, net `n2` | INVx1 R | lumped |
+
+## Estimated t50
+"""
+
+
+def table(kind, index):
+    return (f"        {kind} (delay_template) {{\n"
+            f"          index_1 (\"{index}\");\n"
+            "          index_2 (\"1, 2\");\n"
+            "          values (\"1, 2\", \"3, 4\", \"5, 6\");\n"
+            "        }\n")
+
+
+def timing(index, related, when=None):
+    condition = f'        when : "{when}";\n' if when else ""
+    tables = "".join(table(kind, index) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
+    return f'      timing () {{\n        related_pin : "{related}";\n{condition}{tables}      }}\n'
+
+
+def liberty(name, cells, index="5, 10, 20"):
+    text = f'library ({name}) {{\n  time_unit : "1ps";\n'
+    for cell, inputs, groups in cells:
+        text += f"  cell ({cell}) {{\n"
+        for pin in inputs:
+            text += f"    pin ({pin}) {{\n      direction : input;\n    }}\n"
+        text += "    pin (Y) {\n      direction : output;\n"
+        text += "".join(timing(index, *group) for group in groups) + "    }\n  }\n"
+    return text + "}\n"
+
+
+INVERTER = ("INVx1_ASAP7_75t_R", ["A"], [("A",)])
+NAND = ("NAND2xp5_ASAP7_75t_L", ["A", "B"], [("A", "(B)"), ("B", "(A)")])
+
+
+class Run:
+    """dcalc and validate JSON of one run, with each validate row's slowest flag set as validate sets it"""
+
+    def __init__(self):
+        self.stages = []
+        self.skipped = []
+        self.rows = []
+
+    def stage(self, case, net, cell, arc, edge, slew, model, references, driver="u1:Y"):
+        """references: (state label, ngspice delay) in validate's row order"""
+        common = {"spef": f"tests/cases/held_out/{case}.spef", "net": net, "driver": driver, "arc": arc,
+                  "edge": edge, "input_slew_ps": slew}
+        self.stages.append(dict(common, driver_cell=cell, state="", current={"delay_ps": model}))
+        largest = max(range(len(references)), key=lambda k: (references[k][1], -k))
+        for k, (label, delay) in enumerate(references):
+            self.rows.append(dict(common, driver_cell=cell, state=label, cell_delay_ps=delay,
+                                  slowest=k == largest))
+
+    def arc(self, case, net, cell, arc, errors, states=("",)):
+        """both edges at every slew, with the model off ngspice's 100 ps by each slew's share"""
+        for edge in gate.EDGES:
+            for slew, error in zip(SLEWS, errors):
+                self.stage(case, net, cell, arc, edge, slew, 100.0 * (1 + error),
+                           [(state, 100.0 - k) for k, state in enumerate(states)])
+
+    def passing_fall(self):
+        """a fall stage equal to ngspice for each rise stage"""
+        for stage in [stage for stage in self.stages if stage["edge"] == "rise"]:
+            case = pathlib.PurePath(stage["spef"]).stem
+            self.stage(case, stage["net"], stage["driver_cell"], stage["arc"], "fall", stage["input_slew_ps"], 100.0,
+                       [("", 100.0)], driver=stage["driver"])
+        return self
+
+    def dcalc(self):
+        return {"models": ["current"], "stages": self.stages, "skipped": self.skipped}
+
+    def validate(self):
+        return {"corner": "tt", "stages": self.rows, "skipped": []}
+
+    def verdicts(self, model="current"):
+        joined, _ = gate.join([("d.json", self.dcalc())], [("v.json", self.validate())], SLEWS, model)
+        return gate.judge(joined, LIMITS)
+
+
+KEY = "workingload:stage:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+
+
+def single(model, ngspice, other=50.0):
+    run = Run()
+    run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", SLEWS[0], model, [("", ngspice)])
+    run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", SLEWS[1], other, [("", other)])
+    return run.passing_fall().verdicts()[KEY]
+
+
+class Limit(unittest.TestCase):
+    def test_hand_figure_at_the_limit_passes_and_above_misses(self):
+        verdict = single(52.5, 50.0)
+        self.assertAlmostEqual(verdict["worst_error"], 0.05, places=12)
+        self.assertEqual(verdict["worst_slew"], SLEWS[0])
+        self.assertFalse(verdict["miss"])
+        self.assertTrue(single(52.51, 50.0)["miss"])
+
+    def test_percent_side(self):
+        for model, miss in ((105.0, False), (105.01, True), (95.0, False), (94.99, True)):
+            with self.subTest(model=model):
+                self.assertEqual(single(model, 100.0, other=100.0)["miss"], miss)
+
+    def test_picosecond_side(self):
+        for model, miss in ((22.0, False), (22.01, True), (18.0, False), (17.99, True)):
+            with self.subTest(model=model):
+                self.assertEqual(single(model, 20.0, other=20.0)["miss"], miss)
+
+    def test_worst_slew_in_both_orders(self):
+        for errors, slew, error in (((0.03, -0.04), SLEWS[1], -0.04), ((-0.04, 0.03), SLEWS[0], -0.04)):
+            run = Run()
+            run.arc("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", errors)
+            verdict = run.verdicts()[KEY]
+            self.assertEqual(verdict["worst_slew"], slew)
+            self.assertAlmostEqual(verdict["worst_error"], error, places=12)
+            self.assertFalse(verdict["miss"])
+
+    def test_worst_slew_on_a_tie_is_the_first(self):
+        run = Run()
+        run.arc("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", (0.03, 0.03))
+        self.assertEqual(run.verdicts()[KEY]["worst_slew"], SLEWS[0])
+
+    def test_worst_slew_by_share_of_the_limit(self):
+        # 3 ps at 20 ps is 15 % within 2 ps, and 6 % at 100 ps is past 5 %
+        run = Run()
+        run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", SLEWS[0], 21.5, [("", 20.0)])
+        run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", SLEWS[1], 106.0, [("", 100.0)])
+        verdict = run.passing_fall().verdicts()[KEY]
+        self.assertEqual(verdict["worst_slew"], SLEWS[1])
+        self.assertTrue(verdict["miss"])
+
+
+class Slowest(unittest.TestCase):
+    def reference(self, rows):
+        run = Run()
+        run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", SLEWS[0], 60.0, rows)
+        run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", SLEWS[1], 60.0, [("", 60.0)])
+        return run.passing_fall()
+
+    def test_slowest_state_in_both_orders(self):
+        for rows in ([("B=0", 50.0), ("B=1", 60.0)], [("B=1", 60.0), ("B=0", 50.0)]):
+            verdict = self.reference(rows).verdicts()[KEY]
+            self.assertAlmostEqual(verdict["worst_error"], 0.0, places=12)
+            self.assertFalse(verdict["miss"])
+
+    def test_two_rows_marked_slowest_fail(self):
+        run = self.reference([("B=0", 60.0), ("B=1", 60.0)])
+        run.rows[0]["slowest"] = True
+        run.rows[1]["slowest"] = True
+        with self.assertRaisesRegex(gate.GateError, "marks two states of moderate_inv net n1 A to Y rise at 6.67"):
+            run.verdicts()
+
+    def test_flag_on_a_faster_state_fails(self):
+        run = self.reference([("B=0", 50.0), ("B=1", 60.0)])
+        run.rows[0]["slowest"], run.rows[1]["slowest"] = True, False
+        with self.assertRaisesRegex(gate.GateError, "state B=0 .* as the slowest at 50 ps, but state B=1 gives 60"):
+            run.verdicts()
+
+
+class Join(unittest.TestCase):
+    def complete(self):
+        run = Run()
+        run.arc("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", (0.01, 0.02))
+        return run
+
+    def test_missing_stage_fails(self):
+        run = self.complete()
+        del run.stages[1]
+        with self.assertRaisesRegex(gate.GateError, "validate gives moderate_inv net n1 A to Y rise at 13.33 ps, "
+                                                    "for which dcalc gives no stage"):
+            run.verdicts()
+
+    def test_missing_validate_result_fails(self):
+        run = self.complete()
+        del run.rows[1]
+        with self.assertRaisesRegex(gate.GateError, "validate gives no row of the slowest state for moderate_inv "
+                                                    "net n1 A to Y rise at 13.33 ps"):
+            run.verdicts()
+
+    def test_missing_slew_fails(self):
+        run = self.complete()
+        del run.stages[1]
+        del run.rows[1]
+        with self.assertRaisesRegex(gate.GateError, "give no stage for moderate_inv net n1 A to Y rise at 13.33 ps"):
+            run.verdicts()
+
+    def test_missing_edge_fails(self):
+        run = self.complete()
+        run.stages = [stage for stage in run.stages if stage["edge"] == "rise"]
+        run.rows = [row for row in run.rows if row["edge"] == "rise"]
+        with self.assertRaisesRegex(gate.GateError, "give no stage for moderate_inv net n1 A to Y fall at 6.67 ps"):
+            run.verdicts()
+
+    def test_slew_outside_the_held_out_slews_fails(self):
+        run = self.complete()
+        run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", 20.0, 60.0, [("", 60.0)])
+        with self.assertRaisesRegex(gate.GateError, "dcalc d.json stage 4 is at 20 ps, which is not a held-out slew"):
+            run.verdicts()
+
+    def test_missing_or_garbled_field_fails(self):
+        run = self.complete()
+        del run.rows[0]["cell_delay_ps"]
+        with self.assertRaisesRegex(gate.GateError, "validate v.json row 0 lacks cell_delay_ps"):
+            run.verdicts()
+        run = self.complete()
+        run.stages[0]["current"]["delay_ps"] = "fast"
+        with self.assertRaisesRegex(gate.GateError, "dcalc d.json stage 0 current gives delay_ps 'fast'"):
+            run.verdicts()
+        with self.assertRaisesRegex(gate.GateError, "holds no result of the ramp model"):
+            self.complete().verdicts(model="ramp")
+        run = self.complete()
+        run.skipped = None
+        with self.assertRaisesRegex(gate.GateError, "dcalc d.json gives skipped None, which is not a list"):
+            run.verdicts()
+
+    def test_skipped_stage_is_a_miss(self):
+        run = self.complete()
+        run.stages = [stage for stage in run.stages if not (stage["edge"] == "rise" and stage["input_slew_ps"] == SLEWS[1])]
+        run.skipped.append({"spef": "tests/cases/held_out/moderate_inv.spef", "net": "n1", "driver": "u1:Y",
+                            "arc": "A to Y", "edge": "rise", "input_slew_ps": SLEWS[1], "reason": "above"})
+        verdict = run.verdicts()[KEY]
+        self.assertTrue(verdict["miss"])
+        self.assertEqual(verdict["skipped"], [SLEWS[1]])
+        lines, failures = gate.gate({KEY: verdict}, {})
+        self.assertIn("skipped at 13.33 ps  unlisted miss", lines[0])
+        self.assertEqual(len(failures), 1)
+
+    def test_port_driven_net_is_passed_over_and_a_whole_cell_net_fails(self):
+        run = self.complete()
+        run.skipped.append({"spef": "lumped_input_port.spef", "net": "n1", "driver": "in", "reason": "driven from port in"})
+        run.verdicts()
+        run.skipped.append({"spef": "moderate_inv.spef", "net": "n2", "driver": "u2:Y", "reason": "no reason"})
+        with self.assertRaisesRegex(gate.GateError, "skips the cell-driven net n2 as a whole"):
+            run.verdicts()
+
+
+class Pending(unittest.TestCase):
+    def verdicts(self):
+        run = Run()
+        run.arc("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", (0.01, 0.08))
+        return run.verdicts()
+
+    def test_unlisted_miss_fails_and_listed_miss_stands(self):
+        lines, failures = gate.gate(self.verdicts(), {})
+        self.assertIn(f"{KEY}  +8.00 % at 13.33 ps  unlisted miss", lines)
+        self.assertTrue(any(KEY in failure and "no row of the pending list" in failure for failure in failures))
+        fall = KEY.replace("/rise", "/fall")
+        lines, failures = gate.gate(self.verdicts(), {KEY: "r", fall: "r"})
+        self.assertIn(f"{KEY}  +8.00 % at 13.33 ps  listed miss", lines)
+        self.assertEqual(failures, [])
+
+    def test_listed_stage_that_passes_fails(self):
+        run = Run()
+        run.arc("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", (0.01, 0.02))
+        lines, failures = gate.gate(run.verdicts(), {KEY: "r"})
+        self.assertIn(f"{KEY}  +2.00 % at 13.33 ps  pass", lines)
+        self.assertEqual(failures, [f"{KEY} passes at every slew, so its row in the pending list must go"])
+
+    def test_listed_key_without_a_stage_fails(self):
+        other = "workingload:stage:strong_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+        listed = {KEY: "r", KEY.replace("/rise", "/fall"): "r", other: "r"}
+        _, failures = gate.gate(self.verdicts(), listed)
+        self.assertEqual(failures, [f"{other} stands in the pending list but matches no held-out stage of this run"])
+
+    def test_pending_rows(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "pending"
+            path.write_text(f"# comment\nplan:cell:FAx1   not built yet\n{KEY}   +8.0 % (make validate at abc1234)\n")
+            self.assertEqual(gate.read_pending(path), {KEY: "+8.0 % (make validate at abc1234)"})
+            path.write_text("workingload:stage:moderate_inv/n1/A_to_Y/rise   +8.0 %\n")
+            with self.assertRaisesRegex(gate.GateError, "is not CASE/NET/CELL/ARC/EDGE"):
+                gate.read_pending(path)
+            with self.assertRaisesRegex(gate.GateError, "is missing"):
+                gate.read_pending(pathlib.Path(folder) / "absent")
+
+
+def covered():
+    """a run with a moderate and a strong result of every arc and state of INVERTER and NAND"""
+    run = Run()
+    for case, net in (("moderate_inv", "n1"), ("strong_inv", "n1")):
+        run.arc(case, net, "INVx1_ASAP7_75t_R", "A to Y", (0.01, 0.02))
+    for case, net in (("moderate_nand", "n1"), ("strong_pair", "n1")):
+        run.arc(case, net, "NAND2xp5_ASAP7_75t_L", "A to Y", (0.01, 0.02), states=("B=1", "B=0"))
+        run.arc(case, net, "NAND2xp5_ASAP7_75t_L", "B to Y", (0.01, 0.02), states=("A=1",))
+    run.arc("strong_pair", "n2", "INVx1_ASAP7_75t_R", "A to Y", (0.01, 0.02))
+    for stage in run.stages + run.rows:
+        if stage["net"] == "n2":
+            stage["driver"] = "u2:Y"
+    return run
+
+
+class Files:
+    def __init__(self, folder, run, pending="", libraries=None):
+        self.folder = pathlib.Path(folder)
+        self.dcalc = self.write("dcalc.json", json.dumps(run.dcalc()))
+        self.validate = self.write("validate.json", json.dumps(run.validate()))
+        self.accuracy = self.write("accuracy.toml", ACCURACY)
+        self.pending = self.write("pending", pending)
+        self.cases = self.write("README.md", CASES)
+        libraries = libraries or {"R": [INVERTER], "L": [NAND]}
+        self.liberty = [self.write(f"{flavour}.lib", liberty(flavour, cells)) for flavour, cells in libraries.items()]
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+    def arguments(self):
+        return argparse.Namespace(dcalc=[self.dcalc], validate=[self.validate], liberty=self.liberty,
+                                  accuracy=self.accuracy, pending=self.pending, cases=self.cases, model="current")
+
+    def command(self):
+        return [sys.executable, str(tool), "--dcalc", str(self.dcalc), "--validate", str(self.validate),
+                "--liberty", *map(str, self.liberty), "--accuracy", str(self.accuracy), "--pending", str(self.pending),
+                "--cases", str(self.cases)]
+
+
+class Coverage(unittest.TestCase):
+    def failures(self, run, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            _, failures, _ = gate.run(Files(folder, run, **options).arguments())
+        return failures
+
+    def test_full_coverage_passes(self):
+        self.assertEqual(self.failures(covered()), [])
+
+    def without(self, run, case, net, arc=None):
+        def kept(record):
+            return (record["spef"], record["net"]) != (f"tests/cases/held_out/{case}.spef", net) or (
+                arc is not None and record["arc"] != arc)
+        run.stages = [stage for stage in run.stages if kept(stage)]
+        run.rows = [row for row in run.rows if kept(row)]
+        return run
+
+    def test_missing_strong_result_names_cell_flavour_and_arc(self):
+        # strong_pair net n2 keeps INVx1_R on a lumped net, which does not count
+        failures = self.failures(self.without(covered(), "strong_inv", "n1"))
+        self.assertEqual(len(failures), 1)
+        self.assertRegex(failures[0], r"^cell INVx1 flavour R arc A to Y \(.*R.lib\) has no result on a strong net$")
+
+    def test_missing_moderate_result_names_cell_flavour_and_arc(self):
+        failures = self.failures(self.without(covered(), "moderate_nand", "n1", arc="B to Y"))
+        self.assertEqual(len(failures), 1)
+        self.assertRegex(failures[0], r"^cell NAND2xp5 flavour L arc B to Y \(.*L.lib\) has no result on a moderate net$")
+
+    def test_missing_side_state_fails(self):
+        def at(row, state):
+            return (row["spef"].endswith("strong_pair.spef") and row["arc"] == "A to Y" and row["state"] == state
+                    and row["edge"] == "fall" and row["input_slew_ps"] == SLEWS[1])
+        run = covered()
+        run.rows = [row for row in run.rows if not at(row, "B=1")]
+        for row in run.rows:
+            row["slowest"] = row["slowest"] or at(row, "B=0")
+        failures = self.failures(run)
+        self.assertEqual(len(failures), 1)
+        self.assertIn("cell NAND2xp5 flavour L arc A to Y", failures[0])
+        self.assertIn("strong_pair net n1 has no validate row of state B=1 fall at 13.33 ps", failures[0])
+
+    def test_case_without_class_fails(self):
+        run = covered()
+        run.arc("other_case", "n1", "INVx1_ASAP7_75t_R", "A to Y", (0.01, 0.02))
+        with self.assertRaisesRegex(gate.GateError, "case other_case net n1 has no class in the Cases table"):
+            self.failures(run)
+
+    def test_slew_near_an_index_point_fails(self):
+        # 5.5 lies 10 % of the interval 5 to 10 from 5, and 5.49 within it
+        table = gate.Group("cell_rise", [])
+        table.complex["index_1"] = ["5, 10, 20"]
+        gate.check_clearance(table, {}, 1.0, [5.5], 0.1, "t")
+        for slews, message in (([5.49], "within 10% of its interval 5 to 10 ps"), ([10.0], "is an index point"),
+                               ([25.0], "outside index_1 5 to 20 ps")):
+            with self.assertRaisesRegex(gate.GateError, message):
+                gate.check_clearance(table, {}, 1.0, slews, 0.1, "t")
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "near.lib"
+            path.write_text(liberty("near", [INVERTER], index="5, 6.5, 20"))
+            with self.assertRaisesRegex(gate.GateError, "INVx1_ASAP7_75t_R arc A to Y cell_rise: held-out slew 6.67"):
+                gate.read_library(path, SLEWS, 0.1)
+
+
+class Command(unittest.TestCase):
+    def run_tool(self, run, pending="", garble=None):
+        with tempfile.TemporaryDirectory() as folder:
+            files = Files(folder, run, pending=pending)
+            if garble:
+                getattr(files, garble).write_text('{"stages": [')
+            return subprocess.run(files.command(), capture_output=True, text=True)
+
+    def test_clean_run_prints_a_line_per_stage(self):
+        result = self.run_tool(covered())
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(f"{KEY}  +2.00 % at 13.33 ps  pass", result.stdout)
+        self.assertIn("14 stages, 14 pass, 0 miss", result.stdout)
+
+    def test_unlisted_miss_fails_and_listed_miss_passes(self):
+        run = covered()
+        run.stages[0]["current"]["delay_ps"] = 110.0
+        result = self.run_tool(run)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn(f"{KEY}  +10.00 % at 6.67 ps  unlisted miss", result.stdout)
+        self.assertIn(f"held-out-gate: {KEY} misses", result.stderr)
+        result = self.run_tool(run, pending=f"{KEY}   +10.0 % (make validate at abc1234)\n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(f"{KEY}  +10.00 % at 6.67 ps  listed miss", result.stdout)
+
+    def test_garbled_or_missing_json_fails(self):
+        for name in ("dcalc", "validate"):
+            result = self.run_tool(covered(), garble=name)
+            self.assertEqual(result.returncode, 1)
+            self.assertRegex(result.stderr, rf"held-out-gate: {name} JSON .*{name}.json is not JSON")
+        with tempfile.TemporaryDirectory() as folder:
+            files = Files(folder, covered())
+            files.validate.unlink()
+            result = subprocess.run(files.command(), capture_output=True, text=True)
+            self.assertEqual(result.returncode, 1)
+            self.assertRegex(result.stderr, r"validate JSON .*validate.json is missing")
+
+    def test_missing_limit_or_case_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            files = Files(folder, covered())
+            files.accuracy.write_text(ACCURACY.replace("cell_delay_ps = 2.0\n", ""))
+            result = subprocess.run(files.command(), capture_output=True, text=True)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("gives no held_out 'cell_delay_ps'", result.stderr)
+            files.accuracy.write_text(ACCURACY)
+            files.cases.write_text("# Held-out RC nets\n")
+            result = subprocess.run(files.command(), capture_output=True, text=True)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("has no section Cases", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -362,6 +362,45 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 `make validate-sample` runs `tests/cases/validate_sample.stages` into `build/validate_sample.json`, and `make check` runs it. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list, the settle band and the errors without ngspice, and the retry limit with a stand-in for it. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
 
+### Held-out gate
+
+`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. No make target runs it yet.
+
+Each `dcalc` stage is joined with the `validate` row of the same case (the SPEF's stem), net, driver, arc, edge and input slew that `validate` marks `slowest`, so the reference is ngspice's slowest side state whatever state `dcalc` took. The error is (model - ngspice) / ngspice. A slew misses when the model's delay lies further from ngspice's than `cell_delay_pct` of ngspice's delay or `cell_delay_ps`, whichever is larger, so a difference exactly at the limit passes. A stage is one case, net, driver cell, arc and edge over all slews of `slews_ps`, and it misses when any slew misses or when `dcalc` skipped any slew. Its worst slew is the one whose difference takes the largest share of its limit, the first slew on a tie.
+
+The stages that may miss are read from the committed pending list, never decided by the run. A missed stage stands there under its own key, with the measured worst error in % and the run that gave it, with its commit, in parentheses.
+
+```
+workingload:stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps (make validate at abc1234)
+```
+
+The key is the case, net, driver cell, arc with `_` for each space, and edge. `tools/check-pending` refuses such a row without a figure in % or without a commit in parentheses.
+
+| Finding | Result |
+|---|---|
+| a stage passes at every slew | pass, and a failure if the pending list names it, since its row must go |
+| a stage misses and the pending list names it | listed miss |
+| a stage misses and no row names it | unlisted miss, a failure |
+| a pending key that matches no stage of the run | failure |
+
+Every input-to-output arc of every cell in the libraries must have results on at least one moderately and one strongly shielded net with that cell as driver, both edges at every slew, and `validate` rows of every side state of the arc there. The side states are the arc's `when` groups, or the default group where it has none. The class of each case, or of a net of a two-net case, comes from the column Class of the table Cases in `tests/cases/held_out/README.md`, and a lumped net counts for neither class. A missing class fails with the cell, flavour and arc named. Each slew of `slews_ps` must also lie inside the slew index of every table of the libraries and no closer to an index point than `index_clearance` of its interval.
+
+```
+tools/held-out-gate --dcalc DCALC.json... --validate VALIDATE.json...
+```
+
+| Option | Content |
+|---|---|
+| `--dcalc` | `dcalc` JSON files, one or more |
+| `--validate` | `validate` JSON files, one or more |
+| `--liberty` | the written libraries, default `lib/tt/workingload_{R,L,SL}_tt.lib` |
+| `--accuracy` | limits and slews, default `spec/accuracy.toml` |
+| `--pending` | the pending list, default `signoff/pending` |
+| `--cases` | the table of classes, default `tests/cases/held_out/README.md` |
+| `--model` | the `dcalc` model held to the limit, default `current` |
+
+The gate prints one line per stage with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, and exits with status 1 on any failure. It fails with a message naming the file, row or stage on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, and a case without a class. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the limit on both sides, the worst slew and the slowest state in both orders, the pending rules, the coverage rule and the failures with small files written by the test.
+
 ## Requirements
 
 | Tool | Source |
