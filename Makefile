@@ -20,7 +20,7 @@ MAPDIR := $(BUILD)/map
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib fax1 release-lib sample unit map signoff pending dcalc validate-sample check lock packages clean FORCE
+.PHONY: all tool lib fax1 release-lib sample unit map signoff pending dcalc validate-sample validate check lock packages clean FORCE
 
 all: packages lib
 
@@ -96,6 +96,17 @@ dcalc: tool
 # the transistor-level runs of the sample next to both driver models at the same stages
 validate-sample: tool
 	$(STAGE) validate-sample -- sh -c '$(TOOL) validate --stages tests/cases/validate_sample.stages --corner $(CORNER) -j $(JOBS) --json $(BUILD)/validate_sample.json && $(TOOL) dcalc --stages tests/cases/validate_sample.stages --liberty $(RELEASE)/workingload_R_$(CORNER).lib --model current --model ramp --corner $(CORNER) -j $(JOBS) --json $(BUILD)/dcalc_sample.json'
+
+# The held-out set against ngspice with the gate, and FAx1's case measured alone, which
+# no library holds (plan:cell:FAx1). FAx1's validation decks take the sparse solver,
+# because KLU stops on them (plan:validate:operating_point).
+HELD_OUT := tests/cases/held_out
+HELD_OUT_LIBS = $(foreach flavour,$(FLAVOURS),$(RELEASE)/workingload_$(flavour)_$(CORNER).lib)
+VALIDATE_DIR := $(BUILD)/held_out
+
+validate: tool
+	mkdir -p $(VALIDATE_DIR)
+	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && $(TOOL) validate --stages $(HELD_OUT)/fax1.stages --solver sparse --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/fax1.json && tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json'
 
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending

@@ -13,7 +13,7 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation"), `make validate` (the held-out set against ngspice with its gate, see "Held-out gate") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
@@ -364,7 +364,7 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 ### Held-out gate
 
-`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. No make target runs it yet.
+`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, `validate` alone on FAx1's case, and then the gate.
 
 Each `dcalc` stage is joined with the `validate` row of the same case (the SPEF's stem), net, driver, arc, edge and input slew that `validate` marks `slowest`, so the reference is ngspice's slowest side state whatever state `dcalc` took. The error is (model - ngspice) / ngspice. A slew misses when the model's delay lies further from ngspice's than `cell_delay_pct` of ngspice's delay or `cell_delay_ps`, whichever is larger, so a difference exactly at the limit passes. A stage is one case, net, driver cell, arc and edge over all slews of `slews_ps`, and it misses when any slew misses or when `dcalc` skipped any slew. Its worst slew is the one whose difference takes the largest share of its limit, the first slew on a tie.
 

@@ -1,6 +1,6 @@
 # Held-out RC nets
 
-These nets are kept apart from the development nets of `tests/cases/nets/` and from every choice of driver model. No Ceff, delay or slew has been computed on them, by this tool, by OpenSTA or by ngspice. They are for `workingload validate`, which runs each against ngspice with the transistor netlist of its driver. No make target runs them. The test of `tools/held-out-nets` writes its cases again into temporary folders and reads them with `workingload reduce` only.
+These nets are kept apart from the development nets of `tests/cases/nets/` and from every choice of driver model. No Ceff, delay or slew was computed on them, by this tool, by OpenSTA or by ngspice, before they were committed and the held-out gate existed. `make validate` runs them with `workingload validate`, which runs each against ngspice with the transistor netlist of its driver, and with `dcalc`, and holds the two against each other with `tools/held-out-gate`. The test of `tools/held-out-nets` writes its cases again into temporary folders and reads them with `workingload reduce` only.
 
 Each case is a pair of files with one stem, written in the form of `tests/cases/nets/`. The SPEF gives wire capacitance only. The Verilog holds one module whose driver arc starts at the first pin of the driver instance, tied to the primary input `in` (`in2` for the second driver of a coupled pair). The other inputs of drivers and receivers are tied to the primary input `side`, and each receiver output goes to its own output port. The validation deck sets side inputs to non-controlling levels.
 
