@@ -298,6 +298,16 @@ class Pending(unittest.TestCase):
         _, failures = gate.gate(self.verdicts(), listed)
         self.assertEqual(failures, [f"{other} stands in the pending list but matches no held-out stage of this run"])
 
+    def test_sample_looks_only_for_keys_of_its_cases(self):
+        other = "workingload:stage:strong_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+        listed = {KEY: "r", KEY.replace("/rise", "/fall"): "r", other: "r"}
+        _, failures = gate.gate(self.verdicts(), listed, sample=True)
+        self.assertEqual(failures, [])
+        run = Run()
+        run.arc("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", (0.01, 0.02))
+        _, failures = gate.gate(run.verdicts(), {KEY: "r", other: "r"}, sample=True)
+        self.assertEqual(failures, [f"{KEY} passes at every slew, so its row in the pending list must go"])
+
     def test_pending_rows(self):
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "pending"
@@ -356,6 +366,26 @@ class Coverage(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             _, failures, _ = gate.run(Files(folder, run, **options).arguments())
         return failures
+
+    def test_sample_covers_only_its_drivers(self):
+        run = covered()
+        run.stages = [stage for stage in run.stages if stage["driver_cell"] != "NAND2xp5_ASAP7_75t_L"]
+        run.rows = [row for row in run.rows if row["driver_cell"] != "NAND2xp5_ASAP7_75t_L"]
+        with tempfile.TemporaryDirectory() as folder:
+            arguments = Files(folder, run).arguments()
+            _, failures, _ = gate.run(arguments)
+            self.assertTrue(any("NAND2xp5" in failure for failure in failures))
+            arguments.sample = True
+            _, failures, _ = gate.run(arguments)
+            self.assertEqual(failures, [])
+            def strong_inverter(record):
+                return record["driver_cell"] == "INVx1_ASAP7_75t_R" and "/strong_" in record["spef"]
+            run.stages = [stage for stage in run.stages if not strong_inverter(stage)]
+            run.rows = [row for row in run.rows if not strong_inverter(row)]
+            arguments = Files(folder, run).arguments()
+            arguments.sample = True
+            _, failures, _ = gate.run(arguments)
+            self.assertTrue(any("INVx1" in failure and "strong" in failure for failure in failures), failures)
 
     def test_full_coverage_passes(self):
         self.assertEqual(self.failures(covered()), [])
