@@ -20,7 +20,7 @@ MAPDIR := $(BUILD)/map
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib fax1 release-lib sample unit map signoff pending dcalc validate-sample validate check lock packages clean FORCE
+.PHONY: all tool lib fax1 release-lib sample unit map signoff pending dcalc validate-sample validate held-out-sample check lock packages clean FORCE
 
 all: packages lib
 
@@ -107,6 +107,11 @@ VALIDATE_DIR := $(BUILD)/held_out
 validate: tool
 	mkdir -p $(VALIDATE_DIR)
 	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && $(TOOL) validate --stages $(HELD_OUT)/fax1.stages --solver sparse --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/fax1.json && tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json'
+
+# the CI sample of the held-out set with the gate, dcalc with its default model
+held-out-sample: tool
+	mkdir -p $(VALIDATE_DIR)
+	$(STAGE) held-out-sample -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/sample.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/sample_validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/sample.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/sample_dcalc.json && tools/held-out-gate --sample --dcalc $(VALIDATE_DIR)/sample_dcalc.json --validate $(VALIDATE_DIR)/sample_validate.json'
 
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending

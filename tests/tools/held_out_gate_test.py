@@ -444,6 +444,16 @@ class Coverage(unittest.TestCase):
                 gate.read_library(path, SLEWS, 0.1)
 
 
+class DefaultModel(unittest.TestCase):
+    def test_first_model_of_the_dcalc_files(self):
+        self.assertEqual(gate.default_model([("a.json", {"models": ["ramp", "current"]})]), "ramp")
+        with self.assertRaisesRegex(gate.GateError, "lead with different models"):
+            gate.default_model([("a.json", {"models": ["ramp"]}), ("b.json", {"models": ["current"]})])
+        for document in ({}, {"models": []}, {"models": "current"}, []):
+            with self.assertRaisesRegex(gate.GateError, "names no models"):
+                gate.default_model([("a.json", document)])
+
+
 class Command(unittest.TestCase):
     def run_tool(self, run, pending="", garble=None):
         with tempfile.TemporaryDirectory() as folder:

@@ -397,7 +397,7 @@ tools/held-out-gate --dcalc DCALC.json... --validate VALIDATE.json...
 | `--accuracy` | limits and slews, default `spec/accuracy.toml` |
 | `--pending` | the pending list, default `signoff/pending` |
 | `--cases` | the table of classes, default `tests/cases/held_out/README.md` |
-| `--model` | the `dcalc` model held to the limit, default `current` |
+| `--model` | the `dcalc` model held to the limit, default the first model of the `dcalc` files, which is `dcalc`'s default where none was named |
 | `--sample` | a sample of the held-out set, whose coverage rule takes only the cells that drive a stage of the run and which looks for no pending key of a case outside the run |
 
 The gate prints one line per stage with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, and exits with status 1 on any failure. It fails with a message naming the file, row or stage on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, and a case without a class. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the limit on both sides, the worst slew and the slowest state in both orders, the pending rules, the coverage rule and the failures with small files written by the test.
