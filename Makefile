@@ -116,7 +116,7 @@ held-out-sample: tool
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending
 
-check: unit sample map dcalc validate-sample signoff pending
+check: unit sample map dcalc validate-sample held-out-sample signoff pending
 
 # refreshes the locked copies on a developer's machine; CI never runs it
 lock:
