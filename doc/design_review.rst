@@ -19,7 +19,7 @@ Findings of the design review
      - The ramp driver model in the Ceff iteration misses ngspice by 11 to 19 % on moderately shielded nets.
      - serious
      - The driver waveform model is a chosen part, selected on development nets kept apart from the held-out list. The current model, a current source by time and pin level from the project's own lumped-load transients with Ceff from the charge of the pi model, is the default, and the ramp stays beside it.
-     - The driver model study, ``tools/ceff-study`` with ``workingload validate`` as reference on the development nets of ``tests/cases/nets``, gives each model's error per driver and tau/t50 class in ``reports/ceff_driver_models.md``, which names its run. The held-out gate on ``tests/cases/held_out`` is not built yet (``plan:validate:stage_delay``).
+     - The driver model study, ``tools/ceff-study`` with ``workingload validate`` as reference on the development nets of ``tests/cases/nets``, gives each model's error per driver and tau/t50 class in ``reports/ceff_driver_models.md``, which names its run. ``make validate`` holds the current model against ngspice on the held-out nets of ``tests/cases/held_out`` at the held-out slews, and ``reports/held_out_tt.md`` gives its figures from the run that it names.
    * - DR2
      - The square-root rule gives about half of ngspice's sink slew, and two-stage paths come out 11 to 19 % short.
      - serious
@@ -158,12 +158,12 @@ Cases of the review of the plan changes after the first landing
      - If one run both measures an arc and drops it from the SDF, a broken driver model empties the written set and the held-out gate passes.
      - serious
      - Left-out arcs are read from committed pending rows. ``validate`` fails on a miss of an unlisted arc and on a listed arc that passes.
-     - Not built yet (``plan:validate:stage_delay``).
+     - ``tools/held-out-gate`` reads the missed stages from ``workingload:stage:`` rows of ``signoff/pending`` and fails on an unlisted miss, on a listed stage that passes and on a listed key without a stage, with the test ``held_out_gate``. ``make held-out-sample`` runs it in ``make check``, and the planted fault ``tests/faults/ramp_default.patch`` makes the ramp the default model, which the gate catches on that sample.
    * - RC3
      - The arcs that the small design writes had no held-out point, because the held-out drivers were BUFx4f and INVx1 only.
      - serious
      - Every default arc that can reach an SDF, in every flavour, gets held-out results on a moderately and a strongly shielded net.
-     - The held-out nets in ``tests/cases/held_out`` were committed on their own, and no tool or make target of the project reads them. The driver model study runs MAJx2 and XNOR2xp5 in R and XNOR2xp5 in L and SL on the development nets. The held-out gate and ``make validate`` are not built yet (``plan:validate:stage_delay``).
+     - The coverage nets of ``tests/cases/held_out``, made by ``tools/held-out-nets`` with a fixed seed, were committed on their own before any model ran on them. The gate's coverage rule, with the test ``held_out_gate``, fails when an arc of a written cell has no moderate or no strong result over all its side states, and the held-out run named in ``signoff/pending`` passed it for every arc of the three libraries.
 
 Cases of the review of XNOR2xp5 without a default group
 -------------------------------------------------------
@@ -191,12 +191,12 @@ Cases of the review of XNOR2xp5 without a default group
      - With a when-only XNOR2xp5, ``dcalc`` stopped with "no default timing group", and coverage over default arcs left out most of the mapped design.
      - minor
      - ``dcalc`` reads every input-to-output arc with its side states, from its ``when`` groups where it has no default group, and takes the slowest state at the stage's input slew and C1 + C2.
-     - Unit tests ``CellLibraries.InputArcsHoldTheSideStates``, ``Dcalc.WhenOnlyArcTakesTheSlowestState`` and ``Dcalc.ArcWithoutAnyGroupFails``. The coverage check of ``make validate`` is not built yet (``plan:validate:stage_delay``).
+     - Unit tests ``CellLibraries.InputArcsHoldTheSideStates``, ``Dcalc.WhenOnlyArcTakesTheSlowestState`` and ``Dcalc.ArcWithoutAnyGroupFails``, and the coverage rule of ``tools/held-out-gate`` in ``make validate``, which counts a side state only where ``validate`` ran it.
    * - RD4
      - The FAx1 case of the CI sample has no model in any library.
      - minor
      - It runs in ``make validate`` as the measurement behind ``plan:cell:FAx1``.
-     - Not built yet (``plan:validate:stage_delay``).
+     - ``make validate`` runs ``validate`` alone on ``tests/cases/held_out/fax1.stages`` with the sparse solver, outside the CI sample, and ``tools/held-out-report`` gives its delays.
    * - RD5
      - AOI22xp5_L from B2 falling has two states of the same sense within 0.002 ps in delay at 320 ps and 0.49 fF whose slews differ by 10 %, so its default slew jumps inside an interval.
      - minor
