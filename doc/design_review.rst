@@ -158,7 +158,7 @@ Cases of the review of the plan changes after the first landing
      - If one run both measures an arc and drops it from the SDF, a broken driver model empties the written set and the held-out gate passes.
      - serious
      - Left-out arcs are read from committed pending rows. ``validate`` fails on a miss of an unlisted arc and on a listed arc that passes.
-     - ``tools/held-out-gate`` reads the missed stages from ``workingload:stage:`` rows of ``signoff/pending`` and fails on an unlisted miss, on a listed stage that passes and on a listed key without a stage, with the test ``held_out_gate``. ``make held-out-sample`` runs it in ``make check``, and the planted fault ``tests/faults/ramp_default.patch`` makes the ramp the default model, which the gate catches on that sample.
+     - ``tools/held-out-gate`` reads the missed stages from ``stage:`` rows of ``signoff/pending`` and fails on an unlisted miss, on a listed stage that passes and on a listed key without a stage, with the test ``held_out_gate``. ``make held-out-sample`` runs it in ``make check``, and the planted fault ``tests/faults/ramp_default.patch`` makes the ramp the default model, which the gate catches on that sample.
    * - RC3
      - The arcs that the small design writes had no held-out point, because the held-out drivers were BUFx4f and INVx1 only.
      - serious

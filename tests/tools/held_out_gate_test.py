@@ -114,7 +114,7 @@ class Run:
         return gate.judge(joined, LIMITS)
 
 
-KEY = "workingload:stage:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+KEY = "stage:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
 
 
 def single(model, ngspice, other=50.0):
@@ -293,13 +293,13 @@ class Pending(unittest.TestCase):
         self.assertEqual(failures, [f"{KEY} passes at every slew, so its row in the pending list must go"])
 
     def test_listed_key_without_a_stage_fails(self):
-        other = "workingload:stage:strong_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+        other = "stage:strong_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
         listed = {KEY: "r", KEY.replace("/rise", "/fall"): "r", other: "r"}
         _, failures = gate.gate(self.verdicts(), listed)
         self.assertEqual(failures, [f"{other} stands in the pending list but matches no held-out stage of this run"])
 
     def test_sample_looks_only_for_keys_of_its_cases(self):
-        other = "workingload:stage:strong_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+        other = "stage:strong_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
         listed = {KEY: "r", KEY.replace("/rise", "/fall"): "r", other: "r"}
         _, failures = gate.gate(self.verdicts(), listed, sample=True)
         self.assertEqual(failures, [])
@@ -313,7 +313,7 @@ class Pending(unittest.TestCase):
             path = pathlib.Path(folder) / "pending"
             path.write_text(f"# comment\nplan:cell:FAx1   not built yet\n{KEY}   +8.0 % (make validate at abc1234)\n")
             self.assertEqual(gate.read_pending(path), {KEY: "+8.0 % (make validate at abc1234)"})
-            path.write_text("workingload:stage:moderate_inv/n1/A_to_Y/rise   +8.0 %\n")
+            path.write_text("stage:moderate_inv/n1/A_to_Y/rise   +8.0 %\n")
             with self.assertRaisesRegex(gate.GateError, "is not CASE/NET/CELL/ARC/EDGE"):
                 gate.read_pending(path)
             with self.assertRaisesRegex(gate.GateError, "is missing"):

@@ -40,7 +40,7 @@ CASES = """# Held-out RC nets
 
 INVERTER = "INVx1_ASAP7_75t_R"
 NAND = "NAND2xp5_ASAP7_75t_L"
-KEY = "workingload:stage:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+KEY = "stage:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
 
 
 class Run:

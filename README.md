@@ -371,7 +371,7 @@ Each `dcalc` stage is joined with the `validate` row of the same case (the SPEF'
 The stages that may miss are read from the committed pending list, never decided by the run. A missed stage stands there under its own key, with the measured worst error in % and the run that gave it, with its commit, in parentheses.
 
 ```
-workingload:stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps (make validate at abc1234)
+stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps (make validate at abc1234)
 ```
 
 The key is the case, net, driver cell, arc with `_` for each space, and edge. `tools/check-pending` refuses such a row without a figure in % or without a commit in parentheses.

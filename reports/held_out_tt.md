@@ -136,81 +136,81 @@ A stage misses at a slew when that slew misses.
 
 | Stage | Worst error | Worst slew | Skipped slews | Pending list |
 |---|---|---|---|---|
-| workingload:stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/fall | +9.58 % | 106.67 ps |  | listed |
-| workingload:stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/rise | +14.09 % | 26.67 ps |  | listed |
-| workingload:stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/fall | +13.47 % | 13.33 ps |  | listed |
-| workingload:stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/rise | +14.57 % | 26.67 ps |  | listed |
-| workingload:stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/fall | +9.51 % | 213.33 ps |  | listed |
-| workingload:stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/rise | +15.41 % | 13.33 ps |  | listed |
-| workingload:stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/fall | +8.86 % | 106.67 ps |  | listed |
-| workingload:stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/rise | +14.46 % | 26.67 ps |  | listed |
-| workingload:stage:lumped_nand2xp5_r_pins/n1/NAND2xp5_ASAP7_75t_R/A_to_Y/fall | +14.16 % | 26.67 ps |  | listed |
-| workingload:stage:lumped_nand2xp5_r_pins/n1/NAND2xp5_ASAP7_75t_R/A_to_Y/rise | +15.26 % | 26.67 ps |  | listed |
-| workingload:stage:lumped_nand2xp5_r_pins/n1/NAND2xp5_ASAP7_75t_R/B_to_Y/fall | +13.76 % | 26.67 ps |  | listed |
-| workingload:stage:lumped_nand2xp5_r_pins/n1/NAND2xp5_ASAP7_75t_R/B_to_Y/rise | +15.84 % | 26.67 ps |  | listed |
-| workingload:stage:lumped_xnor2xp5_sl_pins/n1/XNOR2xp5_ASAP7_75t_SL/A_to_Y/fall | +9.08 % | 6.67 ps |  | listed |
-| workingload:stage:lumped_xnor2xp5_sl_pins/n1/XNOR2xp5_ASAP7_75t_SL/A_to_Y/rise | +10.37 % | 13.33 ps |  | listed |
-| workingload:stage:lumped_xnor2xp5_sl_pins/n1/XNOR2xp5_ASAP7_75t_SL/B_to_Y/fall | +8.82 % | 6.67 ps |  | listed |
-| workingload:stage:lumped_xnor2xp5_sl_pins/n1/XNOR2xp5_ASAP7_75t_SL/B_to_Y/rise | +10.74 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/fall | +14.86 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/rise | +8.38 % | 26.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/fall | +15.03 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/rise | +8.77 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/fall | +17.93 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/rise | +9.35 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/fall | +18.19 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/rise | +9.69 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/fall | +13.80 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise | +11.84 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/A2_to_Y/fall | +14.36 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/A2_to_Y/rise | +11.76 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/B1_to_Y/fall | +19.37 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/B1_to_Y/rise | +12.63 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/B2_to_Y/fall | +20.17 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/B2_to_Y/rise | +12.61 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_sl_coupling/n1/AOI22xp5_ASAP7_75t_SL/A1_to_Y/rise | +9.85 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_sl_coupling/n1/AOI22xp5_ASAP7_75t_SL/B1_to_Y/rise | +10.40 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_aoi22xp5_sl_coupling/n1/AOI22xp5_ASAP7_75t_SL/B2_to_Y/rise | +9.15 % | 6.67 ps |  | listed |
-| workingload:stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/A1_to_Y/fall | +10.24 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/A1_to_Y/rise | +16.28 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/A2_to_Y/fall | +11.15 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/A2_to_Y/rise | +16.84 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/B_to_Y/fall | +9.93 % | 13.33 ps |  | listed |
-| workingload:stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/C_to_Y/fall | +10.66 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/fall | +44.96 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/rise | +34.01 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/fall | +44.82 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/rise | +39.64 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/fall | +54.57 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/rise | +36.42 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/fall | +54.59 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/rise | +42.43 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_r_comb/n1/AOI22xp5_ASAP7_75t_R/B2_to_Y/fall | +19.86 % | 6.67 ps |  | listed |
-| workingload:stage:strong_aoi22xp5_r_comb/n1/AOI22xp5_ASAP7_75t_R/B2_to_Y/rise | +13.58 % | 6.67 ps |  | listed |
-| workingload:stage:strong_bufx4f_l_star/n1/BUFx4f_ASAP7_75t_L/A_to_Y/fall |  |  | 6.67, 13.33, 26.67, 53.33, 106.67, 213.33 ps | listed |
-| workingload:stage:strong_bufx4f_l_star/n1/BUFx4f_ASAP7_75t_L/A_to_Y/rise |  |  | 6.67, 13.33, 26.67, 53.33, 106.67, 213.33 ps | listed |
-| workingload:stage:strong_bufx4f_r_line/n1/BUFx4f_ASAP7_75t_R/A_to_Y/fall | +17.37 % | 6.67 ps |  | listed |
-| workingload:stage:strong_bufx4f_r_line/n1/BUFx4f_ASAP7_75t_R/A_to_Y/rise | +18.08 % | 6.67 ps |  | listed |
-| workingload:stage:strong_bufx4f_sl_tree/n1/BUFx4f_ASAP7_75t_SL/A_to_Y/fall |  |  | 6.67, 13.33, 26.67, 53.33, 106.67, 213.33 ps | listed |
-| workingload:stage:strong_bufx4f_sl_tree/n1/BUFx4f_ASAP7_75t_SL/A_to_Y/rise |  |  | 6.67, 13.33, 26.67, 53.33, 106.67, 213.33 ps | listed |
-| workingload:stage:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/fall | +32.11 % | 53.33 ps |  | listed |
-| workingload:stage:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/rise | +89.59 % | 6.67 ps |  | listed |
-| workingload:stage:strong_invx1_r_star/n1/INVx1_ASAP7_75t_R/A_to_Y/fall | -0.92 % | 213.33 ps | 6.67, 13.33 ps | listed |
-| workingload:stage:strong_invx1_r_star/n1/INVx1_ASAP7_75t_R/A_to_Y/rise | -1.11 % | 213.33 ps | 6.67, 13.33 ps | listed |
-| workingload:stage:strong_invx1_sl_branch/n1/INVx1_ASAP7_75t_SL/A_to_Y/fall | -4.03 % | 213.33 ps | 6.67, 13.33 ps | listed |
-| workingload:stage:strong_invx1_sl_branch/n1/INVx1_ASAP7_75t_SL/A_to_Y/rise | -1.50 % | 213.33 ps | 6.67, 13.33 ps | listed |
-| workingload:stage:strong_nand2xp5_sl_comb/n1/NAND2xp5_ASAP7_75t_SL/A_to_Y/fall | +38.21 % | 6.67 ps |  | listed |
-| workingload:stage:strong_nand2xp5_sl_comb/n1/NAND2xp5_ASAP7_75t_SL/A_to_Y/rise | +28.40 % | 6.67 ps |  | listed |
-| workingload:stage:strong_nand2xp5_sl_comb/n1/NAND2xp5_ASAP7_75t_SL/B_to_Y/fall | +37.98 % | 6.67 ps |  | listed |
-| workingload:stage:strong_nand2xp5_sl_comb/n1/NAND2xp5_ASAP7_75t_SL/B_to_Y/rise | +36.91 % | 6.67 ps |  | listed |
-| workingload:stage:strong_xnor2xp5_r_comb/n1/XNOR2xp5_ASAP7_75t_R/A_to_Y/fall | +21.86 % | 6.67 ps |  | listed |
-| workingload:stage:strong_xnor2xp5_r_comb/n1/XNOR2xp5_ASAP7_75t_R/A_to_Y/rise | +17.79 % | 26.67 ps |  | listed |
-| workingload:stage:strong_xnor2xp5_r_comb/n1/XNOR2xp5_ASAP7_75t_R/B_to_Y/fall | -11.90 % | 213.33 ps |  | listed |
-| workingload:stage:strong_xnor2xp5_r_comb/n1/XNOR2xp5_ASAP7_75t_R/B_to_Y/rise | +19.11 % | 26.67 ps |  | listed |
-| workingload:stage:strong_xnor2xp5_sl_line/n1/XNOR2xp5_ASAP7_75t_SL/A_to_Y/fall | +27.43 % | 6.67 ps |  | listed |
-| workingload:stage:strong_xnor2xp5_sl_line/n1/XNOR2xp5_ASAP7_75t_SL/A_to_Y/rise | +30.15 % | 13.33 ps |  | listed |
-| workingload:stage:strong_xnor2xp5_sl_line/n1/XNOR2xp5_ASAP7_75t_SL/B_to_Y/fall | +25.06 % | 6.67 ps |  | listed |
-| workingload:stage:strong_xnor2xp5_sl_line/n1/XNOR2xp5_ASAP7_75t_SL/B_to_Y/rise | +30.43 % | 13.33 ps |  | listed |
+| stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/fall | +9.58 % | 106.67 ps |  | listed |
+| stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/rise | +14.09 % | 26.67 ps |  | listed |
+| stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/fall | +13.47 % | 13.33 ps |  | listed |
+| stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/rise | +14.57 % | 26.67 ps |  | listed |
+| stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/fall | +9.51 % | 213.33 ps |  | listed |
+| stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/rise | +15.41 % | 13.33 ps |  | listed |
+| stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/fall | +8.86 % | 106.67 ps |  | listed |
+| stage:lumped_aoi22xp5_l_pins/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/rise | +14.46 % | 26.67 ps |  | listed |
+| stage:lumped_nand2xp5_r_pins/n1/NAND2xp5_ASAP7_75t_R/A_to_Y/fall | +14.16 % | 26.67 ps |  | listed |
+| stage:lumped_nand2xp5_r_pins/n1/NAND2xp5_ASAP7_75t_R/A_to_Y/rise | +15.26 % | 26.67 ps |  | listed |
+| stage:lumped_nand2xp5_r_pins/n1/NAND2xp5_ASAP7_75t_R/B_to_Y/fall | +13.76 % | 26.67 ps |  | listed |
+| stage:lumped_nand2xp5_r_pins/n1/NAND2xp5_ASAP7_75t_R/B_to_Y/rise | +15.84 % | 26.67 ps |  | listed |
+| stage:lumped_xnor2xp5_sl_pins/n1/XNOR2xp5_ASAP7_75t_SL/A_to_Y/fall | +9.08 % | 6.67 ps |  | listed |
+| stage:lumped_xnor2xp5_sl_pins/n1/XNOR2xp5_ASAP7_75t_SL/A_to_Y/rise | +10.37 % | 13.33 ps |  | listed |
+| stage:lumped_xnor2xp5_sl_pins/n1/XNOR2xp5_ASAP7_75t_SL/B_to_Y/fall | +8.82 % | 6.67 ps |  | listed |
+| stage:lumped_xnor2xp5_sl_pins/n1/XNOR2xp5_ASAP7_75t_SL/B_to_Y/rise | +10.74 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/fall | +14.86 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/rise | +8.38 % | 26.67 ps |  | listed |
+| stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/fall | +15.03 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/rise | +8.77 % | 13.33 ps |  | listed |
+| stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/fall | +17.93 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/rise | +9.35 % | 13.33 ps |  | listed |
+| stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/fall | +18.19 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_l_tree/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/rise | +9.69 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/fall | +13.80 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise | +11.84 % | 13.33 ps |  | listed |
+| stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/A2_to_Y/fall | +14.36 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/A2_to_Y/rise | +11.76 % | 13.33 ps |  | listed |
+| stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/B1_to_Y/fall | +19.37 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/B1_to_Y/rise | +12.63 % | 13.33 ps |  | listed |
+| stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/B2_to_Y/fall | +20.17 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_r_branch/n1/AOI22xp5_ASAP7_75t_R/B2_to_Y/rise | +12.61 % | 13.33 ps |  | listed |
+| stage:moderate_aoi22xp5_sl_coupling/n1/AOI22xp5_ASAP7_75t_SL/A1_to_Y/rise | +9.85 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_sl_coupling/n1/AOI22xp5_ASAP7_75t_SL/B1_to_Y/rise | +10.40 % | 6.67 ps |  | listed |
+| stage:moderate_aoi22xp5_sl_coupling/n1/AOI22xp5_ASAP7_75t_SL/B2_to_Y/rise | +9.15 % | 6.67 ps |  | listed |
+| stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/A1_to_Y/fall | +10.24 % | 13.33 ps |  | listed |
+| stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/A1_to_Y/rise | +16.28 % | 13.33 ps |  | listed |
+| stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/A2_to_Y/fall | +11.15 % | 13.33 ps |  | listed |
+| stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/A2_to_Y/rise | +16.84 % | 13.33 ps |  | listed |
+| stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/B_to_Y/fall | +9.93 % | 13.33 ps |  | listed |
+| stage:moderate_oai211xp5_r_star/n1/OAI211xp5_ASAP7_75t_R/C_to_Y/fall | +10.66 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/fall | +44.96 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/A1_to_Y/rise | +34.01 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/fall | +44.82 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/A2_to_Y/rise | +39.64 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/fall | +54.57 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/B1_to_Y/rise | +36.42 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/fall | +54.59 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_l_line/n1/AOI22xp5_ASAP7_75t_L/B2_to_Y/rise | +42.43 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_r_comb/n1/AOI22xp5_ASAP7_75t_R/B2_to_Y/fall | +19.86 % | 6.67 ps |  | listed |
+| stage:strong_aoi22xp5_r_comb/n1/AOI22xp5_ASAP7_75t_R/B2_to_Y/rise | +13.58 % | 6.67 ps |  | listed |
+| stage:strong_bufx4f_l_star/n1/BUFx4f_ASAP7_75t_L/A_to_Y/fall |  |  | 6.67, 13.33, 26.67, 53.33, 106.67, 213.33 ps | listed |
+| stage:strong_bufx4f_l_star/n1/BUFx4f_ASAP7_75t_L/A_to_Y/rise |  |  | 6.67, 13.33, 26.67, 53.33, 106.67, 213.33 ps | listed |
+| stage:strong_bufx4f_r_line/n1/BUFx4f_ASAP7_75t_R/A_to_Y/fall | +17.37 % | 6.67 ps |  | listed |
+| stage:strong_bufx4f_r_line/n1/BUFx4f_ASAP7_75t_R/A_to_Y/rise | +18.08 % | 6.67 ps |  | listed |
+| stage:strong_bufx4f_sl_tree/n1/BUFx4f_ASAP7_75t_SL/A_to_Y/fall |  |  | 6.67, 13.33, 26.67, 53.33, 106.67, 213.33 ps | listed |
+| stage:strong_bufx4f_sl_tree/n1/BUFx4f_ASAP7_75t_SL/A_to_Y/rise |  |  | 6.67, 13.33, 26.67, 53.33, 106.67, 213.33 ps | listed |
+| stage:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/fall | +32.11 % | 53.33 ps |  | listed |
+| stage:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/rise | +89.59 % | 6.67 ps |  | listed |
+| stage:strong_invx1_r_star/n1/INVx1_ASAP7_75t_R/A_to_Y/fall | -0.92 % | 213.33 ps | 6.67, 13.33 ps | listed |
+| stage:strong_invx1_r_star/n1/INVx1_ASAP7_75t_R/A_to_Y/rise | -1.11 % | 213.33 ps | 6.67, 13.33 ps | listed |
+| stage:strong_invx1_sl_branch/n1/INVx1_ASAP7_75t_SL/A_to_Y/fall | -4.03 % | 213.33 ps | 6.67, 13.33 ps | listed |
+| stage:strong_invx1_sl_branch/n1/INVx1_ASAP7_75t_SL/A_to_Y/rise | -1.50 % | 213.33 ps | 6.67, 13.33 ps | listed |
+| stage:strong_nand2xp5_sl_comb/n1/NAND2xp5_ASAP7_75t_SL/A_to_Y/fall | +38.21 % | 6.67 ps |  | listed |
+| stage:strong_nand2xp5_sl_comb/n1/NAND2xp5_ASAP7_75t_SL/A_to_Y/rise | +28.40 % | 6.67 ps |  | listed |
+| stage:strong_nand2xp5_sl_comb/n1/NAND2xp5_ASAP7_75t_SL/B_to_Y/fall | +37.98 % | 6.67 ps |  | listed |
+| stage:strong_nand2xp5_sl_comb/n1/NAND2xp5_ASAP7_75t_SL/B_to_Y/rise | +36.91 % | 6.67 ps |  | listed |
+| stage:strong_xnor2xp5_r_comb/n1/XNOR2xp5_ASAP7_75t_R/A_to_Y/fall | +21.86 % | 6.67 ps |  | listed |
+| stage:strong_xnor2xp5_r_comb/n1/XNOR2xp5_ASAP7_75t_R/A_to_Y/rise | +17.79 % | 26.67 ps |  | listed |
+| stage:strong_xnor2xp5_r_comb/n1/XNOR2xp5_ASAP7_75t_R/B_to_Y/fall | -11.90 % | 213.33 ps |  | listed |
+| stage:strong_xnor2xp5_r_comb/n1/XNOR2xp5_ASAP7_75t_R/B_to_Y/rise | +19.11 % | 26.67 ps |  | listed |
+| stage:strong_xnor2xp5_sl_line/n1/XNOR2xp5_ASAP7_75t_SL/A_to_Y/fall | +27.43 % | 6.67 ps |  | listed |
+| stage:strong_xnor2xp5_sl_line/n1/XNOR2xp5_ASAP7_75t_SL/A_to_Y/rise | +30.15 % | 13.33 ps |  | listed |
+| stage:strong_xnor2xp5_sl_line/n1/XNOR2xp5_ASAP7_75t_SL/B_to_Y/fall | +25.06 % | 6.67 ps |  | listed |
+| stage:strong_xnor2xp5_sl_line/n1/XNOR2xp5_ASAP7_75t_SL/B_to_Y/rise | +30.43 % | 13.33 ps |  | listed |
 
 ## Cost
 
