@@ -246,12 +246,13 @@ tools/ceff-study-report build/study/study.json --char-report reports/char_tt.md 
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there and runs the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. The comparison passes on a clean copy and must fail under the patch with the message given.
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there and runs its command, which passes on a clean copy and must fail under the patch with the message given. The faults of the pi model run the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. The fault of the driver model runs `make held-out-sample`, whose command rebuilds the tool first, because signoff runs the command on the clean copy without the build step.
 
 | Patch | Bug | Message |
 |---|---|---|
 | `swap_c1_c2.patch` | C1 and C2 of the pi model swapped | `strong_bufx4f_kohm rise near` |
 | `rpi_ohms.patch` | resistance under `*R_UNIT KOHM` read as ohms | `strong_bufx4f_kohm rise resistance` |
+| `ramp_default.patch` | the ramp, the reference model, made `dcalc`'s default | `no row of the pending list names it` |
 
 ## Validation
 
