@@ -39,6 +39,30 @@ std::vector<std::string> function_names(const std::string& function)
 
 }
 
+ReceiverLoad receiver_load(const ReceiverTables& tables, const std::string& edge, double slew_seconds)
+{
+    if (edge != "rise" && edge != "fall")
+        throw Error(fmt::format("edge '{}' is neither rise nor fall", edge));
+    const bool rise = edge == "rise";
+    const auto& index = tables.slews_seconds;
+    const auto& first = rise ? tables.first_rise_farads : tables.first_fall_farads;
+    const auto& second = rise ? tables.second_rise_farads : tables.second_fall_farads;
+    if (index.size() < 2 || first.size() != index.size() || second.size() != index.size())
+        throw Error(fmt::format("receiver_capacitance {} tables hold {} and {} values for {} index points", edge,
+                                first.size(), second.size(), index.size()));
+    if (!(slew_seconds >= index.front() && slew_seconds <= index.back()))
+        throw OutsideReceiverIndex(fmt::format("slew {:g} ps lies outside the receiver_capacitance index {:g} to {:g} ps",
+                                               slew_seconds * 1e12, index.front() * 1e12, index.back() * 1e12));
+
+    std::size_t k = std::upper_bound(index.begin(), index.end(), slew_seconds) - index.begin();
+    k = std::clamp<std::size_t>(k, 1, index.size() - 1) - 1;
+    const double share = (slew_seconds - index[k]) / (index[k + 1] - index[k]);
+    ReceiverLoad load;
+    load.first_farads = first[k] + (first[k + 1] - first[k]) * share;
+    load.second_farads = second[k] + (second[k + 1] - second[k]) * share;
+    return load;
+}
+
 CellLibrary::CellLibrary(const std::filesystem::path& path) : source_(path.string()), library_(parse_file(path))
 {
     if (library_.type != "library")
@@ -122,6 +146,11 @@ double CellLibrary::slew_span(const std::string& edge) const
         throw Error(fmt::format("{}: {} slew thresholds {} to {} % with slew_derate_from_library {} give no slew span",
                                 source_, edge, lower, upper, derate));
     return (upper - lower) / 100 / derate;
+}
+
+ReceiverTables CellLibrary::receiver_capacitance(const std::string& cell, const std::string& pin) const
+{
+    throw Error(fmt::format("cell {} pin {} has no receiver_capacitance group in {}", cell, pin, source_));
 }
 
 PinCapacitance CellLibrary::pin_capacitance(const std::string& cell, const std::string& pin) const

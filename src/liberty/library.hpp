@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "error.hpp"
 #include "liberty/model.hpp"
 #include "liberty/parser.hpp"
 
@@ -13,6 +14,32 @@ struct PinCapacitance {
     double rise_farads = 0;
     double fall_farads = 0;
 };
+
+// The receiver_capacitance group of an input pin in seconds and farads, one value an index point.
+struct ReceiverTables {
+    std::vector<double> slews_seconds;
+    std::vector<double> first_rise_farads;
+    std::vector<double> first_fall_farads;
+    std::vector<double> second_rise_farads;
+    std::vector<double> second_fall_farads;
+};
+
+// receiver_capacitance1 and receiver_capacitance2 of one edge at one slew
+struct ReceiverLoad {
+    double first_farads = 0;
+    double second_farads = 0;
+};
+
+// A slew outside the index of a receiver_capacitance table.
+class OutsideReceiverIndex : public Error {
+public:
+    using Error::Error;
+};
+
+// Both capacitances of the edge, "rise" or "fall", linear in the slew between index points.
+// Throws OutsideReceiverIndex naming the slew and the index span when the slew lies below the
+// first or above the last index point.
+ReceiverLoad receiver_load(const ReceiverTables& tables, const std::string& edge, double slew_seconds);
 
 // One timing group of an output pin: its related input pin, its `when` where it has one, and
 // the rise and fall tables, in the library's units.
@@ -58,6 +85,11 @@ public:
 
     // rise_capacitance and fall_capacitance of an input pin, in farads
     PinCapacitance pin_capacitance(const std::string& cell, const std::string& pin) const;
+
+    // The receiver_capacitance group of an input pin. Throws where the pin has none, where a
+    // table is not one row over its template's input_net_transition index, and where a value
+    // is negative or unreadable.
+    ReceiverTables receiver_capacitance(const std::string& cell, const std::string& pin) const;
 
     // the timing groups of the output pin without `when` whose related pin is an input of the
     // cell, one arc per related pin; throws when there is none. An arc with `when` groups alone

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -55,6 +56,17 @@ struct TimingModel {
     Table fall_transition;
 };
 
+// The receiver_capacitance group of an input pin over input_net_transition. The first
+// capacitance holds from the start of the input edge to the delay threshold and the second
+// from there to the end of the edge.
+struct ReceiverCapacitance {
+    std::vector<double> index;         // input_net_transition
+    std::vector<double> first_rise;    // receiver_capacitance1_rise
+    std::vector<double> first_fall;    // receiver_capacitance1_fall
+    std::vector<double> second_rise;   // receiver_capacitance2_rise
+    std::vector<double> second_fall;   // receiver_capacitance2_fall
+};
+
 struct PinModel {
     std::string name;
     std::string direction;  // input or output
@@ -64,6 +76,7 @@ struct PinModel {
     double max_capacitance = 0;   // outputs
     double max_transition = 0;
     std::vector<TimingModel> timing;
+    std::optional<ReceiverCapacitance> receiver;   // inputs
 };
 
 struct CellModel {
