@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -150,7 +151,62 @@ double CellLibrary::slew_span(const std::string& edge) const
 
 ReceiverTables CellLibrary::receiver_capacitance(const std::string& cell, const std::string& pin) const
 {
-    throw Error(fmt::format("cell {} pin {} has no receiver_capacitance group in {}", cell, pin, source_));
+    const Group& input = pin_group(cell, pin);
+    std::vector<const Group*> groups = input.find_groups("receiver_capacitance");
+    if (groups.size() != 1)
+        throw Error(fmt::format("cell {} pin {} has {} receiver_capacitance groups in {}, and needs one", cell, pin,
+                                groups.size(), source_));
+    const Group& receiver = *groups.front();
+
+    ReceiverTables tables;
+    std::vector<double> index;
+    auto values = [&](const char* type) {
+        std::vector<const Group*> found = receiver.find_groups(type);
+        if (found.size() != 1)
+            throw Error(fmt::format("cell {} pin {} receiver_capacitance at line {} has {} {} tables in {}", cell, pin,
+                                    receiver.line, found.size(), type, source_));
+        const Group& table = *found.front();
+        const Attribute* index_1 = table.find_attribute("index_1");
+        const Attribute* given = table.find_attribute("values");
+        if (index_1 == nullptr || given == nullptr || table.find_attribute("index_2") != nullptr)
+            throw Error(fmt::format("cell {} pin {} {} at line {} needs index_1 and values alone in {}", cell, pin,
+                                    type, table.line, source_));
+        std::vector<double> slews;
+        std::vector<double> farads;
+        try {
+            slews = numbers(*index_1);
+            farads = numbers(*given);
+        } catch (const Error& error) {
+            throw Error(fmt::format("{}:{}: {}", source_, table.line, error.what()));
+        }
+        if (index.empty())
+            index = slews;
+        if (slews != index)
+            throw Error(fmt::format("cell {} pin {} {} at line {} has another index than {}_rise in {}", cell, pin,
+                                    type, table.line, "receiver_capacitance1", source_));
+        if (slews.size() < 2 || farads.size() != slews.size())
+            throw Error(fmt::format("cell {} pin {} {} at line {} has {} values for {} index points in {}", cell, pin,
+                                    type, table.line, farads.size(), slews.size(), source_));
+        for (std::size_t k = 0; k < slews.size(); ++k) {
+            if (!(slews[k] > 0) || (k > 0 && !(slews[k] > slews[k - 1])))
+                throw Error(fmt::format("cell {} pin {} {} at line {} has an index that is not positive and "
+                                        "increasing in {}",
+                                        cell, pin, type, table.line, source_));
+            if (!(farads[k] >= 0) || !std::isfinite(farads[k]))
+                throw Error(fmt::format("cell {} pin {} {} at line {} has the value {} in {}", cell, pin, type,
+                                        table.line, farads[k], source_));
+            farads[k] *= farads_per_capacitance_unit_;
+        }
+        return farads;
+    };
+    tables.first_rise_farads = values("receiver_capacitance1_rise");
+    tables.first_fall_farads = values("receiver_capacitance1_fall");
+    tables.second_rise_farads = values("receiver_capacitance2_rise");
+    tables.second_fall_farads = values("receiver_capacitance2_fall");
+    const double seconds = seconds_per_time_unit();
+    for (double slew : index)
+        tables.slews_seconds.push_back(slew * seconds);
+    return tables;
 }
 
 PinCapacitance CellLibrary::pin_capacitance(const std::string& cell, const std::string& pin) const
