@@ -1,6 +1,7 @@
 #include "liberty/writer.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -16,8 +17,16 @@ namespace workingload::liberty {
 namespace {
 
 using Grid = std::pair<std::vector<double>, std::vector<double>>;
+using Index = std::vector<double>;
 
 const char* const table_types[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+const char* const receiver_types[] = {"receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                                      "receiver_capacitance2_rise", "receiver_capacitance2_fall"};
+
+struct Templates {
+    std::map<Grid, std::string> delay;
+    std::map<Index, std::string> receiver;
+};
 
 std::string format_number(double value)
 {
@@ -75,6 +84,15 @@ std::map<Grid, std::string> name_templates(const std::set<Grid>& grids)
     return names;
 }
 
+std::map<Index, std::string> name_receiver_templates(const std::set<Index>& indexes)
+{
+    std::map<std::size_t, int> count;
+    std::map<Index, std::string> names;
+    for (const Index& index : indexes)
+        names[index] = fmt::format("receiver_capacitance_template_{}_{}", index.size(), ++count[index.size()]);
+    return names;
+}
+
 Group template_group(const std::string& name, const Grid& grid)
 {
     Group result = group("lu_table_template", name);
@@ -101,6 +119,74 @@ Group table_group(const std::string& type, const std::string& template_name, con
     return result;
 }
 
+Group receiver_template_group(const std::string& name, const Index& index)
+{
+    Group result = group("lu_table_template", name);
+    result.attributes = {
+        simple("variable_1", "input_net_transition"),
+        complex("index_1", {{format_list(index, 0, index.size()), true}}),
+    };
+    return result;
+}
+
+Group receiver_table_group(const std::string& type, const std::string& template_name, const Index& index,
+                           const std::vector<double>& values)
+{
+    Group result = group(type, template_name);
+    result.attributes = {
+        complex("index_1", {{format_list(index, 0, index.size()), true}}),
+        complex("values", {{format_list(values, 0, values.size()), true}}),
+    };
+    return result;
+}
+
+const std::vector<double>& values_of(const ReceiverCapacitance& receiver, const std::string& type)
+{
+    if (type == "receiver_capacitance1_rise")
+        return receiver.first_rise;
+    if (type == "receiver_capacitance1_fall")
+        return receiver.first_fall;
+    if (type == "receiver_capacitance2_rise")
+        return receiver.second_rise;
+    return receiver.second_fall;
+}
+
+void check_receiver_index(const Index& index)
+{
+    if (index.size() < 2)
+        throw Error(fmt::format("receiver_capacitance has {} index points and needs two or more", index.size()));
+    for (std::size_t k = 0; k < index.size(); ++k)
+        if (!std::isfinite(index[k]) || !(index[k] > 0) || (k > 0 && !(index[k] > index[k - 1])))
+            throw Error(fmt::format("receiver_capacitance index is not positive and increasing at point {}", k));
+}
+
+void check_receiver_values(const std::string& type, const std::vector<double>& values, std::size_t points)
+{
+    if (values.size() != points)
+        throw Error(fmt::format("{} has {} values for {} index points", type, values.size(), points));
+    for (std::size_t k = 0; k < values.size(); ++k)
+        if (!std::isfinite(values[k]) || !(values[k] >= 0))
+            throw Error(fmt::format("{} has the value {} at point {}", type, values[k], k));
+}
+
+// Refuse what CellLibrary::receiver_capacitance would refuse on reading, so that no written
+// library fails only when dcalc reads it.
+void check_receiver(const ReceiverCapacitance& receiver)
+{
+    check_receiver_index(receiver.index);
+    for (const char* type : receiver_types)
+        check_receiver_values(type, values_of(receiver, type), receiver.index.size());
+}
+
+Group receiver_group(const ReceiverCapacitance& receiver, const std::map<Index, std::string>& templates)
+{
+    Group result = group("receiver_capacitance", "");
+    for (const char* type : receiver_types)
+        result.groups.push_back(
+            receiver_table_group(type, templates.at(receiver.index), receiver.index, values_of(receiver, type)));
+    return result;
+}
+
 const Table& table_of(const TimingModel& timing, const std::string& type)
 {
     if (type == "cell_rise")
@@ -119,7 +205,7 @@ Group pg_pin(const std::string& name, const char* type)
     return result;
 }
 
-Group pin_group(const PinModel& pin, const std::map<Grid, std::string>& templates)
+Group pin_group(const PinModel& pin, const Templates& templates)
 {
     Group result = group("pin", pin.name);
     result.attributes = {
@@ -134,10 +220,14 @@ Group pin_group(const PinModel& pin, const std::map<Grid, std::string>& template
         result.attributes.push_back(simple("rise_capacitance", pin.rise_capacitance));
         result.attributes.push_back(simple("fall_capacitance", pin.fall_capacitance));
         result.attributes.push_back(simple("max_transition", pin.max_transition));
+        if (pin.receiver)
+            result.groups.push_back(receiver_group(*pin.receiver, templates.receiver));
         return result;
     }
     if (pin.direction != "output")
         throw Error(fmt::format("direction '{}' is neither input nor output", pin.direction));
+    if (pin.receiver)
+        throw Error("an output pin has a receiver_capacitance group");
     if (pin.function.empty())
         throw Error("an output pin has no function");
     result.attributes.push_back(simple("function", pin.function, true));
@@ -159,14 +249,14 @@ Group pin_group(const PinModel& pin, const std::map<Grid, std::string>& template
             arc.attributes.push_back(simple("sdf_cond", timing.sdf_cond, true));
         for (const char* type : table_types) {
             const Table& table = table_of(timing, type);
-            arc.groups.push_back(table_group(type, templates.at({table.index_1, table.index_2}), table));
+            arc.groups.push_back(table_group(type, templates.delay.at({table.index_1, table.index_2}), table));
         }
         result.groups.push_back(std::move(arc));
     }
     return result;
 }
 
-Group cell_group(const CellModel& cell, const std::map<Grid, std::string>& templates)
+Group cell_group(const CellModel& cell, const Templates& templates)
 {
     Group result = group("cell", cell.name);
     result.attributes = {simple("area", cell.area)};
@@ -276,6 +366,59 @@ std::string joined(const std::vector<std::string>& texts)
     return result.empty() ? "nothing" : result;
 }
 
+std::string text_of(const Attribute* attribute)
+{
+    return attribute != nullptr && attribute->values.size() == 1 ? attribute->values.front().text : std::string();
+}
+
+// The merge writes every template anew with template_group or receiver_template_group, so
+// a template over other variables would change its meaning without a word.
+void check_variables(const Group& table_template, const std::vector<std::string>& variables)
+{
+    const std::string& name = table_template.names.front();
+    const char* const attributes[] = {"variable_1", "variable_2"};
+    for (std::size_t k = 0; k < 2; ++k) {
+        std::string given = text_of(table_template.find_attribute(attributes[k]));
+        std::string wanted = k < variables.size() ? variables[k] : std::string();
+        if (given != wanted)
+            throw Error(fmt::format("line {}: lu_table_template {} has {} '{}' where the merge writes '{}'",
+                                    table_template.line, name, attributes[k], given, wanted));
+    }
+}
+
+// A receiver_capacitance group must hold each of the four tables once, each one row over
+// a one-axis template of its file. The index of every table goes to indexes.
+void check_receiver_group(const Group& receiver, const std::map<std::string, Index>& templates,
+                          std::set<Index>& indexes)
+{
+    std::set<std::string> seen;
+    for (const Group& table : receiver.groups) {
+        if (std::find(std::begin(receiver_types), std::end(receiver_types), table.type) == std::end(receiver_types))
+            throw Error(fmt::format("line {}: unexpected group {} in receiver_capacitance", table.line, table.type));
+        if (!seen.insert(table.type).second)
+            throw Error(fmt::format("line {}: a second {} in receiver_capacitance", table.line, table.type));
+
+        const Attribute* index_1 = table.find_attribute("index_1");
+        const Attribute* values = table.find_attribute("values");
+        if (index_1 == nullptr || values == nullptr || table.find_attribute("index_2") != nullptr)
+            throw Error(fmt::format("line {}: {} needs index_1 and values alone", table.line, table.type));
+        Index index = numbers(*index_1);
+        try {
+            check_receiver_index(index);
+            check_receiver_values(table.type, numbers(*values), index.size());
+        } catch (const Error& error) {
+            throw Error(fmt::format("line {}: {}", table.line, error.what()));
+        }
+        auto named = table.names.size() == 1 ? templates.find(table.names.front()) : templates.end();
+        if (named == templates.end() || named->second != index)
+            throw Error(fmt::format("line {}: {} does not match a template of its file", table.line, table.type));
+        indexes.insert(index);
+    }
+    for (const char* type : receiver_types)
+        if (seen.count(type) == 0)
+            throw Error(fmt::format("line {}: receiver_capacitance has no {}", receiver.line, type));
+}
+
 }
 
 std::string write_library(const std::string& library_name, const Header& header,
@@ -286,10 +429,19 @@ std::string write_library(const std::string& library_name, const Header& header,
 
     // check every table and collect the grids
     std::set<Grid> grids;
+    std::set<Index> indexes;
     double max_transition = 0;
     for (const CellModel& cell : cells) {
         for (const PinModel& pin : cell.pins) {
             max_transition = std::max(max_transition, pin.max_transition);
+            if (pin.receiver) {
+                try {
+                    check_receiver(*pin.receiver);
+                } catch (const Error& error) {
+                    throw Error(fmt::format("cell {} pin {}: {}", cell.name, pin.name, error.what()));
+                }
+                indexes.insert(pin.receiver->index);
+            }
             for (const TimingModel& timing : pin.timing) {
                 for (const char* type : table_types) {
                     const Table& table = table_of(timing, type);
@@ -307,10 +459,12 @@ std::string write_library(const std::string& library_name, const Header& header,
     if (!(max_transition > 0))
         throw Error(fmt::format("library {} has no positive max_transition", library_name));
 
-    std::map<Grid, std::string> templates = name_templates(grids);
+    Templates templates{name_templates(grids), name_receiver_templates(indexes)};
     Group library = header_group(library_name, header, max_transition);
-    for (const auto& [grid, name] : templates)
+    for (const auto& [grid, name] : templates.delay)
         library.groups.push_back(template_group(name, grid));
+    for (const auto& [index, name] : templates.receiver)
+        library.groups.push_back(receiver_template_group(name, index));
     for (const CellModel& cell : cells)
         library.groups.push_back(cell_group(cell, templates));
     return finish(first_comment, library);
@@ -360,6 +514,7 @@ std::string merge_libraries(const std::string& library_name,
 
     // collect cells and the grids of their tables
     std::set<Grid> grids;
+    std::set<Index> indexes;
     std::vector<Group> cells;
     std::map<std::string, std::string> cell_files;
     double max_transition = 0;
@@ -372,15 +527,25 @@ std::string merge_libraries(const std::string& library_name,
                 throw Error("the library has no default_max_transition");
             max_transition = std::max(max_transition, number(*transition));
 
+            // a template with index_2 serves timing tables, one without serves receiver tables
             std::map<std::string, Grid> file_templates;
+            std::map<std::string, Index> file_receiver_templates;
             for (const Group& child : library.groups) {
                 if (child.type == "lu_table_template") {
                     const Attribute* index_1 = child.find_attribute("index_1");
                     const Attribute* index_2 = child.find_attribute("index_2");
-                    if (child.names.size() != 1 || index_1 == nullptr || index_2 == nullptr)
-                        throw Error(fmt::format("line {}: lu_table_template needs a name, index_1 and index_2",
-                                                child.line));
-                    file_templates[child.names.front()] = {numbers(*index_1), numbers(*index_2)};
+                    if (child.names.size() != 1 || index_1 == nullptr)
+                        throw Error(fmt::format("line {}: lu_table_template needs a name and index_1", child.line));
+                    const std::string& name = child.names.front();
+                    if (file_templates.count(name) != 0 || file_receiver_templates.count(name) != 0)
+                        throw Error(fmt::format("line {}: a second lu_table_template {}", child.line, name));
+                    if (index_2 != nullptr) {
+                        check_variables(child, {"input_net_transition", "total_output_net_capacitance"});
+                        file_templates[name] = {numbers(*index_1), numbers(*index_2)};
+                    } else {
+                        check_variables(child, {"input_net_transition"});
+                        file_receiver_templates[name] = numbers(*index_1);
+                    }
                 } else if (child.type != "cell" && child.type != "operating_conditions") {
                     throw Error(fmt::format("line {}: unexpected group {}", child.line, child.type));
                 }
@@ -392,18 +557,33 @@ std::string merge_libraries(const std::string& library_name,
                 auto [seen, fresh] = cell_files.emplace(cell->names.front(), file);
                 if (!fresh)
                     throw Error(fmt::format("cell {} is also in {}", cell->names.front(), seen->second));
-                for (const Group* pin : cell->find_groups("pin"))
-                    for (const Group* timing : pin->find_groups("timing"))
-                        for (const Group& table : timing->groups) {
-                            Table values = read_table(table);
-                            Grid grid{values.index_1, values.index_2};
-                            auto named = table.names.size() == 1 ? file_templates.find(table.names.front())
-                                                                 : file_templates.end();
-                            if (named == file_templates.end() || named->second != grid)
-                                throw Error(fmt::format("line {}: {} does not match a template of its file",
-                                                        table.line, table.type));
-                            grids.insert(grid);
+                for (const Group* pin : cell->find_groups("pin")) {
+                    int receivers = 0;
+                    for (const Group& child : pin->groups) {
+                        if (child.type == "timing") {
+                            for (const Group& table : child.groups) {
+                                Table values = read_table(table);
+                                Grid grid{values.index_1, values.index_2};
+                                auto named = table.names.size() == 1 ? file_templates.find(table.names.front())
+                                                                     : file_templates.end();
+                                if (named == file_templates.end() || named->second != grid)
+                                    throw Error(fmt::format("line {}: {} does not match a template of its file",
+                                                            table.line, table.type));
+                                grids.insert(grid);
+                            }
+                        } else if (child.type == "receiver_capacitance") {
+                            if (text_of(pin->find_attribute("direction")) != "input")
+                                throw Error(fmt::format("line {}: receiver_capacitance in a pin that is not an input",
+                                                        child.line));
+                            if (++receivers > 1)
+                                throw Error(fmt::format("line {}: a second receiver_capacitance in its pin",
+                                                        child.line));
+                            check_receiver_group(child, file_receiver_templates, indexes);
+                        } else {
+                            throw Error(fmt::format("line {}: unexpected group {} in a pin", child.line, child.type));
                         }
+                    }
+                }
                 cells.push_back(*cell);
             }
         } catch (const Error& error) {
@@ -412,14 +592,19 @@ std::string merge_libraries(const std::string& library_name,
     }
 
     // rename the templates by grid and point every table at its new name
-    std::map<Grid, std::string> templates = name_templates(grids);
+    Templates templates{name_templates(grids), name_receiver_templates(indexes)};
     for (Group& cell : cells)
         for (Group& pin : cell.groups)
-            for (Group& timing : pin.groups)
-                for (Group& table : timing.groups)
-                    if (pin.type == "pin" && timing.type == "timing")
-                        table.names = {templates.at(
-                            {numbers(*table.find_attribute("index_1")), numbers(*table.find_attribute("index_2"))})};
+            for (Group& child : pin.groups)
+                for (Group& table : child.groups) {
+                    if (pin.type != "pin")
+                        continue;
+                    Index index_1 = numbers(*table.find_attribute("index_1"));
+                    if (child.type == "timing")
+                        table.names = {templates.delay.at({index_1, numbers(*table.find_attribute("index_2"))})};
+                    else if (child.type == "receiver_capacitance")
+                        table.names = {templates.receiver.at(index_1)};
+                }
 
     Group merged = group("library", library_name);
     merged.attributes = libraries.front().attributes;
@@ -428,8 +613,10 @@ std::string merge_libraries(const std::string& library_name,
             attribute = simple("default_max_transition", max_transition);
     for (const Group* conditions : libraries.front().find_groups("operating_conditions"))
         merged.groups.push_back(*conditions);
-    for (const auto& [grid, name] : templates)
+    for (const auto& [grid, name] : templates.delay)
         merged.groups.push_back(template_group(name, grid));
+    for (const auto& [index, name] : templates.receiver)
+        merged.groups.push_back(receiver_template_group(name, index));
     for (Group& cell : cells)
         merged.groups.push_back(std::move(cell));
     return finish(first_comment, merged);
