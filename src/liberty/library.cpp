@@ -52,8 +52,9 @@ ReceiverLoad receiver_load(const ReceiverTables& tables, const std::string& edge
         throw Error(fmt::format("receiver_capacitance {} tables hold {} and {} values for {} index points", edge,
                                 first.size(), second.size(), index.size()));
     if (!(slew_seconds >= index.front() && slew_seconds <= index.back()))
-        throw OutsideReceiverIndex(fmt::format("slew {:g} ps lies outside the receiver_capacitance index {:g} to {:g} ps",
-                                               slew_seconds * 1e12, index.front() * 1e12, index.back() * 1e12));
+        throw OutsideReceiverIndex(
+            fmt::format("slew {:.9g} ps lies outside the receiver_capacitance index {:g} to {:g} ps",
+                        slew_seconds * 1e12, index.front() * 1e12, index.back() * 1e12));
 
     std::size_t k = std::upper_bound(index.begin(), index.end(), slew_seconds) - index.begin();
     k = std::clamp<std::size_t>(k, 1, index.size() - 1) - 1;
