@@ -2,6 +2,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <regex>
 #include <sstream>
 
@@ -989,9 +990,10 @@ TEST(WrittenLibrary, XnorArcHasItsWhenGroupsAlone)
     liberty::CellModel cell;
     cell.name = "XNOR2xp5_ASAP7_75t_R";
     cell.area = 0.1;
-    cell.pins = {{"A", "input", "", 0.5, 0.5, 0, 320, {}},
-                 {"B", "input", "", 0.5, 0.5, 0, 320, {}},
-                 {"Y", "output", "(A * B) + (!A * !B)", 0, 0, 2, 320, {conditioned[0], conditioned[1]}}};
+    cell.pins = {{"A", "input", "", 0.5, 0.5, 0, 320, {}, std::nullopt},
+                 {"B", "input", "", 0.5, 0.5, 0, 320, {}, std::nullopt},
+                 {"Y", "output", "(A * B) + (!A * !B)", 0, 0, 2, 320, {conditioned[0], conditioned[1]},
+                  std::nullopt}};
     const fs::path path = fs::temp_directory_path() / ("workingload_xnor_" + std::to_string(::getpid()) + ".lib");
     auto setup = resolve_cell("cells.toml", cell.name, "tt");
     auto kit_header = liberty::read_kit(setup.liberty, {cell.name}).header;

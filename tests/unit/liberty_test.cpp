@@ -3,10 +3,12 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <unistd.h>
 #include <zlib.h>
@@ -14,6 +16,7 @@
 #include "error.hpp"
 #include "error_of.hpp"
 #include "liberty/kit.hpp"
+#include "liberty/library.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
 #include "liberty/writer.hpp"
@@ -95,8 +98,8 @@ Table made_up_table(const std::vector<double>& slews, const std::vector<double>&
 CellModel made_up_cell(const std::string& name, const std::vector<double>& slews, const std::vector<double>& loads,
                        double max_transition)
 {
-    PinModel input{"A", "input", "", 0.5, 0.625, 0, max_transition, {}};
-    PinModel output{"Y", "output", "!A", 0, 0, 12.5, max_transition, {}};
+    PinModel input{"A", "input", "", 0.5, 0.625, 0, max_transition, {}, std::nullopt};
+    PinModel output{"Y", "output", "!A", 0, 0, 12.5, max_transition, {}, std::nullopt};
     TimingModel arc{"A", "", "", "negative_unate", made_up_table(slews, loads, 10),
                     made_up_table(slews, loads, 20), made_up_table(slews, loads, 30),
                     made_up_table(slews, loads, 40)};
@@ -682,4 +685,518 @@ TEST_F(LibertyFiles, MergeRefusesACellLeftOut)
                write_library("later", made_up_header(), {made_up_cell("B_X1", slews_small, loads, 320)},
                              "B_X1 was once " + left_out_mark));
     EXPECT_NO_THROW(merge_libraries("merged", {folder / "kept.lib", folder / "later.lib"}, "m"));
+}
+
+// receiver_capacitance
+
+namespace {
+
+// over four index points or fewer, every value differs from every other across the four tables
+ReceiverCapacitance made_up_receiver(const std::vector<double>& index, double base)
+{
+    ReceiverCapacitance receiver;
+    receiver.index = index;
+    for (std::size_t k = 0; k < index.size(); ++k) {
+        receiver.first_rise.push_back(base + 0.0125 * k);
+        receiver.first_fall.push_back(base + 0.25 + 0.0375 * k);
+        receiver.second_rise.push_back(base + 0.5 + 0.0625 * k);
+        receiver.second_fall.push_back(base + 0.75 + 0.1875 * k);
+    }
+    return receiver;
+}
+
+const std::vector<double> receiver_index{5, 40, 320, 1280};
+const std::vector<double> other_receiver_index{5, 80, 640, 1280};
+
+CellModel receiver_cell(const std::string& name, const std::vector<double>& index)
+{
+    CellModel cell = made_up_cell(name, slews_small, loads, 320);
+    cell.pins[0].receiver = made_up_receiver(index, 0.5);
+    return cell;
+}
+
+const Group& receiver_table_of(const Group& library, const std::string& cell, const std::string& pin,
+                               const std::string& type)
+{
+    const Group* cell_group = library.find_group("cell", cell);
+    if (cell_group == nullptr)
+        throw Error("no cell " + cell);
+    const Group* pin_group = cell_group->find_group("pin", pin);
+    if (pin_group == nullptr)
+        throw Error("no pin " + pin);
+    auto receivers = pin_group->find_groups("receiver_capacitance");
+    if (receivers.size() != 1)
+        throw Error("no single receiver_capacitance");
+    auto tables = receivers.front()->find_groups(type);
+    if (tables.size() != 1)
+        throw Error("no single table " + type);
+    return *tables.front();
+}
+
+int line_of(const std::string& text, const std::string& piece)
+{
+    std::size_t at = text.find(piece);
+    if (at == std::string::npos)
+        throw Error("no '" + piece + "' in the text");
+    return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    std::size_t at = text.find(from);
+    if (at == std::string::npos)
+        throw Error("no '" + from + "' in the text");
+    return text.replace(at, from.size(), to);
+}
+
+// the text without the group whose head it names, from that line to the closing brace
+std::string without_group(const std::string& text, const std::string& head)
+{
+    std::size_t begin = text.find(head);
+    if (begin == std::string::npos)
+        throw Error("no '" + head + "' in the text");
+    begin = text.rfind('\n', begin) + 1;
+    std::string indent = text.substr(begin, text.find_first_not_of(' ', begin) - begin);
+    std::size_t end = text.find("\n" + indent + "}\n", begin);
+    return text.substr(0, begin) + text.substr(end + indent.size() + 3);
+}
+
+void expect_contains(const std::string& text, const std::string& piece)
+{
+    EXPECT_NE(text.find(piece), std::string::npos) << "'" << piece << "' is not in: " << text;
+}
+
+// 5, 10, 20 and 40 ps with values that all differ
+ReceiverTables four_point_tables()
+{
+    ReceiverTables tables;
+    tables.slews_seconds = {5e-12, 10e-12, 20e-12, 40e-12};
+    tables.first_rise_farads = {1e-15, 2e-15, 4e-15, 8e-15};
+    tables.first_fall_farads = {3e-15, 5e-15, 6e-15, 7e-15};
+    tables.second_rise_farads = {10e-15, 12e-15, 16e-15, 24e-15};
+    tables.second_fall_farads = {11e-15, 13e-15, 19e-15, 31e-15};
+    return tables;
+}
+
+}
+
+TEST(LibertyWriter, WritesReceiverGroupInAnInputPin)
+{
+    std::string text = write_library("demo", made_up_header(), {receiver_cell("INV_X1", receiver_index)}, "receiver");
+    for (const char* line : {"  lu_table_template (receiver_capacitance_template_4_1) {\n"
+                             "    variable_1 : input_net_transition;\n"
+                             "    index_1 (\"5, 40, 320, 1280\");\n"
+                             "  }\n",
+                             "      max_transition : 320;\n"
+                             "      receiver_capacitance () {\n"
+                             "        receiver_capacitance1_rise (receiver_capacitance_template_4_1) {\n"
+                             "          index_1 (\"5, 40, 320, 1280\");\n"
+                             "          values ( \\\n"
+                             "            \"0.5, 0.5125, 0.525, 0.5375\" \\\n"
+                             "          );\n"
+                             "        }\n"})
+        EXPECT_NE(text.find(line), std::string::npos) << line;
+
+    // the one-axis template follows the delay template, and the tables come in a fixed order
+    Group library = parse_text(text, "demo.lib");
+    std::vector<std::string> templates;
+    for (const Group* found : library.find_groups("lu_table_template"))
+        templates.push_back(found->names.front());
+    EXPECT_EQ(templates, (std::vector<std::string>{"delay_template_3x3_1", "receiver_capacitance_template_4_1"}));
+    const Group& one_axis = template_of(library, "receiver_capacitance_template_4_1");
+    EXPECT_EQ(one_axis.find_attribute("variable_2"), nullptr);
+    EXPECT_EQ(one_axis.find_attribute("index_2"), nullptr);
+
+    const Group* pin = library.find_group("cell", "INV_X1")->find_group("pin", "A");
+    ASSERT_EQ(pin->find_groups("receiver_capacitance").size(), 1u);
+    std::vector<std::string> order;
+    for (const Group& table : pin->find_groups("receiver_capacitance").front()->groups) {
+        order.push_back(table.type);
+        EXPECT_EQ(table.find_attribute("index_2"), nullptr) << table.type;
+    }
+    EXPECT_EQ(order, (std::vector<std::string>{"receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                                               "receiver_capacitance2_rise", "receiver_capacitance2_fall"}));
+    const Group* output = library.find_group("cell", "INV_X1")->find_group("pin", "Y");
+    EXPECT_TRUE(output->find_groups("receiver_capacitance").empty());
+}
+
+TEST(LibertyWriter, InputPinWithoutReceiverHasNoGroupOrTemplate)
+{
+    std::string text = write_library("demo", made_up_header(), {made_up_cell("INV_X1", slews_small, loads, 320)},
+                                     "plain");
+    EXPECT_EQ(text.find("receiver"), std::string::npos);
+
+    // a library where one cell has a receiver group leaves the other cell's pins as they were
+    Group library = parse_text(write_library("demo", made_up_header(),
+                                             {made_up_cell("PLAIN_X1", slews_small, loads, 320),
+                                              receiver_cell("RECEIVER_X1", receiver_index)},
+                                             "mixed"),
+                               "demo.lib");
+    EXPECT_TRUE(library.find_group("cell", "PLAIN_X1")->find_group("pin", "A")->groups.empty());
+    EXPECT_EQ(library.find_group("cell", "RECEIVER_X1")->find_group("pin", "A")->groups.size(), 1u);
+}
+
+TEST(LibertyWriter, NamesReceiverTemplatesByIndexContent)
+{
+    CellModel wide = receiver_cell("WIDE_X1", other_receiver_index);
+    CellModel narrow = receiver_cell("NARROW_X1", receiver_index);
+    CellModel short_index = receiver_cell("SHORT_X1", {5, 320, 1280});
+    for (const auto& cells : {std::vector<CellModel>{wide, narrow, short_index},
+                              std::vector<CellModel>{short_index, narrow, wide}}) {
+        Group library = parse_text(write_library("demo", made_up_header(), cells, "names"), "demo.lib");
+        EXPECT_EQ(library.find_groups("lu_table_template").size(), 4u);
+        EXPECT_EQ(receiver_table_of(library, "NARROW_X1", "A", "receiver_capacitance2_fall").names.front(),
+                  "receiver_capacitance_template_4_1");
+        EXPECT_EQ(receiver_table_of(library, "WIDE_X1", "A", "receiver_capacitance1_rise").names.front(),
+                  "receiver_capacitance_template_4_2");
+        EXPECT_EQ(receiver_table_of(library, "SHORT_X1", "A", "receiver_capacitance1_fall").names.front(),
+                  "receiver_capacitance_template_3_1");
+        EXPECT_EQ(numbers(*template_of(library, "receiver_capacitance_template_4_2").find_attribute("index_1")),
+                  other_receiver_index);
+    }
+}
+
+TEST(LibertyWriter, BadReceiverFails)
+{
+    auto write = [](const ReceiverCapacitance& receiver) {
+        CellModel cell = made_up_cell("INV_X1", slews_small, loads, 320);
+        cell.pins[0].receiver = receiver;
+        return write_library("demo", made_up_header(), {cell}, "receiver");
+    };
+    auto message = [&](const ReceiverCapacitance& receiver) { return error_of([&] { write(receiver); }); };
+    ReceiverCapacitance receiver = made_up_receiver(receiver_index, 0.5);
+
+    ReceiverCapacitance bad = receiver;
+    bad.index = {5};
+    bad.first_rise.resize(1);
+    bad.first_fall.resize(1);
+    bad.second_rise.resize(1);
+    bad.second_fall.resize(1);
+    expect_contains(message(bad), "cell INV_X1 pin A: receiver_capacitance has 1 index points");
+
+    for (const std::vector<double>& index : {std::vector<double>{5, 40, 40, 1280}, std::vector<double>{0, 40, 320, 1280},
+                                             std::vector<double>{5, 320, 40, 1280}}) {
+        bad = receiver;
+        bad.index = index;
+        expect_contains(message(bad), "index is not positive and increasing");
+    }
+
+    bad = receiver;
+    bad.second_fall.pop_back();
+    expect_contains(message(bad), "receiver_capacitance2_fall has 3 values for 4 index points");
+    bad = receiver;
+    bad.first_fall[2] = -0.5;
+    expect_contains(message(bad), "receiver_capacitance1_fall has the value -0.5 at point 2");
+    bad = receiver;
+    bad.second_rise[1] = std::nan("");
+    expect_contains(message(bad), "receiver_capacitance2_rise has the value nan at point 1");
+
+    // zero is a value the reader takes
+    bad = receiver;
+    bad.first_rise[0] = 0;
+    EXPECT_NO_THROW(write(bad));
+
+    CellModel cell = made_up_cell("INV_X1", slews_small, loads, 320);
+    cell.pins[1].receiver = receiver;
+    expect_contains(error_of([&] { write_library("demo", made_up_header(), {cell}, "bad"); }),
+                    "cell INV_X1 pin Y: an output pin has a receiver_capacitance group");
+}
+
+TEST_F(LibertyFiles, ReceiverRoundTripInLibraryUnitsAndInSeconds)
+{
+    CellModel cell = receiver_cell("INV_X1", receiver_index);
+    const ReceiverCapacitance& written = *cell.pins[0].receiver;
+    std::string text = write_library("demo", made_up_header(), {cell}, "round trip");
+    write_text(folder / "demo.lib", text);
+
+    // library units
+    Group library = parse_text(text, "demo.lib");
+    for (const auto& [type, values] : std::vector<std::pair<std::string, const std::vector<double>*>>{
+             {"receiver_capacitance1_rise", &written.first_rise},
+             {"receiver_capacitance1_fall", &written.first_fall},
+             {"receiver_capacitance2_rise", &written.second_rise},
+             {"receiver_capacitance2_fall", &written.second_fall}}) {
+        const Group& table = receiver_table_of(library, "INV_X1", "A", type);
+        EXPECT_EQ(numbers(*table.find_attribute("index_1")), receiver_index) << type;
+        EXPECT_EQ(numbers(*table.find_attribute("values")), *values) << type;
+    }
+
+    // seconds and farads, each table in its own place
+    ReceiverTables tables = CellLibrary(folder / "demo.lib").receiver_capacitance("INV_X1", "A");
+    auto expect_scaled = [](const std::vector<double>& got, const std::vector<double>& written, double scale,
+                            const char* name) {
+        ASSERT_EQ(got.size(), written.size()) << name;
+        for (std::size_t k = 0; k < got.size(); ++k)
+            EXPECT_DOUBLE_EQ(got[k], written[k] * scale) << name << " point " << k;
+    };
+    expect_scaled(tables.slews_seconds, receiver_index, 1e-12, "slews");
+    expect_scaled(tables.first_rise_farads, written.first_rise, 1e-15, "first rise");
+    expect_scaled(tables.first_fall_farads, written.first_fall, 1e-15, "first fall");
+    expect_scaled(tables.second_rise_farads, written.second_rise, 1e-15, "second rise");
+    expect_scaled(tables.second_fall_farads, written.second_fall, 1e-15, "second fall");
+
+    // other units scale the same numbers
+    Header header = made_up_header();
+    header.time_unit = "1ns";
+    header.capacitive_load_scale = 1;
+    header.capacitive_load_unit = "pf";
+    write_text(folder / "other_units.lib", write_library("demo", header, {cell}, "round trip"));
+    tables = CellLibrary(folder / "other_units.lib").receiver_capacitance("INV_X1", "A");
+    expect_scaled(tables.slews_seconds, receiver_index, 1e-9, "slews in ns");
+    expect_scaled(tables.second_fall_farads, written.second_fall, 1e-12, "second fall in pf");
+}
+
+TEST_F(LibertyFiles, ReaderRefusesBrokenReceiverGroups)
+{
+    CellModel cell = receiver_cell("INV_X1", receiver_index);
+    std::string text = write_library("demo", made_up_header(), {cell}, "broken");
+    auto message = [&](const std::string& name, const std::string& changed) {
+        write_text(folder / name, changed);
+        return error_of([&] { CellLibrary(folder / name).receiver_capacitance("INV_X1", "A"); });
+    };
+
+    // no group
+    write_text(folder / "plain.lib",
+               write_library("demo", made_up_header(), {made_up_cell("INV_X1", slews_small, loads, 320)}, "plain"));
+    expect_contains(error_of([&] { CellLibrary(folder / "plain.lib").receiver_capacitance("INV_X1", "A"); }),
+                    "cell INV_X1 pin A has 0 receiver_capacitance groups in");
+
+    // a table missing
+    std::string missing = without_group(text, "receiver_capacitance1_fall (");
+    ASSERT_EQ(missing.find("receiver_capacitance1_fall"), std::string::npos);
+    expect_contains(message("missing.lib", missing),
+                    fmt::format("receiver_capacitance at line {} has 0 receiver_capacitance1_fall tables",
+                                line_of(text, "receiver_capacitance () {")));
+
+    // index_2 in a table
+    std::string two_axis = replaced(text, "          values ( \\\n            \"0.75,",
+                                    "          index_2 (\"1, 2\");\n          values ( \\\n            \"0.75,");
+    expect_contains(message("two_axis.lib", two_axis),
+                    fmt::format("cell INV_X1 pin A receiver_capacitance1_fall at line {} needs index_1 and values alone",
+                                line_of(text, "receiver_capacitance1_fall (")));
+
+    // a wrong count of values
+    std::string short_row = replaced(text, "\"1, 1.0625, 1.125, 1.1875\"", "\"1, 1.0625, 1.125\"");
+    expect_contains(message("short.lib", short_row),
+                    fmt::format("receiver_capacitance2_rise at line {} has 3 values for 4 index points",
+                                line_of(text, "receiver_capacitance2_rise (")));
+
+    // a negative value
+    std::string negative = replaced(text, "\"1.25, 1.4375,", "\"-0.5, 1.4375,");
+    expect_contains(message("negative.lib", negative),
+                    fmt::format("receiver_capacitance2_fall at line {} has the value -0.5",
+                                line_of(text, "receiver_capacitance2_fall (")));
+
+    // a garbled number
+    std::string garbled = replaced(text, "\"0.5, 0.5125,", "\"0.5, 0.5x125,");
+    std::string error = message("garbled.lib", garbled);
+    expect_contains(error, fmt::format("garbled.lib:{}:", line_of(text, "receiver_capacitance1_rise (")));
+    expect_contains(error, "which is not a list of numbers");
+
+    // one table over another index than the first
+    std::string other_index = replaced(text, "        receiver_capacitance2_rise (receiver_capacitance_template_4_1) {\n"
+                                             "          index_1 (\"5, 40, 320, 1280\");",
+                                       "        receiver_capacitance2_rise (receiver_capacitance_template_4_1) {\n"
+                                       "          index_1 (\"5, 80, 320, 1280\");");
+    expect_contains(message("other_index.lib", other_index),
+                    "receiver_capacitance2_rise at line " + std::to_string(line_of(text, "receiver_capacitance2_rise ("))
+                        + " has another index than receiver_capacitance1_rise");
+}
+
+TEST_F(LibertyFiles, MergeCarriesReceiverGroups)
+{
+    write_text(folder / "narrow.lib", write_library("narrow", made_up_header(),
+                                                    {receiver_cell("NARROW_X1", receiver_index)}, "narrow"));
+    CellModel wide = receiver_cell("WIDE_X1", other_receiver_index);
+    wide.pins[0].receiver = made_up_receiver(other_receiver_index, 2);
+    write_text(folder / "wide.lib", write_library("wide", made_up_header(), {wide}, "wide"));
+    write_text(folder / "plain.lib", write_library("plain", made_up_header(),
+                                                   {made_up_cell("PLAIN_X1", slews_small, loads, 320)}, "plain"));
+
+    // each file alone names its receiver template _4_1; merged, they are numbered by content
+    const fs::path wide_file = folder / "wide.lib";
+    const fs::path plain_file = folder / "plain.lib";
+    const fs::path narrow_file = folder / "narrow.lib";
+    for (const auto& inputs : {std::vector<fs::path>{wide_file, plain_file, narrow_file},
+                               std::vector<fs::path>{narrow_file, wide_file, plain_file}}) {
+        write_text(folder / "merged.lib", merge_libraries("merged", inputs, "merged by a test"));
+        Group library = parse_file(folder / "merged.lib");
+        EXPECT_EQ(library.find_groups("lu_table_template").size(), 3u);
+        for (const char* type : {"receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                                 "receiver_capacitance2_rise", "receiver_capacitance2_fall"}) {
+            EXPECT_EQ(receiver_table_of(library, "NARROW_X1", "A", type).names.front(),
+                      "receiver_capacitance_template_4_1");
+            EXPECT_EQ(receiver_table_of(library, "WIDE_X1", "A", type).names.front(),
+                      "receiver_capacitance_template_4_2");
+        }
+        EXPECT_EQ(numbers(*template_of(library, "receiver_capacitance_template_4_1").find_attribute("index_1")),
+                  receiver_index);
+        EXPECT_EQ(numbers(*template_of(library, "receiver_capacitance_template_4_2").find_attribute("index_1")),
+                  other_receiver_index);
+        const Group& wide_template = template_of(library, "receiver_capacitance_template_4_2");
+        EXPECT_EQ(wide_template.find_attribute("variable_1")->values.front().text, "input_net_transition");
+        EXPECT_TRUE(library.find_group("cell", "PLAIN_X1")->find_group("pin", "A")->groups.empty());
+
+        CellLibrary merged(folder / "merged.lib");
+        ReceiverTables narrow = merged.receiver_capacitance("NARROW_X1", "A");
+        ReceiverTables widened = merged.receiver_capacitance("WIDE_X1", "A");
+        const ReceiverCapacitance& written = *wide.pins[0].receiver;
+        ASSERT_EQ(widened.second_fall_farads.size(), written.second_fall.size());
+        for (std::size_t k = 0; k < written.second_fall.size(); ++k) {
+            EXPECT_DOUBLE_EQ(widened.slews_seconds[k], other_receiver_index[k] * 1e-12);
+            EXPECT_DOUBLE_EQ(widened.first_rise_farads[k], written.first_rise[k] * 1e-15);
+            EXPECT_DOUBLE_EQ(widened.second_fall_farads[k], written.second_fall[k] * 1e-15);
+        }
+        EXPECT_DOUBLE_EQ(narrow.first_fall_farads.back(),
+                         made_up_receiver(receiver_index, 0.5).first_fall.back() * 1e-15);
+        expect_contains(error_of([&] { merged.receiver_capacitance("PLAIN_X1", "A"); }),
+                        "0 receiver_capacitance groups");
+    }
+}
+
+TEST_F(LibertyFiles, MergeRefusesBrokenReceiverGroups)
+{
+    std::string text = write_library("one", made_up_header(), {receiver_cell("INV_X1", receiver_index)}, "one");
+    write_text(folder / "plain.lib", write_library("plain", made_up_header(),
+                                                   {made_up_cell("PLAIN_X1", slews_small, loads, 320)}, "plain"));
+    auto message = [&](const std::string& changed) {
+        write_text(folder / "broken.lib", changed);
+        return error_of([&] { merge_libraries("merged", {folder / "plain.lib", folder / "broken.lib"}, "m"); });
+    };
+    const std::string head = "        receiver_capacitance2_fall (receiver_capacitance_template_4_1) {\n";
+    const int table_line = line_of(text, head);
+
+    // an index off its template
+    std::string off = replaced(text, head + "          index_1 (\"5, 40, 320, 1280\");",
+                               head + "          index_1 (\"5, 40, 320, 1290\");");
+    std::string error = message(off);
+    expect_contains(error, "broken.lib: line " + std::to_string(table_line)
+                               + ": receiver_capacitance2_fall does not match a template of its file");
+
+    // a template that the file does not hold
+    expect_contains(message(replaced(text, head, "        receiver_capacitance2_fall (no_such_template) {\n")),
+                    "line " + std::to_string(table_line) + ": receiver_capacitance2_fall does not match a template");
+
+    // a table missing, a second table, a table with index_2, a wrong count and a negative value
+    expect_contains(message(without_group(text, head)),
+                    fmt::format("line {}: receiver_capacitance has no receiver_capacitance2_fall",
+                                line_of(text, "receiver_capacitance () {")));
+    expect_contains(message(replaced(text, "receiver_capacitance1_fall (", "receiver_capacitance1_rise (")),
+                    fmt::format("line {}: a second receiver_capacitance1_rise",
+                                line_of(text, "receiver_capacitance1_fall (")));
+    expect_contains(message(replaced(text, head, head + "          index_2 (\"1, 2\");\n")),
+                    fmt::format("line {}: receiver_capacitance2_fall needs index_1 and values alone", table_line));
+    expect_contains(message(replaced(text, "\"1.25, 1.4375, 1.625, 1.8125\"", "\"1.25, 1.4375, 1.625\"")),
+                    fmt::format("line {}: receiver_capacitance2_fall has 3 values for 4 index points", table_line));
+    expect_contains(message(replaced(text, "\"1.25, 1.4375,", "\"-0.5, 1.4375,")),
+                    fmt::format("line {}: receiver_capacitance2_fall has the value -0.5", table_line));
+
+    // the one-axis template over another variable, and a group that the merge does not know
+    expect_contains(message(replaced(text, "    variable_1 : input_net_transition;\n    index_1 (\"5, 40, 320, 1280\");",
+                                     "    variable_1 : total_output_net_capacitance;\n"
+                                     "    index_1 (\"5, 40, 320, 1280\");")),
+                    "lu_table_template receiver_capacitance_template_4_1 has variable_1 'total_output_net_capacitance'");
+    expect_contains(message(replaced(text, "receiver_capacitance () {", "receiver_capacitance_curve () {")),
+                    fmt::format("line {}: unexpected group receiver_capacitance_curve in a pin",
+                                line_of(text, "receiver_capacitance () {")));
+}
+
+// receiver_load
+
+TEST(ReceiverLoad, InterpolatesBetweenIndexPoints)
+{
+    ReceiverTables tables = four_point_tables();
+
+    // 15 ps is half way from 10 to 20 ps
+    ReceiverLoad load = receiver_load(tables, "rise", 15e-12);
+    EXPECT_NEAR(load.first_farads, 3e-15, 1e-27);
+    EXPECT_NEAR(load.second_farads, 14e-15, 1e-27);
+
+    // 35 ps is 0.75 of the last interval, 20 to 40 ps
+    load = receiver_load(tables, "fall", 35e-12);
+    EXPECT_NEAR(load.first_farads, 6.75e-15, 1e-27);
+    EXPECT_NEAR(load.second_farads, 28e-15, 1e-27);
+}
+
+TEST(ReceiverLoad, IndexPointsGiveTheirValues)
+{
+    ReceiverTables tables = four_point_tables();
+    for (std::size_t k = 0; k < tables.slews_seconds.size(); ++k) {
+        ReceiverLoad rise = receiver_load(tables, "rise", tables.slews_seconds[k]);
+        ReceiverLoad fall = receiver_load(tables, "fall", tables.slews_seconds[k]);
+        EXPECT_DOUBLE_EQ(rise.first_farads, tables.first_rise_farads[k]) << k;
+        EXPECT_DOUBLE_EQ(rise.second_farads, tables.second_rise_farads[k]) << k;
+        EXPECT_DOUBLE_EQ(fall.first_farads, tables.first_fall_farads[k]) << k;
+        EXPECT_DOUBLE_EQ(fall.second_farads, tables.second_fall_farads[k]) << k;
+    }
+}
+
+TEST(ReceiverLoad, EdgesAndSegmentsAreNotSwapped)
+{
+    // at 10 ps the four tables hold 2, 5, 12 and 13 fF
+    ReceiverLoad rise = receiver_load(four_point_tables(), "rise", 10e-12);
+    ReceiverLoad fall = receiver_load(four_point_tables(), "fall", 10e-12);
+    EXPECT_DOUBLE_EQ(rise.first_farads, 2e-15);
+    EXPECT_DOUBLE_EQ(fall.first_farads, 5e-15);
+    EXPECT_DOUBLE_EQ(rise.second_farads, 12e-15);
+    EXPECT_DOUBLE_EQ(fall.second_farads, 13e-15);
+}
+
+TEST(ReceiverLoad, SlewOutsideTheIndexThrowsNamingIt)
+{
+    ReceiverTables tables = four_point_tables();
+    for (const auto& [slew, text] : {std::pair{40.001e-12, "slew 40.001 ps"}, std::pair{4.999e-12, "slew 4.999 ps"},
+                                     std::pair{std::nan(""), "slew nan ps"}}) {
+        for (const char* edge : {"rise", "fall"}) {
+            try {
+                receiver_load(tables, edge, slew);
+                ADD_FAILURE() << "no OutsideReceiverIndex at " << text << " " << edge;
+            } catch (const OutsideReceiverIndex& error) {
+                expect_contains(error.what(), text);
+                expect_contains(error.what(), "index 5 to 40 ps");
+            }
+        }
+    }
+}
+
+TEST(ReceiverLoad, BadEdgeOrTablesFail)
+{
+    ReceiverTables tables = four_point_tables();
+    expect_contains(error_of([&] { receiver_load(tables, "up", 10e-12); }), "edge 'up' is neither rise nor fall");
+    tables.second_fall_farads.pop_back();
+    expect_contains(error_of([&] { receiver_load(tables, "fall", 10e-12); }),
+                    "receiver_capacitance fall tables hold 4 and 3 values for 4 index points");
+    EXPECT_NO_THROW(receiver_load(tables, "rise", 10e-12));
+}
+
+// The test receiver_liberty_readers reads this file with OpenSTA and Yosys and merges it with
+// committed per-cell files, so its header is the one those files carry.
+TEST(LibertyWriter, ReceiverReadersFixtureIsWhatTheWriterWrites)
+{
+    const fs::path source(WORKINGLOAD_SOURCE_DIR);
+    const fs::path fixture = source / "tests/cases/liberty/receiver_made_up.lib";
+    Header header = read_header(parse_file(source / "lib/tt/INVx1_ASAP7_75t_R.lib"));
+
+    const std::vector<double> index{5, 10, 20, 40, 80, 160, 320, 640, 1280};
+    CellModel cell;
+    cell.name = "RECEIVER_MADE_UP_X1";
+    cell.area = 0.0875;
+    PinModel a{"A", "input", "", 0.5, 0.625, 0, 320, {}, made_up_receiver(index, 0.375)};
+    PinModel b{"B", "input", "", 0.5625, 0.6875, 0, 320, {}, made_up_receiver(index, 0.4375)};
+    PinModel y{"Y", "output", "!(A * B)", 0, 0, 12.5, 320, {}, std::nullopt};
+    for (const char* related : {"A", "B"})
+        y.timing.push_back({related, "", "", "negative_unate", made_up_table(slews_small, loads, 10),
+                            made_up_table(slews_small, loads, 20), made_up_table(slews_small, loads, 30),
+                            made_up_table(slews_small, loads, 40)});
+    cell.pins = {a, b, y};
+    std::string text = write_library(
+        "receiver_made_up", header, {cell},
+        "Written by the unit test LibertyWriter.ReceiverReadersFixtureIsWhatTheWriterWrites "
+        "from a made-up cell whose values are not measured");
+
+    if (read_text(fixture) != text) {
+        fs::path fresh = fs::temp_directory_path() / ("receiver_made_up_" + std::to_string(getpid()) + ".lib");
+        write_text(fresh, text);
+        ADD_FAILURE() << fixture << " is not what the writer writes now, which is in " << fresh;
+    }
 }
