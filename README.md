@@ -41,6 +41,8 @@ A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<c
 
 `make lib` merges the per-cell files of each flavour into `workingload_<flavour>_tt.lib`. Both the per-cell files and the merged libraries are committed in `lib/tt/`, each with its generator command on the first comment line.
 
+An input pin whose model holds receiver capacitance gets a `receiver_capacitance` group with four one-row tables over `input_net_transition`, `receiver_capacitance1_rise`, `receiver_capacitance1_fall`, `receiver_capacitance2_rise` and `receiver_capacitance2_fall`. Their templates carry that one variable and are named `receiver_capacitance_template_<points>_<k>`, numbered by index content as the delay templates are. The merge renames them in the same way. It refuses a receiver table whose index does not match its template, a missing or repeated table, and a template over other variables than the writer's, and it names the file and line. The test `receiver_liberty_readers` reads a library of a made-up cell with these groups, alone, beside committed per-cell files and merged with them, with OpenSTA and with Yosys `read_liberty -lib`, and fails on any warning or error line. OpenSTA 3.1.0 reads these tables only inside timing groups and passes over the pin-level group, so the test shows that it takes the file and the one-axis template, not that it reads the values.
+
 FAx1 carries the same load on CON and SN in every deck, and no arc runs from CON to SN, because OpenSTA warns on a timing group from an output port. Its SN tables therefore hold for equal CON and SN loads only. SN is driven through CON inside the cell, and with unequal loads its delay differs by up to half (see `signoff/pending`, row `plan:cell:FAx1`). FAx1 is characterised in every flavour by `make fax1` and judged by signoff from its per-cell files, but no merged library holds it.
 
 ### Time window
