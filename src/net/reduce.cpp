@@ -46,17 +46,17 @@ Reduction reduce(const std::filesystem::path& spef_path, const std::filesystem::
     return reduce(spef_path, spef, netlist, verilog_path.string(), library);
 }
 
-Reduction reduce(const std::filesystem::path& spef_path, const Spef& spef, const Netlist& netlist,
-                 const std::string& verilog, const liberty::CellLibrary& library)
+std::vector<LoadedNet> load_nets(const Spef& spef, const Netlist& netlist, const std::string& verilog,
+                                 const liberty::CellLibrary& library)
 {
-
-    Reduction reduction;
-    reduction.spef = spef_path.string();
+    std::vector<LoadedNet> nets;
     for (const auto& net : spef.nets) {
-        Tree tree = build_tree(net, spef.source);
+        LoadedNet loaded;
+        loaded.tree = build_tree(net, spef.source);
+        const Tree& tree = loaded.tree;
 
-        std::vector<double> rise(tree.nodes.size(), 0.0);
-        std::vector<double> fall(tree.nodes.size(), 0.0);
+        loaded.rise_farads.assign(tree.nodes.size(), 0.0);
+        loaded.fall_farads.assign(tree.nodes.size(), 0.0);
         auto at = [&](int line, auto action) {
             try {
                 action();
@@ -64,7 +64,7 @@ Reduction reduce(const std::filesystem::path& spef_path, const Spef& spef, const
                 throw Error(net_message(spef.source, line, net.name, error.what()));
             }
         };
-        NetModels models;
+        NetModels& models = loaded.models;
         models.net = net.name;
         models.driver = tree.driver;
         models.driver_is_port = tree.driver_is_port;
@@ -79,16 +79,28 @@ Reduction reduce(const std::filesystem::path& spef_path, const Spef& spef, const
                 continue;
             at(sink.line, [&] {
                 const Instance& instance = instance_of(netlist, sink.name, verilog);
-                liberty::PinCapacitance load = library.pin_capacitance(instance.cell, instance_and_pin(sink.name).second);
-                rise[static_cast<std::size_t>(sink.node)] += load.rise_farads;
-                fall[static_cast<std::size_t>(sink.node)] += load.fall_farads;
+                const std::string pin = instance_and_pin(sink.name).second;
+                liberty::PinCapacitance load = library.pin_capacitance(instance.cell, pin);
+                loaded.rise_farads[static_cast<std::size_t>(sink.node)] += load.rise_farads;
+                loaded.fall_farads[static_cast<std::size_t>(sink.node)] += load.fall_farads;
+                loaded.receivers.push_back({sink.name, instance.cell, pin, sink.node, sink.line});
             });
         }
 
-        models.rise = pi_model(admittance_moments(tree, rise));
-        models.fall = pi_model(admittance_moments(tree, fall));
-        reduction.nets.push_back(models);
+        models.rise = pi_model(admittance_moments(tree, loaded.rise_farads));
+        models.fall = pi_model(admittance_moments(tree, loaded.fall_farads));
+        nets.push_back(std::move(loaded));
     }
+    return nets;
+}
+
+Reduction reduce(const std::filesystem::path& spef_path, const Spef& spef, const Netlist& netlist,
+                 const std::string& verilog, const liberty::CellLibrary& library)
+{
+    Reduction reduction;
+    reduction.spef = spef_path.string();
+    for (auto& net : load_nets(spef, netlist, verilog, library))
+        reduction.nets.push_back(std::move(net.models));
     return reduction;
 }
 

@@ -29,6 +29,30 @@ struct Reduction {
     std::vector<NetModels> nets;
 };
 
+// A sink of a net that is an input pin of a cell.
+struct Receiver {
+    std::string sink;   // inst:pin
+    std::string cell;
+    std::string pin;
+    int node = 0;       // of the tree
+    int line = 0;       // of the SPEF
+};
+
+// One net's RC tree with its receiver pins, the whole-swing pin capacitance that they add at
+// each node per edge, and the pi models of the tree with it.
+struct LoadedNet {
+    Tree tree;
+    NetModels models;
+    std::vector<Receiver> receivers;
+    std::vector<double> rise_farads;   // rise_capacitance at each node
+    std::vector<double> fall_farads;
+};
+
+// Builds the tree of every net of the SPEF with its driver cell and receivers, as reduce
+// does, and throws as reduce does.
+std::vector<LoadedNet> load_nets(const Spef& spef, const Netlist& netlist, const std::string& verilog,
+                                 const liberty::CellLibrary& library);
+
 // Reduces every net of the SPEF to one pi model per edge. The rise model adds each
 // receiver pin's rise_capacitance from the Liberty at its sink, the fall model its
 // fall_capacitance, and the Verilog netlist gives each instance's cell. Throws

@@ -153,6 +153,28 @@ Moments admittance_moments(const Tree& tree, const std::vector<double>& extra_fa
     return moments.front();
 }
 
+std::vector<double> elmore_seconds(const Tree& tree, const std::vector<double>& extra_farads)
+{
+    if (!extra_farads.empty() && extra_farads.size() != tree.nodes.size())
+        throw Error(fmt::format("net {}: {} extra capacitances for {} nodes", tree.net, extra_farads.size(),
+                                tree.nodes.size()));
+
+    // capacitance at and below each node, children first
+    std::vector<double> below(tree.nodes.size());
+    for (std::size_t i = 0; i < tree.nodes.size(); ++i)
+        below[i] = tree.nodes[i].farads + (extra_farads.empty() ? 0.0 : extra_farads[i]);
+    for (std::size_t i = tree.nodes.size(); i-- > 1;)
+        below[static_cast<std::size_t>(tree.nodes[i].parent)] += below[i];
+
+    // parents first
+    std::vector<double> delay(tree.nodes.size(), 0.0);
+    for (std::size_t i = 1; i < tree.nodes.size(); ++i) {
+        const Node& node = tree.nodes[i];
+        delay[i] = delay[static_cast<std::size_t>(node.parent)] + node.ohms_to_parent * below[i];
+    }
+    return delay;
+}
+
 PiModel pi_model(const Moments& moments)
 {
     PiModel model;

@@ -48,6 +48,9 @@ struct Moments {
 // the moments with extra_farads[i] added at node i; extra_farads is empty or one value a node
 Moments admittance_moments(const Tree& tree, const std::vector<double>& extra_farads = {});
 
+// the Elmore delay from the driver to each node, with extra_farads as in admittance_moments
+std::vector<double> elmore_seconds(const Tree& tree, const std::vector<double>& extra_farads = {});
+
 // C1 at the driver, Rpi, then C2
 struct PiModel {
     double c1_farads = 0;

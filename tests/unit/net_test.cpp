@@ -369,3 +369,31 @@ TEST(NetReduce, JsonHoldsTheAgreedForm)
     expect_contains(table, "net  driver  edge       C1 fF    Rpi kohm       C2 fF   Ctotal fF\n");
     expect_contains(table, "n1   u1:Y    rise      3.9968      2.0875     17.0032     21.0000\n");
 }
+
+// 1 kohm to 8 fF, 2 kohm to 10 fF and 0.5 kohm to the 1 fF pin: the Elmore delay to the pin is
+// 1 x 19 + 2 x 11 + 0.5 x 1 = 41.5 ps, and without the pin 1 x 18 + 2 x 10 = 38 ps.
+TEST(NetTree, ElmoreDelayToEachNodeAndReceivers)
+{
+    Spef spef = read_spef(cases / "three_segment_kohm_ff_ps.spef");
+    Netlist netlist = read_verilog(cases / "three_segment.v");
+    liberty::CellLibrary library(cases / "receivers.lib");
+    auto nets = load_nets(spef, netlist, "three_segment.v", library);
+    ASSERT_EQ(nets.size(), 1u);
+    const LoadedNet& net = nets[0];
+    ASSERT_EQ(net.receivers.size(), 1u);
+    const Receiver& receiver = net.receivers[0];
+    EXPECT_EQ(receiver.sink, "u2:A");
+    EXPECT_EQ(receiver.cell, "even_receiver");
+    EXPECT_EQ(receiver.pin, "A");
+    EXPECT_EQ(net.tree.nodes[static_cast<std::size_t>(receiver.node)].name, "u2:A");
+    EXPECT_NEAR(net.rise_farads[static_cast<std::size_t>(receiver.node)] / femto, 1.0, 1e-12);
+    expect_model(net.models.rise, 4.00, 2.09, 17.00, 0.01);
+
+    const double pico = 1e-12;
+    const auto with_pin = elmore_seconds(net.tree, net.rise_farads);
+    const auto without = elmore_seconds(net.tree);
+    EXPECT_NEAR(with_pin[static_cast<std::size_t>(receiver.node)] / pico, 41.5, 1e-9);
+    EXPECT_NEAR(without[static_cast<std::size_t>(receiver.node)] / pico, 38, 1e-9);
+    EXPECT_EQ(with_pin[0], 0);
+    expect_contains(error_of([&] { elmore_seconds(net.tree, {1e-15}); }), "1 extra capacitances for 4 nodes");
+}
