@@ -154,6 +154,9 @@ ReceiverTables CellLibrary::receiver_capacitance(const std::string& cell, const 
 {
     const Group& input = pin_group(cell, pin);
     std::vector<const Group*> groups = input.find_groups("receiver_capacitance");
+    if (groups.empty())
+        throw NoReceiverCapacitance(
+            fmt::format("cell {} pin {} has no receiver_capacitance group in {}", cell, pin, source_));
     if (groups.size() != 1)
         throw Error(fmt::format("cell {} pin {} has {} receiver_capacitance groups in {}, and needs one", cell, pin,
                                 groups.size(), source_));

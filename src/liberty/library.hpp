@@ -36,6 +36,12 @@ public:
     using Error::Error;
 };
 
+// An input pin without a receiver_capacitance group.
+class NoReceiverCapacitance : public Error {
+public:
+    using Error::Error;
+};
+
 // Both capacitances of the edge, "rise" or "fall", linear in the slew between index points.
 // Throws OutsideReceiverIndex naming the slew and the index span when the slew lies below the
 // first or above the last index point.
@@ -86,9 +92,9 @@ public:
     // rise_capacitance and fall_capacitance of an input pin, in farads
     PinCapacitance pin_capacitance(const std::string& cell, const std::string& pin) const;
 
-    // The receiver_capacitance group of an input pin. Throws where the pin has none, where a
-    // table is not one row over its template's input_net_transition index, and where a value
-    // is negative or unreadable.
+    // The receiver_capacitance group of an input pin. Throws NoReceiverCapacitance where the pin
+    // has none, and workingload::Error where it has two, where a table is not one row over its
+    // template's input_net_transition index, and where a value is negative or unreadable.
     ReceiverTables receiver_capacitance(const std::string& cell, const std::string& pin) const;
 
     // the timing groups of the output pin without `when` whose related pin is an input of the
