@@ -44,6 +44,12 @@ public:
     double pin(const PiState& state) const { return (state.charge + far_ * state.difference) / total_; }
     double far(const PiState& state) const { return (state.charge - near_ * state.difference) / total_; }
 
+    // the state whose pin and far node stand at these levels
+    PiState at(double pin_level, double far_level) const
+    {
+        return PiState{near_ * pin_level + far_ * far_level, pin_level - far_level};
+    }
+
     // the state after `step` seconds of a current held at `current`, in farads times shares a second
     PiState advance(const PiState& state, double current, double step) const
     {
@@ -196,13 +202,22 @@ double CurrentSource::lumped_load(double seconds, double level) const
 CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source, const EdgeLevels& levels,
                            const ArcTables& tables, double input_slew_seconds, const ArcName& name)
 {
-    for (double value : {load.c1_farads, load.rpi_ohms, load.c2_farads})
-        if (!(value >= 0) || !std::isfinite(value))
-            fail(name, fmt::format("pi model C1 {} F, Rpi {} ohm, C2 {} F has a negative or unreadable element",
-                                   load.c1_farads, load.rpi_ohms, load.c2_farads));
-    const double total = load.c1_farads + load.c2_farads;
-    if (!(total > 0))
-        fail(name, "pi model has no capacitance");
+    return current_ceff(load, load, source, levels, tables, input_slew_seconds, name);
+}
+
+CurrentResult current_ceff(const net::PiModel& before, const net::PiModel& after, const CurrentSource& source,
+                           const EdgeLevels& levels, const ArcTables& tables, double input_slew_seconds,
+                           const ArcName& name)
+{
+    for (const net::PiModel* model : {&before, &after}) {
+        for (double value : {model->c1_farads, model->rpi_ohms, model->c2_farads})
+            if (!(value >= 0) || !std::isfinite(value))
+                fail(name, fmt::format("pi model C1 {} F, Rpi {} ohm, C2 {} F has a negative or unreadable element",
+                                       model->c1_farads, model->rpi_ohms, model->c2_farads));
+        if (!(model->c1_farads + model->c2_farads > 0))
+            fail(name, "pi model has no capacitance");
+    }
+    const double total = before.c1_farads + before.c2_farads;
 
     const auto& waveforms = source.waveforms();
     const double first = waveforms.levels.front();
@@ -228,7 +243,11 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
     CurrentResult result;
     result.lumped_delay_seconds = lookup.delay(total, "C1 + C2");
 
-    PiLoad pi(load);
+    const PiLoad first_load(before);
+    const PiLoad second_load(after);
+    const bool switching = before.c1_farads != after.c1_farads || before.rpi_ohms != after.rpi_ohms
+                           || before.c2_farads != after.c2_farads;
+    const PiLoad* pi = &first_load;
     const double volts = waveforms.swing_volts;
 
     // Below the first level, the charge that each load holds at its crossing of that level is
@@ -250,15 +269,15 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
         double rate = (crossings[j + 1]->load_farads - crossings[j]->load_farads) * first / (end - begin);
         while (time < end) {
             double step = std::min(current_step_seconds, end - time);
-            PiState next = pi.advance(state, rate, step);
+            PiState next = pi->advance(state, rate, step);
             if (++steps > current_step_limit)
                 fail(name, fmt::format("the pin has not reached level {:.4g} after {} steps", first, current_step_limit));
-            double before = pi.pin(state);
-            double after = pi.pin(next);
-            if (after >= first) {
-                double share = (first - before) / (after - before);
+            double below = pi->pin(state);
+            double above = pi->pin(next);
+            if (above >= first) {
+                double share = (first - below) / (above - below);
                 time += share * step;
-                state = pi.advance(state, rate, share * step);
+                state = pi->advance(state, rate, share * step);
                 started = true;
                 break;
             }
@@ -280,7 +299,7 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
     bool delay_crossed = false;
     auto charge_rate = [&](double at, const PiState& now) {
         try {
-            return source.current(at, std::clamp(pi.pin(now), first, last), delay_crossed) / volts;
+            return source.current(at, std::clamp(pi->pin(now), first, last), delay_crossed) / volts;
         } catch (const Error& error) {
             fail(name, error.what());
         }
@@ -290,23 +309,32 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
     double second_time = 0;
     bool first_crossed = false;
     bool second_crossed = false;
-    while (pi.pin(state) < highest) {
+    while (pi->pin(state) < highest) {
         if (++steps > current_step_limit)
             fail(name, fmt::format("the pin has not reached level {:.4g} after {} steps", highest, current_step_limit));
         double step = current_step_seconds;
-        PiState middle = pi.advance(state, charge_rate(time, state), step / 2);
+        PiState middle = pi->advance(state, charge_rate(time, state), step / 2);
         double rate = charge_rate(time + step / 2, middle);
-        PiState next = pi.advance(state, rate, step);
+        PiState next = pi->advance(state, rate, step);
 
-        double before = pi.pin(state);
-        double after = pi.pin(next);
+        double below = pi->pin(state);
+        double above = pi->pin(next);
         auto crossing = [&](double level) {
-            return before < level && after >= level ? (level - before) / (after - before) : -1.0;
+            return below < level && above >= level ? (level - below) / (above - below) : -1.0;
         };
-        if (double share = crossing(levels.delay); share >= 0) {
+        if (double share = crossing(levels.delay); share >= 0 && pi == &first_load) {
             delay_time = time + share * step;
             delay_charge = state.charge + share * (next.charge - state.charge);
             delay_crossed = true;
+
+            // the rest of the step on the second model, from the pin and far levels at the crossing
+            if (switching) {
+                PiState reached = first_load.advance(state, rate, share * step);
+                PiState moved = second_load.at(first_load.pin(reached), first_load.far(reached));
+                pi = &second_load;
+                next = pi->advance(moved, rate, (1 - share) * step);
+                above = pi->pin(next);
+            }
         }
         if (double share = crossing(levels.slew_first); share >= 0) {
             first_time = time + share * step;
@@ -328,9 +356,9 @@ CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source
     result.ceff_farads = delay_charge / levels.delay;
     result.ceff_share = result.ceff_farads / total;
     const double slack = 1e-9 * total;
-    if (!(result.ceff_farads >= load.c1_farads - slack && result.ceff_farads <= total + slack))
+    if (!(result.ceff_farads >= before.c1_farads - slack && result.ceff_farads <= total + slack))
         fail(name, fmt::format("Ceff {:.6g} fF is outside C1 {:.6g} fF to C1 + C2 {:.6g} fF", result.ceff_farads / femto,
-                               load.c1_farads / femto, total / femto));
+                               before.c1_farads / femto, total / femto));
     try {
         result.matched_farads = source.lumped_load(delay_time, levels.delay);
     } catch (const Error& error) {

@@ -317,3 +317,69 @@ TEST(CurrentCeff, RefusesALoadBeyondTheWaveforms)
                                                 20 * pico, name); }),
                     "short of the delay level");
 }
+
+// Figures of the one-model integration, printed in hexadecimal from the build of 6f20cd0, before
+// current_ceff took a second model, on this file's driver and tables at 20 ps.
+TEST(CurrentCeff, EqualModelsBeforeAndAfterGiveTheOneModelResult)
+{
+    struct Expected {
+        net::PiModel load;
+        double ceff;
+        double matched;
+        double share;
+        double delay;
+        double matched_delay;
+        double lumped_delay;
+        double pin_delay;
+        double slew;
+        long steps;
+    };
+    const Expected cases[] = {
+        {pi(5, 0, 3), 0x1.203af9ee75616p-47, 0x1.20da843123116p-47, 0x1p+0, 0x1.0024691b695p-36, 0x1.006449f71bdbp-36,
+         0x1.0024691b695p-36, 0x1.737281e163244p-37, 0x1.544306a33e2ap-36, 475},
+        {pi(2, 1, 20), 0x1.b6f619b69be7p-48, 0x1.e2ae753265824p-48, 0x1.1b8bd1a178516p-2, 0x1.c93b215e7c0dp-37,
+         0x1.dabc71ff8c45ap-37, 0x1.ca19bbfadecf1p-36, 0x1.51dc957bc1428p-37, 0x1.33a5a3793e3cap-34, 1453},
+        {pi(1, 10, 50), 0x1.4ea9d1c6d7a63p-50, 0x1.554a83a9bd3c1p-50, 0x1.75020e130175ep-6, 0x1.3af957b265f71p-37,
+         0x1.3ba32d80bc324p-37, 0x1.b638aaae0486ap-35, 0x1.1c4c7e9ae453p-38, 0x1.3e04541c1315p-37, 213},
+    };
+    AnalyticDriver driver;
+    CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
+    for (const auto& expected : cases) {
+        const net::PiModel copy = expected.load;
+        auto result = current_ceff(expected.load, copy, source, levels, tables, 20 * pico, name);
+        EXPECT_EQ(result.ceff_farads, expected.ceff);
+        EXPECT_EQ(result.matched_farads, expected.matched);
+        EXPECT_EQ(result.ceff_share, expected.share);
+        EXPECT_EQ(result.delay_seconds, expected.delay);
+        EXPECT_EQ(result.matched_delay_seconds, expected.matched_delay);
+        EXPECT_EQ(result.lumped_delay_seconds, expected.lumped_delay);
+        EXPECT_EQ(result.pin_delay_seconds, expected.pin_delay);
+        EXPECT_EQ(result.slew_seconds, expected.slew);
+        EXPECT_EQ(result.steps, expected.steps);
+    }
+}
+
+// A lighter or heavier load after the delay level leaves Ceff and the pin delay of the load
+// before it, and moves the pin slew the same way as the load.
+TEST(CurrentCeff, LoadAfterTheDelayLevelMovesThePinSlewAlone)
+{
+    AnalyticDriver driver;
+    CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
+    auto before = pi(2, 1, 20);
+    auto alone = current_ceff(before, source, levels, tables, 20 * pico, name);
+    auto lighter = current_ceff(before, pi(2, 1, 10), source, levels, tables, 20 * pico, name);
+    auto heavier = current_ceff(before, pi(3, 1, 30), source, levels, tables, 20 * pico, name);
+    for (const auto& result : {lighter, heavier}) {
+        EXPECT_EQ(result.ceff_farads, alone.ceff_farads);
+        EXPECT_EQ(result.pin_delay_seconds, alone.pin_delay_seconds);
+        EXPECT_EQ(result.delay_seconds, alone.delay_seconds);
+        EXPECT_EQ(result.lumped_delay_seconds, alone.lumped_delay_seconds);
+    }
+    EXPECT_LT(lighter.slew_seconds, 0.95 * alone.slew_seconds);
+    EXPECT_GT(heavier.slew_seconds, 1.05 * alone.slew_seconds);
+
+    // a load without resistance after the level goes on from the pin's level
+    auto lumped_after = current_ceff(before, pi(12, 0, 0), source, levels, tables, 20 * pico, name);
+    EXPECT_EQ(lumped_after.ceff_farads, alone.ceff_farads);
+    EXPECT_GT(lumped_after.slew_seconds, 0);
+}
