@@ -193,7 +193,7 @@ int main(int argc, char** argv)
                                                                                     "slews, in place of the three")
                                     ->check(CLI::ExistingFile);
     dcalc_spef_option->needs(dcalc_verilog_option, dcalc_slew_option)->excludes(dcalc_stages_option);
-    dcalc_command->add_option("--liberty", dcalc_liberty, "Liberty of the driver tables and receiver pin "
+    dcalc_command->add_option("--liberty", dcalc_liberty, "Liberty of the driver tables and receiver "
                                                            "capacitance, once for each file")
         ->required();
     dcalc_command->add_option("--model", dcalc_models, "driver waveform model, current or ramp, once for each")
@@ -207,7 +207,8 @@ int main(int argc, char** argv)
     dcalc_command->add_flag("--no-cache", dcalc_no_cache, "run every deck even where a cached result exists");
     bool skip_unfit = false;
     dcalc_command->add_flag("--skip-unfit", skip_unfit, "list, instead of failing on, a stage whose C1 + C2 or "
-                                                        "Ceff lies outside the load index");
+                                                        "Ceff lies outside the load index, or one of whose sinks "
+                                                        "has no receiver_capacitance or a slew outside its index");
     dcalc_command->add_option("--json", dcalc_json, "JSON file of the results");
     bool dcalc_held_out = false;
     fs::path spec = "spec/accuracy.toml";

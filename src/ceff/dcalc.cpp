@@ -6,6 +6,7 @@
 #include <map>
 #include <set>
 #include <tuple>
+#include <variant>
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
@@ -26,11 +27,25 @@ constexpr double pico = 1e-12;
 constexpr double femto = 1e-15;
 constexpr double kilo = 1e3;
 
-// One stage whose current model waits for its data.
-struct Pending {
-    std::size_t stage = 0;
-    ArcTables tables;
-    std::vector<CurrentRequest> requests;   // one an index point
+// ln 9, the 10 to 90 % time of a single pole over its time constant
+const double ln_nine = std::log(9.0);
+
+// One stage on its way through both passes.
+struct Work {
+    StageResult stage;
+    const net::LoadedNet* net = nullptr;
+    const liberty::InputArc* arc = nullptr;
+    std::vector<ArcTables> tables;   // one a side state
+    std::vector<ArcName> names;
+    std::size_t slowest = 0;
+    std::vector<CurrentRequest> requests;   // of the present pass, one an index point
+    std::optional<std::string> skipped;     // the reason
+};
+
+// a receiver pin without its group, or a sink slew outside its index
+class UnfitReceiver : public Error {
+public:
+    using Error::Error;
 };
 
 using PinEdge = std::tuple<std::string, std::string, std::string, std::string, double>;
@@ -58,7 +73,7 @@ double blend(double low, double high, double share)
     return low + (high - low) * share;
 }
 
-std::string unfit_reason(const OutsideLoadIndex& error, double slew)
+std::string unfit_reason(const Error& error, double slew)
 {
     return fmt::format("at {:g} ps: {}", slew / pico, error.what());
 }
@@ -94,18 +109,18 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
     DelayCalculation calculation;
     calculation.liberty = library.source();
     calculation.models = wanted;
+    double seconds_per_time_unit = 0;   // read at the first cell-driven net
+    const double farads_per_capacitance_unit = library.farads_per_capacitance_unit();
 
     std::deque<std::vector<liberty::InputArc>> held;   // keeps the tables that ArcTables point into
-    std::vector<const liberty::InputArc*> stage_arcs;  // one a stage
-    std::set<PinEdge> incomplete;                      // pin edges with a skipped stage
-    std::vector<Pending> pending;
-    std::vector<CurrentRequest> requests;
+    std::deque<std::vector<net::LoadedNet>> trees;     // keeps the nets that stages point into
+    std::vector<Work> works;
+    std::vector<std::variant<SkippedNet, std::size_t>> order;   // port nets and stages as met
 
     auto tables_of = [&](const liberty::DriverArc& state, const std::string& edge) {
         const bool rise = edge == "rise";
         return ArcTables{rise ? state.cell_rise : state.cell_fall, rise ? state.rise_transition : state.fall_transition,
-                         library.seconds_per_time_unit(), library.farads_per_capacitance_unit(),
-                         library.slew_span(edge)};
+                         seconds_per_time_unit, farads_per_capacitance_unit, library.slew_span(edge)};
     };
 
     for (const auto& stage_case : cases) {
@@ -115,191 +130,315 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
 
         net::Spef spef = net::read_spef(stage_case.spef);
         net::Netlist netlist = net::read_verilog(stage_case.verilog);
-        net::Reduction reduction =
-            net::reduce(stage_case.spef, spef, netlist, stage_case.verilog.string(), library);
+        trees.push_back(net::load_nets(spef, netlist, stage_case.verilog.string(), library));
 
-        for (const auto& net : reduction.nets) {
-            if (net.driver_is_port) {
-                calculation.skipped.push_back(
-                    {stage_case.spef.string(), net.net, net.driver, "driven from port " + net.driver, "", "", 0});
+        for (const auto& net : trees.back()) {
+            const net::NetModels& models = net.models;
+            if (models.driver_is_port) {
+                order.emplace_back(SkippedNet{stage_case.spef.string(), models.net, models.driver,
+                                              "driven from port " + models.driver, "", "", 0});
                 continue;
             }
 
             try {
-                held.push_back(library.input_arcs(net.driver_cell, net.driver_pin));
+                held.push_back(library.input_arcs(models.driver_cell, models.driver_pin));
             } catch (const Error& error) {
-                throw Error(net::net_message(spef.source, net.driver_line, net.net, error.what()));
+                throw Error(net::net_message(spef.source, models.driver_line, models.net, error.what()));
             }
-            const double seconds_per_time_unit = library.seconds_per_time_unit();
-            const double farads_per_capacitance_unit = library.farads_per_capacitance_unit();
+            seconds_per_time_unit = library.seconds_per_time_unit();
 
             for (const auto& arc : held.back()) {
                 const std::string arc_name = arc.related_pin + " to " + arc.output_pin;
-
                 for (const char* edge : {"rise", "fall"}) {
-                    const net::PiModel& load = std::string(edge) == "rise" ? net.rise : net.fall;
-                    const double total = load.c1_farads + load.c2_farads;
-                    std::vector<ArcTables> tables;
-                    std::vector<ArcName> names;
-                    for (const auto& state : arc.states) {
-                        tables.push_back(tables_of(state, edge));
-                        names.push_back({net.net, state_arc(arc_name, state.when), edge});
-                    }
-
                     for (double slew : stage_case.slews_seconds) {
                         if (held_out_clearance)
-                            check_arc_clearance(library, arc, slew, *held_out_clearance, net.driver_cell);
-                        StageResult stage;
+                            check_arc_clearance(library, arc, slew, *held_out_clearance, models.driver_cell);
+                        Work work;
+                        work.net = &net;
+                        work.arc = &arc;
+                        for (const auto& state : arc.states) {
+                            work.tables.push_back(tables_of(state, edge));
+                            work.names.push_back({models.net, state_arc(arc_name, state.when), edge});
+                        }
+                        StageResult& stage = work.stage;
                         stage.spef = stage_case.spef.string();
-                        stage.net = net.net;
-                        stage.driver = net.driver;
-                        stage.driver_cell = net.driver_cell;
+                        stage.net = models.net;
+                        stage.driver = models.driver;
+                        stage.driver_cell = models.driver_cell;
                         stage.arc = arc_name;
                         stage.edge = edge;
                         stage.input_slew_seconds = slew;
-                        stage.load = load;
-
-                        // the slowest side state at the input slew and C1 + C2, the first on a tie
-                        std::size_t slowest = 0;
-                        try {
-                            double largest = 0;
-                            for (std::size_t k = 0; k < tables.size(); ++k) {
-                                double delay = TableLookup(tables[k], slew, names[k]).delay(total, "C1 + C2");
-                                if (k == 0 || delay > largest) {
-                                    largest = delay;
-                                    slowest = k;
-                                }
-                            }
-                            stage.state = arc.states[slowest].when;
-                            if (run_ramp)
-                                stage.ramp = ramp_ceff(load, tables[slowest], slew, names[slowest]);
-                        } catch (const OutsideLoadIndex& error) {
-                            if (!skip_unfit)
-                                throw;
-                            calculation.skipped.push_back({stage_case.spef.string(), net.net, net.driver,
-                                                           unfit_reason(error, slew), arc_name, edge, slew});
-                            incomplete.insert(pin_edge(stage.spef, stage.net, stage.driver, edge, slew));
-                            continue;
-                        }
-                        calculation.stages.push_back(stage);
-                        stage_arcs.push_back(&arc);
-                        if (!run_current)
-                            continue;
-
-                        // the index points around the slew, each in the slowest state at the slew
-                        const ArcTables& state_tables = tables[slowest];
-                        Pending wait{calculation.stages.size() - 1, state_tables, {}};
-                        const auto points = index_points(state_tables.delay.index_1, slew / seconds_per_time_unit);
-                        for (double point : points) {
-                            const double point_seconds = point * seconds_per_time_unit;
-                            TableLookup at_point(state_tables, point_seconds, names[slowest]);
-                            const double largest = state_tables.delay.index_2.back() * farads_per_capacitance_unit;
-                            CurrentRequest request;
-                            request.cell = net.driver_cell;
-                            request.pin = arc.related_pin;
-                            request.output = arc.output_pin;
-                            request.state = stage.state;
-                            request.input_slew_seconds = point_seconds;
-                            request.largest_load_farads = largest;
-                            request.settle_seconds = at_point.delay(largest, "the last load index")
-                                                     + at_point.slew(largest, "the last load index");
-                            request.first_load_farads =
-                                state_tables.delay.index_2.front() * farads_per_capacitance_unit;
-                            request.first_settle_seconds =
-                                at_point.delay(request.first_load_farads, "the first load index")
-                                + at_point.slew(request.first_load_farads, "the first load index");
-                            wait.requests.push_back(request);
-                            requests.push_back(request);
-                        }
-                        pending.push_back(wait);
+                        stage.whole_swing = std::string(edge) == "rise" ? models.rise : models.fall;
+                        order.emplace_back(works.size());
+                        works.push_back(std::move(work));
                     }
                 }
             }
         }
     }
 
-    std::set<std::size_t> unfit;   // stages whose current Ceff lies outside the index
-    std::map<std::size_t, std::string> unfit_reasons;
-    if (!pending.empty()) {
+    // receiver tables by cell and pin
+    std::map<std::pair<std::string, std::string>, liberty::ReceiverTables> receivers;
+    auto receiver_tables = [&](const net::Receiver& receiver) -> const liberty::ReceiverTables& {
+        auto key = std::make_pair(receiver.cell, receiver.pin);
+        auto found = receivers.find(key);
+        if (found == receivers.end())
+            found = receivers.emplace(key, library.receiver_capacitance(receiver.cell, receiver.pin)).first;
+        return found->second;
+    };
+
+    // the slowest side state at the input slew and a load, the first on a tie
+    auto slowest_at = [&](const Work& work, double load, const char* load_name) {
+        std::size_t slowest = 0;
+        double largest = 0;
+        for (std::size_t k = 0; k < work.tables.size(); ++k) {
+            TableLookup lookup(work.tables[k], work.stage.input_slew_seconds, work.names[k]);
+            double delay = lookup.delay(load, load_name);
+            if (k == 0 || delay > largest) {
+                largest = delay;
+                slowest = k;
+            }
+        }
+        return slowest;
+    };
+
+    // the pi models before and after the delay threshold with each receiver at its slew
+    auto load_receivers = [&](Work& work, const std::vector<double>& slews) {
+        const net::LoadedNet& net = *work.net;
+        StageResult& stage = work.stage;
+        std::vector<double> first(net.tree.nodes.size(), 0.0);
+        std::vector<double> second(net.tree.nodes.size(), 0.0);
+        stage.sinks.clear();
+        for (std::size_t k = 0; k < net.receivers.size(); ++k) {
+            const net::Receiver& receiver = net.receivers[k];
+            auto message = [&](const Error& error) {
+                return fmt::format("net {}, arc {}, {} edge: sink {} of cell {} at a slew of {:g} ps: {}", stage.net,
+                                   stage.arc, stage.edge, receiver.sink, receiver.cell, slews[k] / pico, error.what());
+            };
+            liberty::ReceiverLoad load;
+            try {
+                load = liberty::receiver_load(receiver_tables(receiver), stage.edge, slews[k]);
+            } catch (const liberty::NoReceiverCapacitance& error) {
+                throw UnfitReceiver(message(error));
+            } catch (const liberty::OutsideReceiverIndex& error) {
+                throw UnfitReceiver(message(error));
+            } catch (const Error& error) {
+                throw Error(message(error));
+            }
+            first[static_cast<std::size_t>(receiver.node)] += load.first_farads;
+            second[static_cast<std::size_t>(receiver.node)] += load.second_farads;
+            stage.sinks.push_back({receiver.sink, receiver.cell, slews[k], load.first_farads, load.second_farads});
+        }
+        stage.before = net::pi_model(net::admittance_moments(net.tree, first));
+        stage.after = net::pi_model(net::admittance_moments(net.tree, second));
+    };
+
+    // the current data that the stage's state needs, one request an index point around the slew
+    auto current_requests = [&](const Work& work) {
+        const ArcTables& tables = work.tables[work.slowest];
+        const ArcName& name = work.names[work.slowest];
+        std::vector<CurrentRequest> requests;
+        for (double point : index_points(tables.delay.index_1, work.stage.input_slew_seconds / seconds_per_time_unit)) {
+            const double point_seconds = point * seconds_per_time_unit;
+            TableLookup at_point(tables, point_seconds, name);
+            const double largest = tables.delay.index_2.back() * farads_per_capacitance_unit;
+            CurrentRequest request;
+            request.cell = work.stage.driver_cell;
+            request.pin = work.arc->related_pin;
+            request.output = work.arc->output_pin;
+            request.state = work.stage.state;
+            request.input_slew_seconds = point_seconds;
+            request.largest_load_farads = largest;
+            request.settle_seconds =
+                at_point.delay(largest, "the last load index") + at_point.slew(largest, "the last load index");
+            request.first_load_farads = tables.delay.index_2.front() * farads_per_capacitance_unit;
+            request.first_settle_seconds = at_point.delay(request.first_load_farads, "the first load index")
+                                           + at_point.slew(request.first_load_farads, "the first load index");
+            requests.push_back(request);
+        }
+        return requests;
+    };
+
+    // one pass of the ramp model and of the current model's requests at these sink slews
+    auto run_pass = [&](Work& work, const std::vector<double>& sink_slews) {
+        StageResult& stage = work.stage;
+        load_receivers(work, sink_slews);
+        work.slowest = slowest_at(work, stage.before.c1_farads + stage.before.c2_farads,
+                                  "C1 + C2 before the delay threshold");
+        stage.state = work.arc->states[work.slowest].when;
+        const ArcTables& tables = work.tables[work.slowest];
+        const ArcName& name = work.names[work.slowest];
+        stage.ramp.reset();
+        stage.current.reset();
+        if (run_ramp) {
+            stage.ramp = ramp_ceff(stage.before, tables, stage.input_slew_seconds, name);
+            stage.ramp->lumped_delay_seconds = TableLookup(tables, stage.input_slew_seconds, name)
+                                                   .delay(stage.whole_swing.c1_farads + stage.whole_swing.c2_farads,
+                                                          "C1 + C2");
+        }
+        work.requests.clear();
+        if (run_current)
+            work.requests = current_requests(work);
+    };
+
+    // runs a step of a stage, and lists the stage as skipped where a load or slew is unfit and that is asked for
+    auto attempt = [&](Work& work, auto step) {
+        try {
+            step();
+        } catch (const OutsideLoadIndex& error) {
+            if (!skip_unfit)
+                throw;
+            work.skipped = unfit_reason(error, work.stage.input_slew_seconds);
+        } catch (const UnfitReceiver& error) {
+            if (!skip_unfit)
+                throw;
+            work.skipped = unfit_reason(error, work.stage.input_slew_seconds);
+        }
+    };
+
+    std::map<CurrentRequest, CurrentData> data;
+    auto take_data = [&](const std::vector<CurrentRequest>& requests) {
         CurrentRun run = current_data(requests);
-        calculation.current_cost = run.cost;
-        calculation.current_cells = run.cells;
+        for (auto& [request, each] : run.data)
+            data.insert_or_assign(request, std::move(each));
+        auto add = [](CurrentCost& sum, const CurrentCost& cost) {
+            sum.decks += cost.decks;
+            sum.transients += cost.transients;
+            sum.cached_transients += cost.cached_transients;
+            sum.cpu_seconds += cost.cpu_seconds;
+        };
+        add(calculation.current_cost, run.cost);
+        for (const auto& [cell, cost] : run.cells)
+            add(calculation.current_cells[cell], cost);
+    };
 
-        for (const auto& wait : pending) {
-            StageResult& stage = calculation.stages[wait.stage];
-            const bool rise = stage.edge == "rise";
-            const std::string arc_name = state_arc(stage.arc, stage.state);
-            const ArcName name{stage.net, arc_name, stage.edge};
+    // the current model of a stage at its one or two index points
+    auto run_current_model = [&](Work& work) {
+        StageResult& stage = work.stage;
+        const bool rise = stage.edge == "rise";
+        const ArcTables& tables = work.tables[work.slowest];
+        const ArcName& name = work.names[work.slowest];
 
-            std::vector<CurrentResult> results;
-            CurrentStage current;
-            current.state = stage.state;
-            bool fits = true;
-            for (const auto& request : wait.requests) {
-                auto found = run.data.find(request);
-                if (found == run.data.end())
-                    fail(name, fmt::format("no current data of {} at {:g} ps", request.cell,
-                                           request.input_slew_seconds / pico));
-                const CurrentData& data = found->second;
-                CurrentSource source = [&] {
-                    try {
-                        return CurrentSource(rise ? data.rise : data.fall);
-                    } catch (const Error& error) {
-                        fail(name, error.what());
-                    }
-                }();
+        if (work.requests.empty())
+            fail(name, fmt::format("no slew index point around the input slew of {:g} ps",
+                                   stage.input_slew_seconds / pico));
+        std::vector<CurrentResult> results;
+        CurrentStage current;
+        current.state = stage.state;
+        for (const auto& request : work.requests) {
+            auto found = data.find(request);
+            if (found == data.end())
+                fail(name, fmt::format("no current data of {} at {:g} ps", request.cell,
+                                       request.input_slew_seconds / pico));
+            const CurrentData& each = found->second;
+            CurrentSource source = [&] {
                 try {
-                    results.push_back(current_ceff(stage.load, source, rise ? data.rise_levels : data.fall_levels,
-                                                   wait.tables, request.input_slew_seconds, name));
-                } catch (const OutsideLoadIndex& error) {
-                    if (!skip_unfit)
-                        throw;
-                    unfit.insert(wait.stage);
-                    unfit_reasons[wait.stage] = unfit_reason(error, stage.input_slew_seconds);
-                    fits = false;
-                    break;
+                    return CurrentSource(rise ? each.rise : each.fall);
+                } catch (const Error& error) {
+                    fail(name, error.what());
                 }
-                current.index_slews_seconds.push_back(request.input_slew_seconds);
-            }
-            if (!fits)
-                continue;
-
-            CurrentResult result = results.front();
-            if (results.size() == 2) {
-                const auto& low = results[0];
-                const auto& high = results[1];
-                const double share = (stage.input_slew_seconds - current.index_slews_seconds[0])
-                                     / (current.index_slews_seconds[1] - current.index_slews_seconds[0]);
-                result.ceff_farads = blend(low.ceff_farads, high.ceff_farads, share);
-                result.matched_farads = blend(low.matched_farads, high.matched_farads, share);
-                result.pin_delay_seconds = blend(low.pin_delay_seconds, high.pin_delay_seconds, share);
-                result.slew_seconds = blend(low.slew_seconds, high.slew_seconds, share);
-                result.steps = low.steps + high.steps;
-            }
-            TableLookup lookup(wait.tables, stage.input_slew_seconds, name);
-            const double total = stage.load.c1_farads + stage.load.c2_farads;
-            result.ceff_share = result.ceff_farads / total;
-            result.delay_seconds = lookup.delay(result.ceff_farads, "Ceff");
-            result.matched_delay_seconds = lookup.delay(result.matched_farads, "matched Ceff");
-            result.lumped_delay_seconds = lookup.delay(total, "C1 + C2");
-            current.result = result;
-            stage.current = current;
+            }();
+            results.push_back(current_ceff(stage.before, stage.after, source,
+                                           rise ? each.rise_levels : each.fall_levels, tables,
+                                           request.input_slew_seconds, name));
+            current.index_slews_seconds.push_back(request.input_slew_seconds);
         }
+
+        CurrentResult result = results.front();
+        if (results.size() == 2) {
+            const auto& low = results[0];
+            const auto& high = results[1];
+            const double share = (stage.input_slew_seconds - current.index_slews_seconds[0])
+                                 / (current.index_slews_seconds[1] - current.index_slews_seconds[0]);
+            result.ceff_farads = blend(low.ceff_farads, high.ceff_farads, share);
+            result.matched_farads = blend(low.matched_farads, high.matched_farads, share);
+            result.pin_delay_seconds = blend(low.pin_delay_seconds, high.pin_delay_seconds, share);
+            result.slew_seconds = blend(low.slew_seconds, high.slew_seconds, share);
+            result.steps = low.steps + high.steps;
+        }
+        TableLookup lookup(tables, stage.input_slew_seconds, name);
+        result.ceff_share = result.ceff_farads / (stage.before.c1_farads + stage.before.c2_farads);
+        result.delay_seconds = lookup.delay(result.ceff_farads, "Ceff");
+        result.matched_delay_seconds = lookup.delay(result.matched_farads, "matched Ceff");
+        const double whole = stage.whole_swing.c1_farads + stage.whole_swing.c2_farads;
+        result.lumped_delay_seconds = lookup.delay(whole, "C1 + C2");
+        current.result = result;
+        stage.current = current;
+    };
+
+    // the current model of every stage that still fits, once its data are there
+    auto run_current_models = [&](const std::vector<CurrentRequest>& requests) {
+        if (!run_current)
+            return;
+        if (!requests.empty())
+            take_data(requests);
+        for (auto& work : works)
+            if (!work.skipped)
+                attempt(work, [&] { run_current_model(work); });
+    };
+
+    // first pass: every sink at the slowest state's table slew at the whole-swing C1 + C2
+    std::vector<CurrentRequest> requests;
+    for (auto& work : works) {
+        attempt(work, [&] {
+            StageResult& stage = work.stage;
+            const double whole = stage.whole_swing.c1_farads + stage.whole_swing.c2_farads;
+            const std::size_t state = slowest_at(work, whole, "C1 + C2");
+            stage.first_pass.sink_slew_seconds =
+                TableLookup(work.tables[state], stage.input_slew_seconds, work.names[state]).slew(whole, "C1 + C2");
+            run_pass(work, std::vector<double>(work.net->receivers.size(), stage.first_pass.sink_slew_seconds));
+        });
+        if (!work.skipped)
+            requests.insert(requests.end(), work.requests.begin(), work.requests.end());
     }
-    for (std::size_t k : unfit) {
-        const auto& stage = calculation.stages[k];
-        incomplete.insert(pin_edge(stage.spef, stage.net, stage.driver, stage.edge, stage.input_slew_seconds));
+    run_current_models(requests);
+
+    // second pass: each sink at its own slew from the first pass's pin slew and its Elmore delay
+    requests.clear();
+    std::set<CurrentRequest> asked;
+    for (const auto& [request, each] : data)
+        asked.insert(request);
+    for (auto& work : works) {
+        if (work.skipped)
+            continue;
+        StageResult& stage = work.stage;
+        FirstPass& first = stage.first_pass;
+        first.state = stage.state;
+        if (stage.ramp)
+            first.ramp = PassFigures{stage.ramp->delay_seconds, stage.ramp->slew_seconds};
+        if (stage.current)
+            first.current = PassFigures{stage.current->result.delay_seconds, stage.current->result.slew_seconds};
+        const double pin_slew = stage.current ? stage.current->result.slew_seconds : stage.ramp->slew_seconds;
+
+        const net::LoadedNet& net = *work.net;
+        const auto elmore = net::elmore_seconds(net.tree, stage.edge == "rise" ? net.rise_farads : net.fall_farads);
+        std::vector<double> sink_slews;
+        for (const auto& receiver : net.receivers)
+            sink_slews.push_back(std::hypot(pin_slew, ln_nine * elmore[static_cast<std::size_t>(receiver.node)]));
+        attempt(work, [&] { run_pass(work, sink_slews); });
+        if (work.skipped)
+            continue;
+        for (const auto& request : work.requests)
+            if (asked.insert(request).second)
+                requests.push_back(request);
     }
+    run_current_models(requests);
+
+    std::set<PinEdge> incomplete;   // pin edges with a skipped stage
+    for (const auto& work : works)
+        if (work.skipped) {
+            const StageResult& stage = work.stage;
+            incomplete.insert(pin_edge(stage.spef, stage.net, stage.driver, stage.edge, stage.input_slew_seconds));
+        }
 
     // the largest slew over every arc and side state at each pin edge, each state at its own stage's Ceff
     std::map<PinEdge, std::size_t> pin_slew_of;
-    for (std::size_t k = 0; k < calculation.stages.size(); ++k) {
-        const StageResult& stage = calculation.stages[k];
+    for (const auto& work : works) {
+        const StageResult& stage = work.stage;
         const PinEdge key = pin_edge(stage.spef, stage.net, stage.driver, stage.edge, stage.input_slew_seconds);
-        if (unfit.count(k) || incomplete.count(key))
+        if (incomplete.count(key))
             continue;
         const double ceff = stage.current ? stage.current->result.ceff_farads : stage.ramp->ceff_farads;
-        const liberty::InputArc& arc = *stage_arcs[k];
 
         auto found = pin_slew_of.find(key);
         if (found == pin_slew_of.end()) {
@@ -308,7 +447,7 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                                              stage.input_slew_seconds, -1, "", ""});
         }
         PinSlew& pin = calculation.pin_slews[found->second];
-        for (const auto& state : arc.states) {
+        for (const auto& state : work.arc->states) {
             const ArcTables tables = tables_of(state, stage.edge);
             const ArcName name{stage.net, state_arc(stage.arc, state.when), stage.edge};
             const double slew = TableLookup(tables, stage.input_slew_seconds, name).slew(ceff, "Ceff");
@@ -320,11 +459,18 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
         }
     }
 
-    for (auto each = unfit.rbegin(); each != unfit.rend(); ++each) {
-        const auto& stage = calculation.stages[*each];
-        calculation.skipped.push_back({stage.spef, stage.net, stage.driver, unfit_reasons[*each], stage.arc,
-                                       stage.edge, stage.input_slew_seconds});
-        calculation.stages.erase(calculation.stages.begin() + static_cast<long>(*each));
+    for (auto& entry : order) {
+        if (auto* port = std::get_if<SkippedNet>(&entry)) {
+            calculation.skipped.push_back(*port);
+            continue;
+        }
+        Work& work = works[std::get<std::size_t>(entry)];
+        StageResult& stage = work.stage;
+        if (work.skipped)
+            calculation.skipped.push_back(
+                {stage.spef, stage.net, stage.driver, *work.skipped, stage.arc, stage.edge, stage.input_slew_seconds});
+        else
+            calculation.stages.push_back(std::move(stage));
     }
     return calculation;
 }
@@ -351,33 +497,35 @@ std::string format_table(const DelayCalculation& calculation)
 
     std::string text = fmt::format(
         "{:<{}}  {:<{}}  {:<{}}  {:<{}}  {:<4}  {:>13}  {:>8}  {:>8}  {:>8}  {:>9}  {:<7}  {:>8}  {:>11}  {:>8}  "
-        "{:>9}  {:>14}  {:>5}\n",
+        "{:>9}  {:>14}  {:>5}  {:>15}  {:>14}\n",
         "net", net_width, "driver cell", cell_width, "arc", arc_width, "state", state_width, "edge", "input slew ps",
         "C1 fF", "Rpi kohm", "C2 fF", "Ctotal fF", "model", "Ceff fF", "Ceff/Ctotal", "delay ps", "lumped ps",
-        "driver slew ps", "steps");
+        "driver slew ps", "steps", "pass 1 delay ps", "pass 1 slew ps");
     for (const auto& stage : calculation.stages) {
-        const net::PiModel& load = stage.load;
+        const net::PiModel& load = stage.before;
         const double total = load.c1_farads + load.c2_farads;
         auto line = [&](const char* model, double ceff, double share, double delay, double lumped, double slew,
-                        long steps) {
+                        long steps, const std::optional<PassFigures>& first) {
             text += fmt::format(
                 "{:<{}}  {:<{}}  {:<{}}  {:<{}}  {:<4}  {:>13.2f}  {:>8.4f}  {:>8.4f}  {:>8.4f}  {:>9.4f}  {:<7}  "
-                "{:>8.4f}  {:>11.4f}  {:>8.3f}  {:>9.3f}  {:>14.3f}  {:>5}\n",
+                "{:>8.4f}  {:>11.4f}  {:>8.3f}  {:>9.3f}  {:>14.3f}  {:>5}  {:>15}  {:>14}\n",
                 stage.net, net_width, stage.driver_cell, cell_width, stage.arc, arc_width, state_text(stage.state),
                 state_width, stage.edge, stage.input_slew_seconds / pico, load.c1_farads / femto,
                 load.rpi_ohms / kilo, load.c2_farads / femto, total / femto, model, ceff / femto, share,
-                delay / pico, lumped / pico, slew / pico, steps);
+                delay / pico, lumped / pico, slew / pico, steps,
+                first ? fmt::format("{:.3f}", first->delay_seconds / pico) : "-",
+                first ? fmt::format("{:.3f}", first->slew_seconds / pico) : "-");
         };
         for (const auto& model : calculation.models) {
             if (model == "current" && stage.current) {
                 const auto& r = stage.current->result;
                 line("current", r.ceff_farads, r.ceff_share, r.delay_seconds, r.lumped_delay_seconds, r.slew_seconds,
-                     r.steps);
+                     r.steps, stage.first_pass.current);
             }
             if (model == "ramp" && stage.ramp) {
                 const auto& r = *stage.ramp;
                 line("ramp", r.ceff_farads, r.ceff_share, r.delay_seconds, r.lumped_delay_seconds, r.slew_seconds,
-                     r.steps);
+                     r.steps, stage.first_pass.ramp);
             }
         }
     }
@@ -391,6 +539,28 @@ std::string format_table(const DelayCalculation& calculation)
                                 pin.slew_seconds / pico, pin.arc, arc_width, state_text(pin.state));
     }
 
+    std::size_t sink_width = 4;
+    std::size_t sink_cell_width = 4;
+    bool any_sink = false;
+    for (const auto& stage : calculation.stages)
+        for (const auto& sink : stage.sinks) {
+            sink_width = std::max(sink_width, sink.sink.size());
+            sink_cell_width = std::max(sink_cell_width, sink.cell.size());
+            any_sink = true;
+        }
+    if (any_sink) {
+        text += fmt::format("\n{:<{}}  {:<{}}  {:<4}  {:>13}  {:<{}}  {:<{}}  {:>12}  {:>13}  {:>12}\n", "net",
+                            net_width, "arc", arc_width, "edge", "input slew ps", "sink", sink_width, "cell",
+                            sink_cell_width, "sink slew ps", "C before fF", "C after fF");
+        for (const auto& stage : calculation.stages)
+            for (const auto& sink : stage.sinks)
+                text += fmt::format(
+                    "{:<{}}  {:<{}}  {:<4}  {:>13.2f}  {:<{}}  {:<{}}  {:>12.3f}  {:>13.4f}  {:>12.4f}\n", stage.net,
+                    net_width, stage.arc, arc_width, stage.edge, stage.input_slew_seconds / pico, sink.sink,
+                    sink_width, sink.cell, sink_cell_width, sink.slew_seconds / pico, sink.first_farads / femto,
+                    sink.second_farads / femto);
+    }
+
     for (const auto& net : calculation.skipped)
         text += fmt::format("net {} of {} skipped, {}\n", net.net, net.spef, net.reason);
     const auto& cost = calculation.current_cost;
@@ -402,9 +572,15 @@ std::string format_table(const DelayCalculation& calculation)
 
 nlohmann::ordered_json to_json(const DelayCalculation& calculation)
 {
+    auto model_json = [](const net::PiModel& model) {
+        return nlohmann::ordered_json{{"c1_ff", model.c1_farads / femto},
+                                      {"rpi_kohm", model.rpi_ohms / kilo},
+                                      {"c2_ff", model.c2_farads / femto},
+                                      {"ctotal_ff", (model.c1_farads + model.c2_farads) / femto}};
+    };
     nlohmann::ordered_json stages = nlohmann::ordered_json::array();
     for (const auto& stage : calculation.stages) {
-        const net::PiModel& load = stage.load;
+        const net::PiModel& load = stage.before;
         nlohmann::ordered_json entry;
         entry["spef"] = stage.spef;
         entry["net"] = stage.net;
@@ -444,6 +620,25 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
                                 {"driver_slew_ps", r.slew_seconds / pico},
                                 {"steps", r.steps}};
         }
+        entry["after"] = model_json(stage.after);
+        entry["whole_swing"] = model_json(stage.whole_swing);
+        nlohmann::ordered_json sinks = nlohmann::ordered_json::array();
+        for (const auto& sink : stage.sinks)
+            sinks.push_back({{"sink", sink.sink},
+                             {"cell", sink.cell},
+                             {"slew_ps", sink.slew_seconds / pico},
+                             {"receiver_capacitance1_ff", sink.first_farads / femto},
+                             {"receiver_capacitance2_ff", sink.second_farads / femto}});
+        entry["sinks"] = sinks;
+        const FirstPass& first = stage.first_pass;
+        nlohmann::ordered_json first_json{{"sink_slew_ps", first.sink_slew_seconds / pico}, {"state", first.state}};
+        if (first.ramp)
+            first_json["ramp"] = {{"delay_ps", first.ramp->delay_seconds / pico},
+                                  {"driver_slew_ps", first.ramp->slew_seconds / pico}};
+        if (first.current)
+            first_json["current"] = {{"delay_ps", first.current->delay_seconds / pico},
+                                     {"driver_slew_ps", first.current->slew_seconds / pico}};
+        entry["first_pass"] = first_json;
         stages.push_back(entry);
     }
     nlohmann::ordered_json pin_slews = nlohmann::ordered_json::array();

@@ -29,6 +29,30 @@ struct CurrentStage {
     CurrentResult result;
 };
 
+// A receiver pin at a sink of the net: its slew in the second pass and its capacitances there.
+struct SinkLoad {
+    std::string sink;            // inst:pin
+    std::string cell;
+    double slew_seconds = 0;
+    double first_farads = 0;     // receiver_capacitance1 of the edge at the slew
+    double second_farads = 0;    // receiver_capacitance2
+};
+
+// the cell delay and driver-pin slew of one model in the first pass
+struct PassFigures {
+    double delay_seconds = 0;
+    double slew_seconds = 0;
+};
+
+// The first pass of a stage, in which every receiver sees the slowest state's table slew at the
+// input slew and the whole-swing C1 + C2.
+struct FirstPass {
+    double sink_slew_seconds = 0;
+    std::string state;
+    std::optional<PassFigures> ramp;
+    std::optional<PassFigures> current;
+};
+
 struct StageResult {
     std::string spef;
     std::string net;
@@ -38,7 +62,11 @@ struct StageResult {
     std::string edge;          // "rise" or "fall"
     double input_slew_seconds = 0;
     std::string state;         // `when` of the slowest side state, empty for an arc of one default group
-    net::PiModel load;
+    net::PiModel before;       // with receiver_capacitance1 at each receiver, up to the delay threshold
+    net::PiModel after;        // with receiver_capacitance2, from the delay threshold on
+    net::PiModel whole_swing;  // with rise_capacitance or fall_capacitance, as net::reduce gives it
+    std::vector<SinkLoad> sinks;
+    FirstPass first_pass;
     std::optional<RampResult> ramp;
     std::optional<CurrentStage> current;
 };
@@ -81,13 +109,27 @@ struct DelayCalculation {
 using CurrentDataSource = std::function<CurrentRun(const std::vector<CurrentRequest>&)>;
 
 // Runs the named models on every input-to-output arc of each cell-driven net's driver pin, per
-// output edge and input slew of each case, with the edge's pi model from net::reduce. A net
-// driven from a port is skipped and listed.
+// output edge and input slew of each case. A net driven from a port is skipped and listed.
+//
+// Each stage has three pi models of its tree. The whole-swing model adds each receiver pin's
+// rise_capacitance or fall_capacitance, as net::reduce does, and gives the lumped delay. The
+// model `before` adds the receiver's receiver_capacitance1 of the edge and `after` its
+// receiver_capacitance2, each looked up at the sink's slew. The ramp model and the choice of
+// the slowest side state take `before`, and the current model takes `before` up to the delay
+// threshold and `after` from there. An output port adds no pin capacitance.
+//
+// A stage runs in two passes. In the first, every sink's slew is the slowest state's slew table
+// at the input slew and the whole-swing C1 + C2, and the models give a pin slew, the current
+// model's where it ran and else the ramp's. In the second, each sink's slew is
+// sqrt(pin slew^2 + (ln 9 x Elmore delay to the sink)^2), with the Elmore delay of the tree with
+// the whole-swing capacitances, and the models run again. The stage's result is that of the
+// second pass, and the first pass's delays and pin slews are kept beside it.
 //
 // The side states of an arc are its `when` groups, or its default group where it has none. Each
 // stage takes the slowest state, the one whose delay table is largest at the input slew and
 // C1 + C2 (the first in the file on a tie), and both models run on that state's tables. The
-// current data are asked for in that state at each of the one or two slew index points.
+// current data are asked for in that state at each of the one or two slew index points, and
+// asked again in the second pass for a state that the first did not take.
 //
 // At each driver pin, edge and input slew, the slew passed on is the largest over every arc and
 // side state that reaches the pin edge. Each state's slew table is read at the input slew and at
@@ -97,20 +139,24 @@ using CurrentDataSource = std::function<CurrentRun(const std::vector<CurrentRequ
 //
 // With held_out_clearance, every slew of a case must lie at least that share of its interval
 // off every slew index point of the arc's tables, or the calculation fails (DR8).
-// With skip_unfit, a stage for which C1 + C2 in any state or the Ceff of either model lies
-// outside the load index of its tables is listed as skipped with the reason, and otherwise it
-// fails. Throws workingload::Error on an unknown or repeated model, a driver cell missing from
-// the Liberty, an arc that CellLibrary::input_arcs rejects, a missing unit or slew threshold,
-// and on any error of the reduction, the current data or either model.
+// A stage fails, or with skip_unfit is listed as skipped with the reason, where C1 + C2 of any
+// model or the Ceff of either model lies outside the load index of its tables, where a sink's
+// slew lies outside its receiver's receiver_capacitance index, or where a receiver pin has no
+// receiver_capacitance group. The message names the net, the arc and edge, and for a receiver
+// the sink, its cell and the slew. Throws workingload::Error on an unknown or repeated model, a
+// driver cell missing from the Liberty, an arc that CellLibrary::input_arcs rejects, a missing
+// unit or slew threshold, a garbled receiver_capacitance group, and on any error of the
+// reduction, the current data or either model.
 DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std::vector<std::filesystem::path>& liberty,
                                   const std::vector<std::string>& models, const CurrentDataSource& current_data,
                                   bool skip_unfit = false, std::optional<double> held_out_clearance = std::nullopt);
 
-// one line a stage and model, one line a pin slew, then one line a skipped net
+// one line a stage and model, one line a pin slew, one line a receiver sink, then one line a skipped net
 std::string format_table(const DelayCalculation& calculation);
 
 // {"liberty", "models", "current_data", "stages": [...], "pin_slews": [...], "skipped": [...]},
-// numbers at full precision
+// numbers at full precision. A stage's c1_ff, rpi_kohm, c2_ff and ctotal_ff give the model
+// `before`, and "after", "whole_swing", "sinks" and "first_pass" follow its models.
 nlohmann::ordered_json to_json(const DelayCalculation& calculation);
 
 }

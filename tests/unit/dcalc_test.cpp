@@ -2,6 +2,7 @@
 #include <filesystem>
 #include <fstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include <unistd.h>
@@ -319,9 +320,41 @@ std::string linear_table(const char* type, const Linear& linear)
            + "          index_2 (\"1, 2, 4, 8\");\n          values (" + rows + ");\n        }\n";
 }
 
+using Values = std::vector<double>;
+
+// A receiver_capacitance group over 5, 10, 20 ... 1280 ps, one value in fF an index point.
+std::string receiver_group(const Values& first_rise, const Values& first_fall, const Values& second_rise,
+                           const Values& second_fall)
+{
+    std::string group = "      receiver_capacitance () {\n";
+    for (const auto& [type, table] : {std::pair{"receiver_capacitance1_rise", &first_rise},
+                                      std::pair{"receiver_capacitance1_fall", &first_fall},
+                                      std::pair{"receiver_capacitance2_rise", &second_rise},
+                                      std::pair{"receiver_capacitance2_fall", &second_fall}}) {
+        std::string values;
+        for (double value : *table)
+            values += (values.empty() ? "" : ", ") + std::to_string(value);
+        group += std::string("        ") + type + " (receiver_capacitance_template_9_1) {\n"
+                 + "          index_1 (\"5, 10, 20, 40, 80, 160, 320, 640, 1280\");\n"
+                 + "          values (\"" + values + "\");\n        }\n";
+    }
+    return group + "      }\n";
+}
+
+// the same with one value a table
+std::string receiver_group(double first_rise, double first_fall, double second_rise, double second_fall)
+{
+    return receiver_group(Values(9, first_rise), Values(9, first_fall), Values(9, second_rise), Values(9, second_fall));
+}
+
+// rise_heavy's whole-swing pin capacitance before and after the threshold
+const std::string whole_swing_receiver = receiver_group(1.5, 0.5, 1.5, 0.5);
+
 // state_driver's output follows A, and its groups from A are conditioned on B. function names
-// the inputs that must have a timing group.
-std::string state_library(const std::vector<StateTables>& states, const std::string& function = "A")
+// the inputs that must have a timing group, and receiver is the receiver_capacitance group of
+// rise_heavy's pin.
+std::string state_library(const std::vector<StateTables>& states, const std::string& function = "A",
+                          const std::string& receiver = whole_swing_receiver)
 {
     std::string groups;
     for (const auto& state : states) {
@@ -340,6 +373,10 @@ std::string state_library(const std::vector<StateTables>& states, const std::str
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  lu_table_template (receiver_capacitance_template_9_1) {
+    variable_1 : input_net_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+  }
   cell (state_driver) {
     pin (A) {
       direction : input;
@@ -361,7 +398,7 @@ std::string state_library(const std::vector<StateTables>& states, const std::str
       direction : input;
       rise_capacitance : 1.5;
       fall_capacitance : 0.5;
-    }
+)" + receiver + R"(    }
   }
 }
 )";
@@ -586,4 +623,207 @@ TEST(Dcalc, CurrentDataNameTheStateAtTheInputSlew)
         ASSERT_EQ(seen.size(), 2u);
         EXPECT_EQ(seen[0].state, "B");
     }
+}
+
+namespace {
+
+// n1 of the SPEF driven by state_driver with one default group at 20 ps, with rise_heavy's
+// receiver_capacitance group as given
+DelayCalculation calculate_receiver(const std::string& receiver, const std::vector<std::string>& models,
+                                    const std::string& spef, const Linear& rise_slew, const Linear& fall_slew,
+                                    bool skip_unfit = false, const CurrentDataSource& source = no_current_data)
+{
+    auto liberty = write_library("receiver.lib",
+                                 state_library({{"", rise_delay, rise_slew, fall_delay, fall_slew}}, "A", receiver));
+    auto verilog = write_library("states.v", state_netlist);
+    StageCase stage_case{cases / spef, verilog, {20 * pico}, 0};
+    return calculate_delays({stage_case}, {liberty}, models, source, skip_unfit);
+}
+
+const double ln_nine = std::log(9.0);
+
+}
+
+// On a lumped net of 1 fF of wire, rise_heavy draws 3 fF before its threshold and 1 fF after it,
+// and then the other way round. Ceff and the delay follow the first capacitance alone, as with
+// 3 fF or 1 fF over the whole edge, and the pin slew lies between the slews of those two loads.
+TEST(Dcalc, ReceiverCapacitanceBeforeAndAfterTheThreshold)
+{
+    std::vector<CurrentRequest> seen;
+    auto source = [&](const std::vector<CurrentRequest>& requests) { return analytic_data(requests, seen); };
+    auto run = [&](double first, double second) {
+        return calculate_receiver(receiver_group(first, first, second, second), {"current", "ramp"},
+                                  "dcalc_lumped.spef", {16, 0, 0}, {40, 0, 0}, false, source);
+    };
+    const auto heavy_then_light = run(3, 1);
+    const auto light_then_heavy = run(1, 3);
+    const auto heavy = run(3, 3);
+    const auto light = run(1, 1);
+
+    for (const char* edge : {"rise", "fall"}) {
+        const StageResult& heavy_first = stage_of(heavy_then_light, edge);
+        const StageResult& light_first = stage_of(light_then_heavy, edge);
+        const StageResult& heavy_alone = stage_of(heavy, edge);
+        const StageResult& light_alone = stage_of(light, edge);
+        const Linear& delay = std::string(edge) == "rise" ? rise_delay : fall_delay;
+
+        for (const auto& [mixed, alone, first_ff, second_ff] :
+             {std::tuple{&heavy_first, &heavy_alone, 4.0, 2.0}, std::tuple{&light_first, &light_alone, 2.0, 4.0}}) {
+            ASSERT_TRUE(mixed->current && alone->current && mixed->ramp);
+            EXPECT_NEAR(mixed->before.c1_farads / femto, first_ff, 1e-9);
+            EXPECT_NEAR(mixed->after.c1_farads / femto, second_ff, 1e-9);
+            const CurrentResult& result = mixed->current->result;
+            EXPECT_NEAR(result.ceff_farads / femto, first_ff, 1e-9);
+            EXPECT_DOUBLE_EQ(result.ceff_farads, alone->current->result.ceff_farads);
+            EXPECT_DOUBLE_EQ(result.delay_seconds, alone->current->result.delay_seconds);
+            EXPECT_NEAR(result.delay_seconds / pico, delay.at(20, first_ff), 1e-9);
+            EXPECT_NEAR(mixed->ramp->ceff_farads / femto, first_ff, 1e-9);
+            EXPECT_DOUBLE_EQ(mixed->ramp->delay_seconds, alone->ramp->delay_seconds);
+
+            // the lumped delay keeps the whole-swing pin capacitance, 1.5 fF rising and 0.5 fF falling
+            const double whole_ff = 1 + (std::string(edge) == "rise" ? 1.5 : 0.5);
+            EXPECT_NEAR(result.lumped_delay_seconds / pico, delay.at(20, whole_ff), 1e-9);
+            EXPECT_NEAR(mixed->ramp->lumped_delay_seconds / pico, delay.at(20, whole_ff), 1e-9);
+        }
+
+        const double heavy_slew = heavy_alone.current->result.slew_seconds;
+        const double light_slew = light_alone.current->result.slew_seconds;
+        for (const StageResult* mixed : {&heavy_first, &light_first}) {
+            EXPECT_GT(mixed->current->result.slew_seconds, light_slew) << edge;
+            EXPECT_LT(mixed->current->result.slew_seconds, heavy_slew) << edge;
+        }
+        EXPECT_GT(std::abs(heavy_first.current->result.slew_seconds - light_first.current->result.slew_seconds),
+                  0.05 * (heavy_slew - light_slew))
+            << edge;
+    }
+}
+
+// rise_heavy's table ends at 1280 ps. On the lumped net every sink sees the pin slew, which the
+// ramp model takes from the flat slew tables.
+TEST(Dcalc, SinkSlewPastTheReceiverIndexFails)
+{
+    auto at = [](double slew_ps, bool skip_unfit) {
+        return calculate_receiver(whole_swing_receiver, {"ramp"}, "dcalc_lumped.spef", {slew_ps, 0, 0},
+                                  {slew_ps, 0, 0}, skip_unfit);
+    };
+    std::string message = error_of([&] { at(1280.1, false); });
+    expect_contains(message, "net n1, arc A to Y, rise edge: sink u2:A of cell rise_heavy at a slew of 1280.1 ps: ");
+    expect_contains(message, "outside the receiver_capacitance index 5 to 1280 ps");
+
+    auto inside = at(1279.9, false);
+    ASSERT_EQ(inside.stages.size(), 2u);
+    ASSERT_EQ(stage_of(inside, "rise").sinks.size(), 1u);
+    EXPECT_EQ(stage_of(inside, "rise").sinks[0].sink, "u2:A");
+    EXPECT_NEAR(stage_of(inside, "rise").sinks[0].slew_seconds / pico, 1279.9, 1e-9);
+
+    auto skipped = at(1280.1, true);
+    EXPECT_TRUE(skipped.stages.empty());
+    EXPECT_TRUE(skipped.pin_slews.empty());
+    ASSERT_EQ(skipped.skipped.size(), 2u);
+    expect_contains(skipped.skipped[0].reason,
+                    "at 20 ps: net n1, arc A to Y, rise edge: sink u2:A of cell rise_heavy at a slew of 1280.1 ps");
+    expect_contains(skipped.skipped[1].reason, "fall edge: sink u2:A of cell rise_heavy at a slew of 1280.1 ps");
+}
+
+// On n1 of dcalc.spef the second pass adds ln 9 times the Elmore delay with whole-swing pin
+// capacitance, 2 kohm x 3.5 fF rising and 2 kohm x 2.5 fF falling. A pin slew of 1279.94 ps
+// reaches the rising sink at 1280.032 ps, past the index, and the falling one at 1279.987 ps.
+TEST(Dcalc, SecondPassSinkSlewPastTheIndexFails)
+{
+    auto calculation =
+        calculate_receiver(whole_swing_receiver, {"ramp"}, "dcalc.spef", {1279.94, 0, 0}, {1279.94, 0, 0}, true);
+    ASSERT_EQ(calculation.stages.size(), 1u);
+    const StageResult& fall = calculation.stages[0];
+    EXPECT_EQ(fall.edge, "fall");
+    EXPECT_NEAR(fall.first_pass.sink_slew_seconds / pico, 1279.94, 1e-9);
+    ASSERT_EQ(fall.sinks.size(), 1u);
+    EXPECT_NEAR(fall.sinks[0].slew_seconds / pico, std::hypot(1279.94, ln_nine * 5), 1e-9);
+    ASSERT_EQ(calculation.skipped.size(), 2u);
+    expect_contains(calculation.skipped[1].reason,
+                    "at 20 ps: net n1, arc A to Y, rise edge: sink u2:A of cell rise_heavy at a slew of 1280.03 ps");
+
+    expect_contains(error_of([] {
+                        calculate_receiver(whole_swing_receiver, {"ramp"}, "dcalc.spef", {1279.94, 0, 0},
+                                           {1279.94, 0, 0});
+                    }),
+                    "sink u2:A of cell rise_heavy at a slew of 1280.03 ps");
+}
+
+TEST(Dcalc, ReceiverWithoutTheGroupFails)
+{
+    std::string message =
+        error_of([] { calculate_receiver("", {"ramp"}, "dcalc.spef", {16, 0, 0}, {40, 0, 0}); });
+    expect_contains(message, "net n1, arc A to Y, rise edge: sink u2:A of cell rise_heavy at a slew of 16 ps: cell "
+                             "rise_heavy pin A has no receiver_capacitance group in ");
+
+    auto skipped = calculate_receiver("", {"ramp"}, "dcalc.spef", {16, 0, 0}, {40, 0, 0}, true);
+    EXPECT_TRUE(skipped.stages.empty());
+    ASSERT_EQ(skipped.skipped.size(), 3u);
+    expect_contains(skipped.skipped[1].reason, "rise edge: sink u2:A of cell rise_heavy at a slew of 16 ps");
+    expect_contains(skipped.skipped[2].reason, "fall edge: sink u2:A of cell rise_heavy at a slew of 40 ps");
+    expect_contains(format_table(skipped), "no receiver_capacitance group");
+
+    // a garbled group fails even where unfit stages are skipped
+    expect_contains(error_of([] {
+                        calculate_receiver(receiver_group(-1, 0.5, 1.5, 0.5), {"ramp"}, "dcalc.spef", {16, 0, 0},
+                                           {40, 0, 0}, true);
+                    }),
+                    "sink u2:A of cell rise_heavy at a slew of 16 ps: cell rise_heavy pin A "
+                    "receiver_capacitance1_rise at line");
+}
+
+// Rising, the ramp's pin slew is 16 ps and the Elmore delay to the sink 2 kohm x 3.5 fF, and
+// falling 40 ps and 2 kohm x 2.5 fF. The first pass gives the sink the table slew at C1 + C2.
+TEST(Dcalc, SecondPassSinkSlewFromPinSlewAndElmoreDelay)
+{
+    DelayCalculation calculation = calculate("dcalc.v");
+    const StageResult& rise = stage_of(calculation, "rise");
+    const StageResult& fall = stage_of(calculation, "fall");
+    ASSERT_EQ(rise.sinks.size(), 1u);
+    ASSERT_EQ(fall.sinks.size(), 1u);
+    EXPECT_EQ(rise.sinks[0].sink, "u2:A");
+    EXPECT_EQ(rise.sinks[0].cell, "rise_heavy");
+    EXPECT_NEAR(rise.sinks[0].slew_seconds / pico, std::hypot(16, ln_nine * 7), 1e-9);
+    EXPECT_NEAR(fall.sinks[0].slew_seconds / pico, std::hypot(40, ln_nine * 5), 1e-9);
+    EXPECT_NEAR(rise.sinks[0].first_farads / femto, 1.5, 1e-12);
+    EXPECT_NEAR(fall.sinks[0].second_farads / femto, 0.5, 1e-12);
+    EXPECT_NEAR(rise.first_pass.sink_slew_seconds / pico, 16, 1e-9);
+    EXPECT_NEAR(fall.first_pass.sink_slew_seconds / pico, 40, 1e-9);
+    ASSERT_TRUE(rise.first_pass.ramp);
+    EXPECT_DOUBLE_EQ(rise.first_pass.ramp->delay_seconds, rise.ramp->delay_seconds);
+    EXPECT_FALSE(rise.first_pass.current);
+
+    auto document = to_json(calculation);
+    const auto& entry = document["stages"][0]["edge"] == "rise" ? document["stages"][0] : document["stages"][1];
+    EXPECT_NEAR(entry["sinks"][0]["slew_ps"].get<double>(), std::hypot(16, ln_nine * 7), 1e-9);
+    EXPECT_EQ(entry["sinks"][0]["sink"], "u2:A");
+    EXPECT_NEAR(entry["sinks"][0]["receiver_capacitance1_ff"].get<double>(), 1.5, 1e-9);
+    EXPECT_NEAR(entry["first_pass"]["sink_slew_ps"].get<double>(), 16, 1e-9);
+    EXPECT_NEAR(entry["first_pass"]["ramp"]["delay_ps"].get<double>(), rise.ramp->delay_seconds / pico, 1e-9);
+    EXPECT_NEAR(entry["first_pass"]["ramp"]["driver_slew_ps"].get<double>(), 16, 1e-9);
+    EXPECT_NEAR(entry["c2_ff"].get<double>(), 3.5, 1e-9);
+    EXPECT_NEAR(entry["after"]["c2_ff"].get<double>(), 3.5, 1e-9);
+    EXPECT_NEAR(entry["after"]["rpi_kohm"].get<double>(), 2, 1e-9);
+    EXPECT_NEAR(entry["whole_swing"]["ctotal_ff"].get<double>(), 4, 1e-9);
+    expect_contains(format_table(calculation), "u2:A  rise_heavy");
+}
+
+// rise_heavy's first rise capacitance grows from 1 fF at 10 ps to 2 fF at 20 ps and stays there.
+// The first pass reads it at the table slew of 16 ps, 1.6 fF, and the second at
+// sqrt(16^2 + (ln 9 x 7 ps)^2) = 22.2 ps, 2 fF, so the two passes give different delays.
+TEST(Dcalc, PassesReadTheReceiverAtTheirOwnSinkSlews)
+{
+    const std::string receiver = receiver_group({1, 1, 2, 2, 2, 2, 2, 2, 2}, Values(9, 0.5), Values(9, 1.5),
+                                                Values(9, 0.5));
+    auto calculation = calculate_receiver(receiver, {"ramp"}, "dcalc.spef", {16, 0, 0}, {40, 0, 0});
+    const StageResult& rise = stage_of(calculation, "rise");
+    ASSERT_EQ(rise.sinks.size(), 1u);
+    EXPECT_NEAR(rise.sinks[0].first_farads / femto, 2, 1e-9);
+    EXPECT_NEAR(rise.before.c2_farads / femto, 4, 1e-9);
+    EXPECT_NEAR(rise.after.c2_farads / femto, 3.5, 1e-9);
+    EXPECT_NEAR(rise.whole_swing.c2_farads / femto, 3.5, 1e-9);
+
+    // t50 is 16 ps over 0.8, halved, and the rise delay table 7 + 3 load at 20 ps
+    EXPECT_NEAR(rise.ramp->delay_seconds / pico, 7 + 3 * closed_form_ff(0.5, 2, 4, 10), 1e-9);
+    EXPECT_NEAR(rise.first_pass.ramp->delay_seconds / pico, 7 + 3 * closed_form_ff(0.5, 2, 3.6, 10), 1e-9);
 }

@@ -1,5 +1,6 @@
 /* Made-up cells for the unit tests of dcalc. The slew tables do not depend on load, and the
-   rise and fall tables and thresholds differ. */
+   rise and fall tables and thresholds differ. The receiver's capacitance before and after the
+   delay threshold equals its whole-swing pin capacitance at every slew. */
 library (net_unit_dcalc) {
   time_unit : "1ps";
   capacitive_load_unit (1, ff);
@@ -8,6 +9,10 @@ library (net_unit_dcalc) {
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  lu_table_template (receiver_capacitance_template_9_1) {
+    variable_1 : input_net_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+  }
   cell (driver_cell) {
     pin (A) {
       direction : input;
@@ -59,6 +64,24 @@ library (net_unit_dcalc) {
       direction : input;
       rise_capacitance : 1.5;
       fall_capacitance : 0.5;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_capacitance_template_9_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          values ("1.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5");
+        }
+        receiver_capacitance1_fall (receiver_capacitance_template_9_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          values ("0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5");
+        }
+        receiver_capacitance2_rise (receiver_capacitance_template_9_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          values ("1.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5");
+        }
+        receiver_capacitance2_fall (receiver_capacitance_template_9_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          values ("0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5");
+        }
+      }
     }
   }
 }

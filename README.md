@@ -162,26 +162,28 @@ The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max 
 
 ## Effective capacitance
 
-`workingload dcalc` finds, for every net of a SPEF whose driver is a cell output pin, the effective capacitance (Ceff) of each arc and output edge, the cell delay at it and the slew passed on at the driver pin. It reduces each net to a pi model per edge as `reduce` does, reads the driver's arcs from the Liberty and runs one or both driver waveform models on each arc, edge and input slew. An arc runs from an input pin of the cell, named in a timing group's `related_pin`, to the output pin. The rise edge uses the rise pi model and the `cell_rise` and `rise_transition` tables, and the fall edge the fall ones.
+`workingload dcalc` finds, for every net of a SPEF whose driver is a cell output pin, the effective capacitance (Ceff) of each arc and output edge, the cell delay at it and the slew passed on at the driver pin. It builds each net's RC tree as `reduce` does, reads the driver's arcs from the Liberty and runs one or both driver waveform models on each arc, edge and input slew. An arc runs from an input pin of the cell, named in a timing group's `related_pin`, to the output pin. The rise edge uses the rise pi models and the `cell_rise` and `rise_transition` tables, and the fall edge the fall ones.
 
-The side states of an arc are its `when` groups, or its default group where it has no `when` group, as for INVx1. A default group beside `when` groups holds the slowest state entry by entry and is not a state of its own, and an arc may have `when` groups alone, as XNOR2xp5 does. Each stage takes the slowest state, the one whose delay table is largest at the input slew and C1 + C2, the first in the file on a tie, and both models run on that state's tables.
+Where `reduce` adds each receiver pin's whole-swing `rise_capacitance` or `fall_capacitance`, `dcalc` adds the receiver's `receiver_capacitance1` of the edge in the pi model before the delay threshold and its `receiver_capacitance2` in the pi model after it, each looked up at the sink's slew, because a receiver draws most of its Miller charge after its own output starts to switch. The whole-swing pi model gives the lumped delay and the first pass's sink slew, and an output port adds no pin capacitance. Each stage runs twice. In the first pass every sink takes the slowest state's table slew at the input slew and the whole-swing C1 + C2. In the second each sink takes sqrt(pin slew^2 + (ln 9 x Elmore delay)^2), with the first pass's pin slew (the current model's where it ran, else the ramp's) and the Elmore delay from the driver pin to the sink with whole-swing pin capacitance. The stage's result is the second pass's, and the first pass's delay and pin slew stand beside it.
+
+The side states of an arc are its `when` groups, or its default group where it has no `when` group, as for INVx1. A default group beside `when` groups holds the slowest state entry by entry and is not a state of its own, and an arc may have `when` groups alone, as XNOR2xp5 does. Each stage takes the slowest state, the one whose delay table is largest at the input slew and the C1 + C2 of the pi model before the threshold, the first in the file on a tie, and both models run on that state's tables.
 
 At each driver pin, edge and input slew, the slew passed on is the largest over every arc and side state that reaches the pin edge, each on its own, as OpenSTA keeps it where it reads `when` groups without case analysis. Each state's slew table is read at the input slew and at the Ceff of its own arc's stage, the current model's where it ran and else the ramp's. Passing on the slowest state's own slew instead can be far off where two states tie in delay (row RD1 of the design review, 13.8 ps against 41.2 ps for XNOR2xp5_R from B at 120 ps). A pin edge of which a stage was skipped gets no pin slew. The test `rd1_opensta` holds this figure against OpenSTA on the case of `tests/cases/rd1`.
 
 | Model | Driver waveform | Ceff | Cell delay |
 |---|---|---|---|
-| `current` (default) | a current source that depends on time and pin level, from ngspice runs of the arc into lumped loads, integrated with the pi model as load | the charge that the pi model has drawn when the driver pin crosses the delay threshold, over that share of the swing | delay table at the input slew and Ceff |
+| `current` (default) | a current source that depends on time and pin level, from ngspice runs of the arc into lumped loads, integrated with the pi model before the threshold as load and then with the one after it | the charge that the pi model has drawn when the driver pin crosses the delay threshold, over that share of the swing | delay table at the input slew and Ceff |
 | `ramp` | a straight ramp whose 10 to 90 % time is the table slew at the present Ceff | the charge of the pi model when the ramp reaches half the swing, over half the swing, iterated until it moves by less than 0.01 % | delay table at the input slew and Ceff |
 
 ### Current model
 
 For each arc, side state and slew index point that a stage needs, one deck runs the driver's transistor netlist into 22 lumped loads, geometric from the cell's `current_load_ff` in `cells.toml` (0.05 fF for xp5 and x1 cells, 0.1 fF for BUFx4f and MAJx2) to the arc's last load index. Each transient carries a rising and a falling input edge, and `.measure` gives the time at which the output crosses each level from 1 to 95 % of the swing in steps of 1 %, counted from the input's threshold crossing. These are the data of a CCS output current table. Each load's half period is the input ramp and three times the table's delay plus slew at that load, taken linearly in load between the first and the last load index, and at least 50 ps. The decks go through the worker pool and the cache in `build/cache`, and nothing of them is committed. An output that has not settled within 1 % of the swing before each edge fails the deck.
 
-At a level, each load's current is its capacitance times the swing over the time between the neighbouring levels. The current source at a time and level interpolates each load's crossing time and current linearly between levels, and the current linearly in time between the two loads that cross that level around that time. A pin that runs more than 0.05 ps ahead of the smallest load or behind the largest is an error, with one exception. Once the pin has crossed the delay threshold, a pin behind the largest load takes that load's current at its level, because near the top of the swing the driver's current is small while C2 still draws through Rpi, and the pin of a shielded net can then trail a lumped load larger than C1 + C2. This serves the pin slew alone. C1 + C2 must lie within the loads of the data. Below 1 % the current depends on time alone, and the loads' crossings of 1 % give the charge drawn against time. The pi model then takes that charge until its pin reaches 1 %. From there the integration takes steps of 0.05 ps, with the current at the middle of each step and the linear RC part solved exactly for that current, until the pin has crossed the delay threshold and both slew thresholds. The pin slew is the integrated time between the slew thresholds over the derate.
+At a level, each load's current is its capacitance times the swing over the time between the neighbouring levels. The current source at a time and level interpolates each load's crossing time and current linearly between levels, and the current linearly in time between the two loads that cross that level around that time. A pin that runs more than 0.05 ps ahead of the smallest load or behind the largest is an error, with one exception. Once the pin has crossed the delay threshold, a pin behind the largest load takes that load's current at its level, because near the top of the swing the driver's current is small while C2 still draws through Rpi, and the pin of a shielded net can then trail a lumped load larger than C1 + C2. This serves the pin slew alone. C1 + C2 must lie within the loads of the data. Below 1 % the current depends on time alone, and the loads' crossings of 1 % give the charge drawn against time. The pi model then takes that charge until its pin reaches 1 %. From there the integration takes steps of 0.05 ps, with the current at the middle of each step and the linear RC part solved exactly for that current, until the pin has crossed the delay threshold and both slew thresholds. Ceff is taken where the pin crosses the delay threshold, and from that point the pi model after the threshold takes over with the pin and far node at the levels they had reached. The pin slew is the integrated time between the slew thresholds over the derate, so it takes both pi models.
 
 The smallest loads lie far below the cell's own output capacitance, and ngspice can order their crossings of the first levels either way by a few femtoseconds. At a level where a load crosses no later than a smaller one, within 0.05 ps, the larger load is passed over there. A larger reversal is an error.
 
-The current data are taken in the stage's slowest state, chosen once at the input slew, at each of the one or two slew index points around it. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
+The current data are taken in the stage's slowest state, chosen at the input slew, at each of the one or two slew index points around it, and taken again in the second pass where its pi model there makes another state the slowest. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
 
 The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3863 compared stages the charge rule's median error is 1.21 % with 384 misses of 5 % or 2 ps, the matched rule's 2.49 % with 738, and the ramp's 2.39 % with 833. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.5 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. Most misses lie on nets whose load is mostly receiver pins, where the delay at C1 + C2 itself reads up to 11.8 % above ngspice on lumped nets, because a receiver's Liberty pin capacitance counts the charge over the whole swing (`signoff/pending`, `plan:ceff:receiver_pin_capacitance`).
 
@@ -203,17 +205,17 @@ workingload dcalc --stages cases.stages --liberty lib/tt/workingload_R_tt.lib --
 | `--spef`, `--verilog` | as for `reduce` |
 | `--slew` | input slew at the driver's related pin in ps, once for each slew |
 | `--stages` | a list of cases in place of the three above, one `SPEF VERILOG SLEW_PS...` a line, paths relative to the list's folder, `#` starting a comment |
-| `--liberty` | Liberty with the driver tables and the receiver pin capacitance, once for each file; several files are read as one library and must agree in units, slew thresholds and derate |
+| `--liberty` | Liberty with the driver tables and each receiver pin's capacitance and `receiver_capacitance` group, once for each file; several files are read as one library and must agree in units, slew thresholds and derate |
 | `--model` | `current` or `ramp`, once for each, default `current` |
 | `--config`, `--corner` | cells and corner of the current data, default `cells.toml` and `tt` |
 | `-j`, `--build`, `--no-cache` | workers, build folder and cache of the current data |
-| `--skip-unfit` | list a stage whose C1 + C2 or Ceff lies outside the load index of its tables as skipped, instead of failing |
+| `--skip-unfit` | list a stage as skipped, instead of failing, where its C1 + C2 or Ceff lies outside the load index of its tables, a sink's slew lies outside its receiver's `receiver_capacitance` index, or a receiver pin has no `receiver_capacitance` group |
 | `--json` | optional file of the results |
 | `--held-out`, `--spec` | refuse a slew that lies within `index_clearance` of `[held_out]` in the specification's accuracy limits, default `spec/accuracy.toml`, of its interval from a slew index point of the driver arc's tables |
 
-The command prints one line per stage and model with the driver cell, the arc as "A to Y", the side state taken (`-` for a default group), the edge, the input slew, C1, Rpi, C2, Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at Ctotal, the driver-pin slew and the number of steps. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A second table gives one line per driver pin, edge and input slew with the slew passed on and the arc and state that gave it. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision, the stages with their `state`, a list `pin_slews` with `spef`, `net`, `driver`, `driver_cell`, `edge`, `input_slew_ps`, `slew_ps`, `arc` and `state`, and with the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
+The command prints one line per stage and model with the driver cell, the arc as "A to Y", the side state taken (`-` for a default group), the edge, the input slew, C1, Rpi and C2 of the pi model before the threshold, its Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at the whole-swing Ctotal, the driver-pin slew, the number of steps, and the first pass's delay and driver-pin slew. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A second table gives one line per driver pin, edge and input slew with the slew passed on and the arc and state that gave it, and a third one line per stage and receiver pin with its slew and two capacitances in the second pass. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision. A stage's `c1_ff`, `rpi_kohm`, `c2_ff` and `ctotal_ff` give the pi model before the threshold, `after` and `whole_swing` the other two, `sinks` each receiver pin's `sink`, `cell`, `slew_ps`, `receiver_capacitance1_ff` and `receiver_capacitance2_ff`, and `first_pass` the first pass's `sink_slew_ps`, `state` and each model's `delay_ps` and `driver_slew_ps`. The stages also carry their `state`, a list `pin_slews` holds `spef`, `net`, `driver`, `driver_cell`, `edge`, `input_slew_ps`, `slew_ps`, `arc` and `state`, and the file gives the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
 
-An input slew outside the table's slew index, a load outside its load index, a driver cell or output pin missing from the Liberty, an input pin named in the output's function with neither a default nor a `when` group, an output pin with no timing group from an input, two default groups of one arc, a missing unit or threshold, an unknown or repeated model, a driver cell without `current_load_ff`, every error of `reduce`, of the current data or of either model stop the run, and no JSON file is left behind. Nothing is extrapolated.
+An input slew outside the table's slew index, a load outside its load index, a sink slew outside its receiver's `receiver_capacitance` index or a receiver pin without that group (each named by net, sink, cell and slew, design review row RD2), a garbled `receiver_capacitance` group, a driver cell or output pin missing from the Liberty, an input pin named in the output's function with neither a default nor a `when` group, an output pin with no timing group from an input, two default groups of one arc, a missing unit or threshold, an unknown or repeated model, a driver cell without `current_load_ff`, every error of `reduce`, of the current data or of either model stop the run, and no JSON file is left behind. Nothing is extrapolated.
 
 ### Shielding trend
 
