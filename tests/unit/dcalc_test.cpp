@@ -827,3 +827,59 @@ TEST(Dcalc, PassesReadTheReceiverAtTheirOwnSinkSlews)
     EXPECT_NEAR(rise.ramp->delay_seconds / pico, 7 + 3 * closed_form_ff(0.5, 2, 4, 10), 1e-9);
     EXPECT_NEAR(rise.first_pass.ramp->delay_seconds / pico, 7 + 3 * closed_form_ff(0.5, 2, 3.6, 10), 1e-9);
 }
+
+// The receiver table starts at 5 ps, and a sink slew just below it fails as one past its end does.
+TEST(Dcalc, SinkSlewBelowTheReceiverIndexFails)
+{
+    auto at = [](double slew_ps) {
+        return calculate_receiver(whole_swing_receiver, {"ramp"}, "dcalc_lumped.spef", {slew_ps, 0, 0},
+                                  {slew_ps, 0, 0});
+    };
+    expect_contains(error_of([&] { at(4.9); }), "sink u2:A of cell rise_heavy at a slew of 4.9 ps: slew 4.9 ps lies "
+                                                "outside the receiver_capacitance index 5 to 1280 ps");
+    EXPECT_NEAR(stage_of(at(5.1), "fall").sinks[0].slew_seconds / pico, 5.1, 1e-9);
+}
+
+// Rising, B is the slower state at the whole-swing 2.5 fF and !B at 1.5 fF. rise_heavy draws
+// 1.5 fF before its threshold at slews from 40 ps and 0.5 fF up to 20 ps. The first pass gives
+// the sink B's 40 ps and takes B, whose integrated pin slew lies below 20 ps, so the second pass
+// takes !B and asks for its current data. Falling, B is slower at every load. Either order of
+// the states in the file gives the same.
+TEST(Dcalc, SecondPassTakesTheSlowestStateAtItsOwnLoad)
+{
+    const StateTables x{"B", {5, 0.1, 3}, {40, 0, 0}, {7, 0.2, 2}, {40, 0, 0}};
+    const StateTables y{"!B", {7, 0.1, 2}, {40, 0, 0}, {1, 0.2, 2}, {40, 0, 0}};
+    const std::string receiver =
+        receiver_group({0.5, 0.5, 0.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5}, Values(9, 0.5), Values(9, 1.5), Values(9, 0.5));
+    for (const auto& order : {std::vector<StateTables>{x, y}, std::vector<StateTables>{y, x}}) {
+        std::vector<CurrentRequest> seen;
+        int calls = 0;
+        auto source = [&](const std::vector<CurrentRequest>& requests) {
+            ++calls;
+            return analytic_data(requests, seen);
+        };
+        auto liberty = write_library("passes.lib", state_library(order, "A", receiver));
+        auto verilog = write_library("states.v", state_netlist);
+        StageCase stage_case{cases / "dcalc_lumped.spef", verilog, {20 * pico}, 0};
+        auto calculation = calculate_delays({stage_case}, {liberty}, {"current"}, source);
+
+        const StageResult& rise = stage_of(calculation, "rise");
+        EXPECT_EQ(rise.first_pass.state, "B");
+        EXPECT_NEAR(rise.first_pass.sink_slew_seconds / pico, 40, 1e-9);
+        ASSERT_TRUE(rise.first_pass.current);
+        EXPECT_LT(rise.first_pass.current->slew_seconds / pico, 20);
+        EXPECT_EQ(rise.state, "!B");
+        ASSERT_TRUE(rise.current);
+        EXPECT_EQ(rise.current->state, "!B");
+        EXPECT_NEAR(rise.sinks[0].first_farads / femto, 0.5, 1e-9);
+        EXPECT_NEAR(rise.current->result.ceff_farads / femto, 1.5, 1e-9);
+        EXPECT_NEAR(rise.current->result.delay_seconds / pico, y.cell_rise.at(20, 1.5), 1e-9);
+        EXPECT_EQ(stage_of(calculation, "fall").state, "B");
+
+        EXPECT_EQ(calls, 2);
+        ASSERT_EQ(seen.size(), 3u);
+        EXPECT_EQ(seen[0].state, "B");
+        EXPECT_EQ(seen[1].state, "B");
+        EXPECT_EQ(seen[2].state, "!B");
+    }
+}
