@@ -959,7 +959,7 @@ TEST_F(LibertyFiles, ReaderRefusesBrokenReceiverGroups)
     write_text(folder / "plain.lib",
                write_library("demo", made_up_header(), {made_up_cell("INV_X1", slews_small, loads, 320)}, "plain"));
     expect_contains(error_of([&] { CellLibrary(folder / "plain.lib").receiver_capacitance("INV_X1", "A"); }),
-                    "cell INV_X1 pin A has 0 receiver_capacitance groups in");
+                    "cell INV_X1 pin A has no receiver_capacitance group in");
 
     // a table missing
     std::string missing = without_group(text, "receiver_capacitance1_fall (");
@@ -1050,7 +1050,7 @@ TEST_F(LibertyFiles, MergeCarriesReceiverGroups)
         EXPECT_DOUBLE_EQ(narrow.first_fall_farads.back(),
                          made_up_receiver(receiver_index, 0.5).first_fall.back() * 1e-15);
         expect_contains(error_of([&] { merged.receiver_capacitance("PLAIN_X1", "A"); }),
-                        "0 receiver_capacitance groups");
+                        "has no receiver_capacitance group");
     }
 }
 
