@@ -28,9 +28,24 @@ std::string point_block(const PointPlan& plan, const std::string& pin, const std
     for (const auto& each : outputs)
         text += "meas tran level_" + spice::lower(each) + " find v(" + each + ") at=" + second + "\n";
 
-    if (plan.capacitance) {
+    const std::string stop = spice::number(t.stop);
+    if (plan.kind == PointKind::capacitance) {
         text += "meas tran charge_rise integ i(vin) from=" + first + " to=" + second + "\n";
-        text += "meas tran charge_fall integ i(vin) from=" + second + " to=" + spice::number(t.stop) + "\n";
+        text += "meas tran charge_fall integ i(vin) from=" + second + " to=" + stop + "\n";
+        return text;
+    }
+
+    // The source is an ideal ramp from rail to rail, so it crosses the delay threshold at a
+    // known time and each pair of charges adds up to the whole edge's.
+    if (plan.kind == PointKind::receiver) {
+        const std::string rise_threshold =
+            spice::number(t.first_edge + t.ramp_rise * header.input_threshold_pct_rise / 100.0);
+        const std::string fall_threshold =
+            spice::number(t.second_edge + t.ramp_fall * (1 - header.input_threshold_pct_fall / 100.0));
+        text += "meas tran charge_rise_before integ i(vin) from=" + first + " to=" + rise_threshold + "\n";
+        text += "meas tran charge_rise_after integ i(vin) from=" + rise_threshold + " to=" + second + "\n";
+        text += "meas tran charge_fall_before integ i(vin) from=" + second + " to=" + fall_threshold + "\n";
+        text += "meas tran charge_fall_after integ i(vin) from=" + fall_threshold + " to=" + stop + "\n";
         return text;
     }
 
@@ -72,6 +87,23 @@ std::string side_sources(const SideState& state, double vdd)
     return text;
 }
 
+}
+
+const std::vector<std::string>& measure_names(PointKind kind)
+{
+    static const std::vector<std::string> delay = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+    static const std::vector<std::string> capacitance = {"charge_rise", "charge_fall"};
+    static const std::vector<std::string> receiver = {"charge_rise_before", "charge_rise_after",
+                                                      "charge_fall_before", "charge_fall_after"};
+    switch (kind) {
+    case PointKind::capacitance:
+        return capacitance;
+    case PointKind::receiver:
+        return receiver;
+    case PointKind::delay:
+        break;
+    }
+    return delay;
 }
 
 std::string job_name(const CellSetup& setup, const ArcJob& job)

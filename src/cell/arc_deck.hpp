@@ -13,14 +13,24 @@
 
 namespace workingload::cell {
 
+// what one transient of an arc deck measures
+enum class PointKind {
+    delay,         // delay and slew of both edges
+    capacitance,   // the charge into the pin over each whole edge
+    receiver,      // the charge into the pin before and after the delay threshold of each edge
+};
+
 struct PointPlan {
     std::string label;
     std::size_t slew_index = 0;
     std::size_t load_index = 0;
-    bool capacitance = false;   // measures the charge into the pin instead of delay and slew
-    double load = 0;            // farads
+    PointKind kind = PointKind::delay;
+    double load = 0;   // farads
     PointTiming timing;
 };
+
+// the measures that a point of this kind prints besides the output levels
+const std::vector<std::string>& measure_names(PointKind kind);
 
 // cell.pin.output, and the side state's label where there is one
 std::string job_name(const CellSetup& setup, const ArcJob& job);

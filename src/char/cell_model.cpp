@@ -26,12 +26,15 @@ void build_model(CellWork& cell)
         input.name = pin;
         input.direction = "input";
         input.max_transition = slews.back();
+        std::vector<liberty::ReceiverCapacitance> receivers;
         for (const auto& arc : arcs) {
             if (arc.timing.related_pin != pin)
                 continue;
             input.rise_capacitance = std::max(input.rise_capacitance, arc.rise_capacitance);
             input.fall_capacitance = std::max(input.fall_capacitance, arc.fall_capacitance);
+            receivers.push_back(arc.receiver);
         }
+        input.receiver = largest_receiver(receivers, pin);
         model.pins.push_back(input);
     }
     for (const auto& output : cell.outputs) {

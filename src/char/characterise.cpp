@@ -101,6 +101,7 @@ void prepare(CellWork& cell, const Options& options)
     cell.loads = cell.kit_cell.load_index;
     cell.grid_results.assign(cell.jobs.size(), {});
     cell.charges.assign(cell.jobs.size(), {});
+    cell.receivers.assign(cell.jobs.size(), {});
     for (std::size_t i = 0; i + 1 < cell.slews.size(); ++i)
         for (std::size_t j = 0; j + 1 < cell.loads.size(); ++j)
             cell.due.emplace_back(i, j);

@@ -1,5 +1,7 @@
 #include "char/work.hpp"
 
+#include <algorithm>
+
 #include <fmt/format.h>
 
 #include "error.hpp"
@@ -8,17 +10,15 @@ namespace workingload::characterise {
 
 namespace {
 
-bool point_failed(const spice::PointResult& point, bool capacitance)
+// the failed measures of a point and those of its kind that it lacks, empty where there are none
+std::string failed_measures(const spice::PointResult& point, PointKind kind)
 {
-    static const std::vector<std::string> delay_names = {"cell_rise", "rise_transition", "cell_fall",
-                                                         "fall_transition"};
-    static const std::vector<std::string> charge_names = {"charge_rise", "charge_fall"};
-    if (!point.failed.empty())
-        return true;
-    for (const auto& name : capacitance ? charge_names : delay_names)
-        if (!point.values.count(name))
-            return true;
-    return false;
+    std::string names = failed_names(point);
+    for (const auto& name : cell::measure_names(kind))
+        if (!point.values.count(name)
+            && std::find(point.failed.begin(), point.failed.end(), name) == point.failed.end())
+            names += " " + name + " (missing)";
+    return names;
 }
 
 }
@@ -34,7 +34,7 @@ std::vector<PointPlan> plan_points(const CellWork& cell, std::size_t job, double
         plan.label = point.label;
         plan.slew_index = point.slew_index;
         plan.load_index = point.load_index;
-        plan.capacitance = point.capacitance;
+        plan.kind = point.kind;
         plan.load = point.load * capacitance_unit;
         const double half_period = settle.half_period(ramp_of(cell.header, point.slew), plan.load) * stretch;
         plan.timing = point_timing(cell.header, point.slew, half_period);
@@ -52,11 +52,14 @@ void start_phase(CellWork& cell, std::vector<Point> points)
     cell.results.assign(cell.jobs.size(), {});
 }
 
-// the kit's grid and the capacitance point, planned once the arc's settle model is known
+// the kit's grid, the capacitance point and the receiver points, planned once the arc's
+// settle model is known
 void start_grid(CellWork& cell)
 {
     auto points = grid_points(cell, [](double, double) { return true; });
     points.push_back(capacitance_point(cell));
+    for (const auto& point : receiver_points(cell))
+        points.push_back(point);
     start_phase(cell, points);
 }
 
@@ -77,8 +80,9 @@ void take_arc_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, 
             throw Error(deck.name + ": point " + plan.label + " printed nothing");
         const auto& point = *found->second;
         std::optional<std::string> problem;
-        if (point_failed(point, plan.capacitance))
-            problem = "failed" + failed_names(point);
+        const std::string failed = failed_measures(point, plan.kind);
+        if (!failed.empty())
+            problem = "failed" + failed;
         else
             problem = unsettled_output(point, cell.outputs, cell.jobs[job].switched_outputs, cell.setup.corner.vdd,
                                        deck.name);
@@ -89,6 +93,9 @@ void take_arc_outcome(CellWork& cell, std::size_t job, const spice::Deck& deck, 
             retry.push_back(stretched.at(plan.label));
             continue;
         }
+        // a receiver capacitance below zero fails the cell here, where the deck is known
+        if (plan.kind == PointKind::receiver)
+            receiver_entry(point, cell.header, cell.setup.corner.vdd, deck.name);
         cell.results[job][plan.label] = point;
     }
     cell.pending[job] = retry;
@@ -102,10 +109,17 @@ void keep_grid_results(CellWork& cell)
             auto found = cell.results[k].find(point.label);
             if (found == cell.results[k].end())
                 throw Error(job_name(cell.setup, cell.jobs[k]) + ": point " + point.label + " has no result");
-            if (point.capacitance)
+            switch (point.kind) {
+            case PointKind::capacitance:
                 cell.charges[k] = found->second;
-            else
+                break;
+            case PointKind::receiver:
+                cell.receivers[k][point.slew_index] = found->second;
+                break;
+            case PointKind::delay:
                 cell.grid_results[k][{point.slew, point.load}] = found->second;
+                break;
+            }
         }
     }
 }
@@ -133,7 +147,7 @@ liberty::TimingModel measured_model(const spice::PointResult& point, const liber
     return model;
 }
 
-// the tables of every job over the cell's present grid, and its pin capacitance
+// the tables of every job over the cell's present grid, and its pin and receiver capacitance
 void build_arcs(CellWork& cell)
 {
     const auto& setup = cell.setup;
@@ -169,6 +183,7 @@ void build_arcs(CellWork& cell)
             }
         }
         take_pin_capacitance(cell, k, arc);
+        take_receiver_capacitance(cell, k, arc);
         cell.arcs.push_back(arc);
     }
 }

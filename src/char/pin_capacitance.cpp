@@ -18,7 +18,7 @@ Point capacitance_point(const CellWork& cell)
 {
     Point charge;
     charge.label = "capacitance";
-    charge.capacitance = true;
+    charge.kind = PointKind::capacitance;
     charge.slew = capacitance_slew_ps * picosecond / cell.header.seconds_per_time_unit();
     charge.load = cell.loads.front();
     return charge;

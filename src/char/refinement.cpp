@@ -137,7 +137,7 @@ std::vector<Point> centre_points(const CellWork& cell)
     std::vector<Point> points;
     for (const auto& [i, j] : cell.due)
         points.push_back({centre_label(i, j), i, j, 0.5 * (cell.slews[i] + cell.slews[i + 1]),
-                          0.5 * (cell.loads[j] + cell.loads[j + 1]), false});
+                          0.5 * (cell.loads[j] + cell.loads[j + 1])});
     return points;
 }
 

@@ -75,6 +75,21 @@ void write_summary(const CellWork& cell, const fs::path& summary_path, const Run
     }
     summary["default_groups"] = defaults;
 
+    // receiver capacitance of each input pin, in library units
+    nlohmann::json receivers = nlohmann::json::object();
+    for (const auto& pin : cell.model.pins) {
+        if (!pin.receiver)
+            continue;
+        receivers[pin.name] = {
+            {"input_net_transition", pin.receiver->index},
+            {"receiver_capacitance1_rise", pin.receiver->first_rise},
+            {"receiver_capacitance2_rise", pin.receiver->second_rise},
+            {"receiver_capacitance1_fall", pin.receiver->first_fall},
+            {"receiver_capacitance2_fall", pin.receiver->second_fall},
+        };
+    }
+    summary["receiver_capacitance"] = receivers;
+
     if (!cell.failure.empty())
         summary["failure"] = cell.failure;
     if (!left_out_liberty.empty())

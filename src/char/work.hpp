@@ -16,6 +16,7 @@
 #include "char/characterise.hpp"
 #include "char/default_group.hpp"
 #include "char/probe.hpp"
+#include "char/receiver.hpp"
 #include "char/refinement.hpp"
 #include "liberty/model.hpp"
 #include "spice/render.hpp"
@@ -26,6 +27,7 @@ namespace workingload::characterise {
 using cell::ArcJob;
 using cell::CellSetup;
 using cell::Function;
+using cell::PointKind;
 using cell::PointPlan;
 using cell::PointTiming;
 using cell::SideState;
@@ -49,7 +51,7 @@ struct Point {
     std::size_t load_index = 0;
     double slew = 0;
     double load = 0;
-    bool capacitance = false;
+    PointKind kind = PointKind::delay;
 };
 
 // an interval of the grid by the index values at its ends, and the errors at its centre
@@ -68,6 +70,7 @@ struct ArcResult {
     liberty::TimingModel timing;   // related pin, condition, sense and the four tables
     double rise_capacitance = 0;
     double fall_capacitance = 0;
+    liberty::ReceiverCapacitance receiver;
 };
 
 // an input pin and output, and whether its default group is written
@@ -103,6 +106,7 @@ struct CellWork {
     std::vector<std::map<std::string, spice::PointResult>> results;   // of the phase running, by label
     std::vector<std::map<std::pair<double, double>, spice::PointResult>> grid_results;   // by slew and load
     std::vector<spice::PointResult> charges;
+    std::vector<std::map<std::size_t, spice::PointResult>> receivers;   // by receiver slew
     std::vector<ArcResult> arcs;
     std::vector<ArcDefault> defaults;   // of the model written
     liberty::CellModel model;
@@ -157,7 +161,7 @@ std::vector<Point> grid_points(const CellWork& cell, Wanted wanted)
     for (std::size_t i = 0; i < cell.slews.size(); ++i)
         for (std::size_t j = 0; j < cell.loads.size(); ++j)
             if (wanted(cell.slews[i], cell.loads[j]))
-                points.push_back({fmt::format("s{}l{}", i, j), i, j, cell.slews[i], cell.loads[j], false});
+                points.push_back({fmt::format("s{}l{}", i, j), i, j, cell.slews[i], cell.loads[j]});
     return points;
 }
 
@@ -199,6 +203,10 @@ void build_arcs(CellWork& cell);
 // pin capacitance
 Point capacitance_point(const CellWork& cell);
 void take_pin_capacitance(const CellWork& cell, std::size_t job, ArcResult& arc);
+
+// receiver capacitance
+std::vector<Point> receiver_points(const CellWork& cell);
+void take_receiver_capacitance(const CellWork& cell, std::size_t job, ArcResult& arc);
 
 // refinement
 std::string centre_label(std::size_t i, std::size_t j);

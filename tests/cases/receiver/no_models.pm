@@ -1,0 +1,1 @@
+* no device models, since the made-up cells hold no transistors

@@ -37,7 +37,8 @@ A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<c
 5. One deck from `decks/arc.sp` then sweeps the whole grid in one ngspice process. Each transient carries a rising and a falling input ramp whose 10 to 90 % time is the index slew, and `.measure` gives delay and slew at the library's thresholds. The deck uses the cell's solver and nodeset (see "Operating point").
 6. Grid refinement checks the centre of every interval and adds index points where interpolation misses (see "Grid refinement").
 7. Pin capacitance is the charge that the input source delivers over the swing, divided by the swing, at 20 ps and the smallest load. The larger value over the side states is written.
-8. Each side state gets a timing group with `when`, `sdf_cond` and its own `timing_sense`. A default group without `when` takes, entry by entry, the side state with the largest delay and writes that state's delay and slew. It is written only where it is continuous, as "Default groups" below describes, and an arc without one has its `when` groups alone, as the kit's XNOR2xp5 has.
+8. Receiver capacitance is the same charge in two parts of each edge, split where the input source crosses the delay threshold, each part divided by its share of the swing. Each arc deck runs one point at each slew of the receiver index, 5, 10, 20, 40, 80, 160, 320, 640 and 1280 ps, at the smallest load. Each entry of each of the four tables is the larger over the side states and outputs of the pin. The JSON summary of each cell gives the tables of each input pin under `receiver_capacitance`.
+9. Each side state gets a timing group with `when`, `sdf_cond` and its own `timing_sense`. A default group without `when` takes, entry by entry, the side state with the largest delay and writes that state's delay and slew. It is written only where it is continuous, as "Default groups" below describes, and an arc without one has its `when` groups alone, as the kit's XNOR2xp5 has.
 
 `make lib` merges the per-cell files of each flavour into `workingload_<flavour>_tt.lib`. Both the per-cell files and the merged libraries are committed in `lib/tt/`, each with its generator command on the first comment line.
 
@@ -431,7 +432,7 @@ tools/held-out-report --dcalc build/held_out/dcalc.json --validate build/held_ou
 | `src/liberty/` | Liberty reader, kit header and grid reader, writer and merge |
 | `src/spice/` | deck rendering, ngspice runner, measure parsing, cache, worker pool and progress lines |
 | `src/cell/` | what `char` and `ceff` share: `cells.toml` (`config`), function strings and side states (`logic`), the kit netlist (`netlist`), cell preparation (`prepare`), the arc deck (`arc_deck`) and the timing of one transient (`transient`) |
-| `src/char/` | the characteriser, one job a file: truth table, settle probes (`probe`), grid points (`grid`), pin capacitance, grid refinement (`refinement`), the default group, the cell model, the summaries and the phases of a run (`characterise`) |
+| `src/char/` | the characteriser, one job a file: truth table, settle probes (`probe`), grid points (`grid`), pin capacitance, receiver capacitance, grid refinement (`refinement`), the default group, the cell model, the summaries and the phases of a run (`characterise`) |
 | `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
 | `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` command, the stage list reader (`stages`), and the `validate` command by job: circuits and receivers (`stage_circuit`), deck text (`stage_deck`), settle check, runs and retries (`validate`) and its table and JSON (`validation_report`) |
 | `src/files.*` | writing a file under a temporary name and renaming it |
