@@ -94,7 +94,9 @@ double receiver_at(const std::vector<double>& index, const std::vector<double>& 
 // receiver_capacitance1 and 2 of INVx1 pin A against a second simulation of another kind: the
 // pin driven through a resistor, the charge that the source delivers up to the pin's crossing
 // of the delay threshold and after it, each over its share of the swing, and the tables read at
-// the pin's own slew. The pin's edge is rounded where the characterisation's is a ramp.
+// the pin's own slew. The pin's edge is rounded where the characterisation's is a ramp, and the
+// two methods lie within 1 % on both edges (this test's own run). The halves differ by about
+// 70 %, so a bound of 5 % catches them swapped and a factor of 2.
 TEST(PinCapacitance, ReceiverCapacitanceAgreesWithResistorDrive)
 {
     const fs::path root = fs::absolute("build/unit-runs/pin-capacitance");
