@@ -97,16 +97,17 @@ dcalc: tool
 validate-sample: tool
 	$(STAGE) validate-sample -- sh -c '$(TOOL) validate --stages tests/cases/validate_sample.stages --corner $(CORNER) -j $(JOBS) --json $(BUILD)/validate_sample.json && $(TOOL) dcalc --stages tests/cases/validate_sample.stages --liberty $(RELEASE)/workingload_R_$(CORNER).lib --model current --model ramp --corner $(CORNER) -j $(JOBS) --json $(BUILD)/dcalc_sample.json'
 
-# The held-out set against ngspice with the gate, and FAx1's case measured alone, which
+# The held-out set against ngspice with the gate, and then FAx1's case measured alone, which
 # no library holds (plan:cell:FAx1). FAx1's validation decks take the sparse solver,
-# because KLU stops on them (plan:validate:operating_point).
+# because KLU stops on them, and one of them ran a single transient for over 16 minutes
+# (plan:validate:operating_point), so the gate runs first and FAx1 comes last.
 HELD_OUT := tests/cases/held_out
 HELD_OUT_LIBS = $(foreach flavour,$(FLAVOURS),$(RELEASE)/workingload_$(flavour)_$(CORNER).lib)
 VALIDATE_DIR := $(BUILD)/held_out
 
 validate: tool
 	mkdir -p $(VALIDATE_DIR)
-	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && $(TOOL) validate --stages $(HELD_OUT)/fax1.stages --solver sparse --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/fax1.json && tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json'
+	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && { tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json; status=$$?; $(TOOL) validate --stages $(HELD_OUT)/fax1.stages --solver sparse --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/fax1.json || status=1; exit $$status; }'
 
 # the CI sample of the held-out set with the gate, dcalc with its default model
 held-out-sample: tool
