@@ -185,8 +185,8 @@ Cases of the review of XNOR2xp5 without a default group
    * - RD2
      - The sinks of two strongly shielded held-out nets see edges beyond the last slew index.
      - serious
-     - A ``receiver_capacitance`` table with its own slew index up to 1280 ps.
-     - Not built yet (``plan:ceff:receiver_pin_capacitance``).
+     - A ``receiver_capacitance`` table with its own slew index from 5 to 1280 ps, and a sink slew outside it is an error that names the sink.
+     - Unit tests ``ReceiverLoad`` in ``liberty_test.cpp`` and the ``dcalc`` tests of a sink slew just inside and just past the last index point. The held-out run of ``make validate`` named in the held-out report covers ``strong_xnor2xp5_r_comb`` and ``strong_xnor2xp5_sl_line``.
    * - RD3
      - With a when-only XNOR2xp5, ``dcalc`` stopped with "no default timing group", and coverage over default arcs left out most of the mapped design.
      - minor

@@ -42,6 +42,8 @@ A cell whose model misses stands in `signoff/pending` as `workingload:liberty:<c
 
 `make lib` merges the per-cell files of each flavour into `workingload_<flavour>_tt.lib`. Both the per-cell files and the merged libraries are committed in `lib/tt/`, each with its generator command on the first comment line.
 
+The receiver tables are taken in a state whose output switches because an edge that reaches a receiver whose output holds ends there on every timing path, so only such states lie on a path, and the larger value over them covers the slowest. The smallest load is the one that pin capacitance uses, and the receiver's own load moves the split little. For INVx1_ASAP7_75t_R pin A with a 20 ps input ramp, `receiver_capacitance1_rise` was 0.451 fF at 0.72 fF, 0.458 fF at 5.76 fF and 0.462 fF at 46.08 fF, the whole load index, and `receiver_capacitance2_rise` 0.779, 0.772 and 0.768 fF (a one-off ngspice deck of that cell at commit ad666e9 with the same split as the arc deck, not committed). A receiver with a heavier load therefore draws up to 2.4 % more before the threshold than its table gives.
+
 An input pin whose model holds receiver capacitance gets a `receiver_capacitance` group with four one-row tables over `input_net_transition`, `receiver_capacitance1_rise`, `receiver_capacitance1_fall`, `receiver_capacitance2_rise` and `receiver_capacitance2_fall`. Their templates carry that one variable and are named `receiver_capacitance_template_<points>_<k>`, numbered by index content as the delay templates are. The merge renames them in the same way. It refuses a receiver table whose index does not match its template, a missing or repeated table, and a template over other variables than the writer's, and it names the file and line. The test `receiver_liberty_readers` reads a library of a made-up cell with these groups, alone, beside committed per-cell files and merged with them, with OpenSTA and with Yosys `read_liberty -lib`, and fails on any warning or error line. OpenSTA 3.1.0 reads these tables only inside timing groups and passes over the pin-level group, so the test shows that it takes the file and the one-axis template, not that it reads the values.
 
 FAx1 carries the same load on CON and SN in every deck, and no arc runs from CON to SN, because OpenSTA warns on a timing group from an output port. Its SN tables therefore hold for equal CON and SN loads only. SN is driven through CON inside the cell, and with unequal loads its delay differs by up to half (see `signoff/pending`, row `plan:cell:FAx1`). FAx1 is characterised in every flavour by `make fax1` and judged by signoff from its per-cell files, but no merged library holds it.
