@@ -72,6 +72,28 @@ def when_only(text):
     return "".join(pieces), kept, dropped
 
 
+RECEIVER_TABLE = re.compile(r"(receiver_capacitance[12]_(rise|fall) \(\w+\) \{\s*index_1 \(\"([^\"]*)\"\);\s*values \( \\\s*)\"[^\"]*\"")
+
+
+def whole_swing_receivers(text):
+    """The Liberty text of a one-input cell with both receiver capacitances of each edge set to
+    the pin's rise_capacitance or fall_capacitance at every index point."""
+    rise = re.findall(r"^\s*rise_capacitance : (\S+);", text, re.MULTILINE)
+    fall = re.findall(r"^\s*fall_capacitance : (\S+);", text, re.MULTILINE)
+    if len(rise) != 1 or len(fall) != 1:
+        raise CheckError(f"expected one input pin, found {len(rise)} rise and {len(fall)} fall capacitances")
+    capacitance = {"rise": rise[0], "fall": fall[0]}
+
+    def replace(match):
+        points = len(match.group(3).split(","))
+        return match.group(1) + '"' + ", ".join([capacitance[match.group(2)]] * points) + '"'
+
+    result, count = RECEIVER_TABLE.subn(replace, text)
+    if count != 4:
+        raise CheckError(f"expected four receiver_capacitance tables, found {count}")
+    return result
+
+
 def number(text, line):
     try:
         value = float(text)
@@ -187,6 +209,9 @@ def run_dcalc(liberty, json_path):
 # XNOR2xp5_R from B at 120 ps into one INVx1_R pin with no wire: the states A=1 and A=0 of
 # B to Y rising lie within 0.01 ps in delay and threefold apart in slew (the design review,
 # row RD1). The slew passed on at u1:Y must be the largest over the groups, as OpenSTA's.
+# OpenSTA 3.1.0 passes over the pin-level receiver_capacitance group and loads u2:A with its
+# whole-swing capacitance, so the test gives dcalc a copy of INVx1_R whose receiver tables hold
+# that capacitance, and the two tools then see the same load.
 class PinSlewAgainstOpenSta(unittest.TestCase):
     def test_slew_passed_on_is_the_largest_of_the_groups(self):
         for path in (XNOR2XP5_LIBERTY, INVX1_LIBERTY, CASE.with_suffix(".spef"), CASE.with_suffix(".v"), SCRIPT):
@@ -197,7 +222,9 @@ class PinSlewAgainstOpenSta(unittest.TestCase):
             _, kept, dropped = when_only(XNOR2XP5_LIBERTY.read_text())
             self.assertGreater(kept, 0, f"{XNOR2XP5_LIBERTY} has no `when` group")
             self.assertEqual(dropped, 0, f"{XNOR2XP5_LIBERTY} has a default group")
-            liberty = [XNOR2XP5_LIBERTY, INVX1_LIBERTY]
+            receiver = folder / INVX1_LIBERTY.name
+            receiver.write_text(whole_swing_receivers(INVX1_LIBERTY.read_text()))
+            liberty = [XNOR2XP5_LIBERTY, receiver]
 
             groups = run_opensta(liberty, ["u1/B", "u1/Y", "u1/A", "u1/Y"])
             ours = run_dcalc(liberty, folder / "dcalc.json")
@@ -233,6 +260,23 @@ class PinSlewAgainstOpenSta(unittest.TestCase):
             self.assertTrue(within(ours[each]["slew_ps"], reference, BOUND_PCT),
                             f"{each}: {ours[each]['slew_ps']:.4f} ps is not within {BOUND_PCT} % of "
                             f"{reference:.4f} ps")
+
+    # With the committed receiver tables dcalc loads u2:A with receiver_capacitance1 before the
+    # threshold, where OpenSTA takes the whole-swing capacitance, and the slew passed on differs
+    # by more than the bound. The difference stands in signoff/pending under
+    # plan:sta:opensta_compare, and this test fails once the two tools agree.
+    @unittest.expectedFailure
+    def test_committed_receiver_tables_against_opensta(self):
+        with tempfile.TemporaryDirectory() as directory:
+            liberty = [XNOR2XP5_LIBERTY, INVX1_LIBERTY]
+            groups = run_opensta(liberty, ["u1/B", "u1/Y", "u1/A", "u1/Y"])
+            ours = run_dcalc(liberty, pathlib.Path(directory) / "dcalc.json")
+        for each in EDGES.values():
+            reference = largest_slew([group for group in groups if group["arc"][1] == "u1/Y"
+                                      and group["edge"] == each])
+            print(f"{each}: with the committed receiver tables workingload passes on {ours[each]['slew_ps']:.4f} ps, "
+                  f"OpenSTA's largest A or B to Y slew {reference:.4f} ps")
+            self.assertTrue(within(ours[each]["slew_ps"], reference, BOUND_PCT))
 
 
 REPORT = """\

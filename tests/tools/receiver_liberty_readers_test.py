@@ -145,7 +145,8 @@ class ReadersTakeTheReceiverGroups(unittest.TestCase):
         merged = self.folder / "merged.lib"
         merge(COMMITTED[:1] + [FIXTURE] + COMMITTED[1:], merged)
         text = merged.read_text()
-        self.assertEqual(receiver_groups(text), len(FIXTURE_PINS))
+        committed = sum(receiver_groups(path.read_text()) for path in COMMITTED)
+        self.assertEqual(receiver_groups(text), len(FIXTURE_PINS) + committed)
         self.assertIn("lu_table_template (receiver_capacitance_template_9_1) {", text)
         self.assertEqual(sorted(run_opensta([merged], self.folder)), sorted([FIXTURE_CELL] + COMMITTED_CELLS))
         self.assertEqual(run_yosys([merged]), 1 + len(COMMITTED))
