@@ -188,7 +188,7 @@ The smallest loads lie far below the cell's own output capacitance, and ngspice 
 
 The current data are taken in the stage's slowest state, chosen at the input slew, at each of the one or two slew index points around it, and taken again in the second pass where its pi model there makes another state the slowest. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
 
-The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3863 compared stages the charge rule's median error is 1.21 % with 384 misses of 5 % or 2 ps, the matched rule's 2.49 % with 738, and the ramp's 2.39 % with 833. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.5 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. Most misses lie on nets whose load is mostly receiver pins, where the delay at C1 + C2 itself reads up to 11.8 % above ngspice on lumped nets, because a receiver's Liberty pin capacitance counts the charge over the whole swing (`signoff/pending`, `plan:ceff:receiver_pin_capacitance`).
+The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3780 compared stages of that run the charge rule's median error is 0.52 % with 16 misses of 5 % or 2 ps, the matched rule's 1.24 % with 375, and the ramp's 1.08 % with 476. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.50 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. All 16 misses lie on the resistive nets `pi_invx1_4k_10f` and `strong_invx1_ohm` (`signoff/pending`, `plan:ceff:current_shielded`). With whole-swing receiver capacitance the study at 98150f8 found 384 misses, 283 of them on `moderate_invx1_rise_fall` and `moderate_bufx4f_rise_fall`, whose load is mostly MAJx2 and NAND2xp5 pins, and on these two nets the current model with `receiver_capacitance` now reads at most +4.99 % and +4.25 %. The second pass of the sink slews moved the current model's delay by a median of 0.025 % and at most 0.86 % over the 1288 measured stage slews of the held-out set (the run of `reports/held_out_tt.md`), so one pass would nearly do, and the second is kept because it costs no ngspice run.
 
 The figure that `dcalc` reports is held against a second simulation, `workingload validate`, at one point in `make check`. On the net of `worked_example` with BUFx4f_ASAP7_75t_R at 20 ps, the current model gives a cell delay of 25.47 ps rising and 26.23 ps falling, and validate gives 25.27 ps and 25.85 ps, +0.8 % and +1.5 % (`make validate-sample`). The unit test `CurrentCeff.ShieldedNetAgainstDirectIntegration` holds the integration against a direct Runge-Kutta run of the same pi model and driver.
 
