@@ -13,6 +13,42 @@
 using namespace workingload;
 namespace fs = std::filesystem;
 
+namespace {
+
+// INVx1_ASAP7_75t_R characterised once for the tests of this file
+struct Characterised {
+    fs::path root;
+    cell::CellSetup setup;
+    liberty::Header header;
+    liberty::CellModel model;
+
+    const liberty::PinModel* pin(const std::string& name) const
+    {
+        for (const auto& candidate : model.pins)
+            if (candidate.name == name)
+                return &candidate;
+        return nullptr;
+    }
+};
+
+const Characterised& characterised_invx1()
+{
+    static const Characterised invx1 = [] {
+        Characterised result;
+        result.root = fs::absolute("build/unit-runs/pin-capacitance");
+        result.setup = cell::resolve_cell("cells.toml", "INVx1_ASAP7_75t_R", "tt");
+        characterise::Options options;
+        options.workers = 4;
+        options.build_root = result.root;
+        characterise::Statistics statistics;
+        result.model = characterise::characterise(result.setup, options, statistics, result.header);
+        return result;
+    }();
+    return invx1;
+}
+
+}
+
 // The charge-over-swing capacitance of INVx1 pin A against a second simulation of
 // another kind: the pin charged from a step through a known resistor, where the time
 // to 63.2 % of the swing is R C. That time sees only the part of the Miller charge that
@@ -20,19 +56,11 @@ namespace fs = std::filesystem;
 // the falling one (this test's own run). A bound of 25 % still catches a factor of 2.
 TEST(PinCapacitance, ChargeOverSwingAgreesWithResistorCharging)
 {
-    const fs::path root = fs::absolute("build/unit-runs/pin-capacitance");
-    auto setup = cell::resolve_cell("cells.toml", "INVx1_ASAP7_75t_R", "tt");
-    characterise::Options options;
-    options.workers = 4;
-    options.build_root = root;
-    characterise::Statistics statistics;
-    liberty::Header header;
-    auto model = characterise::characterise(setup, options, statistics, header);
-
-    const liberty::PinModel* pin = nullptr;
-    for (const auto& candidate : model.pins)
-        if (candidate.name == "A")
-            pin = &candidate;
+    const Characterised& invx1 = characterised_invx1();
+    const fs::path& root = invx1.root;
+    const auto& setup = invx1.setup;
+    const auto& header = invx1.header;
+    const liberty::PinModel* pin = invx1.pin("A");
     ASSERT_NE(pin, nullptr);
 
     const double resistance = 50e3;
@@ -99,19 +127,11 @@ double receiver_at(const std::vector<double>& index, const std::vector<double>& 
 // 70 %, so a bound of 5 % catches them swapped and a factor of 2.
 TEST(PinCapacitance, ReceiverCapacitanceAgreesWithResistorDrive)
 {
-    const fs::path root = fs::absolute("build/unit-runs/pin-capacitance");
-    auto setup = cell::resolve_cell("cells.toml", "INVx1_ASAP7_75t_R", "tt");
-    characterise::Options options;
-    options.workers = 4;
-    options.build_root = root;
-    characterise::Statistics statistics;
-    liberty::Header header;
-    auto model = characterise::characterise(setup, options, statistics, header);
-
-    const liberty::PinModel* pin = nullptr;
-    for (const auto& candidate : model.pins)
-        if (candidate.name == "A")
-            pin = &candidate;
+    const Characterised& invx1 = characterised_invx1();
+    const fs::path& root = invx1.root;
+    const auto& setup = invx1.setup;
+    const auto& header = invx1.header;
+    const liberty::PinModel* pin = invx1.pin("A");
     ASSERT_NE(pin, nullptr);
     ASSERT_TRUE(pin->receiver.has_value());
     const auto& receiver = *pin->receiver;
