@@ -47,6 +47,23 @@ const Characterised& characterised_invx1()
     return invx1;
 }
 
+// the head of a deck that drives INVx1 pin A from a source through a resistor, up to the load
+std::string resistor_drive(const std::string& title, const cell::CellSetup& setup, const fs::path& netlist,
+                           double resistance, const std::string& source, double load_farads)
+{
+    return "* INVx1 pin A " + title + "\n"
+           ".include " + setup.corner.models.string() + "\n"
+           ".include " + netlist.string() + "\n"
+           ".temp 25\n"
+           ".option method=gear reltol=1e-4 klu\n"
+           "vvdd vdd 0 " + spice::number(setup.corner.vdd) + "\n"
+           "vvss vss 0 0\n"
+           "vsource drive 0 " + source + "\n"
+           "rdrive drive a " + spice::number(resistance) + "\n"
+           "xcell vss vdd a y INVx1_ASAP7_75t_R\n"
+           "cload y 0 " + spice::number(load_farads) + "\n";
+}
+
 }
 
 // The charge-over-swing capacitance of INVx1 pin A against a second simulation of
@@ -70,19 +87,11 @@ TEST(PinCapacitance, ChargeOverSwingAgreesWithResistorCharging)
     deck.name = "INVx1 pin A charged through a resistor";
     deck.includes = {setup.corner.models, netlist};
     deck.transients = 2;
-    deck.text = "* INVx1 pin A charged through 50 kohm\n"
-                ".include " + setup.corner.models.string() + "\n"
-                ".include " + netlist.string() + "\n"
-                ".temp 25\n"
-                ".option method=gear reltol=1e-4 klu\n"
-                "vvdd vdd 0 " + spice::number(vdd) + "\n"
-                "vvss vss 0 0\n"
-                "vstep drive 0 pwl(0 0 20p 0 20.1p " + spice::number(vdd) + " 1n " + spice::number(vdd)
-                + " 1.0001n 0)\n"
-                "rdrive drive a " + spice::number(resistance) + "\n"
-                "xcell vss vdd a y INVx1_ASAP7_75t_R\n"
-                "cload y 0 " + spice::number(header.farads_per_capacitance_unit() * 0.72) + "\n"
-                ".control\n"
+    deck.text = resistor_drive("charged through 50 kohm", setup, netlist, resistance,
+                               "pwl(0 0 20p 0 20.1p " + spice::number(vdd) + " 1n " + spice::number(vdd)
+                                   + " 1.0001n 0)",
+                               header.farads_per_capacitance_unit() * 0.72)
+                + ".control\n"
                 "tran 0.1p 2n 0 0.5p\n"
                 "echo \"@point charge\"\n"
                 "meas tran rise_time trig v(drive) val=" + spice::number(vdd / 2) + " rise=1 targ v(a) val="
@@ -152,19 +161,10 @@ TEST(PinCapacitance, ReceiverCapacitanceAgreesWithResistorDrive)
     deck.name = "INVx1 pin A driven through a resistor";
     deck.includes = {setup.corner.models, netlist};
     deck.transients = 1;
-    deck.text = "* INVx1 pin A driven through 10 kohm\n"
-                ".include " + setup.corner.models.string() + "\n"
-                ".include " + netlist.string() + "\n"
-                ".temp 25\n"
-                ".option method=gear reltol=1e-4 klu\n"
-                "vvdd vdd 0 " + spice::number(vdd) + "\n"
-                "vvss vss 0 0\n"
-                "vsource drive 0 pwl(0 0 20p 0 40p " + spice::number(vdd) + " 1n " + spice::number(vdd)
-                + " 1.02n 0)\n"
-                "rdrive drive a " + spice::number(resistance) + "\n"
-                "xcell vss vdd a y INVx1_ASAP7_75t_R\n"
-                "cload y 0 " + spice::number(smallest_load) + "\n"
-                ".control\n"
+    deck.text = resistor_drive("driven through 10 kohm", setup, netlist, resistance,
+                               "pwl(0 0 20p 0 40p " + spice::number(vdd) + " 1n " + spice::number(vdd) + " 1.02n 0)",
+                               smallest_load)
+                + ".control\n"
                 "tran 0.1p 2n 0 0.5p\n"
                 "echo \"@point receiver\"\n"
                 "meas tran rise_crossing when v(a)=" + spice::number(rise_threshold) + " rise=1\n"
