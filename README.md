@@ -235,7 +235,7 @@ An input slew outside the table's slew index, a load outside its load index, a s
 
 ```
 tools/ceff-study --jobs 8
-tools/ceff-study-report build/study/study.json --char-report reports/char_tt.md > reports/ceff_driver_models.md
+tools/ceff-study-report build/study/study.json --char-json build/lib/tt/*_ASAP7_75t_*.json > reports/ceff_driver_models.md
 ```
 
 | Option | Content |

@@ -112,15 +112,15 @@ The current data are ngspice runs of each driver into lumped loads, one set per 
 
 | Driver | Current decks | Current transients | From the cache | Current CPU s | Arcs | Side states | Slews | NLDM CPU s | NLDM arcs | NLDM side states | NLDM source |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| BUFx4f_ASAP7_75t_R | 7 | 154 | 0 | 198.5 | 1 | 0 | 7 | not given | 1 | 0 |  |
-| INVx1_ASAP7_75t_R | 7 | 154 | 0 | 33.6 | 1 | 0 | 7 | not given | 1 | 0 |  |
-| XNOR2xp5_ASAP7_75t_R | 28 | 616 | 0 | 376.4 | 2 | 4 | 7 | not given | 2 | 4 |  |
-| MAJx2_ASAP7_75t_R | 42 | 924 | 0 | 804.3 | 3 | 6 | 7 | not given | 3 | 6 |  |
-| AOI22xp5_ASAP7_75t_R | 42 | 924 | 0 | 460.2 | 4 | 6 | 7 | not given | 4 | 12 |  |
-| BUFx4f_ASAP7_75t_L | 7 | 154 | 0 | 233.6 | 1 | 0 | 7 | not given | 1 | 0 |  |
-| XNOR2xp5_ASAP7_75t_L | 28 | 616 | 0 | 342.9 | 2 | 4 | 7 | not given | 2 | 4 |  |
-| BUFx4f_ASAP7_75t_SL | 7 | 154 | 0 | 126.7 | 1 | 0 | 7 | not given | 1 | 0 |  |
-| XNOR2xp5_ASAP7_75t_SL | 28 | 616 | 0 | 324.6 | 2 | 4 | 7 | not given | 2 | 4 |  |
+| BUFx4f_ASAP7_75t_R | 7 | 154 | 0 | 198.5 | 1 | 0 | 7 | 77.7 | 1 | 0 | build/lib/tt/BUFx4f_ASAP7_75t_R.json |
+| INVx1_ASAP7_75t_R | 7 | 154 | 0 | 33.6 | 1 | 0 | 7 | 15.1 | 1 | 0 | build/lib/tt/INVx1_ASAP7_75t_R.json |
+| XNOR2xp5_ASAP7_75t_R | 28 | 616 | 0 | 376.4 | 2 | 4 | 7 | 181.4 | 2 | 4 | build/lib/tt/XNOR2xp5_ASAP7_75t_R.json |
+| MAJx2_ASAP7_75t_R | 42 | 924 | 0 | 804.3 | 3 | 6 | 7 | 332.3 | 3 | 6 | build/lib/tt/MAJx2_ASAP7_75t_R.json |
+| AOI22xp5_ASAP7_75t_R | 42 | 924 | 0 | 460.2 | 4 | 6 | 7 | 599.6 | 4 | 12 | build/lib/tt/AOI22xp5_ASAP7_75t_R.json |
+| BUFx4f_ASAP7_75t_L | 7 | 154 | 0 | 233.6 | 1 | 0 | 7 | 98.7 | 1 | 0 | build/lib/tt/BUFx4f_ASAP7_75t_L.json |
+| XNOR2xp5_ASAP7_75t_L | 28 | 616 | 0 | 342.9 | 2 | 4 | 7 | 178.0 | 2 | 4 | build/lib/tt/XNOR2xp5_ASAP7_75t_L.json |
+| BUFx4f_ASAP7_75t_SL | 7 | 154 | 0 | 126.7 | 1 | 0 | 7 | 37.3 | 1 | 0 | build/lib/tt/BUFx4f_ASAP7_75t_SL.json |
+| XNOR2xp5_ASAP7_75t_SL | 28 | 616 | 0 | 324.6 | 2 | 4 | 7 | 201.0 | 2 | 4 | build/lib/tt/XNOR2xp5_ASAP7_75t_SL.json |
 
 Arcs, side states and slews of the current data are those that the compared stages used. A cell without side inputs has no side state.
 
@@ -773,4 +773,3 @@ A pair fits when, on both edges, C1 + C2 lies within the driver's load index and
 - Drivers are BUFx4f_ASAP7_75t_R, INVx1_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_R, MAJx2_ASAP7_75t_R and AOI22xp5_ASAP7_75t_R in R; BUFx4f_ASAP7_75t_L and XNOR2xp5_ASAP7_75t_L in L; BUFx4f_ASAP7_75t_SL and XNOR2xp5_ASAP7_75t_SL in SL.
 - Only the slowest side state of each arc, edge and slew is compared. Sink delay, sink slew and wire delay are not compared.
 - 560 pairs did not fit, and no stage of them was run.
-- No characterisation file gives the NLDM CPU time of BUFx4f_ASAP7_75t_R, INVx1_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_R, MAJx2_ASAP7_75t_R, AOI22xp5_ASAP7_75t_R, BUFx4f_ASAP7_75t_L, XNOR2xp5_ASAP7_75t_L, BUFx4f_ASAP7_75t_SL and XNOR2xp5_ASAP7_75t_SL.
