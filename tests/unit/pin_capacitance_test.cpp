@@ -15,7 +15,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// INVx1_ASAP7_75t_R characterised once for the tests of this file
+// INVx1_ASAP7_75t_R characterised into a build folder of its own
 struct Characterised {
     fs::path root;
     cell::CellSetup setup;
@@ -31,20 +31,19 @@ struct Characterised {
     }
 };
 
-const Characterised& characterised_invx1()
+// Each test takes its own folder, because ctest runs the tests of this file at once and a run
+// folder is locked by the process that uses it.
+Characterised characterised_invx1(const std::string& folder)
 {
-    static const Characterised invx1 = [] {
-        Characterised result;
-        result.root = fs::absolute("build/unit-runs/pin-capacitance");
-        result.setup = cell::resolve_cell("cells.toml", "INVx1_ASAP7_75t_R", "tt");
-        characterise::Options options;
-        options.workers = 4;
-        options.build_root = result.root;
-        characterise::Statistics statistics;
-        result.model = characterise::characterise(result.setup, options, statistics, result.header);
-        return result;
-    }();
-    return invx1;
+    Characterised result;
+    result.root = fs::absolute("build/unit-runs") / folder;
+    result.setup = cell::resolve_cell("cells.toml", "INVx1_ASAP7_75t_R", "tt");
+    characterise::Options options;
+    options.workers = 4;
+    options.build_root = result.root;
+    characterise::Statistics statistics;
+    result.model = characterise::characterise(result.setup, options, statistics, result.header);
+    return result;
 }
 
 // the head of a deck that drives INVx1 pin A from a source through a resistor, up to the load
@@ -73,7 +72,7 @@ std::string resistor_drive(const std::string& title, const cell::CellSetup& setu
 // the falling one (this test's own run). A bound of 25 % still catches a factor of 2.
 TEST(PinCapacitance, ChargeOverSwingAgreesWithResistorCharging)
 {
-    const Characterised& invx1 = characterised_invx1();
+    const Characterised invx1 = characterised_invx1("pin-capacitance");
     const fs::path& root = invx1.root;
     const auto& setup = invx1.setup;
     const auto& header = invx1.header;
@@ -136,7 +135,7 @@ double receiver_at(const std::vector<double>& index, const std::vector<double>& 
 // 70 %, so a bound of 5 % catches them swapped and a factor of 2.
 TEST(PinCapacitance, ReceiverCapacitanceAgreesWithResistorDrive)
 {
-    const Characterised& invx1 = characterised_invx1();
+    const Characterised invx1 = characterised_invx1("receiver-capacitance");
     const fs::path& root = invx1.root;
     const auto& setup = invx1.setup;
     const auto& header = invx1.header;
