@@ -1,7 +1,8 @@
 # usage: WORKINGLOAD_LIBERTY=... WORKINGLOAD_VERILOG=... WORKINGLOAD_TOP=... WORKINGLOAD_SPEF=...
 #   WORKINGLOAD_SLEW_PS=... WORKINGLOAD_ARCS="u1/A u1/Y ..." sta -no_init -no_splash -exit sta/dcalc.tcl
 # WORKINGLOAD_ARCS holds pairs of input and output pin, one pair for the driver of each net.
-# WORKINGLOAD_LIBERTY holds one Liberty file or several separated by spaces.
+# WORKINGLOAD_LIBERTY holds one Liberty file or several separated by spaces, and WORKINGLOAD_SLEW_PS
+# one slew or several, each printed as "slew S" ahead of its arcs.
 
 foreach name {WORKINGLOAD_LIBERTY WORKINGLOAD_VERILOG WORKINGLOAD_TOP WORKINGLOAD_SPEF WORKINGLOAD_SLEW_PS WORKINGLOAD_ARCS} {
   if { ![info exists ::env($name)] || $::env($name) == "" } {
@@ -22,9 +23,12 @@ foreach liberty $::env(WORKINGLOAD_LIBERTY) {
 read_verilog $::env(WORKINGLOAD_VERILOG)
 link_design $::env(WORKINGLOAD_TOP)
 read_spef $::env(WORKINGLOAD_SPEF)
-set_input_transition $::env(WORKINGLOAD_SLEW_PS) [all_inputs]
 
-foreach {from to} $arcs {
-  puts "arc $from $to"
-  report_dcalc -from $from -to $to -digits 4
+foreach slew $::env(WORKINGLOAD_SLEW_PS) {
+  set_input_transition $slew [all_inputs]
+  puts "slew $slew"
+  foreach {from to} $arcs {
+    puts "arc $from $to"
+    report_dcalc -from $from -to $to -digits 4
+  }
 }

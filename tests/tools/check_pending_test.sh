@@ -33,6 +33,10 @@ expect pass "stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise  
 expect fail "stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   6.2 per cent at 26.67 ps (make validate at abc1234)"
 expect fail "stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps"
 expect fail "stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps (make validate)"
+expect pass "opensta:strong_invx1_ohm/n1/INVx1_ASAP7_75t_R   Ceff worst +6.20 %, delay worst +3.10 % (tools/opensta-compare at abc1234)"
+expect fail "opensta:strong_invx1_ohm/n1/INVx1_ASAP7_75t_R   Ceff worst +6.20 % (tools/opensta-compare)"
+expect fail "opensta:strong_invx1_ohm/n1/INVx1_ASAP7_75t_R   differs from OpenSTA (tools/opensta-compare at abc1234)"
+expect fail "opensta:held_out_case/n1/INVx1_ASAP7_75t_R   Ceff worst +6.20 % (tools/opensta-compare at abc1234)"
 
 if "$tool" "$work/absent" > /dev/null 2>&1; then
     echo "expected fail: missing list"
