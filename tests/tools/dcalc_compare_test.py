@@ -160,11 +160,38 @@ class Compare(unittest.TestCase):
 
     def test_zero_resistance_net_is_a_miss(self):
         # OpenSTA puts all of a net without resistance at the far position, while the plan
-        # puts it at the driver, so such a net fails and stays out of tests/cases/nets.
+        # puts it at the driver, so the comparison by position fails such a net.
         report = dcalc.parse_report(one_arc("0.0000", "0.0000", "1.6139"))
         _, misses = dcalc.compare("zero", models(1.6139, 0.0, 0.0), report, self.bound)
         self.assertEqual([miss.split(":")[0] for miss in misses],
                          ["zero rise near", "zero rise far", "zero fall near", "zero fall far"])
+
+    def test_net_without_resistance_compares_the_totals(self):
+        report = dcalc.parse_report(one_arc("0.0000", "0.0000", "1.6139"))
+        rows, misses = dcalc.compare_nets("zero", models(1.6139, 0.0, 0.0), report, self.bound)
+        self.assertEqual(misses, [])
+        self.assertEqual([row[3] for row in rows], ["total", "total"])
+        step = self.bound / 100
+        for factor, agrees in ((1 + 0.99 * step, True), (1 + 1.01 * step, False),
+                               (1 - 0.99 * step, True), (1 - 1.01 * step, False)):
+            with self.subTest(factor=factor):
+                _, misses = dcalc.compare_nets("zero", models(1.6139 * factor, 0.0, 0.0), report, self.bound)
+                self.assertEqual(misses == [], agrees)
+
+    def test_net_without_resistance_split_in_two_fails(self):
+        report = dcalc.parse_report(one_arc("0.0000", "0.0000", "1.6139"))
+        _, misses = dcalc.compare_nets("zero", models(0.8, 0.0, 0.8139), report, self.bound)
+        self.assertEqual([miss.split(":")[0] for miss in misses], ["zero rise", "zero fall"])
+        self.assertIn("workingload splits", misses[0])
+        report = dcalc.parse_report(one_arc("0.5000", "0.0000", "1.1139"))
+        _, misses = dcalc.compare_nets("zero", models(1.6139, 0.0, 0.0), report, self.bound)
+        self.assertIn("OpenSTA splits", misses[0])
+
+    def test_resistance_on_one_side_compares_by_position(self):
+        report = dcalc.parse_report(one_arc("0.0000", "0.0000", "1.6139"))
+        rows, misses = dcalc.compare_nets("zero", models(1.6139, 0.01, 0.0), report, self.bound)
+        self.assertEqual([row[3] for row in rows], ["near", "resistance", "far"] * 2)
+        self.assertEqual(len(misses), 6)
 
     def test_driver_missing_from_report_fails(self):
         report = dcalc.parse_report(WORKED_EXAMPLE.replace("u1/Y", "u3/Y"))

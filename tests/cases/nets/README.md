@@ -6,6 +6,10 @@ Every driver's arc starts at the first pin of its instance in the netlist, which
 
 `make dcalc` runs `tools/dcalc-compare` over all cases. For each case it reduces the nets with `workingload reduce`, runs `sta/dcalc.tcl` with a 20 ps input slew, and compares the three pi elements of each edge by position (near, resistance, far) within `opensta.pi_element_pct` of `spec/accuracy.toml`. The error is taken relative to OpenSTA's value. An element below 1e-6 fF or kohm counts as zero, two zeros agree, and a zero against anything larger is a miss. The run fails on any miss, on any `Warning` or `Error` line from OpenSTA, on a report it cannot parse, and on a missing file or tool.
 
+A net without resistance is one capacitance, which OpenSTA reports far (near 0, Rpi 0, far the whole) and the plan puts near the driver. Where Rpi is zero on both sides for every edge, the comparison takes the total of near and far capacitance within the same bound, and each side must hold all of it in one element, the other being zero. `lumped_invx1_no_resistance` is such a net. Where only one side gives a zero Rpi, the elements are compared by position as above.
+
+`tools/opensta-compare` runs every case in each flavour whose library holds all its cells, with the cell names of the netlist renamed from R, at 20 ps. It compares Ceff and stage delay of `dcalc --model current` with the timing group of largest delay that `report_dcalc` prints for each arc and edge, within `opensta.ceff_pct` and the larger of `opensta.stage_delay_pct` and `opensta.stage_delay_ps`. A case, net and driver cell that misses must stand in the pending list under `opensta:CASE/NET/CELL`, and a listed one that agrees fails the run.
+
 ## Cases
 
 The `pi_` cases are the pi loads of the plan's driver model trial (section "Ceff iteration"), each a driver pin capacitance C1, one resistor and a far capacitance C2 at an output port, so that the pi model is the net itself. They have no receiver.
@@ -15,6 +19,7 @@ R and C are the totals of the SPEF, with coupling capacitance counted to ground.
 | Case | Driver | Receivers | R (kohm) | C (fF) | tau (ps) | tau/t50 | Class | Exercises |
 |---|---|---|---|---|---|---|---|---|
 | `lumped_bufx4f` | BUFx4f | INVx1 A | 0.050 | 0.90 | 0.05 | 0.009 | lumped | two-segment chain |
+| `lumped_invx1_no_resistance` | INVx1 | INVx1 A | 0 | 2.50 | 0 | 0 | lumped | a 0 ohm resistor, the rule for a net without resistance |
 | `lumped_invx1_ohm` | INVx1 | NAND2xp5 A, NAND2xp5 B | 0.095 | 1.10 | 0.09 | 0.008 | lumped | branch, `*R_UNIT 1 OHM` |
 | `lumped_majx2_pf` | MAJx2 | two INVx1 A | 0.150 | 1.70 | 0.16 | 0.013 | lumped | branch, `*C_UNIT 1 PF`, a driver with side states |
 | `moderate_bufx4f_coupling`, net `n1` | BUFx4f | INVx1 A | 1.80 | 9.80 | 8.98 | 0.77 | moderate | two nets joined by two coupling capacitors |
@@ -40,7 +45,3 @@ R and C are the totals of the SPEF, with coupling capacitance counted to ground.
 In `worked_example` the sink node holds 0.3903 fF of wire, so that with INVx1's A rise capacitance of 0.61392 fF it carries 1.0042 fF. OpenSTA then gives near 3.9973 fF, Rpi 2.0877 kohm and far 17.0069 fF, the values the plan quotes for its 1 fF pin.
 
 `moderate_bufx4f_pi40` ends at an output port with no receiver, so that its load is exactly the pi of 1 fF, 0.5 kohm and 40 fF on which the plan measured the ramp model's error and a failed operating point under KLU.
-
-## Nets left out
-
-A net without any resistance is not a case. OpenSTA reports it as near 0, Rpi 0 and far equal to the whole capacitance, while the plan puts the whole capacitance at the driver, so the comparison by position fails it although both describe the same load. The near-lumped cases therefore carry 20 to 60 ohm per segment, which keeps Rpi at four printed digits well within the bound.
