@@ -36,6 +36,8 @@ expect fail "stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise  
 expect pass "opensta:strong_invx1_ohm/n1/INVx1_ASAP7_75t_R   Ceff worst +6.20 %, delay worst +3.10 % (tools/opensta-compare at abc1234)"
 expect fail "opensta:strong_invx1_ohm/n1/INVx1_ASAP7_75t_R   Ceff worst +6.20 % (tools/opensta-compare)"
 expect fail "opensta:strong_invx1_ohm/n1/INVx1_ASAP7_75t_R   differs from OpenSTA (tools/opensta-compare at abc1234)"
+expect pass "opensta:strong_bufx4f_l_star/n1/BUFx4f_ASAP7_75t_L   dcalc gives no stage for 12 of 12 arcs, edges and slews (tools/opensta-compare at abc1234)"
+expect fail "opensta:strong_bufx4f_l_star/n1/BUFx4f_ASAP7_75t_L   dcalc refused it (tools/opensta-compare at abc1234)"
 expect fail "opensta:held_out_case/n1/INVx1_ASAP7_75t_R   Ceff worst +6.20 % (tools/opensta-compare at abc1234)"
 
 if "$tool" "$work/absent" > /dev/null 2>&1; then

@@ -143,8 +143,10 @@ class Compare(unittest.TestCase):
 
 class Gate(unittest.TestCase):
     KEY = "opensta:two_states/n1/MAJx2_ASAP7_75t_R"
-    MISS = {"miss": True, "ceff": (2.0, "A to Y rise at 20 ps", 10.0, 3.2, 2.9), "delay": None, "skipped": []}
-    AGREE = {"miss": False, "ceff": (0.1, "A to Y rise at 20 ps", 0.5, 2.91, 2.9), "delay": None, "skipped": []}
+    MISS = {"miss": True, "ceff": (2.0, "A to Y rise at 20 ps", 10.0, 3.2, 2.9), "delay": None, "skipped": [],
+            "stages": 2}
+    AGREE = {"miss": False, "ceff": (0.1, "A to Y rise at 20 ps", 0.5, 2.91, 2.9), "delay": None, "skipped": [],
+             "stages": 2}
 
     def test_an_unlisted_miss_fails(self):
         _, failures = tool.gate({self.KEY: self.MISS}, {}, {"two_states"}, True)
