@@ -20,7 +20,7 @@ MAPDIR := $(BUILD)/map
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib fax1 release-lib sample unit map signoff pending dcalc validate-sample validate held-out-sample check lock packages clean FORCE
+.PHONY: all tool lib fax1 release-lib sample unit map signoff pending dcalc validate-sample validate held-out-sample opensta check lock packages clean FORCE
 
 all: packages lib
 
@@ -97,17 +97,17 @@ dcalc: tool
 validate-sample: tool
 	$(STAGE) validate-sample -- sh -c '$(TOOL) validate --stages tests/cases/validate_sample.stages --corner $(CORNER) -j $(JOBS) --json $(BUILD)/validate_sample.json && $(TOOL) dcalc --stages tests/cases/validate_sample.stages --liberty $(RELEASE)/workingload_R_$(CORNER).lib --model current --model ramp --corner $(CORNER) -j $(JOBS) --json $(BUILD)/dcalc_sample.json'
 
-# The held-out set against ngspice with the gate, and then FAx1's case measured alone, which
-# no library holds (plan:cell:FAx1). FAx1's validation decks take the sparse solver,
-# because KLU stops on them, and one of them ran a single transient for over 16 minutes
-# (plan:validate:operating_point), so the gate runs first and FAx1 comes last.
+# The held-out set against ngspice with the gate, the whole comparison with OpenSTA, and then
+# FAx1's case measured alone, which no library holds (plan:cell:FAx1). FAx1's validation decks
+# take the sparse solver, because KLU stops on them, and one of them ran a single transient for
+# over 16 minutes (plan:validate:operating_point), so the gate runs first and FAx1 comes last.
 HELD_OUT := tests/cases/held_out
 HELD_OUT_LIBS = $(foreach flavour,$(FLAVOURS),$(RELEASE)/workingload_$(flavour)_$(CORNER).lib)
 VALIDATE_DIR := $(BUILD)/held_out
 
 validate: tool
 	mkdir -p $(VALIDATE_DIR)
-	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && { tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json; status=$$?; $(TOOL) validate --stages $(HELD_OUT)/fax1.stages --solver sparse --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/fax1.json || status=1; exit $$status; }'
+	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && { tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json; status=$$?; tools/opensta-compare --held-out-dcalc $(VALIDATE_DIR)/dcalc.json --jobs $(JOBS) || status=1; $(TOOL) validate --stages $(HELD_OUT)/fax1.stages --solver sparse --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/fax1.json || status=1; exit $$status; }'
 
 # the CI sample of the held-out set with the gate, dcalc with its default model
 held-out-sample: tool
@@ -117,7 +117,13 @@ held-out-sample: tool
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending
 
-check: unit sample map dcalc validate-sample held-out-sample signoff pending
+# dcalc's current model against OpenSTA report_dcalc on the development nets in every flavour and
+# on the CI sample of the held-out set, whose dcalc JSON held-out-sample writes, against the
+# opensta: rows of the pending list
+opensta: tool held-out-sample
+	$(STAGE) opensta -- sh -c 'tools/opensta-compare --set nets --jobs $(JOBS) && tools/opensta-compare --set held_out --held-out $(HELD_OUT)/sample.stages --held-out-dcalc $(VALIDATE_DIR)/sample_dcalc.json --jobs $(JOBS)'
+
+check: unit sample map dcalc validate-sample held-out-sample opensta signoff pending
 
 # refreshes the locked copies on a developer's machine; CI never runs it
 lock:

@@ -9,11 +9,11 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 | Command | Effect |
 |---|---|
 | `make` | installs missing packages, builds the tool and characterises every cell of the merged libraries in every flavour into `build/lib/tt/` |
-| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, the pi models of the RC nets against OpenSTA and the shielding trend, the validation sample, the CI sample of the held-out set with its gate (`make held-out-sample`), `signoff run signoff/workingload.toml` and the pending list |
+| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, the pi models of the RC nets against OpenSTA and the shielding trend, the validation sample, the CI sample of the held-out set with its gate (`make held-out-sample`), Ceff and stage delay against OpenSTA on the development nets and that sample (`make opensta`), `signoff run signoff/workingload.toml` and the pending list |
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation"), `make validate` (the held-out set against ngspice with its gate, see "Held-out gate") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation"), `make validate` (the held-out set against ngspice with its gate and against OpenSTA, see "Held-out gate" and "Against OpenSTA") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
@@ -223,6 +223,21 @@ An input slew outside the table's slew index, a load outside its load index, a s
 ### Shielding trend
 
 `tools/shielding-trend`, run by `make dcalc`, checks two consequences of resistive shielding with the current model. On the net of `worked_example`, drivers with a slower output edge must see a larger Ceff/Ctotal, each step by at least 1 % of the lower value, which is a hundred times the iteration's tolerance. The drivers are BUFx4f in SL, L and R and XNOR2xp5 in R (`tests/cases/trend/`), ordered by their integrated driver-pin slew. On every development net of `tests/cases/nets/` that is not lumped, with its own driver from the R library at 20 ps, the delay at C1 + C2 must lie above the delay at Ceff. A stage that `dcalc` skips because its Ceff lies outside the tables is printed as not checked.
+
+### Against OpenSTA
+
+`tools/opensta-compare` runs OpenSTA's default delay calculator through `sta/dcalc.tcl` on the same Liberty and SPEF as `dcalc --model current`, and compares Ceff and cell delay of every arc, edge and input slew. OpenSTA prints one `report_dcalc` block for each timing group, and the comparison takes the group with the largest delay, as OpenSTA's path search does. The development nets of `tests/cases/nets/` run at 20 ps in each flavour, with the cells renamed from R, and the held-out cases at their held-out slews with their own flavour's library.
+
+| Figure | Limit |
+|---|---|
+| Ceff | `opensta.ceff_pct` of OpenSTA's value |
+| cell delay | the larger of `opensta.stage_delay_pct` of OpenSTA's value and `opensta.stage_delay_ps` |
+
+A case, net and driver cell that misses either limit at any arc, edge or slew stands in `signoff/pending` as `opensta:CASE/NET/CELL` with its worst Ceff and delay difference and the run. These rows are listed differences between two tools, not accuracy gates. The run fails on a miss that no row lists, on a listed key that now agrees and, in a whole run, on a listed key that matches nothing. A stage that `dcalc` skips counts as a miss with its reason. `make opensta`, in `make check`, runs the development nets and the held-out CI sample, with the sample's `dcalc` JSON from `make held-out-sample`. `make validate` runs the whole held-out set on its own `dcalc` JSON.
+
+The two tools differ by design in two places. OpenSTA 3.1.0 loads every receiver with its whole-swing pin capacitance, because it passes over the pin-level `receiver_capacitance` group (`plan:sta:receiver_capacitance`), and its Ceff comes from its own driver model. `reports/opensta_dcalc.md` sets both tools beside ngspice where `validate` has run the same stage.
+
+A net without resistance is one capacitance. OpenSTA prints it far (`C2=0 Rpi=0 C1=total`), and `reduce` puts it near the driver. Where Rpi is zero on both sides for every edge, `tools/dcalc-compare` compares the total capacitance within the same bound, and each side must hold all of it in one element. `tests/cases/nets/lumped_invx1_no_resistance` is such a net, with a 0 ohm resistor, because OpenSTA drops the receiver of a SPEF net without a `*RES` section.
 
 ### Driver model study
 
