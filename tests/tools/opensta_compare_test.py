@@ -1,5 +1,6 @@
 import importlib.machinery
 import importlib.util
+import json
 import os
 import pathlib
 import re
@@ -139,6 +140,33 @@ class Compare(unittest.TestCase):
             self.judged([stage(), stage(net="n2") | {"driver": "u2:Y"}])
         with self.assertRaisesRegex(tool.CheckError, "OpenSTA does not report net n1"):
             self.judged([stage() | {"input_slew_ps": 40.0}])
+
+
+class Joined(unittest.TestCase):
+    def test_both_tools_per_arc_edge_and_slew(self):
+        report_groups = tool.parse_report(report(FAST, SLOW, FALL))
+        results = tool.compare("two_states", [stage(), stage("fall", reason="Ceff outside index_2")],
+                               report_groups, LIMITS, SPEF)
+        records = [tool.joined_record("nets_R", entry) for entries in results.values() for entry in entries]
+        self.assertEqual(len(records), 2)
+        rise, fall = records
+        self.assertEqual((rise["set"], rise["case"], rise["net"], rise["driver_cell"], rise["arc"], rise["edge"],
+                          rise["input_slew_ps"]), ("nets_R", "two_states", "n1", "MAJx2_ASAP7_75t_R", "A to Y",
+                                                   "rise", 20.0))
+        self.assertEqual(rise["opensta"], {"ceff_ff": 2.9036, "delay_ps": 30.9813, "slew_ps": 18.9548})
+        self.assertEqual(rise["dcalc"]["delay_ps"], 30.9813)
+        self.assertIsNone(fall["dcalc"])
+        self.assertEqual(fall["reason"], "Ceff outside index_2")
+        self.assertEqual(fall["opensta"]["delay_ps"], 34.4373)
+
+    def test_the_file_says_whether_the_run_failed(self):
+        with tempfile.TemporaryDirectory() as directory:
+            path = pathlib.Path(directory) / "out" / "joined.json"
+            tool.write_joined(path, {"commit": "abc"}, [], ["sta exited 1"], [])
+            document = json.loads(path.read_text())
+            self.assertFalse(document["complete"])
+            self.assertEqual(document["failures"], ["sta exited 1"])
+            self.assertEqual(document["commit"], "abc")
 
 
 class Gate(unittest.TestCase):
