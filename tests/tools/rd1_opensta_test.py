@@ -264,7 +264,7 @@ class PinSlewAgainstOpenSta(unittest.TestCase):
     # With the committed receiver tables dcalc loads u2:A with receiver_capacitance1 before the
     # threshold, where OpenSTA takes the whole-swing capacitance, and the slew passed on differs
     # by more than the bound. The difference stands in signoff/pending under
-    # plan:sta:opensta_compare, and this test fails once the two tools agree.
+    # plan:sta:receiver_capacitance, and this test fails once the two tools agree.
     @unittest.expectedFailure
     def test_committed_receiver_tables_against_opensta(self):
         with tempfile.TemporaryDirectory() as directory:
