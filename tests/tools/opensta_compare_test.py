@@ -212,7 +212,7 @@ class Gate(unittest.TestCase):
                 tool.read_pending(pathlib.Path(directory) / "absent")
 
 
-# Liberty tables for the comparison by hand
+# Liberty tables for the hand calculation
 
 def cell_text(liberty, cell):
     text = liberty.read_text()
