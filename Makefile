@@ -7,7 +7,9 @@ LIBRARY_CELLS ?= AOI22xp5 OAI211xp5 XNOR2xp5 MAJx2 BUFx4f INVx1 NAND2xp5
 CHECKED_CELLS ?= FAx1
 CELLS = $(foreach base,$(LIBRARY_CELLS),$(base)_ASAP7_75t_$(1))
 SAMPLE ?= AOI22xp5_ASAP7_75t_R INVx1_ASAP7_75t_L BUFx4f_ASAP7_75t_SL
-JOBS ?= $(shell nproc)
+# signoff runs its faults with OMP_NUM_THREADS=1, which nproc honours, so the cores are counted
+# without it; each ngspice still runs one thread
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 LAUNCH ?=
 
 BUILD := build
@@ -20,7 +22,7 @@ MAPDIR := $(BUILD)/map
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib fax1 release-lib sample unit map signoff pending dcalc validate-sample validate held-out-sample opensta check lock packages clean FORCE
+.PHONY: all tool lib fax1 fax1-validate release-lib sample unit map signoff pending dcalc validate-sample validate held-out-sample opensta check lock packages clean FORCE
 
 all: packages lib
 
@@ -29,7 +31,7 @@ packages:
 
 tool: packages
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	$(STAGE) tool -- cmake --build $(BUILD)/cmake -j $(JOBS) --target workingload
 
 $(TOOL): tool
 
@@ -71,12 +73,19 @@ fax1: tool
 	$(call CHAR,$(CHECKED_RUN)) || true
 	tools/check-left-out $(LIBDIR) signoff/pending $(CORNER) $(CHECKED_RUN)
 
+# FAx1's held-out case with unequal CON and SN loads, measured alone, since no library holds
+# FAx1 (plan:cell:FAx1). Its decks take the sparse solver, because KLU stops on them, and one of
+# them ran a single transient for over 16 minutes (plan:validate:operating_point).
+fax1-validate: tool
+	mkdir -p $(VALIDATE_DIR)
+	$(STAGE) fax1-validate -- $(TOOL) validate --stages $(HELD_OUT)/fax1.stages --solver sparse --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/fax1.json
+
 release-lib:
 	mkdir -p $(RELEASE)
 	cp $(foreach cell,$(call WRITTEN,$(LIBRARY_RUN) $(CHECKED_RUN)),$(LIBDIR)/$(cell).lib) $(foreach flavour,$(FLAVOURS),$(LIBDIR)/workingload_$(flavour)_$(CORNER).lib) $(RELEASE)/
 
 unit: tool
-	$(STAGE) unit -- ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)
+	$(STAGE) unit -- sh -c 'cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests && ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)'
 
 sample: tool
 	$(STAGE) sample -- $(call CHAR,$(SAMPLE))
@@ -97,17 +106,14 @@ dcalc: tool
 validate-sample: tool
 	$(STAGE) validate-sample -- sh -c '$(TOOL) validate --stages tests/cases/validate_sample.stages --corner $(CORNER) -j $(JOBS) --json $(BUILD)/validate_sample.json && $(TOOL) dcalc --stages tests/cases/validate_sample.stages --liberty $(RELEASE)/workingload_R_$(CORNER).lib --model current --model ramp --corner $(CORNER) -j $(JOBS) --json $(BUILD)/dcalc_sample.json'
 
-# The held-out set against ngspice with the gate, the whole comparison with OpenSTA, and then
-# FAx1's case measured alone, which no library holds (plan:cell:FAx1). FAx1's validation decks
-# take the sparse solver, because KLU stops on them, and one of them ran a single transient for
-# over 16 minutes (plan:validate:operating_point), so the gate runs first and FAx1 comes last.
+# the held-out set against ngspice with the gate, and the whole comparison with OpenSTA
 HELD_OUT := tests/cases/held_out
 HELD_OUT_LIBS = $(foreach flavour,$(FLAVOURS),$(RELEASE)/workingload_$(flavour)_$(CORNER).lib)
 VALIDATE_DIR := $(BUILD)/held_out
 
 validate: tool
 	mkdir -p $(VALIDATE_DIR)
-	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && { tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json; status=$$?; tools/opensta-compare --held-out-dcalc $(VALIDATE_DIR)/dcalc.json --jobs $(JOBS) || status=1; $(TOOL) validate --stages $(HELD_OUT)/fax1.stages --solver sparse --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/fax1.json || status=1; exit $$status; }'
+	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && { tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json; status=$$?; tools/opensta-compare --held-out-dcalc $(VALIDATE_DIR)/dcalc.json --jobs $(JOBS) || status=1; exit $$status; }'
 
 # the CI sample of the held-out set with the gate, dcalc with its default model
 held-out-sample: tool
