@@ -150,6 +150,29 @@ TEST(PiModel, RiseAndFallTakeTheirOwnPinCapacitance)
     expect_model(fall_heavy.fall, 0.5, 2.0, 4.5, 1e-9);
 }
 
+TEST(PiModel, ThreeXnor2xp5BPinsOfTheRLibrary)
+{
+    const fs::path nets = fs::path(WORKINGLOAD_SOURCE_DIR) / "tests/cases/nets";
+    Reduction reduction = reduce(nets / "moderate_invx1_xnor2xp5_rise_fall.spef",
+                                 nets / "moderate_invx1_xnor2xp5_rise_fall.v",
+                                 fs::path(WORKINGLOAD_SOURCE_DIR) / "lib/tt/workingload_R_tt.lib");
+    ASSERT_EQ(reduction.nets.size(), 1u);
+    const NetModels& net = reduction.nets[0];
+    EXPECT_EQ(net.driver, "u1:Y");
+
+    // B pin rise 0.82739 fF and fall 0.826603 fF, each with 0.02 fF of wire behind 0.5 kohm:
+    //   c = 0.84739 (rise), 0.846603 (fall), three branches (3c, -1.5 c^2, 0.75 c^3)
+    // n1:1 with 0.1 fF, behind 3 kohm, then u1:Y with 0.05 fF:
+    //   rise y = (2.69217, -22.0202916, 183.538107)
+    //   fall y = (2.689809, -21.9808796, 183.045280)
+    // C2 = y2^2 / y3, C1 = y1 - C2, Rpi = -y3^2 / y2^3
+    expect_model(net.rise, 0.0502486, 3.154883, 2.641921, 1e-6);
+    expect_model(net.fall, 0.0502486, 3.154873, 2.639560, 1e-6);
+
+    const double far_share_pct = 100 * (net.rise.c2_farads - net.fall.c2_farads) / net.fall.c2_farads;
+    EXPECT_NEAR(far_share_pct, 0.08945, 0.0001);
+}
+
 TEST(Spef, UnitsGiveTheSameModel)
 {
     Spef kohm = read_spef(cases / "three_segment_kohm_ff_ps.spef");
