@@ -29,7 +29,7 @@ Findings of the design review
      - OpenSTA prints the near capacitance as ``C2`` and the far one as ``C1``, so a comparison by label fails every resistive net.
      - serious
      - Comparison by position, one pi model per driver pin and edge.
-     - ``tools/dcalc-compare`` in ``make dcalc``, which maps OpenSTA's ``C2``, ``Rpi`` and ``C1`` to near, resistance and far on the 14 nets of ``tests/cases/nets`` and both edges, and the test ``dcalc_compare`` on a captured report. The faults ``swap_c1_c2`` and ``rpi_ohms`` fail it on ``strong_bufx4f_kohm``. The plan's net with three XNOR2xp5 pins is not built yet. Ceff and stage delay are compared by ``tools/opensta-compare`` in ``make opensta``, with its test ``opensta_compare``.
+     - ``tools/dcalc-compare`` in ``make dcalc``, which maps OpenSTA's ``C2``, ``Rpi`` and ``C1`` to near, resistance and far on every net of ``tests/cases/nets`` and both edges, and the test ``dcalc_compare`` on a captured report. The faults ``swap_c1_c2`` and ``rpi_ohms`` fail it on ``strong_bufx4f_kohm``. The plan's net with three XNOR2xp5 B pins is ``moderate_invx1_xnor2xp5_rise_fall``, which that comparison passes on both edges, and the unit test ``PiModel.ThreeXnor2xp5BPinsOfTheRLibrary`` holds its pi model of each edge to a hand calculation. Its far capacitance differs between edges by far less than the plan's 8 %, for the reason that the description of the RC nets gives (section "Cases"). Ceff and stage delay are compared by ``tools/opensta-compare`` in ``make opensta``, with its test ``opensta_compare``, and on the new net they differ beyond its limits in every flavour, which the pending list holds.
    * - DR4
      - A default group that takes the largest delay and the largest slew pairs one side state's delay with another's slew.
      - serious

@@ -30,6 +30,7 @@ R and C are the totals of the SPEF, with coupling capacitance counted to ground.
 | `moderate_bufx4f_tree` | BUFx4f | two NAND2xp5 A, OAI211xp5 B, OAI211xp5 C | 3.00 | 15.0 | 11.6 | 0.66 | moderate | two-level tree |
 | `moderate_invx1_chain` | INVx1 | INVx1 A | 4.00 | 3.80 | 8.61 | 0.59 | moderate | four-segment chain |
 | `moderate_invx1_rise_fall` | INVx1 | three MAJx2 B, two NAND2xp5 A | 5.20 | 0.65 | 7.37 | 0.43 | moderate | far capacitance 2.69 % apart between edges |
+| `moderate_invx1_xnor2xp5_rise_fall` | INVx1 | three XNOR2xp5 B | 4.50 | 0.21 | 8.33 | 0.75 | moderate | the plan's net with three XNOR2xp5 B pins, each edge held to a hand calculation |
 | `moderate_majx2_name_map` | MAJx2 | INVx1 A, OAI211xp5 A1 | 3.00 | 6.50 | 6.96 | 0.35 | moderate | `*NAME_MAP` |
 | `moderate_nand2xp5_tree` | NAND2xp5 | MAJx2 B, MAJx2 C, NAND2xp5 A | 12.0 | 4.70 | 20.0 | 0.49 | moderate | three-branch tree, `*C_UNIT 1 PF`, far capacitance 1.18 % apart |
 | `pi_bufx4f_1k_60f` | BUFx4f | output port | 1.00 | 62.0 | 60.0 | 1.85 | strong | a bare pi model of the plan's driver model trial |
@@ -45,3 +46,7 @@ R and C are the totals of the SPEF, with coupling capacitance counted to ground.
 In `worked_example` the sink node holds 0.3903 fF of wire, so that with INVx1's A rise capacitance of 0.61392 fF it carries 1.0042 fF. OpenSTA then gives near 3.9973 fF, Rpi 2.0877 kohm and far 17.0069 fF, the values the plan quotes for its 1 fF pin.
 
 `moderate_bufx4f_pi40` ends at an output port with no receiver, so that its load is exactly the pi of 1 fF, 0.5 kohm and 40 fF on which the plan measured the ramp model's error and a failed operating point under KLU.
+
+`moderate_invx1_xnor2xp5_rise_fall` is the net with three XNOR2xp5 B pins on which the plan quotes an 8 % difference in far capacitance between edges (section "Stage and wire delay"). Its pins sit behind a 3 kohm trunk with little wire, so that they make up most of the far capacitance. The unit test `PiModel.ThreeXnor2xp5BPinsOfTheRLibrary` holds the pi model of each edge, and the share by which the far capacitances differ, to a hand calculation with the B pin's rise and fall capacitance of the R library. These two lie 0.1 % apart, and no wire can make 8 % of that. The moments y2 and y3 are sums of products of two and of three capacitances with positive weights, so a share e added to the pin capacitance moves the far capacitance y2^2 / y3 by at most 4 e to first order. In L and SL the B pin's fall capacitance is the larger of the two. The row takes Rpi and far capacitance from the hand calculation, and t50 from OpenSTA's rise Ceff of 1.5578 fF and table slew of 17.768 ps (`tools/dcalc-compare` at 5d5b50d).
+
+dcalc builds its own pi model of a stage with `receiver_capacitance1` at the sink slew in place of the whole-swing pin capacitance. On this net in R it gives a far capacitance of 2.4111 fF on the rise edge and 2.5734 fF on the fall edge (`workingload dcalc --model current` at 20 ps, at 5d5b50d).
