@@ -356,6 +356,7 @@ std::shared_ptr<StageCircuit> make_circuit(CaseContext& context, const std::stri
 
     auto circuit = std::make_shared<StageCircuit>();
     circuit->spef = context.spef.source;
+    circuit->verilog = context.stage_case.verilog.string();
     circuit->instance = instance_name;
     double driver_ohms = 0;
     context.at(line, net_name, [&] {
@@ -505,7 +506,8 @@ CasePlan plan_with_kit(const StageCase& stage_case, const ValidationOptions& opt
     std::map<std::string, std::shared_ptr<StageCircuit>> circuits;
     for (const auto& tree : trees) {
         if (tree.driver_is_port) {
-            plan.skipped.push_back({spef.source, tree.net, tree.driver, "driven from port " + tree.driver});
+            plan.skipped.push_back(
+                {spef.source, stage_case.verilog.string(), tree.net, tree.driver, "driven from port " + tree.driver});
             continue;
         }
         const auto [instance, output] = instance_and_pin(tree.driver);

@@ -61,6 +61,7 @@ struct Receiver {
 // the driver instance with every net it drives and every receiver on them
 struct StageCircuit {
     std::string spef;
+    std::string verilog;   // the case's netlist, as the stage list names it
     std::string instance;
     cell::CellSetup driver;
     liberty::Header header;
@@ -88,6 +89,7 @@ struct StageJob {
 
 struct ValidationSkip {
     std::string spef;
+    std::string verilog;
     std::string net;
     std::string driver;
     std::string reason;

@@ -38,11 +38,13 @@ std::string describe_failure(const spice::Outcome& outcome, const std::string& d
 
 void mark_slowest(std::vector<ValidationRow>& rows)
 {
-    using Key = std::tuple<std::string, std::string, std::string, std::string, double>;
+    using Key = std::tuple<std::string, std::string, std::string, std::string, std::string, std::string,
+                           std::string, double>;
     std::map<Key, std::size_t> slowest;
     for (std::size_t k = 0; k < rows.size(); ++k) {
         const auto& row = rows[k];
-        Key key{row.spef, row.net, row.arc, row.edge, row.input_slew_seconds};
+        Key key{row.spef, row.verilog, row.driver, row.driver_cell, row.net, row.arc, row.edge,
+                row.input_slew_seconds};
         auto [found, added] = slowest.emplace(key, k);
         if (!added && row.cell_delay_seconds > rows[found->second].cell_delay_seconds)
             found->second = k;
@@ -208,6 +210,7 @@ Validation validate(const std::vector<StageCase>& cases, const ValidationOptions
 
                     ValidationRow row;
                     row.spef = circuit.spef;
+                    row.verilog = circuit.verilog;
                     row.net = net.name;
                     row.driver = circuit.instance + ":" + net.output;
                     row.driver_cell = circuit.driver.cell;

@@ -21,6 +21,7 @@ struct ValidationSink {
 
 struct ValidationRow {
     std::string spef;
+    std::string verilog;
     std::string net;
     std::string driver;        // inst:pin
     std::string driver_cell;
@@ -45,8 +46,9 @@ struct Validation {
     std::vector<ValidationSkip> skipped;
 };
 
-// Marks the row with the largest cell delay of each SPEF, net, arc, edge and slew as the
-// slowest, and on a tie the first of them.
+// Marks the row with the largest cell delay of each case (SPEF and Verilog), driver instance,
+// driver cell, net, arc, edge and slew as the slowest, and on a tie the first of them. A list
+// may pair one SPEF with several netlists, so the SPEF alone does not name a case.
 void mark_slowest(std::vector<ValidationRow>& rows);
 
 // Runs every job of every case on one worker pool, retries each point whose measures

@@ -73,6 +73,7 @@ nlohmann::ordered_json to_json(const Validation& validation)
         }
         nlohmann::ordered_json entry;
         entry["spef"] = row.spef;
+        entry["verilog"] = row.verilog;
         entry["net"] = row.net;
         entry["driver"] = row.driver;
         entry["driver_cell"] = row.driver_cell;
@@ -89,7 +90,11 @@ nlohmann::ordered_json to_json(const Validation& validation)
     }
     nlohmann::ordered_json skipped = nlohmann::ordered_json::array();
     for (const auto& skip : validation.skipped)
-        skipped.push_back({{"spef", skip.spef}, {"net", skip.net}, {"driver", skip.driver}, {"reason", skip.reason}});
+        skipped.push_back({{"spef", skip.spef},
+                           {"verilog", skip.verilog},
+                           {"net", skip.net},
+                           {"driver", skip.driver},
+                           {"reason", skip.reason}});
 
     nlohmann::ordered_json document;
     document["corner"] = validation.corner;

@@ -124,6 +124,26 @@ ValidationRow row(const std::string& state, double delay_ps, double slew_ps = 20
     return result;
 }
 
+// a row of one case of nets.spef, driven by the instance u1 unless given
+ValidationRow case_row(const std::string& verilog, const std::string& cell, const std::string& state, double delay_ps,
+                       const std::string& driver = "u1:Y")
+{
+    ValidationRow result = row(state, delay_ps);
+    result.verilog = verilog;
+    result.driver = driver;
+    result.driver_cell = cell;
+    return result;
+}
+
+std::vector<bool> slowest_of(std::vector<ValidationRow> rows)
+{
+    mark_slowest(rows);
+    std::vector<bool> flags;
+    for (const auto& each : rows)
+        flags.push_back(each.slowest);
+    return flags;
+}
+
 }
 
 TEST_F(ValidateTest, DeckHoldsEverySpefElementOnceAtItsNodes)
@@ -258,8 +278,10 @@ TEST_F(ValidateTest, PortDrivenNetIsSkippedAndListed)
     auto plan = branching();
     ASSERT_EQ(plan.skipped.size(), 1u);
     EXPECT_EQ(plan.skipped[0].net, "in");
+    EXPECT_EQ(plan.skipped[0].verilog, (cases / "branching.v").string());
     EXPECT_EQ(plan.skipped[0].reason, "driven from port in");
     ASSERT_EQ(plan.jobs.size(), 2u);
+    EXPECT_EQ(plan.jobs[0].circuit->verilog, (cases / "branching.v").string());
     EXPECT_EQ(plan.jobs[0].name(), "branching.n1.A.Y.B=1");
     EXPECT_EQ(plan.jobs[1].name(), "branching.n1.B.Y.A=1");
 }
@@ -377,6 +399,70 @@ TEST(MarkSlowest, TieGoesToTheFirstStateAndEachGroupHasOne)
     EXPECT_FALSE(rows[5].slowest);
 }
 
+// One SPEF under two drivers, as a stage list that pairs it with two netlists gives it. One
+// case is slower than the other in every state, so a key of the SPEF alone would mark one row.
+TEST(MarkSlowest, EachCaseOfOneSpefGetsItsOwnSlowestState)
+{
+    auto nand = [](const std::string& state, double delay_ps) {
+        return case_row("nand2.v", "NAND2xp5_ASAP7_75t_R", state, delay_ps);
+    };
+    auto xnor = [](const std::string& state, double delay_ps) {
+        return case_row("xnor2.v", "XNOR2xp5_ASAP7_75t_R", state, delay_ps);
+    };
+    EXPECT_EQ(slowest_of({nand("B=1", 30), nand("B=0", 31), xnor("B=1", 40), xnor("B=0", 39)}),
+              (std::vector<bool>{false, true, true, false}));
+    EXPECT_EQ(slowest_of({xnor("B=1", 40), xnor("B=0", 39), nand("B=1", 30), nand("B=0", 31)}),
+              (std::vector<bool>{true, false, false, true}));
+
+    // single-input drivers, one row a case
+    const auto inverter = case_row("invx1.v", "INVx1_ASAP7_75t_R", "", 30);
+    const auto buffer = case_row("bufx4f.v", "BUFx4f_ASAP7_75t_R", "", 31);
+    EXPECT_EQ(slowest_of({inverter, buffer}), (std::vector<bool>{true, true}));
+    EXPECT_EQ(slowest_of({buffer, inverter}), (std::vector<bool>{true, true}));
+
+    // the same driver cell under two netlists, whose receivers differ
+    auto other = [](const std::string& state, double delay_ps) {
+        return case_row("nand2_fanout.v", "NAND2xp5_ASAP7_75t_R", state, delay_ps);
+    };
+    EXPECT_EQ(slowest_of({nand("B=1", 30), nand("B=0", 31), other("B=1", 36), other("B=0", 35)}),
+              (std::vector<bool>{false, true, true, false}));
+    EXPECT_EQ(slowest_of({other("B=1", 36), other("B=0", 35), nand("B=1", 30), nand("B=0", 31)}),
+              (std::vector<bool>{true, false, false, true}));
+}
+
+TEST(MarkSlowest, EachDriverInstanceOfOneCaseGetsItsOwnSlowestState)
+{
+    auto first = [](const std::string& state, double delay_ps) {
+        return case_row("nand2.v", "NAND2xp5_ASAP7_75t_R", state, delay_ps, "u1:Y");
+    };
+    auto second = [](const std::string& state, double delay_ps) {
+        return case_row("nand2.v", "NAND2xp5_ASAP7_75t_R", state, delay_ps, "u2:Y");
+    };
+    EXPECT_EQ(slowest_of({first("B=1", 30), first("B=0", 31), second("B=1", 40), second("B=0", 39)}),
+              (std::vector<bool>{false, true, true, false}));
+    EXPECT_EQ(slowest_of({second("B=1", 40), second("B=0", 39), first("B=1", 30), first("B=0", 31)}),
+              (std::vector<bool>{true, false, false, true}));
+}
+
+TEST(ValidationJson, RowsAndSkipsNameTheVerilogAfterTheSpef)
+{
+    Validation validation;
+    validation.corner = "tt";
+    validation.rows = {case_row("nand2.v", "NAND2xp5_ASAP7_75t_R", "B=1", 30)};
+    validation.skipped = {{"nets.spef", "nand2.v", "in", "in", "driven from port in"}};
+    const auto document = to_json(validation);
+
+    std::vector<std::string> keys;
+    for (auto entry = document["stages"][0].begin(); entry != document["stages"][0].end(); ++entry)
+        keys.push_back(entry.key());
+    ASSERT_GE(keys.size(), 3u);
+    EXPECT_EQ(keys[0], "spef");
+    EXPECT_EQ(keys[1], "verilog");
+    EXPECT_EQ(keys[2], "net");
+    EXPECT_EQ(document["stages"][0]["verilog"], "nand2.v");
+    EXPECT_EQ(document["skipped"][0]["verilog"], "nand2.v");
+}
+
 namespace {
 
 class StageList : public ::testing::Test {
@@ -465,6 +551,7 @@ TEST_F(ValidateSimulation, LumpedLoadGivesTheTableEntries)
         EXPECT_NEAR(stage.cell_delay_seconds / pico, delay_ps, std::max(0.01 * delay_ps, 0.5)) << stage.edge;
         EXPECT_NEAR(stage.driver_slew_seconds / pico, slew_ps, std::max(0.01 * slew_ps, 0.5)) << stage.edge;
         EXPECT_TRUE(stage.slowest);
+        EXPECT_EQ(stage.verilog, (cases / "invx1_port.v").string());
         EXPECT_EQ(stage.state, "");
         EXPECT_EQ(stage.arc, "A to Y");
         ASSERT_EQ(stage.sinks.size(), 1u);

@@ -329,17 +329,18 @@ workingload validate --stages tests/cases/validate_sample.stages -j 3 --json bui
 
 A stage list holds one case a line, `SPEF VERILOG SLEW_PS...`, separated by white space. A `#` starts a comment, and paths are taken relative to the list's folder. A missing SPEF or Verilog, a line of fewer than three fields, a slew that is not a positive number and a list without a case are errors that name the file and line.
 
-For every net of a SPEF that a cell instance drives, each input pin of the driver cell that has side states for the net's output is an arc, and every side state of the arc runs at every slew. A net driven from an input port is skipped and listed. Driver and receiver cells may be of any flavour that `cells.toml` configures, and their functions and thresholds come from the kit Liberty. The command prints one line a row and then the skipped nets and the run's transients, CPU time and fallbacks. The JSON file holds `corner`, `transients`, `cached_transients`, `cpu_seconds`, `operating_point_fallbacks`, `stages` with one object a row and `skipped`.
+For every net of a SPEF that a cell instance drives, each input pin of the driver cell that has side states for the net's output is an arc, and every side state of the arc runs at every slew. A net driven from an input port is skipped and listed. Driver and receiver cells may be of any flavour that `cells.toml` configures, and their functions and thresholds come from the kit Liberty. The command prints one line a row and then the skipped nets and the run's transients, CPU time and fallbacks. The JSON file holds `corner`, `transients`, `cached_transients`, `cpu_seconds`, `operating_point_fallbacks`, `stages` with one object a row and `skipped` with the `spef`, `verilog`, `net`, `driver` and `reason` of each skipped net.
 
 | Column | Content |
 |---|---|
 | `spef` | the case's SPEF |
+| `verilog` | the case's netlist, which tells apart two cases of one SPEF |
 | `net`, `driver`, `driver_cell` | the net, its driver as `inst:pin` and the driver's cell |
 | `arc`, `state` | the arc as "A to Y" and the side state as `B=1,CI=0`, empty for a single-input cell |
 | `edge` | the output edge, `rise` or `fall` |
 | `input_slew_ps` | the input slew |
 | `cell_delay_ps`, `driver_slew_ps` | delay and slew at the driver pin |
-| `slowest` | true for the state with the largest cell delay of its net, arc, edge and slew, the first state in `side_states` order on a tie |
+| `slowest` | true for the state with the largest cell delay of its case (SPEF and netlist), driver, driver cell, net, arc, edge and slew, the first state in `side_states` order on a tie |
 | `operating_point_fallback` | true where ngspice found the operating point only by its transient fallback |
 | `sinks` | for each sink its `pin` (`inst:pin` or the port), `delay_ps` and `slew_ps` |
 
@@ -383,7 +384,7 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 ### Sample and tests
 
-`make validate-sample` runs `tests/cases/validate_sample.stages` into `build/validate_sample.json`, and `make check` runs it. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list, the settle band and the errors without ngspice, and the retry limit with a stand-in for it. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
+`make validate-sample` runs `tests/cases/validate_sample.stages` into `build/validate_sample.json`, and `make check` runs it. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list, the settle band, the slowest mark of each case and driver and the errors without ngspice, and the retry limit with a stand-in for it. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
 
 ### Held-out gate
 
