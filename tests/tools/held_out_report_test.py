@@ -81,16 +81,16 @@ class Run:
         return joined
 
 
-def fax1():
+def fax1(verilog="tests/cases/held_out/moderate_fax1_unequal.v", cell="FAx1_ASAP7_75t_R", slower=0.0):
     rows = []
     for net, output, base in (("n1", "CON", 40.0), ("n2", "SN", 20.0)):
         for edge, offset in (("rise", 0.0), ("fall", 5.0)):
             for slew in SLEWS:
-                common = {"spef": "tests/cases/held_out/moderate_fax1_unequal.spef", "net": net,
+                common = {"spef": "tests/cases/held_out/moderate_fax1_unequal.spef", "verilog": verilog, "net": net,
                           "driver": "u1:" + output,
-                          "driver_cell": "FAx1_ASAP7_75t_R", "arc": f"A to {output}", "edge": edge,
+                          "driver_cell": cell, "arc": f"A to {output}", "edge": edge,
                           "input_slew_ps": slew}
-                delay = base + offset + slew
+                delay = base + offset + slew + slower
                 rows.append(dict(common, state="B=0,CI=0", cell_delay_ps=delay - 1.0, slowest=False))
                 rows.append(dict(common, state="B=1,CI=1", cell_delay_ps=delay, slowest=True))
     return {"corner": "tt", "transients": 16, "cached_transients": 0, "cpu_seconds": 90.5,
@@ -275,6 +275,41 @@ class Report(unittest.TestCase):
         document["stages"][0], document["stages"][1] = document["stages"][1], document["stages"][0]
         self.assertIn("| CON | n1 | A to CON | rise | 46.67 | 53.33 |",
                       write_report(Run().arc("moderate_inv", INVERTER, (0.01, 0.02)), fax1_document=document))
+
+
+    def test_fax1_case_under_two_netlists_fails(self):
+        # one SPEF under FAx1 in R and in L, the L case slower, with the rows of either case first
+        run = Run().arc("moderate_inv", INVERTER, (0.01, 0.02))
+        netlist = "tests/cases/held_out/moderate_fax1_unequal_l.v"
+        r_case = fax1()
+        l_case = fax1(verilog=netlist, cell="FAx1_ASAP7_75t_L", slower=3.0)
+        for first, second in ((r_case, l_case), (l_case, r_case)):
+            document = dict(first, stages=first["stages"] + second["stages"])
+            with self.assertRaisesRegex(report.GateError, "gives moderate_fax1_unequal with the netlists "
+                                                          f"tests/cases/held_out/moderate_fax1_unequal.v and {netlist}"):
+                write_report(run, fax1_document=document)
+
+            # a key of the SPEF alone marked only the slower case's state, which must not pass either
+            document = json.loads(json.dumps(document))
+            for row in document["stages"]:
+                row["slowest"] = row["slowest"] and row["driver_cell"] == "FAx1_ASAP7_75t_L"
+            with self.assertRaisesRegex(report.GateError, "with the netlists"):
+                write_report(run, fax1_document=document)
+
+        # each case in a file of its own
+        with tempfile.TemporaryDirectory() as folder:
+            files = Files(folder, run, fax1_document=r_case)
+            files.fax1.append(files.write("fax1_l.json", json.dumps(l_case)))
+            with self.assertRaisesRegex(report.GateError, f"fax1_l.json gives moderate_fax1_unequal with the netlist "
+                                                          f"{netlist} and .*fax1.json with "
+                                                          "tests/cases/held_out/moderate_fax1_unequal.v"):
+                report.report(files.arguments(), "abc1234")
+
+    def test_fax1_row_without_its_netlist_fails(self):
+        document = fax1()
+        del document["stages"][3]["verilog"]
+        with self.assertRaisesRegex(report.GateError, "fax1.json row 3 lacks verilog"):
+            write_report(Run().arc("moderate_inv", INVERTER, (0.01, 0.02)), fax1_document=document)
 
 
 class Inputs(unittest.TestCase):

@@ -426,7 +426,7 @@ tools/held-out-gate --dcalc DCALC.json... --validate VALIDATE.json...
 
 The gate prints one line per stage with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, and exits with status 1 on any failure. It fails with a message naming the file, row or stage on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, and a case without a class. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the limit on both sides, the worst slew and the slowest state in both orders, the pending rules, the coverage rule and the failures with small files written by the test.
 
-`tools/held-out-report` writes `reports/held_out_tt.md` from the JSON files of one `make validate` run. It loads the join, the limit and the classes from `tools/held-out-gate`, so its misses of the current model are the gate's. It gives the median and worst cell-delay error and the misses of the current model, of the ramp model and of the lumped delay at C1 + C2 by driver cell, shielding class and input slew, then each stage that misses and whether the pending list names it, the ngspice cost that the JSON files give, and with `--fax1` FAx1's delays with no model beside them. It takes `--accuracy`, `--cases` and `--pending` as the gate does, and fails on a missing or garbled file or field and on a `dcalc` file without the ramp model.
+`tools/held-out-report` writes `reports/held_out_tt.md` from the JSON files of one `make validate` run. It loads the join, the limit and the classes from `tools/held-out-gate`, so its misses of the current model are the gate's. It gives the median and worst cell-delay error and the misses of the current model, of the ramp model and of the lumped delay at C1 + C2 by driver cell, shielding class and input slew, then each stage that misses and whether the pending list names it, the ngspice cost that the JSON files give, and with `--fax1` FAx1's delays with no model beside them. It takes `--accuracy`, `--cases` and `--pending` as the gate does, and fails on a missing or garbled file or field and on a `dcalc` file without the ramp model. The FAx1 section names a case by its SPEF's stem, so it fails on a FAx1 row without its `verilog` and on one SPEF under two netlists.
 
 ```
 tools/held-out-report --dcalc build/held_out/dcalc.json --validate build/held_out/validate.json \
