@@ -2,58 +2,22 @@
 
 #include <algorithm>
 #include <cmath>
-#include <deque>
 #include <map>
 #include <set>
-#include <tuple>
-#include <variant>
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
 
-#include "ceff/clearance.hpp"
 #include "ceff/dcalc_work.hpp"
-#include "ceff/lookup.hpp"
-#include "error.hpp"
-#include "liberty/library.hpp"
-#include "net/reduce.hpp"
-#include "net/spef.hpp"
-#include "net/verilog.hpp"
 
 namespace workingload::ceff {
 
-namespace {
+using namespace dcalc;
 
-using dcalc::pico;
+namespace {
 
 // ln 9, the 10 to 90 % time of a single pole over its time constant
 const double ln_nine = std::log(9.0);
-
-// One stage on its way through both passes.
-struct Work {
-    StageResult stage;
-    const net::LoadedNet* net = nullptr;
-    const liberty::InputArc* arc = nullptr;
-    std::vector<ArcTables> tables;   // one a side state
-    std::vector<ArcName> names;
-    std::size_t slowest = 0;
-    std::vector<CurrentRequest> requests;   // of the present pass, one an index point
-    std::optional<std::string> skipped;     // the reason
-};
-
-// a receiver pin without its group, or a sink slew outside its index
-class UnfitReceiver : public Error {
-public:
-    using Error::Error;
-};
-
-using PinEdge = std::tuple<std::string, std::string, std::string, std::string, double>;
-
-PinEdge pin_edge(const std::string& spef, const std::string& net, const std::string& driver, const std::string& edge,
-                 double input_slew_seconds)
-{
-    return {spef, net, driver, edge, input_slew_seconds};
-}
 
 // the one or two slew index points around the slew, in library time units
 std::vector<double> index_points(const std::vector<double>& index, double slew)
@@ -75,12 +39,6 @@ double blend(double low, double high, double share)
 std::string unfit_reason(const Error& error, double slew)
 {
     return fmt::format("at {:g} ps: {}", slew / pico, error.what());
-}
-
-// "A to Y", or "A to Y when (B)" for a side state
-std::string state_arc(const std::string& arc, const std::string& when)
-{
-    return when.empty() ? arc : arc + " when " + when;
 }
 
 }
@@ -108,73 +66,13 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
     DelayCalculation calculation;
     calculation.liberty = library.source();
     calculation.models = wanted;
-    double seconds_per_time_unit = 0;   // read at the first cell-driven net
-    const double farads_per_capacitance_unit = library.farads_per_capacitance_unit();
 
-    std::deque<std::vector<liberty::InputArc>> held;   // keeps the tables that ArcTables point into
-    std::deque<std::vector<net::LoadedNet>> trees;     // keeps the nets that stages point into
-    std::vector<Work> works;
-    std::vector<std::variant<SkippedNet, std::size_t>> order;   // port nets and stages as met
-
-    auto tables_of = [&](const liberty::DriverArc& state, const std::string& edge) {
-        const bool rise = edge == "rise";
-        return ArcTables{rise ? state.cell_rise : state.cell_fall, rise ? state.rise_transition : state.fall_transition,
-                         seconds_per_time_unit, farads_per_capacitance_unit, library.slew_span(edge)};
-    };
-
-    for (const auto& stage_case : cases) {
-        for (double slew : stage_case.slews_seconds)
-            if (!(slew > 0))
-                throw Error(fmt::format("input slew {} ps is not positive", slew / pico));
-
-        net::Spef spef = net::read_spef(stage_case.spef);
-        net::Netlist netlist = net::read_verilog(stage_case.verilog);
-        trees.push_back(net::load_nets(spef, netlist, stage_case.verilog.string(), library));
-
-        for (const auto& net : trees.back()) {
-            const net::NetModels& models = net.models;
-            if (models.driver_is_port) {
-                order.emplace_back(SkippedNet{stage_case.spef.string(), models.net, models.driver,
-                                              "driven from port " + models.driver, "", "", 0});
-                continue;
-            }
-
-            try {
-                held.push_back(library.input_arcs(models.driver_cell, models.driver_pin));
-            } catch (const Error& error) {
-                throw Error(net::net_message(spef.source, models.driver_line, models.net, error.what()));
-            }
-            seconds_per_time_unit = library.seconds_per_time_unit();
-
-            for (const auto& arc : held.back()) {
-                const std::string arc_name = arc.related_pin + " to " + arc.output_pin;
-                for (const char* edge : {"rise", "fall"}) {
-                    for (double slew : stage_case.slews_seconds) {
-                        if (held_out_clearance)
-                            check_arc_clearance(library, arc, slew, *held_out_clearance, models.driver_cell);
-                        Work work;
-                        work.net = &net;
-                        work.arc = &arc;
-                        for (const auto& state : arc.states) {
-                            work.tables.push_back(tables_of(state, edge));
-                            work.names.push_back({models.net, state_arc(arc_name, state.when), edge});
-                        }
-                        StageResult& stage = work.stage;
-                        stage.spef = stage_case.spef.string();
-                        stage.net = models.net;
-                        stage.driver = models.driver;
-                        stage.driver_cell = models.driver_cell;
-                        stage.arc = arc_name;
-                        stage.edge = edge;
-                        stage.input_slew_seconds = slew;
-                        stage.whole_swing = std::string(edge) == "rise" ? models.rise : models.fall;
-                        order.emplace_back(works.size());
-                        works.push_back(std::move(work));
-                    }
-                }
-            }
-        }
-    }
+    StageSet stages;
+    stages.units.farads_per_capacitance_unit = library.farads_per_capacitance_unit();
+    set_up_stages(stages, cases, library, held_out_clearance);
+    const double seconds_per_time_unit = stages.units.seconds_per_time_unit;
+    const double farads_per_capacitance_unit = stages.units.farads_per_capacitance_unit;
+    std::vector<Work>& works = stages.works;
 
     // receiver tables by cell and pin
     std::map<std::pair<std::string, std::string>, liberty::ReceiverTables> receivers;
@@ -423,42 +321,9 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
     }
     run_current_models(requests);
 
-    std::set<PinEdge> incomplete;   // pin edges with a skipped stage
-    for (const auto& work : works)
-        if (work.skipped) {
-            const StageResult& stage = work.stage;
-            incomplete.insert(pin_edge(stage.spef, stage.net, stage.driver, stage.edge, stage.input_slew_seconds));
-        }
+    calculation.pin_slews = pin_slews(works, library, stages.units);
 
-    // the largest slew over every arc and side state at each pin edge, each state at its own stage's Ceff
-    std::map<PinEdge, std::size_t> pin_slew_of;
-    for (const auto& work : works) {
-        const StageResult& stage = work.stage;
-        const PinEdge key = pin_edge(stage.spef, stage.net, stage.driver, stage.edge, stage.input_slew_seconds);
-        if (incomplete.count(key))
-            continue;
-        const double ceff = stage.current ? stage.current->result.ceff_farads : stage.ramp->ceff_farads;
-
-        auto found = pin_slew_of.find(key);
-        if (found == pin_slew_of.end()) {
-            found = pin_slew_of.emplace(key, calculation.pin_slews.size()).first;
-            calculation.pin_slews.push_back({stage.spef, stage.net, stage.driver, stage.driver_cell, stage.edge,
-                                             stage.input_slew_seconds, -1, "", ""});
-        }
-        PinSlew& pin = calculation.pin_slews[found->second];
-        for (const auto& state : work.arc->states) {
-            const ArcTables tables = tables_of(state, stage.edge);
-            const ArcName name{stage.net, state_arc(stage.arc, state.when), stage.edge};
-            const double slew = TableLookup(tables, stage.input_slew_seconds, name).slew(ceff, "Ceff");
-            if (slew > pin.slew_seconds) {
-                pin.slew_seconds = slew;
-                pin.arc = stage.arc;
-                pin.state = state.when;
-            }
-        }
-    }
-
-    for (auto& entry : order) {
+    for (auto& entry : stages.order) {
         if (auto* port = std::get_if<SkippedNet>(&entry)) {
             calculation.skipped.push_back(*port);
             continue;
