@@ -1,13 +1,16 @@
 #pragma once
 
-// What the pieces of `dcalc` share, one job a file: the stage set-up (dcalc_stages), the pin
-// slews (dcalc_pin_slews), the printed table (dcalc_table) and the JSON (dcalc_json), with the
-// passes in calculate_delays in dcalc.cpp. Private to src/ceff/dcalc*.cpp.
+// What the pieces of `dcalc` share, one job a file: the stage set-up (dcalc_stages), the two
+// passes (dcalc_passes), the driver models that the passes call (dcalc_models), the pin slews
+// (dcalc_pin_slews), the printed table (dcalc_table) and the JSON (dcalc_json), which
+// calculate_delays in dcalc.cpp runs in turn. Private to src/ceff/dcalc*.cpp.
 
 #include <cstddef>
 #include <deque>
+#include <map>
 #include <optional>
 #include <string>
+#include <utility>
 #include <variant>
 #include <vector>
 
@@ -54,7 +57,7 @@ public:
     using Error::Error;
 };
 
-// ---- stage set-up (dcalc_stages.cpp)
+// stage set-up (dcalc_stages.cpp)
 
 // Every stage of the cases, with the arcs and nets that they point into. The stages are made in
 // place and neither copied nor moved, as Work points into `arcs` and `nets`.
@@ -76,7 +79,44 @@ struct StageSet {
 void set_up_stages(StageSet& stages, const std::vector<StageCase>& cases, const liberty::CellLibrary& library,
                    std::optional<double> held_out_clearance);
 
-// ---- pin slews (dcalc_pin_slews.cpp)
+// the passes (dcalc_passes.cpp)
+
+// what the passes of every stage share
+struct Passes {
+    const liberty::CellLibrary& library;
+    const Units& units;
+    bool run_ramp = false;
+    bool run_current = false;
+    bool skip_unfit = false;
+    const CurrentDataSource& current_data;
+    DelayCalculation& calculation;   // adds up the cost of the current data
+    std::map<std::pair<std::string, std::string>, liberty::ReceiverTables> receivers;   // by cell and pin
+    std::map<CurrentRequest, CurrentData> data;
+};
+
+// The first pass, with every sink at the slowest state's table slew at the whole-swing C1 + C2,
+// then the second, with each sink at its own slew from the first pass's pin slew and its Elmore
+// delay. A stage whose load or slew is unfit is marked skipped where skip_unfit asks for it.
+void run_passes(Passes& passes, std::vector<Work>& works);
+
+// the driver models (dcalc_models.cpp)
+//
+// The steps that a pass calls for each stage once its receivers are loaded and its slowest state
+// taken, in run_pass and run_current_models of dcalc_passes.cpp. The ramp model runs at once. The
+// current model runs in two steps, as its data are asked for by every stage of the pass together:
+// the requests of the stage, then the model once the data are there. Another driver model goes in
+// a file of its own beside these and is called from the same two places.
+
+// the ramp model on `before` and the lumped delay at the whole-swing C1 + C2
+void run_ramp(Work& work);
+
+// the current data that the stage's state needs, one request an index point around the slew
+std::vector<CurrentRequest> current_requests(const Work& work, const Units& units);
+
+// the current model of a stage at its one or two index points
+void run_current(Work& work, const std::map<CurrentRequest, CurrentData>& data);
+
+// pin slews (dcalc_pin_slews.cpp)
 
 // the largest slew over every arc and side state at each pin edge, each state at its own stage's
 // Ceff, in the order the pin edges are first met; a pin edge with a skipped stage gets none

@@ -451,7 +451,7 @@ tools/held-out-report --dcalc build/held_out/dcalc.json --validate build/held_ou
 | `src/cell/` | what `char` and `ceff` share: `cells.toml` (`config`), function strings and side states (`logic`), the kit netlist (`netlist`), cell preparation (`prepare`), the arc deck (`arc_deck`) and the timing of one transient (`transient`) |
 | `src/char/` | the characteriser, one job a file: truth table, settle probes (`probe`), grid points (`grid`), pin capacitance, receiver capacitance, grid refinement (`refinement`), the default group, the cell model, the summaries and the phases of a run (`characterise`) |
 | `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
-| `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` command, the stage list reader (`stages`), and the `validate` command by job: circuits and receivers (`stage_circuit`), deck text (`stage_deck`), settle check, runs and retries (`validate`) and its table and JSON (`validation_report`) |
+| `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` command by job: stage set-up (`dcalc_stages`), the two passes (`dcalc_passes`), the driver model steps that the passes call (`dcalc_models`), pin slews (`dcalc_pin_slews`), the calculation in turn (`dcalc`) and its table (`dcalc_table`) and JSON (`dcalc_json`), the stage list reader (`stages`), and the `validate` command by job: circuits and receivers (`stage_circuit`), deck text (`stage_deck`), settle check, runs and retries (`validate`) and its table and JSON (`validation_report`) |
 | `src/files.*` | writing a file under a temporary name and renaming it |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
