@@ -22,15 +22,22 @@ MAPDIR := $(BUILD)/map
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tool lib fax1 fax1-validate release-lib sample unit map signoff pending dcalc validate-sample validate held-out-sample opensta check lock packages clean FORCE
+.PHONY: all tool lib fax1 fax1-validate release-lib sample unit map signoff pending dcalc validate-sample validate held-out-sample ramp-fault-cases opensta check lock packages clean FORCE
 
 all: packages lib
 
 packages:
 	tools/install-packages
 
+# ccache keeps its objects in the build folder with paths taken from the project's root, so that
+# a copy of the project with its build folder, as signoff's faults check makes, recompiles only
+# the files that differ
+export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := true
+
 tool: packages
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
 	$(STAGE) tool -- cmake --build $(BUILD)/cmake -j $(JOBS) --target workingload
 
 $(TOOL): tool
@@ -115,10 +122,21 @@ validate: tool
 	mkdir -p $(VALIDATE_DIR)
 	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && { tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json; status=$$?; tools/opensta-compare --held-out-dcalc $(VALIDATE_DIR)/dcalc.json --jobs $(JOBS) || status=1; exit $$status; }'
 
-# the CI sample of the held-out set with the gate, dcalc with its default model
+# validate, dcalc with its default model and the held-out gate on a stages file ($(1)), into
+# $(VALIDATE_DIR)/$(2)_validate.json and $(2)_dcalc.json
+HELD_OUT_SAMPLE_RUN = $(TOOL) validate --stages $(1) $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/$(2)_validate.json && $(TOOL) dcalc --stages $(1) $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/$(2)_dcalc.json && tools/held-out-gate --sample --dcalc $(VALIDATE_DIR)/$(2)_dcalc.json --validate $(VALIDATE_DIR)/$(2)_validate.json
+
+# the CI sample of the held-out set with the gate
 held-out-sample: tool
 	mkdir -p $(VALIDATE_DIR)
-	$(STAGE) held-out-sample -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/sample.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/sample_validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/sample.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/sample_dcalc.json && tools/held-out-gate --sample --dcalc $(VALIDATE_DIR)/sample_dcalc.json --validate $(VALIDATE_DIR)/sample_validate.json'
+	$(STAGE) held-out-sample -- sh -c '$(call HELD_OUT_SAMPLE_RUN,$(HELD_OUT)/sample.stages,sample)'
+
+# The cases of the CI sample that the ramp fault runs (tests/cases/held_out/ramp_fault.stages).
+# This target takes the tool as it is built and builds nothing, because signoff's faults check
+# runs it in a copy of the project whose build only the fault's build step may make.
+ramp-fault-cases:
+	mkdir -p $(VALIDATE_DIR)
+	$(STAGE) ramp-fault-cases -- sh -c '$(call HELD_OUT_SAMPLE_RUN,$(HELD_OUT)/ramp_fault.stages,ramp_fault)'
 
 pending:
 	$(STAGE) pending -- tools/check-pending signoff/pending

@@ -13,7 +13,9 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation"), `make validate` (the held-out set against ngspice with its gate and against OpenSTA, see "Held-out gate" and "Against OpenSTA") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+`JOBS` sets the workers of every stage and defaults to the cores that the process may use, counted by `nproc` without `OMP_NUM_THREADS`, because signoff runs its faults with that variable at 1 and `nproc` would then give 1. Each ngspice process runs one thread whatever `JOBS` is. `make tool` builds the `workingload` program alone and `make unit` builds the unit tests. The compiler runs under ccache with its store in `build/ccache/` and paths taken from the project's root, so that a copy of the project with its build folder, as signoff's faults check makes, recompiles only the files that a fault's patch changes.
+
+Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make fax1-validate` (FAx1's held-out case with unequal CON and SN loads, see "Held-out gate"), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation"), `make validate` (the held-out set against ngspice with its gate and against OpenSTA, see "Held-out gate" and "Against OpenSTA") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
@@ -268,7 +270,7 @@ tools/ceff-study-report build/study/study.json --char-json build/lib/tt/*_ASAP7_
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there and runs its command, which passes on a clean copy and must fail under the patch with the message given. The faults of the pi model run the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. The fault of the driver model runs `make held-out-sample`, whose command rebuilds the tool first, because signoff runs the command on the clean copy without the build step.
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there once with the fault's build step and runs its command, which passes on a clean copy and must fail under the patch with the message given. signoff runs the command on the clean copy without the build step, so no command builds, and the clean copy uses the tool as `make check` built it. The faults of the pi model run the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. The fault of the driver model runs `make ramp-fault-cases`, which is `validate`, `dcalc` and the held-out gate as `make held-out-sample` runs them, on the cases of the CI sample in `tests/cases/held_out/ramp_fault.stages`. On those two cases the current model passes every stage and the ramp misses every stage, and the fault's comment in `signoff/workingload.toml` gives the figures of the run that chose them. The gate of the whole sample stays in `make held-out-sample`.
 
 | Patch | Bug | Message |
 |---|---|---|
@@ -388,7 +390,7 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 ### Held-out gate
 
-`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, then the gate, and then `validate` alone on FAx1's case, which fails the target where it fails but comes last because its sparse decks can run for hours (`plan:validate:operating_point`). `make held-out-sample`, in `make check`, runs `validate`, `dcalc` with its default model and the gate with `--sample` on `tests/cases/held_out/sample.stages`. In each flavour the sample holds a moderately and a strongly shielded net of NAND2xp5 or BUFx4f, on which the current model passes and the ramp misses, and INVx1's two nets, whose moderate one has rise and fall Ceff that differ. The planted fault `tests/faults/ramp_default.patch` makes the ramp `dcalc`'s default, and signoff's faults check expects the gate to fail on an unlisted miss there.
+`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, then the gate and the comparison with OpenSTA. `make fax1-validate` runs `validate` alone on FAx1's case in `tests/cases/held_out/fax1.stages`, apart from `make validate` because its sparse decks can run for hours (`plan:validate:operating_point`). `make held-out-sample`, in `make check`, runs `validate`, `dcalc` with its default model and the gate with `--sample` on `tests/cases/held_out/sample.stages`. In each flavour the sample holds a moderately and a strongly shielded net of NAND2xp5 or BUFx4f, on which the current model passes and the ramp misses, and INVx1's two nets, whose moderate one has rise and fall Ceff that differ. The planted fault `tests/faults/ramp_default.patch` makes the ramp `dcalc`'s default, and signoff's faults check expects the gate to fail on an unlisted miss there.
 
 Each `dcalc` stage is joined with the `validate` row of the same case (the SPEF's stem), net, driver, arc, edge and input slew that `validate` marks `slowest`, so the reference is ngspice's slowest side state whatever state `dcalc` took. The error is (model - ngspice) / ngspice. A slew misses when the model's delay lies further from ngspice's than `cell_delay_pct` of ngspice's delay or `cell_delay_ps`, whichever is larger, so a difference exactly at the limit passes. A stage is one case, net, driver cell, arc and edge over all slews of `slews_ps`, and it misses when any slew misses or when `dcalc` skipped any slew. Its worst slew is the one whose difference takes the largest share of its limit, the first slew on a tie.
 
