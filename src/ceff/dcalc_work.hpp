@@ -1,10 +1,5 @@
 #pragma once
 
-// What the pieces of `dcalc` share, one job a file: the stage set-up (dcalc_stages), the two
-// passes (dcalc_passes), the driver models that the passes call (dcalc_models), the pin slews
-// (dcalc_pin_slews), the printed table (dcalc_table) and the JSON (dcalc_json), which
-// calculate_delays in dcalc.cpp runs in turn. Private to src/ceff/dcalc*.cpp.
-
 #include <cstddef>
 #include <deque>
 #include <map>
