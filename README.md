@@ -390,7 +390,7 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 ### Held-out gate
 
-`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, then the gate and the comparison with OpenSTA. `make fax1-validate` runs `validate` alone on FAx1's case in `tests/cases/held_out/fax1.stages`, apart from `make validate` because its sparse decks can run for hours (`plan:validate:operating_point`). `make held-out-sample`, in `make check`, runs `validate`, `dcalc` with its default model and the gate with `--sample` on `tests/cases/held_out/sample.stages`. In each flavour the sample holds a moderately and a strongly shielded net of NAND2xp5 or BUFx4f, on which the current model passes and the ramp misses, and INVx1's two nets, whose moderate one has rise and fall Ceff that differ. The planted fault `tests/faults/ramp_default.patch` makes the ramp `dcalc`'s default, and signoff's faults check expects the gate to fail on an unlisted miss there.
+`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, then the gate and the comparison with OpenSTA. `make fax1-validate` runs `validate` alone on FAx1's case in `tests/cases/held_out/fax1.stages` into `build/held_out/fax1.json`, which `tools/held-out-report` takes with `--fax1`, apart from `make validate` because its sparse decks can run for hours (`plan:validate:operating_point`). `make held-out-sample`, in `make check`, runs `validate`, `dcalc` with its default model and the gate with `--sample` on `tests/cases/held_out/sample.stages`. In each flavour the sample holds a moderately and a strongly shielded net of NAND2xp5 or BUFx4f, on which the current model passes and the ramp misses, and INVx1's two nets, whose moderate one has rise and fall Ceff that differ. The planted fault `tests/faults/ramp_default.patch` makes the ramp `dcalc`'s default, and signoff's faults check expects the gate to fail on an unlisted miss there.
 
 Each `dcalc` stage is joined with the `validate` row of the same case (the SPEF's stem), net, driver, arc, edge and input slew that `validate` marks `slowest`, so the reference is ngspice's slowest side state whatever state `dcalc` took. The error is (model - ngspice) / ngspice. A slew misses when the model's delay lies further from ngspice's than `cell_delay_pct` of ngspice's delay or `cell_delay_ps`, whichever is larger, so a difference exactly at the limit passes. A stage is one case, net, driver cell, arc and edge over all slews of `slews_ps`, and it misses when any slew misses or when `dcalc` skipped any slew. Its worst slew is the one whose difference takes the largest share of its limit, the first slew on a tie.
 
