@@ -74,7 +74,7 @@ Findings of the design review
      - MAJx2 and FAx1 take most of the CPU time, so a CI sample with them would not fit.
      - serious
      - The CI sample holds AOI22xp5_R, INVx1_L and BUFx4f_SL, and each stage of ``make check`` prints its wall time and transient count. Each transient's window comes from probes of its arc, and a point whose outputs had not settled runs again.
-     - The CI log of ``make check``, and ``reports/char_tt.md`` with the CPU time of every cell and flavour.
+     - The CI log of ``make check``, whose stage times at 72e3114 the README gives, and ``reports/char_tt.md`` with the CPU time of every cell and flavour.
    * - DR13
      - The shielding trend tested by input slew differs by 0.006 %, below the iteration's tolerance.
      - minor
@@ -195,8 +195,8 @@ Cases of the review of XNOR2xp5 without a default group
    * - RD4
      - The FAx1 case of the CI sample has no model in any library.
      - minor
-     - It runs in ``make validate`` as the measurement behind ``plan:cell:FAx1``.
-     - ``make validate`` runs ``validate`` alone on ``tests/cases/held_out/fax1.stages`` with the sparse solver, outside the CI sample, and ``tools/held-out-report`` gives its delays.
+     - It runs as the measurement behind ``plan:cell:FAx1`` in ``make fax1-validate``, apart from ``make validate``, because one of its sparse transients ran for over 16 minutes and ``make validate`` must end.
+     - ``make fax1-validate`` runs ``validate`` alone on ``tests/cases/held_out/fax1.stages`` with the sparse solver, outside the CI sample, and ``tools/held-out-report`` gives its delays with ``--fax1``. It has not yet run to its end (``plan:validate:fax1_unequal``).
    * - RD5
      - AOI22xp5_L from B2 falling has two states of the same sense within 0.002 ps in delay at 320 ps and 0.49 fF whose slews differ by 10 %, so its default slew jumps inside an interval.
      - minor
