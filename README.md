@@ -455,7 +455,7 @@ tools/held-out-report --dcalc build/held_out/dcalc.json --validate build/held_ou
 | Tool | Source |
 |---|---|
 | ngspice 45 with OSDI, ASAP7 kit in `$PDK_ROOT`, OpenROAD flow scripts in `$FLOW_HOME`, `signoff`, OpenSTA, Yosys | on the machine |
-| cmake, g++, pkg-config, rsync, toml++, nlohmann-json, CLI11, fmt, xxHash, GoogleTest, zlib | Debian packages, installed by `tools/install-packages` |
+| cmake, g++, pkg-config, rsync, ccache, toml++, nlohmann-json, CLI11, fmt, xxHash, GoogleTest, zlib | Debian packages, installed by `tools/install-packages` |
 | gnuplot | Debian package `gnuplot-nox`, the build without X11 |
 
 `PDK_ROOT` defaults to `/opt/pdk` and `FLOW_HOME` to `/opt/orfs/flow`.
