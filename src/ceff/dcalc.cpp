@@ -52,7 +52,8 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
         StageResult& stage = work.stage;
         if (work.skipped)
             calculation.skipped.push_back(
-                {stage.spef, stage.net, stage.driver, *work.skipped, stage.arc, stage.edge, stage.input_slew_seconds});
+                {stage.spef, stage.verilog, stage.net, stage.driver, *work.skipped, stage.arc, stage.edge,
+                 stage.input_slew_seconds});
         else
             calculation.stages.push_back(std::move(stage));
     }

@@ -55,6 +55,7 @@ struct FirstPass {
 
 struct StageResult {
     std::string spef;
+    std::string verilog;       // the case's netlist, which tells apart two cases of one SPEF
     std::string net;
     std::string driver;        // inst:pin
     std::string driver_cell;
@@ -75,6 +76,7 @@ struct StageResult {
 // that gave it.
 struct PinSlew {
     std::string spef;
+    std::string verilog;
     std::string net;
     std::string driver;
     std::string driver_cell;
@@ -87,6 +89,7 @@ struct PinSlew {
 
 struct SkippedNet {
     std::string spef;
+    std::string verilog;
     std::string net;
     std::string driver;
     std::string reason;

@@ -19,6 +19,7 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
         const net::PiModel& load = stage.before;
         nlohmann::ordered_json entry;
         entry["spef"] = stage.spef;
+        entry["verilog"] = stage.verilog;
         entry["net"] = stage.net;
         entry["driver"] = stage.driver;
         entry["driver_cell"] = stage.driver_cell;
@@ -80,6 +81,7 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
     nlohmann::ordered_json pin_slews = nlohmann::ordered_json::array();
     for (const auto& pin : calculation.pin_slews)
         pin_slews.push_back({{"spef", pin.spef},
+                             {"verilog", pin.verilog},
                              {"net", pin.net},
                              {"driver", pin.driver},
                              {"driver_cell", pin.driver_cell},
@@ -90,7 +92,8 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
                              {"state", pin.state}});
     nlohmann::ordered_json skipped = nlohmann::ordered_json::array();
     for (const auto& net : calculation.skipped) {
-        nlohmann::ordered_json entry{{"spef", net.spef}, {"net", net.net}, {"driver", net.driver}};
+        nlohmann::ordered_json entry{
+            {"spef", net.spef}, {"verilog", net.verilog}, {"net", net.net}, {"driver", net.driver}};
         if (!net.arc.empty()) {
             entry["arc"] = net.arc;
             entry["edge"] = net.edge;

@@ -8,11 +8,12 @@ namespace workingload::ceff::dcalc {
 
 namespace {
 
-using PinEdge = std::tuple<std::string, std::string, std::string, std::string, double>;
+// A stage list may pair one SPEF with several netlists, so the netlist is part of the key.
+using PinEdge = std::tuple<std::string, std::string, std::string, std::string, std::string, double>;
 
 PinEdge pin_edge(const StageResult& stage)
 {
-    return {stage.spef, stage.net, stage.driver, stage.edge, stage.input_slew_seconds};
+    return {stage.spef, stage.verilog, stage.net, stage.driver, stage.edge, stage.input_slew_seconds};
 }
 
 }
@@ -37,7 +38,7 @@ std::vector<PinSlew> pin_slews(const std::vector<Work>& works, const liberty::Ce
         auto found = pin_slew_of.find(key);
         if (found == pin_slew_of.end()) {
             found = pin_slew_of.emplace(key, pins.size()).first;
-            pins.push_back({stage.spef, stage.net, stage.driver, stage.driver_cell, stage.edge,
+            pins.push_back({stage.spef, stage.verilog, stage.net, stage.driver, stage.driver_cell, stage.edge,
                             stage.input_slew_seconds, -1, "", ""});
         }
         PinSlew& pin = pins[found->second];

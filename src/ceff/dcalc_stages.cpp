@@ -36,8 +36,9 @@ void set_up_stages(StageSet& stages, const std::vector<StageCase>& cases, const 
         for (const auto& net : stages.nets.back()) {
             const net::NetModels& models = net.models;
             if (models.driver_is_port) {
-                stages.order.emplace_back(SkippedNet{stage_case.spef.string(), models.net, models.driver,
-                                                     "driven from port " + models.driver, "", "", 0});
+                stages.order.emplace_back(SkippedNet{stage_case.spef.string(), stage_case.verilog.string(),
+                                                     models.net, models.driver, "driven from port " + models.driver,
+                                                     "", "", 0});
                 continue;
             }
 
@@ -63,6 +64,7 @@ void set_up_stages(StageSet& stages, const std::vector<StageCase>& cases, const 
                         }
                         StageResult& stage = work.stage;
                         stage.spef = stage_case.spef.string();
+                        stage.verilog = stage_case.verilog.string();
                         stage.net = models.net;
                         stage.driver = models.driver;
                         stage.driver_cell = models.driver_cell;

@@ -595,6 +595,46 @@ TEST(Dcalc, SkippedStageLeavesNoPinSlew)
     EXPECT_EQ(calculation.pin_slews[0].edge, "fall");
 }
 
+// One SPEF under two netlists whose drivers are different cells gives each case its own pin
+// slews, the slower cell's in both orders of the cases, where a key by SPEF alone would pass on
+// the larger slew for both.
+TEST(Dcalc, EachCaseOfOneSpefGetsItsOwnPinSlew)
+{
+    std::string library = state_library({{"", rise_delay, {16, 0, 0}, fall_delay, {40, 0, 0}}});
+    const std::string slow = state_library({{"", rise_delay, {30, 0, 0}, fall_delay, {50, 0, 0}}});
+    const std::string cell_start = "  cell (state_driver) {";
+    const std::string cell_end = "  cell (rise_heavy) {";
+    std::string slow_cell = slow.substr(slow.find(cell_start), slow.find(cell_end) - slow.find(cell_start));
+    slow_cell.replace(0, cell_start.size(), "  cell (slow_driver) {");
+    library.insert(library.find(cell_end), slow_cell);
+    const auto liberty = write_library("two_drivers.lib", library);
+
+    std::string slow_netlist = state_netlist;
+    slow_netlist.replace(slow_netlist.find("state_driver"), std::string("state_driver").size(), "slow_driver");
+    const auto fast_verilog = write_library("fast_driver.v", state_netlist);
+    const auto slow_verilog = write_library("slow_driver.v", slow_netlist);
+    const StageCase fast_case{cases / "dcalc.spef", fast_verilog, {20 * pico}, 0};
+    const StageCase slow_case{cases / "dcalc.spef", slow_verilog, {20 * pico}, 0};
+
+    for (bool fast_first : {true, false}) {
+        auto calculation = calculate_delays(fast_first ? std::vector<StageCase>{fast_case, slow_case}
+                                                       : std::vector<StageCase>{slow_case, fast_case},
+                                            {liberty}, {"ramp"}, no_current_data);
+        ASSERT_EQ(calculation.pin_slews.size(), 4u);
+        for (const auto& pin : calculation.pin_slews) {
+            const bool is_slow = pin.driver_cell == "slow_driver";
+            EXPECT_EQ(pin.verilog, (is_slow ? slow_verilog : fast_verilog).string());
+            const double expected_ps = pin.edge == "rise" ? (is_slow ? 30 : 16) : (is_slow ? 50 : 40);
+            EXPECT_NEAR(pin.slew_seconds / pico, expected_ps, 1e-9) << pin.driver_cell << " " << pin.edge;
+        }
+
+        auto document = to_json(calculation);
+        ASSERT_EQ(document["pin_slews"].size(), 4u);
+        EXPECT_EQ(document["stages"][0]["verilog"], (fast_first ? fast_verilog : slow_verilog).string());
+        EXPECT_EQ(document["pin_slews"][0]["verilog"], (fast_first ? fast_verilog : slow_verilog).string());
+    }
+}
+
 // At 20 ps the state x is the slower and at 40 ps the state y, and at 30 ps y. The current data
 // of both index points are asked for in y, the state at the stage's own slew.
 TEST(Dcalc, CurrentDataNameTheStateAtTheInputSlew)

@@ -233,7 +233,7 @@ workingload dcalc --stages cases.stages --liberty lib/tt/workingload_R_tt.lib --
 | `--json` | optional file of the results |
 | `--held-out`, `--spec` | refuse a slew that lies within `index_clearance` of `[held_out]` in the specification's accuracy limits, default `spec/accuracy.toml`, of its interval from a slew index point of the driver arc's tables |
 
-The command prints one line per stage and model with the driver cell, the arc as "A to Y", the side state taken (`-` for a default group), the edge, the input slew, C1, Rpi and C2 of the pi model before the threshold, its Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at the whole-swing Ctotal, the driver-pin slew, the number of steps, and the first pass's delay and driver-pin slew. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A second table gives one line per driver pin, edge and input slew with the slew passed on and the arc and state that gave it, and a third one line per stage and receiver pin with its slew and two capacitances in the second pass. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision. A stage's `c1_ff`, `rpi_kohm`, `c2_ff` and `ctotal_ff` give the pi model before the threshold, `after` and `whole_swing` the other two, `sinks` each receiver pin's `sink`, `cell`, `slew_ps`, `receiver_capacitance1_ff` and `receiver_capacitance2_ff`, and `first_pass` the first pass's `sink_slew_ps`, `state` and each model's `delay_ps` and `driver_slew_ps`. The stages also carry their `state`, a list `pin_slews` holds `spef`, `net`, `driver`, `driver_cell`, `edge`, `input_slew_ps`, `slew_ps`, `arc` and `state`, and the file gives the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
+The command prints one line per stage and model with the driver cell, the arc as "A to Y", the side state taken (`-` for a default group), the edge, the input slew, C1, Rpi and C2 of the pi model before the threshold, its Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at the whole-swing Ctotal, the driver-pin slew, the number of steps, and the first pass's delay and driver-pin slew. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A second table gives one line per driver pin, edge and input slew with the slew passed on and the arc and state that gave it, and a third one line per stage and receiver pin with its slew and two capacitances in the second pass. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision. A stage's `c1_ff`, `rpi_kohm`, `c2_ff` and `ctotal_ff` give the pi model before the threshold, `after` and `whole_swing` the other two, `sinks` each receiver pin's `sink`, `cell`, `slew_ps`, `receiver_capacitance1_ff` and `receiver_capacitance2_ff`, and `first_pass` the first pass's `sink_slew_ps`, `state` and each model's `delay_ps` and `driver_slew_ps`. Every stage, pin slew and skipped entry names its case by `spef` and `verilog`, since a stage list may pair one SPEF with several netlists. The stages also carry their `state`, a list `pin_slews` holds `spef`, `verilog`, `net`, `driver`, `driver_cell`, `edge`, `input_slew_ps`, `slew_ps`, `arc` and `state`, and the file gives the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
 
 An input slew outside the table's slew index, a load outside its load index, a sink slew outside its receiver's `receiver_capacitance` index or a receiver pin without that group (each named by net, sink, cell and slew, design review row RD2), a garbled `receiver_capacitance` group, a driver cell or output pin missing from the Liberty, an input pin named in the output's function with neither a default nor a `when` group, an output pin with no timing group from an input, two default groups of one arc, a missing unit or threshold, an unknown or repeated model, a driver cell without `current_load_ff`, every error of `reduce`, of the current data or of either model stop the run, and no JSON file is left behind. Nothing is extrapolated.
 
