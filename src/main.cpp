@@ -209,6 +209,10 @@ int main(int argc, char** argv)
     dcalc_command->add_flag("--skip-unfit", skip_unfit, "list, instead of failing on, a stage whose C1 + C2 or "
                                                         "Ceff lies outside the load index, or one of whose sinks "
                                                         "has no receiver_capacitance or a slew outside its index");
+    bool whole_swing_receivers = false;
+    dcalc_command->add_flag("--whole-swing-receivers", whole_swing_receivers,
+                            "load each receiver with its rise_capacitance or fall_capacitance throughout, as the "
+                            "fixed-capacitor tree of validate does, instead of its receiver_capacitance tables");
     dcalc_command->add_option("--json", dcalc_json, "JSON file of the results");
     bool dcalc_held_out = false;
     fs::path spec = "spec/accuracy.toml";
@@ -288,7 +292,8 @@ int main(int argc, char** argv)
             if (dcalc_held_out)
                 clearance = ceff::read_index_clearance(spec);
             ceff::DelayCalculation calculation =
-                ceff::calculate_delays(cases, dcalc_liberty, dcalc_models, current_data, skip_unfit, clearance);
+                ceff::calculate_delays(cases, dcalc_liberty, dcalc_models, current_data, skip_unfit, clearance,
+                                       whole_swing_receivers);
             std::cout << ceff::format_table(calculation);
             if (!dcalc_json.empty())
                 write_file(dcalc_json, ceff::to_json(calculation).dump(2) + "\n");

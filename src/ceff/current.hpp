@@ -3,7 +3,6 @@
 #include <vector>
 
 #include "ceff/ramp.hpp"
-#include "net/tree.hpp"
 
 namespace workingload::ceff {
 
@@ -82,44 +81,5 @@ private:
     EdgeWaveforms waveforms_;
     std::vector<std::vector<double>> amperes_;   // [load][level]
 };
-
-struct CurrentResult {
-    double ceff_farads = 0;          // charge drawn by the pi model at the delay level, over that level
-    double matched_farads = 0;       // the lumped load that crosses the delay level at the same time
-    double ceff_share = 0;           // ceff over C1 + C2
-    double delay_seconds = 0;        // delay table at the input slew and ceff
-    double matched_delay_seconds = 0;   // delay table at the input slew and matched_farads
-    double lumped_delay_seconds = 0;    // delay table at the input slew and C1 + C2
-    double pin_delay_seconds = 0;    // when the integrated pin crosses the delay level
-    double slew_seconds = 0;         // of the integrated pin, first to second slew threshold over the derate
-    long steps = 0;
-};
-
-// Integrates the current source into the pi models from the first level until the pin has
-// crossed the delay level and both slew levels. The load is `before` up to the delay level and
-// `after` from there, as receivers draw receiver_capacitance1 before their input's delay
-// threshold and receiver_capacitance2 after it. Ceff, its share and the delays come from
-// `before` alone, and the pin slew from both. In the step where the pin crosses the delay level,
-// `after` takes over at the crossing from the levels of the pin and far node that `before`
-// reached there, so both levels stay continuous while the charge jumps by what the receivers
-// draw besides. Where the two models are equal no step is split, and the integration is that
-// of one model.
-//
-// Once the pin has crossed the delay level, a pin that trails the largest load takes that
-// load's current at its level. Near the top of the swing the driver's current is small while C2
-// still draws through Rpi, so the pin of a shielded net can fall behind a lumped load larger
-// than C1 + C2, and by then the input has switched. This serves the pin slew alone. Below the
-// first level the current depends on time only: the loads' crossings of the first level give
-// the charge drawn against time, and the pi model takes that charge. The linear RC part of each
-// step is solved exactly for a current held at its value at the middle of the step. Throws
-// workingload::Error naming net, arc and edge when a pi model or the levels are unusable, the
-// pin leaves the waveforms' span of loads, the step limit is reached, or a table lookup fails.
-CurrentResult current_ceff(const net::PiModel& before, const net::PiModel& after, const CurrentSource& source,
-                           const EdgeLevels& levels, const ArcTables& tables, double input_slew_seconds,
-                           const ArcName& name);
-
-// the same with one model before and after the delay level
-CurrentResult current_ceff(const net::PiModel& load, const CurrentSource& source, const EdgeLevels& levels,
-                           const ArcTables& tables, double input_slew_seconds, const ArcName& name);
 
 }

@@ -13,7 +13,8 @@ namespace workingload::ceff {
 DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
                                   const std::vector<std::filesystem::path>& liberty_paths,
                                   const std::vector<std::string>& wanted, const CurrentDataSource& current_data,
-                                  bool skip_unfit, std::optional<double> held_out_clearance)
+                                  bool skip_unfit, std::optional<double> held_out_clearance,
+                                  bool whole_swing_receivers)
 {
     if (wanted.empty())
         throw Error("no driver model named");
@@ -38,7 +39,8 @@ DelayCalculation calculate_delays(const std::vector<StageCase>& cases,
     stages.units.farads_per_capacitance_unit = library.farads_per_capacitance_unit();
     dcalc::set_up_stages(stages, cases, library, held_out_clearance);
 
-    dcalc::Passes passes{library, stages.units, run_ramp, run_current, skip_unfit, current_data, calculation, {}, {}};
+    dcalc::Passes passes{library,  stages.units, run_ramp, run_current, skip_unfit, whole_swing_receivers,
+                         current_data, calculation, {}, {}};
     dcalc::run_passes(passes, stages.works);
 
     calculation.pin_slews = dcalc::pin_slews(stages.works, library, stages.units);

@@ -13,6 +13,7 @@
 #include "ceff/current_data.hpp"
 #include "ceff/ramp.hpp"
 #include "ceff/stages.hpp"
+#include "ceff/tree_current.hpp"
 #include "net/tree.hpp"
 
 namespace workingload::ceff {
@@ -20,13 +21,14 @@ namespace workingload::ceff {
 // driver waveform models that `dcalc` runs, the default first
 inline const std::vector<std::string> models{"current", "ramp"};
 
-// The current model of one stage. Where the input slew lies between two slew index points,
-// each point gives its own result and Ceff, pin delay and pin slew are linear in the slew
-// between them; the delays are then looked up at the input slew.
+// The current model of one stage on the net's whole tree. Where the input slew lies between two
+// slew index points, each point gives its own result, and Ceff, the pin's delay and slew and
+// each sink's delay and slew are linear in the slew between them. The delays are then looked
+// up at the input slew.
 struct CurrentStage {
     std::string state;                        // StageResult::state
     std::vector<double> index_slews_seconds;  // the one or two index points whose data were used
-    CurrentResult result;
+    TreeResult result;
 };
 
 // A receiver pin at a sink of the net: its slew in the second pass and its capacitances there.
@@ -98,6 +100,13 @@ struct SkippedNet {
     double input_slew_seconds = 0;
 };
 
+// the cost of the tree integrations, apart from the current data's
+struct TreeCost {
+    int integrations = 0;
+    long steps = 0;
+    double cpu_seconds = 0;   // of the thread that integrates
+};
+
 struct DelayCalculation {
     std::string liberty;
     std::vector<std::string> models;
@@ -105,6 +114,7 @@ struct DelayCalculation {
     std::vector<PinSlew> pin_slews;
     std::vector<SkippedNet> skipped;
     CurrentCost current_cost;                          // of the current data
+    TreeCost tree_cost;
     std::map<std::string, CurrentCost> current_cells;  // by cell
 };
 
@@ -114,18 +124,22 @@ using CurrentDataSource = std::function<CurrentRun(const std::vector<CurrentRequ
 // Runs the named models on every input-to-output arc of each cell-driven net's driver pin, per
 // output edge and input slew of each case. A net driven from a port is skipped and listed.
 //
-// Each stage has three pi models of its tree. The whole-swing model adds each receiver pin's
-// rise_capacitance or fall_capacitance, as net::reduce does, and gives the lumped delay. The
-// model `before` adds the receiver's receiver_capacitance1 of the edge and `after` its
-// receiver_capacitance2, each looked up at the sink's slew. The ramp model and the choice of
-// the slowest side state take `before`, and the current model takes `before` up to the delay
-// threshold and `after` from there. An output port adds no pin capacitance.
+// The current model drives the net's whole tree, every SPEF resistor and capacitor with 0 ohm
+// resistors joined, and each receiver pin as receiver_capacitance1 of the edge at the sink's
+// slew until its own node crosses the delay threshold and receiver_capacitance2 after it. With
+// whole_swing_receivers, each receiver is its rise_capacitance or fall_capacitance throughout,
+// as the fixed-capacitor tree of `validate` has it. Each stage also has three pi models of its
+// tree. The whole-swing model adds each receiver pin's rise_capacitance or fall_capacitance, as
+// net::reduce does, and gives the lumped delay. The model `before` adds receiver_capacitance1
+// and `after` receiver_capacitance2. The ramp model and the choice of the slowest side state
+// take `before`, and reports print it beside the tree's Ceff. An output port adds no pin
+// capacitance.
 //
 // A stage runs in two passes. In the first, every sink's slew is the slowest state's slew table
-// at the input slew and the whole-swing C1 + C2, and the models give a pin slew, the current
-// model's where it ran and else the ramp's. In the second, each sink's slew is
-// sqrt(pin slew^2 + (ln 9 x Elmore delay to the sink)^2), with the Elmore delay of the tree with
-// the whole-swing capacitances, and the models run again. The stage's result is that of the
+// at the input slew and the whole-swing C1 + C2. In the second, each sink's slew is the one that
+// the first pass's tree integration gave it, or, where the current model did not run,
+// sqrt(pin slew^2 + (ln 9 x Elmore delay to the sink)^2) with the ramp's pin slew and the
+// Elmore delay of the tree with the whole-swing capacitances. The stage's result is that of the
 // second pass, and the first pass's delays and pin slews are kept beside it.
 //
 // The side states of an arc are its `when` groups, or its default group where it has none. Each
@@ -140,26 +154,33 @@ using CurrentDataSource = std::function<CurrentRun(const std::vector<CurrentRequ
 // own and not only in the slowest state, as an STA tool does with `when` groups and no case
 // analysis. A pin edge of which a stage was skipped gets no pin slew.
 //
+// A load below the first load index of a table, Ceff or C1 + C2, is read by linear
+// extrapolation from the first two index points, and each model marks a Ceff so read.
+//
 // With held_out_clearance, every slew of a case must lie at least that share of its interval
 // off every slew index point of the arc's tables, or the calculation fails (DR8).
 // A stage fails, or with skip_unfit is listed as skipped with the reason, where C1 + C2 of any
-// model or the Ceff of either model lies outside the load index of its tables, where a sink's
+// model or the Ceff of either model lies above the load index of its tables, where a sink's
 // slew lies outside its receiver's receiver_capacitance index, or where a receiver pin has no
 // receiver_capacitance group. The message names the net, the arc and edge, and for a receiver
 // the sink, its cell and the slew. Throws workingload::Error on an unknown or repeated model, a
 // driver cell missing from the Liberty, an arc that CellLibrary::input_arcs rejects, a missing
-// unit or slew threshold, a garbled receiver_capacitance group, and on any error of the
-// reduction, the current data or either model.
+// unit or slew threshold, a garbled receiver_capacitance group, a tree beyond tree_node_limit,
+// and on any error of the reduction, the current data or either model.
 DelayCalculation calculate_delays(const std::vector<StageCase>& cases, const std::vector<std::filesystem::path>& liberty,
                                   const std::vector<std::string>& models, const CurrentDataSource& current_data,
-                                  bool skip_unfit = false, std::optional<double> held_out_clearance = std::nullopt);
+                                  bool skip_unfit = false, std::optional<double> held_out_clearance = std::nullopt,
+                                  bool whole_swing_receivers = false);
 
-// one line a stage and model, one line a pin slew, one line a receiver sink, then one line a skipped net
+// one line a stage and model, one line a pin slew, one line a receiver sink, then one line a
+// skipped net and the cost of the current data and of the tree integrations
 std::string format_table(const DelayCalculation& calculation);
 
-// {"liberty", "models", "current_data", "stages": [...], "pin_slews": [...], "skipped": [...]},
-// numbers at full precision. A stage's c1_ff, rpi_kohm, c2_ff and ctotal_ff give the model
-// `before`, and "after", "whole_swing", "sinks" and "first_pass" follow its models.
+// {"liberty", "models", "current_data", "tree_integration", "stages": [...], "pin_slews": [...],
+// "skipped": [...]}, numbers at full precision. A stage's c1_ff, rpi_kohm, c2_ff and ctotal_ff
+// give the model `before`, and "after", "whole_swing", "sinks" and "first_pass" follow its
+// models. The current model gives the tree's Ceff, its extrapolation mark, the driver node's
+// and the tree's capacitance and each sink's delay and slew.
 nlohmann::ordered_json to_json(const DelayCalculation& calculation);
 
 }

@@ -38,6 +38,7 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
                              {"delay_ps", r.delay_seconds / pico},
                              {"lumped_delay_ps", r.lumped_delay_seconds / pico},
                              {"driver_slew_ps", r.slew_seconds / pico},
+                             {"extrapolated", r.extrapolated},
                              {"steps", r.steps}};
         }
         if (stage.current) {
@@ -45,6 +46,12 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
             nlohmann::ordered_json slews = nlohmann::ordered_json::array();
             for (double slew : stage.current->index_slews_seconds)
                 slews.push_back(slew / pico);
+            nlohmann::ordered_json sinks = nlohmann::ordered_json::array();
+            for (std::size_t k = 0; k < r.sinks.size(); ++k)
+                sinks.push_back({{"sink", r.sinks[k].sink},
+                                 {"cell", k < stage.sinks.size() ? stage.sinks[k].cell : ""},
+                                 {"delay_ps", r.sinks[k].delay_seconds / pico},
+                                 {"slew_ps", r.sinks[k].slew_seconds / pico}});
             entry["current"] = {{"state", stage.current->state},
                                 {"index_slews_ps", slews},
                                 {"ceff_ff", r.ceff_farads / femto},
@@ -55,7 +62,12 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
                                 {"lumped_delay_ps", r.lumped_delay_seconds / pico},
                                 {"pin_delay_ps", r.pin_delay_seconds / pico},
                                 {"driver_slew_ps", r.slew_seconds / pico},
-                                {"steps", r.steps}};
+                                {"extrapolated", r.extrapolated},
+                                {"driver_node_ff", r.driver_node_farads / femto},
+                                {"tree_total_ff", r.total_farads / femto},
+                                {"nodes", r.nodes},
+                                {"steps", r.steps},
+                                {"sinks", sinks}};
         }
         entry["after"] = model_json(stage.after);
         entry["whole_swing"] = model_json(stage.whole_swing);
@@ -117,6 +129,9 @@ nlohmann::ordered_json to_json(const DelayCalculation& calculation)
         cells[cell] = cost_json(cost);
     document["current_data"] = cost_json(calculation.current_cost);
     document["current_data"]["cells"] = cells;
+    const TreeCost& tree = calculation.tree_cost;
+    document["tree_integration"] = {
+        {"integrations", tree.integrations}, {"steps", tree.steps}, {"cpu_seconds", tree.cpu_seconds}};
     document["stages"] = stages;
     document["pin_slews"] = pin_slews;
     document["skipped"] = skipped;

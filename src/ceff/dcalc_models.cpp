@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <ctime>
 
 #include <fmt/format.h>
 
@@ -26,6 +27,13 @@ double blend(double low, double high, double share)
     return low + (high - low) * share;
 }
 
+double thread_cpu_seconds()
+{
+    timespec now{};
+    clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
+    return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
+
 }
 
 void run_ramp(Work& work)
@@ -34,7 +42,7 @@ void run_ramp(Work& work)
     const ArcTables& tables = work.tables[work.slowest];
     const ArcName& name = work.names[work.slowest];
     stage.ramp = ramp_ceff(stage.before, tables, stage.input_slew_seconds, name);
-    stage.ramp->lumped_delay_seconds = TableLookup(tables, stage.input_slew_seconds, name)
+    stage.ramp->lumped_delay_seconds = TableLookup(tables, stage.input_slew_seconds, name, true)
                                            .delay(stage.whole_swing.c1_farads + stage.whole_swing.c2_farads,
                                                   "C1 + C2");
 }
@@ -66,7 +74,7 @@ std::vector<CurrentRequest> current_requests(const Work& work, const Units& unit
     return requests;
 }
 
-void run_current(Work& work, const std::map<CurrentRequest, CurrentData>& data)
+void run_current(Work& work, const std::map<CurrentRequest, CurrentData>& data, TreeCost& cost)
 {
     StageResult& stage = work.stage;
     const bool rise = stage.edge == "rise";
@@ -76,7 +84,9 @@ void run_current(Work& work, const std::map<CurrentRequest, CurrentData>& data)
     if (work.requests.empty())
         fail(name, fmt::format("no slew index point around the input slew of {:g} ps",
                                stage.input_slew_seconds / pico));
-    std::vector<CurrentResult> results;
+    if (!work.tree)
+        fail(name, "the stage's tree was not loaded");
+    std::vector<TreeResult> results;
     CurrentStage current;
     current.state = stage.state;
     for (const auto& request : work.requests) {
@@ -92,12 +102,16 @@ void run_current(Work& work, const std::map<CurrentRequest, CurrentData>& data)
                 fail(name, error.what());
             }
         }();
-        results.push_back(current_ceff(stage.before, stage.after, source, rise ? each.rise_levels : each.fall_levels,
-                                       tables, request.input_slew_seconds, name));
+        const double begin = thread_cpu_seconds();
+        results.push_back(tree_ceff(*work.tree, source, rise ? each.rise_levels : each.fall_levels, tables,
+                                    request.input_slew_seconds, name));
+        cost.cpu_seconds += thread_cpu_seconds() - begin;
+        cost.integrations += 1;
+        cost.steps += results.back().steps;
         current.index_slews_seconds.push_back(request.input_slew_seconds);
     }
 
-    CurrentResult result = results.front();
+    TreeResult result = results.front();
     if (results.size() == 2) {
         const auto& low = results[0];
         const auto& high = results[1];
@@ -107,10 +121,15 @@ void run_current(Work& work, const std::map<CurrentRequest, CurrentData>& data)
         result.matched_farads = blend(low.matched_farads, high.matched_farads, share);
         result.pin_delay_seconds = blend(low.pin_delay_seconds, high.pin_delay_seconds, share);
         result.slew_seconds = blend(low.slew_seconds, high.slew_seconds, share);
+        for (std::size_t k = 0; k < result.sinks.size(); ++k) {
+            result.sinks[k].delay_seconds = blend(low.sinks[k].delay_seconds, high.sinks[k].delay_seconds, share);
+            result.sinks[k].slew_seconds = blend(low.sinks[k].slew_seconds, high.sinks[k].slew_seconds, share);
+        }
         result.steps = low.steps + high.steps;
     }
-    TableLookup lookup(tables, stage.input_slew_seconds, name);
-    result.ceff_share = result.ceff_farads / (stage.before.c1_farads + stage.before.c2_farads);
+    TableLookup lookup(tables, stage.input_slew_seconds, name, true);
+    result.ceff_share = result.ceff_farads / result.total_farads;
+    result.extrapolated = lookup.below_index(result.ceff_farads);
     result.delay_seconds = lookup.delay(result.ceff_farads, "Ceff");
     result.matched_delay_seconds = lookup.delay(result.matched_farads, "matched Ceff");
     const double whole = stage.whole_swing.c1_farads + stage.whole_swing.c2_farads;

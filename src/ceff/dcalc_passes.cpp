@@ -33,7 +33,7 @@ std::size_t slowest_at(const Work& work, double load, const char* load_name)
     std::size_t slowest = 0;
     double largest = 0;
     for (std::size_t k = 0; k < work.tables.size(); ++k) {
-        TableLookup lookup(work.tables[k], work.stage.input_slew_seconds, work.names[k]);
+        TableLookup lookup(work.tables[k], work.stage.input_slew_seconds, work.names[k], true);
         double delay = lookup.delay(load, load_name);
         if (k == 0 || delay > largest) {
             largest = delay;
@@ -43,13 +43,14 @@ std::size_t slowest_at(const Work& work, double load, const char* load_name)
     return slowest;
 }
 
-// the pi models before and after the delay threshold with each receiver at its slew
+// the tree and the pi models before and after the delay threshold with each receiver at its slew
 void load_receivers(Passes& passes, Work& work, const std::vector<double>& slews)
 {
     const net::LoadedNet& net = *work.net;
     StageResult& stage = work.stage;
     std::vector<double> first(net.tree.nodes.size(), 0.0);
     std::vector<double> second(net.tree.nodes.size(), 0.0);
+    TreeLoad tree = tree_load(net.tree);
     stage.sinks.clear();
     for (std::size_t k = 0; k < net.receivers.size(); ++k) {
         const net::Receiver& receiver = net.receivers[k];
@@ -59,7 +60,12 @@ void load_receivers(Passes& passes, Work& work, const std::vector<double>& slews
         };
         liberty::ReceiverLoad load;
         try {
-            load = liberty::receiver_load(receiver_tables(passes, receiver), stage.edge, slews[k]);
+            if (passes.whole_swing_receivers) {
+                liberty::PinCapacitance pin = passes.library.pin_capacitance(receiver.cell, receiver.pin);
+                load.first_farads = load.second_farads = stage.edge == "rise" ? pin.rise_farads : pin.fall_farads;
+            } else {
+                load = liberty::receiver_load(receiver_tables(passes, receiver), stage.edge, slews[k]);
+            }
         } catch (const liberty::NoReceiverCapacitance& error) {
             throw UnfitReceiver(message(error));
         } catch (const liberty::OutsideReceiverIndex& error) {
@@ -70,7 +76,9 @@ void load_receivers(Passes& passes, Work& work, const std::vector<double>& slews
         first[static_cast<std::size_t>(receiver.node)] += load.first_farads;
         second[static_cast<std::size_t>(receiver.node)] += load.second_farads;
         stage.sinks.push_back({receiver.sink, receiver.cell, slews[k], load.first_farads, load.second_farads});
+        add_sink(tree, receiver.sink, receiver.node, load.first_farads, load.second_farads);
     }
+    work.tree = std::move(tree);
     stage.before = net::pi_model(net::admittance_moments(net.tree, first));
     stage.after = net::pi_model(net::admittance_moments(net.tree, second));
 }
@@ -134,7 +142,7 @@ void run_current_models(Passes& passes, std::vector<Work>& works, const std::vec
         take_data(passes, requests);
     for (auto& work : works)
         if (!work.skipped)
-            attempt(passes, work, [&] { run_current(work, passes.data); });
+            attempt(passes, work, [&] { run_current(work, passes.data, passes.calculation.tree_cost); });
 }
 
 }
@@ -149,7 +157,8 @@ void run_passes(Passes& passes, std::vector<Work>& works)
             const double whole = stage.whole_swing.c1_farads + stage.whole_swing.c2_farads;
             const std::size_t state = slowest_at(work, whole, "C1 + C2");
             stage.first_pass.sink_slew_seconds =
-                TableLookup(work.tables[state], stage.input_slew_seconds, work.names[state]).slew(whole, "C1 + C2");
+                TableLookup(work.tables[state], stage.input_slew_seconds, work.names[state], true)
+                    .slew(whole, "C1 + C2");
             run_pass(passes, work,
                      std::vector<double>(work.net->receivers.size(), stage.first_pass.sink_slew_seconds));
         });
@@ -158,7 +167,7 @@ void run_passes(Passes& passes, std::vector<Work>& works)
     }
     run_current_models(passes, works, requests);
 
-    // second pass: each sink at its own slew from the first pass's pin slew and its Elmore delay
+    // second pass: each sink at its slew from the first pass's tree, or else by the Elmore rule
     requests.clear();
     std::set<CurrentRequest> asked;
     for (const auto& [request, each] : passes.data)
@@ -173,13 +182,18 @@ void run_passes(Passes& passes, std::vector<Work>& works)
             first.ramp = PassFigures{stage.ramp->delay_seconds, stage.ramp->slew_seconds};
         if (stage.current)
             first.current = PassFigures{stage.current->result.delay_seconds, stage.current->result.slew_seconds};
-        const double pin_slew = stage.current ? stage.current->result.slew_seconds : stage.ramp->slew_seconds;
-
         const net::LoadedNet& net = *work.net;
-        const auto elmore = net::elmore_seconds(net.tree, stage.edge == "rise" ? net.rise_farads : net.fall_farads);
         std::vector<double> sink_slews;
-        for (const auto& receiver : net.receivers)
-            sink_slews.push_back(std::hypot(pin_slew, ln_nine * elmore[static_cast<std::size_t>(receiver.node)]));
+        if (stage.current) {
+            for (const auto& sink : stage.current->result.sinks)
+                sink_slews.push_back(sink.slew_seconds);
+        } else {
+            const auto elmore =
+                net::elmore_seconds(net.tree, stage.edge == "rise" ? net.rise_farads : net.fall_farads);
+            for (const auto& receiver : net.receivers)
+                sink_slews.push_back(
+                    std::hypot(stage.ramp->slew_seconds, ln_nine * elmore[static_cast<std::size_t>(receiver.node)]));
+        }
         attempt(passes, work, [&] { run_pass(passes, work, sink_slews); });
         if (work.skipped)
             continue;

@@ -45,7 +45,7 @@ std::vector<PinSlew> pin_slews(const std::vector<Work>& works, const liberty::Ce
         for (const auto& state : work.arc->states) {
             const ArcTables tables = tables_of(library, units, state, stage.edge);
             const ArcName name{stage.net, state_arc(stage.arc, state.when), stage.edge};
-            const double slew = TableLookup(tables, stage.input_slew_seconds, name).slew(ceff, "Ceff");
+            const double slew = TableLookup(tables, stage.input_slew_seconds, name, true).slew(ceff, "Ceff");
             if (slew > pin.slew_seconds) {
                 pin.slew_seconds = slew;
                 pin.arc = stage.arc;

@@ -43,6 +43,7 @@ struct Work {
     std::vector<ArcName> names;
     std::size_t slowest = 0;
     std::vector<CurrentRequest> requests;   // of the present pass, one an index point
+    std::optional<TreeLoad> tree;           // the joined tree with its sinks at the present pass's slews
     std::optional<std::string> skipped;     // the reason
 };
 
@@ -83,6 +84,7 @@ struct Passes {
     bool run_ramp = false;
     bool run_current = false;
     bool skip_unfit = false;
+    bool whole_swing_receivers = false;
     const CurrentDataSource& current_data;
     DelayCalculation& calculation;   // adds up the cost of the current data
     std::map<std::pair<std::string, std::string>, liberty::ReceiverTables> receivers;   // by cell and pin
@@ -108,8 +110,8 @@ void run_ramp(Work& work);
 // the current data that the stage's state needs, one request an index point around the slew
 std::vector<CurrentRequest> current_requests(const Work& work, const Units& units);
 
-// the current model of a stage at its one or two index points
-void run_current(Work& work, const std::map<CurrentRequest, CurrentData>& data);
+// the current model of a stage on its tree at its one or two index points, adding its cost
+void run_current(Work& work, const std::map<CurrentRequest, CurrentData>& data, TreeCost& cost);
 
 // pin slews (dcalc_pin_slews.cpp)
 

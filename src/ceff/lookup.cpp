@@ -34,8 +34,9 @@ void fail(const ArcName& name, const std::string& message)
     throw Error(fmt::format("net {}, arc {}, {} edge: {}", name.net, name.arc, name.edge, message));
 }
 
-TableLookup::TableLookup(const ArcTables& tables, double input_slew_seconds, const ArcName& name)
-    : tables_(tables), name_(name)
+TableLookup::TableLookup(const ArcTables& tables, double input_slew_seconds, const ArcName& name,
+                         bool extrapolate_below)
+    : tables_(tables), name_(name), extrapolate_below_(extrapolate_below)
 {
     if (!(tables.seconds_per_time_unit > 0) || !(tables.farads_per_capacitance_unit > 0))
         fail(name, fmt::format("library units of {} s and {} F are not positive",
@@ -68,6 +69,13 @@ double TableLookup::slew(double load_farads, const char* load_name) const
            * tables_.seconds_per_time_unit;
 }
 
+bool TableLookup::below_index(double load_farads) const
+{
+    double value = load_farads / tables_.farads_per_capacitance_unit;
+    const auto& axis = tables_.delay.index_2;
+    return value < axis.front() - index_slack * std::max(axis.back() - axis.front(), std::abs(axis.back()));
+}
+
 void TableLookup::check_table(const liberty::Table& table, const char* table_name) const
 {
     try {
@@ -80,6 +88,8 @@ void TableLookup::check_table(const liberty::Table& table, const char* table_nam
 double TableLookup::load(const liberty::Table& table, const char* table_name, double farads, const char* load_name) const
 {
     double value = farads / tables_.farads_per_capacitance_unit;
+    if (extrapolate_below_ && value < table.index_2.front() && std::isfinite(value))
+        return value;
     if (!within(table.index_2, value))
         throw OutsideLoadIndex(fmt::format("net {}, arc {}, {} edge: {} {:.4g} fF is outside index_2 of the {} table, "
                                            "{:.4g} to {:.4g} fF",

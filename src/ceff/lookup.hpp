@@ -18,13 +18,19 @@ public:
 
 // Delay and slew of one arc and edge at the input slew, looked up in seconds and farads.
 // The constructor checks units, span and tables and that the input slew lies within
-// index_1 of both tables. A load outside index_2 throws OutsideLoadIndex naming the load.
+// index_1 of both tables. A load above index_2 throws OutsideLoadIndex naming the load, and so
+// does a load below it unless extrapolate_below, which reads it by linear extrapolation from
+// the first two index points, as OpenSTA does.
 class TableLookup {
 public:
-    TableLookup(const ArcTables& tables, double input_slew_seconds, const ArcName& name);
+    TableLookup(const ArcTables& tables, double input_slew_seconds, const ArcName& name,
+                bool extrapolate_below = false);
 
     double delay(double load_farads, const char* load_name) const;
     double slew(double load_farads, const char* load_name) const;
+
+    // whether the load lies below the first index point of the delay table
+    bool below_index(double load_farads) const;
 
 private:
     void check_table(const liberty::Table& table, const char* table_name) const;
@@ -33,6 +39,7 @@ private:
     const ArcTables& tables_;
     const ArcName& name_;
     double input_slew_ = 0;
+    bool extrapolate_below_ = false;
 };
 
 }

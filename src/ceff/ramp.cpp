@@ -43,7 +43,7 @@ RampResult ramp_ceff(const net::PiModel& load, const ArcTables& tables, double i
     if (!(total > 0))
         fail(name, "pi model has no capacitance");
 
-    TableLookup lookup(tables, input_slew_seconds, name);
+    TableLookup lookup(tables, input_slew_seconds, name, true);
 
     RampResult result;
     result.lumped_delay_seconds = lookup.delay(total, "C1 + C2");
@@ -78,6 +78,7 @@ RampResult ramp_ceff(const net::PiModel& load, const ArcTables& tables, double i
 
     result.ceff_farads = ceff;
     result.ceff_share = ceff / total;
+    result.extrapolated = lookup.below_index(ceff);
     result.delay_seconds = lookup.delay(ceff, "Ceff");
     result.slew_seconds = lookup.slew(ceff, "Ceff");
     return result;

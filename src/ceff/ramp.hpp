@@ -38,6 +38,7 @@ struct RampResult {
     double delay_seconds = 0;           // delay table at the input slew and Ceff
     double slew_seconds = 0;            // slew table at the input slew and Ceff
     double lumped_delay_seconds = 0;    // delay table at the input slew and C1 + C2
+    bool extrapolated = false;          // Ceff lay below the first load index
 };
 
 // Charge drawn by the pi model over half the swing when its input is a straight ramp that
@@ -48,10 +49,11 @@ double ramp_ceff_at(const net::PiModel& load, double t50_seconds);
 // The ramp model of the Ceff iteration. Starts at C1 + C2, looks up the slew at the input slew
 // and Ceff, takes t50 as half the full ramp time slew / slew_span, and sets Ceff by
 // ramp_ceff_at until it settles. trace, where given, receives Ceff at the start and after
-// each step. Throws workingload::Error naming net, arc and edge when the input slew lies
-// outside index_1 of either table, a load to look up lies outside index_2 (C1 + C2 above the
-// last index, or Ceff below the first), a table slew is not positive, Ceff leaves C1 to
-// C1 + C2, or the iteration has not settled after step_limit steps.
+// each step. A load below the first load index is read by linear extrapolation from the first
+// two index points, and a Ceff so read is marked. Throws workingload::Error naming net, arc and
+// edge when the input slew lies outside index_1 of either table, a load lies above the last
+// load index, a table slew is not positive, Ceff leaves C1 to C1 + C2, or the iteration has not
+// settled after step_limit steps.
 RampResult ramp_ceff(const net::PiModel& load, const ArcTables& tables, double input_slew_seconds,
                      const ArcName& name, std::vector<double>* trace = nullptr);
 

@@ -233,16 +233,22 @@ TEST(RampIteration, TotalAboveLastLoadFails)
     expect_contains(message, "C1 + C2 18 fF is outside index_2 of the delay table, 2 to 16 fF");
 }
 
-TEST(RampIteration, CeffBelowFirstLoadFails)
+TEST(RampIteration, CeffBelowFirstLoadIsExtrapolatedAndMarked)
 {
     // Ceff falls from 61 fF towards C1 = 1 fF, below the first load of 2 fF
     auto loads = std::vector<double>{2, 8, 32, 64};
     auto slew = table(slews_ps, loads, [](double s, double c) { return 6 + 1.2 * c + 0.3 * s + 0.002 * s * c; });
     auto delay = table(slews_ps, loads, linear_delay);
 
-    std::string message = error_of([&] { run(pi(1, 5, 60), delay, slew, 15); });
-    expect_contains(message, "net n1, arc A to Y, rise edge: Ceff ");
-    expect_contains(message, "fF is outside index_2 of the slew table, 2 to 64 fF");
+    RampResult result = run(pi(1, 5, 60), delay, slew, 15);
+    ASSERT_LT(result.ceff_farads, 2 * femto);
+    EXPECT_TRUE(result.extrapolated);
+    double ceff = result.ceff_farads / femto;
+    EXPECT_NEAR(result.delay_seconds / pico, linear_delay(15, ceff), 1e-9);
+
+    // C1 + C2 above the last load stays an error
+    expect_contains(error_of([&] { run(pi(1, 5, 70), delay, slew, 15); }),
+                    "C1 + C2 71 fF is outside index_2 of the delay table, 2 to 64 fF");
 }
 
 TEST(RampIteration, LibraryUnitsScaleTheTables)

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <filesystem>
 #include <cmath>
 #include <string>
 #include <vector>
@@ -6,10 +7,14 @@
 #include <gtest/gtest.h>
 
 #include "ceff/current.hpp"
+#include "ceff/lookup.hpp"
+#include "ceff/tree_current.hpp"
 #include "error.hpp"
 #include "error_of.hpp"
 #include "liberty/table.hpp"
+#include "net/spef.hpp"
 #include "net/tree.hpp"
+#include "spice/runner.hpp"
 
 using namespace workingload;
 using namespace workingload::ceff;
@@ -139,6 +144,43 @@ net::PiModel pi(double c1_ff, double rpi_kohm, double c2_ff)
     return net::PiModel{c1_ff * femto, rpi_kohm * kilo, c2_ff * femto};
 }
 
+// C1 at the driver node, Rpi, C2 at the far node
+TreeLoad pi_tree(const net::PiModel& load)
+{
+    TreeLoad tree;
+    tree.net = "n1";
+    tree.farads = {load.c1_farads};
+    tree.parent = {-1};
+    tree.ohms = {0};
+    tree.joined = {0};
+    if (load.c2_farads > 0 || load.rpi_ohms > 0) {
+        if (load.rpi_ohms > 0) {
+            tree.farads.push_back(load.c2_farads);
+            tree.parent.push_back(0);
+            tree.ohms.push_back(load.rpi_ohms);
+            tree.joined.push_back(1);
+        } else {
+            tree.farads[0] += load.c2_farads;
+            tree.joined.push_back(0);
+        }
+    }
+    return tree;
+}
+
+// a uniform line of `segments` resistors from the driver, its capacitance spread over the nodes
+net::Tree line_tree(int segments, double kohm, double ff)
+{
+    net::Tree tree;
+    tree.net = "n1";
+    tree.nodes.push_back(net::Node{"d", ff / segments / 2 * femto, -1, 0, {}});
+    for (int k = 1; k <= segments; ++k) {
+        double farads = (k == segments ? 0.5 : 1.0) * ff / segments * femto;
+        tree.nodes.push_back(net::Node{"n" + std::to_string(k), farads, k - 1, kohm / segments * kilo, {}});
+        tree.nodes[static_cast<std::size_t>(k - 1)].children.push_back(k);
+    }
+    return tree;
+}
+
 void expect_contains(const std::string& message, const std::string& part)
 {
     EXPECT_NE(message.find(part), std::string::npos) << message;
@@ -240,146 +282,347 @@ TEST(CurrentSource, RefusesGarbledWaveforms)
     expect_contains(error_of([&] { CurrentSource source(unsorted_levels); }), "does not increase within 0 to 1");
 }
 
-TEST(CurrentCeff, LumpedLoadGivesThatLoadAndItsTableDelay)
+
+// A step current I into C1, R, C2 from rest has the closed form
+// v1 = I t / C + I R C2^2 / C^2 (1 - exp(-t / tau)) and v2 = I t / C - I R C1 C2 / C^2 (1 - exp(-t / tau)),
+// with C = C1 + C2 and tau = R C1 C2 / C.
+TEST(TreeNetwork, StepCurrentIntoAPiModelAgainstItsClosedForm)
+{
+    const double c1 = 0.5 * femto;
+    const double r = 2 * kilo;
+    const double c2 = 5 * femto;
+    const double current = 0.2e-3;   // farads times shares a second
+    const double total = c1 + c2;
+    const double tau = r * c1 * c2 / total;
+
+    TreeNetwork network(pi_tree(net::PiModel{c1, r, c2}));
+    const double step = current_step_seconds;
+    double time = 0;
+    for (int k = 1; k <= 400; ++k) {
+        network.step(current, step);
+        time += step;
+        if (k % 40 != 0)
+            continue;
+        const double rise = 1 - std::exp(-time / tau);
+        const double near = current * time / total + current * r * c2 * c2 / (total * total) * rise;
+        const double far = current * time / total - current * r * c1 * c2 / (total * total) * rise;
+        EXPECT_NEAR(network.level(0), near, 2e-4 * near) << time / pico << " ps";
+        EXPECT_NEAR(network.level(1), far, 2e-4 * near) << time / pico << " ps";
+        EXPECT_NEAR(network.delivered(), current * time, 1e-12 * current * time);
+    }
+}
+
+// The second simulation is ngspice with an ideal current source that ramps up over 10 ps into a
+// driver node with two branches. A factor of 2 in any element or a swapped branch moves the
+// crossings far beyond the bound.
+TEST(TreeNetwork, ThreeNodeTreeAgainstNgspice)
+{
+    const std::vector<double> farads{1 * femto, 2 * femto, 4 * femto};
+    const std::vector<double> ohms{0, 1 * kilo, 3 * kilo};
+    const double amperes = 20e-6;
+    const double ramp = 10 * pico;
+
+    auto folder = std::filesystem::temp_directory_path() / "workingload_tree_ngspice";
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    spice::Deck deck;
+    deck.name = "tree";
+    deck.transients = 1;
+    deck.text = "* three-node tree\n"
+                "i1 0 n0 pwl(0 0 10p 20u)\n"
+                "c0 n0 0 1f\nr1 n0 n1 1k\nc1 n1 0 2f\nr2 n0 n2 3k\nc2 n2 0 4f\n"
+                ".control\n"
+                "tran 0.01p 400p\n"
+                "echo \"@point p0\"\n"
+                "meas tran t0 when v(n0)=0.5 rise=1\n"
+                "meas tran t1 when v(n1)=0.5 rise=1\n"
+                "meas tran t2 when v(n2)=0.5 rise=1\n"
+                "echo \"@end\"\n"
+                ".endc\n.end\n";
+    spice::Outcome outcome = spice::run_ngspice(deck, folder / "w0", "");
+    spice::require_measures(outcome.result, {"t0", "t1", "t2"}, "tree");
+    const auto& values = outcome.result.points.at(0).values;
+
+    TreeLoad load;
+    load.net = "n1";
+    load.farads = farads;
+    load.parent = {-1, 0, 0};
+    load.ohms = ohms;
+    load.joined = {0, 1, 2};
+    TreeNetwork network(load);
+    std::vector<double> crossed(3, 0);
+    const double step = current_step_seconds;
+    double time = 0;
+    while (network.level(2) < 0.5) {
+        std::vector<double> before{network.level(0), network.level(1), network.level(2)};
+        double middle = time + step / 2;
+        network.step(amperes * std::min(middle / ramp, 1.0), step);
+        for (std::size_t k = 0; k < 3; ++k)
+            if (before[k] < 0.5 && network.level(k) >= 0.5)
+                crossed[k] = time + step * (0.5 - before[k]) / (network.level(k) - before[k]);
+        time += step;
+        ASSERT_LT(time, 1e-9);
+    }
+    EXPECT_NEAR(crossed[0] / values.at("t0"), 1.0, 0.003);
+    EXPECT_NEAR(crossed[1] / values.at("t1"), 1.0, 0.003);
+    EXPECT_NEAR(crossed[2] / values.at("t2"), 1.0, 0.003);
+    EXPECT_LT(crossed[0], crossed[1]);
+    EXPECT_LT(crossed[1], crossed[2]);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(TreeLoad, JoinsNodesAcrossAZeroOhmResistor)
+{
+    const std::string spef = "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 KOHM\n"
+                             "*D_NET n1 6\n*CONN\n*I u1:Y O\n*I u2:A I\n*I u3:A I\n"
+                             "*CAP\n1 u1:Y 1\n2 n1:1 2\n3 u2:A 0.5\n4 u3:A 2.5\n"
+                             "*RES\n1 u1:Y n1:1 0\n2 n1:1 u2:A 1\n3 u2:A u3:A 0\n*END\n";
+    net::Spef parsed = net::parse_spef(spef, "t.spef");
+    net::Tree tree = net::build_tree(parsed.nets[0], parsed.source);
+    TreeLoad load = tree_load(tree);
+    ASSERT_EQ(load.farads.size(), 2u);
+    EXPECT_NEAR(load.farads[0] / femto, 3.0, 1e-12);
+    EXPECT_NEAR(load.farads[1] / femto, 3.0, 1e-12);
+    EXPECT_NEAR(load.ohms[1] / kilo, 1.0, 1e-12);
+    for (const auto& sink : tree.sinks)
+        add_sink(load, sink.name, sink.node, 0.1 * femto, 0.2 * femto);
+    EXPECT_EQ(load.sinks[0].node, 1);
+    EXPECT_EQ(load.sinks[1].node, 1);
+    EXPECT_NEAR(load.total_farads() / femto, 6.2, 1e-12);
+    EXPECT_NEAR(load.driver_node_farads() / femto, 3.0, 1e-12);
+
+    // the joined tree drives like the pi model of the same elements
+    AnalyticDriver driver;
+    CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
+    load.sinks.clear();
+    auto joined = tree_ceff(load, source, levels, tables, 20 * pico, name);
+    auto pi_result = tree_ceff(pi_tree(pi(3, 1, 3)), source, levels, tables, 20 * pico, name);
+    EXPECT_NEAR(joined.ceff_farads / pi_result.ceff_farads, 1.0, 1e-12);
+}
+
+TEST(TreeLoad, OneNodeIsTheLumpedLoad)
 {
     AnalyticDriver driver;
     CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
-    auto result = current_ceff(pi(5, 0, 3), source, levels, tables, 20 * pico, name);
+    net::Tree tree;
+    tree.net = "n1";
+    tree.nodes.push_back(net::Node{"u1:Y", 5 * femto, -1, 0, {}});
+    TreeLoad load = tree_load(tree);
+    add_sink(load, "u2:A", 0, 3 * femto, 3 * femto);
+    auto result = tree_ceff(load, source, levels, tables, 20 * pico, name);
     EXPECT_NEAR(result.ceff_farads / femto, 8.0, 1e-9);
     EXPECT_NEAR(result.ceff_share, 1.0, 1e-12);
     EXPECT_NEAR(result.matched_farads / femto, 8.0, 0.024);
     EXPECT_NEAR(result.delay_seconds / pico, 3 + 0.25 * 20 + 0.8 * 8 + 0.001 * 20 * 8, 1e-9);
-    EXPECT_NEAR(result.lumped_delay_seconds, result.delay_seconds, 1e-18);
     EXPECT_NEAR(result.pin_delay_seconds / pico, driver.crossing(8 * femto, 0.5) / pico, 0.02);
+    ASSERT_EQ(result.sinks.size(), 1u);
+    EXPECT_NEAR(result.sinks[0].delay_seconds, result.pin_delay_seconds, 1e-18);
+    EXPECT_NEAR(result.sinks[0].slew_seconds, result.slew_seconds, 1e-18);
+    EXPECT_FALSE(result.extrapolated);
+}
+
+TEST(TreeLoad, RefusesALoopAFloatingNodeAndATreePastTheNodeLimit)
+{
+    const std::string head = "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 KOHM\n";
+    auto load_error = [&](const std::string& body) {
+        return error_of([&] {
+            net::Spef spef = net::parse_spef(head + body, "t.spef");
+            tree_load(net::build_tree(spef.nets[0], spef.source));
+        });
+    };
+    expect_contains(load_error("*D_NET n1 1\n*CONN\n*I u1:Y O\n*RES\n1 u1:Y n1:1 1\n2 n1:1 n1:2 1\n"
+                               "3 n1:2 u1:Y 1\n*END\n"),
+                    "net n1: resistor loop");
+    expect_contains(load_error("*D_NET n1 1\n*CONN\n*I u1:Y O\n*I u2:A I\n*CAP\n1 n1:9 1\n"
+                               "*RES\n1 u1:Y u2:A 1\n*END\n"),
+                    "node n1:9 is not joined to the driver u1:Y");
+
+    // a line of limit - 1 resistors passes and one more fails
+    net::Tree at_limit = line_tree(static_cast<int>(tree_node_limit) - 1, 10, 10);
+    EXPECT_EQ(tree_load(at_limit).farads.size(), tree_node_limit);
+    net::Tree past = line_tree(static_cast<int>(tree_node_limit), 10, 10);
+    expect_contains(error_of([&] { tree_load(past); }),
+                    "net n1: the tree has more than 4000 nodes once 0 ohm resistors are joined");
+
+    // a 0 ohm resistor joins a node, so that a tree of limit + 1 nodes passes
+    past.nodes.back().ohms_to_parent = 0;
+    EXPECT_EQ(tree_load(past).farads.size(), tree_node_limit);
+
+    net::Tree negative = line_tree(3, 1, 1);
+    negative.nodes[2].ohms_to_parent = -1;
+    expect_contains(error_of([&] { tree_load(negative); }), "node n2 has a resistance of -1 ohm");
+    TreeLoad load = tree_load(line_tree(3, 1, 1));
+    expect_contains(error_of([&] { add_sink(load, "u2:A", 7, 1e-15, 1e-15); }), "sink u2:A is at node 7");
 }
 
 // The pi model driven by the same analytic driver and integrated directly is the second
-// calculation. Ceff comes out near 6.1 fF, and with C1 and C2 swapped it could not lie below 20 fF.
-TEST(CurrentCeff, ShieldedNetAgainstDirectIntegration)
+// calculation. On the first net Ceff comes out near 6.1 fF, and with C1 and C2 swapped it could
+// not lie below 20 fF. On the strongly shielded second net the pin slew of the current source
+// read 3.1 % above the direct integration, where its 24 loads lie far apart at the late levels,
+// so its slew is held within 4 %.
+TEST(TreeCeff, PiModelAgainstDirectIntegration)
 {
     AnalyticDriver driver;
     CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
-    auto load = pi(2, 1, 20);
-    auto direct = integrate(driver, load);
-    auto result = current_ceff(load, source, levels, tables, 20 * pico, name);
-
-    EXPECT_NEAR(result.ceff_farads / direct.ceff, 1.0, 0.005) << result.ceff_farads / femto << " fF against "
-                                                               << direct.ceff / femto << " fF";
-    EXPECT_NEAR(result.pin_delay_seconds / direct.delay, 1.0, 0.005);
-    EXPECT_NEAR(result.slew_seconds / direct.slew, 1.0, 0.01);
-    EXPECT_GT(result.ceff_farads, 2 * femto);
-    EXPECT_LT(result.ceff_share, 0.9);
+    for (auto [load, slew_share] : {std::pair{pi(2, 1, 20), 0.01}, std::pair{pi(1, 10, 50), 0.04}}) {
+        auto direct = integrate(driver, load);
+        auto result = tree_ceff(pi_tree(load), source, levels, tables, 20 * pico, name);
+        EXPECT_NEAR(result.ceff_farads / direct.ceff, 1.0, 0.005)
+            << result.ceff_farads / femto << " fF against " << direct.ceff / femto << " fF";
+        EXPECT_NEAR(result.pin_delay_seconds / direct.delay, 1.0, 0.005);
+        EXPECT_NEAR(result.slew_seconds / direct.slew, 1.0, slew_share);
+        EXPECT_GT(result.ceff_farads, load.c1_farads);
+        EXPECT_LT(result.ceff_share, 0.9);
+    }
 }
 
-TEST(CurrentCeff, StaysBetweenC1AndTotalOnAStronglyShieldedNet)
+// A fast driver on a long line sees less than the pi model's C1 before its pin reaches half the
+// swing, as the line's admittance grows with the square root of frequency.
+TEST(TreeCeff, LiesBelowC1OfThePiModelOnADistributedLine)
+{
+    AnalyticDriver driver;
+    driver.conductance = 2e-3;
+    driver.ramp_time = 2 * pico;
+    CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
+    net::Tree line = line_tree(16, 57, 10.2);
+    TreeLoad load = tree_load(line);
+    add_sink(load, "u2:A", 16, 0.6 * femto, 0.6 * femto);
+    std::vector<double> extra(line.nodes.size(), 0.0);
+    extra.back() = 0.6 * femto;
+    net::PiModel model = net::pi_model(net::admittance_moments(line, extra));
+
+    auto result = tree_ceff(load, source, levels, tables, 20 * pico, name);
+    EXPECT_LT(result.ceff_farads, 0.9 * model.c1_farads)
+        << result.ceff_farads / femto << " fF against C1 " << model.c1_farads / femto << " fF";
+    EXPECT_GT(result.ceff_farads, result.driver_node_farads);
+    EXPECT_NEAR(result.total_farads / femto, 10.8, 1e-9);
+    ASSERT_EQ(result.sinks.size(), 1u);
+    EXPECT_GT(result.sinks[0].delay_seconds, result.pin_delay_seconds + 100 * pico);
+    EXPECT_GT(result.sinks[0].slew_seconds, 2 * result.slew_seconds);
+}
+
+// A sink's capacitance switches at its own crossing of the delay level, so raising its second
+// capacitance leaves every crossing of the delay level up to its own and moves its slew. Each
+// of the two sinks crosses first in one of the two trees.
+TEST(TreeCeff, EachSinkSwitchesAtItsOwnCrossing)
 {
     AnalyticDriver driver;
     CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
-    auto load = pi(1, 10, 50);
-    auto result = current_ceff(load, source, levels, tables, 20 * pico, name);
-    auto direct = integrate(driver, load);
-    EXPECT_GE(result.ceff_farads, 1 * femto);
-    EXPECT_LE(result.ceff_farads, 51 * femto);
-    EXPECT_NEAR(result.ceff_farads / direct.ceff, 1.0, 0.005);
+    for (bool first_near : {true, false}) {
+        TreeLoad load;
+        load.net = "n1";
+        load.farads = {0.5 * femto, 1 * femto, 1 * femto};
+        load.parent = {-1, 0, 0};
+        load.ohms = {0, first_near ? 2 * kilo : 8 * kilo, first_near ? 8 * kilo : 2 * kilo};
+        load.joined = {0, 1, 2};
+        add_sink(load, "u2:A", 1, 1 * femto, 1 * femto);
+        add_sink(load, "u3:A", 2, 1 * femto, 1 * femto);
+        const auto base = tree_ceff(load, source, levels, tables, 20 * pico, name);
+        const std::size_t early = first_near ? 0 : 1;
+        const std::size_t late = 1 - early;
+        ASSERT_LT(base.sinks[early].delay_seconds + 5 * pico, base.sinks[late].delay_seconds);
+
+        for (std::size_t switching : {early, late}) {
+            TreeLoad changed = load;
+            changed.sinks[switching].second_farads = 4 * femto;
+            const auto result = tree_ceff(changed, source, levels, tables, 20 * pico, name);
+            EXPECT_NEAR(result.ceff_farads / femto, base.ceff_farads / femto, 1e-9);
+            EXPECT_NEAR(result.pin_delay_seconds / pico, base.pin_delay_seconds / pico, 1e-9);
+            EXPECT_NEAR(result.sinks[switching].delay_seconds / pico, base.sinks[switching].delay_seconds / pico,
+                        0.002);
+            EXPECT_GT(result.sinks[switching].slew_seconds, 1.3 * base.sinks[switching].slew_seconds);
+            if (switching == early) {
+                EXPECT_GT(result.sinks[late].delay_seconds, base.sinks[late].delay_seconds + 0.3 * pico);
+            }
+        }
+    }
 }
 
 // A slow input lets the pin cross the early levels before the input's threshold crossing, at
-// negative times. Moving every crossing 8 ps earlier moves the pin delay alone.
-TEST(CurrentCeff, CrossingsBeforeTheInputCrossing)
+// negative times. Moving every crossing 8 ps earlier moves the pin and sink delays alone.
+TEST(TreeCeff, CrossingsBeforeTheInputCrossing)
 {
     AnalyticDriver driver;
     auto waveforms = driver.waveforms(0.05 * femto, 200 * femto, 24);
-    auto load = pi(2, 1, 20);
-    auto result = current_ceff(load, CurrentSource(waveforms), levels, tables, 20 * pico, name);
+    TreeLoad load = pi_tree(pi(2, 1, 20));
+    add_sink(load, "u2:A", 1, 0, 0);
+    auto result = tree_ceff(load, CurrentSource(waveforms), levels, tables, 20 * pico, name);
     for (auto& response : waveforms.loads)
         for (auto& time : response.crossing_seconds)
             time -= 8 * pico;
-    auto earlier = current_ceff(load, CurrentSource(waveforms), levels, tables, 20 * pico, name);
+    auto earlier = tree_ceff(load, CurrentSource(waveforms), levels, tables, 20 * pico, name);
     EXPECT_LT(earlier.pin_delay_seconds - earlier.slew_seconds, 0);
     EXPECT_NEAR(earlier.ceff_farads / femto, result.ceff_farads / femto, 1e-6);
     EXPECT_NEAR(earlier.slew_seconds / pico, result.slew_seconds / pico, 1e-6);
     EXPECT_NEAR((result.pin_delay_seconds - earlier.pin_delay_seconds) / pico, 8, 1e-6);
+    EXPECT_NEAR((result.sinks[0].delay_seconds - earlier.sinks[0].delay_seconds) / pico, 8, 1e-6);
 }
 
-TEST(CurrentCeff, RefusesALoadBeyondTheWaveforms)
+TEST(TreeCeff, RefusesALoadBeyondTheWaveforms)
 {
     AnalyticDriver driver;
     CurrentSource source(driver.waveforms(0.05 * femto, 20 * femto, 12));
-    // C1 + C2 of 19.9 fF lies just inside the largest load of 20 fF and 42 fF beyond it
-    expect_contains(error_of([&] { current_ceff(pi(2, 1, 40), source, levels, tables, 20 * pico, name); }),
-                    "net n1, arc A to Y, rise edge: C1 + C2 42 fF lies above the largest load");
-    current_ceff(pi(2, 1, 17.9), source, levels, tables, 20 * pico, name);
-    expect_contains(error_of([&] { current_ceff(pi(0.01, 0, 0.03), source, levels, tables, 20 * pico, name); }),
+    expect_contains(error_of([&] { tree_ceff(pi_tree(pi(2, 1, 40)), source, levels, tables, 20 * pico, name); }),
+                    "net n1, arc A to Y, rise edge: the tree's 42 fF lies above the largest load");
+    tree_ceff(pi_tree(pi(2, 1, 17.9)), source, levels, tables, 20 * pico, name);
+    expect_contains(error_of([&] { tree_ceff(pi_tree(pi(0.01, 0, 0.03)), source, levels, tables, 20 * pico, name); }),
                     "below the smallest load");
-    expect_contains(error_of([&] { current_ceff(pi(2, 1, 5), source, levels, tables, 100 * pico, name); }),
+    expect_contains(error_of([&] { tree_ceff(pi_tree(pi(2, 1, 5)), source, levels, tables, 100 * pico, name); }),
                     "input slew 100 ps is outside index_1");
-    expect_contains(error_of([&] { current_ceff(pi(2, 1, 5), source, EdgeLevels{0.5, 0.01, 0.9, 1}, tables,
-                                                20 * pico, name); }),
+    expect_contains(error_of([&] {
+                        tree_ceff(pi_tree(pi(2, 1, 5)), source, EdgeLevels{0.5, 0.01, 0.9, 1}, tables, 20 * pico, name);
+                    }),
                     "short of the delay level");
+    expect_contains(error_of([&] { tree_ceff(pi_tree(pi(0, 0, 0)), source, levels, tables, 20 * pico, name); }),
+                    "hold no capacitance");
 }
 
-// Figures of the one-model integration, printed in hexadecimal from the build of 6f20cd0, before
-// current_ceff took a second model, on this file's driver and tables at 20 ps.
-TEST(CurrentCeff, EqualModelsBeforeAndAfterGiveTheOneModelResult)
+// Every corner of the table differs and no two rows or columns are parallel. At 15 ps (off the
+// grid in slew) and 0.4 fF, below the first index of 1 fF, the hand calculation reads the
+// rows at 10 and 20 ps at the first two load points, 1 and 2 fF, interpolates each column at
+// 15 ps and extends the line through them to 0.4 fF.
+TEST(TableLookup, ExtrapolatesBelowTheFirstLoadIndexAndRefusesAboveTheLast)
 {
-    struct Expected {
-        net::PiModel load;
-        double ceff;
-        double matched;
-        double share;
-        double delay;
-        double matched_delay;
-        double lumped_delay;
-        double pin_delay;
-        double slew;
-        long steps;
-    };
-    const Expected cases[] = {
-        {pi(5, 0, 3), 0x1.203af9ee75616p-47, 0x1.20da843123116p-47, 0x1p+0, 0x1.0024691b695p-36, 0x1.006449f71bdbp-36,
-         0x1.0024691b695p-36, 0x1.737281e163244p-37, 0x1.544306a33e2ap-36, 475},
-        {pi(2, 1, 20), 0x1.b6f619b69be7p-48, 0x1.e2ae753265824p-48, 0x1.1b8bd1a178516p-2, 0x1.c93b215e7c0dp-37,
-         0x1.dabc71ff8c45ap-37, 0x1.ca19bbfadecf1p-36, 0x1.51dc957bc1428p-37, 0x1.33a5a3793e3cap-34, 1453},
-        {pi(1, 10, 50), 0x1.4ea9d1c6d7a63p-50, 0x1.554a83a9bd3c1p-50, 0x1.75020e130175ep-6, 0x1.3af957b265f71p-37,
-         0x1.3ba32d80bc324p-37, 0x1.b638aaae0486ap-35, 0x1.1c4c7e9ae453p-38, 0x1.3e04541c1315p-37, 213},
-    };
-    AnalyticDriver driver;
-    CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
-    for (const auto& expected : cases) {
-        const net::PiModel copy = expected.load;
-        auto result = current_ceff(expected.load, copy, source, levels, tables, 20 * pico, name);
-        EXPECT_EQ(result.ceff_farads, expected.ceff);
-        EXPECT_EQ(result.matched_farads, expected.matched);
-        EXPECT_EQ(result.ceff_share, expected.share);
-        EXPECT_EQ(result.delay_seconds, expected.delay);
-        EXPECT_EQ(result.matched_delay_seconds, expected.matched_delay);
-        EXPECT_EQ(result.lumped_delay_seconds, expected.lumped_delay);
-        EXPECT_EQ(result.pin_delay_seconds, expected.pin_delay);
-        EXPECT_EQ(result.slew_seconds, expected.slew);
-        EXPECT_EQ(result.steps, expected.steps);
-    }
+    liberty::Table delay{{10, 20, 40}, {1, 2, 4}, {5.0, 6.5, 9.0, 7.0, 9.0, 12.5, 11.0, 14.0, 19.5}};
+    liberty::Table slew{{10, 20, 40}, {1, 2, 4}, {3.0, 4.0, 6.5, 4.5, 6.0, 9.0, 8.0, 10.5, 14.0}};
+    const ArcTables arc{delay, slew, pico, femto, 0.8};
+    TableLookup lookup(arc, 15 * pico, name, true);
+    const double at_first = (5.0 + 7.0) / 2;    // 1 fF at 15 ps
+    const double at_second = (6.5 + 9.0) / 2;   // 2 fF at 15 ps
+    const double expected = at_first + (at_second - at_first) * (0.4 - 1) / (2 - 1);
+    EXPECT_NEAR(lookup.delay(0.4 * femto, "Ceff") / pico, expected, 1e-9);
+    EXPECT_NEAR(expected, 4.95, 1e-12);
+    EXPECT_NEAR(lookup.slew(0.4 * femto, "Ceff") / pico, 3.75 + (5.0 - 3.75) * -0.6, 1e-9);
+    EXPECT_TRUE(lookup.below_index(0.4 * femto));
+    EXPECT_FALSE(lookup.below_index(1 * femto));
+
+    // in the last interval of both axes, off the grid
+    const double last = (0.5 * (12.5 + 19.5) - 0.5 * (9.0 + 14.0)) * 0.5 + 0.5 * (9.0 + 14.0);
+    TableLookup late(arc, 30 * pico, name, true);
+    EXPECT_NEAR(late.delay(3 * femto, "Ceff") / pico, last, 1e-9);
+
+    EXPECT_THROW(lookup.delay(4.5 * femto, "Ceff"), OutsideLoadIndex);
+    expect_contains(error_of([&] { lookup.delay(4.5 * femto, "Ceff"); }), "Ceff 4.5 fF is outside index_2");
+    TableLookup refusing(arc, 15 * pico, name);
+    EXPECT_THROW(refusing.delay(0.4 * femto, "Ceff"), OutsideLoadIndex);
 }
 
-// A lighter or heavier load after the delay level leaves Ceff and the pin delay of the load
-// before it, and moves the pin slew the same way as the load.
-TEST(CurrentCeff, LoadAfterTheDelayLevelMovesThePinSlewAlone)
+// On a table whose first load index lies above the tree's Ceff, the stage's delay comes from the
+// same extrapolation and is marked.
+TEST(TreeCeff, MarksACeffBelowTheFirstLoadIndex)
 {
     AnalyticDriver driver;
     CurrentSource source(driver.waveforms(0.05 * femto, 200 * femto, 24));
-    auto before = pi(2, 1, 20);
-    auto alone = current_ceff(before, source, levels, tables, 20 * pico, name);
-    auto lighter = current_ceff(before, pi(2, 1, 10), source, levels, tables, 20 * pico, name);
-    auto heavier = current_ceff(before, pi(3, 1, 30), source, levels, tables, 20 * pico, name);
-    for (const auto& result : {lighter, heavier}) {
-        EXPECT_EQ(result.ceff_farads, alone.ceff_farads);
-        EXPECT_EQ(result.pin_delay_seconds, alone.pin_delay_seconds);
-        EXPECT_EQ(result.delay_seconds, alone.delay_seconds);
-        EXPECT_EQ(result.lumped_delay_seconds, alone.lumped_delay_seconds);
-    }
-    EXPECT_LT(lighter.slew_seconds, 0.95 * alone.slew_seconds);
-    EXPECT_GT(heavier.slew_seconds, 1.05 * alone.slew_seconds);
-
-    // a load without resistance after the level goes on from the pin's level
-    auto lumped_after = current_ceff(before, pi(12, 0, 0), source, levels, tables, 20 * pico, name);
-    EXPECT_EQ(lumped_after.ceff_farads, alone.ceff_farads);
-    EXPECT_GT(lumped_after.slew_seconds, 0);
+    liberty::Table delay{{5, 10, 20, 40, 80}, {4, 10, 100, 200}, {}};
+    for (double slew : delay.index_1)
+        for (double load : delay.index_2)
+            delay.values.push_back(3 + 0.25 * slew + 0.8 * load + 0.001 * slew * load);
+    const ArcTables arc{delay, slew_table, pico, femto, 0.8};
+    auto result = tree_ceff(pi_tree(pi(1, 2, 2)), source, levels, arc, 20 * pico, name);
+    ASSERT_LT(result.ceff_farads, 4 * femto);
+    EXPECT_TRUE(result.extrapolated);
+    const double ceff = result.ceff_farads / femto;
+    const double at_first = 3 + 5 + 0.8 * 4 + 0.08;
+    const double at_second = 3 + 5 + 0.8 * 10 + 0.2;
+    EXPECT_NEAR(result.delay_seconds / pico, at_first + (at_second - at_first) * (ceff - 4) / 6, 1e-9);
 }

@@ -712,7 +712,7 @@ TEST(Dcalc, ReceiverCapacitanceBeforeAndAfterTheThreshold)
             ASSERT_TRUE(mixed->current && alone->current && mixed->ramp);
             EXPECT_NEAR(mixed->before.c1_farads / femto, first_ff, 1e-9);
             EXPECT_NEAR(mixed->after.c1_farads / femto, second_ff, 1e-9);
-            const CurrentResult& result = mixed->current->result;
+            const TreeResult& result = mixed->current->result;
             EXPECT_NEAR(result.ceff_farads / femto, first_ff, 1e-9);
             EXPECT_DOUBLE_EQ(result.ceff_farads, alone->current->result.ceff_farads);
             EXPECT_DOUBLE_EQ(result.delay_seconds, alone->current->result.delay_seconds);
