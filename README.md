@@ -184,7 +184,7 @@ The reader does not take `*R_NET`, `*D_PNET`, `*R_PNET`, `*DEFINE`, min:typ:max 
 
 `workingload dcalc` finds, for every net of a SPEF whose driver is a cell output pin, the effective capacitance (Ceff) of each arc and output edge, the cell delay at it and the slew passed on at the driver pin. It builds each net's RC tree as `reduce` does, reads the driver's arcs from the Liberty and runs one or both driver waveform models on each arc, edge and input slew. An arc runs from an input pin of the cell, named in a timing group's `related_pin`, to the output pin. The rise edge uses the rise pi models and the `cell_rise` and `rise_transition` tables, and the fall edge the fall ones.
 
-Where `reduce` adds each receiver pin's whole-swing `rise_capacitance` or `fall_capacitance`, `dcalc` adds the receiver's `receiver_capacitance1` of the edge in the pi model before the delay threshold and its `receiver_capacitance2` in the pi model after it, each looked up at the sink's slew, because a receiver draws most of its Miller charge after its own output starts to switch. The whole-swing pi model gives the lumped delay and the first pass's sink slew, and an output port adds no pin capacitance. Each stage runs twice. In the first pass every sink takes the slowest state's table slew at the input slew and the whole-swing C1 + C2. In the second each sink takes sqrt(pin slew^2 + (ln 9 x Elmore delay)^2), with the first pass's pin slew (the current model's where it ran, else the ramp's) and the Elmore delay from the driver pin to the sink with whole-swing pin capacitance. The stage's result is the second pass's, and the first pass's delay and pin slew stand beside it.
+The current model drives the whole RC tree of the net, every SPEF resistor and capacitor with coupling capacitance to ground and the nodes across a 0 ohm resistor joined into one. Each receiver pin loads its node with its `receiver_capacitance1` of the edge until that node crosses the delay threshold and with its `receiver_capacitance2` after it, each looked up at the sink's own slew, because a receiver draws most of its Miller charge after its own output starts to switch and the tree gives each sink its own waveform. An output port adds no pin capacitance. `dcalc` also reduces the tree to three pi models. The one with each receiver's whole-swing `rise_capacitance` or `fall_capacitance`, as `reduce` gives it, gives the lumped delay and the first pass's sink slew. The one with `receiver_capacitance1` before the threshold takes the ramp model and the choice of the slowest state, and the one with `receiver_capacitance2` stands beside it. Each stage runs twice. In the first pass every sink takes the slowest state's table slew at the input slew and the whole-swing C1 + C2. In the second each sink takes the slew that the first pass's tree integration gave it. Where the current model did not run, a sink takes sqrt(pin slew^2 + (ln 9 x Elmore delay)^2) with the ramp's pin slew and the Elmore delay with whole-swing pin capacitance. The stage's result is the second pass's, and the first pass's delay and pin slew stand beside it.
 
 The side states of an arc are its `when` groups, or its default group where it has no `when` group, as for INVx1. A default group beside `when` groups holds the slowest state entry by entry and is not a state of its own, and an arc may have `when` groups alone, as XNOR2xp5 does. Each stage takes the slowest state, the one whose delay table is largest at the input slew and the C1 + C2 of the pi model before the threshold, the first in the file on a tie, and both models run on that state's tables.
 
@@ -192,22 +192,43 @@ At each driver pin, edge and input slew, the slew passed on is the largest over 
 
 | Model | Driver waveform | Ceff | Cell delay |
 |---|---|---|---|
-| `current` (default) | a current source that depends on time and pin level, from ngspice runs of the arc into lumped loads, integrated with the pi model before the threshold as load and then with the one after it | the charge that the pi model has drawn when the driver pin crosses the delay threshold, over that share of the swing | delay table at the input slew and Ceff |
+| `current` (default) | a current source that depends on time and pin level, from ngspice runs of the arc into lumped loads, integrated with the net's whole tree as load | the charge that the driver has delivered when its pin crosses the delay threshold, over that share of the swing | delay table at the input slew and Ceff |
 | `ramp` | a straight ramp whose 10 to 90 % time is the table slew at the present Ceff | the charge of the pi model when the ramp reaches half the swing, over half the swing, iterated until it moves by less than 0.01 % | delay table at the input slew and Ceff |
 
 ### Current model
 
 For each arc, side state and slew index point that a stage needs, one deck runs the driver's transistor netlist into 22 lumped loads, geometric from the cell's `current_load_ff` in `cells.toml` (0.05 fF for xp5 and x1 cells, 0.1 fF for BUFx4f and MAJx2) to the arc's last load index. Each transient carries a rising and a falling input edge, and `.measure` gives the time at which the output crosses each level from 1 to 95 % of the swing in steps of 1 %, counted from the input's threshold crossing. These are the data of a CCS output current table. Each load's half period is the input ramp and three times the table's delay plus slew at that load, taken linearly in load between the first and the last load index, and at least 50 ps. The decks go through the worker pool and the cache in `build/cache`, and nothing of them is committed. An output that has not settled within 1 % of the swing before each edge fails the deck.
 
-At a level, each load's current is its capacitance times the swing over the time between the neighbouring levels. The current source at a time and level interpolates each load's crossing time and current linearly between levels, and the current linearly in time between the two loads that cross that level around that time. A pin that runs more than 0.05 ps ahead of the smallest load or behind the largest is an error, with one exception. Once the pin has crossed the delay threshold, a pin behind the largest load takes that load's current at its level, because near the top of the swing the driver's current is small while C2 still draws through Rpi, and the pin of a shielded net can then trail a lumped load larger than C1 + C2. This serves the pin slew alone. C1 + C2 must lie within the loads of the data. Below 1 % the current depends on time alone, and the loads' crossings of 1 % give the charge drawn against time. The pi model then takes that charge until its pin reaches 1 %. From there the integration takes steps of 0.05 ps, with the current at the middle of each step and the linear RC part solved exactly for that current, until the pin has crossed the delay threshold and both slew thresholds. Ceff is taken where the pin crosses the delay threshold, and from that point the pi model after the threshold takes over with the pin and far node at the levels they had reached. The pin slew is the integrated time between the slew thresholds over the derate, so it takes both pi models.
+At a level, each load's current is its capacitance times the swing over the time between the neighbouring levels. The current source at a time and level interpolates each load's crossing time and current linearly between levels, and the current linearly in time between the two loads that cross that level around that time. A pin that runs more than 0.05 ps ahead of the smallest load or behind the largest is an error, with one exception. Once the pin has crossed the delay threshold, a pin behind the largest load takes that load's current at its level, because near the top of the swing the driver's current is small while the far tree still draws, and the pin of a shielded net can then trail a lumped load larger than the whole tree. Above 95 % of the swing, the last level of the data, the current falls linearly to zero at the rail, as the driver then works as a resistor to it, so that the far sinks reach their upper slew threshold. The tree's capacitance with every receiver before the threshold must lie within the loads of the data.
+
+Below 1 % the current depends on time alone, and the loads' crossings of 1 % give the charge drawn against time. Every node starts at the level that the smallest load's charge gives when spread over the tree, and the tree takes that charge until its pin reaches 1 %. From there the integration takes steps of 0.05 ps with the current at the middle of each step, until the pin and every sink have crossed the delay threshold and both slew thresholds. Each step is one TR-BDF2 step of the tree as a linear RC network, a trapezoidal stage and a second-order backward stage, which is L-stable, so that a node behind a small resistance settles without ringing. Each stage solves the tree in its elimination order, from the leaves into the driver node and back, in time linear in the nodes. A step in which a sink crosses the delay threshold is cut at the crossing, and that sink's capacitance switches there. Ceff is the charge delivered when the pin crosses the delay threshold, over that share of the swing, and it must lie between the capacitance of the driver node and the tree's whole capacitance. It lies below the pi model's C1 where a fast edge drives a distributed line, because C1 is what the pi model makes of the early load (review row RT1). The bound of C1 to C1 + C2 holds for the ramp alone. The pin slew and each sink's slew are the integrated times between the slew thresholds over the derate, and each sink's delay is its crossing of the delay threshold, from the input's threshold crossing.
+
+| Limit | Value | Action |
+|---|---|---|
+| nodes of a tree after 0 ohm resistors are joined | 4000 | a larger tree is an error that names the net |
+| step | 0.05 ps | |
+| steps of one integration | 2,000,000 | a pin or sink that has not crossed its last threshold by then is an error |
+
+A uniform line of 4000 nodes, 20 kohm and 10 fF from INVx1_ASAP7_75t_R into one INVx1 pin at 20 ps, took 4.7 CPU s for its four integrations (two passes and two edges, 24,147 steps), 49 ns a node and step, in a one-off `dcalc` run at 834b8b7 on a SPEF written by a throwaway script and not committed. On the held-out set the integrations take the share of the current data's CPU time that `reports/held_out_tt.md` gives.
 
 The smallest loads lie far below the cell's own output capacitance, and ngspice can order their crossings of the first levels either way by a few femtoseconds. At a level where a load crosses no later than a smaller one, within 0.05 ps, the larger load is passed over there. A larger reversal is an error.
 
-The current data are taken in the stage's slowest state, chosen at the input slew, at each of the one or two slew index points around it, and taken again in the second pass where its pi model there makes another state the slowest. At an input slew between two index points, each point gives its own Ceff, pin delay and pin slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
+The current data are taken in the stage's slowest state, chosen at the input slew, at each of the one or two slew index points around it, and taken again in the second pass where its pi model there makes another state the slowest. At an input slew between two index points, each point gives its own Ceff, pin delay and slew and each sink's delay and slew, and these are linear in the slew between them. The cell delay is then the delay table at the input slew and that Ceff.
+
+A Ceff below the first load index of the table is read by linear extrapolation from the first two index points, as OpenSTA does, and the same holds for C1 + C2 and for the slew tables. Both models mark a Ceff so read (`extrapolated` in the JSON, `yes` in the column `extrap`). A load above the last index stays an error. In a trial on INVx1_L rising at 6.67 ps with lumped ngspice runs, the extrapolation from 0.72 and 1.44 fF gave delays within +0.2, +0.4 and +0.8 % at 0.5, 0.35 and 0.2 fF (the plan's table of error terms), and the held-out gate holds such stages like any other.
 
 The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3780 compared stages of that run the charge rule's median error is 0.52 % with 16 misses of 5 % or 2 ps, the matched rule's 1.24 % with 375, and the ramp's 1.08 % with 476. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.50 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. All 16 misses lie on the resistive nets `pi_invx1_4k_10f` and `strong_invx1_ohm` (`signoff/pending`, `plan:ceff:current_shielded`). With whole-swing receiver capacitance the study at 98150f8 found 384 misses, 283 of them on `moderate_invx1_rise_fall` and `moderate_bufx4f_rise_fall`, whose load is mostly MAJx2 and NAND2xp5 pins, and on these two nets the current model with `receiver_capacitance` now reads at most +4.99 % and +4.25 %. The second pass of the sink slews moved the current model's delay by a median of 0.025 % and at most 0.86 % over the 1288 measured stage slews of the held-out set (the run of `reports/held_out_tt.md`), so one pass would nearly do, and the second is kept because it costs no ngspice run.
 
-The figure that `dcalc` reports is held against a second simulation, `workingload validate`, at one point in `make check`. On the net of `worked_example` with BUFx4f_ASAP7_75t_R at 20 ps, the current model gives a cell delay of 25.47 ps rising and 26.23 ps falling, and validate gives 25.27 ps and 25.85 ps, +0.8 % and +1.5 % (`make validate-sample`). The unit test `CurrentCeff.ShieldedNetAgainstDirectIntegration` holds the integration against a direct Runge-Kutta run of the same pi model and driver.
+The figure that `dcalc` reports is held against a second simulation, `workingload validate`, at one point in `make check`. On the net of `worked_example` with BUFx4f_ASAP7_75t_R at 20 ps, the current model on the tree gives a cell delay of 25.33 ps rising and 25.90 ps falling, and validate gives 25.27 ps and 25.85 ps, +0.25 % and +0.18 % (`dcalc` and `validate` on `tests/cases/validate_sample.stages` at 834b8b7, as `make validate-sample` runs them). The unit tests hold the integration against a closed form and a second simulation.
+
+| Test | Second calculation |
+|---|---|
+| `TreeNetwork.StepCurrentIntoAPiModelAgainstItsClosedForm` | the closed form of a step current into C1, R and C2 |
+| `TreeNetwork.ThreeNodeTreeAgainstNgspice` | ngspice with an ideal current source into a driver node with two branches, each node's crossing within 0.3 % |
+| `TreeCeff.PiModelAgainstDirectIntegration` | a Runge-Kutta run of the same pi model and analytic driver |
+| `TreeCeff.LiesBelowC1OfThePiModelOnADistributedLine` | the pi model's C1 of a 16-segment line, which the tree Ceff of a fast driver lies below |
+| `TreeCeff.EachSinkSwitchesAtItsOwnCrossing` | the same tree without the switch, in both orders of the two sinks' crossings |
+| `TableLookup.ExtrapolatesBelowTheFirstLoadIndexAndRefusesAboveTheLast` | a hand calculation from the first two load points, off the grid in slew |
 
 ### Ramp model
 
@@ -229,13 +250,14 @@ workingload dcalc --stages cases.stages --liberty lib/tt/workingload_R_tt.lib --
 | `--model` | `current` or `ramp`, once for each, default `current` |
 | `--config`, `--corner` | cells and corner of the current data, default `cells.toml` and `tt` |
 | `-j`, `--build`, `--no-cache` | workers, build folder and cache of the current data |
-| `--skip-unfit` | list a stage as skipped, instead of failing, where its C1 + C2 or Ceff lies outside the load index of its tables, a sink's slew lies outside its receiver's `receiver_capacitance` index, or a receiver pin has no `receiver_capacitance` group |
+| `--skip-unfit` | list a stage as skipped, instead of failing, where its C1 + C2 or Ceff lies above the load index of its tables, a sink's slew lies outside its receiver's `receiver_capacitance` index, or a receiver pin has no `receiver_capacitance` group |
+| `--whole-swing-receivers` | load each receiver with its whole-swing `rise_capacitance` or `fall_capacitance` throughout, as the fixed-capacitor tree of `validate` does, for a comparison with ngspice's own Ceff |
 | `--json` | optional file of the results |
 | `--held-out`, `--spec` | refuse a slew that lies within `index_clearance` of `[held_out]` in the specification's accuracy limits, default `spec/accuracy.toml`, of its interval from a slew index point of the driver arc's tables |
 
-The command prints one line per stage and model with the driver cell, the arc as "A to Y", the side state taken (`-` for a default group), the edge, the input slew, C1, Rpi and C2 of the pi model before the threshold, its Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at the whole-swing Ctotal, the driver-pin slew, the number of steps, and the first pass's delay and driver-pin slew. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A second table gives one line per driver pin, edge and input slew with the slew passed on and the arc and state that gave it, and a third one line per stage and receiver pin with its slew and two capacitances in the second pass. A net driven from a port and a skipped stage get a line each, and a last line gives the decks, transients and CPU time of the current data. The JSON file holds the same records at full precision. A stage's `c1_ff`, `rpi_kohm`, `c2_ff` and `ctotal_ff` give the pi model before the threshold, `after` and `whole_swing` the other two, `sinks` each receiver pin's `sink`, `cell`, `slew_ps`, `receiver_capacitance1_ff` and `receiver_capacitance2_ff`, and `first_pass` the first pass's `sink_slew_ps`, `state` and each model's `delay_ps` and `driver_slew_ps`. Every stage, pin slew and skipped entry names its case by `spef` and `verilog`, since a stage list may pair one SPEF with several netlists. The stages also carry their `state`, a list `pin_slews` holds `spef`, `verilog`, `net`, `driver`, `driver_cell`, `edge`, `input_slew_ps`, `slew_ps`, `arc` and `state`, and the file gives the current model's side state, index points, matched Ceff and pin delay, and the cost of the current data per cell.
+The command prints one line per stage and model with the driver cell, the arc as "A to Y", the side state taken (`-` for a default group), the edge, the input slew, C1, Rpi and C2 of the pi model before the threshold, its Ctotal, Ceff, Ceff/Ctotal, the delay at Ceff, the lumped delay at the whole-swing Ctotal, the driver-pin slew, the extrapolation mark, the number of steps, and the first pass's delay and driver-pin slew. The lines of the two models stand one under the other, so that C1, Rpi and C2, the ramp's Ceff and the tree's Ceff read side by side. The driver-pin slew is the integrated pin slew in the current model and the table slew at Ceff in the ramp model. A second table gives one line per driver pin, edge and input slew with the slew passed on and the arc and state that gave it, and a third one line per stage and receiver pin with the slew and two capacitances that its receiver took in the second pass and the tree's delay and slew at that sink. A net driven from a port and a skipped stage get a line each, and the last lines give the decks, transients and CPU time of the current data and, apart from them, the integrations, steps and CPU time of the tree integration. The JSON file holds the same records at full precision. A stage's `c1_ff`, `rpi_kohm`, `c2_ff` and `ctotal_ff` give the pi model before the threshold, `after` and `whole_swing` the other two, `sinks` each receiver pin's `sink`, `cell`, `slew_ps`, `receiver_capacitance1_ff` and `receiver_capacitance2_ff`, and `first_pass` the first pass's `sink_slew_ps`, `state` and each model's `delay_ps` and `driver_slew_ps`. Every stage, pin slew and skipped entry names its case by `spef` and `verilog`, since a stage list may pair one SPEF with several netlists. The stages also carry their `state`, a list `pin_slews` holds `spef`, `verilog`, `net`, `driver`, `driver_cell`, `edge`, `input_slew_ps`, `slew_ps`, `arc` and `state`, and the file gives the current model's side state, index points, matched Ceff and pin delay, `extrapolated`, `driver_node_ff`, `tree_total_ff`, `nodes` and each sink's `sink`, `cell`, `delay_ps` and `slew_ps`, the cost of the current data per cell and, under `tree_integration`, the integrations, steps and CPU seconds of the tree.
 
-An input slew outside the table's slew index, a load outside its load index, a sink slew outside its receiver's `receiver_capacitance` index or a receiver pin without that group (each named by net, sink, cell and slew, design review row RD2), a garbled `receiver_capacitance` group, a driver cell or output pin missing from the Liberty, an input pin named in the output's function with neither a default nor a `when` group, an output pin with no timing group from an input, two default groups of one arc, a missing unit or threshold, an unknown or repeated model, a driver cell without `current_load_ff`, every error of `reduce`, of the current data or of either model stop the run, and no JSON file is left behind. Nothing is extrapolated.
+An input slew outside the table's slew index, a load above its load index, a tree of more than 4000 nodes, a sink slew outside its receiver's `receiver_capacitance` index or a receiver pin without that group (each named by net, sink, cell and slew, design review row RD2), a garbled `receiver_capacitance` group, a driver cell or output pin missing from the Liberty, an input pin named in the output's function with neither a default nor a `when` group, an output pin with no timing group from an input, two default groups of one arc, a missing unit or threshold, an unknown or repeated model, a driver cell without `current_load_ff`, every error of `reduce`, of the current data or of either model stop the run, and no JSON file is left behind.
 
 ### Shielding trend
 
