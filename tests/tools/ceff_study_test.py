@@ -21,6 +21,7 @@ def load(name, file):
 
 study = load("ceff_study", "ceff-study")
 report = load("ceff_study_report", "ceff-study-report")
+ladders = load("ladder_nets", "ladder-nets")
 
 CASES = root / "tests" / "cases" / "nets"
 INPUTS = {
@@ -194,6 +195,30 @@ class Swap(unittest.TestCase):
         with self.assertRaisesRegex(study.StudyError, "cannot read the connection"):
             study.swap_verilog(text.replace(".A(in)", "in"), "R", "n1", "u1", "INVx1_ASAP7_75t_R", ["A"], "Y",
                                INPUTS)
+
+
+class CaseList(unittest.TestCase):
+    def test_every_committed_case_is_studied_with_the_distributed_lines(self):
+        names = study.case_names(CASES, [])
+        self.assertEqual(names, sorted(path.stem for path in CASES.glob("*.spef")))
+        for net in ladders.NETS:
+            self.assertIn(net["name"], names)
+        self.assertIn("worked_example", names)
+
+    def test_named_cases_alone_in_the_order_of_the_folder(self):
+        self.assertEqual(study.case_names(CASES, ["worked_example", "strong_invx1_ladder32"]),
+                         ["strong_invx1_ladder32", "worked_example"])
+
+    def test_a_case_without_its_netlist_or_an_unknown_name_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            (folder / "line.spef").write_text("*SPEF\n")
+            with self.assertRaisesRegex(study.StudyError, "line.spef has no netlist line.v beside it"):
+                study.case_names(folder, [])
+            (folder / "line.v").write_text("module line ();\nendmodule\n")
+            self.assertEqual(study.case_names(folder, []), ["line"])
+            with self.assertRaisesRegex(study.StudyError, "nokit_case is not a case in"):
+                study.case_names(folder, ["nokit_case"])
 
 
 class Liberty(unittest.TestCase):
