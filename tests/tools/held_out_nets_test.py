@@ -10,6 +10,7 @@ import unittest
 
 root = pathlib.Path(__file__).resolve().parents[2]
 GENERATOR = root / "tools" / "held-out-nets"
+HELD_OUT = root / "tests" / "cases" / "held_out"
 
 # usage: held_out_nets_test.py WORKINGLOAD [unittest arguments], where ctest gives the binary
 tool = pathlib.Path(sys.argv.pop(1)) if len(sys.argv) > 1 else root / "build" / "cmake" / "workingload"
@@ -62,6 +63,8 @@ def liberty(*groups):
 SLOW = ["1, 2, 3", "10, 20, 40", "5, 6, 7"]
 FAST = ["1, 2, 3", "8, 16, 32", "5, 6, 7"]
 
+LADDERS = {case: (flavour, plans[0]) for case, flavour, _, plans in generator.CASES if plans[0]["shape"] == "ladder"}
+
 
 def generate(*arguments):
     return subprocess.run([sys.executable, str(GENERATOR), "--tool", str(tool), *arguments],
@@ -89,6 +92,45 @@ class HeldOutNets(unittest.TestCase):
         self.assertTrue(first)
         self.assertEqual(first, self.files(1))
         self.assertEqual(self.runs[0].stdout, self.runs[1].stdout)
+
+    def test_written_again_every_case_is_the_committed_one(self):
+        written = self.files(0)
+        self.assertEqual(len(written), 2 * len(generator.CASES))
+        for name, content in written.items():
+            self.assertEqual(content, (HELD_OUT / name).read_bytes(), name)
+
+    def test_distributed_lines_have_equal_sections_and_half_ends(self):
+        self.assertGreaterEqual(len(LADDERS), 6)
+        for case, (_, plan) in LADDERS.items():
+            text = (pathlib.Path(self.folders[0].name) / f"{case}.spef").read_text()
+            scale = 1e3 if "*C_UNIT 1 PF" in text else 1.0
+            lines = text.splitlines()
+            caps = [line.split() for line in lines[lines.index("*CAP") + 1:lines.index("*RES")]]
+            resistors = [line.split() for line in lines[lines.index("*RES") + 1:lines.index("*END")]]
+            sections = plan["sections"]
+            self.assertEqual(len(caps), sections + 1 + plan["sinks"], case)
+            self.assertEqual(len(resistors), sections + plan["sinks"], case)
+            line = [float(value) * scale for _, _, value in caps[:sections + 1]]
+            self.assertEqual(len(set(line[1:-1])), 1, case)
+            self.assertAlmostEqual(line[0], line[1] / 2, 12, case)
+            self.assertAlmostEqual(line[-1], line[0], 12, case)
+            self.assertEqual([float(value) * scale for _, _, value in caps[sections + 1:]],
+                             [generator.LADDER_STUB_FF] * plan["sinks"], case)
+            self.assertEqual(len({value for _, _, _, value in resistors[:sections]}), 1, case)
+            stubs = [near for _, near, _, _ in resistors[sections:]]
+            self.assertEqual(stubs.count(f"n1:{sections}"), plan["sinks"] - plan["taps"], case)
+
+    def test_distributed_lines_reach_each_flavour_on_a_weak_and_a_strong_driver(self):
+        stages = (HELD_OUT / "held_out.stages").read_text().split()
+        sample = (HELD_OUT / "sample.stages").read_text().split()
+        for flavour in ("R", "L", "SL"):
+            drivers = {plan["driver"] for each, plan in LADDERS.values() if each == flavour}
+            self.assertIn("BUFx4f", drivers, flavour)
+            self.assertTrue(drivers & {"INVx1", "NAND2xp5"}, flavour)
+        for case, (_, plan) in LADDERS.items():
+            self.assertIn(plan["class"], ("moderate", "strong"), case)
+            self.assertIn(f"{case}.spef", stages)
+            self.assertNotIn(f"{case}.spef", sample)
 
     def test_every_spef_reduces(self):
         folder = pathlib.Path(self.folders[0].name)
@@ -191,6 +233,42 @@ def drawn(kind, ratio, kohm=20.0, edge=300.0, wire=0.5):
     driver = types.SimpleNamespace(max_transition=320.0, slowest_edge=lambda slew, load: edge)
     return types.SimpleNamespace(plan={"class": kind}, driver=driver, model={"t50": 10.0, "load": 5.0},
                                  ratio=lambda: ratio, resistances=lambda: [kohm], wire=lambda: wire)
+
+
+class Ladder(unittest.TestCase):
+    class Draws:
+        def __init__(self, pick):
+            self.pick = pick
+
+        def randint(self, low, high):
+            return low if self.pick == "low" else high
+
+    def line(self, sections, sinks, taps, pick="low"):
+        tree = generator.Tree("u1:Y", "n1")
+        generator.ladder(tree, self.Draws(pick), "u1:Y", [f"u{number}:A" for number in range(2, 2 + sinks)],
+                         sections, taps)
+        return tree
+
+    def test_taps_lie_between_a_quarter_and_three_quarters_of_the_line(self):
+        self.assertEqual(self.line(8, 2, 1, "low").edges[-1][:2], ["n1:2", "u3:A"])
+        self.assertEqual(self.line(8, 2, 1, "high").edges[-1][:2], ["n1:6", "u3:A"])
+        tree = self.line(4, 3, 1)
+        self.assertEqual([edge[0] for edge in tree.edges[4:]], ["n1:4", "n1:4", "n1:1"])
+        self.assertEqual([tree.caps[node] for node in tree.nodes[:5]], [0.5, 1.0, 1.0, 1.0, 0.5])
+
+    def test_a_line_that_cannot_take_its_receivers_fails(self):
+        for sections, sinks, taps in ((3, 2, 1), (0, 1, 0), (8, 1, 1), (8, 0, 0), (8, 2, -1)):
+            with self.assertRaises(generator.GenerationError, msg=(sections, sinks, taps)):
+                self.line(sections, sinks, taps)
+        self.line(1, 1, 0)
+
+    def test_even_significant_keeps_two_digits_in_its_half(self):
+        for value, expected in ((0.835, 0.84), (0.825, 0.82), (1.75, 1.8), (1.65, 1.6), (0.995, 1.0), (2.8, 2.8),
+                                (0.00155, 0.0016)):
+            self.assertAlmostEqual(generator.even_significant(value), expected, 12, value)
+        for value in (0.013, 0.29, 0.83, 1.07, 2.5, 9.9, 17.3):
+            half = generator.even_significant(value) / 2
+            self.assertEqual(generator.significant(half, 2), half, value)
 
 
 class Fits(unittest.TestCase):

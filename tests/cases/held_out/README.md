@@ -1,6 +1,6 @@
 # Held-out RC nets
 
-These nets are kept apart from the development nets of `tests/cases/nets/` and from every choice of driver model. No Ceff, delay or slew was computed on them, by this tool, by OpenSTA or by ngspice, before they were committed and the held-out gate existed. `make validate` runs them with `workingload validate`, which runs each against ngspice with the transistor netlist of its driver, and with `dcalc`, and holds the two against each other with `tools/held-out-gate`. The test of `tools/held-out-nets` writes its cases again into temporary folders and reads them with `workingload reduce` only.
+These nets are kept apart from the development nets of `tests/cases/nets/` and from every choice of driver model. No Ceff, delay or slew was computed on them, by this tool, by OpenSTA or by ngspice, before they were committed and the held-out gate existed. The distributed lines, the eight cases whose names end in `_ladder`, came after the gate and were committed before the whole-tree driver model first ran on them. Only `workingload reduce` ran on them before then. `make validate` runs them with `workingload validate`, which runs each against ngspice with the transistor netlist of its driver, and with `dcalc`, and holds the two against each other with `tools/held-out-gate`. The test of `tools/held-out-nets` writes its cases again into temporary folders and reads them with `workingload reduce` only.
 
 Each case is a pair of files with one stem, written in the form of `tests/cases/nets/`. The SPEF gives wire capacitance only. The Verilog holds one module whose driver arc starts at the first pin of the driver instance, tied to the primary input `in` (`in2` for the second driver of a coupled pair). The other inputs of drivers and receivers are tied to the primary input `side`, and each receiver output goes to its own output port. The validation deck sets side inputs to non-controlling levels.
 
@@ -20,19 +20,21 @@ Each case is a pair of files with one stem, written in the form of `tests/cases/
 | OAI211xp5 R | `moderate_oai211xp5_r_star` | `strong_oai211xp5_r_tree` |
 | OAI211xp5 L | `moderate_oai211xp5_l_line` | `strong_oai211xp5_l_branch` |
 | OAI211xp5 SL | `moderate_oai211xp5_sl_comb` | `strong_oai211xp5_sl_tail` |
-| BUFx4f R | `moderate_bufx4f_r_tree` | `strong_bufx4f_r_line` |
-| BUFx4f L | `moderate_bufx4f_l_comb` | `strong_bufx4f_l_star` |
-| BUFx4f SL | `moderate_bufx4f_sl_branch` | `strong_bufx4f_sl_tree` |
-| INVx1 R | `moderate_invx1_r_rise_fall` | `strong_invx1_r_star` |
-| INVx1 L | `moderate_invx1_l_rise_fall` | `strong_invx1_l_comb` |
-| INVx1 SL | `moderate_invx1_sl_rise_fall` | `strong_invx1_sl_branch` |
-| NAND2xp5 R | `moderate_nand2xp5_r_line` | `strong_nand2xp5_r_branch` |
+| BUFx4f R | `moderate_bufx4f_r_tree`, `moderate_bufx4f_r_ladder` | `strong_bufx4f_r_line` |
+| BUFx4f L | `moderate_bufx4f_l_comb` | `strong_bufx4f_l_star`, `strong_bufx4f_l_ladder` |
+| BUFx4f SL | `moderate_bufx4f_sl_branch`, `moderate_bufx4f_sl_ladder` | `strong_bufx4f_sl_tree` |
+| INVx1 R | `moderate_invx1_r_rise_fall` | `strong_invx1_r_star`, `strong_invx1_r_ladder` |
+| INVx1 L | `moderate_invx1_l_rise_fall`, `moderate_invx1_l_ladder` | `strong_invx1_l_comb` |
+| INVx1 SL | `moderate_invx1_sl_rise_fall` | `strong_invx1_sl_branch`, `strong_invx1_sl_ladder` |
+| NAND2xp5 R | `moderate_nand2xp5_r_line`, `moderate_nand2xp5_r_ladder` | `strong_nand2xp5_r_branch` |
 | NAND2xp5 L | `moderate_output_port` | `strong_nand2xp5_l_tree` |
-| NAND2xp5 SL | `moderate_aoi22xp5_sl_coupling`, net `n2` | `strong_nand2xp5_sl_comb` |
+| NAND2xp5 SL | `moderate_aoi22xp5_sl_coupling`, net `n2` | `strong_nand2xp5_sl_comb`, `strong_nand2xp5_sl_ladder` |
 
-Each row names a cell of the written libraries and a flavour, and the cases of the row are driven by that cell in that flavour. `workingload validate` plans a run for every input pin of a net's driver in each of its side states, so the two cases of a row reach every arc of the cell, once moderately and once strongly shielded. The three `lumped_*_pins` cases, one in each flavour, load a driver of that flavour with five or six MAJx2 and NAND2xp5 input pins on less than 1 fF of wire.
+Each row names a cell of the written libraries and a flavour, and the cases of the row are driven by that cell in that flavour. `workingload validate` plans a run for every input pin of a net's driver in each of its side states, so the cases of a row reach every arc of the cell, at least once moderately and once strongly shielded. The three `lumped_*_pins` cases, one in each flavour, load a driver of that flavour with five or six MAJx2 and NAND2xp5 input pins on less than 1 fF of wire.
 
 The three `moderate_invx1_*_rise_fall` cases carry the nets whose rise and fall Ceff should differ clearly, because INVx1's rise slew is 21 to 28 % above its fall slew at these loads. `moderate_fax1_unequal` loads the two outputs of one FAx1, CON with 13.9 fF and SN with 1.9 fF. In `lumped_input_port` the input port `in` drives the net, and in `moderate_output_port` the output port `out` is a sink beside a cell pin. Both declare their ports under `*PORTS`.
+
+The `_ladder` cases are uniform RC lines of 4, 8 and 16 sections, the unseen measure of the whole-tree driver model that the plan names (section "The load is the whole tree"). Each flavour has at least one on a weak driver (INVx1 or NAND2xp5) and one on BUFx4f. The weak drivers have three strongly and two moderately shielded lines, and BUFx4f has one strongly and two moderately shielded lines. Four of the lines carry a receiver part way as well as at the far end.
 
 ## Cases
 
@@ -88,6 +90,14 @@ R is the sum of the SPEF resistors and Wire C the `*D_NET` total, with coupling 
 | `lumped_nand2xp5_r_pins` | NAND2xp5 R | MAJx2 C, NAND2xp5 B, MAJx2 B, NAND2xp5 A, MAJx2 A | 0.301 | 0.53 | 4.16 | 0.0920 | 3.979 | 0.37 | 37.8 | 0.01 | lumped |
 | `lumped_aoi22xp5_l_pins` | AOI22xp5 L | MAJx2 A, NAND2xp5 B, MAJx2 C, NAND2xp5 B, MAJx2 A, NAND2xp5 A | 0.387 | 0.55 | 4.34 | 0.0990 | 4.139 | 0.41 | 44.1 | 0.01 | lumped |
 | `lumped_xnor2xp5_sl_pins` | XNOR2xp5 SL | MAJx2 A, NAND2xp5 A, MAJx2 C, NAND2xp5 A, MAJx2 B | 0.346 | 0.56 | 4.49 | 0.1005 | 4.410 | 0.44 | 40.0 | 0.01 | lumped |
+| `strong_invx1_r_ladder` | INVx1 R | MAJx2 B | 30.655 | 14.45 | 15.55 | 15.8741 | 12.941 | 205.43 | 87.8 | 2.34 | strong |
+| `moderate_nand2xp5_r_ladder` | NAND2xp5 R | NAND2xp5 B, NAND2xp5 A | 14.587 | 11.62 | 12.62 | 7.1244 | 10.591 | 75.45 | 108.1 | 0.70 | moderate |
+| `moderate_bufx4f_r_ladder` | BUFx4f R | MAJx2 A, OAI211xp5 A2 | 3.191 | 8.10 | 9.20 | 1.7489 | 7.624 | 13.33 | 15.4 | 0.86 | moderate |
+| `moderate_invx1_l_ladder` | INVx1 L | AOI22xp5 A2, INVx1 A | 5.387 | 14.50 | 15.70 | 2.7103 | 13.094 | 35.49 | 75.1 | 0.47 | moderate |
+| `strong_bufx4f_l_ladder` | BUFx4f L | MAJx2 A, MAJx2 A | 7.615 | 44.90 | 46.12 | 3.7087 | 38.457 | 142.62 | 57.3 | 2.49 | strong |
+| `strong_nand2xp5_sl_ladder` | NAND2xp5 SL | MAJx2 B | 37.058 | 4.05 | 5.25 | 23.2476 | 4.310 | 100.20 | 35.9 | 2.79 | strong |
+| `strong_invx1_sl_ladder` | INVx1 SL | INVx1 A, INVx1 A | 30.214 | 14.50 | 15.82 | 15.8808 | 13.103 | 208.09 | 67.5 | 3.08 | strong |
+| `moderate_bufx4f_sl_ladder` | BUFx4f SL | NAND2xp5 A, XNOR2xp5 B | 3.022 | 8.90 | 10.31 | 1.4539 | 8.414 | 12.23 | 13.0 | 0.94 | moderate |
 
 The rows from `moderate_aoi22xp5_r_branch` on are the cases that `tools/held-out-nets` writes with its seed 20261, each row as the generator prints it. Section "Generated cases" gives its method.
 
@@ -112,6 +122,10 @@ For the rise and fall cases, the fall estimate is taken the same way from the fa
 ## Generated cases
 
 `tools/held-out-nets` holds the list of generated cases, each with its flavour, SPEF units and one or two nets of a named driver, class, shape and number of receivers. For each case it seeds a random stream with 20261 and the case name, and draws from it the receivers and their pins, the wire capacitance, the weights of the segments and an aim of tau/t50 within the class. It then scales every resistor of the net by one factor and reduces the net again with `workingload reduce` and the committed library of the flavour, up to four times, until the estimated tau/t50 lies within 1 % of the aim. Resistors are written to three significant digits and capacitors to two. The first draw that meets every limit below is written, and the generator fails if none of 200 draws does.
+
+A distributed line, of the shape `ladder`, has the number of sections that the list gives, each with the same resistor. Its wire capacitance, less 0.05 fF at each receiver pin, is shared equally among the sections, and half of each section's share sits at either end, so that the driver pin and the far end hold half a section's capacitance and every inner node a whole one. A section's capacitance is rounded to two significant digits with an even last digit, so that its half keeps two digits. Each receiver hangs on a stub of 0.05 times a section's resistance, at the far end or, for a receiver part way, at a node drawn between a quarter and three quarters of the way along the line.
+
+`tools/held-out-nets`, run from the top of the repository with no options, writes every generated case into this folder and reduces with `build/cmake/workingload`. Its test writes all of them again into temporary folders and compares each file with the committed one byte for byte, so the cases that came before the distributed lines are written unchanged.
 
 | Limit | Value |
 |---|---|
@@ -144,3 +158,11 @@ The run is deterministic. The generator writes nothing if any of its files alrea
 | `strong_invx1_sl_branch` | `*C_UNIT 1 PF` and `*R_UNIT 1 OHM` |
 | `strong_oai211xp5_sl_tail` | a light trunk, then most of the resistance in front of most of the capacitance |
 | `lumped_nand2xp5_r_pins`, `lumped_aoi22xp5_l_pins`, `lumped_xnor2xp5_sl_pins` | five or six receiver pins on two hubs, with the pins carrying most of the load |
+| `strong_invx1_r_ladder` | a uniform line of 16 sections with one receiver at its end |
+| `moderate_nand2xp5_r_ladder` | a uniform line of 16 sections with a receiver at its end and one after section 6 |
+| `moderate_bufx4f_r_ladder` | a uniform line of 8 sections with two receivers at its end |
+| `moderate_invx1_l_ladder` | a uniform line of 8 sections with a receiver at its end and one after section 5 |
+| `strong_bufx4f_l_ladder` | a uniform line of 16 sections with a receiver at its end and one after section 10, `*R_UNIT 1 OHM` |
+| `strong_nand2xp5_sl_ladder` | a uniform line of 4 sections with one receiver at its end |
+| `strong_invx1_sl_ladder` | a uniform line of 8 sections with two receivers at its end, `*C_UNIT 1 PF` |
+| `moderate_bufx4f_sl_ladder` | a uniform line of 4 sections with a receiver at its end and one after section 1 |
