@@ -24,7 +24,7 @@ Findings of the design review
      - The square-root rule gives about half of ngspice's sink slew, and two-stage paths come out 11 to 19 % short.
      - serious
      - Driver-pin and sink slews come from the driver model driving the full tree.
-     - Not built yet (``plan:validate:sink_slew``, ``plan:validate:paths``).
+     - ``tools/held-out-gate`` holds the current model's slew at every sink of the held-out stages to ngspice's within ``sink_slew_pct`` of ``spec/accuracy.toml``, with the test ``held_out_gate``, and no held-out run has held it yet. Whole timed paths are not built yet (``plan:validate:paths``).
    * - DR3
      - OpenSTA prints the near capacitance as ``C2`` and the far one as ``C1``, so a comparison by label fails every resistive net.
      - serious
@@ -158,7 +158,7 @@ Cases of the review of the plan changes after the first landing
      - If one run both measures an arc and drops it from the SDF, a broken driver model empties the written set and the held-out gate passes.
      - serious
      - Left-out arcs are read from committed pending rows. ``validate`` fails on a miss of an unlisted arc and on a listed arc that passes.
-     - ``tools/held-out-gate`` reads the missed stages from ``stage:`` rows of ``signoff/pending`` and fails on an unlisted miss, on a listed stage that passes and on a listed key without a stage, with the test ``held_out_gate``. ``make held-out-sample`` runs it in ``make check``, and the planted fault ``tests/faults/ramp_default.patch`` makes the ramp the default model, which the gate catches on that sample.
+     - ``tools/held-out-gate`` reads the missed stages and sink slews from ``stage:`` and ``sink:`` rows of ``signoff/pending`` and fails on an unlisted miss, on a listed stage or sink that passes and on a listed key without a stage or sink, with the test ``held_out_gate``. ``make held-out-sample`` runs it in ``make check``, and the planted fault ``tests/faults/ramp_default.patch`` makes the ramp the default model, which the gate catches on that sample.
    * - RC3
      - The arcs that the small design writes had no held-out point, because the held-out drivers were BUFx4f and INVx1 only.
      - serious

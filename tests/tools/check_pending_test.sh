@@ -39,6 +39,14 @@ expect fail "opensta:strong_invx1_ohm/n1/INVx1_ASAP7_75t_R   differs from OpenST
 expect pass "opensta:strong_bufx4f_l_star/n1/BUFx4f_ASAP7_75t_L   dcalc gives no stage for 12 of 12 arcs, edges and slews (tools/opensta-compare at abc1234)"
 expect fail "opensta:strong_bufx4f_l_star/n1/BUFx4f_ASAP7_75t_L   dcalc refused it (tools/opensta-compare at abc1234)"
 expect fail "opensta:held_out_case/n1/INVx1_ASAP7_75t_R   Ceff worst +6.20 % (tools/opensta-compare at abc1234)"
+expect pass "sink:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/rise/u2:A   +12.4 % at 6.67 ps (make validate at abc1234)"
+expect pass "sink:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/rise/out   -10.9 % at 6.67 ps (make validate at abc1234)"
+expect fail "sink:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/rise/u2:A   12.4 per cent (make validate at abc1234)"
+expect fail "sink:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/rise/u2:A   +12.4 % at 6.67 ps (make validate)"
+expect fail "sink:strong_invx1_l_comb/n1/INVx1_ASAP7_75t_L/A_to_Y/rise/u2:A"
+expect fail "sink:held_out_case/n1/INVx1_ASAP7_75t_L/A_to_Y/rise/u2:A   +12.4 % (make validate at abc1234)"
+expect fail "plan:validate:sink_slew   not built yet"
+expect fail "workingload:sink_slew   tool: sinks of shielded nets"
 
 if "$tool" "$work/absent" > /dev/null 2>&1; then
     echo "expected fail: missing list"

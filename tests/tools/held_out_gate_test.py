@@ -16,13 +16,15 @@ gate = importlib.util.module_from_spec(spec)
 loader.exec_module(gate)
 
 SLEWS = [6.67, 13.33]
-LIMITS = {"cell_delay_pct": 5.0, "cell_delay_ps": 2.0, "slews_ps": SLEWS, "index_clearance": 0.1}
+LIMITS = {"cell_delay_pct": 5.0, "cell_delay_ps": 2.0, "sink_slew_pct": 10.0, "slews_ps": SLEWS,
+          "index_clearance": 0.1}
 
 ACCURACY = """[held_out]
 cell_delay_pct = 5.0
 cell_delay_ps = 2.0
 slews_ps = [6.67, 13.33]
 index_clearance = 0.10
+sink_slew_pct = 10.0
 """
 
 CASES = """# Held-out RC nets
@@ -78,15 +80,25 @@ class Run:
         self.skipped = []
         self.rows = []
 
-    def stage(self, case, net, cell, arc, edge, slew, model, references, driver="u1:Y"):
-        """references: (state label, ngspice delay) in validate's row order"""
+    def stage(self, case, net, cell, arc, edge, slew, model, references, driver="u1:Y", sinks=None,
+              extrapolated=False):
+        """references: (state label, ngspice delay) in validate's row order; sinks: (pin, model slew,
+        ngspice slew in the slowest state), either slew None where that side lacks the sink. The other
+        states' rows give each sink half the slowest state's slew."""
+        sinks = [("u2:A", 20.0, 20.0)] if sinks is None else sinks
         common = {"spef": f"tests/cases/held_out/{case}.spef", "net": net, "driver": driver, "arc": arc,
                   "edge": edge, "input_slew_ps": slew}
-        self.stages.append(dict(common, driver_cell=cell, state="", current={"delay_ps": model}))
+        current = {"delay_ps": model, "extrapolated": extrapolated,
+                   "sinks": [{"sink": pin, "cell": "INVx1_ASAP7_75t_R", "delay_ps": 4.0, "slew_ps": ours}
+                             for pin, ours, _ in sinks if ours is not None]}
+        self.stages.append(dict(common, driver_cell=cell, state="", current=current))
         largest = max(range(len(references)), key=lambda k: (references[k][1], -k))
         for k, (label, delay) in enumerate(references):
+            share = 1.0 if k == largest else 0.5
+            measured = [{"pin": pin, "delay_ps": 4.0, "slew_ps": theirs * share}
+                        for pin, _, theirs in sinks if theirs is not None]
             self.rows.append(dict(common, driver_cell=cell, state=label, cell_delay_ps=delay,
-                                  slowest=k == largest))
+                                  slowest=k == largest, sinks=measured))
 
     def arc(self, case, net, cell, arc, errors, states=("",)):
         """both edges at every slew, with the model off ngspice's 100 ps by each slew's share"""
@@ -102,6 +114,11 @@ class Run:
             self.stage(case, stage["net"], stage["driver_cell"], stage["arc"], "fall", stage["input_slew_ps"], 100.0,
                        [("", 100.0)], driver=stage["driver"])
         return self
+
+    def sinks(self, model="current"):
+        joined, _ = gate.join([("d.json", self.dcalc())], [("v.json", self.validate())], SLEWS, model)
+        sinks, failures = gate.join_sinks(joined)
+        return gate.judge_sinks(sinks, LIMITS), failures
 
     def dcalc(self):
         return {"models": ["current"], "stages": self.stages, "skipped": self.skipped}
@@ -314,7 +331,7 @@ class Pending(unittest.TestCase):
             path.write_text(f"# comment\nplan:cell:FAx1   not built yet\n{KEY}   +8.0 % (make validate at abc1234)\n")
             self.assertEqual(gate.read_pending(path), {KEY: "+8.0 % (make validate at abc1234)"})
             path.write_text("stage:moderate_inv/n1/A_to_Y/rise   +8.0 %\n")
-            with self.assertRaisesRegex(gate.GateError, "is not CASE/NET/CELL/ARC/EDGE"):
+            with self.assertRaisesRegex(gate.GateError, "is not stage:CASE/NET/CELL/ARC/EDGE"):
                 gate.read_pending(path)
             with self.assertRaisesRegex(gate.GateError, "is missing"):
                 gate.read_pending(pathlib.Path(folder) / "absent")
@@ -416,7 +433,9 @@ class Coverage(unittest.TestCase):
         run = covered()
         run.rows = [row for row in run.rows if not at(row, "B=1")]
         for row in run.rows:
-            row["slowest"] = row["slowest"] or at(row, "B=0")
+            if at(row, "B=0"):
+                row["slowest"] = True
+                row["sinks"] = [dict(sink, slew_ps=20.0) for sink in row["sinks"]]
         failures = self.failures(run)
         self.assertEqual(len(failures), 1)
         self.assertIn("cell NAND2xp5 flavour L arc A to Y", failures[0])
@@ -466,7 +485,8 @@ class Command(unittest.TestCase):
         result = self.run_tool(covered())
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn(f"{KEY}  +2.00 % at 13.33 ps  pass", result.stdout)
-        self.assertIn("14 stages, 14 pass, 0 miss", result.stdout)
+        self.assertIn("14 stages, 14 pass, 0 miss\n0 stages with a Ceff below the first load index at 0 slews, of "
+                      "which 0 miss\n14 sinks, 14 pass, 0 miss\n", result.stdout)
 
     def test_unlisted_miss_fails_and_listed_miss_passes(self):
         run = covered()
@@ -503,6 +523,242 @@ class Command(unittest.TestCase):
             result = subprocess.run(files.command(), capture_output=True, text=True)
             self.assertEqual(result.returncode, 1)
             self.assertIn("has no section Cases", result.stderr)
+
+
+SINK = "sink:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise/u2:A"
+
+
+def sink_run(first, second=(("u2:A", 20.0, 20.0),), fall=(("u2:A", 20.0, 20.0),)):
+    """the rise stage with first at 6.67 ps and second at 13.33 ps as its sinks, and a passing fall"""
+    run = Run()
+    run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", SLEWS[0], 100.0, [("", 100.0)],
+              sinks=list(first))
+    run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "rise", SLEWS[1], 100.0, [("", 100.0)],
+              sinks=list(second))
+    for slew in SLEWS:
+        run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", "fall", slew, 100.0, [("", 100.0)],
+                  sinks=list(fall))
+    return run
+
+
+class SinkLimit(unittest.TestCase):
+    def verdict(self, model, ngspice):
+        verdicts, failures = sink_run([("u2:A", model, ngspice)]).sinks()
+        self.assertEqual(failures, [])
+        return verdicts[SINK]
+
+    def test_just_inside_and_just_past_the_limit_on_both_sides(self):
+        # 10 % of ngspice's 50 ps is 5 ps
+        for model, miss in ((55.0, False), (55.01, True), (45.0, False), (44.99, True)):
+            with self.subTest(model=model):
+                verdict = self.verdict(model, 50.0)
+                self.assertEqual(verdict["miss"], miss)
+                self.assertEqual(verdict["worst_slew"], SLEWS[0])
+                self.assertAlmostEqual(verdict["worst_error"], (model - 50.0) / 50.0, places=12)
+
+    def test_worst_slew_in_both_orders(self):
+        for first, second, slew, error in ((21.6, 16.0, SLEWS[1], -0.2), (16.0, 21.6, SLEWS[0], -0.2)):
+            with self.subTest(first=first):
+                verdicts, _ = sink_run([("u2:A", first, 20.0)], [("u2:A", second, 20.0)]).sinks()
+                self.assertEqual(verdicts[SINK]["worst_slew"], slew)
+                self.assertAlmostEqual(verdicts[SINK]["worst_error"], error, places=12)
+                self.assertTrue(verdicts[SINK]["miss"])
+
+    def test_reference_is_the_slowest_state_in_both_orders(self):
+        for references in ([("B=0", 90.0), ("B=1", 100.0)], [("B=1", 100.0), ("B=0", 90.0)]):
+            run = Run()
+            for edge in gate.EDGES:
+                for slew in SLEWS:
+                    run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", "A to Y", edge, slew, 100.0, references,
+                              sinks=[("u2:A", 30.0, 30.0)])
+            verdicts, failures = run.sinks()
+            self.assertEqual(failures, [])
+            self.assertFalse(verdicts[SINK]["miss"])
+            self.assertAlmostEqual(verdicts[SINK]["worst_error"], 0.0, places=12)
+
+    def test_every_sink_and_an_output_port_are_held_on_their_own(self):
+        sinks = [("u2:A", 20.0, 20.0), ("u3:A", 26.0, 20.0), ("sum", 20.5, 20.0)]
+        verdicts, failures = sink_run(sinks, sinks, sinks).sinks()
+        self.assertEqual(failures, [])
+        rise = {key.rsplit("/", 1)[1]: verdict["miss"] for key, verdict in verdicts.items() if "/rise/" in key}
+        self.assertEqual(rise, {"u2:A": False, "u3:A": True, "sum": False})
+
+    def test_limit_is_read_from_the_accuracy_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "accuracy.toml"
+            path.write_text(ACCURACY)
+            self.assertEqual(gate.read_limits(path)["sink_slew_pct"], 10.0)
+            for text, message in ((ACCURACY.replace("sink_slew_pct = 10.0\n", ""), "no held_out 'sink_slew_pct'"),
+                                  (ACCURACY.replace("sink_slew_pct = 10.0", "sink_slew_pct = 0"),
+                                   "sink_slew_pct is not a positive number"),
+                                  (ACCURACY.replace("sink_slew_pct = 10.0", 'sink_slew_pct = "10"'),
+                                   "sink_slew_pct is not a positive number")):
+                path.write_text(text)
+                with self.assertRaisesRegex(gate.GateError, message):
+                    gate.read_limits(path)
+
+
+class SinkPairs(unittest.TestCase):
+    def test_sink_that_only_dcalc_gives_fails_naming_it(self):
+        _, failures = sink_run([("u2:A", 20.0, 20.0), ("u3:A", 20.0, None)]).sinks()
+        self.assertEqual(failures, ["dcalc gives the sink u3:A of moderate_inv net n1 A to Y rise at 6.67 ps, "
+                                    "which validate does not measure"])
+
+    def test_sink_that_only_validate_measures_fails_naming_it(self):
+        _, failures = sink_run([("u2:A", 20.0, 20.0), ("out", None, 20.0)]).sinks()
+        self.assertEqual(failures, ["validate measures the sink out of moderate_inv net n1 A to Y rise at 6.67 ps, "
+                                    "for which dcalc gives no slew"])
+
+    def test_stage_without_any_sink_fails(self):
+        _, failures = sink_run([]).sinks()
+        self.assertEqual(failures, ["validate measures no sink of moderate_inv net n1 A to Y rise at 6.67 ps"])
+
+    def test_skipped_slew_is_a_miss_of_each_sink(self):
+        run = sink_run([("u2:A", 20.0, 20.0)])
+        del run.stages[0]
+        run.skipped.append({"spef": "tests/cases/held_out/moderate_inv.spef", "net": "n1", "driver": "u1:Y",
+                            "arc": "A to Y", "edge": "rise", "input_slew_ps": SLEWS[0], "reason": "above"})
+        verdicts, failures = run.sinks()
+        self.assertEqual(failures, [])
+        self.assertTrue(verdicts[SINK]["miss"])
+        self.assertEqual(verdicts[SINK]["skipped"], [SLEWS[0]])
+        self.assertEqual(verdicts[SINK]["worst_slew"], SLEWS[1])
+
+    def test_garbled_sinks_fail(self):
+        def garbled(change):
+            run = sink_run([("u2:A", 20.0, 20.0)])
+            change(run)
+            return run
+
+        for change, message in (
+                (lambda run: run.stages[0]["current"].pop("sinks"), "dcalc stage of .* current lacks sinks"),
+                (lambda run: run.rows[0].pop("sinks"), "validate row of .* lacks sinks"),
+                (lambda run: run.stages[0]["current"]["sinks"][0].update(slew_ps="fast"),
+                 "current sink 0 gives slew_ps 'fast', which is not a number"),
+                (lambda run: run.rows[0]["sinks"][0].update(slew_ps=0.0), "sink 0 gives a slew of 0 ps"),
+                (lambda run: run.rows[0]["sinks"][0].pop("pin"), "sink 0 lacks pin"),
+                (lambda run: run.stages[0]["current"].update(sinks="u2:A"), "gives sinks 'u2:A', which is not a list"),
+                (lambda run: run.rows[0]["sinks"].append(dict(run.rows[0]["sinks"][0])), "gives the sink u2:A twice"),
+                (lambda run: (run.rows[0]["sinks"][0].update(pin="u2 A"),
+                              run.stages[0]["current"]["sinks"][0].update(sink="u2 A")), "holds a / or a space")):
+            with self.subTest(message=message):
+                with self.assertRaisesRegex(gate.GateError, message):
+                    garbled(change).sinks()
+
+    def test_dcalc_without_the_current_model_fails_once(self):
+        run = sink_run([("u2:A", 20.0, 20.0)])
+        for stage in run.stages:
+            current = stage.pop("current")
+            stage["ramp"] = {"delay_ps": current["delay_ps"] * 1.2, "extrapolated": False}
+        run.dcalc = lambda: {"models": ["ramp"], "stages": run.stages, "skipped": run.skipped}
+        verdicts, failures = run.sinks(model="ramp")
+        self.assertEqual(verdicts, {})
+        self.assertEqual(failures, ["dcalc gives no result of the current model for 4 stages, the first "
+                                    "moderate_inv net n1 A to Y fall at 6.67 ps, so no sink slew of them is held"])
+
+
+class SinkPending(unittest.TestCase):
+    def verdicts(self, first=(("u2:A", 24.0, 20.0),)):
+        run = sink_run(first)
+        joined, _ = gate.join([("d.json", run.dcalc())], [("v.json", run.validate())], SLEWS, "current")
+        sinks, _ = gate.join_sinks(joined)
+        return {**gate.judge(joined, LIMITS), **gate.judge_sinks(sinks, LIMITS)}
+
+    def test_unlisted_sink_miss_fails_and_a_listed_one_stands(self):
+        lines, failures = gate.gate(self.verdicts(), {})
+        self.assertIn(f"{SINK}  +20.00 % at 6.67 ps  unlisted miss", lines)
+        self.assertEqual(failures, [f"{SINK} misses (+20.00 % at 6.67 ps) and no row of the pending list names it"])
+        lines, failures = gate.gate(self.verdicts(), {SINK: "r"})
+        self.assertIn(f"{SINK}  +20.00 % at 6.67 ps  listed miss", lines)
+        self.assertEqual(failures, [])
+
+    def test_listed_sink_that_passes_fails(self):
+        _, failures = gate.gate(self.verdicts([("u2:A", 21.0, 20.0)]), {SINK: "r"})
+        self.assertEqual(failures, [f"{SINK} passes at every slew, so its row in the pending list must go"])
+
+    def test_listed_sink_that_matches_nothing_fails_and_a_sample_looks_only_in_its_cases(self):
+        other_pin = SINK.replace("u2:A", "u9:A")
+        other_case = SINK.replace("moderate_inv", "strong_inv")
+        listed = {SINK: "r", other_pin: "r", other_case: "r"}
+        _, failures = gate.gate(self.verdicts(), listed)
+        self.assertEqual(failures, [f"{other_pin} stands in the pending list but matches no held-out sink of this run",
+                                    f"{other_case} stands in the pending list but matches no held-out sink of this "
+                                    "run"])
+        _, failures = gate.gate(self.verdicts(), listed, sample=True)
+        self.assertEqual(failures, [f"{other_pin} stands in the pending list but matches no held-out sink of this "
+                                    "run"])
+
+    def test_sink_rows_of_the_pending_list(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "pending"
+            path.write_text(f"{KEY}   +8.0 % (make validate at abc1234)\n{SINK}   +20.0 % (make validate at abc1234)\n"
+                            "plan:view:sdf   not built yet\n")
+            self.assertEqual(set(gate.read_pending(path)), {KEY, SINK})
+            for key in (SINK.rsplit("/", 1)[0], SINK + "/B", SINK.replace("/rise/", "/up/"), SINK[:-4] + "/"):
+                path.write_text(f"{key}   +20.0 % (make validate at abc1234)\n")
+                with self.assertRaisesRegex(gate.GateError, "is not sink:CASE/NET/CELL/ARC/EDGE/SINK"):
+                    gate.read_pending(path)
+            path.write_text(f"{SINK}   +20.0 %\n{SINK}   +21.0 %\n")
+            with self.assertRaisesRegex(gate.GateError, "stands twice"):
+                gate.read_pending(path)
+
+
+class SinkCommand(unittest.TestCase):
+    def run_tool(self, run, pending=""):
+        with tempfile.TemporaryDirectory() as folder:
+            return subprocess.run(Files(folder, run, pending=pending).command(), capture_output=True, text=True)
+
+    def test_sink_miss_fails_the_gate_until_it_is_listed(self):
+        run = covered()
+        run.stages[0]["current"]["sinks"][0]["slew_ps"] = 23.0
+        result = self.run_tool(run)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn(f"{SINK}  +15.00 % at 6.67 ps  unlisted miss", result.stdout)
+        self.assertIn("14 stages, 14 pass, 0 miss\n", result.stdout)
+        self.assertIn("14 sinks, 13 pass, 1 miss\n", result.stdout)
+        self.assertIn(f"held-out-gate: {SINK} misses", result.stderr)
+        result = self.run_tool(run, pending=f"{SINK}   +15.0 % (make validate at abc1234)\n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(f"{SINK}  +15.00 % at 6.67 ps  listed miss", result.stdout)
+
+    def test_missing_sink_fails_the_command_naming_it(self):
+        run = covered()
+        run.rows[0]["sinks"].append({"pin": "out", "delay_ps": 4.0, "slew_ps": 20.0})
+        result = self.run_tool(run)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("held-out-gate: validate measures the sink out of moderate_inv net n1 A to Y rise at 6.67 ps, "
+                      "for which dcalc gives no slew", result.stderr)
+
+    def test_extrapolated_stages_are_held_and_counted(self):
+        run = covered()
+        run.stages[0]["current"]["extrapolated"] = True
+        run.stages[1]["current"]["extrapolated"] = True
+        run.stages[1]["current"]["delay_ps"] = 110.0
+        result = self.run_tool(run, pending=f"{KEY}   +10.0 % (make validate at abc1234)\n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(f"{KEY}  +10.00 % at 13.33 ps  listed miss", result.stdout)
+        self.assertIn("1 stage with a Ceff below the first load index at 2 slews, of which 1 misses\n", result.stdout)
+        run.stages[2]["current"]["extrapolated"] = "yes"
+        result = self.run_tool(run, pending=f"{KEY}   +10.0 % (make validate at abc1234)\n")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("current gives extrapolated 'yes', which is not a bool", result.stderr)
+        del run.stages[2]["current"]["extrapolated"]
+        result = self.run_tool(run, pending=f"{KEY}   +10.0 % (make validate at abc1234)\n")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("current lacks extrapolated", result.stderr)
+
+    def test_ramp_alone_still_names_the_unlisted_stage(self):
+        # the planted fault ramp_default.patch leaves dcalc's JSON with the ramp alone
+        run = covered()
+        for stage in run.stages:
+            current = stage.pop("current")
+            stage["ramp"] = {"delay_ps": current["delay_ps"] * 0.9, "extrapolated": False}
+        run.dcalc = lambda: {"models": ["ramp"], "stages": run.stages, "skipped": run.skipped}
+        result = self.run_tool(run)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn(f"held-out-gate: {KEY} misses", result.stderr)
+        self.assertIn("no row of the pending list names it", result.stderr)
+        self.assertIn("dcalc gives no result of the current model for 28 stages", result.stderr)
 
 
 if __name__ == "__main__":

@@ -23,6 +23,7 @@ cell_delay_pct = 5.0
 cell_delay_ps = 2.0
 slews_ps = [6.67, 13.33]
 index_clearance = 0.10
+sink_slew_pct = 10.0
 """
 
 CASES = """# Held-out RC nets

@@ -28,6 +28,7 @@ cell_delay_pct = 5.0
 cell_delay_ps = 2.0
 slews_ps = [10.0, 20.0]
 index_clearance = 0.1
+sink_slew_pct = 10.0
 """
 
 # ngspice, dcalc and OpenSTA per edge and slew; dcalc skips the fall at 20 ps

@@ -405,24 +405,27 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 ### Held-out gate
 
-`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, then the gate and the comparison with OpenSTA. `make fax1-validate` runs `validate` alone on FAx1's case in `tests/cases/held_out/fax1.stages` into `build/held_out/fax1.json`, which `tools/held-out-report` takes with `--fax1`, apart from `make validate` because its sparse decks can run for hours (`plan:validate:operating_point`). `make held-out-sample`, in `make check`, runs `validate`, `dcalc` with its default model and the gate with `--sample` on `tests/cases/held_out/sample.stages`. In each flavour the sample holds a moderately and a strongly shielded net of NAND2xp5 or BUFx4f, on which the current model passes and the ramp misses, and INVx1's two nets, whose moderate one has rise and fall Ceff that differ. The planted fault `tests/faults/ramp_default.patch` makes the ramp `dcalc`'s default, and signoff's faults check expects the gate to fail on an unlisted miss there.
+`tools/held-out-gate` holds the cell delay of a driver model and the current model's slew at each sink against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, then the gate and the comparison with OpenSTA. `make fax1-validate` runs `validate` alone on FAx1's case in `tests/cases/held_out/fax1.stages` into `build/held_out/fax1.json`, which `tools/held-out-report` takes with `--fax1`, apart from `make validate` because its sparse decks can run for hours (`plan:validate:operating_point`). `make held-out-sample`, in `make check`, runs `validate`, `dcalc` with its default model and the gate with `--sample` on `tests/cases/held_out/sample.stages`. In each flavour the sample holds a moderately and a strongly shielded net of NAND2xp5 or BUFx4f, on which the current model passes and the ramp misses, and INVx1's two nets, whose moderate one has rise and fall Ceff that differ. The planted fault `tests/faults/ramp_default.patch` makes the ramp `dcalc`'s default, and signoff's faults check expects the gate to fail on an unlisted miss there.
 
-Each `dcalc` stage is joined with the `validate` row of the same case (the SPEF's stem), net, driver, arc, edge and input slew that `validate` marks `slowest`, so the reference is ngspice's slowest side state whatever state `dcalc` took. The error is (model - ngspice) / ngspice. A slew misses when the model's delay lies further from ngspice's than `cell_delay_pct` of ngspice's delay or `cell_delay_ps`, whichever is larger, so a difference exactly at the limit passes. A stage is one case, net, driver cell, arc and edge over all slews of `slews_ps`, and it misses when any slew misses or when `dcalc` skipped any slew. Its worst slew is the one whose difference takes the largest share of its limit, the first slew on a tie.
+Each `dcalc` stage is joined with the `validate` row of the same case (the SPEF's stem), net, driver, arc, edge and input slew that `validate` marks `slowest`, so the reference is ngspice's slowest side state whatever state `dcalc` took. The error is (model - ngspice) / ngspice. A slew misses when the model's delay lies further from ngspice's than `cell_delay_pct` of ngspice's delay or `cell_delay_ps`, whichever is larger, so a difference exactly at the limit passes. A stage is one case, net, driver cell, arc and edge over all slews of `slews_ps`, and it misses when any slew misses or when `dcalc` skipped any slew. Its worst slew is the one whose difference takes the largest share of its limit, the first slew on a tie. A stage whose Ceff lay below the first load index, so that `dcalc` read its delay by linear extrapolation (`extrapolated` of the model's result), is held like any other and counted in the gate's last lines.
 
-The stages that may miss are read from the committed pending list, never decided by the run. A missed stage stands there under its own key, with the measured worst error in % and the run that gave it, with its commit, in parentheses.
+Each sink slew of the current model, `slew_ps` of an entry of the stage's `current.sinks`, is joined with the slew of the same pin or output port among the `sinks` of the `validate` row that the stage is held to. A sink slew misses when it lies further from ngspice's than `sink_slew_pct` of ngspice's slew, so a difference exactly at the limit passes. A sink is one stage and one of its sinks over all slews, and it misses when any slew misses or when `dcalc` skipped a slew of its stage. The sink slews are always the current model's, whichever model `--model` holds to the delay limit. A sink that `dcalc` gives and `validate` does not measure, or the reverse, fails with the sink named, and so does a `dcalc` file without the current model, whose delay lines the gate still prints.
+
+The stages and sinks that may miss are read from the committed pending list, never decided by the run. A missed stage or sink stands there under its own key, with the measured worst error in % and the run that gave it, with its commit, in parentheses.
 
 ```
 stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26.67 ps (make validate at abc1234)
+sink:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise/u2:A   +12.4 % at 6.67 ps (make validate at abc1234)
 ```
 
-The key is the case, net, driver cell, arc with `_` for each space, and edge. `tools/check-pending` refuses such a row without a figure in % or without a commit in parentheses.
+The key of a stage is the case, net, driver cell, arc with `_` for each space, and edge, and the key of a sink adds the sink as the SPEF names it. `tools/check-pending` refuses such a row without a figure in % or without a commit in parentheses, and it refuses a row whose key names the sink slew gate as a whole (`sink_slew`), since an accuracy gate never stands on the list.
 
 | Finding | Result |
 |---|---|
-| a stage passes at every slew | pass, and a failure if the pending list names it, since its row must go |
-| a stage misses and the pending list names it | listed miss |
-| a stage misses and no row names it | unlisted miss, a failure |
-| a pending key that matches no stage of the run | failure |
+| a stage or sink passes at every slew | pass, and a failure if the pending list names it, since its row must go |
+| a stage or sink misses and the pending list names it | listed miss |
+| a stage or sink misses and no row names it | unlisted miss, a failure |
+| a pending key that matches no stage or sink of the run | failure |
 
 Every input-to-output arc of every cell in the libraries must have results on at least one moderately and one strongly shielded net with that cell as driver, both edges at every slew, and `validate` rows of every side state of the arc there. The side states are the arc's `when` groups, or the default group where it has none. The class of each case, or of a net of a two-net case, comes from the column Class of the table Cases in `tests/cases/held_out/README.md`, and a lumped net counts for neither class. A missing class fails with the cell, flavour and arc named. Each slew of `slews_ps` must also lie inside the slew index of every table of the libraries and no closer to an index point than `index_clearance` of its interval.
 
@@ -441,7 +444,7 @@ tools/held-out-gate --dcalc DCALC.json... --validate VALIDATE.json...
 | `--model` | the `dcalc` model held to the limit, default the first model of the `dcalc` files, which is `dcalc`'s default where none was named |
 | `--sample` | a sample of the held-out set, whose coverage rule takes only the cells that drive a stage of the run and which looks for no pending key of a case outside the run |
 
-The gate prints one line per stage with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, and exits with status 1 on any failure. It fails with a message naming the file, row or stage on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, and a case without a class. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the limit on both sides, the worst slew and the slowest state in both orders, the pending rules, the coverage rule and the failures with small files written by the test.
+The gate prints one line per stage and then one per sink, each with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, the count of stages with a Ceff below the first load index with their slews and misses, and the count of sinks that pass and miss. It exits with status 1 on any failure. It fails with a message naming the file, row, stage or sink on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, a case without a class, a `validate` row without a sink, a sink on one side only and a sink named twice. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the delay and sink slew limits on both sides, the worst slew and the slowest state in both orders, the pending rules for stages and sinks, the coverage rule and the failures with small files written by the test.
 
 `tools/held-out-report` writes `reports/held_out_tt.md` from the JSON files of one `make validate` run. It loads the join, the limit and the classes from `tools/held-out-gate`, so its misses of the current model are the gate's. It gives the median and worst cell-delay error and the misses of the current model, of the ramp model and of the lumped delay at C1 + C2 by driver cell, shielding class and input slew, then each stage that misses and whether the pending list names it, the ngspice cost that the JSON files give, and with `--fax1` FAx1's delays with no model beside them. It takes `--accuracy`, `--cases` and `--pending` as the gate does, and fails on a missing or garbled file or field and on a `dcalc` file without the ramp model. The FAx1 section names a case by its SPEF's stem, so it fails on a FAx1 row without its `verilog` and on one SPEF under two netlists.
 
