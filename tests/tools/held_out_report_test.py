@@ -16,7 +16,8 @@ report = importlib.util.module_from_spec(spec)
 loader.exec_module(report)
 
 SLEWS = [6.67, 13.33]
-LIMITS = {"cell_delay_pct": 5.0, "cell_delay_ps": 2.0, "slews_ps": SLEWS, "index_clearance": 0.1}
+LIMITS = {"cell_delay_pct": 5.0, "cell_delay_ps": 2.0, "sink_slew_pct": 10.0, "slews_ps": SLEWS,
+          "index_clearance": 0.1}
 
 ACCURACY = """[held_out]
 cell_delay_pct = 5.0
@@ -45,20 +46,38 @@ KEY = "stage:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
 
 
 class Run:
-    """dcalc and validate JSON of one run, one side state a stage"""
+    """dcalc and validate JSON of one run, one side state a stage, with validate's fixed-capacitor runs
+    where fixed holds"""
 
-    def __init__(self):
+    def __init__(self, fixed=True):
         self.stages = []
         self.skipped = []
         self.rows = []
+        self.fixed = fixed
 
-    def stage(self, case, cell, arc, edge, slew, current, ngspice, ramp=None, lumped=None):
+    def stage(self, case, cell, arc, edge, slew, current, ngspice, ramp=None, lumped=None, fixed=None,
+              sinks=(("u2:A", 20.0, 20.0),), tree_ceff=2.0, extrapolated=False):
+        """fixed: ngspice into the fixed-capacitor tree, into its pi model and ngspice's Ceff there, by
+        default ngspice's delay twice and 2.5 fF; sinks: (pin, model slew, ngspice slew)"""
         common = {"spef": f"tests/cases/held_out/{case}.spef", "net": "n1", "driver": "u1:Y", "arc": arc,
                   "edge": edge, "input_slew_ps": slew}
-        self.stages.append(dict(common, driver_cell=cell, state="",
-                                current={"delay_ps": current, "lumped_delay_ps": ngspice if lumped is None else lumped},
-                                ramp={"delay_ps": ngspice if ramp is None else ramp}))
-        self.rows.append(dict(common, driver_cell=cell, state="", cell_delay_ps=ngspice, slowest=True))
+        model = {"delay_ps": current, "lumped_delay_ps": ngspice if lumped is None else lumped,
+                 "ceff_ff": tree_ceff, "extrapolated": extrapolated,
+                 "sinks": [{"sink": pin, "cell": "INVx1_ASAP7_75t_R", "delay_ps": 3.0, "slew_ps": ours}
+                           for pin, ours, _ in sinks]}
+        self.stages.append(dict(common, driver_cell=cell, state="", c1_ff=1.5, rpi_kohm=2.0, c2_ff=4.0,
+                                current=model,
+                                ramp={"delay_ps": ngspice if ramp is None else ramp, "ceff_ff": 3.0,
+                                      "extrapolated": False}))
+        row = dict(common, driver_cell=cell, state="", cell_delay_ps=ngspice, slowest=True,
+                   sinks=[{"pin": pin, "delay_ps": 3.0, "slew_ps": theirs} for pin, _, theirs in sinks])
+        if self.fixed:
+            tree, pi, ceff = fixed or (ngspice, ngspice, 2.5)
+            row["fixed_tree"] = {"cell_delay_ps": tree, "driver_slew_ps": 10.0, "ceff_ff": ceff,
+                                 "sinks": [{"pin": pin, "delay_ps": 3.0, "slew_ps": theirs}
+                                           for pin, _, theirs in sinks]}
+            row["pi"] = {"cell_delay_ps": pi, "driver_slew_ps": 10.0}
+        self.rows.append(row)
 
     def arc(self, case, cell, errors, fall=(0.0, 0.0), arc="A to Y"):
         """both edges at every slew, with the current model off ngspice's 100 ps by each slew's share"""
@@ -71,6 +90,7 @@ class Run:
         return {"liberty": [], "models": list(models),
                 "current_data": {"decks": 4, "transients": 88, "cached_transients": 2, "cpu_seconds": 12.34,
                                  "cells": {}},
+                "tree_integration": {"cpu_seconds": 3.25, "integrations": 8, "steps": 12000},
                 "stages": self.stages, "pin_slews": [], "skipped": self.skipped}
 
     def validate(self):
@@ -172,22 +192,21 @@ class Figures(unittest.TestCase):
         del run.stages[1]
         run.skipped.append({"spef": "tests/cases/held_out/moderate_inv.spef", "net": "n1", "driver": "u1:Y",
                             "arc": "A to Y", "edge": "rise", "input_slew_ps": SLEWS[1], "reason": "above"})
-        del run.rows[1]
-        run.rows.append({"spef": "tests/cases/held_out/moderate_inv.spef", "net": "n1", "driver": "u1:Y",
-                         "driver_cell": INVERTER, "arc": "A to Y", "edge": "rise", "input_slew_ps": SLEWS[1],
-                         "state": "", "cell_delay_ps": 100.0, "slowest": True})
+        run.rows.append(run.rows.pop(1))
         result = report.figures(run.joined(), LIMITS, everything)
         self.assertEqual((result["stages"], result["slews"], result["skipped"], result["misses"]), (2, 3, 1, 1))
         text = write_report(run)
         self.assertIn("dcalc skipped 1 slew of 1 stage, where no model gives a delay.", text)
-        self.assertEqual(table(text, "Stages that miss"), [[KEY, "+1.00 %", "6.67 ps", "13.33 ps", "not listed"]])
+        self.assertEqual(table(text, "Stages that miss"),
+                         [[KEY, "+1.00 %", "6.67 ps", "13.33 ps", "not listed", "1.500", "2.000", "4.000", "3.000",
+                           "2.000", "+0.00 %", "+0.00 %", "+1.00 %"]])
         self.assertEqual([row[8] for row in table(text, "Cell delay by driver")], ["1", "1", "1"])
 
 
 class Report(unittest.TestCase):
     def test_first_lines_name_the_run_and_commit(self):
         lines = write_report(Run().arc("moderate_inv", INVERTER, (0.01, 0.02))).splitlines()
-        self.assertEqual(lines[0], "# Held-out cell delay at TT")
+        self.assertEqual(lines[0], "# Held-out cell delay and sink slew at TT")
         self.assertRegex(lines[2], r"^Generated by tools/held-out-report at commit abc1234 from .*dcalc.json and "
                                    r".*validate.json\.$")
         self.assertEqual(lines[3], "The run: make validate JOBS=2.")
@@ -236,10 +255,10 @@ class Report(unittest.TestCase):
         run = Run().arc("moderate_inv", INVERTER, (0.01, 0.08), fall=(-0.09, 0.0))
         fall = KEY.replace("/rise", "/fall")
         rows = table(write_report(run, pending=f"{KEY}   +8.0 % (make validate at abc1234)\n"), "Stages that miss")
-        self.assertEqual(rows, [[fall, "-9.00 %", "6.67 ps", "", "not listed"], [KEY, "+8.00 %", "13.33 ps", "",
-                                                                                 "listed"]])
+        self.assertEqual([row[:5] for row in rows], [[fall, "-9.00 %", "6.67 ps", "", "not listed"],
+                                                     [KEY, "+8.00 %", "13.33 ps", "", "listed"]])
         text = write_report(Run().arc("moderate_inv", INVERTER, (0.01, 0.02)))
-        self.assertIn("No stage of the current model misses.", text)
+        self.assertIn("No stage of the current model misses, and the pending list names no stage.", text)
 
     def test_cost_table(self):
         rows = table(write_report(Run().arc("moderate_inv", INVERTER, (0.01, 0.02)), fax1_document=fax1()), "Cost")
@@ -383,13 +402,172 @@ class Command(unittest.TestCase):
             result = subprocess.run(files.command(), capture_output=True, text=True)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertTrue(result.stdout.startswith(
-                "# Held-out cell delay at TT\n\nGenerated by tools/held-out-report at commit "))
+                "# Held-out cell delay and sink slew at TT\n\nGenerated by tools/held-out-report at commit "))
             self.assertIn("## FAx1", result.stdout)
             files.dcalc.write_text('{"stages": [')
             result = subprocess.run(files.command(), capture_output=True, text=True)
             self.assertEqual(result.returncode, 1)
             self.assertRegex(result.stderr, r"held-out-report: dcalc JSON .*dcalc.json is not JSON")
             self.assertEqual(result.stdout, "")
+
+
+SINK = "sink:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise/u2:A"
+
+
+def split_run(fixed=True, reference=100.0, tree=104.0, pi=110.0, model=107.0):
+    """a rise stage that misses at 6.67 ps, with the other slews equal to ngspice"""
+    run = Run(fixed=fixed)
+    run.stage("moderate_inv", INVERTER, "A to Y", "rise", SLEWS[0], model, reference, fixed=(tree, pi, 2.5))
+    run.stage("moderate_inv", INVERTER, "A to Y", "rise", SLEWS[1], 100.0, 100.0)
+    for slew in SLEWS:
+        run.stage("moderate_inv", INVERTER, "A to Y", "fall", slew, 100.0, 100.0)
+    return run
+
+
+class Split(unittest.TestCase):
+    def test_split_of_one_stage_against_a_hand_calculation(self):
+        # reduction (110 - 104) / 100, receivers (104 - 100) / 100, driver model (107 - 104) / 100,
+        # and the error (107 - 100) / 100 is the sum of the last two
+        rows = table(write_report(split_run()), "Stages that miss")
+        self.assertEqual(rows, [[KEY, "+7.00 %", "6.67 ps", "", "not listed", "1.500", "2.000", "4.000", "3.000",
+                                 "2.000", "+6.00 %", "+4.00 %", "+3.00 %"]])
+        shares = report.split_of(107.0, 100.0, {"tree_delay": 104.0, "pi_delay": 110.0})
+        self.assertAlmostEqual(shares["driver"] + shares["receiver"], 0.07, places=12)
+
+    def test_shares_change_sign_with_the_order_of_the_runs(self):
+        rows = table(write_report(split_run(tree=97.0, pi=95.0, model=108.0)), "Stages that miss")
+        self.assertEqual(rows[0][10:], ["-2.00 %", "-3.00 %", "+11.00 %"])
+
+    def test_report_without_the_fixed_capacitor_runs_says_so(self):
+        text = write_report(split_run(fixed=False))
+        self.assertEqual(table(text, "Stages that miss")[0][10:], ["not in this run"] * 3)
+        self.assertEqual(table(text, "Ceff by stage")[0][7:], ["not in this run"] * 2)
+        self.assertIn("did not run the stages into the tree or the pi model with fixed capacitors at the sinks", text)
+        self.assertIn("ngspice's Ceff reads not in this run, because validate ran without the fixed-capacitor tree.",
+                      text)
+        self.assertNotIn("+0.00 %", "".join(" ".join(row[10:]) for row in table(text, "Stages that miss")))
+
+    def test_every_row_or_none_carries_the_fixed_capacitor_runs(self):
+        run = split_run()
+        del run.rows[2]["fixed_tree"]
+        del run.rows[2]["pi"]
+        with self.assertRaisesRegex(report.GateError, "row 0 gives the fixed-capacitor runs and .* row 2 does not"):
+            write_report(run)
+        run = split_run()
+        del run.rows[1]["pi"]
+        with self.assertRaisesRegex(report.GateError, "row 1 gives fixed_tree without pi"):
+            write_report(run)
+        run = split_run()
+        run.rows[0]["fixed_tree"]["cell_delay_ps"] = "slow"
+        with self.assertRaisesRegex(report.GateError, "fixed_tree gives cell_delay_ps 'slow'"):
+            write_report(run)
+        run = split_run()
+        run.rows[0]["fixed_tree"]["ceff_ff"] = 0.0
+        with self.assertRaisesRegex(report.GateError, "gives a fixed-capacitor ceff of 0"):
+            write_report(run)
+
+    def test_listed_stages_that_pass_or_match_nothing_stand_in_the_table(self):
+        other = "stage:strong_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+        fall = KEY.replace("/rise", "/fall")
+        rows = table(write_report(split_run(), pending=f"{fall}   +6.0 % (make validate at abc1234)\n"
+                                                       f"{other}   +9.0 % (make validate at abc1234)\n"),
+                     "Stages that miss")
+        self.assertEqual([(row[0], row[4]) for row in rows],
+                         [(fall, "listed, passes"), (KEY, "not listed"), (other, "listed, no stage of this run")])
+        self.assertEqual(rows[0][10:], ["+0.00 %", "+0.00 %", "+0.00 %"])
+        self.assertEqual(rows[2][1:4] + rows[2][5:], [""] * 11)
+
+
+class Ceff(unittest.TestCase):
+    def test_every_stage_with_the_pi_model_both_ceff_and_ngspice_ceff(self):
+        run = split_run()
+        run.stages[0]["current"].update(ceff_ff=0.5, extrapolated=True)
+        run.stages[0]["ramp"].update(ceff_ff=0.6, extrapolated=True)
+        text = write_report(run)
+        self.assertEqual(table(text, "Ceff by stage"),
+                         [[KEY.replace("/rise", "/fall"), "6.67 ps", "1.500", "2.000", "4.000", "3.000", "2.000",
+                           "2.500", "-20.00 %"],
+                          [KEY, "6.67 ps", "1.500", "2.000", "4.000", "0.600\\*", "0.500\\*", "2.500", "-80.00 %"]])
+        self.assertIn("The tree Ceff lay below the first load index at 1 of the 4 measured slews, of 1 stage, and the "
+                      "ramp's Ceff at 1.", text)
+        self.assertIn("its worst difference is -80.00 %, on moderate_inv n1 A to Y rise at 6.67 ps.", text)
+        self.assertEqual(table(text, "Stages that miss")[0][8:10], ["0.600\\*", "0.500\\*"])
+        self.assertIn("1 of them has a tree Ceff below the first load index at their worst slew.", text)
+
+    def test_worst_ceff_difference_in_both_orders(self):
+        for first, second, worst in ((2.0, 3.5, "+40.00 %"), (3.5, 2.0, "+40.00 %"), (1.5, 3.0, "-40.00 %")):
+            run = split_run()
+            run.stages[0]["current"]["ceff_ff"] = first
+            run.stages[1]["current"]["ceff_ff"] = second
+            self.assertIn(f"its worst difference is {worst}", write_report(run))
+
+    def test_garbled_ceff_fails(self):
+        for change, message in ((lambda stage: stage["current"].pop("extrapolated"), "current lacks extrapolated"),
+                                (lambda stage: stage["ramp"].update(ceff_ff="low"), "ramp gives ceff_ff 'low'"),
+                                (lambda stage: stage.pop("rpi_kohm"), "lacks rpi_kohm"),
+                                (lambda stage: stage["current"].update(ceff_ff=-1.0), "gives a Ceff of -1 fF")):
+            run = split_run()
+            change(run.stages[2])
+            with self.subTest(message=message):
+                with self.assertRaisesRegex(report.GateError, message):
+                    write_report(run)
+
+
+class Sinks(unittest.TestCase):
+    def sink_run(self, first, second):
+        run = Run()
+        run.stage("moderate_inv", INVERTER, "A to Y", "rise", SLEWS[0], 100.0, 100.0, sinks=[("u2:A", first, 20.0)])
+        run.stage("moderate_inv", INVERTER, "A to Y", "rise", SLEWS[1], 100.0, 100.0, sinks=[("u2:A", second, 20.0)])
+        for slew in SLEWS:
+            run.stage("moderate_inv", INVERTER, "A to Y", "fall", slew, 100.0, 100.0)
+        return run
+
+    def test_count_worst_and_misses_in_both_orders(self):
+        # errors +15 % and -20 % at the rise sink and none at the fall sink, so the median of the four is 7.5 %
+        for first, second, worst, slew in ((23.0, 16.0, "-20.00 %", "13.33 ps"), (16.0, 23.0, "-20.00 %", "6.67 ps"),
+                                           (23.0, 17.0, "+15.00 %", "6.67 ps")):
+            with self.subTest(first=first, second=second):
+                rows = table(write_report(self.sink_run(first, second)), "Sink slews")
+                self.assertEqual(rows[0], ["2", "4", "7.50 %", worst, f"{SINK} at {slew}", "1"])
+                self.assertEqual(rows[2:], [[SINK, worst, slew, "", "not listed"]])
+
+    def test_just_inside_the_limit_passes(self):
+        text = write_report(self.sink_run(22.0, 18.0))
+        self.assertEqual(table(text, "Sink slews")[0][-1], "0")
+        self.assertIn("No sink of the current model misses, and the pending list names no sink.", text)
+
+    def test_listed_sinks(self):
+        other = SINK.replace("u2:A", "u9:A")
+        text = write_report(self.sink_run(23.0, 20.0), pending=f"{SINK}   +15.0 % (make validate at abc1234)\n"
+                                                               f"{other}   +11.0 % (make validate at abc1234)\n")
+        self.assertIn("1 sink misses, and the pending list names 1 of them.", text)
+        self.assertEqual(table(text, "Sink slews")[2:], [[SINK, "+15.00 %", "6.67 ps", "", "listed"],
+                                                        [other, "", "", "", "listed, no sink of this run"]])
+
+    def test_sinks_that_do_not_pair_up_fail(self):
+        run = self.sink_run(20.0, 20.0)
+        run.rows[1]["sinks"].append({"pin": "out", "delay_ps": 3.0, "slew_ps": 20.0})
+        with self.assertRaisesRegex(report.GateError, "validate measures the sink out of moderate_inv net n1 A to Y "
+                                                      "rise at 13.33 ps, for which dcalc gives no slew"):
+            write_report(run)
+        run = self.sink_run(20.0, 20.0)
+        run.stages[0]["current"]["sinks"] = []
+        with self.assertRaisesRegex(report.GateError, "validate measures the sink u2:A of .* 6.67 ps"):
+            write_report(run)
+
+
+class TreeCost(unittest.TestCase):
+    def test_tree_integration_cost_is_given_and_required(self):
+        text = write_report(Run().arc("moderate_inv", INVERTER, (0.01, 0.02)))
+        self.assertRegex(text, r"dcalc's integration of the trees in .*dcalc.json took 3.2 CPU s for 8 integrations "
+                               r"of 12000 steps in all.")
+        with tempfile.TemporaryDirectory() as folder:
+            files = Files(folder, Run().arc("moderate_inv", INVERTER, (0.01, 0.02)))
+            document = json.loads(files.dcalc.read_text())
+            del document["tree_integration"]["steps"]
+            files.dcalc.write_text(json.dumps(document))
+            with self.assertRaisesRegex(report.GateError, "tree_integration of .*dcalc.json lacks steps"):
+                report.report(files.arguments(), "abc1234")
 
 
 if __name__ == "__main__":

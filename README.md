@@ -446,7 +446,15 @@ tools/held-out-gate --dcalc DCALC.json... --validate VALIDATE.json...
 
 The gate prints one line per stage and then one per sink, each with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, the count of stages with a Ceff below the first load index with their slews and misses, and the count of sinks that pass and miss. It exits with status 1 on any failure. It fails with a message naming the file, row, stage or sink on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, a case without a class, a `validate` row without a sink, a sink on one side only and a sink named twice. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the delay and sink slew limits on both sides, the worst slew and the slowest state in both orders, the pending rules for stages and sinks, the coverage rule and the failures with small files written by the test.
 
-`tools/held-out-report` writes `reports/held_out_tt.md` from the JSON files of one `make validate` run. It loads the join, the limit and the classes from `tools/held-out-gate`, so its misses of the current model are the gate's. It gives the median and worst cell-delay error and the misses of the current model, of the ramp model and of the lumped delay at C1 + C2 by driver cell, shielding class and input slew, then each stage that misses and whether the pending list names it, the ngspice cost that the JSON files give, and with `--fax1` FAx1's delays with no model beside them. It takes `--accuracy`, `--cases` and `--pending` as the gate does, and fails on a missing or garbled file or field and on a `dcalc` file without the ramp model. The FAx1 section names a case by its SPEF's stem, so it fails on a FAx1 row without its `verilog` and on one SPEF under two netlists.
+`tools/held-out-report` writes `reports/held_out_tt.md` from the JSON files of one `make validate` run. It loads the join, the limits and the classes from `tools/held-out-gate`, so its misses of the current model, of stages and of sinks, are the gate's. It gives the median and worst cell-delay error and the misses of the current model, of the ramp model and of the lumped delay at C1 + C2 by driver cell, shielding class and input slew. Each stage that misses and each stage row of the pending list follows with whether the list names it, C1, Rpi and C2, the ramp's Ceff and the tree Ceff at its worst slew, and the split of its error. A table then gives every stage at its worst slew with the same Ceff figures beside ngspice's own Ceff, and a section gives the sink slews held, the worst and the misses. The report closes with the ngspice cost and the tree integration's cost that the JSON files give, and with `--fax1` FAx1's delays with no model beside them.
+
+| Share of an error | Definition, each over ngspice's reference delay |
+|---|---|
+| reduction | ngspice into the pi model minus ngspice into the fixed-capacitor tree, what the pi model would add |
+| receiver | ngspice into the fixed-capacitor tree minus the reference |
+| driver model | the current model's delay minus ngspice into the fixed-capacitor tree |
+
+The error is the sum of the driver model and receiver shares. The fixed-capacitor runs are validate's `fixed_tree` and `pi` of each row, the tree and its pi model with each receiver as a fixed capacitor of its whole-swing pin capacitance, and `fixed_tree` also gives ngspice's own Ceff. Every row of the run carries both or none, and without them the split and ngspice's Ceff read "not in this run". A Ceff that lay below the first load index carries a mark. The report takes `--accuracy`, `--cases` and `--pending` as the gate does, and fails on a missing or garbled file or field, on a `dcalc` file without the ramp model, on a row with one of the two fixed-capacitor runs, on a run where some rows have them and others not, and on a sink that does not pair up. The FAx1 section names a case by its SPEF's stem, so it fails on a FAx1 row without its `verilog` and on one SPEF under two netlists.
 
 ```
 tools/held-out-report --dcalc build/held_out/dcalc.json --validate build/held_out/validate.json \
