@@ -335,10 +335,13 @@ def stage(spef, net, cell, arc, edge, slew, **changes):
     record = {"spef": spef, "net": net, "driver": "u1:Y", "driver_cell": cell, "arc": arc, "state": "(B)",
               "edge": edge, "input_slew_ps": slew, "c1_ff": 2.0, "rpi_kohm": 1.5, "c2_ff": 10.0, "ctotal_ff": 12.0,
               "ramp": {"ceff_ff": 6.0, "ceff_share": 0.5, "delay_ps": 30.0, "lumped_delay_ps": 40.0,
-                       "driver_slew_ps": 20.0, "steps": 5},
+                       "driver_slew_ps": 20.0, "steps": 5, "extrapolated": False},
               "current": {"state": "", "index_slews_ps": [slew], "ceff_ff": 7.0, "ceff_share": 0.58,
                           "delay_ps": 31.0, "matched_ceff_ff": 7.1, "matched_delay_ps": 31.2,
-                          "lumped_delay_ps": 40.0, "pin_delay_ps": 31.5, "driver_slew_ps": 24.0, "steps": 900}}
+                          "lumped_delay_ps": 40.0, "pin_delay_ps": 31.5, "driver_slew_ps": 24.0, "steps": 900,
+                          "extrapolated": False, "driver_node_ff": 1.2, "tree_total_ff": 12.0, "nodes": 4,
+                          "sinks": [{"sink": "u2:A", "cell": "INVx1_ASAP7_75t_R", "delay_ps": 3.0,
+                                     "slew_ps": 30.0}]}}
     record.update(changes)
     return record
 
@@ -457,9 +460,10 @@ def study_row(cell="BUFx4f_ASAP7_75t_R", case="worked_example", net="n1", edge="
            "tau_ps": tau, "slew_span": 0.8,
            "ngspice": {"cell_delay_ps": ngspice, "driver_slew_ps": driver_slew, "state": ""},
            "lumped_delay_ps": lumped,
-           "ramp": {"ceff_ff": 6.0, "delay_ps": ramp, "driver_slew_ps": driver_slew, "lumped_delay_ps": lumped},
+           "ramp": {"ceff_ff": 6.0, "delay_ps": ramp, "driver_slew_ps": driver_slew, "lumped_delay_ps": lumped,
+                    "extrapolated": False},
            "current": {"state": "", "ceff_ff": 6.5, "delay_ps": charge, "matched_delay_ps": matched,
-                       "driver_slew_ps": driver_slew, "lumped_delay_ps": lumped}}
+                       "driver_slew_ps": driver_slew, "lumped_delay_ps": lumped, "extrapolated": False}}
     row.update(changes)
     return row
 
@@ -622,6 +626,25 @@ class Report(unittest.TestCase):
                       "index 2.88 fF of BUFx4f_ASAP7_75t_R |", lines)
         self.assertIn("- No stage has a tau/t50 above 1.5.", lines)
 
+    def test_worst_stages_give_the_pi_model_and_both_ceff(self):
+        below = study_row(case="strong_invx1_ohm", ramp=130.0)
+        below["current"].update(ceff_ff=0.41, extrapolated=True)
+        other = study_row(case="moderate_bufx4f_line", ramp=110.0)
+        other["ramp"].update(ceff_ff=2.5, extrapolated=True)
+        for rows in ([below, other], [other, below]):
+            lines = self.lines(rows)
+            start = lines.index("### The 10 worst stages of ramp")
+            worst = section(lines, "Where each model misses")
+            self.assertIn("Each table of worst stages gives the pi model of the stage before the delay threshold, the "
+                          "ramp's Ceff and the tree Ceff of the current model. A Ceff marked \\* lay below the first "
+                          "load index, and its delay was read by linear extrapolation from the first two index "
+                          "points.", worst)
+            self.assertEqual(table_row(lines[start:], "BUFx4f_ASAP7_75t_R"),
+                             ["BUFx4f_ASAP7_75t_R", "strong_invx1_ohm", "n1", "A to Y", "rise", "20", "0.200",
+                              "4.000", "2.000", "5.000", "6.000", "0.410\\*", "100.000", "130.000", "+30.00 %"])
+            self.assertEqual(table_row(lines[start:], "BUFx4f_ASAP7_75t_R", "moderate_bufx4f_line")[10:12],
+                             ["2.500\\*", "6.500"])
+
     def test_left_out_liberty_is_named(self):
         document = study_document([study_row(cell="XNOR2xp5_ASAP7_75t_R")])
         document["facts"]["drivers"]["R"].append("XNOR2xp5_ASAP7_75t_R")
@@ -646,7 +669,9 @@ class Report(unittest.TestCase):
         self.fails(re.escape(f"study {self.path} is not JSON"))
 
     def test_row_missing_a_key_fails(self):
-        for keys in (("tau_ps",), ("ngspice", "cell_delay_ps"), ("current", "matched_delay_ps")):
+        for keys in (("tau_ps",), ("ngspice", "cell_delay_ps"), ("current", "matched_delay_ps"),
+                     ("current", "ceff_ff"), ("ramp", "ceff_ff"), ("current", "extrapolated"),
+                     ("ramp", "extrapolated")):
             row = study_row()
             record = row
             for key in keys[:-1]:
@@ -660,6 +685,10 @@ class Report(unittest.TestCase):
         self.fails("ngspice cell delay of 0 ps")
         self.write(study_document([study_row(slew_ps="fast")]))
         self.fails("holds slew_ps = \"fast\"")
+        row = study_row()
+        row["current"]["extrapolated"] = "yes"
+        self.write(study_document([row]))
+        self.fails("holds current.extrapolated = \"yes\", which is not valid")
         self.write(study_document([]))
         self.fails("holds no stage")
         document = study_document([study_row()])
@@ -732,15 +761,21 @@ for line in pathlib.Path(option("--stages")).read_text().splitlines():
                                "edge": edge, "input_slew_ps": float(slew), **model})
 if command == "dcalc":
     for record in stages:
+        below = record["input_slew_ps"] == 5.0
         record["ramp"] = {"ceff_ff": 6.0, "ceff_share": 0.3, "delay_ps": 25.0, "lumped_delay_ps": 40.0,
-                          "driver_slew_ps": 18.0, "steps": 9}
-        record["current"] = {"state": "", "index_slews_ps": [record["input_slew_ps"]], "ceff_ff": 6.4,
-                             "ceff_share": 0.3, "delay_ps": 25.5, "matched_ceff_ff": 6.7, "matched_delay_ps": 25.8,
-                             "lumped_delay_ps": 40.0, "pin_delay_ps": 25.8, "driver_slew_ps": 60.0, "steps": 1300}
+                          "driver_slew_ps": 18.0, "steps": 9, "extrapolated": False}
+        record["current"] = {"state": "", "index_slews_ps": [record["input_slew_ps"]],
+                             "ceff_ff": 0.4 if below else 6.4, "ceff_share": 0.3, "delay_ps": 25.5,
+                             "matched_ceff_ff": 6.7, "matched_delay_ps": 25.8, "lumped_delay_ps": 40.0,
+                             "pin_delay_ps": 25.8, "driver_slew_ps": 60.0, "steps": 1300, "extrapolated": below,
+                             "driver_node_ff": 0.3, "tree_total_ff": 21.0, "nodes": 3,
+                             "sinks": [{"sink": "u2:A", "cell": "INVx1_ASAP7_75t_R", "delay_ps": 3.0,
+                                        "slew_ps": 61.0}]}
     cell_names = sorted({record["driver_cell"] for record in stages})
     figures = {"decks": 7, "transients": 154, "cached_transients": 0, "cpu_seconds": 200.0}
     document = {"liberty": "", "models": ["current", "ramp"], "current_data": dict(figures, cells={
-                cell: figures for cell in cell_names}), "stages": stages, "skipped": []}
+                cell: figures for cell in cell_names}), "tree_integration": {"cpu_seconds": 1.5,
+                "integrations": len(stages), "steps": 400 * len(stages)}, "stages": stages, "skipped": []}
 else:
     rows = []
     for record in stages:
@@ -781,6 +816,14 @@ class EndToEnd(unittest.TestCase):
                                  ("moderate_bufx4f_coupling", "n2")})
         self.assertEqual(len(document["rows"]), 3 * 2 * 7)
         self.assertTrue(all(row["ngspice"]["cell_delay_ps"] == 26.0 for row in document["rows"]))
+        # the stand-in's current model lies below the first load index at 5 ps alone
+        for row in document["rows"]:
+            self.assertEqual(row["current"]["extrapolated"], row["slew_ps"] == 5.0)
+            self.assertEqual(row["current"]["ceff_ff"], 0.4 if row["slew_ps"] == 5.0 else 6.4)
+            self.assertFalse(row["ramp"]["extrapolated"])
+        text = subprocess.run([sys.executable, str(root / "tools" / "ceff-study-report"),
+                               str(self.root / "study" / "study.json")], capture_output=True, text=True, check=True).stdout
+        self.assertIn("| 4.000 | 2.000 | 17.000 | 6.000 | 0.400\\* |", text)
         # five nets in the three copies, two states each
         self.assertEqual(document["cost"]["flavours"]["R"]["validate"]["transients"], 2 * 5 * 2 * 7)
         stages = (self.root / "study" / "R" / "stages.txt").read_text().splitlines()

@@ -281,7 +281,7 @@ tools/ceff-study-report build/study/study.json --char-json build/lib/tt/*_ASAP7_
 
 `study.json` holds the run's commit, command line, tool and jobs, one row per joined stage with the pi model, tau, ngspice's cell delay, driver slew and slowest state, the lumped delay and both models' results, the cost of the current data per cell and of `validate` per flavour, and the pairs that did not fit with their reasons. Every `validate` row must name its case by the copied SPEF in a field `spef`, as `dcalc`'s stages do, because the net names repeat across cases.
 
-`tools/ceff-study-report` writes the report from `study.json`. It takes the CPU time of characterising each driver from per-cell JSON summaries (`--char-json`, key `cpu_seconds`) or from the CPU s column of `reports/char_tt.md` (`--char-report`), and fails on a missing or garbled file, a row without a needed key and a study run with `--skip-validate`. The unit test `ceff_study` covers the swap, the fit rule, the join and the report with a stand-in for workingload.
+`tools/ceff-study-report` writes the report from `study.json`. It takes the CPU time of characterising each driver from per-cell JSON summaries (`--char-json`, key `cpu_seconds`) or from the CPU s column of `reports/char_tt.md` (`--char-report`), and fails on a missing or garbled file, a row without a needed key and a study run with `--skip-validate`. Its tables of worst stages give C1, Rpi and C2 of each stage's pi model, the ramp's Ceff and the tree Ceff of the current model beside the delays, with a mark on a Ceff that lay below the first load index, so a row needs both models' `ceff_ff` and `extrapolated`. The unit test `ceff_study` covers the swap, the fit rule, the join and the report with a stand-in for workingload.
 
 ## Planted faults
 
