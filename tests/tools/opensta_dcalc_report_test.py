@@ -1,3 +1,4 @@
+import argparse
 import importlib.machinery
 import importlib.util
 import json
@@ -44,14 +45,17 @@ def held_out_inputs():
         if ours is None:
             skipped.append(dict(base, reason="Ceff outside index_2"))
         else:
-            stages.append(dict(base, driver_cell=CELL, current={"delay_ps": ours}))
+            stages.append(dict(base, driver_cell=CELL, c1_ff=0.5, rpi_kohm=3.0, c2_ff=2.5,
+                               current={"delay_ps": ours, "ceff_ff": 1.25 if slew == 10.0 else 2.0,
+                                        "extrapolated": slew == 10.0},
+                               ramp={"delay_ps": ours - 1, "ceff_ff": 1.75, "extrapolated": False}))
         # a faster state beside the slowest one, which must not be the reference
         rows.append(dict(base, driver_cell=CELL, state="", cell_delay_ps=ngspice, slowest=True))
         rows.append(dict(base, driver_cell=CELL, state="B=1", cell_delay_ps=ngspice - 3, slowest=False))
         records.append({"set": "held_out", "case": "strong_invx1_r_line", "net": "n1", "driver": "u1:Y",
                         "driver_cell": CELL, "arc": "A to Y", "edge": edge, "input_slew_ps": slew,
                         "opensta": {"ceff_ff": 3.0, "delay_ps": theirs, "slew_ps": 20.0}})
-    dcalc = {"models": ["current"], "stages": stages, "skipped": skipped}
+    dcalc = {"models": ["current", "ramp"], "stages": stages, "skipped": skipped}
     validate = {"corner": "tt", "stages": rows}
     opensta = {"model": "current", "complete": True, "failures": [], "notes": [], "commit": "abc1234",
                "opensta_version": "3.1.0", "results": records}
@@ -63,8 +67,10 @@ def study_row(case, net, cell, edge, slew, ngspice, ours, flavour="R"):
             "state": "", "slew_ps": slew, "c1_ff": 1.0, "rpi_kohm": 1.0, "c2_ff": 2.0, "ctotal_ff": 3.0,
             "tau_ps": 2.0, "slew_span": 0.8,
             "ngspice": {"cell_delay_ps": ngspice, "driver_slew_ps": 20.0, "state": ""},
-            "lumped_delay_ps": ngspice, "ramp": {"delay_ps": ngspice, "driver_slew_ps": 16.0},
-            "current": {"state": "", "delay_ps": ours, "matched_delay_ps": ours, "driver_slew_ps": 20.0}}
+            "lumped_delay_ps": ngspice,
+            "ramp": {"delay_ps": ngspice, "driver_slew_ps": 16.0, "ceff_ff": 2.5, "extrapolated": False},
+            "current": {"state": "", "delay_ps": ours, "matched_delay_ps": ours, "driver_slew_ps": 20.0,
+                        "ceff_ff": 2.25, "extrapolated": False}}
 
 
 def study_inputs():
@@ -269,6 +275,62 @@ class BadInput(Files):
                 result = run(**changed)
                 self.assertNotEqual(result.returncode, 0)
                 self.assertRegex(result.stderr, "opensta-dcalc-report: " + message)
+
+
+class WorstCeff(Files):
+    def text(self, change=None):
+        dcalc, validate, opensta = held_out_inputs()
+        study, nets = study_inputs()
+        if change:
+            change(dcalc, opensta)
+        arguments = argparse.Namespace(
+            dcalc=self.write("dcalc.json", dcalc), validate=self.write("validate.json", validate),
+            run="make validate at abc1234", opensta=[self.write("held_out.json", opensta), self.write("nets.json", nets)],
+            study=self.write("study.json", study), accuracy=self.write("accuracy.toml", ACCURACY),
+            cases=self.write("README.md", CASES))
+        return tool.report(arguments, "abc1234")
+
+    def rows(self, text):
+        lines = text.split("| Part | Tool | Worst stage |", 1)[1].split("\n\n", 1)[0].splitlines()[2:]
+        return [[cell.strip() for cell in line.strip("|").split(" | ")] for line in lines]
+
+    def test_pi_model_and_every_ceff_at_each_worst_stage(self):
+        # dcalc's worst held-out stage is the rise at 10 ps (+2.5 %), OpenSTA's the same (+15 %), and on the
+        # development nets both tools' worst is the rise at 20 ps
+        held_out = f"{CELL}, strong_invx1_r_line n1 A to Y rise at 10 ps"
+        development = f"{CELL}, pi_invx1 out A to Y rise at 20 ps"
+        text = self.text()
+        self.assertEqual(self.rows(text), [
+            ["held-out", "dcalc", held_out, "0.500", "3.000", "2.500", "1.750", "1.250\\*", "3.000"],
+            ["held-out", "OpenSTA", held_out, "0.500", "3.000", "2.500", "1.750", "1.250\\*", "3.000"],
+            ["development", "dcalc", development, "1.000", "1.000", "2.000", "2.500", "2.250", "3.000"],
+            ["development", "OpenSTA", development, "1.000", "1.000", "2.000", "2.500", "2.250", "3.000"]])
+        self.assertIn("A Ceff marked \\* lay below the first load index", text)
+
+    def test_worst_stage_that_dcalc_skipped_says_so(self):
+        def slower(dcalc, opensta):
+            opensta["results"][3]["opensta"]["delay_ps"] = 45.0
+            opensta["results"][3]["opensta"]["ceff_ff"] = 4.5
+        rows = self.rows(self.text(slower))
+        self.assertEqual(rows[1], ["held-out", "OpenSTA", f"{CELL}, strong_invx1_r_line n1 A to Y fall at 20 ps",
+                                   "dcalc gives no stage", "", "", "", "", "4.500"])
+
+    def test_missing_or_garbled_ceff_fails(self):
+        def without_ramp(dcalc, opensta):
+            del dcalc["stages"][0]["ramp"]
+
+        def flag(dcalc, opensta):
+            dcalc["stages"][1]["current"]["extrapolated"] = 1
+
+        def opensta_ceff(dcalc, opensta):
+            del opensta["results"][2]["opensta"]["ceff_ff"]
+
+        for change, message in ((without_ramp, "stage of strong_invx1_r_line net n1 A to Y rise at 10 ps lacks ramp"),
+                                (flag, "current gives extrapolated 1, which is not a bool"),
+                                (opensta_ceff, "result 2 opensta lacks ceff_ff")):
+            with self.subTest(message=message):
+                with self.assertRaisesRegex(tool.ReportError, message):
+                    self.text(change)
 
 
 if __name__ == "__main__":

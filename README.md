@@ -252,7 +252,7 @@ An input slew outside the table's slew index, a load outside its load index, a s
 
 A case, net and driver cell that misses either limit at any arc, edge or slew stands in `signoff/pending` as `opensta:CASE/NET/CELL` with its worst Ceff and delay difference and the run. These rows are listed differences between two tools, not accuracy gates. The run fails on a miss that no row lists, on a listed key that now agrees and, in a whole run, on a listed key that matches nothing. A stage that `dcalc` skips counts as a miss with its reason. `make opensta`, in `make check`, runs the development nets and the held-out CI sample, with the sample's `dcalc` JSON from `make held-out-sample`. `make validate` runs the whole held-out set on its own `dcalc` JSON.
 
-The two tools differ by design in two places. OpenSTA 3.1.0 loads every receiver with its whole-swing pin capacitance, because it passes over the pin-level `receiver_capacitance` group (`plan:sta:receiver_capacitance`), and its Ceff comes from its own driver model. `reports/opensta_dcalc.md` sets both tools beside ngspice where `validate` has run the same stage.
+The two tools differ by design in two places. OpenSTA 3.1.0 loads every receiver with its whole-swing pin capacitance, because it passes over the pin-level `receiver_capacitance` group (`plan:sta:receiver_capacitance`), and its Ceff comes from its own driver model. `reports/opensta_dcalc.md` sets both tools beside ngspice where `validate` has run the same stage, and at the worst stage of each tool it gives dcalc's C1, Rpi and C2, the ramp's Ceff, the tree Ceff and OpenSTA's Ceff, so its held-out `dcalc` JSON must carry the ramp model, as that of `make validate` does.
 
 A net without resistance is one capacitance. OpenSTA prints it far (`C2=0 Rpi=0 C1=total`), and `reduce` puts it near the driver. Where Rpi is zero on both sides for every edge, `tools/dcalc-compare` compares the total capacitance within the same bound, and each side must hold all of it in one element. `tests/cases/nets/lumped_invx1_no_resistance` is such a net, with a 0 ohm resistor, because OpenSTA drops the receiver of a SPEF net without a `*RES` section.
 
