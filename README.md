@@ -441,7 +441,7 @@ tools/held-out-gate --dcalc DCALC.json... --validate VALIDATE.json...
 | `--accuracy` | limits and slews, default `spec/accuracy.toml` |
 | `--pending` | the pending list, default `signoff/pending` |
 | `--cases` | the table of classes, default `tests/cases/held_out/README.md` |
-| `--model` | the `dcalc` model held to the limit, default the first model of the `dcalc` files, which is `dcalc`'s default where none was named |
+| `--model` | the `dcalc` model whose cell delay is held to the limit, default the first model of the `dcalc` files, which is `dcalc`'s default where none was named, while the sink slews are always the current model's |
 | `--sample` | a sample of the held-out set, whose coverage rule takes only the cells that drive a stage of the run and which looks for no pending key of a case outside the run |
 
 The gate prints one line per stage and then one per sink, each with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, the count of stages with a Ceff below the first load index with their slews and misses, and the count of sinks that pass and miss. It exits with status 1 on any failure. It fails with a message naming the file, row, stage or sink on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, a case without a class, a `validate` row without a sink, a sink on one side only and a sink named twice. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the delay and sink slew limits on both sides, the worst slew and the slowest state in both orders, the pending rules for stages and sinks, the coverage rule and the failures with small files written by the test.
