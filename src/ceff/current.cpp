@@ -98,11 +98,11 @@ std::vector<CurrentSource::Sample> CurrentSource::at_level(double level) const
     return samples;
 }
 
-double CurrentSource::current(double seconds, double level, bool hold_after_largest) const
+double CurrentSource::current(double seconds, double level, bool hold_after_largest, bool hold_before_smallest) const
 {
     auto samples = at_level(level);
     if (seconds <= samples.front().seconds) {
-        if (seconds < samples.front().seconds - time_slack_seconds)
+        if (seconds < samples.front().seconds - time_slack_seconds && !hold_before_smallest)
             throw Error(fmt::format("the pin crosses level {:.4g} at {:.6g} ps, before the smallest load {:.4g} fF "
                                     "at {:.6g} ps",
                                     level, seconds / pico, waveforms_.loads.front().load_farads / femto,

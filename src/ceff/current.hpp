@@ -59,10 +59,11 @@ public:
     const EdgeWaveforms& waveforms() const { return waveforms_; }
 
     // Amperes into the load at this time and level. Throws when the level lies outside the
-    // measured levels or the time more than reversal_seconds before the smallest load's
-    // crossing, or after the largest load's unless hold_after_largest, which gives the largest
-    // load's current there.
-    double current(double seconds, double level, bool hold_after_largest = false) const;
+    // measured levels, or the time more than reversal_seconds before the smallest load's
+    // crossing unless hold_before_smallest, or after the largest load's unless
+    // hold_after_largest. A held time gives that load's current there.
+    double current(double seconds, double level, bool hold_after_largest = false,
+                   bool hold_before_smallest = false) const;
 
     // the time at which a lumped load crosses the level, linear in load between loads
     double lumped_time(double load_farads, double level) const;

@@ -114,6 +114,9 @@ void attempt(const Passes& passes, Work& work, Step step)
         if (!passes.skip_unfit)
             throw;
         work.skipped = unfit_reason(error, work.stage.input_slew_seconds);
+    } catch (const Error& error) {
+        throw Error(fmt::format("{} at {:g} ps: {}", work.stage.spef, work.stage.input_slew_seconds / pico,
+                                error.what()));
     }
 }
 

@@ -311,14 +311,18 @@ TreeResult tree_ceff(const TreeLoad& load, const CurrentSource& source, const Ed
 
     // From the first level on, the current at the middle of each step. The pin can sink a
     // little below the first level while the tree draws charge from it, and takes the first
-    // level's current there. Times run from the input's threshold crossing, and the pin of a
-    // slow input can cross a level before it, so a crossing is marked apart from its time.
+    // level's current there. A driver node lighter than the smallest load lets the pin run
+    // ahead of that load's crossings, and it takes that load's current at its level there,
+    // because the smallest load lies far below the cell's own output capacitance and a lighter
+    // one hardly moves the driver's current. Times run from the input's threshold crossing,
+    // and the pin of a slow input can cross a level before it, so a crossing is marked apart
+    // from its time.
     bool delay_crossed = false;
     auto charge_rate = [&](double at, double pin) {
         try {
             if (pin > last)
-                return source.current(at, last, true) / volts * std::max(0.0, (1 - pin) / (1 - last));
-            return source.current(at, std::max(pin, first), delay_crossed) / volts;
+                return source.current(at, last, true, true) / volts * std::max(0.0, (1 - pin) / (1 - last));
+            return source.current(at, std::max(pin, first), delay_crossed, true) / volts;
         } catch (const Error& error) {
             fail(name, error.what());
         }

@@ -130,9 +130,9 @@ struct TreeResult {
 // sink have crossed the delay level and both slew levels. Below the first level the current
 // depends on time only, as the loads' crossings of the first level give the charge against
 // time, and every node starts at the level of the smallest load's charge spread over the
-// tree. From the first level on, each step takes the current at its middle. Once the pin has
-// crossed the delay level, a pin that trails the largest load takes that load's current at
-// its level. Above the last level of the waveforms the current falls linearly to zero at the
+// tree. From the first level on, each step takes the current at its middle. A pin that runs
+// ahead of the smallest load takes that load's current at its level, and so does, once the
+// pin has crossed the delay level, a pin that trails the largest load. Above the last level of the waveforms the current falls linearly to zero at the
 // rail, as the driver then works as a resistor to it, so that the far sinks can reach their
 // upper slew level. A step in which a sink crosses the delay level is cut at the crossing and
 // the sink's capacitance switches there.
@@ -140,8 +140,8 @@ struct TreeResult {
 // Ceff must lie between the driver node's capacitance and the total. A Ceff below the first
 // load index is read by linear extrapolation from the first two index points and marked, and
 // a Ceff above the last index throws OutsideLoadIndex. Throws workingload::Error naming net,
-// arc and edge when the levels are unusable, the pin leaves the waveforms' span of loads, the
-// step limit is reached, or a table lookup fails.
+// arc and edge when the levels are unusable, the pin trails the largest load before the delay
+// level, the step limit is reached, or a table lookup fails.
 TreeResult tree_ceff(const TreeLoad& load, const CurrentSource& source, const EdgeLevels& levels,
                      const ArcTables& tables, double input_slew_seconds, const ArcName& name);
 

@@ -199,7 +199,7 @@ At each driver pin, edge and input slew, the slew passed on is the largest over 
 
 For each arc, side state and slew index point that a stage needs, one deck runs the driver's transistor netlist into 22 lumped loads, geometric from the cell's `current_load_ff` in `cells.toml` (0.05 fF for xp5 and x1 cells, 0.1 fF for BUFx4f and MAJx2) to the arc's last load index. Each transient carries a rising and a falling input edge, and `.measure` gives the time at which the output crosses each level from 1 to 95 % of the swing in steps of 1 %, counted from the input's threshold crossing. These are the data of a CCS output current table. Each load's half period is the input ramp and three times the table's delay plus slew at that load, taken linearly in load between the first and the last load index, and at least 50 ps. The decks go through the worker pool and the cache in `build/cache`, and nothing of them is committed. An output that has not settled within 1 % of the swing before each edge fails the deck.
 
-At a level, each load's current is its capacitance times the swing over the time between the neighbouring levels. The current source at a time and level interpolates each load's crossing time and current linearly between levels, and the current linearly in time between the two loads that cross that level around that time. A pin that runs more than 0.05 ps ahead of the smallest load or behind the largest is an error, with one exception. Once the pin has crossed the delay threshold, a pin behind the largest load takes that load's current at its level, because near the top of the swing the driver's current is small while the far tree still draws, and the pin of a shielded net can then trail a lumped load larger than the whole tree. Above 95 % of the swing, the last level of the data, the current falls linearly to zero at the rail, as the driver then works as a resistor to it, so that the far sinks reach their upper slew threshold. The tree's capacitance with every receiver before the threshold must lie within the loads of the data.
+At a level, each load's current is its capacitance times the swing over the time between the neighbouring levels. The current source at a time and level interpolates each load's crossing time and current linearly between levels, and the current linearly in time between the two loads that cross that level around that time. A pin that runs ahead of the smallest load takes that load's current at its level. The driver node of a distributed line can be lighter than the smallest load, and the smallest load lies far below the cell's own output capacitance, so a lighter one hardly moves the driver's current. A pin that runs more than 0.05 ps behind the largest load is an error, with one exception. Once the pin has crossed the delay threshold, a pin behind the largest load takes that load's current at its level, because near the top of the swing the driver's current is small while the far tree still draws, and the pin of a shielded net can then trail a lumped load larger than the whole tree. Above 95 % of the swing, the last level of the data, the current falls linearly to zero at the rail, as the driver then works as a resistor to it, so that the far sinks reach their upper slew threshold. The tree's capacitance with every receiver before the threshold must lie within the loads of the data.
 
 Below 1 % the current depends on time alone, and the loads' crossings of 1 % give the charge drawn against time. Every node starts at the level that the smallest load's charge gives when spread over the tree, and the tree takes that charge until its pin reaches 1 %. From there the integration takes steps of 0.05 ps with the current at the middle of each step, until the pin and every sink have crossed the delay threshold and both slew thresholds. Each step is one TR-BDF2 step of the tree as a linear RC network, a trapezoidal stage and a second-order backward stage, which is L-stable, so that a node behind a small resistance settles without ringing. Each stage solves the tree in its elimination order, from the leaves into the driver node and back, in time linear in the nodes. A step in which a sink crosses the delay threshold is cut at the crossing, and that sink's capacitance switches there. Ceff is the charge delivered when the pin crosses the delay threshold, over that share of the swing, and it must lie between the capacitance of the driver node and the tree's whole capacitance. It lies below the pi model's C1 where a fast edge drives a distributed line, because C1 is what the pi model makes of the early load (review row RT1). The bound of C1 to C1 + C2 holds for the ramp alone. The pin slew and each sink's slew are the integrated times between the slew thresholds over the derate, and each sink's delay is its crossing of the delay threshold, from the input's threshold crossing.
 
