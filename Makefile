@@ -118,9 +118,11 @@ HELD_OUT := tests/cases/held_out
 HELD_OUT_LIBS = $(foreach flavour,$(FLAVOURS),$(RELEASE)/workingload_$(flavour)_$(CORNER).lib)
 VALIDATE_DIR := $(BUILD)/held_out
 
+# Only this target runs validate's fixed-capacitor tree and pi model beside the reference,
+# because they add four transients to each reference transient and CI has no time for them.
 validate: tool
 	mkdir -p $(VALIDATE_DIR)
-	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && { tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json; status=$$?; tools/opensta-compare --held-out-dcalc $(VALIDATE_DIR)/dcalc.json --jobs $(JOBS) || status=1; exit $$status; }'
+	$(STAGE) validate -- sh -c '$(TOOL) validate --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--held-out $(lib)) --reduction $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/validate.json && $(TOOL) dcalc --stages $(HELD_OUT)/held_out.stages $(foreach lib,$(HELD_OUT_LIBS),--liberty $(lib)) --model current --model ramp --held-out --skip-unfit --corner $(CORNER) -j $(JOBS) --json $(VALIDATE_DIR)/dcalc.json && { tools/held-out-gate --dcalc $(VALIDATE_DIR)/dcalc.json --validate $(VALIDATE_DIR)/validate.json; status=$$?; tools/opensta-compare --held-out-dcalc $(VALIDATE_DIR)/dcalc.json --jobs $(JOBS) || status=1; exit $$status; }'
 
 # validate, dcalc with its default model and the held-out gate on a stages file ($(1)), into
 # $(VALIDATE_DIR)/$(2)_validate.json and $(2)_dcalc.json

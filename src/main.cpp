@@ -250,6 +250,16 @@ int main(int argc, char** argv)
                                                                   "slew index points every slew must clear by the "
                                                                   "specification's index_clearance");
     validate_command->add_option("--spec", spec, "accuracy limits of the specification")->capture_default_str();
+    auto* reduction_flag = validate_command->add_flag(
+        "--reduction", validation.reduction,
+        "also run each stage into its tree with every receiver replaced by its whole-swing pin capacitance, with "
+        "ngspice's Ceff measured there, and into its pi model, once for each output edge");
+    auto* pin_liberty_option = validate_command->add_option(
+        "--liberty", validation.pin_liberty, "Liberty of the receivers' rise_capacitance and fall_capacitance for "
+                                             "--reduction, once for each file (--held-out files are not read for "
+                                             "it)");
+    reduction_flag->needs(pin_liberty_option);
+    pin_liberty_option->needs(reduction_flag);
 
     CLI11_PARSE(app, argc, argv);
 

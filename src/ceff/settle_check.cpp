@@ -22,22 +22,24 @@ double value_of(const spice::PointResult& point, const std::string& name, const 
     return found->second;
 }
 
-std::optional<std::string> point_problem(const StageJob& job, const spice::PointResult& point,
-                                         const std::string& deck_name)
+namespace {
+
+std::optional<std::string> problem_of(const StageJob& job, const spice::PointResult& point,
+                                      const std::string& deck_name, const std::vector<std::string>& expected,
+                                      const std::vector<CheckedNode>& nodes)
 {
     for (const auto& name : point.failed)
         if (name == spice::simulation_failure || name == spice::unparsed_line)
             throw Error(fmt::format("{}: point {} failed with a {} line", deck_name, point.label, name));
     if (!point.failed.empty())
         return "measure " + point.failed.front() + " failed";
-    for (const auto& name : expected_measures(job))
+    for (const auto& name : expected)
         if (!point.values.count(name))
             return "measure " + name + " is missing";
 
     const double vdd = job.circuit->driver.corner.vdd;
     const auto switched = driver_levels(job, true);
     const auto initial = driver_levels(job, false);
-    const auto nodes = checked_nodes(*job.circuit);
     for (std::size_t k = 0; k < nodes.size(); ++k) {
         const std::pair<const char*, const std::map<std::string, bool>*> moments[] = {
             {"level", &switched},
@@ -52,6 +54,20 @@ std::optional<std::string> point_problem(const StageJob& job, const spice::Point
         }
     }
     return std::nullopt;
+}
+
+}
+
+std::optional<std::string> point_problem(const StageJob& job, const spice::PointResult& point,
+                                         const std::string& deck_name)
+{
+    return problem_of(job, point, deck_name, expected_measures(job), checked_nodes(*job.circuit));
+}
+
+std::optional<std::string> point_problem(const StageJob& job, const ReductionRun& run,
+                                         const spice::PointResult& point, const std::string& deck_name)
+{
+    return problem_of(job, point, deck_name, expected_measures(job, run), checked_nodes(job, run));
 }
 
 }

@@ -4,6 +4,7 @@
 #include <string>
 
 #include "ceff/stage_circuit.hpp"
+#include "ceff/stage_deck.hpp"
 #include "spice/measure.hpp"
 
 namespace workingload::ceff {
@@ -13,5 +14,9 @@ namespace workingload::ceff {
 // point measured everything and settled. Throws on a point whose simulation failed.
 std::optional<std::string> point_problem(const StageJob& job, const spice::PointResult& point,
                                          const std::string& deck_name);
+
+// the same for a deck of a reduction run, with its own nodes and measures
+std::optional<std::string> point_problem(const StageJob& job, const ReductionRun& run,
+                                         const spice::PointResult& point, const std::string& deck_name);
 
 }

@@ -18,6 +18,7 @@
 #include "files.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
+#include "net/reduce.hpp"
 #include "net/spef.hpp"
 #include "net/tree.hpp"
 #include "net/verilog.hpp"
@@ -152,6 +153,7 @@ struct CaseContext {
     const std::vector<net::Tree>& trees;
     std::map<std::string, std::size_t> net_of_driver;   // by inst:pin
     std::map<std::string, cell::CellSetup> setups;
+    const liberty::CellLibrary* pins = nullptr;   // for the reduction runs
 
     // runs the step and puts the SPEF line and net in front of its message
     template <typename Step>
@@ -221,7 +223,7 @@ StageNet stage_net(const net::Net& spef_net, const net::Tree& tree, const std::s
     for (const auto& capacitor : spef_net.capacitors)
         net.capacitors.push_back({node(capacitor.node), capacitor.farads, capacitor.line});
     for (const auto& sink : tree.sinks)
-        net.sinks.push_back({sink.name, node(tree.nodes[static_cast<std::size_t>(sink.node)].name)});
+        net.sinks.push_back({sink.name, node(tree.nodes[static_cast<std::size_t>(sink.node)].name), {}, {}});
     return net;
 }
 
@@ -346,6 +348,38 @@ void check_unique(const StageCircuit& circuit)
     }
 }
 
+// each sink's whole-swing pin capacitance and the net's pi models, as reduce gives them
+void set_pin_loads(CaseContext& context, StageNet& net, std::size_t spef_index)
+{
+    const auto& tree = context.trees[spef_index];
+    for (std::size_t s = 0; s < tree.sinks.size(); ++s) {
+        const auto& sink = tree.sinks[s];
+        if (sink.port)
+            continue;
+        context.at(sink.line, tree.net, [&] {
+            const net::Instance& instance = context.instance_of_pin(sink.name);
+            const std::string pin = instance_and_pin(sink.name).second;
+            auto& stage_sink = net.sinks[s];
+            stage_sink.cell = instance.cell;
+            try {
+                stage_sink.capacitance = context.pins->pin_capacitance(instance.cell, pin);
+            } catch (const Error& error) {
+                throw Error(fmt::format("sink {}: {}", sink.name, error.what()));
+            }
+        });
+    }
+
+    net::Spef single;
+    single.source = context.spef.source;
+    single.seconds_per_time_unit = context.spef.seconds_per_time_unit;
+    single.farads_per_capacitance_unit = context.spef.farads_per_capacitance_unit;
+    single.ohms_per_resistance_unit = context.spef.ohms_per_resistance_unit;
+    single.nets = {context.spef.nets[spef_index]};
+    const auto loaded = net::load_nets(single, context.netlist, context.stage_case.verilog.string(), *context.pins);
+    net.pi_rise = loaded.front().models.rise;
+    net.pi_fall = loaded.front().models.fall;
+}
+
 std::shared_ptr<StageCircuit> make_circuit(CaseContext& context, const std::string& instance_name,
                                            const net::Tree& first_tree)
 {
@@ -387,6 +421,8 @@ std::shared_ptr<StageCircuit> make_circuit(CaseContext& context, const std::stri
         circuit->nets.push_back(
             context.at(tree.driver_line, tree.net, [&] { return stage_net(spef_net, tree, output); }));
         circuit->settle_seconds += settle_constant(tree, driver_ohms);
+        if (context.pins != nullptr)
+            set_pin_loads(context, circuit->nets.back(), found->second);
     }
 
     // receivers
@@ -450,6 +486,7 @@ std::shared_ptr<StageCircuit> make_circuit(CaseContext& context, const std::stri
     circuit->netlist = fs::absolute(context.options.build_root / "netlists" / context.options.corner / "validate"
                                     / (name + ".sp"));
     write_atomically(circuit->netlist, text);
+    circuit->pin_loads = context.pins != nullptr;
     return circuit;
 }
 
@@ -481,7 +518,8 @@ std::string StageJob::name() const
     return text;
 }
 
-CasePlan plan_with_kit(const StageCase& stage_case, const ValidationOptions& options, Kit& kit)
+CasePlan plan_with_kit(const StageCase& stage_case, const ValidationOptions& options, Kit& kit,
+                       const liberty::CellLibrary* pins)
 {
     cell::check_solver(options.solver, "the validation's");
     if (stage_case.slews_seconds.empty())
@@ -497,7 +535,7 @@ CasePlan plan_with_kit(const StageCase& stage_case, const ValidationOptions& opt
     for (const auto& spef_net : spef.nets)
         trees.push_back(net::build_tree(spef_net, spef.source));
 
-    CaseContext context{stage_case, options, kit, spef, netlist, trees, {}, {}};
+    CaseContext context{stage_case, options, kit, spef, netlist, trees, {}, {}, pins};
     for (std::size_t k = 0; k < trees.size(); ++k)
         if (!trees[k].driver_is_port)
             context.net_of_driver[trees[k].driver] = k;
@@ -533,10 +571,20 @@ CasePlan plan_with_kit(const StageCase& stage_case, const ValidationOptions& opt
     return plan;
 }
 
+liberty::CellLibrary pin_library(const ValidationOptions& options)
+{
+    if (options.pin_liberty.empty())
+        throw Error("the reduction runs need a Liberty file of the receivers' pin capacitance");
+    return liberty::CellLibrary(options.pin_liberty);
+}
+
 CasePlan plan_case(const StageCase& stage_case, const ValidationOptions& options)
 {
     Kit kit;
-    return plan_with_kit(stage_case, options, kit);
+    if (!options.reduction)
+        return plan_with_kit(stage_case, options, kit);
+    const liberty::CellLibrary pins = pin_library(options);
+    return plan_with_kit(stage_case, options, kit, &pins);
 }
 
 }

@@ -11,7 +11,9 @@
 #include "ceff/validation_options.hpp"
 #include "cell/config.hpp"
 #include "cell/logic.hpp"
+#include "liberty/library.hpp"
 #include "liberty/model.hpp"
+#include "net/tree.hpp"
 
 namespace workingload::ceff {
 
@@ -32,6 +34,8 @@ struct WireCapacitor {
 struct StageSink {
     std::string pin;    // inst:pin, or the port name
     std::string node;   // deck node
+    std::string cell;   // the receiver's, empty at a port
+    liberty::PinCapacitance capacitance;   // whole-swing, zero at a port; set for the reduction runs
 };
 
 // one net that the driver instance drives, with its elements as deck nodes
@@ -42,6 +46,8 @@ struct StageNet {
     std::vector<WireResistor> resistors;
     std::vector<WireCapacitor> capacitors;
     std::vector<StageSink> sinks;   // in *CONN order
+    net::PiModel pi_rise;           // as reduce gives them; set for the reduction runs
+    net::PiModel pi_fall;
 };
 
 // a receiver cell at a sink, with its other inputs held where its first depending output
@@ -74,6 +80,7 @@ struct StageCircuit {
     std::filesystem::path netlist;           // the driver cell and every receiver cell
     cell::OperatingPoint operating_point;
     double settle_seconds = 0;   // the window's estimate of how long the nets take to settle
+    bool pin_loads = false;      // the sinks' capacitance and the nets' pi models are set
 };
 
 // one deck: an arc and side state of the driver on one of its nets, at every slew
@@ -107,10 +114,12 @@ std::string wire_node(const std::string& spef_node);
 // Resolves the driver and receivers of every cell-driven net of the case and plans one job
 // for each input pin of the driver that has side states for the net's output, and each of
 // those states. A net driven from an input port is skipped and listed. Writes the prepared
-// netlist of each circuit under <build_root>/netlists/<corner>/validate. Throws
-// workingload::Error naming the file, line and net on a garbled SPEF or Verilog, a cell
-// missing from the config or the kit, a driver output without a net, a slew that is not
-// positive and a receiver that the deck cannot hold.
+// netlist of each circuit under <build_root>/netlists/<corner>/validate. With
+// options.reduction, also sets each sink's pin capacitance and each net's pi models from
+// options.pin_liberty. Throws workingload::Error naming the file, line and net on a garbled
+// SPEF or Verilog, a cell missing from the config or the kit, a driver output without a net,
+// a slew that is not positive, a receiver that the deck cannot hold and, with
+// options.reduction, a receiver cell that no file of options.pin_liberty holds.
 CasePlan plan_case(const StageCase& stage_case, const ValidationOptions& options);
 
 }

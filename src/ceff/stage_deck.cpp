@@ -22,6 +22,8 @@ constexpr double receiver_output_load = 1 * femtofarad;
 constexpr double window_base = 50 * picosecond;
 constexpr double settle_constants = 7;
 
+}
+
 double threshold(double percent, double vdd)
 {
     return percent / 100.0 * vdd;
@@ -51,6 +53,57 @@ std::string edge_measures(const std::string& name, const std::string& in, const 
     return text;
 }
 
+std::string point_header(const StagePoint& point)
+{
+    const auto& t = point.timing;
+    std::string text;
+    text += "alterparam ramp_rise=" + spice::number(t.ramp_rise) + "\n";
+    text += "alterparam ramp_fall=" + spice::number(t.ramp_fall) + "\n";
+    text += "alterparam t1=" + spice::number(t.first_edge) + "\n";
+    text += "alterparam t2=" + spice::number(t.second_edge) + "\n";
+    text += "reset\n";
+    text += "echo \"@point " + point.label + "\"\n";
+    text += "tran " + spice::number(t.maximum_step) + " " + spice::number(t.stop) + " 0 "
+            + spice::number(t.maximum_step) + "\n";
+    return text;
+}
+
+std::string settle_measures(const std::vector<CheckedNode>& nodes, const StagePoint& point)
+{
+    const auto& t = point.timing;
+    std::string text;
+    for (std::size_t k = 0; k < nodes.size(); ++k) {
+        text += fmt::format("meas tran level_{} find v({}) at={}\n", k + 1, nodes[k].node,
+                            spice::number(t.second_edge));
+        text += fmt::format("meas tran end_{} find v({}) at={}\n", k + 1, nodes[k].node,
+                            spice::number(t.stop - t.maximum_step));
+    }
+    return text;
+}
+
+std::string wire_elements(const StageCircuit& circuit)
+{
+    std::string wires;
+    int resistors = 0;
+    int capacitors = 0;
+    for (const auto& net : circuit.nets) {
+        wires += "* net " + net.name + " from " + circuit.instance + ":" + net.output + "\n";
+        for (const auto& resistor : net.resistors)
+            wires += fmt::format("rw{} {} {} {}\n", ++resistors, resistor.first, resistor.second,
+                                 spice::number(resistor.ohms));
+        for (const auto& capacitor : net.capacitors)
+            wires += fmt::format("cw{} {} 0 {}\n", ++capacitors, capacitor.node, spice::number(capacitor.farads));
+    }
+    return wires;
+}
+
+std::string side_source(const std::string& node, bool level, double vdd)
+{
+    return "v" + node + " " + node + " 0 " + spice::number(level ? vdd : 0.0) + "\n";
+}
+
+namespace {
+
 std::string point_block(const StageJob& job, const StagePoint& point)
 {
     const auto& circuit = *job.circuit;
@@ -61,23 +114,10 @@ std::string point_block(const StageJob& job, const StagePoint& point)
     const std::string first = spice::number(t.first_edge);
     const std::string second = spice::number(t.second_edge);
 
-    std::string text;
-    text += "alterparam ramp_rise=" + spice::number(t.ramp_rise) + "\n";
-    text += "alterparam ramp_fall=" + spice::number(t.ramp_fall) + "\n";
-    text += "alterparam t1=" + first + "\n";
-    text += "alterparam t2=" + second + "\n";
-    text += "reset\n";
-    text += "echo \"@point " + point.label + "\"\n";
-    text += "tran " + spice::number(t.maximum_step) + " " + spice::number(t.stop) + " 0 "
-            + spice::number(t.maximum_step) + "\n";
+    std::string text = point_header(point);
 
     // every net node must have settled before the second edge and at the end
-    const auto nodes = checked_nodes(circuit);
-    for (std::size_t k = 0; k < nodes.size(); ++k) {
-        text += fmt::format("meas tran level_{} find v({}) at={}\n", k + 1, nodes[k].node, second);
-        text += fmt::format("meas tran end_{} find v({}) at={}\n", k + 1, nodes[k].node,
-                            spice::number(t.stop - t.maximum_step));
-    }
+    text += settle_measures(checked_nodes(circuit), point);
 
     // the input rises at the first edge and falls at the second
     const bool positive = job.state.positive;
@@ -95,11 +135,6 @@ std::string point_block(const StageJob& job, const StagePoint& point)
                                   header, vdd);
     }
     return text;
-}
-
-std::string side_source(const std::string& node, bool level, double vdd)
-{
-    return "v" + node + " " + node + " 0 " + spice::number(level ? vdd : 0.0) + "\n";
 }
 
 }
@@ -176,18 +211,7 @@ spice::Deck stage_deck(const StageJob& job, const std::vector<StagePoint>& point
         driver += " " + node;
     driver += " " + setup.cell + "\n";
 
-    // wires
-    std::string wires;
-    int resistors = 0;
-    int capacitors = 0;
-    for (const auto& net : circuit.nets) {
-        wires += "* net " + net.name + " from " + circuit.instance + ":" + net.output + "\n";
-        for (const auto& resistor : net.resistors)
-            wires += fmt::format("rw{} {} {} {}\n", ++resistors, resistor.first, resistor.second,
-                                 spice::number(resistor.ohms));
-        for (const auto& capacitor : net.capacitors)
-            wires += fmt::format("cw{} {} 0 {}\n", ++capacitors, capacitor.node, spice::number(capacitor.farads));
-    }
+    const std::string wires = wire_elements(circuit);
 
     // receivers
     std::string receivers;

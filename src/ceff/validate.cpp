@@ -1,8 +1,11 @@
 #include "ceff/validate.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <map>
+#include <optional>
 #include <tuple>
+#include <utility>
 
 #include <fmt/format.h>
 
@@ -32,6 +35,69 @@ std::string describe_failure(const spice::Outcome& outcome, const std::string& d
     if (!outcome.log_path.empty())
         message += "\n  log: " + outcome.log_path;
     return message;
+}
+
+// a deck of a job, the reference where reduction is empty
+struct DeckRun {
+    std::size_t job = 0;
+    std::optional<ReductionRun> reduction;
+};
+
+double positive_slew(double seconds, const std::string& what, const std::string& deck_name,
+                     const std::string& label)
+{
+    if (!(seconds > 0))
+        throw Error(fmt::format("{}: point {} gives a {} of {:g} ps", deck_name, label, what, seconds / picosecond));
+    return seconds;
+}
+
+// Ceff is the charge into the net from the start of the input edge to the driver pin's delay
+// threshold, over the voltage from the rail to that threshold. The charge source carries
+// current from the driver into the net as positive, so a falling output gives a negative
+// charge.
+FixedTreeResult fixed_tree_result(const StageJob& job, const std::string& edge, const spice::PointResult& point,
+                                  const std::string& deck_name)
+{
+    const auto& circuit = *job.circuit;
+    const auto& net = circuit.nets.at(job.net);
+    const double derate = circuit.header.slew_derate_from_library;
+    const double vdd = circuit.driver.corner.vdd;
+    const bool rising = edge == "rise";
+
+    FixedTreeResult result;
+    result.cell_delay_seconds = value_of(point, "cell_" + edge, deck_name);
+    result.driver_slew_seconds = positive_slew(value_of(point, "cell_" + edge + "_transition", deck_name) / derate,
+                                               edge + " driver slew", deck_name, point.label);
+    for (std::size_t n = 0; n < net.sinks.size(); ++n) {
+        ValidationSink sink;
+        sink.pin = net.sinks[n].pin;
+        sink.delay_seconds = value_of(point, fmt::format("{}_{}", sink_measure(n), edge), deck_name);
+        sink.slew_seconds =
+            value_of(point, fmt::format("{}_{}_transition", sink_measure(n), edge), deck_name) / derate;
+        result.sinks.push_back(sink);
+    }
+
+    const double level = threshold(
+        rising ? circuit.header.output_threshold_pct_rise : circuit.header.output_threshold_pct_fall, vdd);
+    const double swing = rising ? level : vdd - level;
+    const double charge = value_of(point, charge_measure(edge, false), deck_name)
+                          - value_of(point, charge_measure(edge, true), deck_name);
+    result.ceff_farads = (rising ? charge : -charge) / swing;
+    if (!(result.ceff_farads > 0) || !std::isfinite(result.ceff_farads))
+        throw Error(fmt::format("{}: point {} gives a {} Ceff of {:g} fF from a charge of {:g} fC", deck_name,
+                                point.label, edge, result.ceff_farads / femtofarad, charge / femtofarad));
+    return result;
+}
+
+PiResult pi_result(const StageJob& job, const std::string& edge, const spice::PointResult& point,
+                   const std::string& deck_name)
+{
+    const double derate = job.circuit->header.slew_derate_from_library;
+    PiResult result;
+    result.cell_delay_seconds = value_of(point, "cell_" + edge, deck_name);
+    result.driver_slew_seconds = positive_slew(value_of(point, "cell_" + edge + "_transition", deck_name) / derate,
+                                               edge + " driver slew", deck_name, point.label);
+    return result;
 }
 
 }
@@ -65,9 +131,12 @@ Validation validate(const std::vector<StageCase>& cases, const ValidationOptions
     Validation validation;
     validation.corner = options.corner;
     Kit kit;
+    std::optional<liberty::CellLibrary> pins;
+    if (options.reduction)
+        pins.emplace(pin_library(options));
     std::vector<StageJob> jobs;
     for (const auto& stage_case : cases) {
-        auto plan = plan_with_kit(stage_case, options, kit);
+        auto plan = plan_with_kit(stage_case, options, kit, pins ? &*pins : nullptr);
         jobs.insert(jobs.end(), plan.jobs.begin(), plan.jobs.end());
         validation.skipped.insert(validation.skipped.end(), plan.skipped.begin(), plan.skipped.end());
     }
@@ -102,14 +171,31 @@ Validation validate(const std::vector<StageCase>& cases, const ValidationOptions
     pool.run_roots = {options.build_root / "run" / "validate" / options.corner};
     pool.progress_label = "validate " + options.corner;
 
+    // the reference deck of every job, then its reduction decks
+    std::vector<DeckRun> runs;
+    for (std::size_t k = 0; k < jobs.size(); ++k)
+        runs.push_back({k, std::nullopt});
+    if (options.reduction)
+        for (std::size_t k = 0; k < jobs.size(); ++k)
+            for (StageLoad load : {StageLoad::fixed_tree, StageLoad::pi_model})
+                for (const char* edge : {"rise", "fall"})
+                    runs.push_back({k, ReductionRun{load, edge}});
+    auto reduction_run = [&](std::size_t job, StageLoad load, const std::string& edge) {
+        return jobs.size() + 4 * job + (load == StageLoad::pi_model ? 2 : 0) + (edge == "fall" ? 1 : 0);
+    };
+    auto deck_of = [&](const DeckRun& run, const std::vector<StagePoint>& points) {
+        const auto& job = jobs[run.job];
+        return run.reduction ? reduction_deck(job, *run.reduction, points) : stage_deck(job, points);
+    };
+
     // rounds, the later ones with the half period doubled
     std::vector<std::vector<StagePoint>> pending;
-    for (const auto& job : jobs)
-        pending.push_back(plan_points(job, 1.0));
-    std::vector<std::map<std::string, spice::PointResult>> results(jobs.size());
+    for (const auto& run : runs)
+        pending.push_back(plan_points(jobs[run.job], 1.0));
+    std::vector<std::map<std::string, spice::PointResult>> results(runs.size());
     for (int round = 0; round <= stretch_retries; ++round) {
         std::vector<std::size_t> order;
-        for (std::size_t k = 0; k < jobs.size(); ++k)
+        for (std::size_t k = 0; k < runs.size(); ++k)
             if (!pending[k].empty())
                 order.push_back(k);
         if (order.empty())
@@ -127,7 +213,7 @@ Validation validate(const std::vector<StageCase>& cases, const ValidationOptions
                          [&](std::size_t a, std::size_t b) { return simulated(a) > simulated(b); });
         std::vector<spice::Deck> decks;
         for (std::size_t k : order) {
-            decks.push_back(stage_deck(jobs[k], pending[k]));
+            decks.push_back(deck_of(runs[k], pending[k]));
             if (round > 0)
                 decks.back().name += fmt::format(".stretch{}", 1 << round);
         }
@@ -157,8 +243,10 @@ Validation validate(const std::vector<StageCase>& cases, const ValidationOptions
             std::map<std::string, const spice::PointResult*> by_label;
             for (const auto& point : outcome.result.points)
                 by_label[point.label] = &point;
+            const auto& run = runs[k];
+            const auto& job = jobs[run.job];
             std::map<std::string, StagePoint> stretched;
-            for (const auto& point : plan_points(jobs[k], static_cast<double>(2 << round)))
+            for (const auto& point : plan_points(job, static_cast<double>(2 << round)))
                 stretched[point.label] = point;
 
             std::vector<StagePoint> retry;
@@ -167,7 +255,8 @@ Validation validate(const std::vector<StageCase>& cases, const ValidationOptions
                 if (found == by_label.end())
                     throw Error(fmt::format("{}: point {} printed nothing (log: {})", deck.name, point.label,
                                             outcome.log_path));
-                auto problem = point_problem(jobs[k], *found->second, deck.name);
+                auto problem = run.reduction ? point_problem(job, *run.reduction, *found->second, deck.name)
+                                             : point_problem(job, *found->second, deck.name);
                 if (problem) {
                     if (round == stretch_retries)
                         throw Error(fmt::format("{}: point {} at {:g} ps: {} after the half period was doubled {} "
@@ -234,6 +323,20 @@ Validation validate(const std::vector<StageCase>& cases, const ValidationOptions
                     if (!(row.driver_slew_seconds > 0))
                         throw Error(fmt::format("{}: point {} gives a {} driver slew of {:g} ps", deck_name, label,
                                                 edge, row.driver_slew_seconds / picosecond));
+                    if (options.reduction) {
+                        auto reduced = [&](StageLoad load) -> std::pair<const spice::PointResult*, std::string> {
+                            const std::size_t r = reduction_run(k, load, edge);
+                            const std::string name = deck_name + "." + runs[r].reduction->name();
+                            auto result = results[r].find(label);
+                            if (result == results[r].end())
+                                throw Error(name + ": point " + label + " has no result");
+                            return {&result->second, name};
+                        };
+                        const auto [tree_point, tree_deck] = reduced(StageLoad::fixed_tree);
+                        row.fixed_tree = fixed_tree_result(job, edge, *tree_point, tree_deck);
+                        const auto [pi_point, pi_deck] = reduced(StageLoad::pi_model);
+                        row.pi = pi_result(job, edge, *pi_point, pi_deck);
+                    }
                     validation.rows.push_back(row);
                 }
             }

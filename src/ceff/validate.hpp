@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,20 @@ struct ValidationSink {
     double slew_seconds = 0;
 };
 
+// the run into the tree with every receiver replaced by its whole-swing pin capacitance
+struct FixedTreeResult {
+    double cell_delay_seconds = 0;
+    double driver_slew_seconds = 0;
+    double ceff_farads = 0;   // ngspice's, the charge into the net to the delay threshold over that voltage
+    std::vector<ValidationSink> sinks;
+};
+
+// the run into the pi model of the net with the same capacitances
+struct PiResult {
+    double cell_delay_seconds = 0;
+    double driver_slew_seconds = 0;
+};
+
 struct ValidationRow {
     std::string spef;
     std::string verilog;
@@ -34,6 +49,8 @@ struct ValidationRow {
     bool slowest = false;
     bool operating_point_fallback = false;
     std::vector<ValidationSink> sinks;
+    std::optional<FixedTreeResult> fixed_tree;   // with ValidationOptions::reduction
+    std::optional<PiResult> pi;
 };
 
 struct Validation {
@@ -53,7 +70,9 @@ void mark_slowest(std::vector<ValidationRow>& rows);
 
 // Runs every job of every case on one worker pool, retries each point whose measures
 // failed or whose nodes had not settled with its half period doubled, and gives one row a
-// job, slew and edge. Throws on any error, naming the deck and point.
+// job, slew and edge. With options.reduction, each job also runs into the fixed-capacitor
+// tree and the pi model once for each output edge, and its rows carry those results.
+// Throws on any error, naming the deck and point.
 Validation validate(const std::vector<StageCase>& cases, const ValidationOptions& options);
 
 }

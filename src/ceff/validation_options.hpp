@@ -22,6 +22,11 @@ struct ValidationOptions {
     // the driver arc's tables in these Liberty files (DR8). Empty for no such check.
     std::vector<std::filesystem::path> held_out_liberty;
     double index_clearance = 0;
+
+    // With reduction, each job also runs into its tree with every receiver replaced by its
+    // whole-swing pin capacitance from these Liberty files, and into each net's pi model.
+    bool reduction = false;
+    std::vector<std::filesystem::path> pin_liberty;
 };
 
 }

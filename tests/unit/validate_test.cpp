@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -15,11 +17,17 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "ceff/stage_detail.hpp"
 #include "ceff/stages.hpp"
 #include "ceff/validate.hpp"
 #include "error.hpp"
 #include "error_of.hpp"
 #include "liberty/library.hpp"
+#include "net/reduce.hpp"
+#include "net/spef.hpp"
+#include "net/verilog.hpp"
+#include "spice/measure.hpp"
+#include "spice/render.hpp"
 
 namespace fs = std::filesystem;
 using namespace workingload;
@@ -568,4 +576,398 @@ TEST_F(ValidateTest, HeldOutSlewAtAnIndexPointIsRefusedBeforeAnyDeck)
     EXPECT_NE(message.find("held-out slew 20 ps of NAND2xp5_ASAP7_75t_R"), std::string::npos) << message;
     EXPECT_NE(message.find("from the index point 20 ps"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(root / "run"));
+}
+
+namespace {
+
+const fs::path release = fs::path(WORKINGLOAD_SOURCE_DIR) / "lib/tt";
+
+// the value of the element line that begins with `start`, or a failure
+double element_value(const std::string& deck, const std::string& start)
+{
+    const std::size_t at = deck.find("\n" + start + " ");
+    if (at == std::string::npos) {
+        ADD_FAILURE() << "no line " << start << " in\n" << deck;
+        return 0;
+    }
+    const std::size_t end = deck.find('\n', at + 1);
+    const std::string line = deck.substr(at + 1, end - at - 1);
+    return std::stod(line.substr(line.rfind(' ') + 1));
+}
+
+bool near(double value, double expected)
+{
+    return std::abs(value - expected) <= 1e-9 * std::abs(expected);
+}
+
+// the branching net's circuit with the R and L libraries' pin capacitance
+class ReductionDeck : public ValidateTest {
+protected:
+    void SetUp() override
+    {
+        ValidateTest::SetUp();
+        options.reduction = true;
+        options.pin_liberty = {release / "workingload_R_tt.lib", release / "workingload_L_tt.lib"};
+    }
+
+    liberty::PinCapacitance pin(const std::string& cell, const std::string& name)
+    {
+        return liberty::CellLibrary(options.pin_liberty).pin_capacitance(cell, name);
+    }
+
+    std::string deck(const StageJob& job, StageLoad load, const std::string& edge)
+    {
+        return reduction_deck(job, {load, edge}, plan_points(job, 1.0)).text;
+    }
+};
+
+}
+
+TEST_F(ReductionDeck, ReferenceDeckIsTheSameWithTheOption)
+{
+    const std::string with = deck_of(job_of(branching(), "A"));
+    options.reduction = false;
+    EXPECT_EQ(deck_of(job_of(branching(), "A")), with);
+}
+
+TEST_F(ReductionDeck, FixedTreeHoldsEveryWireAndEachEdgesPinCapacitance)
+{
+    auto plan = branching();
+    const auto& job = job_of(plan, "A");
+    const auto inverter = pin("INVx1_ASAP7_75t_L", "A");
+    const auto gate = pin("AOI22xp5_ASAP7_75t_R", "B1");
+    ASSERT_NE(inverter.rise_farads, inverter.fall_farads);
+    ASSERT_NE(gate.rise_farads, gate.fall_farads);
+
+    const std::string reference = deck_of(job);
+    for (const std::string edge : {"rise", "fall"}) {
+        const std::string text = deck(job, StageLoad::fixed_tree, edge);
+        const bool rising = edge == "rise";
+        EXPECT_EQ(elements(text, 'r'), elements(reference, 'r')) << edge;
+        EXPECT_EQ(elements(text, 'c'), elements(reference, 'c')) << edge;
+
+        // the driver alone, its output behind the charge source, and no receiver cell
+        EXPECT_EQ(occurrences(text, R"(\nx)"), 1) << text;
+        EXPECT_EQ(occurrences(text, R"(\nxd_u1 vss vdd in_A in_B port_w_u1_Y NAND2xp5_ASAP7_75t_R\n)"), 1) << text;
+        expect_contains(text, "\nvcharge port_w_u1_Y w_u1_Y 0\n");
+        EXPECT_EQ(text.find("r_u2"), std::string::npos);
+
+        // one capacitor a receiver pin, none at the port sink
+        EXPECT_EQ(occurrences(text, R"(\ncs\d+ )"), 2) << text;
+        EXPECT_TRUE(near(element_value(text, "cs1"), rising ? inverter.rise_farads : inverter.fall_farads)) << edge;
+        EXPECT_TRUE(near(element_value(text, "cs2"), rising ? gate.rise_farads : gate.fall_farads)) << edge;
+        expect_contains(text, "\ncs1 w_u2_A 0 ");
+        expect_contains(text, "\ncs2 w_u3_B1 0 ");
+        expect_contains(text, "\n* u2:A (INVx1_ASAP7_75t_L) " + edge + "_capacitance on net n1\n");
+
+        // only the run's edge, and NAND2xp5 from A with B high rises at the input's fall
+        const std::string other = rising ? "fall" : "rise";
+        EXPECT_EQ(occurrences(text, "\nmeas tran cell_" + edge + " "), 1) << text;
+        EXPECT_EQ(occurrences(text, "\nmeas tran cell_" + other), 0) << text;
+        EXPECT_EQ(occurrences(text, "\nmeas tran sink\\d_" + edge + " "), 3) << text;
+        const auto timing = plan_points(job, 1.0).front().timing;
+        const std::string at = spice::number(rising ? timing.second_edge : timing.first_edge);
+        expect_contains(text, "\nlet charge = integ(i(vcharge))\n");
+        expect_contains(text, "\nmeas tran charge_" + edge + "_start find charge at=" + at + "\n");
+        expect_contains(text, "\nmeas tran charge_" + edge + " find charge when v(w_u1_Y)=0.35 td=" + at + " " + edge
+                                  + "=1\n");
+        EXPECT_EQ(text.find("{{"), std::string::npos);
+    }
+}
+
+TEST_F(ReductionDeck, PiModelHoldsEachEdgesModelOfTheNet)
+{
+    auto plan = branching();
+    const auto& job = job_of(plan, "A");
+    const liberty::CellLibrary library(options.pin_liberty);
+    const auto spef = net::read_spef(cases / "branching.spef");
+    const auto loaded = net::load_nets(spef, net::read_verilog(cases / "branching.v"), "branching.v", library);
+    const auto found = std::find_if(loaded.begin(), loaded.end(),
+                                    [](const net::LoadedNet& each) { return each.models.net == "n1"; });
+    ASSERT_NE(found, loaded.end());
+    ASSERT_NE(found->models.rise.c1_farads, found->models.fall.c1_farads);
+
+    for (const std::string edge : {"rise", "fall"}) {
+        const std::string text = deck(job, StageLoad::pi_model, edge);
+        const auto& model = edge == "rise" ? found->models.rise : found->models.fall;
+        EXPECT_TRUE(near(element_value(text, "cpnear1 w_u1_Y 0"), model.c1_farads)) << edge;
+        EXPECT_TRUE(near(element_value(text, "rpi1 w_u1_Y pi_w_u1_Y"), model.rpi_ohms)) << edge;
+        EXPECT_TRUE(near(element_value(text, "cpfar1 pi_w_u1_Y 0"), model.c2_farads)) << edge;
+        EXPECT_EQ(occurrences(text, R"(\n[rc]\S* )"), 3) << text;
+        EXPECT_EQ(occurrences(text, R"(\nx)"), 1) << text;
+        expect_contains(text, "\nxd_u1 vss vdd in_A in_B w_u1_Y NAND2xp5_ASAP7_75t_R\n");
+        EXPECT_EQ(text.find("vcharge"), std::string::npos);
+        EXPECT_EQ(text.find("charge"), std::string::npos);
+
+        // the settle check holds the driver pin and the far node
+        expect_contains(text, "\nmeas tran level_1 find v(w_u1_Y) at=");
+        expect_contains(text, "\nmeas tran level_2 find v(pi_w_u1_Y) at=");
+        EXPECT_EQ(occurrences(text, R"(\nmeas tran level_)"), 2) << text;
+        EXPECT_EQ(occurrences(text, R"(\nmeas tran sink)"), 0) << text;
+    }
+}
+
+// FAx1 from A with B and CI low switches SN alone, and with B high and CI low CON falls
+// while SN rises, so each net takes the capacitance of its own edge.
+TEST_F(ReductionDeck, EachNetOfATwoOutputDriverTakesItsOwnEdge)
+{
+    options.pin_liberty = {release / "workingload_R_tt.lib"};
+    const fs::path folder = fs::path(WORKINGLOAD_SOURCE_DIR) / "tests/cases/fax1";
+    StageCase two_nets{folder / "fax1_con_equal.spef", folder / "fax1_con_equal.v", {20 * pico}, 0};
+    auto plan = plan_case(two_nets, options);
+    auto job_where = [&](const std::string& output, const std::string& state) -> const StageJob& {
+        for (const auto& job : plan.jobs)
+            if (job.pin == "A" && job.circuit->nets.at(job.net).output == output && job.state.label() == state)
+                return job;
+        throw Error("no job from A to " + output + " in state " + state);
+    };
+    const auto& sn_job = job_where("SN", "B=0,CI=0");
+    const auto& con_job = job_where("CON", "B=1,CI=0");
+    const auto& nets = sn_job.circuit->nets;
+    ASSERT_EQ(nets.size(), 2u);
+    const std::size_t con = nets[0].output == "CON" ? 0 : 1;
+    const std::size_t sn = 1 - con;
+
+    EXPECT_FALSE(net_rises(sn_job, con, "fall"));
+    EXPECT_TRUE(net_rises(sn_job, con, "rise"));
+    EXPECT_TRUE(net_rises(con_job, sn, "fall"));
+    EXPECT_FALSE(net_rises(con_job, sn, "rise"));
+    EXPECT_FALSE(net_rises(con_job, con, "fall"));
+
+    const std::string text = deck(con_job, StageLoad::fixed_tree, "fall");
+    expect_contains(text, "(INVx1_ASAP7_75t_R) fall_capacitance on net con\n");
+    expect_contains(text, "(INVx1_ASAP7_75t_R) rise_capacitance on net sn\n");
+}
+
+TEST_F(ReductionDeck, ReceiverMissingFromTheLibrariesIsNamed)
+{
+    options.pin_liberty = {release / "workingload_R_tt.lib"};
+    expect_contains(error_of([&] { branching(); }),
+                    "branching.spef:34: net n1: sink u2:A: cell INVx1_ASAP7_75t_L is not in "
+                        + (release / "workingload_R_tt.lib").string());
+
+    options.pin_liberty.clear();
+    expect_contains(error_of([&] { branching(); }), "the reduction runs need a Liberty file");
+
+    options.reduction = false;
+    auto plan = branching();
+    const auto& job = job_of(plan, "A");
+    expect_contains(error_of([&] { reduction_deck(job, {StageLoad::fixed_tree, "rise"}, plan_points(job, 1.0)); }),
+                    "branching.n1.A.Y.B=1: the reduction runs need the receivers' pin capacitance");
+}
+
+TEST_F(ReductionDeck, MissingFailedOrGarbledMeasureOfTheFixedTreeFails)
+{
+    auto plan = branching();
+    const auto& job = job_of(plan, "A");
+    const ReductionRun run{StageLoad::fixed_tree, "rise"};
+    auto settled = [] {
+        spice::PointResult point;
+        point.label = "s0";
+        for (int k = 1; k <= 4; ++k) {
+            point.values[fmt::format("level_{}", k)] = 0.0;
+            point.values[fmt::format("end_{}", k)] = 0.7;
+        }
+        for (const std::string prefix : {"cell", "sink1", "sink2", "sink3"}) {
+            point.values[prefix + "_rise"] = 10 * pico;
+            point.values[prefix + "_rise_transition"] = 20 * pico;
+        }
+        point.values["charge_rise_start"] = 0;
+        point.values["charge_rise"] = 1e-15;
+        return point;
+    };
+    EXPECT_FALSE(point_problem(job, run, settled(), "deck"));
+
+    auto point = settled();
+    point.values.erase("charge_rise");
+    auto problem = point_problem(job, run, point, "deck");
+    ASSERT_TRUE(problem);
+    expect_contains(*problem, "measure charge_rise is missing");
+
+    const auto parsed = spice::parse_measures("@point s0\ncharge_rise = 1e-15fC\n@end\n");
+    ASSERT_EQ(parsed.points.size(), 1u);
+    point = settled();
+    point.values.erase("charge_rise");
+    point.failed = parsed.points.front().failed;
+    problem = point_problem(job, run, point, "deck");
+    ASSERT_TRUE(problem);
+    expect_contains(*problem, "measure charge_rise failed");
+
+    point = settled();
+    point.failed.push_back(spice::unparsed_line);
+    expect_contains(error_of([&] { point_problem(job, run, point, "deck"); }), "deck: point s0 failed");
+}
+
+namespace {
+
+// A stand-in for ngspice that answers every measure of a deck: settled levels for INVx1,
+// 10 ps for each delay and slew, 0 at each charge's start and the given charges at the
+// delay threshold, where "omit" prints none.
+void stand_in_ngspice(const fs::path& bin, const std::string& rise_charge, const std::string& fall_charge)
+{
+    fs::create_directories(bin);
+    std::ofstream(bin / "ngspice")
+        << "#!/bin/sh\n"
+        << "awk '/^echo \"@point/ { print \"@point \" substr($3, 1, length($3) - 1) }\n"
+        << "/^meas tran/ { name = $3; value = \"1e-11\"\n"
+        << "  if (name ~ /^level_/) value = \"0\"; if (name ~ /^end_/) value = \"0.7\"\n"
+        << "  if (name ~ /_start$/) value = \"0\"\n"
+        << "  if (name == \"charge_rise\") value = \"" << rise_charge << "\"\n"
+        << "  if (name == \"charge_fall\") value = \"" << fall_charge << "\"\n"
+        << "  if (value != \"omit\") print name \" = \" value }\n"
+        << "END { print \"@end\" }' deck.sp > deck.log\n";
+    fs::permissions(bin / "ngspice", fs::perms::owner_all);
+}
+
+}
+
+// The charge source counts current into the net as positive, so a rising output delivers a
+// positive charge and a falling one a negative charge, each over the 0.35 V to the threshold.
+TEST_F(ReductionDeck, CeffIsPositiveForBothEdgesAndAWrongSignFails)
+{
+    const fs::path bin = root / "bin";
+    const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    ::setenv("PATH", (bin.string() + ":" + path).c_str(), 1);
+    const StageCase lumped = stage_case("invx1_port.spef", "invx1_port.v");
+
+    stand_in_ngspice(bin, "1.008e-15", "-1.008e-15");
+    auto validation = validate({lumped}, options);
+    ASSERT_EQ(validation.rows.size(), 2u);
+    EXPECT_EQ(validation.transients, 5);
+    for (const auto& row : validation.rows) {
+        ASSERT_TRUE(row.fixed_tree) << row.edge;
+        ASSERT_TRUE(row.pi) << row.edge;
+        EXPECT_NEAR(row.fixed_tree->ceff_farads / femto, 2.88, 1e-9) << row.edge;
+    }
+
+    // a wrong sign on either edge, and no charge at all, just past the bound
+    const std::array<std::tuple<const char*, const char*, const char*, const char*>, 3> wrong = {{
+        {"-1.008e-15", "-1.008e-15", "rise", "-2.88"},
+        {"1.008e-15", "1.008e-15", "fall", "-2.88"},
+        {"0", "-1.008e-15", "rise", "0"},
+    }};
+    for (const auto& [rise, fall, edge, ceff] : wrong) {
+        stand_in_ngspice(bin, rise, fall);
+        expect_contains(error_of([&] { validate({lumped}, options); }),
+                        fmt::format("invx1_port.out.A.Y.fixed_tree.{}: point s0 gives a {} Ceff of {} fF", edge, edge,
+                                    ceff));
+    }
+    stand_in_ngspice(bin, "1e-21", "-1.008e-15");
+    EXPECT_NEAR(validate({lumped}, options).rows.front().fixed_tree->ceff_farads / femto, 1e-21 / 0.35 / femto, 1e-12);
+
+    // a garbled charge fails the deck, and a missing one the point after its retries
+    stand_in_ngspice(bin, "1.008e-15fC", "-1.008e-15");
+    std::string message = error_of([&] { validate({lumped}, options); });
+    expect_contains(message, "invx1_port.out.A.Y.fixed_tree.rise: ngspice failed");
+    expect_contains(message, "measure charge_rise has no number: charge_rise = 1.008e-15fC");
+
+    stand_in_ngspice(bin, "1.008e-15", "omit");
+    message = error_of([&] { validate({lumped}, options); });
+    ::setenv("PATH", path.c_str(), 1);
+    expect_contains(message, "invx1_port.out.A.Y.fixed_tree.fall.stretch4: point s0 at 20 ps: measure charge_fall is "
+                             "missing after the half period was doubled 2 times");
+}
+
+TEST(ValidationJson, ReductionKeysOnlyWhereTheRowHasThem)
+{
+    Validation validation;
+    validation.corner = "tt";
+    validation.rows = {case_row("nand2.v", "NAND2xp5_ASAP7_75t_R", "B=1", 30)};
+    validation.rows[0].sinks = {{"u2:A", 40 * pico, 25 * pico}};
+    auto document = to_json(validation);
+    EXPECT_FALSE(document["stages"][0].contains("fixed_tree"));
+    EXPECT_FALSE(document["stages"][0].contains("pi"));
+    EXPECT_EQ(format_table(validation).find("Ceff"), std::string::npos);
+
+    validation.rows[0].fixed_tree =
+        FixedTreeResult{29 * pico, 21 * pico, 2.5 * femto, {{"u2:A", 38 * pico, 24 * pico}}};
+    validation.rows[0].pi = PiResult{31 * pico, 22 * pico};
+    document = to_json(validation);
+    const auto& stage = document["stages"][0];
+    EXPECT_NEAR(stage["fixed_tree"]["cell_delay_ps"].get<double>(), 29, 1e-9);
+    EXPECT_NEAR(stage["fixed_tree"]["driver_slew_ps"].get<double>(), 21, 1e-9);
+    EXPECT_NEAR(stage["fixed_tree"]["ceff_ff"].get<double>(), 2.5, 1e-9);
+    EXPECT_EQ(stage["fixed_tree"]["sinks"][0]["pin"], "u2:A");
+    EXPECT_NEAR(stage["fixed_tree"]["sinks"][0]["delay_ps"].get<double>(), 38, 1e-9);
+    EXPECT_NEAR(stage["fixed_tree"]["sinks"][0]["slew_ps"].get<double>(), 24, 1e-9);
+    EXPECT_NEAR(stage["pi"]["cell_delay_ps"].get<double>(), 31, 1e-9);
+    EXPECT_NEAR(stage["pi"]["driver_slew_ps"].get<double>(), 22, 1e-9);
+    EXPECT_EQ(stage["pi"].size(), 2u);
+    EXPECT_EQ(stage["fixed_tree"].size(), 4u);
+    EXPECT_NEAR(stage["cell_delay_ps"].get<double>(), 30, 1e-9);
+
+    const std::string table = format_table(validation);
+    expect_contains(table, "tree delay  tree slew  Ceff fF  pi delay   pi slew");
+    expect_contains(table, "    29.000     21.000    2.500    31.000    22.000  ");
+    expect_contains(table, "u2:A 40.000 / 25.000 (38.000 / 24.000)");
+}
+
+// INVx1_ASAP7_75t_R into a SPEF that is itself a pi model: the tree run and the pi run
+// simulate the same circuit, so they must agree.
+TEST_F(ValidateSimulation, FixedTreeAndPiModelAgreeWhereTheTreeIsAPiModel)
+{
+    options.reduction = true;
+    options.pin_liberty = {release / "workingload_R_tt.lib"};
+    const fs::path nets = fs::path(WORKINGLOAD_SOURCE_DIR) / "tests/cases/nets";
+    StageCase pi_net{nets / "pi_invx1_1k_5f.spef", nets / "pi_invx1_1k_5f.v", {20 * pico}, 0};
+    auto validation = validate({pi_net}, options);
+    ASSERT_EQ(validation.rows.size(), 2u);
+    EXPECT_EQ(validation.transients, 5);
+    for (const auto& row : validation.rows) {
+        ASSERT_TRUE(row.fixed_tree && row.pi) << row.edge;
+        EXPECT_NEAR(row.pi->cell_delay_seconds, row.fixed_tree->cell_delay_seconds,
+                    0.002 * row.fixed_tree->cell_delay_seconds)
+            << row.edge;
+        EXPECT_NEAR(row.pi->driver_slew_seconds, row.fixed_tree->driver_slew_seconds,
+                    0.002 * row.fixed_tree->driver_slew_seconds)
+            << row.edge;
+
+        // shielded: Ceff lies between C1 and the total of 5.3 fF
+        EXPECT_GT(row.fixed_tree->ceff_farads / femto, 0.3) << row.edge;
+        EXPECT_LT(row.fixed_tree->ceff_farads / femto, 5.3) << row.edge;
+    }
+}
+
+// A net of 1.1 fF behind at most 65 ohm into two NAND2xp5_ASAP7_75t_R pins takes the charge
+// of its capacitance and the pins' up to its delay threshold, less the lag of its far nodes
+// of under 1 %, so ngspice's Ceff must be that sum for each edge, which a factor of 2 or a
+// swapped sign would miss.
+TEST_F(ValidateSimulation, CeffOfALumpedNetIsItsCapacitancePlusThePins)
+{
+    options.reduction = true;
+    options.pin_liberty = {release / "workingload_R_tt.lib"};
+    const liberty::CellLibrary library(options.pin_liberty);
+    const auto first = library.pin_capacitance("NAND2xp5_ASAP7_75t_R", "A");
+    const auto second = library.pin_capacitance("NAND2xp5_ASAP7_75t_R", "B");
+    const fs::path nets = fs::path(WORKINGLOAD_SOURCE_DIR) / "tests/cases/nets";
+    StageCase lumped{nets / "lumped_invx1_ohm.spef", nets / "lumped_invx1_ohm.v", {20 * pico}, 0};
+    auto validation = validate({lumped}, options);
+    ASSERT_EQ(validation.rows.size(), 2u);
+    EXPECT_EQ(validation.transients, 5);
+    for (const auto& row : validation.rows) {
+        ASSERT_TRUE(row.fixed_tree && row.pi) << row.edge;
+        const bool rising = row.edge == "rise";
+        const double expected = 1.1 * femto + (rising ? first.rise_farads + second.rise_farads
+                                                      : first.fall_farads + second.fall_farads);
+        EXPECT_NEAR(row.fixed_tree->ceff_farads, expected, 0.02 * expected) << row.edge;
+        EXPECT_LT(row.fixed_tree->ceff_farads, expected) << row.edge;
+        EXPECT_NEAR(row.pi->cell_delay_seconds, row.fixed_tree->cell_delay_seconds,
+                    0.002 * row.fixed_tree->cell_delay_seconds)
+            << row.edge;
+    }
+}
+
+// The deck writes the 0 ohm resistor of this net as it stands, ngspice sets it to 1e-12 ohm,
+// and the driver pin's rise slew then fails its measure in the reference run. The case stays
+// in as a miss until the deck joins the two nodes, as the tree does, and then this test turns
+// into the Ceff check above, with 2.5 fF and one INVx1_ASAP7_75t_R pin.
+TEST_F(ValidateSimulation, ZeroOhmResistorStillFailsTheReferenceRun)
+{
+    options.reduction = true;
+    options.pin_liberty = {release / "workingload_R_tt.lib"};
+    const fs::path nets = fs::path(WORKINGLOAD_SOURCE_DIR) / "tests/cases/nets";
+    StageCase zero{nets / "lumped_invx1_no_resistance.spef", nets / "lumped_invx1_no_resistance.v", {20 * pico}, 0};
+    expect_contains(error_of([&] { validate({zero}, options); }),
+                    "lumped_invx1_no_resistance.n1.A.Y.stretch4: point s0 at 20 ps: measure cell_rise_transition "
+                    "failed after the half period was doubled 2 times");
 }
