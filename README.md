@@ -343,6 +343,8 @@ workingload validate --stages tests/cases/validate_sample.stages -j 3 --json bui
 | `--solver`, `--nodeset` | the remedy of every deck, for the operating-point study only |
 | `--json` | optional file of the results |
 | `--held-out LIBERTY`, `--spec` | the same refusal against the slew index of each driver arc in these Liberty files, once for each file, before any deck runs |
+| `--reduction` | the fixed-capacitor tree and pi model runs beside the reference (see "Reduction runs"), and needs `--liberty` |
+| `--liberty LIBERTY` | the receivers' `rise_capacitance` and `fall_capacitance` for `--reduction`, once for each file, with no `--held-out` file read for it |
 
 A stage list holds one case a line, `SPEF VERILOG SLEW_PS...`, separated by white space. A `#` starts a comment, and paths are taken relative to the list's folder. A missing SPEF or Verilog, a line of fewer than three fields, a slew that is not a positive number and a list without a case are errors that name the file and line.
 
@@ -372,6 +374,34 @@ Any error stops the command with exit status 1 and a message that names the file
 | two pins of one receiver on the driver's nets, or a net that feeds its own driver | the pin and the receiver |
 | ngspice error, such as a failed operating point | `DECK: ngspice failed` with ngspice's lines and the log |
 | failed measure or unsettled node after two doublings | `DECK: point P at S ps:` the measure or node `after the half period was doubled 2 times` |
+| receiver cell in no `--liberty` file, with `--reduction` | `FILE:LINE: net N: sink I:P: cell C is not in` the files |
+| Ceff of the fixed-capacitor tree not positive | `DECK: point P gives a E Ceff of X fF from a charge of Q fC` |
+
+### Reduction runs
+
+With `--reduction`, every job runs into two more loads beside the reference deck, so that a report can split each error into the reduction's share and the driver model's share. The fixed-capacitor tree keeps the driver and every SPEF resistor and capacitor and puts a capacitor of the receiver's whole-swing pin capacitance at each receiver's sink in place of the cell, `rise_capacitance` from the `--liberty` files for the output's rise edge and `fall_capacitance` for its fall edge. The pi model drives C1, Rpi and C2 of each net's pi model of the same edge, as `reduce` gives it with the same capacitances. Only the reduction differs between these two runs, and only the receivers between the fixed-capacitor tree and the reference, which stays the gate's reference with the same deck text as without the option. An output port sink adds no capacitance. Each transient carries both output edges and the capacitances differ by edge, so each slew of each of the two runs is simulated once with the rise capacitances, keeping the output's rise edge alone, and once with the fall capacitances, which gives four transients beside each reference transient. A driver with two outputs loads each net with the capacitances of that net's own edge at the same input edge, or of the kept edge where that net does not switch. The decks are named after the reference deck with `.fixed_tree.rise`, `.fixed_tree.fall`, `.pi.rise` and `.pi.fall`, and they take the same window, settle check and retries.
+
+The fixed-capacitor tree also gives ngspice's own Ceff. A 0 V source `vcharge` sits between the driver's output port and the net's driver node. Ceff is the charge that it carries into the net from the start of the input edge until the driver pin first crosses the output delay threshold, divided by the voltage from the rail to that threshold, which is half the swing at the kit's 50 % thresholds. Current into the net counts positive, so the charge of a falling output is negative and its sign is turned, and a Ceff that is not positive is an error. The deck integrates the current with `integ()` and reads the integral at both ends with `meas ... find`, because a `meas ... integ` whose end names a crossing that failed prints errors that fail the whole point rather than the one measure.
+
+Each row then carries two more keys, and without the option they are absent. Delays and slews have the definitions of the reference row, from the input's threshold crossing. The printed table adds the same figures as columns, with each sink's delay and slew on the fixed-capacitor tree in parentheses. The run's transients and CPU seconds cover all decks.
+
+| Key | Content |
+|---|---|
+| `fixed_tree.cell_delay_ps`, `fixed_tree.driver_slew_ps` | delay and slew at the driver pin into the fixed-capacitor tree |
+| `fixed_tree.ceff_ff` | ngspice's Ceff there |
+| `fixed_tree.sinks` | each sink's `pin`, `delay_ps` and `slew_ps` there |
+| `pi.cell_delay_ps`, `pi.driver_slew_ps` | delay and slew at the driver pin into the pi model |
+
+`make validate` passes `--reduction` with the three written libraries. `make validate-sample`, `make held-out-sample` and `make ramp-fault-cases` do not, for CI time. The cost below was measured with the tool of commit c368967 at `-j 3` with `--no-cache`, one run each, on this 8-core machine with other runs sharing it. The four held-out cases are `strong_nand2xp5_r_branch`, `moderate_aoi22xp5_r_branch`, `strong_majx2_r_line` and `strong_invx1_l_comb` at 6.67 and 53.33 ps.
+
+| Stages | Option | Transients | CPU (s) | Wall (s) |
+|---|---|---|---|---|
+| `tests/cases/validate_sample.stages` | none | 8 | 2.6 | 2.4 |
+| `tests/cases/validate_sample.stages` | `--reduction` | 40 | 17.3 | 9.7 |
+| four held-out cases | none | 42 | 64.2 | 23.4 |
+| four held-out cases | `--reduction` | 210 | 150.7 | 52.5 |
+
+A reduction transient holds the driver cell alone and is mostly cheaper than the reference's, but BUFx4f_ASAP7_75t_R on `worked_example` took most of the sample's extra time. Without receiver cells its fixed-capacitor tree decks reached the operating point only by source stepping, and its pi model's fall deck only by the transient fallback at all four slews.
 
 ### Operating point of the validation decks
 
@@ -401,11 +431,20 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 
 ### Sample and tests
 
-`make validate-sample` runs `tests/cases/validate_sample.stages` into `build/validate_sample.json`, and `make check` runs it. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list, the settle band, the slowest mark of each case and driver and the errors without ngspice, and the retry limit with a stand-in for it. The test `ValidateSimulation.LumpedLoadGivesTheTableEntries`, which ctest labels `validate-simulation`, runs INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF at 20 ps and holds both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps.
+`make validate-sample` runs `tests/cases/validate_sample.stages` into `build/validate_sample.json`, and `make check` runs it. The unit tests in `tests/unit/validate_test.cpp` check the deck of a branching net, the stage list, the settle band, the slowest mark of each case and driver and the errors without ngspice, and the retry limit with a stand-in for it. The tests `ReductionDeck.*` check the fixed-capacitor tree and pi model decks of the branching net for each edge, the edge of each net of a FAx1 driver, a receiver missing from the libraries, and with a stand-in for ngspice the sign of both edges' Ceff and a garbled or missing charge. The tests that ctest labels `validate-simulation` run ngspice at 20 ps.
+
+| Test | Holds |
+|---|---|
+| `LumpedLoadGivesTheTableEntries` | INVx1_ASAP7_75t_R through 1 ohm into 2.88 fF, both edges' delay and slew against that point of the committed `lib/tt/INVx1_ASAP7_75t_R.lib` within 1 % or 0.5 ps |
+| `FixedTreeAndPiModelAgreeWhereTheTreeIsAPiModel` | on `pi_invx1_1k_5f`, whose SPEF is a pi model, the pi run's delay and slew within 0.2 % of the fixed-capacitor tree's |
+| `CeffOfALumpedNetIsItsCapacitancePlusThePins` | on `lumped_invx1_ohm`, ngspice's Ceff below the wire's 1.1 fF plus both NAND2xp5_ASAP7_75t_R pins of the edge, by at most 2 % |
+| `ZeroOhmResistorStillFailsTheReferenceRun` | the listed miss below |
+
+The deck writes a 0 ohm SPEF resistor as it stands, and ngspice sets it to 1e-12 ohm. On `lumped_invx1_no_resistance` the reference run's driver pin then fails its rise slew measure after both doublings, and in one run its fixed-capacitor tree gave a fall Ceff of 3.51 fF where the net and pin hold 3.11 fF. The case stays in its test as a miss until the deck joins the nodes of a 0 ohm resistor, as the tree does.
 
 ### Held-out gate
 
-`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, then the gate and the comparison with OpenSTA. `make fax1-validate` runs `validate` alone on FAx1's case in `tests/cases/held_out/fax1.stages` into `build/held_out/fax1.json`, which `tools/held-out-report` takes with `--fax1`, apart from `make validate` because its sparse decks can run for hours (`plan:validate:operating_point`). `make held-out-sample`, in `make check`, runs `validate`, `dcalc` with its default model and the gate with `--sample` on `tests/cases/held_out/sample.stages`. In each flavour the sample holds a moderately and a strongly shielded net of NAND2xp5 or BUFx4f, on which the current model passes and the ramp misses, and INVx1's two nets, whose moderate one has rise and fall Ceff that differ. The planted fault `tests/faults/ramp_default.patch` makes the ramp `dcalc`'s default, and signoff's faults check expects the gate to fail on an unlisted miss there.
+`tools/held-out-gate` holds the cell delay of a driver model against ngspice on the held-out nets of `tests/cases/held_out/`. It reads the JSON files of `dcalc` and `validate` run on those cases at the held-out slews, the section `[held_out]` of `spec/accuracy.toml`, the committed `signoff/pending` and the written libraries. `make validate` runs `validate` with `--reduction` and `dcalc` with the current and ramp models on `tests/cases/held_out/held_out.stages` with `--held-out`, then the gate and the comparison with OpenSTA. `make fax1-validate` runs `validate` alone on FAx1's case in `tests/cases/held_out/fax1.stages` into `build/held_out/fax1.json`, which `tools/held-out-report` takes with `--fax1`, apart from `make validate` because its sparse decks can run for hours (`plan:validate:operating_point`). `make held-out-sample`, in `make check`, runs `validate`, `dcalc` with its default model and the gate with `--sample` on `tests/cases/held_out/sample.stages`. In each flavour the sample holds a moderately and a strongly shielded net of NAND2xp5 or BUFx4f, on which the current model passes and the ramp misses, and INVx1's two nets, whose moderate one has rise and fall Ceff that differ. The planted fault `tests/faults/ramp_default.patch` makes the ramp `dcalc`'s default, and signoff's faults check expects the gate to fail on an unlisted miss there.
 
 Each `dcalc` stage is joined with the `validate` row of the same case (the SPEF's stem), net, driver, arc, edge and input slew that `validate` marks `slowest`, so the reference is ngspice's slowest side state whatever state `dcalc` took. The error is (model - ngspice) / ngspice. A slew misses when the model's delay lies further from ngspice's than `cell_delay_pct` of ngspice's delay or `cell_delay_ps`, whichever is larger, so a difference exactly at the limit passes. A stage is one case, net, driver cell, arc and edge over all slews of `slews_ps`, and it misses when any slew misses or when `dcalc` skipped any slew. Its worst slew is the one whose difference takes the largest share of its limit, the first slew on a tie.
 
@@ -469,7 +508,7 @@ tools/held-out-report --dcalc build/held_out/dcalc.json --validate build/held_ou
 | `src/cell/` | what `char` and `ceff` share: `cells.toml` (`config`), function strings and side states (`logic`), the kit netlist (`netlist`), cell preparation (`prepare`), the arc deck (`arc_deck`) and the timing of one transient (`transient`) |
 | `src/char/` | the characteriser, one job a file: truth table, settle probes (`probe`), grid points (`grid`), pin capacitance, receiver capacitance, grid refinement (`refinement`), the default group, the cell model, the summaries and the phases of a run (`characterise`) |
 | `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
-| `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` command by job: stage set-up (`dcalc_stages`), the two passes (`dcalc_passes`), the driver model steps that the passes call (`dcalc_models`), pin slews (`dcalc_pin_slews`), the calculation in turn (`dcalc`) and its table (`dcalc_table`) and JSON (`dcalc_json`), the stage list reader (`stages`), and the `validate` command by job: circuits and receivers (`stage_circuit`), deck text (`stage_deck`), settle check, runs and retries (`validate`) and its table and JSON (`validation_report`) |
+| `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` command by job: stage set-up (`dcalc_stages`), the two passes (`dcalc_passes`), the driver model steps that the passes call (`dcalc_models`), pin slews (`dcalc_pin_slews`), the calculation in turn (`dcalc`) and its table (`dcalc_table`) and JSON (`dcalc_json`), the stage list reader (`stages`), and the `validate` command by job: circuits and receivers (`stage_circuit`), deck text (`stage_deck`, and `reduction_deck` for the fixed-capacitor tree and pi model), settle check, runs and retries (`validate`) and its table and JSON (`validation_report`) |
 | `src/files.*` | writing a file under a temporary name and renaming it |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
