@@ -1,5 +1,7 @@
+#include "ceff/stage_deck.hpp"
+
 #include <map>
-#include <set>
+#include <string>
 
 #include <fmt/format.h>
 
