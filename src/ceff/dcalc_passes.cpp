@@ -78,6 +78,11 @@ void load_receivers(Passes& passes, Work& work, const std::vector<double>& slews
         stage.sinks.push_back({receiver.sink, receiver.cell, slews[k], load.first_farads, load.second_farads});
         add_sink(tree, receiver.sink, receiver.node, load.first_farads, load.second_farads);
     }
+
+    // output ports after the receivers, without capacitance, for their slews
+    for (const auto& sink : net.tree.sinks)
+        if (sink.port)
+            add_sink(tree, sink.name, sink.node, 0, 0);
     work.tree = std::move(tree);
     stage.before = net::pi_model(net::admittance_moments(net.tree, first));
     stage.after = net::pi_model(net::admittance_moments(net.tree, second));
@@ -188,8 +193,8 @@ void run_passes(Passes& passes, std::vector<Work>& works)
         const net::LoadedNet& net = *work.net;
         std::vector<double> sink_slews;
         if (stage.current) {
-            for (const auto& sink : stage.current->result.sinks)
-                sink_slews.push_back(sink.slew_seconds);
+            for (std::size_t k = 0; k < net.receivers.size(); ++k)
+                sink_slews.push_back(stage.current->result.sinks.at(k).slew_seconds);
         } else {
             const auto elmore =
                 net::elmore_seconds(net.tree, stage.edge == "rise" ? net.rise_farads : net.fall_farads);

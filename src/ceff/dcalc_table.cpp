@@ -104,6 +104,19 @@ std::string format_table(const DelayCalculation& calculation)
                     tree ? fmt::format("{:.3f}", tree->delay_seconds / pico) : "-",
                     tree ? fmt::format("{:.3f}", tree->slew_seconds / pico) : "-");
             }
+
+        // output ports, which the tree gives after the receivers
+        for (const auto& stage : calculation.stages) {
+            if (!stage.current)
+                continue;
+            const auto& tree = stage.current->result.sinks;
+            for (std::size_t k = stage.sinks.size(); k < tree.size(); ++k)
+                text += fmt::format(
+                    "{:<{}}  {:<{}}  {:<4}  {:>13.2f}  {:<{}}  {:<{}}  {:>12}  {:>13}  {:>12}  {:>13.3f}  {:>12.3f}\n",
+                    stage.net, net_width, stage.arc, arc_width, stage.edge, stage.input_slew_seconds / pico,
+                    tree[k].sink, sink_width, "port", sink_cell_width, "-", "-", "-", tree[k].delay_seconds / pico,
+                    tree[k].slew_seconds / pico);
+        }
     }
 
     for (const auto& net : calculation.skipped)
