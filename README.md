@@ -261,7 +261,7 @@ An input slew outside the table's slew index, a load above its load index, a tre
 
 ### Shielding trend
 
-`tools/shielding-trend`, run by `make dcalc`, checks two consequences of resistive shielding with the current model. On the net of `worked_example`, drivers with a slower output edge must see a larger Ceff/Ctotal, each step by at least 1 % of the lower value, which is a hundred times the iteration's tolerance. The drivers are BUFx4f in SL, L and R and XNOR2xp5 in R (`tests/cases/trend/`), ordered by their integrated driver-pin slew. On every development net of `tests/cases/nets/` that is not lumped, with its own driver from the R library at 20 ps, the delay at C1 + C2 must lie above the delay at Ceff. A stage that `dcalc` skips because its Ceff lies outside the tables is printed as not checked.
+`tools/shielding-trend`, run by `make dcalc`, checks two consequences of resistive shielding with the current model. On the net of `worked_example`, drivers with a slower output edge must see a larger Ceff/Ctotal, each step by at least 1 % of the lower value, which is a hundred times the iteration's tolerance. The drivers are BUFx4f in SL, L and R and XNOR2xp5 in R (`tests/cases/trend/`), ordered by their integrated driver-pin slew. On every development net of `tests/cases/nets/` that is not lumped, with its own driver from the R library at 20 ps, the delay at C1 + C2 must lie above the delay at Ceff. A stage that `dcalc` skips because its Ceff lies above the tables' last load index is printed as not checked.
 
 ### Against OpenSTA
 
@@ -280,7 +280,7 @@ A net without resistance is one capacitance. OpenSTA prints it far (`C2=0 Rpi=0 
 
 ### Driver model study
 
-`tools/ceff-study` compares the driver models of `dcalc` with ngspice on the RC cases of `tests/cases/nets`. For each driver of the study and each cell-driven net of a case, it writes a copy of the case's netlist into its output folder in which every cell takes the driver's flavour and the net's driver instance becomes the driver cell. The driver's first input takes the net of the old instance's first input, its other inputs go to the port `side`, which is added where it is missing, and the SPEF is copied beside the netlist. A pair fits when, on both edges, C1 + C2 from `workingload reduce` lies within the driver's load index. Each flavour then runs one `dcalc` with the current and ramp models and `--skip-unfit` and one `validate` over the stage list of its fitting pairs, at the input slews 5, 10, 20, 40, 80, 160 and 320 ps, each of which must be an index point of the driver's tables. The study reads every input-to-output arc of the driver, from its default group or, where it has none, from its `when` groups. Each `dcalc` stage of a pair's net, which names the side state that `dcalc` took, is joined with the `validate` row of ngspice's slowest side state, and a stage without its row, or a row without its stage, fails the study. A stage that `dcalc` skipped, because a Ceff lay outside the driver's load index, is listed with the pairs that do not fit. Rows of the other net of a two-net case are dropped.
+`tools/ceff-study` compares the driver models of `dcalc` with ngspice on the RC cases of `tests/cases/nets`. For each driver of the study and each cell-driven net of a case, it writes a copy of the case's netlist into its output folder in which every cell takes the driver's flavour and the net's driver instance becomes the driver cell. The driver's first input takes the net of the old instance's first input, its other inputs go to the port `side`, which is added where it is missing, and the SPEF is copied beside the netlist. A pair fits when, on both edges, C1 + C2 from `workingload reduce` lies at or below the driver's last load index, since `dcalc` reads a smaller load by linear extrapolation. Each flavour then runs one `dcalc` with the current and ramp models and `--skip-unfit` and one `validate` over the stage list of its fitting pairs, at the input slews 5, 10, 20, 40, 80, 160 and 320 ps, each of which must be an index point of the driver's tables. The study reads every input-to-output arc of the driver, from its default group or, where it has none, from its `when` groups. Each `dcalc` stage of a pair's net, which names the side state that `dcalc` took, is joined with the `validate` row of ngspice's slowest side state, and a stage without its row, or a row without its stage, fails the study. A stage that `dcalc` skipped, because a Ceff lay above the driver's last load index, is listed with the pairs that do not fit. Rows of the other net of a two-net case are dropped.
 
 | Driver | Flavours |
 |---|---|
@@ -541,7 +541,7 @@ tools/held-out-report --dcalc build/held_out/dcalc.json --validate build/held_ou
 | `src/cell/` | what `char` and `ceff` share: `cells.toml` (`config`), function strings and side states (`logic`), the kit netlist (`netlist`), cell preparation (`prepare`), the arc deck (`arc_deck`) and the timing of one transient (`transient`) |
 | `src/char/` | the characteriser, one job a file: truth table, settle probes (`probe`), grid points (`grid`), pin capacitance, receiver capacitance, grid refinement (`refinement`), the default group, the cell model, the summaries and the phases of a run (`characterise`) |
 | `src/net/` | SPEF and structural Verilog readers, RC tree, moments, pi model and the `reduce` command's table and JSON |
-| `src/ceff/` | the current and ramp driver models, the current data decks, the table lookup, the `dcalc` command by job: stage set-up (`dcalc_stages`), the two passes (`dcalc_passes`), the driver model steps that the passes call (`dcalc_models`), pin slews (`dcalc_pin_slews`), the calculation in turn (`dcalc`) and its table (`dcalc_table`) and JSON (`dcalc_json`), the stage list reader (`stages`), and the `validate` command by job: circuits and receivers (`stage_circuit`), deck text (`stage_deck`, and `reduction_deck` for the fixed-capacitor tree and pi model), settle check, runs and retries (`validate`) and its table and JSON (`validation_report`) |
+| `src/ceff/` | the current source and its integration on the net's tree (`current`, `tree_current`), the ramp model, the current data decks, the table lookup with its extrapolation below the first load index, the `dcalc` command by job: stage set-up (`dcalc_stages`), the two passes (`dcalc_passes`), the driver model steps that the passes call (`dcalc_models`), pin slews (`dcalc_pin_slews`), the calculation in turn (`dcalc`) and its table (`dcalc_table`) and JSON (`dcalc_json`), the stage list reader (`stages`), and the `validate` command by job: circuits and receivers (`stage_circuit`), deck text (`stage_deck`, and `reduction_deck` for the fixed-capacitor tree and pi model), settle check, runs and retries (`validate`) and its table and JSON (`validation_report`) |
 | `src/files.*` | writing a file under a temporary name and renaming it |
 | `decks/` | SPICE deck templates |
 | `synth/` | the Yosys script and driver that map the small design |
