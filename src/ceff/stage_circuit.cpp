@@ -198,7 +198,9 @@ struct CaseContext {
     }
 };
 
-// the deck nodes of one net's SPEF nodes; a net without resistors is one node
+// The deck nodes of one net's SPEF nodes. A net without resistors is one node, and the two
+// nodes of a 0 ohm resistor are one, as in the tree, because ngspice 45 gives a 0 ohm resistor
+// 1e-12 ohm and the driver's slew measure then failed on such a net.
 StageNet stage_net(const net::Net& spef_net, const net::Tree& tree, const std::string& output)
 {
     StageNet net;
@@ -206,10 +208,21 @@ StageNet stage_net(const net::Net& spef_net, const net::Tree& tree, const std::s
     net.output = output;
     net.driver_node = wire_node(tree.driver);
     const bool lumped = spef_net.resistors.empty();
+
+    // each tree node's name, or its parent's across 0 ohm
+    std::map<std::string, std::string> joined;
+    for (const auto& each : tree.nodes) {
+        const bool shorted = each.parent >= 0 && each.ohms_to_parent == 0;
+        joined[each.name] =
+            shorted ? joined.at(tree.nodes[static_cast<std::size_t>(each.parent)].name) : each.name;
+    }
+
     std::map<std::string, std::string> named;
-    auto node = [&](const std::string& name) {
+    auto node = [&](const std::string& spef_node) {
         if (lumped)
             return net.driver_node;
+        auto found_join = joined.find(spef_node);
+        const std::string& name = found_join == joined.end() ? spef_node : found_join->second;
         const std::string deck_node = wire_node(name);
         auto [found, added] = named.emplace(lower(deck_node), name);
         if (!added && found->second != name)
@@ -219,7 +232,8 @@ StageNet stage_net(const net::Net& spef_net, const net::Tree& tree, const std::s
     node(tree.driver);
 
     for (const auto& resistor : spef_net.resistors)
-        net.resistors.push_back({node(resistor.first), node(resistor.second), resistor.ohms, resistor.line});
+        if (resistor.ohms != 0)
+            net.resistors.push_back({node(resistor.first), node(resistor.second), resistor.ohms, resistor.line});
     for (const auto& capacitor : spef_net.capacitors)
         net.capacitors.push_back({node(capacitor.node), capacitor.farads, capacitor.line});
     for (const auto& sink : tree.sinks)

@@ -957,17 +957,25 @@ TEST_F(ValidateSimulation, CeffOfALumpedNetIsItsCapacitancePlusThePins)
     }
 }
 
-// The deck writes the 0 ohm resistor of this net as it stands, ngspice sets it to 1e-12 ohm,
-// and the driver pin's rise slew then fails its measure in the reference run. The case stays
-// in as a miss until the deck joins the two nodes, as the tree does, and then this test turns
-// into the Ceff check above, with 2.5 fF and one INVx1_ASAP7_75t_R pin.
-TEST_F(ValidateSimulation, ZeroOhmResistorStillFailsTheReferenceRun)
+// The deck joins the two nodes of this net's 0 ohm resistor, as the tree does, so the net is one
+// capacitance of 2.5 fF with one INVx1_ASAP7_75t_R pin, and ngspice's Ceff must be that sum for
+// each edge. Written as a 1e-12 ohm resistor, the reference run had failed its rise-slew measure.
+TEST_F(ValidateSimulation, ZeroOhmResistorJoinsItsNodes)
 {
     options.reduction = true;
     options.pin_liberty = {release / "workingload_R_tt.lib"};
+    const liberty::CellLibrary library(options.pin_liberty);
+    const auto pin = library.pin_capacitance("INVx1_ASAP7_75t_R", "A");
     const fs::path nets = fs::path(WORKINGLOAD_SOURCE_DIR) / "tests/cases/nets";
     StageCase zero{nets / "lumped_invx1_no_resistance.spef", nets / "lumped_invx1_no_resistance.v", {20 * pico}, 0};
-    expect_contains(error_of([&] { validate({zero}, options); }),
-                    "lumped_invx1_no_resistance.n1.A.Y.stretch4: point s0 at 20 ps: measure cell_rise_transition "
-                    "failed after the half period was doubled 2 times");
+    auto validation = validate({zero}, options);
+    ASSERT_EQ(validation.rows.size(), 2u);
+    for (const auto& row : validation.rows) {
+        ASSERT_TRUE(row.fixed_tree && row.pi) << row.edge;
+        const double expected = 2.5 * femto + (row.edge == "rise" ? pin.rise_farads : pin.fall_farads);
+        EXPECT_NEAR(row.fixed_tree->ceff_farads, expected, 0.02 * expected) << row.edge;
+        EXPECT_NEAR(row.pi->cell_delay_seconds, row.fixed_tree->cell_delay_seconds,
+                    0.002 * row.fixed_tree->cell_delay_seconds)
+            << row.edge;
+    }
 }

@@ -462,7 +462,7 @@ Under both KLU remedies, `moderate_bufx4f_pi40` reached its operating point only
 | `CeffOfALumpedNetIsItsCapacitancePlusThePins` | on `lumped_invx1_ohm`, ngspice's Ceff below the wire's 1.1 fF plus both NAND2xp5_ASAP7_75t_R pins of the edge, by at most 2 % |
 | `ZeroOhmResistorStillFailsTheReferenceRun` | the listed miss below |
 
-The deck writes a 0 ohm SPEF resistor as it stands, and ngspice sets it to 1e-12 ohm. On `lumped_invx1_no_resistance` the reference run's driver pin then fails its rise slew measure after both doublings, and in one run its fixed-capacitor tree gave a fall Ceff of 3.51 fF where the net and pin hold 3.11 fF. The case stays in its test as a miss until the deck joins the nodes of a 0 ohm resistor, as the tree does.
+The deck joins the two nodes of a 0 ohm SPEF resistor into one, as the tree does, because ngspice 45 gives a 0 ohm resistor 1e-12 ohm, and on `lumped_invx1_no_resistance` the reference run's driver pin then failed its rise slew measure after both doublings. The test `ValidateSimulation.ZeroOhmResistorJoinsItsNodes` holds ngspice's Ceff of that net to its 2.5 fF and the pin's capacitance.
 
 ### Held-out gate
 
