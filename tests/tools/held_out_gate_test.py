@@ -761,5 +761,187 @@ class SinkCommand(unittest.TestCase):
         self.assertIn("dcalc gives no result of the current model for 28 stages", result.stderr)
 
 
+RUN = "make validate at abc1234"
+STAGE_ROW = (f"{KEY}   the current model against ngspice's slowest side state, worst +12.56 % at 6.67 ps, of which "
+             "the driver model +10.10 % and the receivers +2.46 %, where the pi model would add +30.50 % "
+             f"(make validate at abc1234)")
+UNSPLIT_ROW = (f"{KEY}   the current model against ngspice's slowest side state, worst +12.56 % at 6.67 ps, which "
+               "the run did not split (make validate at abc1234)")
+SINK_ROW = (f"{SINK}   the current model's sink slew against ngspice, worst -12.30 % at 6.67 ps "
+            "(make validate at abc1234)")
+
+
+def with_split(run, points=None):
+    """gives every validate row its fixed-capacitor tree and pi model runs, (tree, pi) delays from
+    points by (case, arc, edge, slew) and elsewhere the row's own delay twice"""
+    for row in run.rows:
+        place = (pathlib.PurePath(row["spef"]).stem, row["arc"], row["edge"], row["input_slew_ps"])
+        tree, pi = (points or {}).get(place, (row["cell_delay_ps"], row["cell_delay_ps"]))
+        row["fixed_tree"] = {"cell_delay_ps": tree, "driver_slew_ps": 10.0, "ceff_ff": 2.5, "sinks": []}
+        row["pi"] = {"cell_delay_ps": pi, "driver_slew_ps": 10.0}
+    return run
+
+
+def missing_stage_and_sink():
+    """covered() with the rise stage of KEY at +12.56 % and its sink at -12.30 % at 6.67 ps"""
+    run = covered()
+    run.stages[0]["current"]["delay_ps"] = 112.56
+    run.stages[0]["current"]["sinks"][0]["slew_ps"] = 17.54
+    return run
+
+
+# reference 100 ps, fixed-capacitor tree 102.46 ps, its pi model 132.96 ps and the model 112.56 ps
+SPLIT = {("moderate_inv", "A to Y", "rise", SLEWS[0]): (102.46, 132.96)}
+
+
+def rows_of(run, model="current", name=RUN):
+    joined, _ = gate.join([("d.json", run.dcalc())], [("v.json", run.validate())], SLEWS, model)
+    sinks, _ = gate.join_sinks(joined)
+    fixed_runs = gate.has_fixed_runs([("v.json", run.validate())])
+    return gate.pending_rows(gate.judge(joined, LIMITS), gate.judge_sinks(sinks, LIMITS), joined, fixed_runs, model,
+                             name)
+
+
+class Rows(unittest.TestCase):
+    def test_stage_and_sink_rows_with_the_split(self):
+        rows, failures = rows_of(with_split(missing_stage_and_sink(), SPLIT))
+        self.assertEqual(failures, [])
+        self.assertEqual(rows, [SINK_ROW, STAGE_ROW])
+
+    def test_stage_row_without_the_split_says_so(self):
+        rows, failures = rows_of(missing_stage_and_sink())
+        self.assertEqual(failures, [])
+        self.assertEqual(rows, [SINK_ROW, UNSPLIT_ROW])
+        self.assertNotIn("+0.00 %", rows[1])
+
+    def test_split_is_that_of_the_worst_slew(self):
+        # at 13.33 ps the pi model would add +49 %, more than at the worst slew
+        run = missing_stage_and_sink()
+        run.stages[0]["current"]["sinks"][0]["slew_ps"] = 20.0
+        points = {**SPLIT, ("moderate_inv", "A to Y", "rise", SLEWS[1]): (100.0, 149.0)}
+        rows, _ = rows_of(with_split(run, points))
+        self.assertEqual(rows, [STAGE_ROW])
+
+    def test_skipped_slew_stands_as_in_the_gate_line(self):
+        # a skipped slew is a miss of each sink of its stage as well
+        run = with_split(missing_stage_and_sink(), SPLIT)
+        run.stages[0]["current"]["sinks"][0]["slew_ps"] = 20.0
+        del run.stages[1]
+        run.skipped.append({"spef": "tests/cases/held_out/moderate_inv.spef", "net": "n1", "driver": "u1:Y",
+                            "arc": "A to Y", "edge": "rise", "input_slew_ps": SLEWS[1], "reason": "above"})
+        rows, _ = rows_of(run)
+        self.assertEqual(rows, [f"{SINK}   the current model's sink slew against ngspice, worst +0.00 % at 6.67 ps, "
+                                "skipped at 13.33 ps (make validate at abc1234)",
+                                STAGE_ROW.replace(" (make", ", skipped at 13.33 ps (make")])
+
+    def test_stage_skipped_at_every_slew_has_no_row_and_fails(self):
+        run = covered()
+        for slew in SLEWS:
+            run.skipped.append({"spef": "tests/cases/held_out/moderate_inv.spef", "net": "n1", "driver": "u1:Y",
+                                "arc": "A to Y", "edge": "rise", "input_slew_ps": slew, "reason": "above"})
+        run.stages = run.stages[2:]
+        rows, failures = rows_of(run)
+        self.assertEqual(rows, [])
+        self.assertEqual(failures, [f"{SINK} is skipped at every slew, so no pending row with a measured error can "
+                                    "stand for it", f"{KEY} is skipped at every slew, so no pending row with a "
+                                    "measured error can stand for it"])
+
+    def test_rows_are_sorted_by_key_in_both_orders(self):
+        # "A to Y" comes before "A1 to Y" in the join, and after it as A_to_Y in the key
+        first = "stage:moderate_inv/n1/INVx1_ASAP7_75t_R/A1_to_Y/rise"
+        second = "stage:moderate_inv/n1/INVx1_ASAP7_75t_R/A_to_Y/rise"
+        for errors in (((0.12, 0.0), (0.08, 0.0)), ((0.08, 0.0), (0.12, 0.0))):
+            for arcs in (("A to Y", "A1 to Y"), ("A1 to Y", "A to Y")):
+                with self.subTest(errors=errors, arcs=arcs):
+                    run = Run()
+                    for arc, shares in zip(arcs, errors):
+                        for slew, share in zip(SLEWS, shares):
+                            run.stage("moderate_inv", "n1", "INVx1_ASAP7_75t_R", arc, "rise", slew,
+                                      100.0 * (1 + share), [("", 100.0)])
+                    rows, _ = rows_of(run.passing_fall())
+                    self.assertEqual([row.split()[0] for row in rows], [first, second])
+                    shares = dict(zip(arcs, errors))
+                    self.assertIn(f"worst {shares['A1 to Y'][0] * 100:+.2f} %", rows[0])
+                    self.assertIn(f"worst {shares['A to Y'][0] * 100:+.2f} %", rows[1])
+
+    def test_row_names_the_model_that_the_gate_holds(self):
+        run = with_split(missing_stage_and_sink(), SPLIT)
+        for stage in run.stages:
+            stage["ramp"] = dict(stage["current"], delay_ps=stage["current"]["delay_ps"] - 2.0)
+        run.dcalc = lambda: {"models": ["current", "ramp"], "stages": run.stages, "skipped": run.skipped}
+        rows, _ = rows_of(run, model="ramp")
+        self.assertEqual(rows[1], STAGE_ROW.replace("the current model", "the ramp model")
+                         .replace("+12.56 %", "+10.56 %").replace("+10.10 %", "+8.10 %"))
+        self.assertEqual(rows[0], SINK_ROW)
+
+    def test_garbled_or_partial_split_fails(self):
+        run = with_split(missing_stage_and_sink(), SPLIT)
+        run.rows[0]["pi"]["cell_delay_ps"] = "slow"
+        with self.assertRaisesRegex(gate.GateError, "pi gives cell_delay_ps 'slow'"):
+            rows_of(run)
+        run = with_split(missing_stage_and_sink(), SPLIT)
+        del run.rows[3]["pi"]
+        with self.assertRaisesRegex(gate.GateError, "row 3 gives fixed_tree without pi"):
+            rows_of(run)
+        run = with_split(missing_stage_and_sink(), SPLIT)
+        del run.rows[5]["fixed_tree"]
+        del run.rows[5]["pi"]
+        with self.assertRaisesRegex(gate.GateError, "row 0 gives the fixed-capacitor runs and .* row 5 does not"):
+            rows_of(run)
+
+
+class RowsCommand(unittest.TestCase):
+    def run_tool(self, run, *options, pending=""):
+        with tempfile.TemporaryDirectory() as folder:
+            return subprocess.run(Files(folder, run, pending=pending).command() + list(options), capture_output=True,
+                                  text=True)
+
+    def test_rows_follow_the_usual_lines_and_pass_check_pending(self):
+        result = self.run_tool(with_split(missing_stage_and_sink(), SPLIT), "--rows", RUN)
+        self.assertEqual(result.returncode, 1)
+        lines = result.stdout.splitlines()
+        self.assertEqual(lines[-3:], ["14 sinks, 13 pass, 1 miss", SINK_ROW, STAGE_ROW])
+        self.assertIn(f"held-out-gate: {KEY} misses", result.stderr)
+        with tempfile.TemporaryDirectory() as folder:
+            pending = pathlib.Path(folder) / "pending"
+            pending.write_text("plan:view:sdf   not built yet\n" + "\n".join(lines[-2:]) + "\n")
+            check = subprocess.run(["bash", str(root / "tools" / "check-pending"), str(pending)],
+                                   capture_output=True, text=True)
+            self.assertEqual(check.returncode, 0, check.stderr)
+            self.assertIn("pending: 3 rows", check.stdout)
+        result = self.run_tool(with_split(missing_stage_and_sink(), SPLIT), "--rows", RUN,
+                               pending="\n".join(lines[-2:]) + "\n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(f"{KEY}  +12.56 % at 6.67 ps  listed miss", result.stdout)
+
+    def test_rows_without_the_split_pass_check_pending(self):
+        result = self.run_tool(missing_stage_and_sink(), "--rows", RUN)
+        rows = result.stdout.splitlines()[-2:]
+        self.assertEqual(rows, [SINK_ROW, UNSPLIT_ROW])
+        with tempfile.TemporaryDirectory() as folder:
+            pending = pathlib.Path(folder) / "pending"
+            pending.write_text("\n".join(rows) + "\n")
+            check = subprocess.run(["bash", str(root / "tools" / "check-pending"), str(pending)],
+                                   capture_output=True, text=True)
+            self.assertEqual(check.returncode, 0, check.stderr)
+
+    def test_without_rows_no_row_is_printed(self):
+        result = self.run_tool(with_split(missing_stage_and_sink(), SPLIT))
+        self.assertEqual(result.stdout.splitlines()[-1], "14 sinks, 13 pass, 1 miss")
+
+    def test_missing_or_garbled_run_is_refused(self):
+        for options, message in ((["--rows"], "expected one argument"),
+                                 (["--rows", "  "], "the run is empty"),
+                                 (["--rows", "make validate"], "names no commit of 7 to 40 hex digits"),
+                                 (["--rows", "make validate at abc123"], "names no commit"),
+                                 (["--rows", "make validate at abc1234x"], "names no commit"),
+                                 (["--rows", "make validate (sample) at abc1234"], "holds a parenthesis")):
+            with self.subTest(options=options):
+                result = self.run_tool(missing_stage_and_sink(), *options)
+                self.assertEqual(result.returncode, 2)
+                self.assertIn(message, result.stderr)
+                self.assertEqual(result.stdout, "")
+
+
 if __name__ == "__main__":
     unittest.main()

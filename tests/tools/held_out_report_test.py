@@ -431,7 +431,7 @@ class Split(unittest.TestCase):
         rows = table(write_report(split_run()), "Stages that miss")
         self.assertEqual(rows, [[KEY, "+7.00 %", "6.67 ps", "", "not listed", "1.500", "2.000", "4.000", "3.000",
                                  "2.000", "+6.00 %", "+4.00 %", "+3.00 %"]])
-        shares = report.split_of(107.0, 100.0, {"tree_delay": 104.0, "pi_delay": 110.0})
+        shares = report.gate.split_of(107.0, 100.0, {"tree_delay": 104.0, "pi_delay": 110.0})
         self.assertAlmostEqual(shares["driver"] + shares["receiver"], 0.07, places=12)
 
     def test_shares_change_sign_with_the_order_of_the_runs(self):

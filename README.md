@@ -479,7 +479,7 @@ stage:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise   +6.2 % at 26
 sink:strong_aoi22xp5_r_tree/n1/AOI22xp5_ASAP7_75t_R/A1_to_Y/rise/u2:A   +12.4 % at 6.67 ps (make validate at abc1234)
 ```
 
-The key of a stage is the case, net, driver cell, arc with `_` for each space, and edge, and the key of a sink adds the sink as the SPEF names it. `tools/check-pending` refuses such a row without a figure in % or without a commit in parentheses, and it refuses a row whose key names the sink slew gate as a whole (`sink_slew`), since an accuracy gate never stands on the list.
+The key of a stage is the case, net, driver cell, arc with `_` for each space, and edge, and the key of a sink adds the sink as the SPEF names it. `tools/check-pending` refuses such a row without a figure in % or without a commit in parentheses, and it refuses a row whose key names the sink slew gate as a whole (`sink_slew`), since an accuracy gate never stands on the list. With `--rows RUN` the gate prints such a row for each missed stage and sink after its usual lines, sorted by key, with RUN as the run in parentheses and each stage's error split at its worst slew into the shares that `tools/held-out-report` gives, or with the note that the run did not split it where `validate` ran without `--reduction`.
 
 | Finding | Result |
 |---|---|
@@ -504,6 +504,7 @@ tools/held-out-gate --dcalc DCALC.json... --validate VALIDATE.json...
 | `--cases` | the table of classes, default `tests/cases/held_out/README.md` |
 | `--model` | the `dcalc` model whose cell delay is held to the limit, default the first model of the `dcalc` files, which is `dcalc`'s default where none was named, while the sink slews are always the current model's |
 | `--sample` | a sample of the held-out set, whose coverage rule takes only the cells that drive a stage of the run and which looks for no pending key of a case outside the run |
+| `--rows RUN` | print a pending row for each missed stage and sink, with RUN as the run, which must name its commit in 7 to 40 hex digits and hold no parenthesis |
 
 The gate prints one line per stage and then one per sink, each with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, the count of stages with a Ceff below the first load index with their slews and misses, and the count of sinks that pass and miss. It exits with status 1 on any failure. It fails with a message naming the file, row, stage or sink on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, a case without a class, a `validate` row without a sink, a sink on one side only and a sink named twice. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the delay and sink slew limits on both sides, the worst slew and the slowest state in both orders, the pending rules for stages and sinks, the coverage rule and the failures with small files written by the test.
 
