@@ -217,7 +217,7 @@ The current data are taken in the stage's slowest state, chosen at the input sle
 
 A Ceff below the first load index of the table is read by linear extrapolation from the first two index points, as OpenSTA does, and the same holds for C1 + C2 and for the slew tables. Both models mark a Ceff so read (`extrapolated` in the JSON, `yes` in the column `extrap`). A load above the last index stays an error. In a trial on INVx1_L rising at 6.67 ps with lumped ngspice runs, the extrapolation from 0.72 and 1.44 fF gave delays within +0.2, +0.4 and +0.8 % at 0.5, 0.35 and 0.2 fF (the plan's table of error terms), and the held-out gate holds such stages like any other.
 
-The charge rule was chosen over a matched rule by the driver model study (`reports/ceff_driver_models.md`, the run named there). The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 3780 compared stages of that run the charge rule's median error is 0.52 % with 16 misses of 5 % or 2 ps, the matched rule's 1.24 % with 375, and the ramp's 1.08 % with 476. The integrated pin crosses the delay threshold late on shielded nets, as the plan's trial found, and the charge rule gives a smaller part of that error to Ceff. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.50 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. This implementation differs from the trial in its 1 % levels, its time-only start below 1 % and its exact RC step, and on that net these did not improve on the trial with 22 loads. All 16 misses lie on the resistive nets `pi_invx1_4k_10f` and `strong_invx1_ohm` (`signoff/pending`, `plan:ceff:current_shielded`). With whole-swing receiver capacitance the study at 98150f8 found 384 misses, 283 of them on `moderate_invx1_rise_fall` and `moderate_bufx4f_rise_fall`, whose load is mostly MAJx2 and NAND2xp5 pins, and on these two nets the current model with `receiver_capacitance` now reads at most +4.99 % and +4.25 %. The second pass of the sink slews moved the current model's delay by a median of 0.025 % and at most 0.86 % over the 1288 measured stage slews of the held-out set (the run of `reports/held_out_tt.md`), so one pass would nearly do, and the second is kept because it costs no ngspice run.
+The charge rule was chosen over a matched rule by the driver model study on the pi model, and the study run on the whole tree (`reports/ceff_driver_models.md`, from `tools/ceff-study` at 39dc1ee) confirms it. The matched rule takes the lumped load whose own waveform crosses the delay threshold when the integrated pin does, and `dcalc` reports it as `matched_ceff_ff`. Over the 7406 compared stages of that run, eleven distributed lines of 4 to 32 sections among their nets, the charge rule on the tree has a median error of 0.51 % with 32 misses of 5 % or 2 ps, the matched rule 1.54 % with 868, and the ramp on the pi model 1.46 % with 967. The ramp's worst stage, INVx1_ASAP7_75t_R falling at 5 ps on the 32-section `strong_invx1_ladder32`, reads +65.89 %, where the tree Ceff of 0.899 fF lies far below the pi model's C1 of 1.747 fF. In 1101 stages the tree Ceff lay below the first load index, and none of them missed. The trial's worst net, BUFx4f_ASAP7_75t_R rising at 10 ps into 2 fF, 1 kohm and 60 fF (`pi_bufx4f_1k_60f`), reads +4.50 % against ngspice, where the trial read +6.3 % with 11 loads and +4.3 % with 22. The 32 misses stand in `signoff/pending` as `plan:ceff:current_development`. Eighteen lie on `moderate_invx1_xnor2xp5_rise_fall`, whose load is three XNOR2xp5 B pins, nine on `pi_invx1_4k_10f` at 5 ps, and five with XNOR2xp5 at 320 ps on strongly shielded lines.
 
 The figure that `dcalc` reports is held against a second simulation, `workingload validate`, at one point in `make check`. On the net of `worked_example` with BUFx4f_ASAP7_75t_R at 20 ps, the current model on the tree gives a cell delay of 25.33 ps rising and 25.90 ps falling, and validate gives 25.27 ps and 25.85 ps, +0.25 % and +0.18 % (`dcalc` and `validate` on `tests/cases/validate_sample.stages` at 834b8b7, as `make validate-sample` runs them). The unit tests hold the integration against a closed form and a second simulation.
 
