@@ -1,5 +1,7 @@
 import importlib.machinery
 import importlib.util
+import json
+import math
 import pathlib
 import tempfile
 import unittest
@@ -46,6 +48,11 @@ WORKED_EXAMPLE_JSON = {
         },
     }],
 }
+
+
+RAMP_LIBERTY = root / "tests" / "cases" / "liberty" / "ramp_made_up.lib"
+RAMP_CELL = "RAMP_MADE_UP_X1"
+EDGES = ("rise", "fall")
 
 
 def one_arc(near, resistance, far, output_edges=("^", "v")):
@@ -204,6 +211,242 @@ class Compare(unittest.TestCase):
             with self.subTest(document=document):
                 with self.assertRaises(dcalc.CheckError):
                     dcalc.project_models(document, "test.spef")
+
+
+def ramp_stage(edge, ceff, net="n1", state="(B)", slew=16.0):
+    return {"net": net, "driver": "u1:Y", "driver_cell": RAMP_CELL, "arc": "A to Y", "state": state,
+            "edge": edge, "input_slew_ps": slew, "ramp": {"ceff_ff": ceff}}
+
+
+class RampIteration(unittest.TestCase):
+    def setUp(self):
+        self.library = dcalc.read_library(RAMP_LIBERTY)
+        self.rise = dcalc.read_slew_table(self.library, RAMP_CELL, "A to Y", "(B)", "rise")
+
+    def test_two_steps_by_hand_off_the_grid_in_slew(self):
+        # C1 1 fF, Rpi 2 kohm and C2 4 fF give tau = 8 ps, and 16 ps lies 0.3 of the way from 10 to 30 ps.
+        # step 1 at 5 fF: slew 0.7 x 28 + 0.3 x 44 = 32.8 ps, t50 = 32.8 / 0.8 / 2 = 20.5 ps,
+        # Ceff = 1 + 4 (1 - (8 / 20.5) (1 - exp(-20.5 / 8))) = 3.559394 fF
+        # step 2 at 3.559394 fF, 0.639848 of the way from 1 to 5 fF: slew 0.7 x 0.360152 x 12
+        # + 0.7 x 0.639848 x 28 + 0.3 x 0.360152 x 20 + 0.3 x 0.639848 x 44 = 26.17321 ps,
+        # t50 = 16.35826 ps, Ceff = 1 + 4 (1 - (8 / 16.35826) (1 - exp(-16.35826 / 8))) = 3.296950 fF
+        trace = []
+        dcalc.ramp_ceff(1.0, 2.0, 4.0, self.rise, 16.0, self.library.slew_span["rise"], trace)
+        self.assertEqual(trace[0], 5.0)
+        self.assertAlmostEqual(trace[1], 3.559394, places=6)
+        self.assertAlmostEqual(trace[2], 3.296950, places=6)
+
+    def test_settles_on_the_first_step_that_moves_less_than_the_tolerance(self):
+        trace = []
+        ceff = dcalc.ramp_ceff(1.0, 2.0, 4.0, self.rise, 16.0, self.library.slew_span["rise"], trace)
+        self.assertEqual(ceff, trace[-1])
+        moves = [abs(after - before) / after for before, after in zip(trace, trace[1:])]
+        self.assertLess(moves[-1], dcalc.SETTLE_TOLERANCE)
+        self.assertTrue(all(move >= dcalc.SETTLE_TOLERANCE for move in moves[:-1]))
+        self.assertGreater(len(moves), 2)
+
+    def test_fall_takes_its_own_slew_span(self):
+        # thresholds of 20 and 80 % span 0.6: step 1 slew 0.7 x 24 + 0.3 x 40 = 28.8 ps,
+        # t50 = 28.8 / 0.6 / 2 = 24 ps, Ceff = 1 + 4 (1 - (8 / 24) (1 - exp(-3))) = 3.733049 fF
+        fall = dcalc.read_slew_table(self.library, RAMP_CELL, "A to Y", "(B)", "fall")
+        trace = []
+        dcalc.ramp_ceff(1.0, 2.0, 4.0, fall, 16.0, self.library.slew_span["fall"], trace)
+        self.assertAlmostEqual(self.library.slew_span["fall"], 0.6, places=12)
+        self.assertAlmostEqual(trace[1], 3.733049, places=6)
+
+    def test_lumped_net_takes_the_total_without_a_step(self):
+        for near, far in ((0.0, 2.5), (2.5, 0.0)):
+            with self.subTest(near=near, far=far):
+                trace = []
+                self.assertEqual(dcalc.ramp_ceff(near, 0.0, far, self.rise, 16.0, 0.8, trace), 2.5)
+                self.assertEqual(trace, [2.5])
+
+    def test_unreadable_pi_model_fails(self):
+        for model in ((-0.1, 2.0, 4.0), (1.0, math.nan, 4.0), (1.0, 2.0, math.inf), (0.0, 2.0, 0.0)):
+            with self.subTest(model=model):
+                with self.assertRaises(dcalc.CheckError):
+                    dcalc.ramp_ceff(*model, self.rise, 16.0, 0.8)
+
+    def test_lookup_extrapolates_below_the_first_load_and_refuses_outside(self):
+        # at 16 ps the table reads 0.7 x 12 + 0.3 x 20 = 14.4 ps at 1 fF and 32.8 ps at 5 fF,
+        # so 0.5 fF reads 14.4 - 0.5 x (32.8 - 14.4) / 4 = 12.1 ps
+        self.assertAlmostEqual(self.rise.at(16.0, 0.5), 12.1, places=9)
+        self.assertAlmostEqual(self.rise.at(16.0, 5.0), 32.8, places=9)
+        self.assertAlmostEqual(self.rise.at(30.0, 1.0), 20.0, places=9)
+        for slew, load in ((16.0, 5.001), (9.99, 3.0), (30.01, 3.0), (16.0, math.nan)):
+            with self.subTest(slew=slew, load=load):
+                with self.assertRaises(dcalc.CheckError):
+                    self.rise.at(slew, load)
+
+    def test_state_picks_its_own_timing_group(self):
+        default = dcalc.read_slew_table(self.library, RAMP_CELL, "A to Y", "", "rise")
+        self.assertEqual(default.at(10.0, 1.0), 14.0)
+        self.assertEqual(self.rise.at(10.0, 1.0), 12.0)
+        for cell, arc, state, edge in ((RAMP_CELL, "A to Y", "(!B)", "rise"), (RAMP_CELL, "B to Y", "", "rise"),
+                                       (RAMP_CELL, "A to Z", "", "rise"), (RAMP_CELL, "A", "", "rise"),
+                                       (RAMP_CELL, "A to Y", "(B)", "up"), ("NOKIT_X1", "A to Y", "", "rise")):
+            with self.subTest(cell=cell, arc=arc, state=state, edge=edge):
+                with self.assertRaises(dcalc.CheckError):
+                    dcalc.read_slew_table(self.library, cell, arc, state, edge)
+
+    def test_garbled_or_missing_liberty_fails(self):
+        for edge in EDGES:
+            with self.subTest(edge=edge):
+                with self.assertRaises(dcalc.CheckError):
+                    dcalc.read_slew_table(self.library, "RAMP_GARBLED_X1", "A to Y", "", edge)
+        with tempfile.TemporaryDirectory() as directory:
+            with self.assertRaises(dcalc.CheckError):
+                dcalc.read_library(pathlib.Path(directory) / "absent.lib")
+            cut = pathlib.Path(directory) / "cut.lib"
+            cut.write_text(RAMP_LIBERTY.read_text()[:600])
+            with self.assertRaises(dcalc.CheckError):
+                dcalc.read_library(cut)
+
+
+class RampCompare(unittest.TestCase):
+    def setUp(self):
+        self.bound = dcalc.read_bound(root / "spec" / "accuracy.toml")
+        self.library = dcalc.read_library(RAMP_LIBERTY)
+        self.models = models(1.0, 2.0, 4.0)
+        self.report = dcalc.parse_report(one_arc(1.0, 2.0, 4.0))
+        self.reference = {edge: self.ramp(1.0, 2.0, 4.0, edge) for edge in EDGES}
+
+    def ramp(self, near, resistance, far, edge):
+        table = dcalc.read_slew_table(self.library, RAMP_CELL, "A to Y", "(B)", edge)
+        return dcalc.ramp_ceff(near, resistance, far, table, 16.0, self.library.slew_span[edge])
+
+    def compare(self, stages, models=None, report=None):
+        document = {"stages": stages, "skipped": []}
+        return dcalc.compare_ramp("made_up", models or self.models, report or self.report,
+                                  dcalc.ramp_stages(document), self.library, 16.0, self.bound)
+
+    def test_within_the_bound_and_just_past_it_in_both_directions(self):
+        step = self.bound / 100
+        for factor, agrees in ((1 + 0.99 * step, True), (1 + 1.01 * step, False),
+                               (1 - 0.99 * step, True), (1 - 1.01 * step, False)):
+            with self.subTest(factor=factor):
+                rows, misses = self.compare([ramp_stage("rise", self.reference["rise"] * factor),
+                                             ramp_stage("fall", self.reference["fall"])])
+                self.assertEqual(len(rows), 2)
+                self.assertEqual([miss.split(" ramp Ceff ")[0] for miss in misses], [] if agrees else ["made_up rise"])
+
+    def test_swapped_pi_model_fails_by_name(self):
+        swapped = [ramp_stage(edge, self.ramp(4.0, 2.0, 1.0, edge)) for edge in EDGES]
+        _, misses = self.compare(swapped)
+        self.assertEqual(len(misses), 2)
+        self.assertTrue(misses[0].startswith("made_up rise ramp Ceff "))
+        self.assertTrue(misses[1].startswith("made_up fall ramp Ceff "))
+        self.assertIn(" fF against ", misses[0])
+
+    def test_lumped_net_compares_the_totals(self):
+        # OpenSTA puts a net without resistance far and dcalc near, and the ramp takes C1 + C2 of both
+        report = dcalc.parse_report(one_arc("0.0000", "0.0000", "2.5000"))
+        lumped = models(2.5, 0.0, 0.0)
+        rows, misses = self.compare([ramp_stage(edge, 2.5) for edge in EDGES], lumped, report)
+        self.assertEqual(misses, [])
+        self.assertEqual([row[6] for row in rows], [2.5, 2.5])
+        step = self.bound / 100
+        for factor, agrees in ((1 + 0.99 * step, True), (1 + 1.01 * step, False),
+                               (1 - 0.99 * step, True), (1 - 1.01 * step, False)):
+            with self.subTest(factor=factor):
+                _, misses = self.compare([ramp_stage(edge, 2.5 * factor) for edge in EDGES], lumped, report)
+                self.assertEqual(len(misses), 0 if agrees else 2)
+
+    def test_missing_or_stray_stage_fails(self):
+        rise, fall = (ramp_stage(edge, self.reference[edge]) for edge in EDGES)
+        for stages in ([rise], [fall], [rise, fall, ramp_stage("rise", 3.0, net="n2")],
+                       [rise, ramp_stage("fall", self.reference["fall"], slew=20.0)],
+                       [rise, ramp_stage("fall", self.reference["fall"], state="(!B)")],
+                       [rise, fall, ramp_stage("rise", self.reference["rise"], state="")],
+                       [rise, fall, dict(ramp_stage("rise", self.reference["rise"]), arc="B to Y")]):
+            with self.subTest(stages=stages):
+                with self.assertRaises(dcalc.CheckError):
+                    self.compare(stages)
+        with self.assertRaises(dcalc.CheckError):
+            self.compare([rise, fall], report=dcalc.parse_report(one_arc(1.0, 2.0, 4.0).replace("u1/Y", "u3/Y")))
+
+    def test_two_driver_cells_of_one_net_fail(self):
+        stages = [ramp_stage("rise", self.reference["rise"]),
+                  dict(ramp_stage("fall", self.reference["fall"]), driver_cell="RAMP_GARBLED_X1")]
+        with self.assertRaisesRegex(dcalc.CheckError, "2 driver cells"):
+            self.compare(stages)
+
+    def test_missing_or_garbled_json_fails(self):
+        good = ramp_stage("rise", 3.0)
+        garbled = [[], {}, {"stages": []}, {"stages": good},
+                   {"stages": [good], "skipped": [{"net": "n1", "reason": "unfit"}]}]
+        for key, value in (("ramp", None), ("ramp", {}), ("ramp", {"ceff_ff": "3.0"}), ("ramp", {"ceff_ff": math.nan}),
+                           ("ramp", {"ceff_ff": True}), ("edge", "up"), ("state", None), ("input_slew_ps", None)):
+            garbled.append({"stages": [dict(good, **{key: value})]})
+        garbled.append({"stages": [{k: v for k, v in good.items() if k != "net"}]})
+        for document in garbled:
+            with self.subTest(document=document):
+                with self.assertRaises(dcalc.CheckError):
+                    dcalc.ramp_stages(document)
+        self.assertEqual(len(dcalc.ramp_stages({"stages": [good], "skipped": []})), 1)
+
+
+class RampRun(unittest.TestCase):
+    """run_ramp with a stand-in for workingload that writes the given JSON text"""
+
+    def run_with(self, text, status=0):
+        with tempfile.TemporaryDirectory() as directory:
+            folder = pathlib.Path(directory)
+            tool = folder / "workingload"
+            arguments = folder / "arguments"
+            script = f'#!/bin/sh\necho "$@" > {arguments}\n'
+            if text is not None:
+                (folder / "document").write_text(text)
+                script += (f'while [ $# -gt 0 ]; do [ "$1" = --json ] && cp {folder / "document"} "$2"; shift; done\n')
+            tool.write_text(script + f"exit {status}\n")
+            tool.chmod(0o755)
+            saved = dcalc.TOOL, dcalc.WORK
+            dcalc.TOOL, dcalc.WORK = tool, folder / "work"
+            try:
+                (folder / "work").mkdir()
+                return dcalc.run_ramp("made_up", pathlib.Path("made_up.spef"), pathlib.Path("made_up.v"),
+                                      RAMP_LIBERTY, 16.0), arguments.read_text().split()
+            finally:
+                dcalc.TOOL, dcalc.WORK = saved
+
+    def test_stages_come_from_dcalc_with_whole_swing_receivers(self):
+        stages, arguments = self.run_with(json.dumps({"stages": [ramp_stage("rise", 3.0)], "skipped": []}))
+        self.assertEqual([(stage.edge, stage.ceff) for stage in stages], [("rise", 3.0)])
+        self.assertEqual(arguments[:1], ["dcalc"])
+        self.assertIn("--whole-swing-receivers", arguments)
+        self.assertEqual(arguments[arguments.index("--model") + 1], "ramp")
+        self.assertEqual(float(arguments[arguments.index("--slew") + 1]), 16.0)
+
+    def test_failed_ramp_keeps_the_pi_model_rows(self):
+        with tempfile.TemporaryDirectory() as directory:
+            folder = pathlib.Path(directory)
+            (folder / "reduce.json").write_text(json.dumps(WORKED_EXAMPLE_JSON))
+            (folder / "report").write_text(WORKED_EXAMPLE)
+            tool = folder / "workingload"
+            tool.write_text('#!/bin/sh\n[ "$1" = dcalc ] && { echo "net n1: made up" >&2; exit 1; }\n'
+                            f'while [ $# -gt 0 ]; do [ "$1" = --json ] && cp {folder / "reduce.json"} "$2"; shift; done\n')
+            sta = folder / "sta"
+            sta.write_text(f"#!/bin/sh\ncat {folder / 'report'}\n")
+            for script in (tool, sta):
+                script.chmod(0o755)
+            saved = dcalc.TOOL, dcalc.WORK
+            dcalc.TOOL, dcalc.WORK = tool, folder / "work"
+            try:
+                rows, ramp_rows, misses = dcalc.run_case(
+                    "worked_example", root / "tests" / "cases" / "nets" / "worked_example.spef", RAMP_LIBERTY,
+                    dcalc.read_library(RAMP_LIBERTY), 20.0, 1.0, str(sta))
+            finally:
+                dcalc.TOOL, dcalc.WORK = saved
+        self.assertEqual(len(rows), 6)
+        self.assertEqual(ramp_rows, [])
+        self.assertEqual(misses, ["worked_example: workingload dcalc exited 1: net n1: made up"])
+
+    def test_missing_garbled_or_failed_run_fails(self):
+        good = json.dumps({"stages": [ramp_stage("rise", 3.0)], "skipped": []})
+        for text, status in ((None, 0), ('{"stages": [', 0), ("", 0), (good, 1)):
+            with self.subTest(text=text, status=status):
+                with self.assertRaises(dcalc.CheckError):
+                    self.run_with(text, status)
 
 
 class Netlist(unittest.TestCase):

@@ -4,7 +4,7 @@ Each case is a pair of files with one stem. The SPEF holds the parasitics of one
 
 Every driver's arc starts at the first pin of its instance in the netlist, which is tied to a primary input. The other inputs of drivers and receivers are tied to the primary input `side`, and each receiver output goes to its own output port.
 
-`make dcalc` runs `tools/dcalc-compare` over all cases. For each case it reduces the nets with `workingload reduce`, runs `sta/dcalc.tcl` with a 20 ps input slew, and compares the three pi elements of each edge by position (near, resistance, far) within `opensta.pi_element_pct` of `spec/accuracy.toml`. The error is taken relative to OpenSTA's value. An element below 1e-6 fF or kohm counts as zero, two zeros agree, and a zero against anything larger is a miss. The run fails on any miss, on any `Warning` or `Error` line from OpenSTA, on a report it cannot parse, and on a missing file or tool.
+`make dcalc` runs `tools/dcalc-compare` over all cases. For each case it reduces the nets with `workingload reduce`, runs `sta/dcalc.tcl` with a 20 ps input slew, and compares the three pi elements of each edge by position (near, resistance, far) within `opensta.pi_element_pct` of `spec/accuracy.toml`. The error is taken relative to OpenSTA's value. An element below 1e-6 fF or kohm counts as zero, two zeros agree, and a zero against anything larger is a miss. It then runs `workingload dcalc --model ramp --whole-swing-receivers` at the same slew and holds each stage's ramp Ceff within the same bound to the ramp iteration written again in the tool, on OpenSTA's pi model of the net and edge with the slew table of the stage's arc and side state from the same Liberty. The whole-swing receivers are those that OpenSTA and `reduce` take. Without them the ramp reads each receiver's `receiver_capacitance1`, and in a trial run 42 of the 98 ramp stages missed, down to -20.8 %. The run fails on any miss, on any `Warning` or `Error` line from OpenSTA, on a report it cannot parse, on a `dcalc` run without a readable JSON file or without one stage for each arc and edge of every net, and on a missing file or tool.
 
 A net without resistance is one capacitance, which OpenSTA reports far (near 0, Rpi 0, far the whole) and the plan puts near the driver. Where Rpi is zero on both sides for every edge, the comparison takes the total of near and far capacitance within the same bound, and each side must hold all of it in one element, the other being zero. `lumped_invx1_no_resistance` is such a net. Where only one side gives a zero Rpi, the elements are compared by position as above.
 
