@@ -276,7 +276,7 @@ A case, net and driver cell that misses either limit at any arc, edge or slew st
 
 The two tools differ by design in two places. OpenSTA 3.1.0 loads every receiver with its whole-swing pin capacitance, because it passes over the pin-level `receiver_capacitance` group (`plan:sta:receiver_capacitance`), and its Ceff comes from its own driver model. `reports/opensta_dcalc.md` sets both tools beside ngspice where `validate` has run the same stage, and at the worst stage of each tool it gives dcalc's C1, Rpi and C2, the ramp's Ceff, the tree Ceff and OpenSTA's Ceff, so its held-out `dcalc` JSON must carry the ramp model, as that of `make validate` does.
 
-A net without resistance is one capacitance. OpenSTA prints it far (`C2=0 Rpi=0 C1=total`), and `reduce` puts it near the driver. Where Rpi is zero on both sides for every edge, `tools/dcalc-compare` compares the total capacitance within the same bound, and each side must hold all of it in one element. `tests/cases/nets/lumped_invx1_no_resistance` is such a net, with a 0 ohm resistor, because OpenSTA drops the receiver of a SPEF net without a `*RES` section.
+A net without resistance is one capacitance. OpenSTA prints it far (`C2=0 Rpi=0 C1=total`), and `reduce` puts it near the driver. Where Rpi is zero on both sides for every edge, `tools/dcalc-compare` compares the total capacitance within the same bound, and each side must hold all of it in one element. `tests/cases/nets/lumped_invx1_no_resistance` is such a net, with a 0 ohm resistor, because OpenSTA drops the receiver of a SPEF net without a `*RES` section. The ramp's Ceff of such a net is C1 + C2 on both sides.
 
 ### Driver model study
 
@@ -307,7 +307,7 @@ tools/ceff-study-report build/study/study.json --char-json build/lib/tt/*_ASAP7_
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there once with the fault's build step and runs its command, which passes on a clean copy and must fail under the patch with the message given. signoff runs the command on the clean copy without the build step, so no command builds, and the clean copy uses the tool as `make check` built it. The faults of the pi model run the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. The fault of the driver model runs `make ramp-fault-cases`, which is `validate`, `dcalc` and the held-out gate as `make held-out-sample` runs them, on the cases of the CI sample in `tests/cases/held_out/ramp_fault.stages`. On those two cases the current model passes every stage and the ramp misses every stage, and the fault's comment in `signoff/workingload.toml` gives the figures of the run that chose them. The gate of the whole sample stays in `make held-out-sample`.
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff's faults check applies each to a copy of the project, rebuilds the tool there once with the fault's build step and runs its command, which passes on a clean copy and must fail under the patch with the message given. signoff runs the command on the clean copy without the build step, so no command builds, and the clean copy uses the tool as `make check` built it. The faults of the pi model run the comparison with OpenSTA on `strong_bufx4f_kohm`, a strongly resistive net written with `*R_UNIT 1 KOHM`. That comparison also holds each stage's ramp Ceff to the ramp on OpenSTA's pi model, so the swap of C1 and C2 is caught twice, by the near and far capacitance and by the ramp's Ceff, which still reads the pi model while the current model drives the whole tree. The near capacitance's line comes first, and the fault's message names it. The fault of the driver model runs `make ramp-fault-cases`, which is `validate`, `dcalc` and the held-out gate as `make held-out-sample` runs them, on the cases of the CI sample in `tests/cases/held_out/ramp_fault.stages`. On those two cases the current model passes every stage and the ramp misses every stage, and the fault's comment in `signoff/workingload.toml` gives the figures of the run that chose them. The gate of the whole sample stays in `make held-out-sample`.
 
 | Patch | Bug | Message |
 |---|---|---|
