@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers each finding of the plan's design review, each case of the second review of the plan, each finding of the first review of the built project, each case of the review of the plan changes after the first landing and each case of the review of XNOR2xp5 without a default group. A row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row says so and the part stands in ``signoff/pending``.
+This table answers each finding of the plan's design review, each case of the second review of the plan, each finding of the first review of the built project, each case of the review of the plan changes after the first landing, each case of the review of XNOR2xp5 without a default group and each case of the review of the whole-tree load. A row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -202,3 +202,41 @@ Cases of the review of XNOR2xp5 without a default group
      - minor
      - ``default_group_rule`` writes a default group only where the states agree in sense and the slews of the states that trade places agree within half the refinement bound at every change of the slowest state, found along each row and column between entries as well as at them.
      - The unit tests ``DefaultGroupRule.*``, with the change between entries, just inside and just past the limit, in both orders of the states and in the last interval of both axes. The ``make lib`` run named in ``reports/char_tt.md``, whose section "Arcs without a default group" lists the arcs and reasons.
+
+Cases of the review of the whole-tree load
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RT1
+     - A bound of C1 to C1 + C2 on the tree's Ceff would put the pi model's error back as a clamp, or stop every fast stage on a distributed line as a check, since the tree Ceff of such a stage lies below C1.
+     - serious
+     - ``tree_ceff`` holds the tree Ceff between the capacitance of the driver node and the tree's whole capacitance and fails outside it. The bound of C1 to C1 + C2 stays in the ramp model on the pi model alone.
+     - Unit test ``TreeCeff.LiesBelowC1OfThePiModelOnADistributedLine``, and the held-out run of RUN_VALIDATE on ``strong_aoi22xp5_l_line``, whose tree Ceff lies below C1 at 6.67 ps (``reports/held_out_tt.md``).
+   * - RT2
+     - The pi model's run with whole-swing receiver capacitance set against a tree run with real receivers would book the receivers' error to the reduction.
+     - serious
+     - ``validate --reduction`` runs each stage into the fixed-capacitor tree and into the pi model with the same whole-swing capacitances, each edge with its own, beside the reference run with real receiver cells, which stays the gate's reference.
+     - The split of each miss into the reduction's, the receivers' and the driver model's share in ``reports/held_out_tt.md`` from RUN_VALIDATE, and the unit tests of ``reduction_deck`` in ``validate_test.cpp``. RT2_LUMPED
+   * - RT3
+     - The whole-tree load was chosen after a held-out net had been read, and its only figures would come from the gate.
+     - serious
+     - Eleven distributed lines of 4 to 32 sections, written by ``tools/ladder-nets``, joined the development nets, and the driver model study ran on them with the tree model before the held-out set ran. Eight new held-out lines, written by ``tools/held-out-nets`` with seed 20261, were committed on their own at 51d28fe, before the tree model first ran on them. The held-out nets of before stay in the gate.
+     - ``reports/ceff_driver_models.md`` from RUN_STUDY, and the commit order of 51d28fe (the new held-out lines) before 834b8b7 (the tree model).
+   * - RT4
+     - Nothing could catch a wrong tree Ceff, since OpenSTA's Ceff differs by design and a swapped rise and fall Ceff moves the delay within the bound.
+     - serious
+     - ``validate --reduction`` measures ngspice's own Ceff in the fixed-capacitor tree deck, the charge that the driver delivers until its pin reaches half the swing over half the swing, and ``dcalc --whole-swing-receivers`` loads the tree with the same fixed capacitors.
+     - Test ``tree_ceff_ngspice`` on ``moderate_invx1_chain`` with INVx1_ASAP7_75t_R at 5 ps, where ngspice gives 2.874 fF rising and 2.492 fF falling and the tree Ceff 2.941 and 2.595 fF, each within half the difference of 0.383 fF, and its cases of swapped edges and of a difference just past half. ``tools/dcalc-compare`` holds the ramp's Ceff, which reads the pi model, to the ramp iteration on OpenSTA's pi model within 1 %, so the swap fault ``tests/faults/swap_c1_c2.patch`` fails there as well as on the pi model (on ``strong_bufx4f_kohm``, 32.94 fF against 6.15 fF rising).
+   * - RT5
+     - A Krylov fallback for large trees had no limit, no test and no way to switch each sink's receiver capacitance at its own threshold.
+     - serious
+     - No fallback. Every tree is integrated node by node up to 4000 nodes after 0 ohm resistors are joined, and a larger tree is an error that names the net. A line at the limit took 49 ns a node and step (README, "Current model").
+     - Unit test ``TreeLoad.RefusesALoopAFloatingNodeAndATreePastTheNodeLimit``, with a line at the limit, one past it and one past it with a 0 ohm resistor, and ``TreeCeff.EachSinkSwitchesAtItsOwnCrossing`` in both orders of two sinks.
