@@ -9,7 +9,7 @@ On a fresh Debian machine with the tools listed below, two commands cover the wo
 | Command | Effect |
 |---|---|
 | `make` | installs missing packages, builds the tool and characterises every cell of the merged libraries in every flavour into `build/lib/tt/` |
-| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, the pi models of the RC nets against OpenSTA and the shielding trend, the validation sample, the CI sample of the held-out set with its gate (`make held-out-sample`), Ceff and stage delay against OpenSTA on the development nets and that sample (`make opensta`), `signoff run signoff/workingload.toml` and the pending list |
+| `make check` | unit tests, the sample cells characterised afresh, the small design mapped with each committed library, the pi models of the RC nets and the ramp's Ceff on them against OpenSTA's pi models, and the shielding trend, the validation sample, the CI sample of the held-out set with its gate (`make held-out-sample`), Ceff and stage delay against OpenSTA on the development nets and that sample (`make opensta`), `signoff run signoff/workingload.toml` and the pending list |
 
 Either command works as the first one in a fresh clone, because every target that builds the tool installs the missing packages first. `make check` prints the wall time and the number of transients of each stage. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
@@ -30,7 +30,7 @@ Either command works as the first one in a fresh clone, because every target tha
 | `signoff` | 178 | 889 run by signoff |
 | `pending` | 0 | 0 |
 
-Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make fax1-validate` (FAx1's held-out case with unequal CON and SN loads, see "Held-out gate"), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models against OpenSTA, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation"), `make validate` (the held-out set against ngspice with its gate and against OpenSTA, see "Held-out gate" and "Against OpenSTA") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
+Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make fax1-validate` (FAx1's held-out case with unequal CON and SN loads, see "Held-out gate"), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models and the ramp's Ceff against OpenSTA's pi models, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation"), `make validate` (the held-out set against ngspice with its gate and against OpenSTA, see "Held-out gate" and "Against OpenSTA") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
 
 ## Sign-off
 
