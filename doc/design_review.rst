@@ -219,17 +219,17 @@ Cases of the review of the whole-tree load
      - A bound of C1 to C1 + C2 on the tree's Ceff would put the pi model's error back as a clamp, or stop every fast stage on a distributed line as a check, since the tree Ceff of such a stage lies below C1.
      - serious
      - ``tree_ceff`` holds the tree Ceff between the capacitance of the driver node and the tree's whole capacitance and fails outside it. The bound of C1 to C1 + C2 stays in the ramp model on the pi model alone.
-     - Unit test ``TreeCeff.LiesBelowC1OfThePiModelOnADistributedLine``, and the held-out run of RUN_VALIDATE on ``strong_aoi22xp5_l_line``, whose tree Ceff lies below C1 at 6.67 ps (``reports/held_out_tt.md``).
+     - Unit test ``TreeCeff.LiesBelowC1OfThePiModelOnADistributedLine``, and the held-out run of ``make validate`` at bff6aa5 on ``strong_aoi22xp5_l_line``, where AOI22xp5_ASAP7_75t_L from A1 rising at 6.67 ps has a tree Ceff of 1.348 fF below its C1 of 1.787 fF and every stage of the net passes (``reports/held_out_tt.md``).
    * - RT2
      - The pi model's run with whole-swing receiver capacitance set against a tree run with real receivers would book the receivers' error to the reduction.
      - serious
      - ``validate --reduction`` runs each stage into the fixed-capacitor tree and into the pi model with the same whole-swing capacitances, each edge with its own, beside the reference run with real receiver cells, which stays the gate's reference.
-     - The split of each miss into the reduction's, the receivers' and the driver model's share in ``reports/held_out_tt.md`` from RUN_VALIDATE, and the unit tests of ``reduction_deck`` in ``validate_test.cpp``. RT2_LUMPED
+     - The split of each miss into the reduction's, the receivers' and the driver model's share in ``reports/held_out_tt.md`` from ``make validate`` at bff6aa5, and the unit tests of ``reduction_deck`` in ``validate_test.cpp``. On the three ``lumped_*_pins`` cases, whose load is mostly receiver pins, the reduction's share is 0.00 % at every slew, while the receivers' share, the fixed-capacitor tree against the real receivers, reaches +16.70, +19.76 and +10.91 %, which a comparison of the pi model with the real receivers would have booked to the reduction.
    * - RT3
      - The whole-tree load was chosen after a held-out net had been read, and its only figures would come from the gate.
      - serious
      - Eleven distributed lines of 4 to 32 sections, written by ``tools/ladder-nets``, joined the development nets, and the driver model study ran on them with the tree model before the held-out set ran. Eight new held-out lines, written by ``tools/held-out-nets`` with seed 20261, were committed on their own at 51d28fe, before the tree model first ran on them. The held-out nets of before stay in the gate.
-     - ``reports/ceff_driver_models.md`` from RUN_STUDY, and the commit order of 51d28fe (the new held-out lines) before 834b8b7 (the tree model).
+     - ``reports/ceff_driver_models.md`` from ``tools/ceff-study`` at 39dc1ee, and the commit order of 51d28fe (the new held-out lines) before 834b8b7 (the tree model).
    * - RT4
      - Nothing could catch a wrong tree Ceff, since OpenSTA's Ceff differs by design and a swapped rise and fall Ceff moves the delay within the bound.
      - serious
