@@ -15,19 +15,19 @@ Either command works as the first one in a fresh clone, because every target tha
 
 `JOBS` sets the workers of every stage and defaults to the cores that the process may use, counted by `nproc` without `OMP_NUM_THREADS`, because signoff runs its faults with that variable at 1 and `nproc` would then give 1. Each ngspice process runs one thread whatever `JOBS` is. `make tool` builds the `workingload` program alone and `make unit` builds the unit tests. The compiler runs under ccache with its store in `build/ccache/` and paths taken from the project's root, so that a copy of the project with its build folder, as signoff's faults check makes, recompiles only the files that a fault's patch changes.
 
-`.ci/run` in a fresh clone of 72e3114 with an empty HOME, on this 8-core machine with the packages already installed and nothing else running, passed in 676 s wall. Its stages took the times below, as `tools/stage` printed them. signoff's faults check took 134 s of its stage and caught all three faults.
+`.ci/run` in a fresh clone of 27810df with an empty HOME, on this 8-core machine with the packages already installed and nothing else running, passed in 536 s wall. Its stages took the times below, as `tools/stage` printed them. signoff's faults check took 154 s of its stage and caught all three faults.
 
 | Stage | Wall time (s) | Transients |
 |---|---|---|
-| `tool` | 70 | 0 |
-| `unit` | 56 | 925 |
-| `sample` | 100 | 2685 |
-| `map` | 1 | 0 |
-| `dcalc` | 44 | 352 |
-| `validate-sample` | 31 | 140 |
-| `held-out-sample` | 148 | 1350 |
-| `opensta` | 42 | 286 |
-| `signoff` | 178 | 889 run by signoff |
+| `tool` | 48 | 0 |
+| `unit` | 52 | 1005 |
+| `sample` | 69 | 2685 |
+| `map` | 0 | 0 |
+| `dcalc` | 38 | 484 |
+| `validate-sample` | 23 | 140 |
+| `held-out-sample` | 85 | 1350 |
+| `opensta` | 38 | 748 |
+| `signoff` | 177 | 889 run by signoff |
 | `pending` | 0 | 0 |
 
 Other targets are `make lib` (the library into `build/lib/tt/`), `make fax1` (FAx1 in every flavour into `build/lib/tt/`), `make fax1-validate` (FAx1's held-out case with unequal CON and SN loads, see "Held-out gate"), `make release-lib` (copies it to `lib/tt/` for a commit), `make map` (maps the small design, see "Mapping"), `make dcalc` (the pi models and the ramp's Ceff against OpenSTA's pi models, see `tests/cases/nets/README.md`, and the shielding trend), `make validate-sample` (the validation sample, see "Validation"), `make validate` (the held-out set against ngspice with its gate and against OpenSTA, see "Held-out gate" and "Against OpenSTA") and `make lock` (refreshes the locked limits on a developer's machine, never run by CI).
