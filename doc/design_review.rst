@@ -229,7 +229,7 @@ Cases of the review of the whole-tree load
      - The whole-tree load was chosen after a held-out net had been read, and its only figures would come from the gate.
      - serious
      - Eleven distributed lines of 4 to 32 sections, written by ``tools/ladder-nets``, joined the development nets, and the driver model study ran on them with the tree model before the held-out set ran. Eight new held-out lines, written by ``tools/held-out-nets`` with seed 20261, were committed on their own at 51d28fe, before the tree model first ran on them. The held-out nets of before stay in the gate.
-     - ``reports/ceff_driver_models.md`` from ``tools/ceff-study`` at 39dc1ee, and the commit order of 51d28fe (the new held-out lines) before 834b8b7 (the tree model).
+     - ``reports/ceff_driver_models.md`` from ``tools/ceff-study`` at 39dc1ee, committed at bff6aa5, before ``make validate`` at bff6aa5 ran the held-out set with the tree model for the first time. The new held-out lines were committed at 51d28fe with no model run on them, and no run of the tree model took a held-out net before that ``make validate``.
    * - RT4
      - Nothing could catch a wrong tree Ceff, since OpenSTA's Ceff differs by design and a swapped rise and fall Ceff moves the delay within the bound.
      - serious

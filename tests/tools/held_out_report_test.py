@@ -559,8 +559,10 @@ class Sinks(unittest.TestCase):
 class TreeCost(unittest.TestCase):
     def test_tree_integration_cost_is_given_and_required(self):
         text = write_report(Run().arc("moderate_inv", INVERTER, (0.01, 0.02)))
+        # 3.25 CPU s of the tree against 12.34 CPU s of the current data
         self.assertRegex(text, r"dcalc's integration of the trees in .*dcalc.json took 3.2 CPU s for 8 integrations "
-                               r"of 12000 steps in all.")
+                               r"of 12000 steps in all, 26.34 % of the CPU time of the current data's simulated "
+                               r"transients\.")
         with tempfile.TemporaryDirectory() as folder:
             files = Files(folder, Run().arc("moderate_inv", INVERTER, (0.01, 0.02)))
             document = json.loads(files.dcalc.read_text())

@@ -209,7 +209,7 @@ Below 1 % the current depends on time alone, and the loads' crossings of 1 % giv
 | step | 0.05 ps | |
 | steps of one integration | 2,000,000 | a pin or sink that has not crossed its last threshold by then is an error |
 
-A uniform line of 4000 nodes, 20 kohm and 10 fF from INVx1_ASAP7_75t_R into one INVx1 pin at 20 ps, took 4.7 CPU s for its four integrations (two passes and two edges, 24,147 steps), 49 ns a node and step, in a one-off `dcalc` run at 834b8b7 on a SPEF written by a throwaway script and not committed. On the held-out set the integrations take the share of the current data's CPU time that `reports/held_out_tt.md` gives.
+A uniform line of 4000 nodes, 20 kohm and 10 fF from INVx1_ASAP7_75t_R into one INVx1 pin at 20 ps, took 4.7 CPU s for its four integrations (two passes and two edges, 24,147 steps), 49 ns a node and step, in a one-off `dcalc` run at 834b8b7 on a SPEF written by a throwaway script and not committed. On the held-out set the integrations took 36.0 CPU s, 1.34 % of the CPU time of the current data's simulated transients (`reports/held_out_tt.md`, from `make validate` at bff6aa5).
 
 The smallest loads lie far below the cell's own output capacitance, and ngspice can order their crossings of the first levels either way by a few femtoseconds. At a level where a load crosses no later than a smaller one, within 0.05 ps, the larger load is passed over there. A larger reversal is an error.
 
