@@ -423,7 +423,7 @@ Each row then carries two more keys, and without the option they are absent. Del
 | four held-out cases | none | 42 | 64.2 | 23.4 |
 | four held-out cases | `--reduction` | 210 | 150.7 | 52.5 |
 
-A reduction transient holds the driver cell alone and is mostly cheaper than the reference's, but BUFx4f_ASAP7_75t_R on `worked_example` took most of the sample's extra time. Without receiver cells its fixed-capacitor tree decks reached the operating point only by source stepping, and its pi model's fall deck only by the transient fallback at all four slews.
+A reduction transient holds the driver cell alone and is mostly cheaper than the reference's, but BUFx4f_ASAP7_75t_R on `worked_example` took most of the sample's extra time. Without receiver cells its fixed-capacitor tree decks reached the operating point only by source stepping, and its pi model's fall deck only by the transient fallback at all four slews. On the whole held-out set, `make validate` at bff6aa5 ran 6960 transients with `--reduction` in 905 s wall at 8 jobs, where the run at 85552d2 ran 1332 reference transients of 8 fewer cases in 961 s with other runs beside it.
 
 ### Operating point of the validation decks
 
@@ -508,7 +508,7 @@ tools/held-out-gate --dcalc DCALC.json... --validate VALIDATE.json...
 
 The gate prints one line per stage and then one per sink, each with its key, worst error, worst slew, any skipped slews and its result, then the count of stages that pass and miss, the count of stages with a Ceff below the first load index with their slews and misses, and the count of sinks that pass and miss. It exits with status 1 on any failure. It fails with a message naming the file, row, stage or sink on a missing or garbled file or field, a `dcalc` stage without its `validate` row, a slowest `validate` row without its `dcalc` stage, a slew outside `slews_ps`, a stage without every slew or without its other edge, two rows of one stage marked `slowest`, a row marked `slowest` whose delay is below another state's, a case without a class, a `validate` row without a sink, a sink on one side only and a sink named twice. A net driven from a port has no stage and is passed over. The unit test `held_out_gate` covers the delay and sink slew limits on both sides, the worst slew and the slowest state in both orders, the pending rules for stages and sinks, the coverage rule and the failures with small files written by the test.
 
-`tools/held-out-report` writes `reports/held_out_tt.md` from the JSON files of one `make validate` run. It loads the join, the limits and the classes from `tools/held-out-gate`, so its misses of the current model, of stages and of sinks, are the gate's. It gives the median and worst cell-delay error and the misses of the current model, of the ramp model and of the lumped delay at C1 + C2 by driver cell, shielding class and input slew. Each stage that misses and each stage row of the pending list follows with whether the list names it, C1, Rpi and C2, the ramp's Ceff and the tree Ceff at its worst slew, and the split of its error. A table then gives every stage at its worst slew with the same Ceff figures beside ngspice's own Ceff, and a section gives the sink slews held, the worst and the misses. The report closes with the ngspice cost and the tree integration's cost that the JSON files give, and with `--fax1` FAx1's delays with no model beside them.
+`tools/held-out-report` writes `reports/held_out_tt.md` from the JSON files of one `make validate` run. It loads the join, the limits, the classes and the split of each error from `tools/held-out-gate`, so its misses of the current model, of stages and of sinks, are the gate's. It gives the median and worst cell-delay error and the misses of the current model, of the ramp model and of the lumped delay at C1 + C2 by driver cell, shielding class and input slew. Each stage that misses and each stage row of the pending list follows with whether the list names it, C1, Rpi and C2, the ramp's Ceff and the tree Ceff at its worst slew, and the split of its error. A table then gives every stage at its worst slew with the same Ceff figures beside ngspice's own Ceff, and a section gives the sink slews held, the worst and the misses. The report closes with the ngspice cost and the tree integration's cost that the JSON files give, and with `--fax1` FAx1's delays with no model beside them.
 
 | Share of an error | Definition, each over ngspice's reference delay |
 |---|---|
