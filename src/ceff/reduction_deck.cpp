@@ -192,9 +192,6 @@ spice::Deck reduction_deck(const StageJob& job, const ReductionRun& run, const s
     const auto& job_net = circuit.nets.at(job.net);
 
     // driver, with the charge source between its output port and the job's net
-    std::string side_sources;
-    for (const auto& [pin, level] : job.state.inputs)
-        side_sources += side_source("in_" + sanitised(pin), level, vdd);
     std::string driver = "xd_" + sanitised(circuit.instance);
     for (const auto& node : circuit.driver_nodes)
         driver += " " + (fixed && node == job_net.driver_node ? port_node(job_net) : node);
@@ -236,28 +233,11 @@ spice::Deck reduction_deck(const StageJob& job, const ReductionRun& run, const s
         text_points += point_block(job, run, point);
 
     const std::string load_name = fixed ? "the fixed-capacitor tree" : "the pi model";
-    std::map<std::string, std::string> values = {
-        {"title", job.name() + " into " + load_name + ", " + run.edge + " edge, at " + setup.corner.name},
-        {"models", setup.corner.models.string()},
-        {"netlist", circuit.netlist.string()},
-        {"temperature", spice::number(setup.corner.temperature)},
-        {"solver", circuit.operating_point.solver},
-        {"vdd", spice::number(vdd)},
-        {"input", "in_" + sanitised(job.pin)},
-        {"side_sources", side_sources},
-        {"driver", driver},
-        {"wires", wires},
-        {"receivers", loads},
-        {"nodeset", nodeset},
-        {"points", text_points},
-    };
-
-    spice::Deck deck;
-    deck.name = job.name() + "." + run.name();
-    deck.text = spice::render(spice::read_template("validate.sp"), values);
-    deck.includes = {setup.corner.models, circuit.netlist};
-    deck.transients = static_cast<int>(points.size());
-    return deck;
+    return validate_deck(job,
+                         {job.name() + "." + run.name(),
+                          " into " + load_name + ", " + run.edge + " edge, at " + setup.corner.name, driver, wires,
+                          loads, nodeset, text_points},
+                         points.size());
 }
 
 }

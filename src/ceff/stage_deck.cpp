@@ -102,6 +102,39 @@ std::string side_source(const std::string& node, bool level, double vdd)
     return "v" + node + " " + node + " 0 " + spice::number(level ? vdd : 0.0) + "\n";
 }
 
+spice::Deck validate_deck(const StageJob& job, const DeckParts& parts, std::size_t transients)
+{
+    const auto& circuit = *job.circuit;
+    const auto& setup = circuit.driver;
+    const double vdd = setup.corner.vdd;
+    std::string side_sources;
+    for (const auto& [pin, level] : job.state.inputs)
+        side_sources += side_source("in_" + sanitised(pin), level, vdd);
+
+    std::map<std::string, std::string> values = {
+        {"title", job.name() + parts.title},
+        {"models", setup.corner.models.string()},
+        {"netlist", circuit.netlist.string()},
+        {"temperature", spice::number(setup.corner.temperature)},
+        {"solver", circuit.operating_point.solver},
+        {"vdd", spice::number(vdd)},
+        {"input", "in_" + sanitised(job.pin)},
+        {"side_sources", side_sources},
+        {"driver", parts.driver},
+        {"wires", parts.wires},
+        {"receivers", parts.receivers},
+        {"nodeset", parts.nodeset},
+        {"points", parts.points},
+    };
+
+    spice::Deck deck;
+    deck.name = parts.name;
+    deck.text = spice::render(spice::read_template("validate.sp"), values);
+    deck.includes = {setup.corner.models, circuit.netlist};
+    deck.transients = static_cast<int>(transients);
+    return deck;
+}
+
 namespace {
 
 std::string point_block(const StageJob& job, const StagePoint& point)
@@ -203,9 +236,6 @@ spice::Deck stage_deck(const StageJob& job, const std::vector<StagePoint>& point
     const double vdd = setup.corner.vdd;
 
     // driver
-    std::string side_sources;
-    for (const auto& [pin, level] : job.state.inputs)
-        side_sources += side_source("in_" + sanitised(pin), level, vdd);
     std::string driver = "xd_" + sanitised(circuit.instance);
     for (const auto& node : circuit.driver_nodes)
         driver += " " + node;
@@ -261,28 +291,8 @@ spice::Deck stage_deck(const StageJob& job, const std::vector<StagePoint>& point
     for (const auto& point : points)
         text_points += point_block(job, point);
 
-    std::map<std::string, std::string> values = {
-        {"title", job.name() + " at " + setup.corner.name},
-        {"models", setup.corner.models.string()},
-        {"netlist", circuit.netlist.string()},
-        {"temperature", spice::number(setup.corner.temperature)},
-        {"solver", circuit.operating_point.solver},
-        {"vdd", spice::number(vdd)},
-        {"input", "in_" + sanitised(job.pin)},
-        {"side_sources", side_sources},
-        {"driver", driver},
-        {"wires", wires},
-        {"receivers", receivers},
-        {"nodeset", nodeset},
-        {"points", text_points},
-    };
-
-    spice::Deck deck;
-    deck.name = job.name();
-    deck.text = spice::render(spice::read_template("validate.sp"), values);
-    deck.includes = {setup.corner.models, circuit.netlist};
-    deck.transients = static_cast<int>(points.size());
-    return deck;
+    return validate_deck(job, {job.name(), " at " + setup.corner.name, driver, wires, receivers, nodeset, text_points},
+                         points.size());
 }
 
 }

@@ -84,6 +84,20 @@ std::string settle_measures(const std::vector<CheckedNode>& nodes, const StagePo
 std::string wire_elements(const StageCircuit& circuit);
 std::string side_source(const std::string& node, bool level, double vdd);
 
+// the parts of a deck of decks/validate.sp that differ between the reference and reduction runs
+struct DeckParts {
+    std::string name;
+    std::string title;       // after the job's name
+    std::string driver;
+    std::string wires;
+    std::string receivers;
+    std::string nodeset;
+    std::string points;
+};
+
+// the deck of the job with its side sources, corner and the parts
+spice::Deck validate_deck(const StageJob& job, const DeckParts& parts, std::size_t transients);
+
 double value_of(const spice::PointResult& point, const std::string& name, const std::string& deck_name);
 
 }
