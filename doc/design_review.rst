@@ -24,7 +24,7 @@ Findings of the design review
      - The square-root rule gives about half of ngspice's sink slew, and two-stage paths come out 11 to 19 % short.
      - serious
      - Driver-pin and sink slews come from the driver model driving the full tree.
-     - ``tools/held-out-gate`` holds the current model's slew at every sink of the held-out stages to ngspice's within ``sink_slew_pct`` of ``spec/accuracy.toml``, with the test ``held_out_gate``, and no held-out run has held it yet. Whole timed paths are not built yet (``plan:validate:paths``).
+     - ``tools/held-out-gate`` holds the current model's slew at every sink of the held-out stages to ngspice's within ``sink_slew_pct`` of ``spec/accuracy.toml``, with the test ``held_out_gate``, and ``make validate`` at bff6aa5 held it with the sinks that it misses listed in the pending list. Whole timed paths are not validated yet, and OpenSTA timing with the libraries already fails ``path_delay_pct`` on unwired fan-out chains (``plan:validate:paths``).
    * - DR3
      - OpenSTA prints the near capacitance as ``C2`` and the far one as ``C1``, so a comparison by label fails every resistive net.
      - serious
